@@ -1,0 +1,36 @@
+CONFIG := signoff/ottaro.toml
+CORNER ?= typ
+BENCHES := line tdc spine loop ref10
+SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/dll_ctrl.sv
+
+.PHONY: all test test-python test-rtl cosim signoff plots loop-full $(BENCHES)
+
+all: test
+
+# one bench at one corner: make line CORNER=slow
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+cosim: build/cosim/dll_ctrl.vvp
+
+build/cosim/dll_ctrl.vvp: $(SV) rtl/cosim/dll_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test: test-python test-rtl
+
+test-python:
+	python3 -m pytest -q tests
+
+test-rtl: cosim
+	python3 tests/run_rtl_tests.py
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	python3 scripts/plots.py
+
+# whole transistor loop at typ, hours; results go to runs/loop_full
+loop-full:
+	python3 scripts/loop_full.py

@@ -1,0 +1,75 @@
+"""Runs ngspice decks for the command benches, with the corner's models and cells from signoff."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    """A corner's name, supply, model header, cell netlist and run folder."""
+
+    def __init__(self, name, vdd, header, netlist, folder):
+        self.name, self.vdd = name, vdd
+        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
+
+    @classmethod
+    def from_signoff(cls):
+        """What signoff hands a command bench, from the environment."""
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def figures(text):
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def bench_body(path):
+    """A bench deck less its title and .end, with project includes made absolute."""
+    lines = Path(path).read_text().split("\n")[1:]
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"""(?i)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", line.strip())
+        if match and not Path(match[1]).is_absolute():
+            line = f'.include "{ROOT / match[1]}"'
+        body.append(line)
+    return "\n".join(body)
+
+
+def run(corner, name, body, minutes=60):
+    """Run a deck in the corner's folder and return its log text and the CPU minutes it took.
+
+    The corner's vdd goes last, since the last .param wins and a deck may hold a default for runs by hand.
+    """
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text("\n".join([f"{name} run", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+                               body, f".param vdd={corner.vdd}", ".end", ""]))
+    started = time.process_time(), os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    after = os.times()
+    cpu = (after.children_user + after.children_system - started[1].children_user - started[1].children_system) / 60
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = [line for line in text.split("\n")
+                if re.search(r"(?i)^\s*error|failed|simulation interrupted|doAnalyses: TRAN|timestep too small|singular matrix", line)]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3]) or 'see ' + str(log)}")
+    return text, cpu

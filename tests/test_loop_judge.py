@@ -1,0 +1,67 @@
+import pytest
+
+import fits
+import loop
+import spicerun
+from test_edges import square
+
+VDD = 1.2
+
+
+def table(end_delay, lock_at, unlock_at=None, stop=400000.0, step=10.0):
+    time, ck0 = square(2000, 0, stop, step=step)
+    _, t4 = square(2000, end_delay, stop, step=step)
+    locked = [VDD if lock_at <= t and (unlock_at is None or t < unlock_at) else 0.0 for t in time]
+    return {"time": [t * 1e-12 for t in time], "v(ck0)": ck0, "v(t4)": t4, "v(locked)": locked}
+
+
+@pytest.mark.parametrize("end_delay, error", [(1012, 12), (985, -15)])
+def test_static_error_is_magnitude_of_signed_mean(end_delay, error):
+    figures = loop.judge(table(end_delay, 100000), VDD)
+    assert figures["locked"] == 1
+    assert figures["static_error_signed_ps"] == pytest.approx(error, abs=0.05)
+    assert figures["static_error_ps"] == pytest.approx(abs(error), abs=0.05)
+
+
+def test_lock_that_drops_is_not_held():
+    assert loop.judge(table(1000, 100000, unlock_at=300000), VDD)["locked"] == 0
+
+
+def test_no_lock():
+    assert loop.judge(table(1000, 10 ** 9), VDD) == {"locked": 0}
+
+
+def test_too_few_updates_after_lock():
+    assert loop.judge(table(1000, 380000), VDD)["locked"] == 0
+
+
+def line_values(low, high):
+    values = {f"d_c{code}_lo_ps": low + 180 * code for code in range(8)}
+    values |= {f"d_c{code}_hi_ps": high + 180 * code for code in range(8)}
+    return values
+
+
+def test_line_fit_slopes():
+    line = fits.Line(line_values(700, 1000))
+    assert line.dc == pytest.approx(180)
+    assert line.df == pytest.approx(20)
+    assert line.delay(2, 15) == pytest.approx(1360)
+
+
+def test_codes_for_centre_the_fine_code():
+    line = fits.Line(line_values(700, 1000))
+    coarse, fine = line.codes_for(1000)
+    assert coarse == 1
+    assert fine == pytest.approx(6)
+
+
+def test_line_fit_refuses_reversed_codes():
+    with pytest.raises(spicerun.SimulationError):
+        fits.Line(line_values(1000, 700))
+
+
+def test_line_fit_refuses_missing_points():
+    values = line_values(700, 1000)
+    del values["d_c5_hi_ps"]
+    with pytest.raises(spicerun.SimulationError):
+        fits.Line(values)
