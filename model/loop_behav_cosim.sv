@@ -1,8 +1,11 @@
 `timescale 1ps/1fs
 
+// ivlng passes at most 32 bits a port, so the outputs take two ports; on the d_cosim instance their nodes follow
+// one vector dout[36:0], most significant bit first
 module loop_behav_cosim #(parameter real step_ps = 20.0) (
-    input  [5:0]  din,
-    output [36:0] dout
+    input  [5:0]   din,
+    output [36:24] dout_status,
+    output [23:0]  dout
 );
 
     logic        ck0, t2, rst, en, sample, sign;
@@ -41,6 +44,7 @@ module loop_behav_cosim #(parameter real step_ps = 20.0) (
         .sel(sel), .ring_rst(ring_rst), .locked(locked), .lost(lost), .acc(acc)
     );
 
-    assign dout = {clk_logic, lost, acc, locked, ring_rst, sel, fine3, fine2, fine1, fine0, coarse, req};
+    assign dout_status = {clk_logic, lost, acc, locked};
+    assign dout        = {ring_rst, sel, fine3, fine2, fine1, fine0, coarse, req};
 
 endmodule

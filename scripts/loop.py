@@ -44,13 +44,14 @@ def input_source(vdd):
 
 
 def settling_deck(corner, line, coarse, acc, vvp):
-    fine = [f"f{segment}{bit}" for segment in range(4) for bit in range(4)]
     params = line.segment_params(coarse)
     segment_params = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     taps = ["ck0", "t1", "t2", "t3", "t4"]
-    outputs = ["req", "c0", "c1", "c2", *fine, "s0", "s1", "s2", "ring_rst", "locked",
-               *[f"acc{bit}" for bit in range(10)], "lost", "clk_logic"]
-    inputs = ["ck0", "t2", "rst", "en", "sample", "sign"]
+    # d_cosim takes each vector most significant bit first
+    inputs = ["sign", "sample", "en", "rst", "t2", "ck0"]
+    outputs = ["clk_logic", "lost", *[f"acc{bit}" for bit in reversed(range(10))], "locked", "ring_rst",
+               "s2", "s1", "s0", *[f"f{segment}{bit}" for segment in reversed(range(4)) for bit in reversed(range(4))],
+               "c2", "c1", "c0", "req"]
     lines = [
         f'.include "{spicerun.ROOT / "model/segment_behav.spice"}"',
         f"vsupply vdd 0 {corner.vdd}",
@@ -84,11 +85,11 @@ def settling_deck(corner, line, coarse, acc, vvp):
     return "\n".join(lines)
 
 
-def judge(table, vdd):
+def judge(table, vdd, reference_name="ck0", end_name="t4"):
     time = edges.column(table, "time")
     ps = [value * 1e12 for value in time]
-    reference = edges.crossings(ps, edges.column(table, "ck0"), vdd / 2)
-    end = edges.crossings(ps, edges.column(table, "t4"), vdd / 2)
+    reference = edges.crossings(ps, edges.column(table, reference_name), vdd / 2)
+    end = edges.crossings(ps, edges.column(table, end_name), vdd / 2)
     lock_rises = edges.crossings(ps, edges.column(table, "locked"), vdd / 2)
     lock_falls = edges.crossings(ps, edges.column(table, "locked"), vdd / 2, rising=False)
     if not lock_rises:

@@ -16,9 +16,11 @@ PRESET_STEPS = 5.0
 RESET_NS = 6.0
 UPDATES = 10
 UPDATE_CYCLES = 4
-# the first update after reset has no previous position, and one more covers the logic's latency
-STOP_NS = RESET_NS + (UPDATES + 3) * UPDATE_CYCLES * PERIOD_PS / 1000
+# counted from 0 at the first logic edge after reset: two edges release the ring, one sample has no previous
+FIRST_UPDATE_EDGE = 4
+STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 1.5) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 10
+WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "xdut.sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
 
 def build_logic(corner):
@@ -32,13 +34,15 @@ def build_logic(corner):
     return vvp
 
 
-def whole_deck(corner, coarse, acc, vvp):
+def whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=None):
     fine = [f"f{segment}{bit}" for segment in range(4) for bit in range(4)]
     q = [f"q{bit}" for bit in range(21)]
     counters = [f"n{bit}" for bit in range(4)] + [f"m{bit}" for bit in range(4)]
     lanes = [f"l{lane}p{phase}" for lane in range(4) for phase in range(8)]
-    inputs = ["clk_logic", "rst", *q, *counters, "sign"]
-    outputs = ["c0", "c1", "c2", *fine, "s0", "s1", "s2", "ring_rst", "locked", *[f"acc{bit}" for bit in range(ACC_BITS)]]
+    # d_cosim takes each vector most significant bit first
+    inputs = ["sign", *reversed(counters), *reversed(q), "rst", "clk_logic"]
+    outputs = [*[f"acc{bit}" for bit in reversed(range(ACC_BITS))], "locked", "ring_rst", "s2", "s1", "s0",
+               *reversed(fine), "c2", "c1", "c0"]
     half = PERIOD_PS / 2 - 50
     ports = ["inp", "inn", "c0", "c1", "c2", *fine, "s0", "s1", "s2", "rst", "ring_rst", "clk_logic", *q, *counters,
              "sign", *lanes, "vdd", "0"]
@@ -62,12 +66,11 @@ def whole_deck(corner, coarse, acc, vvp):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {STOP_NS:.3f}n 0 10p",
-        "meas tran supply_current avg i(vsupply) from={:.3f}n to={:.3f}n".format(RESET_NS + 8, STOP_NS),
+        f"tran 2p {stop_ns:.3f}n 0 10p",
+        "meas tran supply_current avg i(vsupply) from={:.3f}n to={:.3f}n".format(RESET_NS + 8, stop_ns),
         "let power_mw = -supply_current * {} * 1000".format(corner.vdd),
         "print power_mw",
-        "wrdata waves.txt v(xdut.ck0b) v(xdut.t4) v(xdut.en) v(xdut.sign) v(clk_logic) "
-        + " ".join(f"v(acc{bit})" for bit in range(ACC_BITS)),
+        "wrdata waves.txt " + " ".join(f"v({name})" for name in waves or WAVES),
         ".endc",
     ]
     return "\n".join(lines)
@@ -77,23 +80,36 @@ def acc_at(table, index, vdd):
     return sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(ACC_BITS))
 
 
-def judge(table, vdd, step_ps):
+def readings(table, vdd, step_ps):
+    """(reading, measured error) in steps for each update, both positive for a line end that came early.
+
+    The integrator changes on the logic edge two after the edge that opened its measurement window, and the
+    window holds one enable pulse. The first update comes on the fifth logic edge after reset.
+    """
     ps = [value * 1e12 for value in edges.column(table, "time")]
     start = edges.crossings(ps, edges.column(table, "xdut.ck0b"), vdd / 2)
     stop = edges.crossings(ps, edges.column(table, "xdut.t4"), vdd / 2)
     enables = edges.crossings(ps, edges.column(table, "xdut.en"), vdd / 2)
-    clocks = edges.crossings(ps, edges.column(table, "clk_logic"), vdd / 2)
-    # integrator value just before each logic clock edge
-    values = []
-    for clock in clocks:
-        index = max(i for i, time in enumerate(ps) if time < clock - 100)
-        values.append((clock, acc_at(table, index, vdd)))
-    errors = []
-    for enable in enables:
-        nearest = min(start, key=lambda edge: abs(edge - enable))
-        end = min(stop, key=lambda edge: abs(edge - nearest))
-        errors.append((enable, nearest - end))
-    return values, errors
+    clocks = [edge for edge in edges.crossings(ps, edges.column(table, "clk_logic"), vdd / 2) if edge > RESET_NS * 1000]
+    index = 0
+
+    def acc_before(moment):
+        nonlocal index
+        while index + 1 < len(ps) and ps[index + 1] < moment:
+            index += 1
+        return acc_at(table, index, vdd)
+
+    pairs = []
+    for number in range(FIRST_UPDATE_EDGE, len(clocks)):
+        after = clocks[number + 1] - 100 if number + 1 < len(clocks) else ps[-1]
+        change = (acc_before(after) - acc_before(clocks[number] - 100)) / 4
+        window = [edge for edge in enables if clocks[number - 2] < edge < clocks[number - 1]]
+        if len(window) != 1:
+            raise spicerun.SimulationError(f"{len(window)} enable pulses before logic edge {number}")
+        opened = min(start, key=lambda edge: abs(edge - window[0]))
+        end = min(stop, key=lambda edge: abs(edge - opened))
+        pairs.append((change, (opened - end) / step_ps))
+    return pairs
 
 
 def main():
@@ -107,17 +123,15 @@ def main():
     values = spicerun.figures(text)
     if "power_mw" not in values:
         raise spicerun.SimulationError("the whole deck printed no power_mw")
-    integrator, errors = judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd, step)
-    changes = [(later[0], (later[1] - earlier[1]) / 4) for earlier, later in zip(integrator, integrator[1:])]
-    readings = [change for time, change in changes if change != 0][:UPDATES]
-    measured = [error / step for time, error in errors][1:UPDATES + 1]
-    if len(readings) < UPDATES or len(measured) < UPDATES:
-        raise spicerun.SimulationError(f"only {len(readings)} readings and {len(measured)} measurements in the run")
+    pairs = readings(edges.read_table(corner.folder / "waves.txt"), corner.vdd, step)[:UPDATES]
+    if len(pairs) < UPDATES:
+        raise spicerun.SimulationError(f"only {len(pairs)} updates in the run")
+    read, measured = [reading for reading, _ in pairs], [error for _, error in pairs]
     figures = {
-        "count_error_steps": abs(edges.mean(readings) - edges.mean(measured)),
-        "mean_reading_steps": edges.mean(readings),
+        "count_error_steps": abs(edges.mean(read) - edges.mean(measured)),
+        "mean_reading_steps": edges.mean(read),
         "mean_error_steps": edges.mean(measured),
-        "sign_ok": int((integrator[-1][1] - integrator[0][1]) * PRESET_STEPS > 0),
+        "sign_ok": int(sum(read) * PRESET_STEPS > 0),
         "power_mw": values["power_mw"],
         "step_ps": step,
         "fit_cpu_min": line_cpu + ring_cpu,

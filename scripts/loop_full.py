@@ -1,0 +1,68 @@
+"""The whole transistor loop at typ, started about 80 ps from lock and run until settled (make loop-full).
+
+Every analog block is transistors and the logic is co-simulated. It takes hours, so it runs outside CI and writes
+its result, or how far it got, to runs/loop_full.md. Its block fits come from the same deck as the loop bench.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import edges
+import fits
+import loop
+import ref10
+import spicerun
+
+ROOT = spicerun.ROOT
+FOLDER = ROOT / "build/loop_full"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = ["rx", "segment", "tap_mux", "enable_gen", "vernier_ring", "tdc_readout", "div4", "spine", "lane_load"]
+STOP_NS = 900.0
+
+
+def typical_corner():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    header = FOLDER / "header.spice"
+    header.write_text("\n".join([
+        *(f".lib {MODELS}/corner{file}.lib {section}" for file, section in
+          (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"),
+           ("DIO", "dio_tt"))),
+        ".option reltol=1e-3 method=trap", ".temp 27", ".param vdd=1.2", ""]))
+    netlist = FOLDER / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
+    return spicerun.Corner("typ", 1.2, header, netlist, FOLDER)
+
+
+def main():
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    corner = typical_corner()
+    record = ROOT / "runs/loop_full.md"
+    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    line, _ = fits.line(corner)
+    step, _ = fits.tdc_step(corner)
+    coarse, fine = line.codes_for(loop.PERIOD_PS / 2)
+    start_fine = fine + loop.START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
+    acc = max(0, min(1023, round(start_fine * 64)))
+    vvp = ref10.build_logic(corner)
+    deck = ref10.whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
+    try:
+        _, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
+        figures = loop.judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd, "xdut.ck0", "xdut.t4")
+        result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
+        text = (f"Whole transistor loop at typ, schematic, started {started}, coarse {coarse}, start integrator "
+                f"{acc} (about {loop.START_ERROR_PS:.0f} ps late), {STOP_NS:.0f} ns simulated in {cpu:.0f} CPU "
+                f"minutes.\n\n| figure | value |\n|---|---|\n{result}\n")
+    except spicerun.SimulationError as error:
+        text = f"Whole transistor loop at typ, started {started}: the run failed: {error}\n"
+    record.write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, edges.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
