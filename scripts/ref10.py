@@ -101,8 +101,9 @@ def readings(table, vdd, step_ps):
 
     pairs = []
     for number in range(FIRST_UPDATE_EDGE, len(clocks)):
-        after = clocks[number + 1] - 100 if number + 1 < len(clocks) else ps[-1]
-        change = (acc_before(after) - acc_before(clocks[number] - 100)) / 4
+        before = acc_before(clocks[number] - 100)
+        after = acc_before(clocks[number + 1] - 100 if number + 1 < len(clocks) else ps[-1])
+        change = (after - before) / 4
         window = [edge for edge in enables if clocks[number - 2] < edge < clocks[number - 1]]
         if len(window) != 1:
             raise spicerun.SimulationError(f"{len(window)} enable pulses before logic edge {number}")

@@ -1,0 +1,68 @@
+# Ottaro
+
+Ottaro is a digital delay-locked loop for the receive side of a four-lane forwarded-clock link in IHP SG13G2
+(sg13_lv devices, 1.2 V). It receives the 500 MHz forwarded clock (400 to 600 MHz), delays it through four
+identical line segments locked to half a cycle, and sends eight phases 250 ps apart through a buffered spine to
+four quarter-rate lane receivers at 2 Gb/s. Phases 0 to 135 degrees are the segment taps and phases 180 to 315
+degrees their complements. The phase detector is a gated-ring-oscillator TDC with Vernier interpolation: seven
+tri-state stages, each driving a three-cell sub-delay line, give 21 taps and 42 states a ring period, and the ring
+holds its phase between measurements, which shapes the quantisation error to first order. The control logic is
+synthesisable SystemVerilog clocked at a quarter of the input rate and is co-simulated in ngspice.
+
+Every analog block is a hand-written transistor-level SPICE subcircuit on sg13_lv, cap_cmim and rppd.
+
+```
+ inp/inn ──► rx ──ck0──► seg1 ──t1──► seg2 ──t2──► seg3 ──t3──► seg4 ──t4 (end)
+              │ck0b        │                                        │
+              │            └──── t0..t3 ──► spine ──► 4 × lane_load (8 phases each)
+              ▼                                                     ▼
+            tap_mux ◄────────── t0..t4 ──────────────────────────────┘
+              │ start, stop
+              ▼
+          enable_gen ──en/enb, sample, sign──► vernier_ring ──tap0..20──► tdc_readout
+              ▲ req (retimed on t2)                                        │ q, n, m, sign
+ck0 ──► div4 ─┴── clk_logic ──────────────────────► dll_ctrl (SystemVerilog) ◄┘
+                                                     │ coarse, fine0..3, sel, ring_rst
+                                                     └──► segments, tap_mux, vernier_ring
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| rx | circuits/rx.spice | 100 ohm rppd termination, self-biased differential receiver, true/complement splitter |
+| segment | circuits/segment.spice | coarse buffer taps with selector, 4-bit switched cap_cmim load, output driver, code retiming on its own output |
+| tap_mux | circuits/tap_mux.spice | six matched start/stop pairs: lock, four segments, gap |
+| enable_gen | circuits/enable_gen.spice | armed PFD, cap at half a period, arbiter, enable driver |
+| vernier_ring | circuits/vernier_ring.spice | 7 tri-state stages, each with a three-cell sub-delay line |
+| tdc_readout | circuits/tdc_readout.spice | 21 state latches, two 4-bit ripple counters 21 states apart |
+| div4 | circuits/div4.spice | TSPC divide-by-4, request retimed on t2 |
+| spine | circuits/spine.spice | true/complement splitters, tapered inverters, wire RC to four lanes |
+| lane_load | circuits/lane_load.spice | clock inputs of one lane's eight samplers |
+| line, tdc, dll_top | circuits/line.spice, tdc.spice, dll_top.spice | levels above, included by the decks |
+| dll_ctrl | rtl/ | TDC decode, loop filter, lock detection |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines; only its last line
+SIGNOFF PASS means signed off. It also uses ngspice with XSPICE d_cosim and Icarus Verilog, Yosys, Python 3 with
+NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Run the loop at typical (the main job: block fits, then the closed-loop settling run):
+
+    make loop CORNER=typ
+
+Run the tests:
+
+    make test
+
+Each bench runs at one corner with `make BENCH CORNER=typ|slow|fast` (line, tdc, spine, loop, ref10). The whole
+sign-off is `make signoff`, and CI runs `.ci/run`. `make plots` draws the line tuning curve and the lock
+transient from the typical runs into doc/plots/ (generated files). `make loop-full` runs the whole transistor
+loop at typical until settled, which takes hours, and records its result in runs/loop_full.md.
+
+What is not met or not built yet is listed, with its reason, in signoff/pending.
