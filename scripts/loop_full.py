@@ -30,13 +30,16 @@ def typical_corner():
           (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"),
            ("DIO", "dio_tt"))),
         ".option reltol=1e-3 method=trap", ".temp 27", ".param vdd=1.2", ""]))
+    # ngspice reads the kit's compiled device models from the run folder's start-up file
+    osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+    (FOLDER / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck",
+                                                  *(f"osdi {path}" for path in osdi), ""]))
     netlist = FOLDER / "cells.spice"
     netlist.write_text("\n".join((ROOT / f"circuits/{cell}.spice").read_text() for cell in CELLS))
     return spicerun.Corner("typ", 1.2, header, netlist, FOLDER)
 
 
 def main():
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     corner = typical_corner()
     record = ROOT / "runs/loop_full.md"
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())

@@ -13,7 +13,7 @@ import spicerun
 
 PERIOD_PS = 2000.0
 PRESET_STEPS = 5.0
-RESET_NS = 6.0
+RESET_NS = 10.0
 UPDATES = 10
 UPDATE_CYCLES = 4
 # counted from 0 at the first logic edge after reset: two edges release the ring, one sample has no previous
@@ -57,9 +57,9 @@ def whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=None):
         "xdut " + " ".join(ports) + " dll_top",
         f"vrst rst 0 pwl(0 {corner.vdd} {RESET_NS}n {corner.vdd} {RESET_NS + 0.05}n 0)",
         f"abridge_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] bridge_in",
-        f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-13 fall_delay=1e-13)",
+        f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}"] delay=1e-13',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}"] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
         *[f"rload_{name} {name} 0 1meg" for name in ("locked", *[f"acc{bit}" for bit in range(ACC_BITS)])],

@@ -1,0 +1,53 @@
+.subckt div4 ck0 t2 rst clk_logic req vdd vss
+
+* The three flip-flops are true single-phase and their outputs float while their clock is low, so ck0 and t2
+* must keep running for the state to hold.
+
+* first stage, next state nor(second, rst), a Johnson pair so every state is in the count
+xfirstp1 firstup1 second vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ three in series
+xfirstp2 firstup2 rst firstup1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ three in series
+xfirstp3 firstx ck0 firstup2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ three in series
+xfirstn1 firstx second vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ min size, parallel
+xfirstn2 firstx rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ min size, parallel
+xfirstp4 firsty ck0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ precharge
+xfirstn3 firsty firstx firstmid vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xfirstn4 firstmid ck0 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xfirstp5 first firsty vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ output stage
+xfirstn5 first ck0 firstlow vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+xfirstn6 firstlow firsty vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+xfirstreset first rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ clears the state at once, outruns the output pmos
+
+* second stage, next state first
+xsecondp1 secondup firstb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two in series
+xsecondp2 secondx ck0 secondup vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two in series
+xsecondn1 secondx firstb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ min size
+xsecondp3 secondy ck0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ precharge
+xsecondn2 secondy secondx secondmid vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xsecondn3 secondmid ck0 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xsecondp4 second secondy vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ output stage
+xsecondn4 second ck0 secondlow vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+xsecondn5 secondlow secondy vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+
+* logic clock
+xfirstbn firstb first vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ min size
+xfirstbp firstb first vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 2x nmos
+xclockn clk_logic firstb vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ 5 fF load
+xclockp clk_logic firstb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ 2x nmos for equal edges
+
+* request, retimed on t2, high after the state with both stages set
+xreqp1 requp first vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ parallel pair
+xreqp2 requp second vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ parallel pair
+xreqp3 reqx t2 requp vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ clock gate
+xreqn1 reqx first reqstack vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ series pair, 2x
+xreqn2 reqstack second vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ series pair, 2x
+xreqp4 reqy t2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ precharge
+xreqn3 reqy reqx reqmid vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xreqn4 reqmid t2 vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ fast evaluate against the output glitch
+xreqp5 reqn reqy vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ output stage
+xreqn5 reqn t2 reqlow vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+xreqn6 reqlow reqy vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, limits the glitch
+xoutp1 outup reqn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair, 4x nmos
+xoutp2 req rst outup vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair, 4x nmos
+xoutn1 req reqn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 5 fF load
+xoutn2 req rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds low in reset
+.ends
