@@ -1,6 +1,6 @@
 CONFIG := signoff/ottaro.toml
 CORNER ?= typ
-BENCHES := line tdc spine loop ref10
+BENCHES := line tdc spine loop ref10 logic
 SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/dll_ctrl.sv
 
 .PHONY: all test test-python test-rtl cosim signoff plots loop-full $(BENCHES)
