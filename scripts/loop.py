@@ -78,7 +78,7 @@ def settling_deck(corner, line, coarse, acc, vvp):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {STOP_NS}n 0 10p",
+        f"tran 2p {STOP_NS}n 0 15p",
         "wrdata waves.txt v(ck0) v(t4) v(locked) v(lost) v(clk_logic) " + " ".join(f"v(acc{bit})" for bit in range(10)),
         ".endc",
     ]
