@@ -29,7 +29,7 @@ def typical_corner():
         *(f".lib {MODELS}/corner{file}.lib {section}" for file, section in
           (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"),
            ("DIO", "dio_tt"))),
-        ".option reltol=1e-3 method=trap", ".temp 27", ".param vdd=1.2", ""]))
+        ".option reltol=1e-3 method=trap rshunt=1e12", ".temp 27", ".param vdd=1.2", ""]))
     # ngspice reads the kit's compiled device models from the run folder's start-up file
     osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
     (FOLDER / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck",

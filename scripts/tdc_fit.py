@@ -39,11 +39,10 @@ def signed(difference):
 
 
 def bit(value, vdd):
-    if value > 0.75 * vdd:
-        return 1
-    if value < 0.25 * vdd:
-        return 0
-    raise ReadError(f"level {value:.3f} V is neither 0 nor 1")
+    # read as the logic's input would; a latched tap or a counter next to its edge can sit between the rails
+    if not -0.3 <= value <= vdd + 0.3:
+        raise ReadError(f"level {value:.3f} V is outside the supply")
+    return int(value > 0.5 * vdd)
 
 
 def read_records(path, vdd):

@@ -1,0 +1,39 @@
+TDC readout design notes
+========================
+
+Two ripple counters clocked from opposite edges of tap20 and cleared together agree only when the clear comes
+in the half period between the second counter's edge and the first one's. Cleared in the other half, one
+counter leads by a period for good, and every reading that changes counter is 42 steps out. The second
+counter is now a 4-bit latch of the first (m), open while the ring is in states 18 to 38. It equals n from
+state 18 to 41 and n-1 from 0 to 17 whatever the state at the clear, after the ring has passed state 18 once.
+
+A latch of n that opens and closes on tap20 itself closes on the same edge at which n counts, so near state 0
+it could hold either count. It is clocked from tap17 instead and closes at state 39, three states before n
+changes.
+
+Dynamic (TSPC) counter stages were dropped. In lock the readings are near zero, the ring barely moves, and
+a counter bit can stay unchanged for microseconds, longer than a dynamic node holds at 125 C. The counter
+and latch stages are static C2MOS with clocked keepers, which also tolerate the overlap of a clock taken from
+Q and its complement.
+
+A clear that forces one node of a toggle stage fails in one clock phase, because the master then holds the
+opposite level and restores it. Both inverters of each stage are NOR gates with clr.
+
+The state latches first opened while sample was low, that is while the ring ran. A short enable pulse did
+move the ring but did not get through the three inverters that make sample, so q stayed at the last
+reading while n and m moved on. The latches now open while sample is high, when the taps are frozen, and
+close when the next enable starts.
+
+A latch is a clocked inverter without regeneration, so a tap that the ring left between the rails gives a q
+between the rails. Either level decodes to one of the two adjacent states.
+
+The bench first aimed its fine sweep at the width where tap20 crosses half supply as en does. At slow every
+fine stop then fell in state 0 or 1, because the ring runs on for about 30 ps after en passes half supply.
+With a sweep from 32 ps below that width to 4 ps above it the counted edge fell between 635 and 637 ps at
+slow (readings of 18 and 19 steps, none a period out) and between 440 and 442 ps at typ, but at fast every
+stop was still in state 41. The sweep now runs from 36 ps below to 12 ps above, and at fast the edge falls
+between 292 and 294 ps (readings of 17 and 18 steps).
+
+A counter bit was read at 0.57 V, half supply, after the ring stopped one state past the counted edge of n.
+The decode takes m there, so the position was right, and the next readings were in line. The bench reads
+every bit as the logic's input would, at half supply.

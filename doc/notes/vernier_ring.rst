@@ -1,0 +1,38 @@
+Vernier ring design notes
+=========================
+
+With the sub-delay cells at 0.13 um length and half the stage width, each cell ran at the stage delay
+(56 ps against 61 ps at typ). A narrow tri-state cell is loaded mostly by its own junction perimeter, so a
+smaller cell or a larger tap load hardly slowed it, and the taps fell in groups of three in reverse order.
+The sub-delay cells now get their 4/3 ratio from length (0.16 to 0.2 um) at a fixed width.
+
+Gate loads on minimum-width sub-delay cells gave a ratio of 1.28 at slow and 1.01 at fast. The delay of a
+narrow, load-dominated cell rises with temperature faster than that of the wide, self-loaded stage. Length
+tracks better but not fully: with 0.22/0.55 um cells the ratio is 1.33 at slow, 1.28 at typ and 1.25 at fast,
+so a tap is off by up to 3 j times the ratio error in steps on the j-th cell of a line. The lengths are set
+for slow, where the step and INL are held, and the error at typ and fast is listed as open.
+
+With the sub-delay pmos at 2.5 times the nmos the rising output was 10 to 20 ps faster than the falling one
+at slow, which put an alternating error of 0.25 steps on successive taps. The pmos is now 0.55 um against
+0.22 um, balanced at slow.
+
+The first cell of each line is driven by a stage, whose edge is faster than that of a sub-delay cell, and it
+ran 8 ps short at slow. It is 0.195 um long, the second and third 0.166 and 0.161 um.
+
+A 0.5 fF wire estimate on every tap slowed the sub-delay cells by 20%, so the lengths were set again with
+the wire loads in place.
+
+The reset pulls six of the seven stage nodes to alternate levels. The seventh, whatever it holds, then leaves
+exactly one pending edge, which fits the reset in eight devices and keeps the ring at 120.
+
+Enable pulses shorter than the edge of the enable driver reach the ring as runts. A runt moves a pending
+stage part way and leaves it between the rails, and the next full enable completes it, so the phase is kept
+but the taps of that moment are not a clean code. With 2x minimum drivers a 70 ps pulse did not cross half
+supply at slow. The bench driver is now 12/24 um.
+
+At slow the ring still reads 0 for enable widths up to 80 or 90 ps, and above 150 ps the readings follow a
+line of 30.7 ps a step offset by 20 ps. Each enable loses that time while the tri-state enables turn on and
+off, and short pulses lose more. Mirrored to negative widths this dead zone gives 2.4 to 2.7 steps of INL,
+the largest deviation in the bench, and it is open. Above 150 ps the deviation still reaches 2.0 steps,
+which is more than the quantisation of two positions, so the tap spacing of the full netlist at slow is
+worse than the 0.16 steps of the ring bench that set the lengths.
