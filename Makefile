@@ -28,7 +28,9 @@ test-rtl: cosim
 signoff:
 	signoff run $(CONFIG)
 
+# needs the typical line and loop runs: make line loop CORNER=typ
 plots:
+	python3 -m pip install -q matplotlib
 	python3 scripts/plots.py
 
 # whole transistor loop at typ, hours; results go to runs/loop_full

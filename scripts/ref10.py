@@ -20,7 +20,7 @@ UPDATE_CYCLES = 4
 FIRST_UPDATE_EDGE = 4
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 1.5) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 10
-WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "xdut.sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
+WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
 
 def build_logic(corner):

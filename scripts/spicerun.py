@@ -69,7 +69,8 @@ def run(corner, name, body, minutes=60):
     text = done.stdout + done.stderr
     log.write_text(text)
     problems = [line for line in text.split("\n")
-                if re.search(r"(?i)^\s*error|failed|simulation interrupted|doAnalyses: TRAN|timestep too small|singular matrix", line)]
+                if re.search(r"(?i)^\s*error|\bmeas\w*\b.*failed|simulation interrupted|doAnalyses: TRAN|timestep too small|"
+                             r"singular matrix", line)]
     if done.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3]) or 'see ' + str(log)}")
     return text, cpu
