@@ -6,14 +6,6 @@ line bench: delay at every coarse code, every fine code of segment 1
 * a 1 tohm shunt on every node lets the operating point converge
 .option rshunt=1e12
 
-* next-stage load of one tap until the spine and tap mux exist: their input gates, about 10 fF
-.subckt tap_load tap vdd vss
-xspine_n spine tap vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ spine splitter input
-xspine_p spine tap vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2x nmos for equal edges
-xmux_n mux tap vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tap mux input
-xmux_p mux tap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 2x nmos for equal edges
-.ends
-
 vsupply vdd 0 {vdd}
 
 * clock, 500 MHz with 40 ps edges, through a receiver-sized inverter pair
@@ -159,11 +151,18 @@ vrest3 rest3 0 pwl(0n 0 29n 0 29.05n {vdd} 50n {vdd} 50.05n 0 71n 0
 xline t0 c0 c1 c2 first0 first1 first2 first3 rest0 rest1 rest2 rest3 rest0 rest1 rest2 rest3
 + rest0 rest1 rest2 rest3 t1 t2 t3 t4 vdd 0 line
 
-xload0 t0 vdd 0 tap_load
-xload1 t1 vdd 0 tap_load
-xload2 t2 vdd 0 tap_load
-xload3 t3 vdd 0 tap_load
-xload4 t4 vdd 0 tap_load
+* next stages: the spine with its four lanes, and the tap mux at select 0 (lock)
+xspine t0 t1 t2 t3 t4
++ l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7
++ l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 vdd 0 spine
+xlane0 l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 vdd 0 lane_load
+xlane1 l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7 vdd 0 lane_load
+xlane2 l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7 vdd 0 lane_load
+xlane3 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 vdd 0 lane_load
+* the receiver's inverted clock is the buffer node that drives t0
+xmux buffer t0 t1 t2 t3 t4 0 0 0 start stop vdd 0 tap_mux
+* held in reset, so it is a load on start and stop only
+xenable start stop 0 vdd en enb sample sign vdd 0 enable_gen
 
 .tran 2p 681n 0 40p
 
@@ -235,8 +234,11 @@ xload4 t4 vdd 0 tap_load
 .meas tran seg1_f15_ps param='segment1_f15*1e12'
 
 .meas tran delay_min_ns param='line_c0_lo*1e9'
-.meas tran delay_max_ns param='line_c7_hi*1e9'
-.meas tran coarse_overlap_ps param='1e12*min(min(min(min(min(min(line_c0_hi-line_c1_lo, line_c1_hi-line_c2_lo), line_c2_hi-line_c3_lo), line_c3_hi-line_c4_lo), line_c4_hi-line_c5_lo), line_c5_hi-line_c6_lo), line_c6_hi-line_c7_lo)'
+* an edge lost in the line pairs later pulses and reads as a delay of many ns, so a delay over 4 ns marks
+* the bench invalid, and the figures that need every state read -1, which fails their rows
+.meas tran lost_edges param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(line_c0_lo, line_c0_hi), line_c1_lo), line_c1_hi), line_c2_lo), line_c2_hi), line_c3_lo), line_c3_hi), line_c4_lo), line_c4_hi), line_c5_lo), line_c5_hi), line_c6_lo), line_c6_hi), line_c7_lo), line_c7_hi), segment1_f0), segment1_f1), segment1_f2), segment1_f3), segment1_f4), segment1_f5), segment1_f6), segment1_f7), segment1_f8), segment1_f9), segment1_f10), segment1_f11), segment1_f12), segment1_f13), segment1_f14), segment1_f15) > 4e-9 ? 1 : 0'
+.meas tran delay_max_ns param='lost_edges > 0.5 ? -1 : line_c7_hi*1e9'
+.meas tran coarse_overlap_ps param='lost_edges > 0.5 ? -1 : 1e12*min(min(min(min(min(min(line_c0_hi-line_c1_lo, line_c1_hi-line_c2_lo), line_c2_hi-line_c3_lo), line_c3_hi-line_c4_lo), line_c4_hi-line_c5_lo), line_c5_hi-line_c6_lo), line_c6_hi-line_c7_lo)'
 .meas tran fine_step_min_ps param='1e12*min(min(min(min(min(min(min(min(min(min(min(min(min(min(segment1_f1-segment1_f0, segment1_f2-segment1_f1), segment1_f3-segment1_f2), segment1_f4-segment1_f3), segment1_f5-segment1_f4), segment1_f6-segment1_f5), segment1_f7-segment1_f6), segment1_f8-segment1_f7), segment1_f9-segment1_f8), segment1_f10-segment1_f9), segment1_f11-segment1_f10), segment1_f12-segment1_f11), segment1_f13-segment1_f12), segment1_f14-segment1_f13), segment1_f15-segment1_f14)'
 
 .end

@@ -3,6 +3,8 @@
 import spicerun
 
 STEPS_PER_PERIOD = 42
+# past this the line bench has paired an edge with a later pulse
+MAX_LINE_PS = 4000.0
 
 
 class Line:
@@ -14,6 +16,8 @@ class Line:
             high = [values[f"d_c{code}_hi_ps"] for code in range(8)]
         except KeyError as missing:
             raise spicerun.SimulationError(f"the line fit printed no {missing}") from None
+        if max(low + high) > MAX_LINE_PS:
+            raise spicerun.SimulationError(f"the line fit has a delay over {MAX_LINE_PS:.0f} ps, so the line lost an edge")
         self.low, self.high = low, high
         self.dc = (low[7] - low[0]) / 7
         self.df = sum(h - l for h, l in zip(high, low)) / (8 * 15)

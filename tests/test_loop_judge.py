@@ -65,3 +65,10 @@ def test_line_fit_refuses_missing_points():
     del values["d_c5_hi_ps"]
     with pytest.raises(spicerun.SimulationError):
         fits.Line(values)
+
+
+def test_line_fit_refuses_lost_edges():
+    values = line_values(700, 1000)
+    values["d_c7_hi_ps"] = 43650
+    with pytest.raises(spicerun.SimulationError):
+        fits.Line(values)
