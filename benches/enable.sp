@@ -1,5 +1,6 @@
 tap select and enable generator, development bench
 .param per=2n tc=0.3n dt=50p d1=250p d2=500p d3=750p stopon=1 b0=0 b1=0 b2=0
+.include circuits/tdc.spice
 
 vsup vdd 0 {vdd}
 vsupmux vddmux 0 {vdd}
@@ -33,16 +34,10 @@ cstart start 0 2f $ wire estimate, mux to enable generator
 cstop stop 0 2f $ wire estimate, mux to enable generator
 xgen start stop req rst en enb sample sign vddgen vss enable_gen
 
-* ring enable inputs, seven stages of about 20 fF on each of en and enb
-xlen vss en vss vss sg13_lv_nmos w=80u l=0.13u ad=23.2p as=23.2p pd=160.58u ps=160.58u $ seven stages of about 20 fF, nmos gate area
-xlenb vdd enb vdd vdd sg13_lv_pmos w=96u l=0.13u ad=27.84p as=27.84p pd=192.58u ps=192.58u $ seven stages of about 20 fF, pmos gate area
-cen en 0 20f $ wire estimate, ring enable route
-cenb enb 0 20f $ wire estimate, ring enable route
-
-* readout clock, 21 state latches
-xlsn vss sample vss vss sg13_lv_nmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 21 latch clock nmos
-xlsp vdd sample vdd vdd sg13_lv_pmos w=24u l=0.13u ad=6.96p as=6.96p pd=48.58u ps=48.58u $ 21 latch clock pmos
-csample sample 0 15f $ wire estimate, readout clock route
+* ring and readout on en, enb and sample
+xtdc en enb rst sample rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd vss tdc
+cen en 0 10f $ wire estimate, ring enable route
+cenb enb 0 10f $ wire estimate, ring enable route
 
 * logic input on sign
 xlgn signload sign vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ logic input
@@ -54,14 +49,14 @@ set starttap = ( ck0b t0 t1 t2 t3 t3 ck0b ck0b )
 set stoptap = ( t4 t1 t2 t3 t4 ck0b t4 t4 )
 
 * case lists: label, period, dt, stop present, select code, segment delays (0 for an eighth of the period)
-set label = ( m900 m300 m50 m10 z p10 p50 p300 p900 cap m100 p100 m150 p150 mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7 f400m f400p f400cap f600m f600p f600cap )
-set period = ( 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2.5n 2.5n 2.5n 1.6667n 1.6667n 1.6667n )
-set delta = ( -900p -300p -50p -10p 0 10p 50p 300p 900p 0 -100p 100p -150p 150p 200p 200p 200p 200p 200p 200p 200p 200p -1125p 1125p 0 -750p 750p 0 )
-set present = ( 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 0 )
-set code = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 3 4 5 6 7 0 0 0 0 0 0 )
-set custom = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 )
+set label = ( m900 m300 m50 m10 z p10 p50 p300 p900 cap m100 p100 m150 p150 mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7 f400m f400p f400cap f600m f600p f600cap m5 p5 m20 p20 m30 p30 )
+set period = ( 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2.5n 2.5n 2.5n 1.6667n 1.6667n 1.6667n 2n 2n 2n 2n 2n 2n )
+set delta = ( -900p -300p -50p -10p 0 10p 50p 300p 900p 0 -100p 100p -150p 150p 200p 200p 200p 200p 200p 200p 200p 200p -1125p 1125p 0 -750p 750p 0 -5p 5p -20p 20p -30p 30p )
+set present = ( 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 0 1 1 1 1 1 1 )
+set code = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 3 4 5 6 7 0 0 0 0 0 0 0 0 0 0 0 0 )
+set custom = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 )
 * expected widths of the select runs, taps at 180, 420 and 700 ps and the line end at 1200 ps
-set expect = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 200 180 240 280 500 300 200 200 0 0 0 0 0 0 )
+set expect = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 200 180 240 280 500 300 200 200 0 0 0 0 0 0 0 0 0 0 0 0 )
 
 set worstmode = 0
 set worstmux = 0

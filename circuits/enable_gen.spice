@@ -20,8 +20,8 @@ xsa3 startready disarm vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.
 xsa4 startwait startready vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ clear, sets the cap delay
 xsa5 startwait start startn vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ fast discharge, the measured edge
 xsa6 startn startready vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ fast discharge, the measured edge
-xsa7 startseen startwait vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ strong rise for the enable gate
-xsa8 startseen startwait vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ strong rise for the enable gate
+xsa7 startseen startwait vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ strong rise for the enable gate
+xsa8 startseen startwait vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ strong rise for the enable gate
 
 * stop edge flop
 xpa1 stopp1 stop vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u  $ as the start flop
@@ -30,26 +30,28 @@ xpa3 stopready disarm vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.5
 xpa4 stopwait stopready vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ as the start flop
 xpa5 stopwait stop stopn vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ as the start flop
 xpa6 stopn stopready vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ as the start flop
-xpa7 stopseen stopwait vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ as the start flop
-xpa8 stopseen stopwait vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ as the start flop
+xpa7 stopseen stopwait vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ as the start flop
+xpa8 stopseen stopwait vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ as the start flop
 
-* both seen
-* The nmos stack is split in two legs of opposite order, so either edge coming second sees the
-* same stack.
-xbo1 bothn1 startseen vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ half of a symmetric stack
-xbo2 bothb stopseen bothn1 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ half of a symmetric stack
-xbo3 bothn2 stopseen vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ half of a symmetric stack
-xbo4 bothb startseen bothn2 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ half of a symmetric stack
-xbo5 bothb startseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ pull-up after clear, not timing
-xbo6 bothb stopseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ pull-up after clear, not timing
+* both seen, delayed by toff
+* The two inverters after the nand make en end a fixed delay after the second edge, so en is
+* never narrower than that delay and small time differences still reach the ring.
+xbo1 bothn1 startseen vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ nand of both edges
+xbo2 bothb stopseen bothn1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ nand of both edges
+xbo3 bothb startseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ pull-up after clear, not timing
+xbo4 bothb stopseen vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ pull-up after clear, not timing
+xbd1 both bothb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ toff delay, not timing after clear
+xbd2 both bothb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u  $ narrow, sets toff
+xbd3 bothlate both vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u  $ toff delay, sharp edge into the enable gate
+xbd4 bothlate both vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ not timing after clear
 
 * enable, one edge seen and not both
-xeg1 enablex startseen enablen1 vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ first edge, parallel pair
-xeg2 enablex stopseen enablen1 vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ first edge, parallel pair
-xeg3 enablen1 bothb vss vss sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u  $ series with the pair
-xeg4 enablex bothb vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u  $ second edge
-xeg5 enablep1 startseen vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ pull-up at the cap
-xeg6 enablex stopseen enablep1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ pull-up at the cap
+xeg1 enablex startseen enablen1 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ first edge, parallel pair
+xeg2 enablex stopseen enablen1 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ first edge, parallel pair
+xeg3 enablen1 bothlate vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ series with the pair
+xeg4 enablex bothlate vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u  $ second edge
+xeg5 enablep1 startseen vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u  $ pull-up at the cap
+xeg6 enablex stopseen enablep1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u  $ pull-up at the cap
 
 * mutual exclusion of the two edges
 xmx1 grantstart startseen grantn1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u  $ symmetric pair, sized for matching
@@ -78,17 +80,17 @@ xsl6 signb sign vdd vdd sg13_lv_pmos w=0.15u l=0.4u ad=0.0435p as=0.0435p pd=0.8
 * drivers
 * en goes through an inverter where enb goes through a transmission gate, so both outputs
 * switch two stages after enablemid.
-xdr1 enablemid enablex vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ fanout of three into the split
-xdr2 enablemid enablex vdd vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ fanout of three, rise as fast as the fall
-xdr3 enablelow enablemid vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ drives the en output stage
-xdr4 enablelow enablemid vdd vdd sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u  $ drives the en output stage
-xdr5 enablemid vdd enablegate vss sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u  $ always on, matches the en inverter, wide nmos for the fall
-xdr6 enablemid vss enablegate vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ always on, narrow pmos slows the rise to match
-xdr7 en enablelow vss vss sg13_lv_nmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u  $ seven ring stages and wire
-xdr8 en enablelow vdd vdd sg13_lv_pmos w=28u l=0.13u ad=8.12p as=8.12p pd=56.58u ps=56.58u  $ seven ring stages and wire
-xdr9 enb enablegate vss vss sg13_lv_nmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u  $ seven ring stages and wire
-xdr10 enb enablegate vdd vdd sg13_lv_pmos w=28u l=0.13u ad=8.12p as=8.12p pd=56.58u ps=56.58u  $ seven ring stages and wire
-xsp1 sample en vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ readout clock load
-xsp2 sample en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ readout clock load
+xdr1 enablemid enablex vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ drives the split
+xdr2 enablemid enablex vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u  $ drives the split
+xdr3 enablelow enablemid vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ drives the en output stage
+xdr4 enablelow enablemid vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u  $ drives the en output stage
+xdr5 enablemid vdd enablegate vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ always on, matches the en inverter
+xdr6 enablemid vss enablegate vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u  $ always on, wide pmos for the rise, matched at 300 ps
+xdr7 en enablelow vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ seven ring stages and wire
+xdr8 en enablelow vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u  $ seven ring stages and wire
+xdr9 enb enablegate vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ seven ring stages and wire
+xdr10 enb enablegate vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.305p as=1.305p pd=9.58u ps=9.58u  $ seven ring stages and wire
+xsp1 sample en vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ readout clock, 21 latch gates
+xsp2 sample en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u  $ readout clock, 21 latch gates
 
 .ends

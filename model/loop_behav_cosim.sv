@@ -17,6 +17,7 @@ module loop_behav_cosim #(parameter real step_ps = 20.0) (
     logic [9:0]  acc;
     logic [2:0]  preset_coarse;
     logic [9:0]  preset_acc;
+    logic [5:0]  zero_count;
     integer      value;
 
     assign {sign, sample, en, rst, t2, ck0} = din;
@@ -24,8 +25,10 @@ module loop_behav_cosim #(parameter real step_ps = 20.0) (
     initial begin
         preset_coarse = 3'd3;
         preset_acc    = 10'd512;
+        zero_count    = 6'd0;
         if ($value$plusargs("coarse=%d", value)) preset_coarse = value;
         if ($value$plusargs("acc=%d", value))    preset_acc    = value;
+        if ($value$plusargs("zero=%d", value))   zero_count    = value;
     end
 
     div4_behav divider (
@@ -38,7 +41,7 @@ module loop_behav_cosim #(parameter real step_ps = 20.0) (
 
     dll_ctrl control (
         .clk(clk_logic), .rst(rst),
-        .preset_coarse(preset_coarse), .preset_acc(preset_acc),
+        .preset_coarse(preset_coarse), .preset_acc(preset_acc), .zero_count(zero_count),
         .tdc_q(q), .tdc_n(n), .tdc_m(m), .tdc_sign(sign),
         .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3),
         .sel(sel), .ring_rst(ring_rst), .locked(locked), .lost(lost), .acc(acc)

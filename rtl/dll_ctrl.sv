@@ -5,6 +5,7 @@ module dll_ctrl (
     input  logic        rst,
     input  logic [2:0]  preset_coarse,
     input  logic [9:0]  preset_acc,
+    input  logic [5:0]  zero_count,
     input  logic [20:0] tdc_q,
     input  logic [3:0]  tdc_n,
     input  logic [3:0]  tdc_m,
@@ -29,7 +30,7 @@ module dll_ctrl (
     logic [3:0]         n, m;
     logic               sign;
     logic               sampled, primed, lock_reading;
-    logic [9:0]         position, previous, count;
+    logic [9:0]         position, previous, count, excess;
     logic [10:0]        difference;
     logic signed [10:0] reading;
     logic               update;
@@ -91,7 +92,9 @@ module dll_ctrl (
     // the ring only runs forward, so the count is the phase advance modulo the ring's states
     assign difference = {1'b0, position} - {1'b0, previous};
     assign count = difference[10] ? difference[9:0] + RING_STATES : difference[9:0];
-    assign reading = sign ? $signed({1'b0, count}) : -$signed({1'b0, count});
+    // the enable runs a fixed time past the second edge, so an enable at zero difference still counts zero_count
+    assign excess  = count > 10'(zero_count) ? count - 10'(zero_count) : 10'd0;
+    assign reading = sign ? $signed({1'b0, excess}) : -$signed({1'b0, excess});
 
     // the first sample after reset has no previous position
     assign update = primed;

@@ -54,3 +54,12 @@ def tdc_step(corner):
     if "ring_period_ps" not in values:
         raise spicerun.SimulationError("the ring fit printed no ring_period_ps")
     return values["ring_period_ps"] / STEPS_PER_PERIOD, cpu
+
+
+def zero_count(corner, step_ps):
+    """Counts that an enable at zero time difference adds to every reading: its width over the step, rounded."""
+    text, cpu = spicerun.run(corner, "detector_fit", spicerun.bench_body(spicerun.ROOT / "benches/detector_fit.sp"))
+    values = spicerun.figures(text)
+    if "en_zero_ps" not in values:
+        raise spicerun.SimulationError("the detector fit printed no en_zero_ps")
+    return max(0, min(63, round(values["en_zero_ps"] / step_ps))), values["en_zero_ps"], cpu

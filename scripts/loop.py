@@ -43,7 +43,7 @@ def input_source(vdd):
     ])
 
 
-def settling_deck(corner, line, coarse, acc, vvp):
+def settling_deck(corner, line, coarse, acc, zero, vvp):
     params = line.segment_params(coarse)
     segment_params = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     taps = ["ck0", "t1", "t2", "t3", "t4"]
@@ -71,7 +71,7 @@ def settling_deck(corner, line, coarse, acc, vvp):
         f"abridge_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}"] delay=1e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}" "+zero={zero}"] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
         *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "clk_logic", *[f"acc{bit}" for bit in range(10)])],
@@ -110,13 +110,15 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu = fits.line(corner)
     step, ring_cpu = fits.tdc_step(corner)
+    zero, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2)
     start_fine = fine + START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
     acc = max(0, min(1023, round(start_fine * 64)))
     vvp = build_logic(corner, step)
-    _, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, coarse, acc, vvp), minutes=40)
+    _, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, coarse, acc, zero, vvp), minutes=40)
     figures = judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd)
-    figures |= {"step_ps": step, "coarse": coarse, "start_acc": acc, "fit_cpu_min": line_cpu + ring_cpu,
+    figures |= {"step_ps": step, "zero_count": zero, "en_zero_ps": zero_width, "coarse": coarse, "start_acc": acc,
+                "fit_cpu_min": line_cpu + ring_cpu + zero_cpu,
                 "settling_cpu_min": settle_cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -45,11 +45,12 @@ def main():
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     line, _ = fits.line(corner)
     step, _ = fits.tdc_step(corner)
+    zero, _, _ = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(loop.PERIOD_PS / 2)
     start_fine = fine + loop.START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
     acc = max(0, min(1023, round(start_fine * 64)))
     vvp = ref10.build_logic(corner)
-    deck = ref10.whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
+    deck = ref10.whole_deck(corner, coarse, acc, zero, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
     try:
         _, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
         figures = loop.judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd, "xdut.ck0", "xdut.t4")

@@ -34,7 +34,7 @@ def build_logic(corner):
     return vvp
 
 
-def whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=None):
+def whole_deck(corner, coarse, acc, zero, vvp, stop_ns=STOP_NS, waves=None):
     fine = [f"f{segment}{bit}" for segment in range(4) for bit in range(4)]
     q = [f"q{bit}" for bit in range(21)]
     counters = [f"n{bit}" for bit in range(4)] + [f"m{bit}" for bit in range(4)]
@@ -59,7 +59,7 @@ def whole_deck(corner, coarse, acc, vvp, stop_ns=STOP_NS, waves=None):
         f"abridge_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}"] delay=1e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}" "+zero={zero}"] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
         *[f"rload_{name} {name} 0 1meg" for name in ("locked", *[f"acc{bit}" for bit in range(ACC_BITS)])],
@@ -117,10 +117,11 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu = fits.line(corner)
     step, ring_cpu = fits.tdc_step(corner)
+    zero, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2 - PRESET_STEPS * step)
     acc = max(0, min(1023, round(fine * 64)))
     vvp = build_logic(corner)
-    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, coarse, acc, vvp), minutes=55)
+    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, coarse, acc, zero, vvp), minutes=55)
     values = spicerun.figures(text)
     if "power_mw" not in values:
         raise spicerun.SimulationError("the whole deck printed no power_mw")
@@ -135,7 +136,9 @@ def main():
         "sign_ok": int(sum(read) * PRESET_STEPS > 0),
         "power_mw": values["power_mw"],
         "step_ps": step,
-        "fit_cpu_min": line_cpu + ring_cpu,
+        "zero_count": zero,
+        "en_zero_ps": zero_width,
+        "fit_cpu_min": line_cpu + ring_cpu + zero_cpu,
         "run_cpu_min": run_cpu,
     }
     for name, value in figures.items():

@@ -34,3 +34,32 @@ reads correctly and -800 ps does not. Faster arm devices gained only 40 ps and w
 In the bench, the bisection for the sign flip first set its bounds from a vector of the previous plot. After
 the next transient that vector was gone, and the bounds came up empty. The bounds are now copied to strings
 before each run.
+
+The 160 fF enable load of the first bench was far above the real one. The ring puts about 7 fF on en and
+11 fF on enb, and the bench now loads en, enb and sample with the ring and readout themselves plus 10 fF of
+wire on each enable. On that load the first-cut drivers (12/28 um outputs behind 4/10 um predrivers) still
+lost every pulse under about 60 ps at typ, with en peaking at 2 % of vdd for a dt of 50 ps, because the
+predrivers were loaded by 40 um of output gate. The outputs are now 2/4.5 um.
+
+Smaller drivers alone did not close the gap. Each stage here takes 40 to 50 ps at typ, and a pulse of
+90 ps at enablex died in three stages (dt of 50 ps, 2.5/6 um outputs). An enable gate built on the wait
+nodes, with the first edge through a two-high pmos stack and both-seen as a nor, took 100 ps to rise and
+was dropped as well.
+
+en now ends a fixed delay (toff) after the second edge. Two inverters after the both-seen nand feed the
+enable gate, so en is at least toff wide and no time difference is lost in the drivers. The narrow pmos
+of the first inverter sets toff, about 146 ps at typ for a dt of 0, and the logic must subtract it. To
+stay within 70 devices the nand lost its split stack, and a stop-first dt reads 6 to 9 ps wider than the
+same start-first dt at typ.
+
+Near zero the width still grows slower than dt. At typ it moves by less than 5 ps up to a dt of 10 ps and
+by 6 to 11 ps at 20 ps. A second edge that comes within about 50 ps helps the first one pull enablex
+down, so en rises up to 10 ps earlier, and the end of en moved 15 ps for the first 20 ps of dt.
+Wider seen inverters (2/6 um) and a 5 um parallel pair changed neither. The width grows by one TDC step
+over its value at a dt of 0 only at a dt of about 30 ps at typ, 45 to 50 ps at slow and 17 to 22 ps at
+fast, so about 1.5 steps of dead zone remain, and at +5 and +10 ps the width is up to 1 ps below its
+value at 0 (typ and slow).
+
+The bench with the ring and readout as load has no operating point at slow and -40 C: gmin and source
+stepping both fail and the transient does not start. Which block keeps the solver from converging has not
+been found, so the enable generator is unverified at that corner, and at fast with 125 C and 1.14 V.

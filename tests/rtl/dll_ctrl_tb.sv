@@ -10,6 +10,7 @@ module dll_ctrl_tb;
     logic               rst = 1'b0;
     logic [2:0]         preset_coarse = 3'd3;
     logic [9:0]         preset_acc = 10'd512;
+    logic [5:0]         zero_count = 6'd0;
     logic [20:0]        tdc_q = '0;
     logic [3:0]         tdc_n = '0;
     logic [3:0]         tdc_m = '0;
@@ -27,7 +28,7 @@ module dll_ctrl_tb;
     int                 failed = 0;
 
     dll_ctrl dut (
-        .clk(clk), .rst(rst), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
+        .clk(clk), .rst(rst), .preset_coarse(preset_coarse), .preset_acc(preset_acc), .zero_count(zero_count),
         .tdc_q(tdc_q), .tdc_n(tdc_n), .tdc_m(tdc_m), .tdc_sign(tdc_sign),
         .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3),
         .sel(sel), .ring_rst(ring_rst), .locked(locked), .lost(lost), .acc(acc)
@@ -83,6 +84,7 @@ module dll_ctrl_tb;
     // One logic cycle: the ring advances, the state is registered, and the reading registered one cycle earlier
     // updates the integrator by 4 LSBs a step (2 for a count of 0). The first sample after reset has no update.
     task automatic cycle(input int advance, input logic early);
+        int excess;
         @(negedge clk);
         phase = (phase + advance) % RING_STATES;
         encode(phase, tdc_q, tdc_n, tdc_m);
@@ -90,7 +92,8 @@ module dll_ctrl_tb;
         @(posedge clk);
         #1000;
         if (samples >= 2) begin
-            expected += pending == 0 ? (pending_early ? 2 : -2) : (pending_early ? 4 : -4) * pending;
+            excess = pending > zero_count ? pending - zero_count : 0;
+            expected += excess == 0 ? (pending_early ? 2 : -2) : (pending_early ? 4 : -4) * excess;
             expected = expected < 0 ? 0 : expected > 1023 ? 1023 : expected;
         end
         check($sformatf("integrator, sample %0d after reset", samples + 1), acc, expected);
@@ -167,6 +170,17 @@ module dll_ctrl_tb;
         check("second edge, coarse preset", coarse, 5);
         check("second edge, integrator preset", acc, 600);
         check("second edge, fine codes preset", {fine3, fine2, fine1, fine0}, {4'd9, 4'd9, 4'd10, 4'd9});
+
+        // the zero-difference count comes off every reading: 7 reads as 2 steps, 3 as a sign alone
+        zero_count = 6'd5;
+        reset_with(3, 512);
+        cycle(40, 1'b1);
+        cycle(7, 1'b1);
+        cycle(7, 1'b0);
+        cycle(3, 1'b1);
+        cycle(5, 1'b0);
+        cycle(9, 1'b1);
+        zero_count = 6'd0;
 
         // first sample skipped, then 5 steps across the wrap from 668 to 1
         reset_with(3, 512);

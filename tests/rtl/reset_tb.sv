@@ -18,7 +18,7 @@ module reset_tb;
     int          failed = 0;
 
     dll_ctrl dut (
-        .clk(clk), .rst(rst), .preset_coarse(3'd3), .preset_acc(10'd512),
+        .clk(clk), .rst(rst), .preset_coarse(3'd3), .preset_acc(10'd512), .zero_count(6'd5),
         .tdc_q(tdc_q), .tdc_n(tdc_n), .tdc_m(tdc_m), .tdc_sign(tdc_sign),
         .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3),
         .sel(sel), .ring_rst(ring_rst), .locked(locked), .lost(lost), .acc(acc)
