@@ -16,7 +16,7 @@ rt1 t1src t1 50
 rt2 t2src t2 50
 rt3 t3src t3 50
 rt4 t4src t4 50
-vreq reqsrc 0 PULSE(0 {vdd} {tc+per/4} 40p 40p {per-40p} {20*per})
+vreq reqsrc 0 PULSE(0 {vdd} {tc+per/4} 40p 40p {per-40p} {4*per})
 rreq reqsrc req 50
 vrst rst 0 PWL(0 {vdd} 0.15n {vdd} 0.19n 0)
 
@@ -28,9 +28,18 @@ cen en 0 10f $ wire estimate, ring enable route
 cenb enb 0 10f $ wire estimate, ring enable route
 xtdc en enb rst sample rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc
 
-* line end exactly half a period after ck0, so start and stop rise together
-.tran 2p 4.9n 0 10p
-.meas tran ton when v(en)={vdd/2} rise=1 from=1.5n
-.meas tran toff when v(en)={vdd/2} fall=1 from=1.5n
+* line end exactly half a period after ck0, so start and stop rise together; the first enable after reset
+* flushes the sub-delay lines, so the second is measured
+.tran 2p 12.9n 0 10p
+.meas tran ton when v(en)={vdd/2} rise=1 from=9.5n
+.meas tran toff when v(en)={vdd/2} fall=1 from=9.5n
 .meas tran en_zero_ps param='(toff - ton)*1e12'
+
+* ring taps for the count of the same enable
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata taps.txt v(en) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20)
+.endc
 .end

@@ -77,14 +77,15 @@ pending list (signoff/pending).
      - serious
      - Trim room at both ends: segment delay at the lowest codes at most 184 ps at slow, at the highest codes
        at least 326 ps at fast.
-     - Project rows trim_room_low and trim_room_high on the line bench. The mismatched 600 MHz case of the
-       logic bench is not built yet.
+     - Project rows trim_room_low (slow) and trim_room_high (fast) on the line bench. The mismatched 600 MHz
+       case of the logic bench is not built yet.
    * - 11
      - Codes retimed on the segment's input edge switch while that edge is still inside the segment, so a
        capacitor or tap can switch under a moving edge.
      - serious
      - The retiming flip-flops of each segment are clocked from its own output, after the edge has left.
-     - Segment circuit. The transistor check of every output edge across a code step is listed as pending.
+     - Segment circuit: its code latches open on a pulse made from its own output rising edge. The transistor
+       check of every output edge across a code step is not built yet.
    * - 12
      - Multi-bit codes reach the segment flip-flops with no capture window that is safe at every corner and
        frequency, so a step from 0111 to 1000 can be taken as 1111 or 0000 for one cycle.

@@ -1,5 +1,6 @@
 """Block fits at the corner, shared by the loop and ref10 benches: line delay against codes, and the TDC step."""
 
+import edges
 import spicerun
 
 STEPS_PER_PERIOD = 42
@@ -57,9 +58,25 @@ def tdc_step(corner):
 
 
 def zero_count(corner, step_ps):
-    """Counts that an enable at zero time difference adds to every reading: its width over the step, rounded."""
+    """Counts of an enable at zero time difference: (behavioural TDC, transistor TDC, enable width in ps, CPU).
+
+    The behavioural TDC counts the enable width over the step. The transistor ring loses time while its
+    enables turn on and off, so its count is taken from the taps: every state change toggles exactly one tap.
+    """
     text, cpu = spicerun.run(corner, "detector_fit", spicerun.bench_body(spicerun.ROOT / "benches/detector_fit.sp"))
     values = spicerun.figures(text)
     if "en_zero_ps" not in values:
         raise spicerun.SimulationError("the detector fit printed no en_zero_ps")
-    return max(0, min(63, round(values["en_zero_ps"] / step_ps))), values["en_zero_ps"], cpu
+    table = edges.read_table(corner.folder / "taps.txt")
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    enable = edges.crossings(ps, edges.column(table, "en"), corner.vdd / 2)
+    if not enable:
+        raise spicerun.SimulationError("the detector fit made no enable pulse")
+    start, stop = enable[-1] - 50, enable[-1] + values["en_zero_ps"] + 300
+    toggles = 0
+    for tap in range(21):
+        wave = edges.column(table, f"xtdc.tap{tap}")
+        for rising in (True, False):
+            toggles += sum(1 for edge in edges.crossings(ps, wave, corner.vdd / 2, rising) if start < edge < stop)
+    behavioural = max(0, min(63, round(values["en_zero_ps"] / step_ps)))
+    return behavioural, max(0, min(63, toggles)), values["en_zero_ps"], cpu

@@ -110,7 +110,7 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu = fits.line(corner)
     step, ring_cpu = fits.tdc_step(corner)
-    zero, zero_width, zero_cpu = fits.zero_count(corner, step)
+    zero, _, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2)
     start_fine = fine + START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
     acc = max(0, min(1023, round(start_fine * 64)))

@@ -45,7 +45,7 @@ def main():
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     line, _ = fits.line(corner)
     step, _ = fits.tdc_step(corner)
-    zero, _, _ = fits.zero_count(corner, step)
+    _, zero, _, _ = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(loop.PERIOD_PS / 2)
     start_fine = fine + loop.START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
     acc = max(0, min(1023, round(start_fine * 64)))

@@ -117,7 +117,7 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu = fits.line(corner)
     step, ring_cpu = fits.tdc_step(corner)
-    zero, zero_width, zero_cpu = fits.zero_count(corner, step)
+    _, zero, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2 - PRESET_STEPS * step)
     acc = max(0, min(1023, round(fine * 64)))
     vvp = build_logic(corner)
