@@ -28,7 +28,38 @@ ck0 ──► div4 ─┴── clk_logic ────────────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/ottaro.toml` on a clean clone (the CI verification
+run of 2026-12-20), on schematics with junction areas and estimated wire loads; no block is drawn yet, and no
+figure comes from a model. The settling run has rx, tap_mux and enable_gen as transistors and the segments, TDC
+and divider as behavioural blocks fitted at the corner; ref10 is the whole transistor deck with the logic
+co-simulated. A dash marks a corner at which the specification holds no row. The line bench reads -1 where the
+line lost an edge (slow, top codes), which fails those rows. Rows that are not met, and the rows, cells and
+faults not built yet, are listed with their reasons in signoff/pending.
+
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| delay_min | ≤ 0.83 ns | 0.4926 | 0.7037 | 0.3568 | line bench, schematic |
+| delay_max | ≥ 1.25 ns | 1.937 | -1 | 1.378 | line bench, schematic |
+| coarse_overlap | ≥ 1 ps | 136.9 | -1 | 115.1 | line bench, schematic |
+| fine_monotonic | ≥ 0.5 ps | 4.69 | 6.039 | 2.929 | line bench, schematic |
+| lock_typ | ≥ 1 | 1 | – | – | loop bench, settling run, schematic |
+| lock_corners | ≥ 1 | 1 | not run (line fit stops) | 1 | loop bench, settling run, schematic |
+| static_error | ≤ 20 ps | 29.5 | not run (line fit stops) | 21.1 | loop bench, settling run, schematic |
+| ref_count | ≤ 1 steps | 0.23 | not run (line fit stops) | operating point failed | ref10 bench, whole transistor deck |
+| ref_sign | ≥ 1 | 1 | not run (line fit stops) | operating point failed | ref10 bench, whole transistor deck |
+| power | ≤ 5 mW | 2.781 | – | – | ref10 bench, whole transistor deck |
+| duty | ≤ 0.75 % | 0.07865 | 0.05605 | 0.0663 | spine bench, schematic |
+| duty_mismatch | ≤ 0.75 % | 0.1129 to 0.2125 (10 samples) | – | – | spine bench, schematic |
+| tdc_step | ≤ 35 ps | – | 32.95 | – | tdc bench, schematic |
+| tdc_inl | ≤ 1.5 steps | – | 2.731 | – | tdc bench, schematic |
+| logic_reset | ≤ 0 | 0 | – | – | logic bench, Icarus |
+| trim_room_low | ≤ 0.736 ns | – | 0.7037 | – | line bench, schematic |
+| trim_room_high | ≥ 1.304 ns | – | – | 1.378 | line bench, schematic |
+| line_edges | ≤ 0 | 0 | 1 | 0 | line bench, schematic |
+
+The whole IP (dll_top) holds 958 transistors, 30 cap_cmim and 3 rppd (`python3 scripts/device_count.py`). At
+typ and 500 MHz the ten-update run draws 2.78 mW from the analog supply, spine and lane loads included. CPU
+minutes of the loop and ref10 runs at each corner are in runs/cpu.md.
 
 ## Blocks
 
