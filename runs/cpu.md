@@ -10,7 +10,7 @@ ring and the detector at zero difference, run inside each bench at its corner.
 | loop | fast | 15.2 | 15.2 (settling, 900 ns) | locked, static error 21.1 ps |
 | loop | slow | stopped | not run | the line fit saw lost edges at the top codes |
 | ref10 | typ | 14.5 | 12.6 (whole deck, 134 ns) | count error 0.23 steps, sign right, 2.78 mW |
-| ref10 | fast | 14.5 or so | failed | the whole deck's operating point failed at -40 C |
+| ref10 | fast | not printed | failed | the whole deck's operating point failed at -40 C, before the figures were printed |
 | ref10 | slow | stopped | not run | the line fit saw lost edges at the top codes |
 
 The whole sign-off took about 33 minutes of wall time (spec check 1961 s, faults 20 s).
