@@ -73,10 +73,17 @@ def zero_count(corner, step_ps):
     if not enable:
         raise spicerun.SimulationError("the detector fit made no enable pulse")
     start, stop = enable[-1] - 50, enable[-1] + values["en_zero_ps"] + 300
-    toggles = 0
+    counted = tap_toggles(table, corner.vdd, start, stop)
+    behavioural = max(0, min(63, round(values["en_zero_ps"] / step_ps)))
+    return behavioural, max(0, min(63, counted)), values["en_zero_ps"], cpu
+
+
+def tap_toggles(table, vdd, start_ps, stop_ps):
+    """Crossings of half supply, either way, on the 21 ring taps between two times: one for each state change."""
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    total = 0
     for tap in range(21):
         wave = edges.column(table, f"xtdc.tap{tap}")
         for rising in (True, False):
-            toggles += sum(1 for edge in edges.crossings(ps, wave, corner.vdd / 2, rising) if start < edge < stop)
-    behavioural = max(0, min(63, round(values["en_zero_ps"] / step_ps)))
-    return behavioural, max(0, min(63, toggles)), values["en_zero_ps"], cpu
+            total += sum(1 for edge in edges.crossings(ps, wave, vdd / 2, rising) if start_ps < edge < stop_ps)
+    return total

@@ -1,5 +1,6 @@
 import pytest
 
+import edges
 import fits
 import loop
 import spicerun
@@ -72,3 +73,29 @@ def test_line_fit_refuses_lost_edges():
     values["d_c7_hi_ps"] = 43650
     with pytest.raises(spicerun.SimulationError):
         fits.Line(values)
+
+
+def tap_table(rises, falls, stop=1000.0, step=5.0):
+    """21 taps held low, except tap 3 with rising edges at rises and falling edges at falls (ps)."""
+    time = [t * step for t in range(int(stop / step))]
+    table = {"time": [t * 1e-12 for t in time]}
+    for tap in range(21):
+        table[f"v(xtdc.tap{tap})"] = [0.0] * len(time)
+    wave = table["v(xtdc.tap3)"]
+    for index, t in enumerate(time):
+        level = sum(1 for edge in rises if edge <= t) - sum(1 for edge in falls if edge <= t)
+        wave[index] = VDD if level > 0 else 0.0
+    return table
+
+
+def test_tap_toggles_count_both_edges_inside_the_window():
+    table = tap_table([102.5, 402.5], [252.5, 902.5])
+    assert fits.tap_toggles(table, VDD, 50, 500) == 3
+    assert fits.tap_toggles(table, VDD, 300, 950) == 2
+
+
+def test_tap_toggles_need_every_tap():
+    table = tap_table([102.5], [252.5])
+    del table["v(xtdc.tap20)"]
+    with pytest.raises(edges.WaveformError):
+        fits.tap_toggles(table, VDD, 0, 500)
