@@ -37,7 +37,7 @@ def line_tuning():
     coarse_axis.set_xlabel("coarse code")
     coarse_axis.set_ylabel("line delay (ps)")
     coarse_axis.legend(fontsize=7)
-    fine = sorted(int(name[7:-3]) for name in values if re.fullmatch(r"seg1_f\d+_ps", name))
+    fine = sorted(int(name[6:-3]) for name in values if re.fullmatch(r"seg1_f\d+_ps", name))
     fine_axis.plot(fine, [values[f"seg1_f{code}_ps"] for code in fine], "o-")
     fine_axis.set_xlabel("fine code, segment 1")
     fine_axis.set_ylabel("segment delay (ps)")

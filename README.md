@@ -61,6 +61,11 @@ The whole IP (dll_top) holds 958 transistors, 30 cap_cmim and 3 rppd (`python3 s
 typ and 500 MHz the ten-update run draws 2.78 mW from the analog supply, spine and lane loads included. CPU
 minutes of the loop and ref10 runs at each corner are in runs/cpu.md.
 
+doc/plots/line_tuning.png (line bench, typ) and doc/plots/lock_transient.png (loop bench settling run, typ)
+were drawn by scripts/plots.py from the same verification run, on schematics. The lock transient shows the
+line end settling 20 to 30 ps late: about a step either side of zero reads as a sign alone, and the half steps
+walk that last stretch slowly.
+
 ## Blocks
 
 | block | file | content |
