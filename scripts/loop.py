@@ -4,7 +4,6 @@ The settling run has rx, tap_mux and enable_gen as transistors; the segments, TD
 fitted at the corner; the logic is co-simulated. It starts 60 to 100 ps from lock and runs until settled.
 """
 
-import subprocess
 import sys
 
 import edges
@@ -21,15 +20,9 @@ RING_INPUT_FF = 60.0
 
 
 def build_logic(corner, step_ps):
-    vvp = corner.folder / "loop.vvp"
-    sources = [spicerun.ROOT / name for name in
-               ("rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/lock_detect.sv", "rtl/dll_ctrl.sv",
-                "model/tdc_behav.sv", "model/div4_behav.sv", "model/loop_behav_cosim.sv")]
-    done = subprocess.run(["iverilog", "-g2012", f"-Ploop_behav_cosim.step_ps={step_ps:.4f}", "-o", str(vvp),
-                           *map(str, sources)], capture_output=True, text=True)
-    if done.returncode:
-        raise spicerun.SimulationError(f"iverilog: {done.stderr.strip()[:400]}")
-    return vvp
+    return spicerun.compile_logic(corner.folder, "loop.vvp",
+                                  ("model/tdc_behav.sv", "model/div4_behav.sv", "model/loop_behav_cosim.sv"),
+                                  (f"loop_behav_cosim.step_ps={step_ps:.4f}",))
 
 
 def input_source(vdd):

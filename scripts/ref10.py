@@ -4,7 +4,6 @@ The deck starts in lock with a preset error of about five TDC steps, the line en
 the integrator's change, and compared with the time error of the cycle that the detector measured.
 """
 
-import subprocess
 import sys
 
 import edges
@@ -24,14 +23,7 @@ WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" f
 
 
 def build_logic(corner):
-    vvp = corner.folder / "dll_ctrl.vvp"
-    sources = [spicerun.ROOT / name for name in
-               ("rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/lock_detect.sv", "rtl/dll_ctrl.sv",
-                "rtl/cosim/dll_ctrl_cosim.sv")]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], capture_output=True, text=True)
-    if done.returncode:
-        raise spicerun.SimulationError(f"iverilog: {done.stderr.strip()[:400]}")
-    return vvp
+    return spicerun.compile_logic(corner.folder, "dll_ctrl.vvp", ("rtl/cosim/dll_ctrl_cosim.sv",))
 
 
 def whole_deck(corner, coarse, acc, zero, vvp, stop_ns=STOP_NS, waves=None):

@@ -82,3 +82,17 @@ def run(corner, name, body, minutes=60):
     if done.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3]) or 'see ' + str(log)}")
     return text, cpu
+
+
+RTL = ("rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/lock_detect.sv", "rtl/dll_ctrl.sv")
+
+
+def compile_logic(folder, name, extra, parameters=()):
+    """The control logic and the given wrappers or models, compiled by Icarus for d_cosim."""
+    vvp = Path(folder) / name
+    sources = [str(ROOT / source) for source in (*RTL, *extra)]
+    done = subprocess.run(["iverilog", "-g2012", *(f"-P{item}" for item in parameters), "-o", str(vvp), *sources],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise SimulationError(f"iverilog: {done.stderr.strip()[:400]}")
+    return vvp
