@@ -29,9 +29,10 @@ def read_table(path):
             raise WaveformError(f"{path}:{number}: nan")
         for name, value in zip(names, values):
             columns[name].append(value)
+    # co-simulation writes a time stamp twice where an event lands on a time point, so only a step back fails
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not increase")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time steps back")
     return columns
 
 
@@ -72,3 +73,23 @@ def mean(values):
     if not values:
         raise WaveformError("nothing to average")
     return sum(values) / len(values)
+
+
+def settling_time(times, errors, settled):
+    """Time from the first sample until errors - settled first falls to 1/e of its first value, interpolated.
+
+    times and errors are one sample a cycle (for example line-end errors against their input edges), and
+    settled is the value the run settles to.
+    """
+    if len(times) != len(errors) or len(times) < 2:
+        raise WaveformError("too few samples for a settling time")
+    start = errors[0] - settled
+    if start == 0:
+        raise WaveformError("the run starts settled")
+    target = abs(start) / math.e
+    for index in range(1, len(errors)):
+        before, after = (errors[index - 1] - settled) / start, (errors[index] - settled) / start
+        if after <= 1 / math.e:
+            share = (before - 1 / math.e) / (before - after)
+            return times[index - 1] + share * (times[index] - times[index - 1]) - times[0]
+    raise WaveformError(f"the error never came within {target:.3g} of its settled value")

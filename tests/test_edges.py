@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import edges
@@ -72,13 +74,53 @@ def test_missing_table_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["time v(a)\n0 0\n1e-12\n2e-12 1\n", "time v(a)\n0 0\n1e-12 x\n2e-12 1\n",
-                                  "time v(a)\n0 0\n0 0.5\n2e-12 1\n", "time v(a)\n0 nan\n1e-12 1\n2e-12 1\n", ""])
+                                  "time v(a)\n0 0\n2e-12 0.5\n1e-12 1\n", "time v(a)\n0 nan\n1e-12 1\n2e-12 1\n", ""])
 def test_garbled_table_fails(tmp_path, text):
     with pytest.raises(edges.WaveformError):
         edges.read_table(write(tmp_path / "w.txt", text))
+
+
+def test_repeated_time_stamps_are_read(tmp_path):
+    table = edges.read_table(write(tmp_path / "w.txt", "time v(a)\n0 0\n1e-12 0\n1e-12 1.2\n2e-12 1.2\n"))
+    assert edges.column(table, "a") == [0, 0, 1.2, 1.2]
+    assert edges.crossings([t * 1e12 for t in table["time"]], edges.column(table, "a"), 0.6) == pytest.approx([1])
 
 
 def test_missing_column_fails(tmp_path):
     table = edges.read_table(write(tmp_path / "w.txt", "time v(a)\n0 0\n1e-12 0.5\n2e-12 1.2\n"))
     with pytest.raises(edges.WaveformError):
         edges.column(table, "b")
+
+
+def decay(tau, start, settled, cycles=400, period=2.0):
+    times = [period * k for k in range(cycles)]
+    return times, [settled + start * math.exp(-t / tau) for t in times]
+
+
+@pytest.mark.parametrize("tau", [65.0, 130.0, 260.0])
+def test_settling_time_of_an_exponential(tau):
+    times, errors = decay(tau, 80.0, 3.0)
+    assert edges.settling_time(times, errors, 3.0) == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_time_of_an_early_start():
+    times, errors = decay(130.0, -70.0, -2.0)
+    assert edges.settling_time(times, errors, -2.0) == pytest.approx(130.0, rel=0.01)
+
+
+def test_settling_time_counts_from_the_first_sample():
+    times, errors = decay(130.0, 80.0, 0.0)
+    shifted = [t + 500.0 for t in times]
+    assert edges.settling_time(shifted, errors, 0.0) == pytest.approx(130.0, rel=0.01)
+
+
+def test_run_that_never_settles_fails():
+    times, errors = decay(1e6, 80.0, 0.0)
+    with pytest.raises(edges.WaveformError):
+        edges.settling_time(times, errors, 0.0)
+
+
+@pytest.mark.parametrize("times, errors", [([], []), ([0.0], [5.0]), ([0.0, 2.0], [5.0])])
+def test_settling_time_of_too_few_samples_fails(times, errors):
+    with pytest.raises(edges.WaveformError):
+        edges.settling_time(times, errors, 0.0)
