@@ -1,7 +1,7 @@
 CONFIG := signoff/ottaro.toml
 CORNER ?= typ
 BENCHES := line tdc spine loop ref10 logic
-SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/dll_ctrl.sv
+SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv rtl/sequencer.sv rtl/registers.sv rtl/dll_ctrl.sv
 
 .PHONY: all test test-python test-rtl cosim signoff plots loop-full $(BENCHES)
 

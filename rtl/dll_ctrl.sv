@@ -3,9 +3,10 @@
 module dll_ctrl (
     input  logic        clk,
     input  logic        rst,
-    input  logic [2:0]  preset_coarse,
-    input  logic [9:0]  preset_acc,
-    input  logic [5:0]  zero_count,
+    input  logic [7:0]  reg_address,
+    input  logic [7:0]  reg_write_data,
+    input  logic        reg_write,
+    output logic [7:0]  reg_read_data,
     input  logic [20:0] tdc_q,
     input  logic [3:0]  tdc_n,
     input  logic [3:0]  tdc_m,
@@ -16,32 +17,49 @@ module dll_ctrl (
     output logic [3:0]  fine2,
     output logic [3:0]  fine3,
     output logic [2:0]  sel,
+    output logic        bypass,
     output logic        ring_rst,
     output logic        locked,
     output logic        lost,
-    output logic [9:0]  acc
+    output logic        search_failed,
+    output logic        trim_failed,
+    output logic [3:0]  state,
+    output logic [11:0] acc
 );
 
     localparam logic [9:0] RING_STATES = 10'd672;
+    localparam logic [2:0] MODE_SWAPPED = 3'd1;
 
     logic [1:0]         reset_sync;
     logic               clear, hold;
     logic [20:0]        q;
     logic [3:0]         n, m;
     logic               sign;
-    logic               sampled, primed, lock_reading;
-    logic [9:0]         position, previous, count, excess;
+    logic               sampled, primed;
+    logic [9:0]         position, previous, count;
     logic [10:0]        difference;
-    logic signed [10:0] reading;
-    logic               update;
-    logic [3:0][4:0]    trim;
+    logic [3:0]         mode, last_mode, reading_mode;
+    logic               reading_steady;
+    logic [24:0]        outputs, last_outputs;
+    logic [1:0]         age;
+    logic               accept;
+    logic signed [17:0] raw_error, lock_error, track_error;
+    logic [15:0]        count64;
+
+    logic               restart, start_tracking, orientation_enable, trim_enable, background_enable;
+    logic [2:0]         calibration_log2, preset_coarse;
+    logic [3:0]         background_log2, passes;
+    logic [11:0]        preset_acc;
+    logic [13:0]        zero, tail;
+    logic signed [13:0] orientation, setpoint;
+    logic               filter_load, track_update, detector_restart, detector_locked, detector_loss;
+    logic [11:0]        filter_preset;
+    logic [3:0][3:0]    trim, fine;
     logic [3:0][1:0]    rank;
-    logic [3:0][3:0]    fine;
     logic               end_of_range;
 
     // reset synchroniser
-    // clk_logic may be stopped while rst is high, so the codes leave reset one edge before the ring and load the
-    // presets on the edge that releases the ring.
+    // clk_logic may be stopped while rst is high, so the logic leaves reset one edge before the ring.
     always_ff @(posedge clk or posedge rst)
         if (rst)
             reset_sync <= 2'b11;
@@ -52,39 +70,40 @@ module dll_ctrl (
     assign hold     = reset_sync[1];
     assign ring_rst = hold;
 
-    // lock mode, untrimmed
-    assign sel  = 3'd0;
-    assign trim = '0;
+    // readout sampling
+    // Each reading is tagged with the mode it was measured in. A block takes a reading only when no output
+    // changed on the two edges before it, because the line takes new codes within the cycle after they change.
+    assign mode = {bypass, sel};
+    assign outputs = {coarse, fine, sel, bypass, ring_rst};
+    assign accept = outputs == last_outputs && age == 2'd2;
 
-    // fraction LSBs go to segments 1, 3, 0, 2 in that order
-    assign rank = {2'd1, 2'd3, 2'd0, 2'd2};
-
-    always_ff @(posedge clk or posedge clear)
-        if (clear)
-            coarse <= 3'd0;
-        else if (hold)
-            coarse <= preset_coarse;
-
-    // measurement
     always_ff @(posedge clk or posedge clear)
         if (clear) begin
-            q            <= '0;
-            n            <= '0;
-            m            <= '0;
-            sign         <= 1'b0;
-            lock_reading <= 1'b0;
-            sampled      <= 1'b0;
-            primed       <= 1'b0;
-            previous     <= '0;
+            q              <= '0;
+            n              <= '0;
+            m              <= '0;
+            sign           <= 1'b0;
+            sampled        <= 1'b0;
+            primed         <= 1'b0;
+            previous       <= '0;
+            last_mode      <= '0;
+            reading_mode   <= '0;
+            reading_steady <= 1'b0;
+            last_outputs   <= '0;
+            age            <= 2'd0;
         end else begin
-            q            <= tdc_q;
-            n            <= tdc_n;
-            m            <= tdc_m;
-            sign         <= tdc_sign;
-            lock_reading <= sel == 3'd0 || sel[2:1] == 2'b11;
-            sampled      <= !hold;
-            primed       <= sampled;
-            previous     <= position;
+            q              <= tdc_q;
+            n              <= tdc_n;
+            m              <= tdc_m;
+            sign           <= tdc_sign;
+            sampled        <= !hold;
+            primed         <= sampled;
+            previous       <= position;
+            last_mode      <= mode;
+            reading_mode   <= mode;
+            reading_steady <= mode == last_mode;
+            last_outputs   <= outputs;
+            age            <= outputs != last_outputs ? 2'd1 : age == 2'd2 ? age : age + 2'd1;
         end
 
     tdc_decode decode (.q(q), .n(n), .m(m), .position(position));
@@ -92,24 +111,49 @@ module dll_ctrl (
     // the ring only runs forward, so the count is the phase advance modulo the ring's states
     assign difference = {1'b0, position} - {1'b0, previous};
     assign count = difference[10] ? difference[9:0] + RING_STATES : difference[9:0];
-    // the enable runs a fixed time past the second edge, so an enable at zero difference still counts zero_count
-    assign excess  = count > 10'(zero_count) ? count - 10'(zero_count) : 10'd0;
-    assign reading = sign ? $signed({1'b0, excess}) : -$signed({1'b0, excess});
+    assign count64 = {count, 6'd0};
 
-    // the first sample after reset has no previous position
-    assign update = primed;
+    // reading in 1/64 step, positive for a late stop
+    // A start-first enable is toff + tail + dt wide. When the delayed stop comes first it is tail - toff - dt
+    // wide, which folds onto the same line through the tail-only count F.
+    assign raw_error = sign ? $signed({3'd0, tail, 1'b0}) - $signed({4'd0, zero}) - $signed({2'd0, count64})
+                            : $signed({2'd0, count64}) - $signed({4'd0, zero});
+    assign lock_error = (reading_mode[2:0] == MODE_SWAPPED ? -raw_error : raw_error) - 18'(setpoint);
+    assign track_error = lock_error - 18'(orientation);
+
+    sequencer control (
+        .clk(clk), .rst(clear), .restart(restart),
+        .start_tracking(start_tracking), .orientation_enable(orientation_enable), .trim_enable(trim_enable),
+        .background_enable(background_enable), .calibration_log2(calibration_log2),
+        .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
+        .consume(primed), .accept(accept), .tag(reading_mode), .tag_steady(reading_steady), .count(count),
+        .raw_error(raw_error), .lock_error(lock_error), .integer_code(acc[11:8]), .end_of_range(end_of_range),
+        .detector_locked(detector_locked), .detector_loss(detector_loss),
+        .sel(sel), .bypass(bypass), .coarse(coarse), .filter_load(filter_load), .filter_preset(filter_preset),
+        .track_update(track_update), .detector_restart(detector_restart), .trim(trim), .rank(rank),
+        .zero(zero), .tail(tail), .orientation(orientation), .setpoint(setpoint), .state(state),
+        .locked(locked), .lost(lost), .search_failed(search_failed), .trim_failed(trim_failed), .passes(passes)
+    );
 
     loop_filter filter (
-        .clk(clk), .rst(clear), .load(hold), .preset(preset_acc),
-        .update(update && lock_reading), .reading(reading), .sign(sign),
-        .trim(trim), .rank(rank),
-        .acc(acc), .fine(fine), .end_of_range(end_of_range)
+        .clk(clk), .rst(clear), .load(filter_load), .preset(filter_preset), .update(track_update),
+        .error(track_error), .trim(trim), .rank(rank), .acc(acc), .fine(fine), .end_of_range(end_of_range)
     );
 
     lock_detect detect (
-        .clk(clk), .rst(clear),
-        .update(update), .lock_mode(lock_reading), .reading(reading), .end_of_range(end_of_range),
-        .locked(locked), .lost(lost)
+        .clk(clk), .rst(clear), .restart(detector_restart), .update(track_update), .error(track_error),
+        .locked(detector_locked), .loss(detector_loss)
+    );
+
+    registers port (
+        .clk(clk), .rst(clear), .address(reg_address), .write_data(reg_write_data), .write(reg_write),
+        .read_data(reg_read_data),
+        .restart(restart), .start_tracking(start_tracking), .orientation_enable(orientation_enable),
+        .trim_enable(trim_enable), .background_enable(background_enable), .calibration_log2(calibration_log2),
+        .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
+        .locked(locked), .lost(lost), .search_failed(search_failed), .trim_failed(trim_failed), .state(state),
+        .coarse(coarse), .acc(acc), .fine(fine), .trim(trim), .rank(rank), .zero(zero), .tail(tail),
+        .setpoint(setpoint), .orientation(orientation), .passes(passes)
     );
 
     assign {fine3, fine2, fine1, fine0} = fine;

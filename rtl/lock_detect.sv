@@ -3,43 +3,68 @@
 module lock_detect (
     input  logic               clk,
     input  logic               rst,
+    input  logic               restart,
     input  logic               update,
-    input  logic               lock_mode,
-    input  logic signed [10:0] reading,
-    input  logic               end_of_range,
+    input  logic signed [17:0] error,
     output logic               locked,
-    output logic               lost
+    output logic               loss
 );
 
-    logic [9:0] magnitude;
-    logic       good, bad;
-    logic [3:0] good_count;
-    logic [1:0] bad_count;
+    // one step and eight steps, in 1/64 step
+    localparam logic [17:0] WINDOW = 18'd64;
+    localparam logic [17:0] LIMIT = 18'd512;
 
-    assign magnitude = reading < 0 ? 10'(-reading) : 10'(reading);
-    assign good = magnitude <= 10'd2 && !end_of_range;
-    assign bad = magnitude > 10'd8;
+    logic [17:0] magnitude;
+    logic        negative, good, bad, reversal;
+    logic        last_negative;
+    logic [4:0]  run;
+    logic [2:0]  reversals;
+    logic [1:0]  bad_count;
 
-    // readings outside lock mode leave every count as it is
+    assign negative = error < 0;
+    assign magnitude = negative ? 18'(-error) : 18'(error);
+    assign good = magnitude <= WINDOW;
+    assign bad = magnitude > LIMIT;
+    assign reversal = run != 5'd0 && negative != last_negative;
+
+    // a run of readings within one step, with its count of sign reversals
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
-            locked     <= 1'b0;
-            lost       <= 1'b0;
-            good_count <= 4'd0;
-            bad_count  <= 2'd0;
-        end else if (update && lock_mode) begin
-            if (!locked) begin
-                good_count <= good ? good_count + 4'd1 : 4'd0;
-                if (good && good_count == 4'd15) begin
-                    locked <= 1'b1;
-                    lost   <= 1'b0;
-                end
-            end else begin
-                bad_count <= bad ? bad_count + 2'd1 : 2'd0;
-                if (end_of_range || (bad && bad_count == 2'd3)) begin
-                    locked    <= 1'b0;
-                    lost      <= 1'b1;
-                    bad_count <= 2'd0;
+            locked        <= 1'b0;
+            loss          <= 1'b0;
+            last_negative <= 1'b0;
+            run           <= 5'd0;
+            reversals     <= 3'd0;
+            bad_count     <= 2'd0;
+        end else if (restart) begin
+            locked    <= 1'b0;
+            loss      <= 1'b0;
+            run       <= 5'd0;
+            reversals <= 3'd0;
+            bad_count <= 2'd0;
+        end else begin
+            loss <= 1'b0;
+            if (update) begin
+                last_negative <= negative;
+                if (!locked) begin
+                    if (good) begin
+                        run <= run == 5'd16 ? run : run + 5'd1;
+                        reversals <= reversal && reversals != 3'd4 ? reversals + 3'd1 : reversals;
+                        if (run >= 5'd15 && reversals + 3'(reversal) >= 3'd4)
+                            locked <= 1'b1;
+                    end else begin
+                        run <= 5'd0;
+                        reversals <= 3'd0;
+                    end
+                end else begin
+                    bad_count <= bad ? bad_count + 2'd1 : 2'd0;
+                    if (bad && bad_count == 2'd3) begin
+                        locked    <= 1'b0;
+                        loss      <= 1'b1;
+                        run       <= 5'd0;
+                        reversals <= 3'd0;
+                        bad_count <= 2'd0;
+                    end
                 end
             end
         end

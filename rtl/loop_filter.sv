@@ -4,30 +4,30 @@ module loop_filter (
     input  logic               clk,
     input  logic               rst,
     input  logic               load,
-    input  logic [9:0]         preset,
+    input  logic [11:0]        preset,
     input  logic               update,
-    input  logic signed [10:0] reading,
-    input  logic               sign,
-    input  logic [3:0][4:0]    trim,
+    input  logic signed [17:0] error,
+    input  logic [3:0][3:0]    trim,
     input  logic [3:0][1:0]    rank,
-    output logic [9:0]         acc,
+    output logic [11:0]        acc,
     output logic [3:0][3:0]    fine,
     output logic               end_of_range
 );
 
-    logic signed [12:0] step;
-    logic signed [13:0] sum;
-    logic [9:0]         acc_next;
+    logic signed [19:0] sum;
+    logic signed [17:0] carried;
+    logic signed [15:0] step;
+    logic [1:0]         remainder;
+    logic [11:0]        acc_next;
     logic [5:0]         code_source;
 
-    // a segment gets a fraction LSB when the top fraction bits exceed its rank
-    function automatic logic [3:0][3:0] segment_codes(logic [5:0] value, logic [3:0][4:0] offset,
+    // integer part plus one fraction LSB for each segment whose rank lies below the top fraction bits
+    function automatic logic [3:0][3:0] segment_codes(logic [5:0] value, logic [3:0][3:0] offset,
                                                       logic [3:0][1:0] order);
-        logic signed [4:0] adjust;
         logic signed [6:0] total;
         for (int k = 0; k < 4; k++) begin
-            adjust = offset[k];
-            total = $signed({3'd0, value[5:2]}) + $signed({6'd0, value[1:0] > order[k]}) + 7'(adjust);
+            total = $signed({3'd0, value[5:2]}) + $signed({6'd0, value[1:0] > order[k]})
+                    + 7'($signed(offset[k]));
             if (total < 0)
                 segment_codes[k] = 4'd0;
             else if (total > 15)
@@ -37,23 +37,29 @@ module loop_filter (
         end
     endfunction
 
-    // gain 1/16, a zero reading moves half a step by its sign
-    assign step = reading != 0 ? 13'(reading) <<< 2 : sign ? 13'sd2 : -13'sd2;
-    assign sum = $signed(14'(acc)) + 14'(step);
-    assign acc_next = sum < 0 ? 10'd0 : sum > 14'sd1023 ? 10'd1023 : sum[9:0];
+    // r/16 of a code is one integrator LSB for each sixteenth of a step
+    // The error comes in 1/64 step. The two bits below the integrator are carried to the next update, so the
+    // mean of a fractional zero count or set-point is kept.
+    assign carried = error + $signed({16'd0, remainder});
+    assign step = 16'(carried >>> 2);
+    assign sum = $signed({8'd0, acc}) - 20'(step);
+    assign acc_next = sum < 0 ? 12'd0 : sum > 20'sd4095 ? 12'd4095 : sum[11:0];
 
-    assign code_source = load ? preset[9:4] : acc[9:4];
+    assign code_source = load ? preset[11:6] : acc[11:6];
 
-    // the preset is loaded on clock edges, so reset parks the codes at mid-scale until then
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
-            acc  <= 10'd512;
-            fine <= {4{4'd8}};
+            acc       <= 12'h800;
+            remainder <= 2'd0;
+            fine      <= {4{4'd8}};
         end else begin
-            if (load)
-                acc <= preset;
-            else if (update)
-                acc <= acc_next;
+            if (load) begin
+                acc       <= preset;
+                remainder <= 2'd0;
+            end else if (update) begin
+                acc       <= acc_next;
+                remainder <= carried[1:0];
+            end
             fine <= segment_codes(code_source, trim, rank);
         end
 

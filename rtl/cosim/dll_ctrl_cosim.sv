@@ -1,42 +1,75 @@
 `timescale 1ps/1fs
 
 // ivlng passes at most 32 bits a port, so the outputs take two ports. Listed in this order, their nodes on the
-// d_cosim instance follow one 34-bit vector dout[33:0], most significant bit first.
+// d_cosim instance follow one 40-bit vector dout[39:0], most significant bit first.
 module dll_ctrl_cosim (
     input  [31:0]  din,
-    output [33:24] dout_acc,
+    output [39:24] dout_status,
     output [23:0]  dout
 );
 
-    logic [2:0]  preset_coarse;
-    logic [9:0]  preset_acc;
-    logic [5:0]  zero_count;
+    logic        clk, rst;
+    logic [7:0]  address, write_data, read_data;
+    logic        write;
     logic [2:0]  coarse, sel;
-    logic [3:0]  fine0, fine1, fine2, fine3;
-    logic        ring_rst, locked;
-    logic [9:0]  acc;
+    logic [3:0]  fine0, fine1, fine2, fine3, state;
+    logic        bypass, ring_rst, locked, lost, search_failed, trim_failed;
+    logic [11:0] acc;
+    logic [7:0]  control;
     int          value;
+    logic [15:0] writes [$];
 
+    assign clk = din[0];
+    assign rst = din[1];
+
+    // presets and controls from plusargs, written through the register port after reset
     initial begin
-        preset_coarse = 3'd3;
-        preset_acc = 10'd512;
-        zero_count = 6'd0;
+        address = 8'h00;
+        write_data = 8'h00;
+        write = 1'b0;
+        control = 8'b0000_1110;
+        if ($value$plusargs("track=%d", value))
+            control[0] = value != 0;
+        if ($value$plusargs("orientation=%d", value))
+            control[1] = value != 0;
+        if ($value$plusargs("trim=%d", value))
+            control[2] = value != 0;
+        if ($value$plusargs("background=%d", value))
+            control[3] = value != 0;
+        writes.push_back({8'h01, control});
+        if ($value$plusargs("cal=%d", value))
+            writes.push_back({8'h02, 8'(value)});
         if ($value$plusargs("coarse=%d", value))
-            preset_coarse = 3'(value);
-        if ($value$plusargs("acc=%d", value))
-            preset_acc = 10'(value);
-        if ($value$plusargs("zero=%d", value))
-            zero_count = 6'(value);
+            writes.push_back({8'h04, 8'(value)});
+        if ($value$plusargs("acc=%d", value)) begin
+            writes.push_back({8'h05, 8'(value)});
+            writes.push_back({8'h06, 8'(value >> 8)});
+        end
+
+        // the port leaves reset on the first edge after rst falls
+        wait (rst === 1'b1);
+        @(negedge rst);
+        repeat (2) @(posedge clk);
+        foreach (writes[i]) begin
+            @(negedge clk);
+            {address, write_data} = writes[i];
+            write = 1'b1;
+        end
+        @(negedge clk);
+        write = 1'b0;
+        address = 8'h00;
     end
 
-    dll_ctrl control (
-        .clk(din[0]), .rst(din[1]), .preset_coarse(preset_coarse), .preset_acc(preset_acc), .zero_count(zero_count),
+    dll_ctrl control_logic (
+        .clk(clk), .rst(rst), .reg_address(address), .reg_write_data(write_data), .reg_write(write),
+        .reg_read_data(read_data),
         .tdc_q(din[22:2]), .tdc_n(din[26:23]), .tdc_m(din[30:27]), .tdc_sign(din[31]),
         .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3),
-        .sel(sel), .ring_rst(ring_rst), .locked(locked), .lost(), .acc(acc)
+        .sel(sel), .bypass(bypass), .ring_rst(ring_rst), .locked(locked), .lost(lost),
+        .search_failed(search_failed), .trim_failed(trim_failed), .state(state), .acc(acc)
     );
 
-    assign dout_acc = acc;
+    assign dout_status = {bypass, lost, search_failed, trim_failed, acc};
     assign dout = {locked, ring_rst, sel, fine3, fine2, fine1, fine0, coarse};
 
 endmodule

@@ -1,0 +1,404 @@
+`timescale 1ps/1fs
+
+module sequencer (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               restart,
+
+    input  logic               start_tracking,
+    input  logic               orientation_enable,
+    input  logic               trim_enable,
+    input  logic               background_enable,
+    input  logic [2:0]         calibration_log2,
+    input  logic [3:0]         background_log2,
+    input  logic [2:0]         preset_coarse,
+    input  logic [11:0]        preset_acc,
+
+    input  logic               consume,
+    input  logic               accept,
+    input  logic [3:0]         tag,
+    input  logic               tag_steady,
+    input  logic [9:0]         count,
+    input  logic signed [17:0] raw_error,
+    input  logic signed [17:0] lock_error,
+    input  logic [3:0]         integer_code,
+    input  logic               end_of_range,
+    input  logic               detector_locked,
+    input  logic               detector_loss,
+
+    output logic [2:0]         sel,
+    output logic               bypass,
+    output logic [2:0]         coarse,
+    output logic               filter_load,
+    output logic [11:0]        filter_preset,
+    output logic               track_update,
+    output logic               detector_restart,
+    output logic [3:0][3:0]    trim,
+    output logic [3:0][1:0]    rank,
+    output logic [13:0]        zero,
+    output logic [13:0]        tail,
+    output logic signed [13:0] orientation,
+    output logic signed [13:0] setpoint,
+    output logic [3:0]         state,
+    output logic               locked,
+    output logic               lost,
+    output logic               search_failed,
+    output logic               trim_failed,
+    output logic [3:0]         passes
+);
+
+    localparam logic [3:0] WAIT = 4'd0;
+    localparam logic [3:0] ZERO = 4'd1;
+    localparam logic [3:0] TAIL = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] FINE = 4'd4;
+    localparam logic [3:0] ORIENT_LOCK = 4'd5;
+    localparam logic [3:0] ORIENT_SWAP = 4'd6;
+    localparam logic [3:0] TRIM = 4'd7;
+    localparam logic [3:0] SETTLE = 4'd8;
+    localparam logic [3:0] CORRECT = 4'd9;
+    localparam logic [3:0] TRACK = 4'd10;
+    localparam logic [3:0] FAILED = 4'd11;
+    localparam logic [3:0] SEEK = 4'd12;
+
+    localparam logic [2:0] MODE_LOCK = 3'd0;
+    localparam logic [2:0] MODE_SWAPPED = 3'd1;
+    localparam logic [2:0] MODE_SEGMENT = 3'd2;
+    localparam logic [2:0] MODE_LAST_SEGMENT = 3'd5;
+    localparam logic [2:0] MODE_GAP = 3'd6;
+    localparam logic [2:0] MODE_ZERO = 3'd7;
+
+    localparam logic [2:0] SEARCH_LOG2 = 3'd2;
+    localparam logic [2:0] ORIENTATION_LOG2 = 3'd5;
+    localparam logic [2:0] TRIM_EARLY_LOG2 = 3'd4;
+    localparam logic [2:0] TRIM_LAST_LOG2 = 3'd5;
+    localparam logic [2:0] CORRECT_LOG2 = 3'd6;
+    localparam logic [3:0] PASS_LIMIT = 4'd6;
+    // fraction LSBs go to segments 1, 3, 0 and 2 in that order until trim ranks them
+    localparam logic [7:0] UNTRIMMED_RANK = 8'b01_11_00_10;
+
+    logic [4:0]         wait_count;
+    logic               background, trim_last, settle_to_correct, correct_segment;
+    logic [2:0]         segment_index;
+    logic [6:0]         block_count;
+    logic [2:0]         block_log2;
+    logic signed [25:0] block_sum, block_value, sum_next;
+    logic               block_state, block_reading, block_done;
+    logic signed [25:0] segment_sum [4];
+    logic signed [25:0] solver_sum [4];
+    logic signed [25:0] search_previous, orientation_sum, gap_sum;
+    logic signed [25:0] magnitude_next, magnitude_previous;
+    logic               tracking_state, late;
+    logic [15:0]        background_count;
+    logic [3:0][3:0]    offset_next;
+    logic [3:0][1:0]    rank_next;
+    logic               converged;
+    logic signed [27:0] gap_deviation;
+    logic signed [25:0] correction;
+
+    // readings of a block
+    assign block_state = state == ZERO || state == TAIL || state == SEARCH || state == ORIENT_LOCK
+                         || state == ORIENT_SWAP || state == TRIM || state == CORRECT;
+    always_comb
+        case (state)
+            ZERO, TAIL:               block_log2 = calibration_log2;
+            SEARCH:                   block_log2 = SEARCH_LOG2;
+            ORIENT_LOCK, ORIENT_SWAP: block_log2 = ORIENTATION_LOG2;
+            TRIM:                     block_log2 = trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2;
+            default:                  block_log2 = CORRECT_LOG2;
+        endcase
+    assign block_value = state == ZERO || state == TAIL ? 26'({count, 6'd0})
+                         : sel == MODE_LOCK || sel == MODE_SWAPPED ? 26'(lock_error) : 26'(raw_error);
+    assign block_reading = block_state && consume && accept && tag == {bypass, sel};
+    assign sum_next = block_sum + block_value;
+    assign block_done = block_reading && 7'(block_count + 7'd1) == 7'd1 << block_log2;
+
+    // loop and lock detection run on steady lock-mode readings only
+    assign tracking_state = state == FINE || state == SETTLE || state == TRACK;
+    assign track_update = tracking_state && consume && tag_steady && tag == {1'b0, MODE_LOCK};
+
+    assign late = sum_next > 0;
+    assign magnitude_next = sum_next < 0 ? -sum_next : sum_next;
+    assign magnitude_previous = search_previous < 0 ? -search_previous : search_previous;
+
+    // the last segment of an early pass is still in the block sum
+    assign solver_sum[0] = segment_sum[0];
+    assign solver_sum[1] = segment_sum[1];
+    assign solver_sum[2] = segment_sum[2];
+    assign solver_sum[3] = segment_index == 3'd3 ? sum_next : segment_sum[3];
+
+    trim_solver solver (
+        .segment_sum(solver_sum), .length_log2(trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2), .offset(trim),
+        .integer_code(integer_code), .offset_next(offset_next), .rank(rank_next), .converged(converged)
+    );
+
+    // the gap against the mean segment, scaled by 4N as the solver's deviations
+    assign gap_deviation = (28'(sum_next) <<< 2) - 28'(segment_sum[0]) - 28'(segment_sum[1]) - 28'(segment_sum[2])
+                           - 28'(segment_sum[3]);
+    assign correction = gap_sum - sum_next;
+
+    assign locked = detector_locked && (state == TRACK || (background && (state == ORIENT_LOCK
+                                                                         || state == ORIENT_SWAP)));
+
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            state             <= WAIT;
+            wait_count        <= 5'd0;
+            sel               <= MODE_ZERO;
+            bypass            <= 1'b0;
+            coarse            <= 3'd0;
+            filter_load       <= 1'b0;
+            filter_preset     <= 12'h800;
+            detector_restart  <= 1'b0;
+            trim              <= '0;
+            rank              <= UNTRIMMED_RANK;
+            zero              <= 14'd0;
+            tail              <= 14'd0;
+            orientation       <= 14'sd0;
+            setpoint          <= 14'sd0;
+            lost              <= 1'b0;
+            search_failed     <= 1'b0;
+            trim_failed       <= 1'b0;
+            passes            <= 4'd0;
+            background        <= 1'b0;
+            trim_last         <= 1'b0;
+            settle_to_correct <= 1'b0;
+            correct_segment   <= 1'b0;
+            segment_index     <= 3'd0;
+            block_count       <= 7'd0;
+            block_sum         <= 26'sd0;
+            search_previous   <= 26'sd0;
+            orientation_sum   <= 26'sd0;
+            gap_sum           <= 26'sd0;
+            background_count  <= 16'd0;
+            for (int k = 0; k < 4; k++)
+                segment_sum[k] <= 26'sd0;
+        end else begin
+            filter_load      <= 1'b0;
+            detector_restart <= 1'b0;
+
+            if (!block_state || block_done) begin
+                block_count <= 7'd0;
+                block_sum   <= 26'sd0;
+            end else if (block_reading) begin
+                block_count <= block_count + 7'd1;
+                block_sum   <= sum_next;
+            end
+
+            if (detector_locked && state == TRACK)
+                lost <= 1'b0;
+
+            if (restart) begin
+                state         <= WAIT;
+                wait_count    <= 5'd0;
+                sel           <= MODE_ZERO;
+                bypass        <= 1'b0;
+                coarse        <= 3'd0;
+                filter_load   <= 1'b1;
+                filter_preset <= 12'h800;
+                trim          <= '0;
+                rank          <= UNTRIMMED_RANK;
+                orientation   <= 14'sd0;
+                setpoint      <= 14'sd0;
+                lost          <= 1'b0;
+                search_failed <= 1'b0;
+                trim_failed   <= 1'b0;
+                passes        <= 4'd0;
+            end else
+                case (state)
+                    // registers written in these cycles set up the start
+                    WAIT:
+                        if (wait_count == 5'd15)
+                            state <= ZERO;
+                        else
+                            wait_count <= wait_count + 5'd1;
+
+                    // zero-difference count Z, then the tail alone F, both in sixteenths of a step
+                    ZERO:
+                        if (block_done) begin
+                            zero   <= 14'((sum_next + (26'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
+                            bypass <= 1'b1;
+                            state  <= TAIL;
+                        end
+
+                    TAIL:
+                        if (block_done) begin
+                            tail   <= 14'((sum_next + (26'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
+                            bypass <= 1'b0;
+                            sel    <= MODE_LOCK;
+                            if (start_tracking) begin
+                                coarse           <= preset_coarse;
+                                filter_load      <= 1'b1;
+                                filter_preset    <= preset_acc;
+                                detector_restart <= 1'b1;
+                                state            <= FINE;
+                            end else
+                                state <= SEEK;
+                        end
+
+                    // coarse 0, fine codes at mid-scale, every trim figure cleared
+                    SEEK: begin
+                        detector_restart <= 1'b1;
+                        sel             <= MODE_LOCK;
+                        coarse          <= 3'd0;
+                        filter_load     <= 1'b1;
+                        filter_preset   <= 12'h800;
+                        trim            <= '0;
+                        rank            <= UNTRIMMED_RANK;
+                        orientation     <= 14'sd0;
+                        setpoint        <= 14'sd0;
+                        trim_failed     <= 1'b0;
+                        passes          <= 4'd0;
+                        search_previous <= 26'sd0;
+                        state           <= SEARCH;
+                    end
+
+                    // upward from coarse 0; a late first code or an early last one goes to fine lock as it is
+                    SEARCH:
+                        if (block_done) begin
+                            if (late || coarse == 3'd7) begin
+                                detector_restart <= 1'b1;
+                                state            <= FINE;
+                                if (late && coarse != 3'd0 && magnitude_previous < magnitude_next)
+                                    coarse <= coarse - 3'd1;
+                            end else begin
+                                search_previous <= sum_next;
+                                coarse          <= coarse + 3'd1;
+                            end
+                        end
+
+                    FINE:
+                        if (end_of_range) begin
+                            search_failed <= 1'b1;
+                            state         <= FAILED;
+                        end else if (detector_locked && !detector_restart) begin
+                            background <= 1'b0;
+                            if (orientation_enable)
+                                state <= ORIENT_LOCK;
+                            else if (trim_enable) begin
+                                sel           <= MODE_SEGMENT;
+                                segment_index <= 3'd0;
+                                trim_last     <= 1'b0;
+                                passes        <= 4'd0;
+                                state         <= TRIM;
+                            end else
+                                state <= TRACK;
+                        end
+
+                    // orientation offset from a lock block and a swapped block, codes held
+                    ORIENT_LOCK:
+                        if (block_done) begin
+                            orientation_sum <= sum_next;
+                            sel             <= MODE_SWAPPED;
+                            state           <= ORIENT_SWAP;
+                        end
+
+                    ORIENT_SWAP:
+                        if (block_done) begin
+                            orientation <= 14'((orientation_sum - sum_next + (26'sd1 <<< ORIENTATION_LOG2))
+                                               >>> (ORIENTATION_LOG2 + 3'd1));
+                            if (!background && trim_enable) begin
+                                sel           <= MODE_SEGMENT;
+                                segment_index <= 3'd0;
+                                trim_last     <= 1'b0;
+                                passes        <= 4'd0;
+                                state         <= TRIM;
+                            end else begin
+                                sel   <= MODE_LOCK;
+                                state <= TRACK;
+                            end
+                        end
+
+                    // segments 1 to 4, then the gap in the last pass
+                    TRIM:
+                        if (block_done) begin
+                            if (segment_index == 3'd4)
+                                gap_sum <= sum_next;
+                            else
+                                segment_sum[segment_index] <= sum_next;
+
+                            if (segment_index < 3'd3 || (segment_index == 3'd3 && trim_last)) begin
+                                segment_index <= segment_index + 3'd1;
+                                sel           <= sel + 3'd1;
+                            end else if (trim_last) begin
+                                trim              <= offset_next;
+                                rank              <= rank_next;
+                                setpoint          <= 14'((gap_deviation + (28'sd2 <<< TRIM_LAST_LOG2))
+                                                         >>> (TRIM_LAST_LOG2 + 3'd2));
+                                sel               <= MODE_LOCK;
+                                settle_to_correct <= 1'b1;
+                                detector_restart  <= 1'b1;
+                                state             <= SETTLE;
+                            end else if (converged) begin
+                                sel               <= MODE_LOCK;
+                                settle_to_correct <= 1'b0;
+                                detector_restart  <= 1'b1;
+                                state             <= SETTLE;
+                            end else if (passes == PASS_LIMIT - 4'd1) begin
+                                passes      <= PASS_LIMIT;
+                                trim        <= '0;
+                                rank        <= UNTRIMMED_RANK;
+                                trim_failed <= 1'b1;
+                                sel         <= MODE_LOCK;
+                                state       <= TRACK;
+                            end else begin
+                                passes        <= passes + 4'd1;
+                                trim          <= offset_next;
+                                rank          <= rank_next;
+                                segment_index <= 3'd0;
+                                sel           <= MODE_SEGMENT;
+                            end
+                        end
+
+                    SETTLE:
+                        if (end_of_range) begin
+                            lost  <= 1'b1;
+                            state <= SEEK;
+                        end else if (detector_locked && !detector_restart) begin
+                            if (settle_to_correct) begin
+                                sel             <= MODE_GAP;
+                                correct_segment <= 1'b0;
+                                state           <= CORRECT;
+                            end else begin
+                                sel           <= MODE_SEGMENT;
+                                segment_index <= 3'd0;
+                                trim_last     <= 1'b1;
+                                state         <= TRIM;
+                            end
+                        end
+
+                    // set-point correction from the gap against segment 4
+                    CORRECT:
+                        if (block_done) begin
+                            if (!correct_segment) begin
+                                gap_sum         <= sum_next;
+                                correct_segment <= 1'b1;
+                                sel             <= MODE_LAST_SEGMENT;
+                            end else begin
+                                setpoint <= setpoint + 14'((correction + (26'sd1 <<< (CORRECT_LOG2 - 3'd1)))
+                                                           >>> CORRECT_LOG2);
+                                sel      <= MODE_LOCK;
+                                state    <= TRACK;
+                            end
+                        end
+
+                    TRACK:
+                        if (detector_loss || end_of_range) begin
+                            lost  <= 1'b1;
+                            state <= SEEK;
+                        end else if (track_update) begin
+                            if (background_count == (16'd1 << background_log2) - 16'd1
+                                && orientation_enable && background_enable) begin
+                                background_count <= 16'd0;
+                                background       <= 1'b1;
+                                state            <= ORIENT_LOCK;
+                            end else
+                                background_count <= background_count + 16'd1;
+                        end
+
+                    default:
+                        ;
+                endcase
+        end
+
+endmodule

@@ -1,0 +1,73 @@
+`timescale 1ps/1fs
+
+module trim_solver (
+    input  logic signed [25:0] segment_sum [4],
+    input  logic [2:0]         length_log2,
+    input  logic [3:0][3:0]    offset,
+    input  logic [3:0]         integer_code,
+    output logic [3:0][3:0]    offset_next,
+    output logic [3:0][1:0]    rank,
+    output logic               converged
+);
+
+    // one fine LSB is taken as a quarter step; it lies between 0.23 and 0.25 step at every corner
+    localparam int DEADBAND = 12;
+    localparam int MOVE_LIMIT = 4;
+
+    logic signed [27:0] total;
+    logic signed [27:0] deviation [4];
+    logic signed [27:0] residual [4];
+    logic signed [27:0] steps [4];
+    logic signed [4:0]  wanted [4];
+    logic signed [4:0]  applied [4];
+    int                 base, present, room_up, room_down;
+    logic signed [27:0] scale, deadband, half;
+
+    // Sums are in 1/64 step. Deviations carry a factor 4N (four times a segment sum, less the total of the four),
+    // so an LSB is 64N and the deadband of 3/16 step is 48N.
+    assign scale = 28'sd64 <<< length_log2;
+    assign deadband = 28'(4 * DEADBAND) <<< length_log2;
+    assign half = 28'sd32 <<< length_log2;
+    assign total = 28'(segment_sum[0]) + 28'(segment_sum[1]) + 28'(segment_sum[2]) + 28'(segment_sum[3]);
+
+    always_comb begin
+        converged = 1'b1;
+        for (int k = 0; k < 4; k++) begin
+            deviation[k] = (28'(segment_sum[k]) <<< 2) - total;
+
+            // moves round to the nearest LSB, against the deviation
+            steps[k] = ((deviation[k] < 0 ? -deviation[k] : deviation[k]) + half) >>> (length_log2 + 3'd6);
+            if (steps[k] > MOVE_LIMIT)
+                steps[k] = MOVE_LIMIT;
+            if (deviation[k] <= deadband && deviation[k] >= -deadband)
+                wanted[k] = 5'sd0;
+            else
+                wanted[k] = deviation[k] > 0 ? -5'(steps[k]) : 5'(steps[k]);
+
+            // an offset stays within its four bits and keeps its code two off either end
+            base = integer_code;
+            present = $signed(offset[k]);
+            room_up = 7 - present < 13 - base - present ? 7 - present : 13 - base - present;
+            room_down = -8 - present > 2 - base - present ? -8 - present : 2 - base - present;
+            applied[k] = wanted[k];
+            if (wanted[k] > 0 && wanted[k] > room_up)
+                applied[k] = room_up > 0 ? 5'(room_up) : 5'sd0;
+            if (wanted[k] < 0 && wanted[k] < room_down)
+                applied[k] = room_down < 0 ? 5'(room_down) : 5'sd0;
+
+            offset_next[k] = 4'($signed(offset[k]) + applied[k]);
+            residual[k] = deviation[k] + 28'(applied[k]) * scale;
+            if (wanted[k] != 0)
+                converged = 1'b0;
+        end
+
+        // rank 0 goes to the segment furthest below the mean, which takes the first fraction LSB
+        for (int k = 0; k < 4; k++) begin
+            rank[k] = 2'd0;
+            for (int j = 0; j < 4; j++)
+                if (j != k && (residual[j] < residual[k] || (residual[j] == residual[k] && j < k)))
+                    rank[k] = rank[k] + 2'd1;
+        end
+    end
+
+endmodule
