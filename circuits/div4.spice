@@ -1,4 +1,4 @@
-.subckt div4 ck0 t2 rst clk_logic req vdd vss
+.subckt div4 ck0 t2 rst clk_logic req upd vdd vss
 
 * The three flip-flops are true single-phase and their outputs float while their clock is low, so ck0 and t2
 * must keep running for the state to hold.
@@ -50,4 +50,14 @@ xoutp1 outup reqn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u p
 xoutp2 req rst outup vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair, 4x nmos
 xoutn1 req reqn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ 5 fF load
 xoutn2 req rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds low in reset
+
+* code update strobe, high in the second and third input cycles of each logic cycle and all through reset
+* a segment may capture twice in that window, always the same settled code, so a pulse cut short at
+* either end of the window never decides the held value
+xupdp1 updup second vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ series pair, 4x nmos
+xupdp2 updx rst updup vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ series pair, 4x nmos
+xupdn1 updx second vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ min size, parallel
+xupdn2 updx rst vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ min size, parallel
+xupdn3 upd updx vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four segments and 200 um of wire
+xupdp3 upd updx vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2x nmos
 .ends
