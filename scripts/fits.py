@@ -1,9 +1,11 @@
-"""Block fits at the corner, shared by the loop and ref10 benches: line delay against codes, and the TDC step."""
+"""Block fits at the corner, shared by the loop, ref10 and model benches: line delay against codes, the TDC step,
+and the enable generator's toff, tail, path offsets and cap."""
 
 import edges
 import spicerun
 
 STEPS_PER_PERIOD = 42
+FINE_CODES = 16
 # past this the line bench has paired an edge with a later pulse
 MAX_LINE_PS = 4000.0
 
@@ -36,6 +38,17 @@ class Line:
         fine = (target_ps - self.low[best]) * 15 / (self.high[best] - self.low[best])
         return best, fine
 
+    def fine_shape(self, values):
+        """Fraction of the full fine span at each fine code, from the bench's sweep of segment 1."""
+        try:
+            sweep = [values[f"seg1_f{code}_ps"] for code in range(FINE_CODES)]
+        except KeyError as missing:
+            raise spicerun.SimulationError(f"the line fit printed no {missing}") from None
+        span = sweep[-1] - sweep[0]
+        if span <= 0:
+            raise spicerun.SimulationError(f"segment 1 is not longer at fine 15 than at fine 0 ({span:.3g} ps)")
+        return [(delay - sweep[0]) / span for delay in sweep]
+
     def segment_params(self, coarse):
         """Parameters of one behavioural segment, fitted around the given coarse code."""
         df = (self.high[coarse] - self.low[coarse]) / 15 / 4
@@ -43,9 +56,10 @@ class Line:
                 "df": df * 1e-12}
 
 
-def line(corner):
+def line(corner, with_values=False):
     text, cpu = spicerun.run(corner, "line_fit", spicerun.bench_body(spicerun.ROOT / "benches/line.sp"))
-    return Line(spicerun.figures(text)), cpu
+    values = spicerun.figures(text)
+    return (Line(values), cpu, values) if with_values else (Line(values), cpu)
 
 
 def tdc_step(corner):
@@ -87,3 +101,65 @@ def tap_toggles(table, vdd, start_ps, stop_ps):
         for rising in (True, False):
             total += sum(1 for edge in edges.crossings(ps, wave, vdd / 2, rising) if start_ps < edge < stop_ps)
     return total
+
+
+ENABLE_WIDTHS = ("en_zero_ps", "en_bypass_ps", "en_lock_ps", "en_swapped_ps", "en_cap_ps")
+ENABLE_COUNTED = ("zero", "bypass", "lock", "swapped")
+FIT_PERIOD_PS = 2000.0
+
+
+def enable(corner):
+    """Enable generator and ring figures in ps, from benches/enable_fit.sp, and the CPU minutes of the run."""
+    text, cpu = spicerun.run(corner, "enable_fit", spicerun.bench_body(spicerun.ROOT / "benches/enable_fit.sp"))
+    values = spicerun.figures(text)
+    table = edges.read_table(corner.folder / "enable_taps.txt")
+    return enable_figures(values, table, corner.vdd, FIT_PERIOD_PS), cpu
+
+
+def enable_figures(values, table, vdd, period_ps):
+    """Step, toff, tail, lock path offsets, cap and the ring's dead time from the enable fit's widths and taps.
+
+    The zero mode sends one edge to start and stop, so its enable is toff plus the tail, and with toff bypassed the
+    tail alone. The lock modes at zero difference differ from it by their stop-to-start path offset. The capped
+    enable has no stop, so it ends at the fall of start plus the cap delay, and the ring runs long enough in it to
+    time its step. The ring loses dead_ps of every enable: a count of n steps means the ring ran between n and
+    n + 1 steps, so the middle is taken.
+    """
+    names = ENABLE_WIDTHS + tuple(f"{name}_start_ps" for name in ENABLE_COUNTED + ("cap",))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spicerun.SimulationError(f"the enable fit printed no {', '.join(missing)}")
+    widths = {name: values[f"en_{name}_ps"] for name in ENABLE_COUNTED + ("cap",)}
+    if not 0 < widths["bypass"] < widths["zero"] < period_ps / 2 < widths["cap"]:
+        raise spicerun.SimulationError("enable widths out of order: " +
+                                       ", ".join(f"{name} {width:.1f} ps" for name, width in widths.items()))
+    cap_start = values["cap_start_ps"]
+    step = running_step(table, vdd, cap_start, cap_start + widths["cap"])
+    dead = []
+    for name in ENABLE_COUNTED:
+        start = values[f"{name}_start_ps"]
+        count = tap_toggles(table, vdd, start - 50, start + widths[name] + 300)
+        dead.append(widths[name] - (count + 0.5) * step)
+    return {
+        "step_ps": step,
+        "toff_ps": widths["zero"] - widths["bypass"],
+        "tail_ps": widths["bypass"],
+        "lock_offset_ps": widths["lock"] - widths["zero"],
+        "swapped_offset_ps": widths["swapped"] - widths["zero"],
+        "cap_ps": widths["cap"] - period_ps / 2,
+        "dead_ps": sum(dead) / len(dead),
+    }
+
+
+def running_step(table, vdd, start_ps, stop_ps):
+    """Mean time between state changes of the ring while it runs between two times, from its 21 taps."""
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    changes = []
+    for tap in range(21):
+        wave = edges.column(table, f"xtdc.tap{tap}")
+        for rising in (True, False):
+            changes += [edge for edge in edges.crossings(ps, wave, vdd / 2, rising) if start_ps < edge < stop_ps]
+    if len(changes) < 21:
+        raise spicerun.SimulationError(f"the ring changed state only {len(changes)} times in the capped enable")
+    changes.sort()
+    return (changes[-1] - changes[0]) / (len(changes) - 1)
