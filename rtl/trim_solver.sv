@@ -36,7 +36,7 @@ module trim_solver (
             deviation[k] = (28'(segment_sum[k]) <<< 2) - total;
 
             // moves round to the nearest LSB, against the deviation
-            steps[k] = ((deviation[k] < 0 ? -deviation[k] : deviation[k]) + half) >>> (length_log2 + 3'd6);
+            steps[k] = ((deviation[k] < 0 ? -deviation[k] : deviation[k]) + half) >>> (32'(length_log2) + 6);
             if (steps[k] > MOVE_LIMIT)
                 steps[k] = MOVE_LIMIT;
             if (deviation[k] <= deadband && deviation[k] >= -deadband)
@@ -44,11 +44,11 @@ module trim_solver (
             else
                 wanted[k] = deviation[k] > 0 ? -5'(steps[k]) : 5'(steps[k]);
 
-            // an offset stays within its four bits and keeps its code two off either end
+            // an offset stays within its four bits and keeps its code three off either end, to leave the loop room
             base = integer_code;
             present = $signed(offset[k]);
-            room_up = 7 - present < 13 - base - present ? 7 - present : 13 - base - present;
-            room_down = -8 - present > 2 - base - present ? -8 - present : 2 - base - present;
+            room_up = 7 - present < 12 - base - present ? 7 - present : 12 - base - present;
+            room_down = -8 - present > 3 - base - present ? -8 - present : 3 - base - present;
             applied[k] = wanted[k];
             if (wanted[k] > 0 && wanted[k] > room_up)
                 applied[k] = room_up > 0 ? 5'(room_up) : 5'sd0;

@@ -1,0 +1,114 @@
+`timescale 1ps/1fs
+
+module lock_detect_tb;
+
+    logic               clk = 1'b0;
+    logic               rst = 1'b0;
+    logic               restart = 1'b0;
+    logic               update = 1'b0;
+    logic signed [17:0] error = '0;
+    logic               locked, loss;
+    int                 losses = 0;
+    int                 passed = 0;
+    int                 failed = 0;
+
+    lock_detect dut (
+        .clk(clk), .rst(rst), .restart(restart), .update(update), .error(error), .locked(locked), .loss(loss)
+    );
+
+    always #4000 clk = !clk;
+
+    always @(posedge clk)
+        if (loss)
+            losses++;
+
+    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
+        if (got === want) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: got %0d, want %0d", what, got, want);
+        end
+    endtask
+
+    // one reading in 1/64 step
+    task automatic reading(input int value);
+        @(negedge clk);
+        error = value;
+        update = 1'b1;
+        @(negedge clk);
+        update = 1'b0;
+    endtask
+
+    task automatic start_over();
+        @(negedge clk);
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+    endtask
+
+    initial begin
+        #1000;
+        rst = 1'b1;
+        #1000;
+        check("reset", {locked, loss}, 2'b00);
+        rst = 1'b0;
+
+        // 16 readings within a step with four reversals
+        for (int i = 0; i < 15; i++)
+            reading(i < 4 ? (i % 2 ? 30 : -30) : 20);
+        check("15 readings, 3 reversals", locked, 0);
+        reading(-64);
+        check("16 readings, 4 reversals", locked, 1);
+
+        // only three reversals: no lock until a fourth comes
+        start_over();
+        check("restart clears lock", locked, 0);
+        for (int i = 0; i < 20; i++)
+            reading(i < 4 ? (i % 2 ? -10 : 10) : -10);
+        check("20 readings, 3 reversals", locked, 0);
+        reading(5);
+        check("21 readings, 4 reversals", locked, 1);
+
+        // a reading just over a step restarts the run
+        start_over();
+        for (int i = 0; i < 10; i++)
+            reading(i % 2 ? 64 : -64);
+        reading(65);
+        for (int i = 0; i < 15; i++)
+            reading(i % 2 ? 50 : -50);
+        check("15 readings after one of 65/64 step", locked, 0);
+        reading(-1);
+        check("16 readings after one of 65/64 step", locked, 1);
+
+        // held while no update comes
+        @(negedge clk);
+        error = 18'sd5000;
+        repeat (10) @(negedge clk);
+        check("held without updates", locked, 1);
+
+        // loss after four readings beyond eight steps, a reading of eight steps restarts the count
+        losses = 0;
+        reading(513);
+        reading(-513);
+        reading(900);
+        reading(512);
+        reading(513);
+        reading(-513);
+        reading(600);
+        check("3 readings beyond 8 steps", locked, 1);
+        check("no loss pulse yet", losses, 0);
+        reading(-600);
+        check("4 readings beyond 8 steps", locked, 0);
+        check("loss raised", loss, 1);
+        @(negedge clk);
+        check("loss is a pulse", loss, 0);
+        check("one loss pulse", losses, 1);
+
+        $display("lock_detect_tb: %0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "lock_detect_tb failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,131 @@
+`timescale 1ps/1fs
+
+module trim_solver_tb;
+
+    logic signed [25:0] segment_sum [4];
+    logic [2:0]         length_log2 = 3'd4;
+    logic [3:0][3:0]    offset = '0;
+    logic [3:0]         integer_code = 4'd8;
+    logic [3:0][3:0]    offset_next;
+    logic [3:0][1:0]    rank;
+    logic               converged;
+    int                 passed = 0;
+    int                 failed = 0;
+
+    trim_solver dut (
+        .segment_sum(segment_sum), .length_log2(length_log2), .offset(offset), .integer_code(integer_code),
+        .offset_next(offset_next), .rank(rank), .converged(converged)
+    );
+
+    task automatic check(input string what, input int got, input int want);
+        if (got == want) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: got %0d, want %0d", what, got, want);
+        end
+    endtask
+
+    // segment means in 1/64 step, summed over 2^length_log2 readings
+    task automatic means(input int mean0, input int mean1, input int mean2, input int mean3);
+        segment_sum[0] = mean0 <<< length_log2;
+        segment_sum[1] = mean1 <<< length_log2;
+        segment_sum[2] = mean2 <<< length_log2;
+        segment_sum[3] = mean3 <<< length_log2;
+        #1;
+    endtask
+
+    task automatic check_offsets(input string what, input int o0, input int o1, input int o2, input int o3);
+        check({what, ", offset 0"}, $signed(offset_next[0]), o0);
+        check({what, ", offset 1"}, $signed(offset_next[1]), o1);
+        check({what, ", offset 2"}, $signed(offset_next[2]), o2);
+        check({what, ", offset 3"}, $signed(offset_next[3]), o3);
+    endtask
+
+    task automatic check_ranks(input string what, input int r0, input int r1, input int r2, input int r3);
+        check({what, ", rank 0"}, rank[0], r0);
+        check({what, ", rank 1"}, rank[1], r1);
+        check({what, ", rank 2"}, rank[2], r2);
+        check({what, ", rank 3"}, rank[3], r3);
+    endtask
+
+    initial begin
+        // equal segments: nothing moves, ties ranked by index
+        means(768, 768, 768, 768);
+        check_offsets("equal", 0, 0, 0, 0);
+        check_ranks("equal", 0, 1, 2, 3);
+        check("equal, converged", converged, 1);
+
+        // a step long and a step short: four LSBs each way
+        means(768, 832, 768, 704);
+        check_offsets("one step either way", 0, -4, 0, 4);
+        check("one step either way, converged", converged, 0);
+
+        // 3/16 step is inside the deadband, 4/16 is not
+        means(780, 756, 768, 768);
+        check_offsets("3/16 step", 0, 0, 0, 0);
+        check("3/16 step, converged", converged, 1);
+        means(784, 752, 768, 768);
+        check_offsets("4/16 step", -1, 1, 0, 0);
+        check("4/16 step, converged", converged, 0);
+
+        // rounding to the nearest LSB, 2.25 and 2.5 LSB
+        means(804, 732, 768, 768);
+        check_offsets("9/16 step", -2, 2, 0, 0);
+        means(808, 728, 768, 768);
+        check_offsets("10/16 step", -3, 3, 0, 0);
+
+        // at most four LSBs a pass
+        means(896, 640, 768, 768);
+        check_offsets("two steps", -4, 4, 0, 0);
+
+        // the same with 32 readings
+        length_log2 = 3'd5;
+        means(784, 752, 768, 768);
+        check_offsets("4/16 step, 32 readings", -1, 1, 0, 0);
+        means(780, 756, 768, 768);
+        check_offsets("3/16 step, 32 readings", 0, 0, 0, 0);
+        length_log2 = 3'd4;
+
+        // offsets stop at their own ends and two codes from the code ends
+        offset = {4'sd0, -4'sd8, 4'sd0, 4'sd6};
+        integer_code = 4'd4;
+        means(704, 768, 832, 768);
+        check_offsets("offset ends", 7, 0, -8, 0);
+        check("offset ends, converged", converged, 0);
+        offset = {4'sd0, 4'sd0, 4'sd0, 4'sd2};
+        integer_code = 4'd10;
+        means(704, 768, 768, 832);
+        check_offsets("code 12 at most, short segment", 2, 0, 0, -4);
+        offset = {4'sd0, 4'sd0, 4'sd0, 4'sd5};
+        integer_code = 4'd8;
+        means(704, 768, 832, 768);
+        check_offsets("code 13 held", 5, 0, -4, 0);
+        offset = {4'sd0, 4'sd0, 4'sd0, 4'sd2};
+        integer_code = 4'd10;
+        means(704, 768, 832, 768);
+        check_offsets("code 12 at most", 2, 0, -4, 0);
+        integer_code = 4'd4;
+        offset = {4'sd0, -4'sd1, 4'sd0, 4'sd0};
+        means(768, 768, 896, 640);
+        check_offsets("code 3 at least", 0, 0, -1, 4);
+        offset = '0;
+        integer_code = 4'd8;
+
+        // fraction LSBs to the segments furthest below the mean, both orders
+        means(760, 772, 776, 764);
+        check_ranks("below the deadband", 0, 2, 3, 1);
+        means(776, 764, 760, 772);
+        check_ranks("below the deadband, reversed", 3, 1, 0, 2);
+        means(784, 752, 768, 768);
+        check_ranks("after a move", 0, 1, 2, 3);
+        means(790, 746, 768, 768);
+        check_ranks("after a move, residues left", 3, 0, 1, 2);
+
+        $display("trim_solver_tb: %0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "trim_solver_tb failed");
+        $finish;
+    end
+
+endmodule
