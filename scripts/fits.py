@@ -1,6 +1,8 @@
 """Block fits at the corner, shared by the loop, ref10 and model benches: line delay against codes, the TDC step,
 and the enable generator's toff, tail, path offsets and cap."""
 
+import re
+
 import edges
 import spicerun
 
@@ -48,6 +50,24 @@ class Line:
         if span <= 0:
             raise spicerun.SimulationError(f"segment 1 is not longer at fine 15 than at fine 0 ({span:.3g} ps)")
         return [(delay - sweep[0]) / span for delay in sweep]
+
+    @staticmethod
+    def segment_edges(values):
+        """Each segment's rise delay less the mean segment's, and its fall delay less its rise delay, in ps, averaged
+        over the fine states that the line bench times segment by segment; empty lists where it times none."""
+        states = sorted({int(name[1:].split("_")[0]) for name in values
+                         if re.fullmatch(r"f\d+_s[1-4]_(rise|fall)", name)})
+        offsets, falls = [], []
+        try:
+            rises = [[values[f"f{state}_s{k}_rise"] * 1e12 for state in states] for k in range(1, 5)]
+            fallen = [[values[f"f{state}_s{k}_fall"] * 1e12 for state in states] for k in range(1, 5)]
+        except KeyError as missing:
+            raise spicerun.SimulationError(f"the line fit printed no {missing}") from None
+        if states:
+            mean = sum(map(sum, rises)) / (4 * len(states))
+            offsets = [sum(rise) / len(states) - mean for rise in rises]
+            falls = [sum(f - r for f, r in zip(fall, rise)) / len(states) for fall, rise in zip(fallen, rises)]
+        return offsets, falls
 
     def segment_params(self, coarse):
         """Parameters of one behavioural segment, fitted around the given coarse code."""

@@ -31,15 +31,20 @@ class ModelError(Exception):
     pass
 
 
-def plant_figures(line, enable, shape=None):
-    """Plant parameters from the line fit (four equal segments), the enable fit and, where the line fit swept
-    them, the fine codes of segment 1 (a linear fine code otherwise)."""
+def plant_figures(line, enable, shape=None, offsets=(), falls=()):
+    """Plant parameters from the line fit (a quarter of the line a segment), the enable fit and, where the line
+    bench gives them, the fine codes of segment 1 (a linear fine code otherwise) and each segment's offset from
+    the mean segment and fall delay less rise delay."""
     figures = {}
     for code in range(8):
         figures[f"coarse_ps[{code}]"] = line.low[code] / 4
         figures[f"fine_span_ps[{code}]"] = (line.high[code] - line.low[code]) / 4
     for code, value in enumerate(shape or ()):
         figures[f"fine_shape[{code}]"] = value
+    for segment, value in enumerate(offsets):
+        figures[f"offset_ps[{segment}]"] = value
+    for segment, value in enumerate(falls):
+        figures[f"fall_ps[{segment}]"] = value
     for name in ("step_ps", "toff_ps", "tail_ps", "cap_ps", "dead_ps"):
         figures[name] = enable[name]
     figures["stop_ps[0]"] = enable["lock_offset_ps"]
@@ -167,7 +172,7 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu, values = fits.line(corner, with_values=True)
     enable, enable_cpu = fits.enable(corner)
-    figures = plant_figures(line, enable, line.fine_shape(values))
+    figures = plant_figures(line, enable, line.fine_shape(values), *fits.Line.segment_edges(values))
     plant = corner.folder / "plant.txt"
     write_plant(plant, figures, f"plant fitted at {corner.name} by scripts/model.py (line bench and enable fit, "
                                 "schematic)")

@@ -120,3 +120,24 @@ def test_fine_shape_refuses_a_shorter_top_code():
     values |= {f"seg1_f{code}_ps": 250.0 - 5 * code for code in range(16)}
     with pytest.raises(spicerun.SimulationError):
         fits.Line(values).fine_shape(values)
+
+
+def test_segment_edges_known_answer():
+    values = {}
+    for state in (0, 5, 15):
+        for k, (rise, fall) in enumerate([(250, 252), (248, 247), (251, 251), (255, 254)], start=1):
+            values[f"f{state}_s{k}_rise"] = (rise + state) * 1e-12
+            values[f"f{state}_s{k}_fall"] = (fall + state) * 1e-12
+    offsets, falls = fits.Line.segment_edges(values)
+    assert offsets == pytest.approx([-1.0, -3.0, 0.0, 4.0])
+    assert falls == pytest.approx([2.0, -1.0, 0.0, -1.0])
+
+
+def test_segment_edges_of_a_bench_without_them():
+    assert fits.Line.segment_edges(line_values()) == ([], [])
+
+
+def test_segment_edges_refuse_a_missing_fall():
+    values = {f"f0_s{k}_rise": 250e-12 for k in range(1, 5)} | {f"f0_s{k}_fall": 250e-12 for k in range(1, 4)}
+    with pytest.raises(spicerun.SimulationError):
+        fits.Line.segment_edges(values)

@@ -107,3 +107,13 @@ def test_plant_figures_split_the_line_into_four_segments():
     assert figures["fine_shape[15]"] == pytest.approx(1.0)
     assert figures["stop_ps[0]"] == 4.0 and figures["stop_ps[1]"] == -3.0
     assert figures["toff_ps"] == 240.0
+
+
+def test_plant_figures_carry_segment_offsets_and_falls():
+    values = {f"d_c{code}_lo_ps": 480.0 + 180 * code for code in range(8)}
+    values |= {f"d_c{code}_hi_ps": 780.0 + 180 * code for code in range(8)}
+    enable = {"step_ps": 20.0, "toff_ps": 240.0, "tail_ps": 160.0, "cap_ps": 100.0, "dead_ps": 10.0,
+              "lock_offset_ps": 4.0, "swapped_offset_ps": -3.0}
+    figures = model.plant_figures(fits.Line(values), enable, None, [-1.0, -3.0, 0.0, 4.0], [2.0, -1.0, 0.0, -1.0])
+    assert figures["offset_ps[3]"] == 4.0 and figures["fall_ps[0]"] == 2.0
+    assert "fine_shape[0]" not in figures
