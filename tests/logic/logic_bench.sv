@@ -1,0 +1,283 @@
+`timescale 1ps/1fs
+
+module logic_bench;
+
+    localparam int STATE_ORIENT = 5;
+    localparam int STATE_CORRECT = 9;
+    localparam int STATE_TRACK = 10;
+    localparam int STATES = 13;
+    localparam int MAX_UPDATES = 4096;
+
+    logic        rst;
+    logic        clk_logic, ring_rst, tdc_sign, bypass;
+    logic        locked, lost, search_failed, trim_failed;
+    logic [20:0] tdc_q;
+    logic [3:0]  tdc_n, tdc_m, state;
+    logic [2:0]  coarse, sel;
+    logic [3:0]  fine0, fine1, fine2, fine3;
+    logic [11:0] acc;
+    logic [7:0]  address, write_data, read_data;
+    logic        write;
+    real         line_error_ps, enable_width_ps;
+    int          assertion_failures;
+
+    string       name;
+    int          value, updates, limit_updates, passed, failed;
+    real         step_ps, period_ps, limit_us, reset_ns;
+    real         errors [MAX_UPDATES];
+    int          lock_update, phase_updates [STATES];
+    bit          lost_seen, locked_seen, failed_seen;
+    logic [3:0]  last_state;
+    real         setpoint_before, correction_ps, setpoint_final;
+    bit          correct_seen;
+    int          background_blocks;
+    bit          trace;
+
+    dll_plant plant (
+        .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3), .sel(sel), .bypass(bypass),
+        .ring_rst(ring_rst), .rst(rst), .clk_logic(clk_logic), .tdc_q(tdc_q), .tdc_n(tdc_n), .tdc_m(tdc_m),
+        .tdc_sign(tdc_sign), .line_error_ps(line_error_ps), .enable_width_ps(enable_width_ps),
+        .assertion_failures(assertion_failures)
+    );
+
+    dll_ctrl dut (
+        .clk(clk_logic), .rst(rst), .reg_address(address), .reg_write_data(write_data), .reg_write(write),
+        .reg_read_data(read_data), .tdc_q(tdc_q), .tdc_n(tdc_n), .tdc_m(tdc_m), .tdc_sign(tdc_sign),
+        .coarse(coarse), .fine0(fine0), .fine1(fine1), .fine2(fine2), .fine3(fine3), .sel(sel), .bypass(bypass),
+        .ring_rst(ring_rst), .locked(locked), .lost(lost), .search_failed(search_failed),
+        .trim_failed(trim_failed), .state(state), .acc(acc)
+    );
+
+    task automatic check(input string what, input bit good, input string detail);
+        if (good)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL %s: %s: %s", name, what, detail);
+        end
+    endtask
+
+    task automatic write_register(input logic [7:0] where, input logic [7:0] data);
+        @(negedge clk_logic);
+        address = where;
+        write_data = data;
+        write = 1'b1;
+        @(negedge clk_logic);
+        write = 1'b0;
+        address = 8'h00;
+    endtask
+
+    // delay of the line with every segment at the codes that an integrator value gives before trim
+    function automatic real line_delay_ps(int coarse_code, int integrator);
+        int rank [4] = '{2, 0, 3, 1};
+        real total;
+        total = 0.0;
+        for (int k = 0; k < 4; k++)
+            total += plant.line.segment_ps(k, coarse_code, integrator / 256 + ((integrator / 64) % 4 > rank[k]), 0);
+        return total;
+    endfunction
+
+    // preset codes that put the line end the given time after ck0b
+    task automatic preset_late(input real late_ps);
+        real target, best, delay;
+        int  best_coarse, best_acc;
+        target = plant.detector.ck0b_rise() + late_ps;
+        best = 1.0e9;
+        for (int c = 0; c < 8; c++)
+            for (int j = 8; j < 56; j++) begin
+                delay = line_delay_ps(c, 64 * j);
+                if ((delay - target) * (delay - target) < best * best) begin
+                    best = delay - target < 0.0 ? target - delay : delay - target;
+                    best_coarse = c;
+                    best_acc = 64 * j;
+                end
+            end
+        $display("preset coarse %0d, integrator %0d, line end %0.1f ps after ck0b", best_coarse, best_acc,
+                 line_delay_ps(best_coarse, best_acc) - plant.detector.ck0b_rise());
+        write_register(8'h04, 8'(best_coarse));
+        write_register(8'h05, 8'(best_acc));
+        write_register(8'h06, 8'(best_acc >> 8));
+    endtask
+
+    // time difference that a mode would read with no quantisation, in steps
+    function automatic real mode_steps(int mode);
+        real start_at, stop_at;
+        start_at = plant.detector.rise_of(plant.detector.start_input(3'(mode))) + plant.parameters.start_ps[mode];
+        stop_at = plant.detector.rise_of(plant.detector.stop_input(3'(mode))) + plant.parameters.stop_ps[mode];
+        return (stop_at - start_at) / plant.parameters.step_ps;
+    endfunction
+
+    initial begin
+        logic [7:0] control;
+        real        late_ps;
+
+        address = 8'h00;
+        write_data = 8'h00;
+        write = 1'b0;
+        passed = 0;
+        failed = 0;
+        updates = 0;
+        lock_update = -1;
+        correct_seen = 0;
+        background_blocks = 0;
+        trace = $test$plusargs("trace");
+        foreach (phase_updates[i])
+            phase_updates[i] = 0;
+        if (!$value$plusargs("case=%s", name))
+            name = "unnamed";
+        limit_us = 10.0;
+        void'($value$plusargs("limit_us=%f", limit_us));
+        limit_updates = 1200;
+        void'($value$plusargs("updates=%d", limit_updates));
+        reset_ns = 20.0;
+
+        rst = 1'b1;
+        wait (plant.parameters.loaded);
+        step_ps = plant.parameters.step_ps;
+        period_ps = plant.parameters.period_ps;
+        #(reset_ns * 1000.0);
+        rst = 1'b0;
+
+        // controls through the register port, in the cycles before calibration starts
+        repeat (2) @(posedge clk_logic);
+        control = 8'b0000_1110;
+        if ($value$plusargs("track=%d", value)) control[0] = value != 0;
+        if ($value$plusargs("orientation=%d", value)) control[1] = value != 0;
+        if ($value$plusargs("trim=%d", value)) control[2] = value != 0;
+        if ($value$plusargs("background=%d", value)) control[3] = value != 0;
+        write_register(8'h01, control);
+        if ($value$plusargs("cal=%d", value))
+            write_register(8'h02, 8'(value));
+        if ($value$plusargs("interval=%d", value))
+            write_register(8'h03, 8'(value));
+        if ($value$plusargs("late_ps=%f", late_ps))
+            preset_late(late_ps);
+    end
+
+    // one update a logic cycle
+    always @(posedge clk_logic) begin
+        if (updates < MAX_UPDATES)
+            errors[updates] = line_error_ps;
+        if (trace)
+            $display("update %0d state %0d sel %0d codes %0d %0d %0d %0d %0d acc %0d trim %h error %0.2f ps locked %b", updates,
+                     state, sel, coarse, fine0, fine1, fine2, fine3, acc, dut.trim, line_error_ps, locked);
+        if (state < STATES)
+            phase_updates[state]++;
+        if (lost)
+            lost_seen = 1;
+        if (search_failed)
+            failed_seen = 1;
+        if (locked && lock_update < 0) begin
+            lock_update = updates;
+            $display("locked at update %0d, %0.3f us, line error %0.1f ps", updates,
+                     ($realtime - reset_ns * 1000.0) / 1.0e6, line_error_ps);
+        end
+
+        // set-point as the correction blocks start, and the correction they should make
+        if (state == STATE_CORRECT && last_state != STATE_CORRECT) begin
+            setpoint_before = $signed(dut.setpoint) / 64.0;
+            correction_ps = (mode_steps(6) - mode_steps(5)) * step_ps;
+            correct_seen = 1;
+        end
+        if (state == STATE_ORIENT && last_state == STATE_TRACK)
+            background_blocks++;
+        if (state == STATE_TRACK && last_state == STATE_CORRECT)
+            setpoint_final = $signed(dut.setpoint) / 64.0;
+        last_state = state;
+
+        updates++;
+        if (updates == limit_updates)
+            finish();
+    end
+
+    function automatic real window_mean(int first, int length);
+        real total;
+        total = 0.0;
+        for (int i = first; i < first + length; i++)
+            total += errors[i];
+        return total / length;
+    endfunction
+
+    task automatic finish();
+        real  worst, mean, lock_us, limit;
+        int   first, windows;
+        string text;
+
+        // start-up phases in updates
+        text = "";
+        for (int i = 0; i < STATES; i++)
+            text = {text, $sformatf(" %0d", phase_updates[i])};
+        $display("phase updates%s", text);
+        $display("zero %0.3f steps, tail %0.3f steps, orientation %0.3f steps, set-point %0.3f steps",
+                 dut.zero / 64.0, dut.tail / 64.0, $signed(dut.orientation) / 64.0, $signed(dut.setpoint) / 64.0);
+        $display("trim offsets %0d %0d %0d %0d, passes %0d", $signed(dut.trim[0]), $signed(dut.trim[1]),
+                 $signed(dut.trim[2]), $signed(dut.trim[3]), dut.passes);
+
+        check("plant assertions", assertion_failures == 0, $sformatf("%0d", assertion_failures));
+
+        if ($test$plusargs("expect_failed")) begin
+            check("search failed", failed_seen, "search_failed never rose");
+            check("no lock", lock_update < 0, $sformatf("locked at update %0d", lock_update));
+        end else begin
+            lock_us = lock_update < 0 ? -1.0 : lock_update * 4.0 * period_ps / 1.0e6;
+            check("locked", lock_update >= 0, "never locked");
+            check("search not failed", !failed_seen, "search_failed rose");
+            check("lock time", lock_update >= 0 && lock_us <= limit_us,
+                  $sformatf("%0.3f us against %0.1f us", lock_us, limit_us));
+            check("lock held", locked && !lost, $sformatf("locked %0b lost %0b at the end", locked, lost));
+            check("no loss flag", !lost_seen, "lost rose");
+            if ($value$plusargs("expect_trim_failed=%d", value))
+                check("trim flag", trim_failed == (value != 0), $sformatf("trim_failed %0b", trim_failed));
+            if ($test$plusargs("untrimmed"))
+                check("untrimmed codes", dut.trim == '0, "trim offsets left in place");
+
+            // line error where lock rose
+            if ($value$plusargs("lock_error_steps=%f", limit) && lock_update >= 0)
+                check("error at lock", errors[lock_update] < limit * step_ps
+                      && errors[lock_update] > -limit * step_ps,
+                      $sformatf("%0.1f ps, %0.2f steps", errors[lock_update], errors[lock_update] / step_ps));
+
+            // every 16-update mean from a number of updates after lock
+            if ($value$plusargs("mean_steps=%f", limit) && lock_update >= 0) begin
+                worst = 0.0;
+                windows = 0;
+                first = lock_update;
+                if ($value$plusargs("settle_updates=%d", value))
+                    first += value;
+                for (; first + 16 <= updates && first + 16 <= MAX_UPDATES; first += 16) begin
+                    mean = window_mean(first, 16);
+                    if (mean > worst || -mean > worst)
+                        worst = mean < 0.0 ? -mean : mean;
+                    windows++;
+                end
+                check("16-update means", windows >= 4 && worst < limit * step_ps,
+                      $sformatf("worst %0.2f ps, %0.3f steps over %0d windows", worst, worst / step_ps, windows));
+            end
+
+            // zero count against the zero-mode width of the plant
+            if ($value$plusargs("zero_steps=%f", limit)) begin
+                mean = dut.zero / 64.0 - limit;
+                check("zero count", mean < 0.1 && mean > -0.1,
+                      $sformatf("%0.3f steps against %0.3f", dut.zero / 64.0, limit));
+            end
+
+            // the lock point after the background orientation blocks against the one before them
+            if ($value$plusargs("hold_steps=%f", limit) && lock_update >= 0) begin
+                mean = (window_mean(updates - 64, 64) - window_mean(lock_update + 16, 64)) / step_ps;
+                check("lock point held", background_blocks >= 2 && mean < limit && mean > -limit,
+                      $sformatf("moved %0.3f steps over %0d background blocks", mean, background_blocks));
+            end
+
+            // set-point against the gap and segment-4 difference that the held codes really give
+            if ($value$plusargs("setpoint_ps=%f", limit)) begin
+                mean = (setpoint_final - setpoint_before) * step_ps - correction_ps;
+                check("set-point correction", correct_seen && mean < limit && mean > -limit,
+                      $sformatf("%0.2f ps off, correction due %0.2f ps", mean, correction_ps));
+            end
+        end
+
+        $display("%s: %0d passed, %0d failed", name, passed, failed);
+        $finish;
+    endtask
+
+endmodule
