@@ -1,0 +1,478 @@
+"""Command bench spacing: trim readings on transistors, the logic's trim on the model, then the lane-end spacing.
+
+The three transistor runs use one deck, so one device list and one mismatch draw: a line table, the trim readings
+through the tap mux and enable generator, and the spacing run with the codes that the logic chose on the model.
+"""
+
+import re
+import subprocess
+import sys
+
+import edges
+import spicerun
+
+PERIOD_PS = 2000.0
+EIGHTH_PS = PERIOD_PS / 8
+INPUT_RISE_PS = 500.0
+EDGE_PS = 50.0
+LOGIC_OHMS = 500
+RX_DELAY_PS = 300.0
+LANES = 4
+PHASES = 8
+TAPS = ("ck0", "t1", "t2", "t3", "t4")
+
+# charge over swing of the ring and readout inputs at typ (benches/spacing_load.sp), and the enable route
+RING_EN_FF = 20.0
+RING_ENB_FF = 36.0
+READOUT_SAMPLE_FF = 11.0
+ENABLE_WIRE_FF = 10.0
+
+# select codes of the tap mux, and the taps that each code puts on start and stop
+LOCK, LOCK_SWAPPED, SEGMENT1, SEGMENT2, SEGMENT3, SEGMENT4, GAP, ZERO = range(8)
+MODE_NAMES = ("lock", "swapped", "segment1", "segment2", "segment3", "segment4", "gap", "zero")
+MODE_TAPS = {LOCK: ("ck0b", "t4"), LOCK_SWAPPED: ("t4", "ck0b"), SEGMENT1: ("ck0", "t1"), SEGMENT2: ("t1", "t2"),
+             SEGMENT3: ("t2", "t3"), SEGMENT4: ("t3", "t4"), GAP: ("t3", "ck0b"), ZERO: ("ck0b", "ck0b")}
+NOMINAL_RISE_PS = {"ck0": 0.0, "t1": EIGHTH_PS, "t2": 2 * EIGHTH_PS, "t3": 3 * EIGHTH_PS, "t4": 4 * EIGHTH_PS,
+                   "ck0b": 4 * EIGHTH_PS}
+
+# probe of the line: uniform codes, one state a cycle after a cycle that settles the code latches
+PROBE_FINE = 7
+PROBE_SPAN_COARSE = 3
+PROBE_SPAN = (PROBE_FINE, 11)
+PROBE_STATES = ((1, PROBE_FINE), (1, PROBE_FINE), (3, PROBE_FINE), (5, PROBE_FINE), (PROBE_SPAN_COARSE, 11))
+
+# one enable a mode, the zero mode twice, the second time with toff bypassed; the segment modes run at fine B,
+# FINE_STEP above the lock estimate A, so that the same run times the fine slope of every segment
+READING_MODES = ((SEGMENT1, 0), (SEGMENT2, 0), (SEGMENT3, 0), (SEGMENT4, 0), (GAP, 0), (LOCK, 0), (LOCK_SWAPPED, 0),
+                 (ZERO, 0), (ZERO, 1))
+CYCLES_AT_B = (1, 2, 3, 4)
+CYCLES_AT_A = (5, 6, 7, 8, 9)
+FINE_STEP = 4
+
+SPACING_CYCLES = 5
+MEASURED_CYCLES = (2, 3)
+MAX_STEP_PS = 20
+
+MODEL_LIMIT_US = 40
+HOLD_UPDATES = 32
+MODEL_SOURCES = ("model/plant_parameters.sv", "model/line_model.sv", "model/ring_model.sv",
+                 "model/detector_model.sv", "model/dll_plant.sv", "benches/spacing_trim.sv")
+
+
+class State:
+    """Codes and detector controls that the deck holds for one input cycle."""
+
+    def __init__(self, coarse, fine, mode=LOCK, bypass=0):
+        if not 0 <= coarse <= 7 or len(fine) != 4 or not all(0 <= code <= 15 for code in fine):
+            raise ValueError(f"no such code state: coarse {coarse}, fine {fine}")
+        self.coarse, self.fine, self.mode, self.bypass = coarse, tuple(fine), mode, bypass
+
+    def codes(self):
+        values = {f"c{bit}": (self.coarse >> bit) & 1 for bit in range(3)}
+        for segment in range(4):
+            values |= {f"f{segment}{bit}": (self.fine[segment] >> bit) & 1 for bit in range(4)}
+        return values
+
+    def controls(self):
+        return {f"s{bit}": (self.mode >> bit) & 1 for bit in range(3)} | {"bypass": self.bypass}
+
+
+def input_source():
+    """Differential clock at the pins, 50 ohm a leg, 50 ps edges, rising at INPUT_RISE_PS + k * T.
+
+    Each source starts at its mean in the middle of a low half, so the operating point leaves the receiver's
+    coupling capacitors at their steady charge and no cycles are spent settling them.
+    """
+    low, high, mean = 0.4, 0.8, 0.6
+    rise, fall = INPUT_RISE_PS - EDGE_PS / 2, INPUT_RISE_PS + PERIOD_PS / 2 - EDGE_PS / 2
+    lines = []
+    for name, (first, second) in (("p", (low, high)), ("n", (high, low))):
+        points = [(0, mean), (1, first), (rise, first), (rise + EDGE_PS, second), (fall, second),
+                  (fall + EDGE_PS, first), (rise + PERIOD_PS, first)]
+        pwl = " ".join(f"{time:g}p {level:g}" for time, level in points)
+        lines += [f"vin{name} source{name} 0 pwl({pwl}) r={rise:g}p", f"rin{name} source{name} in{name} 50"]
+    return lines
+
+
+def logic_source(node, steps, vdd):
+    """A logic output through its own resistance, stepping at the given times (ps) with 50 ps edges."""
+    level = steps[0][1]
+    points = [(0.0, level)]
+    for at, value in steps[1:]:
+        if value != level:
+            points += [(at, level), (at + EDGE_PS, value)]
+            level = value
+    pwl = " ".join(f"{time:g}p {value * vdd:g}" for time, value in points)
+    return [f"v{node} {node}_source 0 pwl({pwl})", f"r{node} {node}_source {node} {LOGIC_OHMS}"]
+
+
+def ck0_rise(cycle, rx_delay_ps):
+    return INPUT_RISE_PS + cycle * PERIOD_PS + rx_delay_ps
+
+
+def code_change_ps(cycle, rx_delay_ps):
+    """Codes for cycle n change just before ck0 rises in cycle n - 1. Each segment captures them after its own
+    output edge of that cycle, so the rising edges of cycle n see them in every segment."""
+    return ck0_rise(cycle - 1, rx_delay_ps) - 2 * EDGE_PS
+
+
+def mode_change_ps(cycle, previous, mode, rx_delay_ps):
+    """The mode for cycle n is selected while the start and stop taps of both modes are low: after the previous
+    start fell and armed the enable generator, and before any of them rises again."""
+    rises = [NOMINAL_RISE_PS[tap] for tap in (*MODE_TAPS[previous], *MODE_TAPS[mode])]
+    low_from = max(rises) + PERIOD_PS / 2
+    low_to = min(rises) + PERIOD_PS
+    return ck0_rise(cycle - 1, rx_delay_ps) + (low_from + low_to) / 2
+
+
+def deck(vdd, states, rx_delay_ps, waves, output):
+    """rx, line, spine, lanes, tap mux and enable generator with the ring's load, one State an input cycle.
+
+    The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
+    """
+    lines = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', f"vsupply vdd 0 {vdd}", *input_source(),
+             "xrx inp inn ck0 ck0b vdd 0 rx"]
+
+    steps = {name: [(0.0, value)] for name, value in (states[0].codes() | states[0].controls()).items()}
+    for cycle in range(1, len(states)):
+        for name, value in states[cycle].codes().items():
+            steps[name].append((code_change_ps(cycle, rx_delay_ps), value))
+        at = mode_change_ps(cycle, states[cycle - 1].mode, states[cycle].mode, rx_delay_ps)
+        for name, value in states[cycle].controls().items():
+            steps[name].append((at, value))
+    for name in sorted(steps):
+        lines += logic_source(name, steps[name], vdd)
+
+    # request once a cycle, high across the arming fall of every start tap
+    request = [(0.0, 0)]
+    for cycle in range(len(states) + 1):
+        request += [(ck0_rise(cycle, rx_delay_ps) + 2 * EIGHTH_PS, 1), (ck0_rise(cycle, rx_delay_ps) + 6 * EIGHTH_PS, 0)]
+    lines += logic_source("req", request, vdd)
+    lines += logic_source("rst", [(0.0, 1), (INPUT_RISE_PS / 2, 0)], vdd)
+    # codes are captured after every rising edge, one state a cycle
+    lines += logic_source("upd", [(0.0, 1)], vdd)
+
+    codes = " ".join([f"c{bit}" for bit in range(3)] + [f"f{segment}{bit}" for segment in range(4) for bit in range(4)])
+    lanes = " ".join(f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES))
+    lines += [f"xline ck0 {codes} upd t1 t2 t3 t4 vdd 0 line", f"xspine ck0 t1 t2 t3 t4 {lanes} vdd 0 spine"]
+    for lane in range(LANES):
+        lines.append(f"xlane{lane} " + " ".join(f"l{lane}p{phase}" for phase in range(PHASES)) + " vdd 0 lane_load")
+
+    lines += [
+        "xmux ck0b ck0 t1 t2 t3 t4 s0 s1 s2 start stop vdd 0 tap_mux",
+        "cstart start 0 2f $ wire estimate, mux to enable generator",
+        "cstop stop 0 2f $ wire estimate, mux to enable generator",
+        "xenable start stop req rst bypass en enb sample sign vdd 0 enable_gen",
+        f"cen en 0 {RING_EN_FF + ENABLE_WIRE_FF}f",
+        f"cenb enb 0 {RING_ENB_FF + ENABLE_WIRE_FF}f",
+        f"csample sample 0 {READOUT_SAMPLE_FF}f",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {ck0_rise(len(states), rx_delay_ps):g}p 0 {MAX_STEP_PS}p",
+        f"wrdata {output}.txt " + " ".join(f"v({wave})" for wave in waves),
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def wavefronts(table, vdd, rx_delay_ps, cycles):
+    """Rise and fall of ck0, t1 to t4 and ck0b for the edge launched in each given cycle, in ps.
+
+    Each tap's rise is the first after the previous tap's rise, and likewise for falls; a wavefront that does not
+    reach the line end within the period is left out, so a lost edge leaves its cycle out.
+    """
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    rises = {tap: edges.crossings(ps, edges.column(table, tap), vdd / 2) for tap in (*TAPS, "ck0b")}
+    falls = {tap: edges.crossings(ps, edges.column(table, tap), vdd / 2, rising=False) for tap in (*TAPS, "ck0b")}
+    found = {}
+    for cycle in cycles:
+        expected = ck0_rise(cycle, rx_delay_ps)
+        first = [edge for edge in rises["ck0"] if abs(edge - expected) < PERIOD_PS / 4]
+        if not first:
+            continue
+        front = {"ck0": (first[0], next((edge for edge in falls["ck0"] if edge > first[0]), None))}
+        for previous, tap in zip(TAPS, TAPS[1:]):
+            rise = next((edge for edge in rises[tap] if front[previous][0] < edge < front[previous][0] + PERIOD_PS / 2),
+                        None)
+            fall = None if front[previous][1] is None else next(
+                (edge for edge in falls[tap] if front[previous][1] < edge < front[previous][1] + PERIOD_PS / 2), None)
+            if rise is None:
+                break
+            front[tap] = (rise, fall)
+        if len(front) < len(TAPS):
+            continue
+        ck0_fall = front["ck0"][1]
+        ck0b = [edge for edge in rises["ck0b"] if ck0_fall is not None and abs(edge - ck0_fall) < PERIOD_PS / 4]
+        front["ck0b"] = (ck0b[0] if ck0b else None, None)
+        found[cycle] = front
+    return found
+
+
+def segment_delays(front):
+    """Rising delays of the four segments of one wavefront, in ps."""
+    return [front[later][0] - front[earlier][0] for earlier, later in zip(TAPS, TAPS[1:])]
+
+
+def mean_segment(fronts, cycles):
+    """Mean rising delay of each segment over the given cycles, in ps."""
+    missing = [cycle for cycle in cycles if cycle not in fronts]
+    if missing:
+        raise edges.WaveformError(f"no whole wavefront in cycles {missing}")
+    return [edges.mean(segment_delays(fronts[cycle])[segment] for cycle in cycles) for segment in range(4)]
+
+
+def lock_estimate(probe):
+    """Coarse code for the readings, the one whose fine range holds T/8 nearest its middle, with the fine code
+    there, from mean segment delays at the probe states {(coarse, fine): ps}. Also the segment delay at fine
+    PROBE_FINE for every coarse code, interpolated along the probed codes, and the fine span in ps."""
+    low_fine, high_fine = PROBE_SPAN
+    span = (probe[(PROBE_SPAN_COARSE, high_fine)] - probe[(PROBE_SPAN_COARSE, low_fine)]) * 15 / (high_fine - low_fine)
+    if span <= 0:
+        raise spicerun.SimulationError(f"the segment is not longer at fine {high_fine} than at {low_fine}")
+    known = sorted((coarse, delay) for (coarse, fine), delay in probe.items() if fine == PROBE_FINE)
+    if any(later[1] <= earlier[1] for earlier, later in zip(known, known[1:])):
+        raise spicerun.SimulationError(f"the segment delay does not rise with the coarse code: {known}")
+    along = {}
+    for coarse in range(8):
+        pair = next((pair for pair in zip(known, known[1:]) if coarse <= pair[1][0]), (known[-2], known[-1]))
+        (first, first_ps), (second, second_ps) = pair
+        along[coarse] = first_ps + (coarse - first) * (second_ps - first_ps) / (second - first)
+    target = PERIOD_PS / 8
+    coarse = min(range(8), key=lambda code: abs(along[code] + span * (7.5 - PROBE_FINE) / 15 - target))
+    fine = PROBE_FINE + (target - along[coarse]) * 15 / span
+    return coarse, max(FINE_STEP, min(15 - FINE_STEP, round(fine))), along, span
+
+
+def enable_width(table, vdd, from_ps, to_ps):
+    """Width of the one enable pulse that starts and ends between two times, in ps."""
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    wave = edges.column(table, "en")
+    rises = [edge for edge in edges.crossings(ps, wave, vdd / 2) if from_ps < edge < to_ps]
+    falls = [edge for edge in edges.crossings(ps, wave, vdd / 2, rising=False) if from_ps < edge < to_ps]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise edges.WaveformError(f"{len(rises)} enable rises and {len(falls)} falls between {from_ps:.0f} and "
+                                  f"{to_ps:.0f} ps, where one pulse was expected")
+    return falls[0] - rises[0]
+
+
+def detector_readings(table, vdd, fronts, rx_delay_ps, first_cycle):
+    """Enable width and tap time difference (stop less start) of each reading mode, in ps."""
+    readings = []
+    for number, (mode, bypass) in enumerate(READING_MODES):
+        cycle = first_cycle + number
+        front = fronts.get(cycle)
+        if front is None or front["ck0b"][0] is None:
+            raise edges.WaveformError(f"no whole wavefront in the cycle of reading {number}")
+        start_tap, stop_tap = MODE_TAPS[mode]
+        opened = ck0_rise(cycle, rx_delay_ps) + NOMINAL_RISE_PS[start_tap]
+        width = enable_width(table, vdd, opened - EIGHTH_PS, opened + PERIOD_PS / 2 + EIGHTH_PS)
+        readings.append((mode, bypass, width, front[stop_tap][0] - front[start_tap][0]))
+    return readings
+
+
+def plant_parameters(fronts, readings, along, reading_state, step_ps):
+    """Figures of the model plant that reproduce, at the reading codes, every tap time and enable width that the
+    transistors gave.
+
+    The segments are fitted at the readings' coarse code through the cycles at fine A (lock modes) and fine B
+    (segment modes), each with its own gain and offset. Other coarse codes follow the probe, shifted onto the
+    readings; the logic starts in tracking at the readings' coarse code and reaches them only after a loss of
+    lock. The zero mode's paths are the reference, so toff and the tail come from its two widths.
+    """
+    coarse, fine_a, fine_b = reading_state
+    at_a, at_b = mean_segment(fronts, CYCLES_AT_A), mean_segment(fronts, CYCLES_AT_B)
+    slopes = [(b - a) / (fine_b - fine_a) for a, b in zip(at_a, at_b)]
+    slope = edges.mean(slopes)
+    if slope <= 0 or min(slopes) <= 0:
+        raise spicerun.SimulationError(f"a segment is not longer at fine {max(fine_a, fine_b)}: {slopes}")
+    span = slope * 15
+    base = edges.mean(at_a) - span * fine_a / 15
+    shift = base - (along[coarse] - span * PROBE_FINE / 15)
+
+    cycles = CYCLES_AT_A
+    rises = {tap: edges.mean(fronts[cycle][tap][0] for cycle in cycles) for tap in TAPS}
+    falls = {tap: edges.mean(fronts[cycle][tap][1] for cycle in cycles) for tap in TAPS}
+    ck0b = edges.mean(fronts[cycle]["ck0b"][0] for cycle in cycles)
+    rise_delays = [rises[later] - rises[earlier] for earlier, later in zip(TAPS, TAPS[1:])]
+    fall_delays = [falls[later] - falls[earlier] for earlier, later in zip(TAPS, TAPS[1:])]
+
+    widths = {(mode, bypass): (width, dt) for mode, bypass, width, dt in readings}
+    tail = widths[(ZERO, 1)][0]
+    toff = widths[(ZERO, 0)][0] - tail
+    if tail <= 0 or toff <= 0:
+        raise spicerun.SimulationError(f"zero-mode enables out of order: toff {toff:.1f} ps, tail {tail:.1f} ps")
+
+    values = {"period_ps": PERIOD_PS, "duty_ps": falls["ck0"] - rises["ck0"] - PERIOD_PS / 2,
+              "ck0b_skew_ps": ck0b - falls["ck0"], "toff_ps": toff, "tail_ps": tail, "step_ps": step_ps,
+              "dead_ps": 0.0}
+    for code in range(8):
+        values[f"coarse_ps[{code}]"] = along[code] - span * PROBE_FINE / 15 + shift
+        values[f"fine_span_ps[{code}]"] = span
+    for segment in range(4):
+        gain = slopes[segment] / slope
+        values[f"gain[{segment}]"] = gain
+        values[f"offset_ps[{segment}]"] = at_a[segment] - gain * (base + span * fine_a / 15)
+        values[f"fall_ps[{segment}]"] = fall_delays[segment] - rise_delays[segment]
+    for mode in range(8):
+        values[f"start_ps[{mode}]"] = 0.0
+        if mode != ZERO:
+            width, dt = widths[(mode, 0)]
+            values[f"stop_ps[{mode}]"] = width - tail - toff - dt
+    values[f"stop_ps[{ZERO}]"] = 0.0
+    return values
+
+
+def parameter_file(values):
+    return "".join(f"{name} {value:.4f}\n" for name, value in values.items())
+
+
+def ring_step(corner):
+    """TDC step in ps at the corner: the free-running ring period, with the readout as its load, over 42 states."""
+    body = "\n".join([
+        f"vsupply vdd 0 {corner.vdd}",
+        f"vrst rst_source 0 pwl(0 {corner.vdd} 200p {corner.vdd} 250p 0)",
+        f"ven en_source 0 pwl(0 0 400p 0 450p {corner.vdd})",
+        f"venb enb_source 0 pwl(0 {corner.vdd} 400p {corner.vdd} 450p 0)",
+        f"rrst rst_source rst {LOGIC_OHMS}",
+        f"ren en_source en {LOGIC_OHMS}",
+        f"renb enb_source enb {LOGIC_OHMS}",
+        "vsample sample 0 0",
+        "xring en enb rst " + " ".join(f"tap{tap}" for tap in range(21)) + " vdd 0 vernier_ring",
+        "xreadout " + " ".join(f"tap{tap}" for tap in range(21)) + " sample rst " +
+        " ".join(f"q{bit}" for bit in range(21)) + " n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc_readout",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p 5n 0 {MAX_STEP_PS}p",
+        f"meas tran ring_period trig v(tap0) val={corner.vdd / 2} rise=2 targ v(tap0) val={corner.vdd / 2} rise=3",
+        "let ring_period_ps = ring_period * 1e12",
+        "print ring_period_ps",
+        ".endc",
+    ])
+    text, cpu = spicerun.run(corner, "ring_step", body, minutes=5)
+    values = spicerun.figures(text)
+    if "ring_period_ps" not in values or values["ring_period_ps"] <= 0:
+        raise spicerun.SimulationError("the ring step run printed no ring period")
+    return values["ring_period_ps"] / 42, cpu
+
+
+MODEL_FIGURE = re.compile(r"^trim_(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$", re.M)
+
+
+def model_trim(corner, values, coarse, fine):
+    """The logic's start-up on the model plant with these figures, in tracking from the given codes with zero
+    calibration, orientation offset and trim: the codes and set-point after lock."""
+    (corner.folder / "plant.txt").write_text(parameter_file(values))
+    sources = [str(path) for path in sorted((spicerun.ROOT / "rtl").glob("*.sv"))]
+    sources += [str(spicerun.ROOT / source) for source in MODEL_SOURCES]
+    built = subprocess.run(["iverilog", "-g2012", "-o", "spacing_trim.vvp", *sources], cwd=corner.folder,
+                           capture_output=True, text=True)
+    if built.returncode:
+        raise spicerun.SimulationError(f"iverilog: {built.stderr.strip()[:400]}")
+    done = subprocess.run(["vvp", "-n", "spacing_trim.vvp", "+plant=plant.txt", f"+limit_us={MODEL_LIMIT_US}",
+                           f"+hold_updates={HOLD_UPDATES}", "+track=1", f"+coarse={coarse}",
+                           f"+acc={fine << 8}"], cwd=corner.folder, capture_output=True, text=True,
+                          timeout=600)
+    (corner.folder / "spacing_trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise spicerun.SimulationError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return model_figures(done.stdout)
+
+
+def model_figures(text):
+    """Figures that benches/spacing_trim.sv prints as trim_NAME = value; it must have locked."""
+    figures = {name: float(value) for name, value in MODEL_FIGURE.findall(text)}
+    needed = ("locked", "coarse", "fine0", "fine1", "fine2", "fine3", "setpoint_raw")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise spicerun.SimulationError(f"the model run printed no {', '.join(missing)}")
+    if figures["locked"] != 1:
+        raise spicerun.SimulationError("the logic did not lock on the model")
+    return figures
+
+
+def spacing_error(lanes, first_ps, last_ps):
+    """Largest |t(k+1) - t(k) - T/8| over the eight adjacent rising edges of each lane, 315 to 360 degrees
+    included, for every cycle whose phase 0 rises between the two times.
+
+    lanes maps a lane to the rising edges of its eight phases. Each phase's edge is the one nearest to its place
+    after phase 0, so an edge out of order shows as a large error rather than being paired around.
+    """
+    worst, cycles = None, 0
+    for lane, phases in lanes.items():
+        if len(phases) != PHASES or not all(phases):
+            raise edges.WaveformError(f"lane {lane} has edges on {sum(1 for phase in phases if phase)} of 8 phases")
+        for start in (edge for edge in phases[0] if first_ps <= edge < last_ps):
+            cycles += 1
+            times = [min(phases[phase % PHASES], key=lambda edge: abs(edge - start - phase * EIGHTH_PS))
+                     for phase in range(PHASES + 1)]
+            for earlier, later in zip(times, times[1:]):
+                error = abs(later - earlier - EIGHTH_PS)
+                worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise edges.WaveformError(f"no lane cycle starts between {first_ps:.0f} and {last_ps:.0f} ps")
+    return worst
+
+
+def lane_edges(table, vdd):
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    return {lane: [edges.crossings(ps, edges.column(table, f"l{lane}p{phase}"), vdd / 2) for phase in range(PHASES)]
+            for lane in range(LANES)}
+
+
+def main():
+    corner = spicerun.Corner.from_signoff()
+    taps = [*TAPS, "ck0b"]
+    cpu = {}
+
+    probe_states = [State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES]
+    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, RX_DELAY_PS, taps, "probe"),
+                                   minutes=10)
+    fronts = wavefronts(edges.read_table(corner.folder / "probe.txt"), corner.vdd, RX_DELAY_PS,
+                        range(1, len(probe_states)))
+    probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in range(1, len(probe_states))}
+    rx_delay = fronts[1]["ck0"][0] - INPUT_RISE_PS - PERIOD_PS
+    coarse, fine, along, _ = lock_estimate(probe)
+    fine_b = fine + FINE_STEP
+
+    reading_states = [State(coarse, [fine_b] * 4, READING_MODES[0][0])]
+    for cycle, (mode, bypass) in enumerate(READING_MODES, start=1):
+        reading_states.append(State(coarse, [fine_b if cycle in CYCLES_AT_B else fine] * 4, mode, bypass))
+    _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, rx_delay, [*taps, "en"],
+                                                               "readings"), minutes=10)
+    table = edges.read_table(corner.folder / "readings.txt")
+    fronts = wavefronts(table, corner.vdd, rx_delay, range(1, len(reading_states)))
+    readings = detector_readings(table, corner.vdd, fronts, rx_delay, 1)
+
+    step, cpu["ring"] = ring_step(corner)
+    values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), step)
+    trim = model_trim(corner, values, coarse, fine)
+
+    final = State(int(trim["coarse"]), [int(trim[f"fine{segment}"]) for segment in range(4)], LOCK)
+    lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
+    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, rx_delay,
+                                                             [*taps, *lanes], "spacing"), minutes=10)
+    table = edges.read_table(corner.folder / "spacing.txt")
+    first, last = (ck0_rise(cycle, rx_delay) for cycle in (MEASURED_CYCLES[0], MEASURED_CYCLES[-1] + 1))
+    error = spacing_error(lane_edges(table, corner.vdd), first, last)
+    front = wavefronts(table, corner.vdd, rx_delay, [MEASURED_CYCLES[0]])[MEASURED_CYCLES[0]]
+
+    figures = {"error_ps": error, "line_end_ps": front["t4"][0] - front["ck0b"][0],
+               "reading_coarse": coarse, "reading_fine": fine, "step_ps": step, "toff_ps": values["toff_ps"],
+               "tail_ps": values["tail_ps"], "fine_span_ps": values["fine_span_ps[0]"]}
+    figures |= {f"width_{MODE_NAMES[mode]}{'_bypass' if bypass else ''}_ps": width
+                for mode, bypass, width, _ in readings}
+    figures |= {f"trim_{name}": value for name, value in trim.items()}
+    figures |= {f"{name}_cpu_min": minutes for name, minutes in cpu.items()}
+    figures["cpu_min"] = sum(cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, edges.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
