@@ -21,11 +21,10 @@ module trim_solver (
     logic signed [4:0]  wanted [4];
     logic signed [4:0]  applied [4];
     int                 base, present, room_up, room_down;
-    logic signed [27:0] scale, deadband, half;
+    logic signed [27:0] deadband, half;
 
     // Sums are in 1/64 step. Deviations carry a factor 4N (four times a segment sum, less the total of the four),
     // so an LSB is 64N and the deadband of 3/16 step is 48N.
-    assign scale = 28'sd64 <<< length_log2;
     assign deadband = 28'(4 * DEADBAND) <<< length_log2;
     assign half = 28'sd32 <<< length_log2;
     assign total = 28'(segment_sum[0]) + 28'(segment_sum[1]) + 28'(segment_sum[2]) + 28'(segment_sum[3]);
@@ -56,7 +55,7 @@ module trim_solver (
                 applied[k] = room_down < 0 ? 5'(room_down) : 5'sd0;
 
             offset_next[k] = 4'($signed(offset[k]) + applied[k]);
-            residual[k] = deviation[k] + 28'(applied[k]) * scale;
+            residual[k] = deviation[k] + (28'(applied[k]) <<< (32'(length_log2) + 6));
             if (wanted[k] != 0)
                 converged = 1'b0;
         end

@@ -1,20 +1,163 @@
 dll_ctrl notes
 ==============
 
+Design
+------
+
+The control logic runs on clk_logic, a quarter of the input rate, and takes one TDC reading a cycle. The readout
+is registered, decoded to a ring position, and the count is the forward phase advance since the previous reading,
+modulo the 672 positions of the two counters. Every reading is worked in 1/64 of a TDC step.
+
+Near lock the enable is toff + tail + dt wide, so the reading is the count less the zero-mode count Z. When the
+arbiter says that the delayed stop came first, the enable is tail - toff - dt wide, and the reading folds onto the
+same line as 2F - Z - count, where F is the count of the tail alone. Lock swapped readings are negated, the
+set-point is subtracted after that negation, and the loop subtracts the orientation offset e as well. A positive
+reading means a late line end, and the integrator moves against it.
+
+The integrator holds 4 integer and 8 fraction bits and moves by r/16 of a code each lock-mode update. The two bits
+of the reading below an integrator LSB are carried to the next update, so a fractional Z, e or set-point keeps its
+mean. The integer part goes to every segment, and the top two fraction bits add one LSB to one, two or three
+segments in rank order. Each segment code (integer, fraction LSB and trim offset) saturates at 0 and 15, and the
+integrator is clamped at both ends.
+
+Start-up
+--------
+
+The sequencer runs these states. Readings of a block are taken only when no output changed on the two edges
+before them, so every block drops the readings measured while the mux, the codes or the ring changed.
+
+===== =========== ======================================================================================
+state name        action
+===== =========== ======================================================================================
+0     wait        16 cycles after reset, in which the register port sets the start-up controls
+1     zero        Z from 2^L zero-mode readings (sel 7)
+2     tail        F from 2^L zero-mode readings with bypass high
+12    seek        coarse 0, integrator at mid-scale, trim offsets, e and set-point cleared
+3     search      4 lock-mode readings a coarse code, upward from 0
+4     fine        loop tracking until lock is declared
+5     orient lock 32 lock-mode readings, codes held
+6     orient swap 32 lock swapped readings (sel 1), codes held; e is half the difference of the two blocks
+7     trim        segments 1 to 4 (sel 2 to 5), 16 readings each, until no offset moves; a last pass of 32
+                  readings each adds the gap (sel 6), and the set-point becomes the gap less the mean segment
+8     settle      loop tracking until lock is declared again, after the early passes and after the last pass
+9     correct     64 gap and 64 segment-4 readings; their difference is added to the set-point
+10    track       loop tracking with lock detection and the background orientation blocks
+11    failed      search failed, codes held until reset or restart
+===== =========== ======================================================================================
+
+The search keeps whichever of the last two coarse codes gave the smaller reading at the first sign change. A line
+that is late at coarse 0, or still early at coarse 7, goes to fine lock at that code, and search_failed is raised
+only if a fine code then reaches either end. Start in tracking skips the search and loads the preset coarse code
+and integrator after calibration.
+
+Trim moves each segment's offset by the nearest whole number of LSBs against its deviation from the mean of the
+four, taking an LSB as a quarter step, with a deadband of 3/16 step and at most four LSBs a pass. An offset stays
+within -8 to 7 and keeps its segment code at least three codes from either end at the integer part of the time.
+A move that these limits stop leaves the pass unconverged. After six early passes that have not converged,
+trim_failed is raised and the offsets and ranks return to their untrimmed values. The fraction LSB ranks go to the
+segments furthest below the mean after the move.
+
+Lock is declared after a run of 16 lock-mode tracking updates within one step that holds at least four sign
+reversals. Lock is lost after four tracking updates beyond eight steps or a segment code at either end, and the
+sequencer then seeks again. Lock detection is held in every state but fine, settle and track. The locked output
+is asserted in track and in the background orientation blocks that interrupt it.
+
+Ports
+-----
+
+============== ========= =====================================================================
+port           direction function
+============== ========= =====================================================================
+clk            in        clk_logic
+rst            in        asynchronous reset; the ring is held until the second edge after release
+reg_address    in        register address, 8 bits
+reg_write_data in        register write data, 8 bits
+reg_write      in        write strobe, sampled on the rising edge of clk
+reg_read_data  out       read data of the address one cycle earlier
+tdc_q          in        21 state latches of the readout
+tdc_n, tdc_m   in        the two 4-bit ripple counts
+tdc_sign       in        high when the delayed stop came first
+coarse         out       coarse code of every segment, 3 bits
+fine0 to fine3 out       fine codes of segments 1 to 4, 4 bits each
+sel            out       tap_mux mode, 3 bits
+bypass         out       enable_gen toff bypass, high during the tail calibration
+ring_rst       out       ring and readout reset
+locked         out       lock, in tracking
+lost           out       set at a loss of lock, cleared at the next lock
+search_failed  out       search failed, held until reset or restart
+trim_failed    out       trim did not converge within its pass limit
+state          out       sequencer state, 4 bits
+acc            out       integrator, 4 integer and 8 fraction bits
+============== ========= =====================================================================
+
+Registers
+---------
+
+Writes take effect on the rising edge of clk. Controls and presets written in the 16 wait cycles after reset
+govern the start-up that follows; a restart applies those written later. Z, F, e and the set-point are in 1/64
+step, e and the set-point in two's complement.
+
+======= ================= ====== ========= ================================================================
+address name              access default   content
+======= ================= ====== ========= ================================================================
+0x00    status            R                [0] locked, [1] lost, [2] search_failed, [3] trim_failed,
+                                           [7:4] state
+0x01    control           R/W    0x0e      [0] start in tracking, [1] orientation blocks, [2] trim,
+                                           [3] background orientation blocks, [7] restart (write only)
+0x02    calibration       R/W    5         [2:0] log2 of the readings for Z and for F, 0 to 6
+0x03    background        R/W    10        [3:0] log2 of the tracking updates between background blocks
+0x04    preset coarse     R/W    0         [2:0] coarse code for a start in tracking
+0x05    preset acc low    R/W    0x00      integrator preset, bits 7:0
+0x06    preset acc high   R/W    0x08      integrator preset, bits 11:8
+0x07    coarse            R                [2:0] coarse code
+0x08    acc low           R                integrator, bits 7:0
+0x09    acc high          R                integrator, bits 11:8
+0x0a    fine low          R                [3:0] segment 1, [7:4] segment 2
+0x0b    fine high         R                [3:0] segment 3, [7:4] segment 4
+0x0c    trim low          R                offsets of segments 1 and 2, 4 bits each, two's complement
+0x0d    trim high         R                offsets of segments 3 and 4
+0x0e    zero low          R                Z, bits 7:0
+0x0f    zero high         R                Z, bits 13:8
+0x10    tail low          R                F, bits 7:0
+0x11    tail high         R                F, bits 13:8
+0x12    set-point low     R                set-point, bits 7:0
+0x13    set-point high    R                set-point, bits 13:8, sign extended
+0x14    orientation low   R                e, bits 7:0
+0x15    orientation high  R                e, bits 13:8, sign extended
+0x16    rank              R                fraction LSB rank of segments 1 to 4, 2 bits each
+0x17    passes            R                [3:0] early trim passes made
+======= ================= ====== ========= ================================================================
+
+Design failures
+---------------
+
 The presets were first loaded on the asynchronous reset branch (``if (rst) acc <= preset_acc``). Yosys
 inferred asynchronous-load flip-flops for the integrator and, for the coarse code, which is not clocked
-otherwise, latches. The registers now reset to fixed values (coarse 0, integrator 512) and load the presets on
-the clock edge that releases ``ring_rst``, the second edge after ``rst`` falls. Yosys then reports no latch.
+otherwise, latches. The presets are now registers of the port, and the sequencer loads them on a clock edge.
+Yosys reports no latch.
 
 A co-simulation wrapper with a 34-bit output port hung ngspice with Icarus (``simulation="ivlng"``) at the
 first output change. The shim keeps one 32-bit word a port, and its bit mask overflows above 32 bits. The
-wrapper now has two output ports, the integrator first, so that their nodes on the ``d_cosim`` instance follow
-one 34-bit vector ``dout[33:0]``.
+wrapper now has two output ports, the status and integrator first, so that their nodes on the ``d_cosim``
+instance follow one 40-bit vector ``dout[39:0]``.
 
 ivlng maps the first node of a port's node list to its most significant bit. A check deck that listed the
 nodes least significant bit first left every output at 0. The nodes are listed from ``din[31]`` and
-``dout[33]`` down.
+``dout[39]`` down.
 
 Icarus does not accept packed array parameters. The fraction LSB order is a constant assigned to a signal.
 Icarus also prints a "constant selects in always_* processes" message for every part select inside
 ``always_comb``, so those expressions are continuous assignments.
+
+The trim solver shifted its sums by ``length_log2 + 3'd6``, a 3-bit sum, so 16 readings shifted by 2 instead of 10
+and every early pass moved four LSBs. The Icarus test of the solver at 4/16 step found it. The shift is now
+counted as an integer.
+
+Trim first kept each segment code two codes from either end. In the Icarus test with a gap a step long, the
+set-point then moved the integer part up by a code during the settle after the last pass, a trimmed segment
+reached code 15, and the sequencer lost lock and searched again on every start-up. Trim now keeps three codes
+from either end.
+
+A loss from a code at its end leaves the lock detector's flag set, and fine lock would take it on its first
+cycle. The detector is restarted in seek and on entry to fine and settle, and its flag is ignored while the
+restart is pending.
