@@ -37,7 +37,7 @@ cen en 0 10f $ wire estimate, ring enable route
 cenb enb 0 10f $ wire estimate, ring enable route
 xtdc en enb rst sample rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc
 
-.tran 2p 24.9n 0 10p
+.tran 2p 24.9n 0 25p
 
 .meas tran zero_on when v(en)={vdd/2} rise=1 from=5n
 .meas tran zero_off when v(en)={vdd/2} fall=1 from=5n

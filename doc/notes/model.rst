@@ -1,0 +1,163 @@
+Real-number model
+=================
+
+The model is an event-driven SystemVerilog plant (``model/dll_plant.sv``) that takes the control logic's outputs
+and returns what the transistor blocks give it: the logic clock and the TDC readout. It holds the divider, the
+line, the tap mux with the enable generator, and the ring with its readout. Every ck0 rising edge launches one
+set of tap edges, computed from the codes that the segments hold. The plant runs in Icarus alone, so delays are
+ordinary scheduled events. The same compiled plant serves every corner, because its figures are read at run
+time.
+
+Ports
+-----
+
+====================  =========  ===================================================================
+port                  direction  meaning
+====================  =========  ===================================================================
+coarse[2:0]           in         coarse code, shared by the four segments
+fine0..fine3[3:0]     in         fine code of each segment
+sel[2:0]              in         tap mux select code (0 lock to 7 zero)
+bypass                in         toff bypassed in the enable generator
+ring_rst              in         ring reset and readout clear
+rst                   in         divider and enable generator reset
+clk_logic             out        a quarter of the input rate, stopped in reset
+tdc_q[20:0]           out        state latches as the readout holds them
+tdc_n[3:0]            out        ripple count of entries into state 0
+tdc_m[3:0]            out        latch copy of the count, open from state 18 to 38
+tdc_sign              out        arbiter output, high when the delayed stop came first
+line_error_ps         out        monitor, line end less half a period, for every launched edge
+enable_width_ps       out        monitor, width of the last enable
+assertion_failures    out        monotonic-code and capped-enable assertions so far
+====================  =========  ===================================================================
+
+Parameters
+----------
+
+The plant reads the file named by ``+plant=FILE``. Each line holds a name and a number, an array element is
+written as ``name[index]``, and ``#`` starts a comment line. A scalar can be overridden by a plusarg of the same
+name (``+period_ps=1666.67``). An unknown name, a line that is not a name and a number, or a missing required
+figure stops the run with a fatal error.
+
+=================  ========  ==========================================================  ==================
+name               unit      meaning                                                      source
+=================  ========  ==========================================================  ==================
+period_ps          ps        input period                                                 run setting
+coarse_ps[c]       ps        segment delay at coarse code c and fine code 0               line bench
+fine_span_ps[c]    ps        delay that fine code 15 adds at coarse code c                line bench
+fine_shape[f]      1         share of the fine span at fine code f (linear by default)    line bench
+offset_ps[k]       ps        segment k less the mean segment                              line bench
+fall_ps[k]         ps        fall delay less rise delay of segment k                      line bench
+gain[k]            1         delay scale of segment k (1 by default)                      run setting
+start_ps[s]        ps        start path delay of select code s                            0
+stop_ps[s]         ps        stop path delay less the zero mode's, select code s          enable fit
+toff_ps            ps        delay added to stop                                          enable fit
+tail_ps            ps        enable run past the second edge                              enable fit
+cap_ps             ps        enable run past the fall of start when no stop comes         enable fit
+arm_ps             ps        stop flop ready after the fall of start                      0
+arbiter_ps         ps        arbiter offset                                               0
+step_ps            ps        TDC step                                                     enable fit
+dead_ps            ps        enable time that the ring loses                              enable fit
+ring_start         steps     ring phase that its reset leaves (27.5)                      run setting
+duty_ps            ps        ck0 high time less half a period                             0
+ck0b_skew_ps       ps        ck0b rising edge after the fall of ck0                       0
+measure_cycle      cycles    input cycle after clk_logic rises whose edges are measured   2
+update_cycle       cycles    input cycle in which the segments capture new codes          2
+=================  ========  ==========================================================  ==================
+
+Toff, tail, step, and the coarse and fine delays of all eight coarse codes are required.
+
+Equations
+---------
+
+Segment k (k = 0 to 3) at coarse code c and fine code f delays a rising edge by
+
+.. math::
+
+   d_k = g_k \left( d_c + s_c \, h_f \right) + o_k
+
+with :math:`d_c` = ``coarse_ps[c]``, :math:`s_c` = ``fine_span_ps[c]``, :math:`h_f` = ``fine_shape[f]``,
+:math:`g_k` = ``gain[k]`` and :math:`o_k` = ``offset_ps[k]``, and a falling edge by :math:`d_k` plus
+``fall_ps[k]``. Tap k lies :math:`D_k = \sum_{j<k} d_j` after ck0, and the line end is :math:`D_4`. The codes
+are captured on the update strobe, in input cycle ``update_cycle`` after clk_logic rises, and apply from the
+next launched edge.
+
+The tap mux routes one input to start and one to stop, each with its path delay:
+
+====  ============  ======  ======
+sel   mode          start   stop
+====  ============  ======  ======
+0     lock          ck0b    t4
+1     lock swapped  t4      ck0b
+2-5   segment 1-4   t(k)    t(k+1)
+6     gap           t3      ck0b
+7     zero          ck0b    ck0b
+====  ============  ======  ======
+
+ck0b rises at :math:`T/2` plus ``duty_ps`` and ``ck0b_skew_ps``. The enable generator is armed at the previous
+fall of start plus ``arm_ps``, and the first stop edge delayed by toff (no delay with bypass high) after that
+counts, whichever input cycle launched it. With start rising at :math:`t_s` and the delayed stop at
+:math:`t_p`, the sign is :math:`t_p + t_{arb} < t_s`, and the enable runs from :math:`\min(t_s, t_p)` to
+:math:`\max(t_s, t_p) + \tau`, but never past the fall of start plus ``cap_ps``. Near lock its width is
+:math:`t_{off} + \tau + \Delta t`.
+
+The ring advances by :math:`(w - t_{dead}) / t_{step}` steps for an enable of width w and keeps the fraction.
+At ``sample_ps`` after the enable ends, the readout presents the state of the integer phase as the state
+latches code it, the count of whole ring periods since the last reset, and the count held when the phase last
+lay in states 18 to 38.
+
+The divider counts ck0 rising edges from reset. clk_logic is high in cycles 0 and 1, and the measured edges are
+launched in cycle ``measure_cycle``.
+
+Assertions
+----------
+
+The monotonic-code assertion checks the fitted line at load, every code against its neighbours in each
+segment, and again at every code capture against the codes held before it (a code that rose must not shorten
+its segment, and one that fell must not lengthen it). The capped-enable assertion fails any enable longer than
+half a period. Each failure prints a line starting ``assertion:`` and adds one to ``assertion_failures``.
+
+Fits
+----
+
+``scripts/fits.py`` fits the blocks at the corner through the cells and models that signoff hands the bench.
+The line comes from the line bench: the delays of every coarse code at fine codes 0 and 15 give
+``coarse_ps`` and ``fine_span_ps`` (a quarter of the line each), and the sweep of every fine code of segment 1
+gives ``fine_shape``. Where the bench times each segment, their offsets and fall delays are taken too.
+
+The enable fit (``benches/enable_fit.sp``) drives the real tap mux from 50 ohm sources with 40 ps edges and
+loads the enable generator with the real ring and readout. It makes one enable every two cycles at 500 MHz:
+a flush, the zero mode, the zero mode with bypass, lock and lock swapped at zero difference, and segment 2 with
+a stop that never rises. The zero mode gives toff plus the tail, bypass the tail alone, and the lock modes their
+path offsets against the zero mode. The last enable ends at the cap, and the ring runs long enough in it to time
+its step from the tap edges. The ring's dead time is the enable width less the counted states, taken at the
+middle of the count's step and averaged over the four counted enables.
+
+Model bench
+-----------
+
+The ``model`` bench fits the blocks, writes the plant file, compiles ``rtl/`` with the plant and
+``model/model_bench.sv``, and cold-starts the logic at every frequency from 400 to 600 MHz in 5 MHz steps. Each
+run ends 32 updates after lock or at 20 us. model.lock_time_us is the worst time from reset to lock, and a
+frequency that does not lock reads 20 us, so the row fails. model.assertion_failures is the sum over the sweep.
+Each failed frequency is printed on its own line.
+
+``model_bench.sv`` writes the same registers from the same plusargs (track, orientation, trim, background,
+cal, coarse, acc) as the co-simulation wrapper, so a settling run can be repeated on the model.
+``model.time_constant`` runs the model from the settling run's start and returns the time constant of the line
+error, the time at which its distance from the settled value first falls to 1/e, measured from the last update
+before the error moves. The loop bench takes loop.model_ratio from it.
+
+Design notes
+------------
+
+Icarus 13 miscompiles a ``case`` on a string variable (a width mismatch at run time for every label), so the
+parameter names are matched by an ``if`` chain. ``$isunknown`` returned 1 for known vectors and held every code
+at reset, so the code capture tests the reduction xor against x instead. Associative arrays of strings have no
+``exists`` method there, so the required figures are flagged one by one.
+
+The free-running ring fit (``benches/ring_fit.sp``) took 1.45 CPU minutes at typ for 14 ns. The model bench
+times the ring inside the capped enable of its own enable fit instead, which also sees the ring as the enable
+drives it. With four cycles a measurement the enable fit took 2.2 CPU minutes for 48 ns at typ. Two cycles a
+measurement and a largest time step of 25 ps bring it to about 1.6 CPU minutes on a busy machine. Against a
+largest step of 10 ps (3.7 CPU minutes in the same conditions) the figures moved by 0.15 ps in the step,
+0.4 ps in toff, 2.7 ps in the tail and 1.6 ps in the lock path offsets.
