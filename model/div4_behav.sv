@@ -5,7 +5,8 @@ module div4_behav (
     input  logic t2,
     input  logic rst,
     output logic clk_logic,
-    output logic req
+    output logic req,
+    output logic upd
 );
 
     logic [1:0] phase;
@@ -18,6 +19,9 @@ module div4_behav (
 
     assign clk_logic = !rst && (phase == 2'd0 || phase == 2'd1);
     assign window    = phase == 2'd1;
+
+    // code strobe in the second and third cycles, and all through reset
+    assign upd = rst || phase == 2'd1 || phase == 2'd2;
 
     always @(posedge t2 or posedge rst)
         if (rst) req <= 1'b0;

@@ -1,27 +1,29 @@
 """Command bench loop: block fits at the corner, then the settling run of the closed loop.
 
-The settling run has rx, tap_mux and enable_gen as transistors; the segments, TDC and divider are behavioural,
-fitted at the corner; the logic is co-simulated. It starts 60 to 100 ps from lock and runs until settled.
+The settling run has rx, tap_mux and enable_gen as transistors. The segments, TDC, divider and spine are
+behavioural, fitted at the corner, and each presents the input load of the transistor block it stands for. The
+logic is co-simulated and calibrates its own zero counts. It starts 60 to 100 ps from lock and runs until settled.
 """
 
 import sys
 
 import edges
 import fits
+import loop_fits
+import ref10
 import spicerun
 
 PERIOD_PS = 2000.0
 START_ERROR_PS = 80.0
-RESET_NS = 20.0
 STOP_NS = 900.0
 UPDATE_CYCLES = 4
 MIN_UPDATES_AFTER_LOCK = 16
-RING_INPUT_FF = 60.0
 
 
 def build_logic(corner, step_ps):
     return spicerun.compile_logic(corner.folder, "loop.vvp",
-                                  ("model/tdc_behav.sv", "model/div4_behav.sv", "model/loop_behav_cosim.sv"),
+                                  ("rtl/cosim/dll_ctrl_cosim.sv", "model/tdc_behav.sv", "model/div4_behav.sv",
+                                   "model/loop_behav_cosim.sv"),
                                   (f"loop_behav_cosim.step_ps={step_ps:.4f}",))
 
 
@@ -36,43 +38,58 @@ def input_source(vdd):
     ])
 
 
-def settling_deck(corner, line, coarse, acc, zero, vvp):
-    params = line.segment_params(coarse)
+def settling_deck(corner, line, loads, settings, vvp, stop_ns):
+    params = line.segment_params(settings["coarse"])
     segment_params = " ".join(f"{key}={value:.6g}" for key, value in params.items())
     taps = ["ck0", "t1", "t2", "t3", "t4"]
     # d_cosim takes each vector most significant bit first
     inputs = ["sign", "sample", "en", "rst", "t2", "ck0"]
-    outputs = ["clk_logic", "lost", *[f"acc{bit}" for bit in reversed(range(10))], "locked", "ring_rst",
-               "s2", "s1", "s0", *[f"f{segment}{bit}" for segment in reversed(range(4)) for bit in reversed(range(4))],
-               "c2", "c1", "c0", "req"]
+    outputs = ["clk_logic", "bypass", "lost", "search_failed", "trim_failed",
+               *[f"acc{bit}" for bit in reversed(range(ref10.ACC_BITS))], "locked", "ring_rst", "s2", "s1", "s0",
+               *[f"f{segment}{bit}" for segment in reversed(range(4)) for bit in reversed(range(4))],
+               "c2", "c1", "c0", "req", "upd"]
     lines = [
         f'.include "{spicerun.ROOT / "model/segment_behav.spice"}"',
-        f"vsupply vdd 0 {corner.vdd}",
+        f'.include "{spicerun.ROOT / "model/spine_behav.spice"}"',
+        f"vsupply vdd 0 pwl(0 0 {ref10.POWER_UP_NS}n {corner.vdd})",
         input_source(corner.vdd),
         "xrx inp inn ck0 ck0b vdd 0 rx",
     ]
     for segment in range(4):
-        codes = " ".join(f"f{segment}{bit}" for bit in range(4))
-        lines.append(f"xsegment{segment + 1} {taps[segment]} c0 c1 c2 {codes} {taps[segment + 1]} vdd 0 segment_behav "
-                     f"{segment_params}")
+        codes = {f"f{bit}": f"f{segment}{bit}" for bit in range(4)}
+        lines.append(spicerun.instance(f"xsegment{segment + 1}", "segment_behav",
+                                       {"in": taps[segment], "out": taps[segment + 1], "c0": "c0", "c1": "c1",
+                                        "c2": "c2", **codes, "upd": "upd", "vdd": "vdd", "vss": "0"})
+                     + f" {segment_params}")
     lines += [
-        "xmux ck0b ck0 t1 t2 t3 t4 s0 s1 s2 start stop vdd 0 tap_mux",
-        "xenable start stop req rst en enb sample sign vdd 0 enable_gen",
-        f"cring_en en 0 {RING_INPUT_FF}f",
-        f"cring_enb enb 0 {RING_INPUT_FF}f",
-        f"vrst rst 0 pwl(0 {corner.vdd} {RESET_NS}n {corner.vdd} {RESET_NS + 0.05}n 0)",
+        spicerun.instance("xmux", "tap_mux", {"ck0b": "ck0b", "t0": "ck0", **{f"t{k}": f"t{k}" for k in range(1, 5)},
+                                              "s0": "s0", "s1": "s1", "s2": "s2", "start": "start", "stop": "stop",
+                                              "vdd": "vdd", "vss": "0"}),
+        spicerun.instance("xenable", "enable_gen", {name: name for name in ("start", "stop", "req", "rst", "bypass",
+                                                                           "en", "enb", "sample", "sign", "vdd")}
+                          | {"vss": "0"}),
+        "xspine ck0 t1 t2 t3 t4 vdd 0 spine_behav " + " ".join(f"c_t{k}={loads[f't{k}']:.4g}" for k in range(5)),
+        f"cring_en en 0 {loads['en']:.4g}",
+        f"cring_enb enb 0 {loads['enb']:.4g}",
+        f"creadout_sample sample 0 {loads['sample']:.4g}",
+        f"cdivider_ck0 ck0 0 {loads['divider_ck0']:.4g}",
+        f"cdivider_t2 t2 0 {loads['divider_t2']:.4g}",
+        f"vrst rst 0 pwl(0 0 {ref10.POWER_UP_NS}n {corner.vdd} {ref10.RESET_NS}n {corner.vdd} "
+        f"{ref10.RESET_NS + 0.05}n 0)",
         f"abridge_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}" "+zero={zero}"] delay=1e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" {ref10.plusargs(settings)}] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
-        *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "clk_logic", *[f"acc{bit}" for bit in range(10)])],
+        *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "clk_logic", "search_failed", "trim_failed",
+                                                    *[f"acc{bit}" for bit in range(ref10.ACC_BITS)])],
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {STOP_NS}n 0 15p",
-        "wrdata waves.txt v(ck0) v(t4) v(locked) v(lost) v(clk_logic) " + " ".join(f"v(acc{bit})" for bit in range(10)),
+        f"tran 2p {stop_ns}n 0 15p",
+        "wrdata waves.txt v(ck0) v(t4) v(locked) v(lost) v(clk_logic) "
+        + " ".join(f"v(acc{bit})" for bit in range(ref10.ACC_BITS)),
         ".endc",
     ]
     return "\n".join(lines)
@@ -99,20 +116,27 @@ def judge(table, vdd, reference_name="ck0", end_name="t4"):
     return figures
 
 
+def start_acc(line, coarse, fine):
+    """Integrator preset (1/256 code) that puts the line end START_ERROR_PS late; never the reset value, so that
+    the load of the preset shows."""
+    late = fine + START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
+    acc = max(0, min(4095, round(late * 256)))
+    return acc + 1 if acc == 2048 else acc
+
+
 def main():
     corner = spicerun.Corner.from_signoff()
-    line, line_cpu = fits.line(corner)
+    loads, load_cpu = loop_fits.input_loads(corner)
+    line, _, line_cpu = loop_fits.line_fit(corner, loads)
     step, ring_cpu = fits.tdc_step(corner)
-    zero, _, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2)
-    start_fine = fine + START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
-    acc = max(0, min(1023, round(start_fine * 64)))
+    settings = ref10.start_settings(coarse, start_acc(line, coarse, fine))
     vvp = build_logic(corner, step)
-    _, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, coarse, acc, zero, vvp), minutes=40)
+    _, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, loads, settings, vvp, STOP_NS),
+                                 minutes=40)
     figures = judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd)
-    figures |= {"step_ps": step, "zero_count": zero, "en_zero_ps": zero_width, "coarse": coarse, "start_acc": acc,
-                "fit_cpu_min": line_cpu + ring_cpu + zero_cpu,
-                "settling_cpu_min": settle_cpu}
+    figures |= {"step_ps": step, "coarse": coarse, "start_acc": settings["acc"],
+                "fit_cpu_min": load_cpu + line_cpu + ring_cpu, "settling_cpu_min": settle_cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

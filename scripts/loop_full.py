@@ -1,17 +1,19 @@
 """The whole transistor loop at typ, started about 80 ps from lock and run until settled (make loop-full).
 
-Every analog block is transistors and the logic is co-simulated. It takes hours, so it runs outside CI and writes
-its result, or how far it got, to runs/loop_full.md. Its block fits come from the same deck as the loop bench.
+Every analog block is transistors and the logic is co-simulated, with its own zero calibration first. It takes
+over an hour, so it runs outside CI and writes its result, or its failure, to runs/loop_full.md. Its block fits
+and start codes come from the same decks as the loop bench.
 """
 
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
 
 import edges
-import fits
 import loop
+import loop_fits
 import ref10
 import spicerun
 
@@ -39,27 +41,32 @@ def typical_corner():
     return spicerun.Corner("typ", 1.2, header, netlist, FOLDER)
 
 
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
 def main():
     corner = typical_corner()
     record = ROOT / "runs/loop_full.md"
     started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
-    line, _ = fits.line(corner)
-    step, _ = fits.tdc_step(corner)
-    _, zero, _, _ = fits.zero_count(corner, step)
+    source = commit()
+    loads, _ = loop_fits.input_loads(corner)
+    line, _, _ = loop_fits.line_fit(corner, loads)
     coarse, fine = line.codes_for(loop.PERIOD_PS / 2)
-    start_fine = fine + loop.START_ERROR_PS / (line.delay(coarse, 1) - line.delay(coarse, 0))
-    acc = max(0, min(1023, round(start_fine * 64)))
+    settings = ref10.start_settings(coarse, loop.start_acc(line, coarse, fine))
     vvp = ref10.build_logic(corner)
-    deck = ref10.whole_deck(corner, coarse, acc, zero, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
+    deck = ref10.whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
+    heading = (f"Whole transistor loop at typ, schematic, started {started} from commit {source}, coarse {coarse}, "
+               f"start integrator {settings['acc']} (about {loop.START_ERROR_PS:.0f} ps late), "
+               f"{STOP_NS:.0f} ns simulated")
     try:
         _, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
         figures = loop.judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd, "xdut.ck0", "xdut.t4")
         result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
-        text = (f"Whole transistor loop at typ, schematic, started {started}, coarse {coarse}, start integrator "
-                f"{acc} (about {loop.START_ERROR_PS:.0f} ps late), {STOP_NS:.0f} ns simulated in {cpu:.0f} CPU "
-                f"minutes.\n\n| figure | value |\n|---|---|\n{result}\n")
-    except spicerun.SimulationError as error:
-        text = f"Whole transistor loop at typ, started {started}: the run failed: {error}\n"
+        text = f"{heading} in {cpu:.0f} CPU minutes.\n\n| figure | value |\n|---|---|\n{result}\n"
+    except (spicerun.SimulationError, edges.WaveformError) as error:
+        text = f"{heading}. The run failed: {error}\n"
     record.write_text(text)
     print(text)
 

@@ -8,17 +8,22 @@ import sys
 
 import edges
 import fits
+import loop_fits
 import spicerun
 
 PERIOD_PS = 2000.0
 PRESET_STEPS = 5.0
-RESET_NS = 10.0
+RESET_NS = 4.0
+POWER_UP_NS = 1.0
 UPDATES = 10
 UPDATE_CYCLES = 4
 # counted from 0 at the first logic edge after reset: two edges release the ring, one sample has no previous
 FIRST_UPDATE_EDGE = 4
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 1.5) * UPDATE_CYCLES * PERIOD_PS / 1000
-ACC_BITS = 10
+ACC_BITS = 12
+CALIBRATION_LOG2 = 1
+# a reading of one step moves the integrator by 1/16 code, 16 of its LSBs
+ACC_PER_STEP = 16
 WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
 
@@ -26,35 +31,46 @@ def build_logic(corner):
     return spicerun.compile_logic(corner.folder, "dll_ctrl.vvp", ("rtl/cosim/dll_ctrl_cosim.sv",))
 
 
-def whole_deck(corner, coarse, acc, zero, vvp, stop_ns=STOP_NS, waves=None):
+def plusargs(settings):
+    return " ".join(f'"+{name}={value}"' for name, value in settings.items())
+
+
+def start_settings(coarse, acc, calibration_log2=CALIBRATION_LOG2):
+    """Register settings for a start in tracking from preset codes, after the logic's own zero calibration."""
+    return {"track": 1, "coarse": coarse, "acc": acc, "orientation": 0, "trim": 0, "background": 0,
+            "cal": calibration_log2}
+
+
+def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None):
     fine = [f"f{segment}{bit}" for segment in range(4) for bit in range(4)]
     q = [f"q{bit}" for bit in range(21)]
     counters = [f"n{bit}" for bit in range(4)] + [f"m{bit}" for bit in range(4)]
-    lanes = [f"l{lane}p{phase}" for lane in range(4) for phase in range(8)]
     # d_cosim takes each vector most significant bit first
     inputs = ["sign", *reversed(counters), *reversed(q), "rst", "clk_logic"]
-    outputs = [*[f"acc{bit}" for bit in reversed(range(ACC_BITS))], "locked", "ring_rst", "s2", "s1", "s0",
-               *reversed(fine), "c2", "c1", "c0"]
+    outputs = ["bypass", "lost", "search_failed", "trim_failed", *[f"acc{bit}" for bit in reversed(range(ACC_BITS))],
+               "locked", "ring_rst", "s2", "s1", "s0", *reversed(fine), "c2", "c1", "c0"]
     half = PERIOD_PS / 2 - 50
-    ports = ["inp", "inn", "c0", "c1", "c2", *fine, "s0", "s1", "s2", "rst", "ring_rst", "clk_logic", *q, *counters,
-             "sign", *lanes, "vdd", "0"]
+    nodes = {port: port for port in spicerun.ports("dll_top")} | {"vss": "0"}
     lines = [
         f'.include "{spicerun.ROOT / "circuits/line.spice"}"',
         f'.include "{spicerun.ROOT / "circuits/dll_top.spice"}"',
-        f"vsupply vdd 0 {corner.vdd}",
+        # The receiver is AC coupled, so at DC both its outputs sit at the trip point and every clocked node
+        # downstream is undefined (no operating point at fast, -40 C). The deck powers up from 0 V instead.
+        f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {corner.vdd})",
         f"vinp sourcep 0 pulse(0.4 0.8 0 50p 50p {half}p {PERIOD_PS}p)",
         f"vinn sourcen 0 pulse(0.8 0.4 0 50p 50p {half}p {PERIOD_PS}p)",
         "rsourcep sourcep inp 50",
         "rsourcen sourcen inn 50",
-        "xdut " + " ".join(ports) + " dll_top",
-        f"vrst rst 0 pwl(0 {corner.vdd} {RESET_NS}n {corner.vdd} {RESET_NS + 0.05}n 0)",
+        spicerun.instance("xdut", "dll_top", nodes),
+        f"vrst rst 0 pwl(0 0 {POWER_UP_NS}n {corner.vdd} {RESET_NS}n {corner.vdd} {RESET_NS + 0.05}n 0)",
         f"abridge_in [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join('d_' + name for name in inputs)}] [{' '.join('d_' + name for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" "+coarse={coarse}" "+acc={acc}" "+zero={zero}"] delay=1e-12',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" {plusargs(settings)}] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
-        *[f"rload_{name} {name} 0 1meg" for name in ("locked", *[f"acc{bit}" for bit in range(ACC_BITS)])],
+        *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "search_failed", "trim_failed",
+                                                    *[f"acc{bit}" for bit in range(ACC_BITS)])],
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -72,11 +88,12 @@ def acc_at(table, index, vdd):
     return sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(ACC_BITS))
 
 
-def readings(table, vdd, step_ps):
-    """(reading, measured error) in steps for each update, both positive for a line end that came early.
+def readings(table, vdd, step_ps, preset_acc):
+    """(reading, measured error) in steps for each tracking update, both positive for a line end that came early.
 
-    The integrator changes on the logic edge two after the edge that opened its measurement window, and the
-    window holds one enable pulse. The first update comes on the fifth logic edge after reset.
+    Tracking starts when the integrator takes preset_acc, and from its first change on every logic edge is an
+    update. The integrator changes on the logic edge two after the edge that opened its measurement window, and
+    the window holds one enable pulse.
     """
     ps = [value * 1e12 for value in edges.column(table, "time")]
     start = edges.crossings(ps, edges.column(table, "xdut.ck0b"), vdd / 2)
@@ -91,11 +108,16 @@ def readings(table, vdd, step_ps):
             index += 1
         return acc_at(table, index, vdd)
 
+    values = [acc_before(clock - 100) for clock in clocks] + [acc_before(ps[-1])]
+    loaded = next((number for number in range(1, len(values)) if values[number] == preset_acc), None)
+    if loaded is None:
+        raise spicerun.SimulationError(f"the integrator never took its preset {preset_acc}")
+    first = next((number for number in range(loaded, len(clocks)) if values[number + 1] != values[number]), None)
+    if first is None:
+        raise spicerun.SimulationError("the integrator never moved from its preset")
     pairs = []
-    for number in range(FIRST_UPDATE_EDGE, len(clocks)):
-        before = acc_before(clocks[number] - 100)
-        after = acc_before(clocks[number + 1] - 100 if number + 1 < len(clocks) else ps[-1])
-        change = (after - before) / 4
+    for number in range(max(first, 2), len(clocks)):
+        change = (values[number + 1] - values[number]) / ACC_PER_STEP
         window = [edge for edge in enables if clocks[number - 2] < edge < clocks[number - 1]]
         if len(window) != 1:
             raise spicerun.SimulationError(f"{len(window)} enable pulses before logic edge {number}")
@@ -107,17 +129,18 @@ def readings(table, vdd, step_ps):
 
 def main():
     corner = spicerun.Corner.from_signoff()
-    line, line_cpu = fits.line(corner)
+    loads, load_cpu = loop_fits.input_loads(corner)
+    line, _, line_cpu = loop_fits.line_fit(corner, loads)
     step, ring_cpu = fits.tdc_step(corner)
-    _, zero, zero_width, zero_cpu = fits.zero_count(corner, step)
     coarse, fine = line.codes_for(PERIOD_PS / 2 - PRESET_STEPS * step)
-    acc = max(0, min(1023, round(fine * 64)))
+    acc = max(0, min(4095, round(fine * 256)))
+    settings = start_settings(coarse, acc + 1 if acc == 2048 else acc)
     vvp = build_logic(corner)
-    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, coarse, acc, zero, vvp), minutes=55)
+    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, settings, vvp), minutes=55)
     values = spicerun.figures(text)
     if "power_mw" not in values:
         raise spicerun.SimulationError("the whole deck printed no power_mw")
-    pairs = readings(edges.read_table(corner.folder / "waves.txt"), corner.vdd, step)[:UPDATES]
+    pairs = readings(edges.read_table(corner.folder / "waves.txt"), corner.vdd, step, settings["acc"])[:UPDATES]
     if len(pairs) < UPDATES:
         raise spicerun.SimulationError(f"only {len(pairs)} updates in the run")
     read, measured = [reading for reading, _ in pairs], [error for _, error in pairs]
@@ -128,9 +151,9 @@ def main():
         "sign_ok": int(sum(read) * PRESET_STEPS > 0),
         "power_mw": values["power_mw"],
         "step_ps": step,
-        "zero_count": zero,
-        "en_zero_ps": zero_width,
-        "fit_cpu_min": line_cpu + ring_cpu + zero_cpu,
+        "coarse": coarse,
+        "start_acc": settings["acc"],
+        "fit_cpu_min": load_cpu + line_cpu + ring_cpu,
         "run_cpu_min": run_cpu,
     }
     for name, value in figures.items():

@@ -32,6 +32,22 @@ class Corner:
             raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
+def ports(cell):
+    """The port list of a subcircuit in circuits/ or model/, continuation lines included."""
+    for path in sorted((ROOT / "circuits").glob("*.spice")) + sorted((ROOT / "model").glob("*.spice")):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+        if match:
+            return [word for word in match[1].split() if "=" not in word and word.lower() != "params:"]
+    raise SimulationError(f"no subcircuit {cell} in circuits/ or model/")
+
+
+def instance(name, cell, nodes):
+    """An instance line of a subcircuit, its ports joined by name; ports not given get a node of their own, named
+    after the instance."""
+    return " ".join([name, *(nodes.get(port, f"{name}_{port}") for port in ports(cell)), cell])
+
+
 def figures(text):
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
 
@@ -84,13 +100,18 @@ def run(corner, name, body, minutes=60):
     return text, cpu
 
 
-RTL = ("rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/lock_detect.sv", "rtl/dll_ctrl.sv")
+def rtl_sources():
+    """The control logic's sources in the Makefile's compile order."""
+    match = re.search(r"(?m)^SV\s*:=\s*(.+)$", (ROOT / "Makefile").read_text())
+    if not match:
+        raise SimulationError("the Makefile lists no SV sources")
+    return match[1].split()
 
 
 def compile_logic(folder, name, extra, parameters=()):
     """The control logic and the given wrappers or models, compiled by Icarus for d_cosim."""
     vvp = Path(folder) / name
-    sources = [str(ROOT / source) for source in (*RTL, *extra)]
+    sources = [str(ROOT / source) for source in (*rtl_sources(), *extra)]
     done = subprocess.run(["iverilog", "-g2012", *(f"-P{item}" for item in parameters), "-o", str(vvp), *sources],
                           capture_output=True, text=True)
     if done.returncode:

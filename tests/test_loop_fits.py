@@ -1,0 +1,91 @@
+import pytest
+
+import loop_fits
+import spicerun
+
+VDD = 1.2
+
+
+def charges(capacitance, pins=loop_fits.LOADED_PINS):
+    """Source charges of an ideal capacitor on every pin: a rising edge draws charge out of its source."""
+    values = {}
+    for pin in pins:
+        rise, fall = -capacitance[pin] * VDD, capacitance[pin] * VDD
+        values[f"q_{pin}_rise"], values[f"q_{pin}_fall"] = (fall, rise) if pin == "enb" else (rise, fall)
+    return values
+
+
+def test_loads_of_known_capacitors():
+    capacitance = {pin: (10 + number) * 1e-15 for number, pin in enumerate(loop_fits.LOADED_PINS)}
+    loads = loop_fits.loads_from_figures(charges(capacitance), VDD)
+    for pin in loop_fits.LOADED_PINS:
+        assert loads[pin] == pytest.approx(capacitance[pin], rel=1e-9)
+
+
+def test_missing_charge_fails():
+    values = charges({pin: 20e-15 for pin in loop_fits.LOADED_PINS})
+    del values["q_sample_fall"]
+    with pytest.raises(spicerun.SimulationError):
+        loop_fits.loads_from_figures(values, VDD)
+
+
+def test_charge_of_the_wrong_sign_fails():
+    values = charges({pin: 20e-15 for pin in loop_fits.LOADED_PINS})
+    values["q_t2_rise"], values["q_t2_fall"] = values["q_t2_fall"], values["q_t2_rise"]
+    with pytest.raises(spicerun.SimulationError):
+        loop_fits.loads_from_figures(values, VDD)
+
+
+def pulses(rises, width, stop, step=10.0, edge=40.0):
+    """Time and level of pulses rising at rises, width ps wide, with linear edges."""
+    time, level = [], []
+    t = 0.0
+    while t < stop:
+        value = 0.0
+        for rise in rises:
+            if rise <= t < rise + edge:
+                value = (t - rise) / edge
+            elif rise + edge <= t < rise + width:
+                value = 1.0
+            elif rise + width <= t < rise + width + edge:
+                value = 1.0 - (t - rise - width) / edge
+        time.append(t)
+        level.append(value * VDD)
+        t += step
+    return time, level
+
+
+def fit_table(delays, lose_state=None):
+    """t0 and t4 of the line fit deck, with delays[k] in every cycle of state k, and one t4 edge dropped."""
+    period = loop_fits.PERIOD_PS
+    cycles = loop_fits.FIT_LEAD_CYCLES + len(delays) * loop_fits.STATE_CYCLES + 1
+    starts = [period * (cycle + 1) for cycle in range(cycles)]
+    stop = starts[-1] + 500
+    ends = []
+    for cycle, start in enumerate(starts):
+        state = min(len(delays) - 1, max(0, (cycle - loop_fits.FIT_LEAD_CYCLES) // loop_fits.STATE_CYCLES))
+        if state == lose_state and cycle == loop_fits.FIT_LEAD_CYCLES + state * loop_fits.STATE_CYCLES:
+            continue
+        ends.append(start + delays[state])
+    time, t0 = pulses(starts, period / 2, stop)
+    _, t4 = pulses(ends, period / 2, stop)
+    return {"time": [t * 1e-12 for t in time], "v(t0)": t0, "v(t4)": t4}
+
+
+def test_line_fit_values_name_each_state():
+    delays = [500 + 40 * state for state in range(len(loop_fits.FIT_STATES))]
+    values = loop_fits.line_fit_values(fit_table(delays), VDD)
+    for state, (coarse, fine) in enumerate(loop_fits.FIT_STATES):
+        assert values[f"d_c{coarse}_{'lo' if fine == 0 else 'hi'}_ps"] == pytest.approx(delays[state], abs=0.5)
+
+
+def test_line_fit_pairs_delays_over_a_period():
+    delays = [1800 + 30 * state for state in range(len(loop_fits.FIT_STATES))]
+    values = loop_fits.line_fit_values(fit_table(delays), VDD)
+    assert values["d_c7_hi_ps"] == pytest.approx(delays[-1], abs=0.5)
+
+
+def test_lost_edge_fails():
+    delays = [700.0] * len(loop_fits.FIT_STATES)
+    with pytest.raises(spicerun.SimulationError):
+        loop_fits.line_fit_values(fit_table(delays, lose_state=3), VDD)
