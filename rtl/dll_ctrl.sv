@@ -46,7 +46,7 @@ module dll_ctrl (
     logic signed [17:0] raw_error, lock_error, track_error;
     logic [15:0]        count64;
 
-    logic               restart, start_tracking, orientation_enable, trim_enable, background_enable;
+    logic               restart, proceed, start_tracking, orientation_enable, trim_enable, background_enable;
     logic [2:0]         calibration_log2, preset_coarse;
     logic [3:0]         background_log2, passes;
     logic [11:0]        preset_acc;
@@ -122,7 +122,7 @@ module dll_ctrl (
     assign track_error = lock_error - 18'(orientation);
 
     sequencer control (
-        .clk(clk), .rst(clear), .restart(restart),
+        .clk(clk), .rst(clear), .restart(restart), .proceed(proceed),
         .start_tracking(start_tracking), .orientation_enable(orientation_enable), .trim_enable(trim_enable),
         .background_enable(background_enable), .calibration_log2(calibration_log2),
         .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
@@ -148,8 +148,8 @@ module dll_ctrl (
     registers port (
         .clk(clk), .rst(clear), .address(reg_address), .write_data(reg_write_data), .write(reg_write),
         .read_data(reg_read_data),
-        .restart(restart), .start_tracking(start_tracking), .orientation_enable(orientation_enable),
-        .trim_enable(trim_enable), .background_enable(background_enable), .calibration_log2(calibration_log2),
+        .restart(restart), .proceed(proceed), .start_tracking(start_tracking),
+        .orientation_enable(orientation_enable), .trim_enable(trim_enable), .background_enable(background_enable), .calibration_log2(calibration_log2),
         .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
         .locked(locked), .lost(lost), .search_failed(search_failed), .trim_failed(trim_failed), .state(state),
         .coarse(coarse), .acc(acc), .fine(fine), .trim(trim), .rank(rank), .zero(zero), .tail(tail),

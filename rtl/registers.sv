@@ -9,6 +9,7 @@ module registers (
     output logic [7:0]         read_data,
 
     output logic               restart,
+    output logic               proceed,
     output logic               start_tracking,
     output logic               orientation_enable,
     output logic               trim_enable,
@@ -64,6 +65,7 @@ module registers (
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             restart            <= 1'b0;
+            proceed            <= 1'b0;
             start_tracking     <= 1'b0;
             orientation_enable <= 1'b1;
             trim_enable        <= 1'b1;
@@ -74,6 +76,7 @@ module registers (
             preset_acc         <= 12'h800;
         end else begin
             restart <= write && address == CONTROL && write_data[7];
+            proceed <= write && address == CONTROL;
             if (write)
                 case (address)
                     CONTROL:

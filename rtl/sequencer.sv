@@ -4,6 +4,7 @@ module sequencer (
     input  logic               clk,
     input  logic               rst,
     input  logic               restart,
+    input  logic               proceed,
 
     input  logic               start_tracking,
     input  logic               orientation_enable,
@@ -206,9 +207,9 @@ module sequencer (
                 passes        <= 4'd0;
             end else
                 case (state)
-                    // registers written in these cycles set up the start
+                    // registers written in these cycles set up the start, and a control write ends them
                     WAIT:
-                        if (wait_count == 5'd15)
+                        if (wait_count == 5'd15 || proceed)
                             state <= ZERO;
                         else
                             wait_count <= wait_count + 5'd1;

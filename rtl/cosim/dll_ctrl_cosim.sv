@@ -22,7 +22,8 @@ module dll_ctrl_cosim (
     assign clk = din[0];
     assign rst = din[1];
 
-    // presets and controls from plusargs, written through the register port after reset
+    // presets and controls from plusargs, written through the register port after reset; the control write
+    // comes last because it ends the wait before calibration
     initial begin
         address = 8'h00;
         write_data = 8'h00;
@@ -36,7 +37,6 @@ module dll_ctrl_cosim (
             control[2] = value != 0;
         if ($value$plusargs("background=%d", value))
             control[3] = value != 0;
-        writes.push_back({8'h01, control});
         if ($value$plusargs("cal=%d", value))
             writes.push_back({8'h02, 8'(value)});
         if ($value$plusargs("coarse=%d", value))
@@ -45,6 +45,7 @@ module dll_ctrl_cosim (
             writes.push_back({8'h05, 8'(value)});
             writes.push_back({8'h06, 8'(value >> 8)});
         end
+        writes.push_back({8'h01, control});
 
         // the port leaves reset on the first edge after rst falls
         wait (rst === 1'b1);

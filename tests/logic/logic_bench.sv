@@ -138,20 +138,20 @@ module logic_bench;
         #(reset_ns * 1000.0);
         rst = 1'b0;
 
-        // controls through the register port, in the cycles before calibration starts
+        // controls through the register port, the control register last because it starts calibration
         repeat (2) @(posedge clk_logic);
         control = 8'b0000_1110;
         if ($value$plusargs("track=%d", value)) control[0] = value != 0;
         if ($value$plusargs("orientation=%d", value)) control[1] = value != 0;
         if ($value$plusargs("trim=%d", value)) control[2] = value != 0;
         if ($value$plusargs("background=%d", value)) control[3] = value != 0;
-        write_register(8'h01, control);
         if ($value$plusargs("cal=%d", value))
             write_register(8'h02, 8'(value));
         if ($value$plusargs("interval=%d", value))
             write_register(8'h03, 8'(value));
         if ($value$plusargs("late_ps=%f", late_ps))
             preset_late(late_ps);
+        write_register(8'h01, control);
     end
 
     // one update a logic cycle

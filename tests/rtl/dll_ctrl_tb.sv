@@ -145,11 +145,11 @@ module dll_ctrl_tb;
         #20000;
         rst = 1'b0;
         repeat (2) @(posedge clk);
-        write_register(8'h01, control);
         write_register(8'h02, 8'(calibration));
         write_register(8'h04, 8'(coarse_code));
         write_register(8'h05, 8'(integrator));
         write_register(8'h06, 8'(integrator >> 8));
+        write_register(8'h01, control);
     endtask
 
     task automatic run_until(input int wanted_state, input int limit);
@@ -293,6 +293,18 @@ module dll_ctrl_tb;
         read_register(8'h17, value);
         check("passes at the limit", value, 6);
         check("lock without trim", locked, 1);
+
+        // without a control write, calibration starts 16 cycles after reset
+        rst = 1'b1;
+        #20000;
+        rst = 1'b0;
+        repeat (16) @(posedge clk);
+        #1000;
+        check("waiting 16 edges after reset", state, 0);
+        @(posedge clk);
+        #1000;
+        check("calibrating 17 edges after reset", state, 1);
+        run_until(TRACK, 2000);
 
         // restart through the control register
         write_register(8'h01, 8'h80);
