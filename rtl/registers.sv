@@ -103,7 +103,8 @@ module registers (
         else
             case (address)
                 STATUS:           read_data <= {state, trim_failed, search_failed, lost, locked};
-                CONTROL:          read_data <= {4'd0, background_enable, trim_enable, orientation_enable, start_tracking};
+                CONTROL:
+                    read_data <= {4'd0, background_enable, trim_enable, orientation_enable, start_tracking};
                 CALIBRATION:      read_data <= {5'd0, calibration_log2};
                 BACKGROUND:       read_data <= {4'd0, background_log2};
                 PRESET_COARSE:    read_data <= {5'd0, preset_coarse};

@@ -240,21 +240,21 @@ module sequencer (
                     // coarse 0, fine codes at mid-scale, every trim figure cleared
                     SEEK: begin
                         detector_restart <= 1'b1;
-                        sel             <= MODE_LOCK;
-                        coarse          <= 3'd0;
-                        filter_load     <= 1'b1;
-                        filter_preset   <= 12'h800;
-                        trim            <= '0;
-                        rank            <= UNTRIMMED_RANK;
-                        orientation     <= 14'sd0;
-                        setpoint        <= 14'sd0;
-                        trim_failed     <= 1'b0;
-                        passes          <= 4'd0;
-                        search_previous <= 26'sd0;
-                        state           <= SEARCH;
+                        sel              <= MODE_LOCK;
+                        coarse           <= 3'd0;
+                        filter_load      <= 1'b1;
+                        filter_preset    <= 12'h800;
+                        trim             <= '0;
+                        rank             <= UNTRIMMED_RANK;
+                        orientation      <= 14'sd0;
+                        setpoint         <= 14'sd0;
+                        trim_failed      <= 1'b0;
+                        passes           <= 4'd0;
+                        search_previous  <= 26'sd0;
+                        state            <= SEARCH;
                     end
 
-                    // upward from coarse 0; a late first code or an early last one goes to fine lock as it is
+                    // upward from coarse 0, and a late first code or an early last one goes to fine lock as it is
                     SEARCH:
                         if (block_done) begin
                             if (late || coarse == 3'd7) begin

@@ -159,8 +159,8 @@ module logic_bench;
         if (updates < MAX_UPDATES)
             errors[updates] = line_error_ps;
         if (trace)
-            $display("update %0d state %0d sel %0d codes %0d %0d %0d %0d %0d acc %0d trim %h error %0.2f ps locked %b", updates,
-                     state, sel, coarse, fine0, fine1, fine2, fine3, acc, dut.trim, line_error_ps, locked);
+            $display("update %0d state %0d sel %0d codes %0d %0d %0d %0d %0d acc %0d trim %h error %0.2f ps locked %b",
+                     updates, state, sel, coarse, fine0, fine1, fine2, fine3, acc, dut.trim, line_error_ps, locked);
         if (state < STATES)
             phase_updates[state]++;
         if (lost)
