@@ -89,7 +89,7 @@ module spacing_trim;
         $display("trim_offset1 = %0d", $signed(trim_low[7:4]));
         $display("trim_offset2 = %0d", $signed(trim_high[3:0]));
         $display("trim_offset3 = %0d", $signed(trim_high[7:4]));
-        $display("trim_setpoint_raw = %0d", $signed({setpoint_high, setpoint_low}));
+        $display("trim_setpoint_steps = %0.4f", $signed({setpoint_high, setpoint_low}) / 64.0);
         $display("trim_passes = %0d", passes);
         $display("trim_failed = %0d", status[3]);
         $display("trim_search_failed = %0d", status[2]);

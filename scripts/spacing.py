@@ -21,10 +21,6 @@ LANES = 4
 PHASES = 8
 TAPS = ("ck0", "t1", "t2", "t3", "t4")
 
-# charge over swing of the ring and readout inputs at typ (benches/spacing_load.sp), and the enable route
-RING_EN_FF = 20.0
-RING_ENB_FF = 36.0
-READOUT_SAMPLE_FF = 11.0
 ENABLE_WIRE_FF = 10.0
 
 # select codes of the tap mux, and the taps that each code puts on start and stop
@@ -41,17 +37,22 @@ PROBE_SPAN_COARSE = 3
 PROBE_SPAN = (PROBE_FINE, 11)
 PROBE_STATES = ((1, PROBE_FINE), (1, PROBE_FINE), (3, PROBE_FINE), (5, PROBE_FINE), (PROBE_SPAN_COARSE, 11))
 
-# one enable a mode, the zero mode twice, the second time with toff bypassed; the segment modes run at fine B,
-# FINE_STEP above the lock estimate A, so that the same run times the fine slope of every segment
-READING_MODES = ((SEGMENT1, 0), (SEGMENT2, 0), (SEGMENT3, 0), (SEGMENT4, 0), (GAP, 0), (LOCK, 0), (LOCK_SWAPPED, 0),
-                 (ZERO, 0), (ZERO, 1))
-CYCLES_AT_B = (1, 2, 3, 4)
-CYCLES_AT_A = (5, 6, 7, 8, 9)
+# one enable a mode from the first cycle, whose line edge still has unsettled codes, so it takes the zero mode;
+# the segment modes run at fine B, FINE_STEP above the lock estimate A, so that the same run times the fine slope
+# of every segment, and the modes near lock run at A
+READING_MODES = ((ZERO, 0), (ZERO, 1), (SEGMENT1, 0), (SEGMENT2, 0), (SEGMENT3, 0), (SEGMENT4, 0), (GAP, 0),
+                 (LOCK, 0), (LOCK_SWAPPED, 0))
+CYCLES_AT_B = (1, 2, 3, 4, 5)
+CYCLES_AT_A = (6, 7, 8)
 FINE_STEP = 4
 
-SPACING_CYCLES = 5
-MEASURED_CYCLES = (2, 3)
-MAX_STEP_PS = 20
+# the second cycle is the first whose codes were captured by every segment; the third is measured
+SPACING_CYCLES = 3
+MEASURED_CYCLE = 2
+
+# largest time step: 20 ps moves lane edges by up to 1.2 ps against 5 ps, 10 ps by 0.3 ps
+PROBE_STEP_PS = 20
+STEP_PS = 10
 
 MODEL_LIMIT_US = 40
 HOLD_UPDATES = 32
@@ -125,7 +126,7 @@ def mode_change_ps(cycle, previous, mode, rx_delay_ps):
     return ck0_rise(cycle - 1, rx_delay_ps) + (low_from + low_to) / 2
 
 
-def deck(vdd, states, rx_delay_ps, waves, output):
+def deck(vdd, states, rx_delay_ps, loads, waves, output, max_step_ps=STEP_PS):
     """rx, line, spine, lanes, tap mux and enable generator with the ring's load, one State an input cycle.
 
     The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
@@ -163,14 +164,14 @@ def deck(vdd, states, rx_delay_ps, waves, output):
         "cstart start 0 2f $ wire estimate, mux to enable generator",
         "cstop stop 0 2f $ wire estimate, mux to enable generator",
         "xenable start stop req rst bypass en enb sample sign vdd 0 enable_gen",
-        f"cen en 0 {RING_EN_FF + ENABLE_WIRE_FF}f",
-        f"cenb enb 0 {RING_ENB_FF + ENABLE_WIRE_FF}f",
-        f"csample sample 0 {READOUT_SAMPLE_FF}f",
+        f"cen en 0 {loads['load_en_ff'] + ENABLE_WIRE_FF:.2f}f",
+        f"cenb enb 0 {loads['load_enb_ff'] + ENABLE_WIRE_FF:.2f}f",
+        f"csample sample 0 {loads['load_sample_ff']:.2f}f",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {ck0_rise(len(states), rx_delay_ps):g}p 0 {MAX_STEP_PS}p",
+        f"tran 2p {ck0_rise(len(states), rx_delay_ps) + 3 * EIGHTH_PS:g}p 0 {max_step_ps}p",
         f"wrdata {output}.txt " + " ".join(f"v({wave})" for wave in waves),
         ".endc",
     ]
@@ -257,18 +258,18 @@ def enable_width(table, vdd, from_ps, to_ps):
     return falls[0] - rises[0]
 
 
-def detector_readings(table, vdd, fronts, rx_delay_ps, first_cycle):
-    """Enable width and tap time difference (stop less start) of each reading mode, in ps."""
+def detector_readings(table, vdd, fronts, rx_delay_ps):
+    """Enable width and tap time difference (stop less start) of each reading mode, one a cycle from cycle 0, in
+    ps. The zero modes need no line edge, so the first cycle serves them whatever its codes."""
     readings = []
-    for number, (mode, bypass) in enumerate(READING_MODES):
-        cycle = first_cycle + number
+    for cycle, (mode, bypass) in enumerate(READING_MODES):
         front = fronts.get(cycle)
-        if front is None or front["ck0b"][0] is None:
-            raise edges.WaveformError(f"no whole wavefront in the cycle of reading {number}")
+        if mode != ZERO and (front is None or front["ck0b"][0] is None):
+            raise edges.WaveformError(f"no whole wavefront in the cycle of reading {cycle}")
         start_tap, stop_tap = MODE_TAPS[mode]
         opened = ck0_rise(cycle, rx_delay_ps) + NOMINAL_RISE_PS[start_tap]
         width = enable_width(table, vdd, opened - EIGHTH_PS, opened + PERIOD_PS / 2 + EIGHTH_PS)
-        readings.append((mode, bypass, width, front[stop_tap][0] - front[start_tap][0]))
+        readings.append((mode, bypass, width, 0.0 if mode == ZERO else front[stop_tap][0] - front[start_tap][0]))
     return readings
 
 
@@ -328,33 +329,37 @@ def parameter_file(values):
     return "".join(f"{name} {value:.4f}\n" for name, value in values.items())
 
 
-def ring_step(corner):
-    """TDC step in ps at the corner: the free-running ring period, with the readout as its load, over 42 states."""
+def ring_load(corner):
+    """The ring's figures at the corner: the TDC step (the free-running period over its 42 states), and the charge
+    over swing that the ring and readout draw on en, enb and sample as the enable rises, in fF."""
+    vdd = corner.vdd
+    ring = "xring en enb rst " + " ".join(f"tap{tap}" for tap in range(21)) + " vdd 0 vernier_ring"
+    readout = ("xreadout " + " ".join(f"tap{tap}" for tap in range(21)) + " sample rst " +
+               " ".join(f"q{bit}" for bit in range(21)) + " n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc_readout")
     body = "\n".join([
-        f"vsupply vdd 0 {corner.vdd}",
-        f"vrst rst_source 0 pwl(0 {corner.vdd} 200p {corner.vdd} 250p 0)",
-        f"ven en_source 0 pwl(0 0 400p 0 450p {corner.vdd})",
-        f"venb enb_source 0 pwl(0 {corner.vdd} 400p {corner.vdd} 450p 0)",
-        f"rrst rst_source rst {LOGIC_OHMS}",
-        f"ren en_source en {LOGIC_OHMS}",
-        f"renb enb_source enb {LOGIC_OHMS}",
-        "vsample sample 0 0",
-        "xring en enb rst " + " ".join(f"tap{tap}" for tap in range(21)) + " vdd 0 vernier_ring",
-        "xreadout " + " ".join(f"tap{tap}" for tap in range(21)) + " sample rst " +
-        " ".join(f"q{bit}" for bit in range(21)) + " n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc_readout",
+        f"vsupply vdd 0 {vdd}",
+        *logic_source("rst", [(0.0, 1), (200.0, 0)], vdd),
+        *logic_source("en", [(0.0, 0), (400.0, 1)], vdd),
+        *logic_source("enb", [(0.0, 1), (400.0, 0)], vdd),
+        *logic_source("sample", [(0.0, 1), (400.0, 0)], vdd),
+        ring,
+        readout,
         ".control",
         "set num_threads=1",
-        f"tran 2p 5n 0 {MAX_STEP_PS}p",
-        f"meas tran ring_period trig v(tap0) val={corner.vdd / 2} rise=2 targ v(tap0) val={corner.vdd / 2} rise=3",
+        f"tran 2p 5n 0 {PROBE_STEP_PS}p",
+        f"meas tran ring_period trig v(tap0) val={vdd / 2} rise=2 targ v(tap0) val={vdd / 2} rise=3",
+        *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
         "let ring_period_ps = ring_period * 1e12",
-        "print ring_period_ps",
+        *[f"let load_{node}_ff = abs(charge_{node}) / {vdd} * 1e15" for node in ("en", "enb", "sample")],
+        "print ring_period_ps load_en_ff load_enb_ff load_sample_ff",
         ".endc",
     ])
-    text, cpu = spicerun.run(corner, "ring_step", body, minutes=5)
+    text, cpu = spicerun.run(corner, "ring", body, minutes=5)
     values = spicerun.figures(text)
-    if "ring_period_ps" not in values or values["ring_period_ps"] <= 0:
-        raise spicerun.SimulationError("the ring step run printed no ring period")
-    return values["ring_period_ps"] / 42, cpu
+    names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff")
+    if any(values.get(name, 0) <= 0 for name in names):
+        raise spicerun.SimulationError("the ring run printed no period or loads")
+    return {"step_ps": values["ring_period_ps"] / 42, **{name: values[name] for name in names[1:]}}, cpu
 
 
 MODEL_FIGURE = re.compile(r"^trim_(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$", re.M)
@@ -383,7 +388,7 @@ def model_trim(corner, values, coarse, fine):
 def model_figures(text):
     """Figures that benches/spacing_trim.sv prints as trim_NAME = value; it must have locked."""
     figures = {name: float(value) for name, value in MODEL_FIGURE.findall(text)}
-    needed = ("locked", "coarse", "fine0", "fine1", "fine2", "fine3", "setpoint_raw")
+    needed = ("locked", "coarse", "fine0", "fine1", "fine2", "fine3", "setpoint_steps")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise spicerun.SimulationError(f"the model run printed no {', '.join(missing)}")
@@ -426,9 +431,10 @@ def main():
     taps = [*TAPS, "ck0b"]
     cpu = {}
 
+    ring, cpu["ring"] = ring_load(corner)
     probe_states = [State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES]
-    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, RX_DELAY_PS, taps, "probe"),
-                                   minutes=10)
+    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, RX_DELAY_PS, ring, taps, "probe",
+                                                         PROBE_STEP_PS), minutes=10)
     fronts = wavefronts(edges.read_table(corner.folder / "probe.txt"), corner.vdd, RX_DELAY_PS,
                         range(1, len(probe_states)))
     probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in range(1, len(probe_states))}
@@ -436,30 +442,30 @@ def main():
     coarse, fine, along, _ = lock_estimate(probe)
     fine_b = fine + FINE_STEP
 
-    reading_states = [State(coarse, [fine_b] * 4, READING_MODES[0][0])]
-    for cycle, (mode, bypass) in enumerate(READING_MODES, start=1):
-        reading_states.append(State(coarse, [fine_b if cycle in CYCLES_AT_B else fine] * 4, mode, bypass))
-    _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, rx_delay, [*taps, "en"],
+    reading_states = [State(coarse, [fine if cycle in CYCLES_AT_A else fine_b] * 4, mode, bypass)
+                      for cycle, (mode, bypass) in enumerate(READING_MODES)]
+    _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, rx_delay, ring, [*taps, "en"],
                                                                "readings"), minutes=10)
     table = edges.read_table(corner.folder / "readings.txt")
-    fronts = wavefronts(table, corner.vdd, rx_delay, range(1, len(reading_states)))
-    readings = detector_readings(table, corner.vdd, fronts, rx_delay, 1)
+    fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
+    readings = detector_readings(table, corner.vdd, fronts, rx_delay)
 
-    step, cpu["ring"] = ring_step(corner)
-    values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), step)
+    values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), ring["step_ps"])
     trim = model_trim(corner, values, coarse, fine)
 
     final = State(int(trim["coarse"]), [int(trim[f"fine{segment}"]) for segment in range(4)], LOCK)
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
-    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, rx_delay,
+    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, rx_delay, ring,
                                                              [*taps, *lanes], "spacing"), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
-    first, last = (ck0_rise(cycle, rx_delay) for cycle in (MEASURED_CYCLES[0], MEASURED_CYCLES[-1] + 1))
+    first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
     error = spacing_error(lane_edges(table, corner.vdd), first, last)
-    front = wavefronts(table, corner.vdd, rx_delay, [MEASURED_CYCLES[0]])[MEASURED_CYCLES[0]]
+    front = wavefronts(table, corner.vdd, rx_delay, [MEASURED_CYCLE]).get(MEASURED_CYCLE)
+    if front is None or front["ck0b"][0] is None:
+        raise edges.WaveformError("the spacing run has no whole wavefront in its measured cycle")
 
     figures = {"error_ps": error, "line_end_ps": front["t4"][0] - front["ck0b"][0],
-               "reading_coarse": coarse, "reading_fine": fine, "step_ps": step, "toff_ps": values["toff_ps"],
+               "reading_coarse": coarse, "reading_fine": fine, **ring, "toff_ps": values["toff_ps"],
                "tail_ps": values["tail_ps"], "fine_span_ps": values["fine_span_ps[0]"]}
     figures |= {f"width_{MODE_NAMES[mode]}{'_bypass' if bypass else ''}_ps": width
                 for mode, bypass, width, _ in readings}

@@ -161,9 +161,9 @@ def test_plant_parameters_reproduce_the_transistor_figures():
     fronts = reading_fronts(at_a, at_b)
     toff, tail, mode_offsets = 180.0, 140.0, {spacing.LOCK: 3.0, spacing.GAP: -2.0, spacing.SEGMENT3: 1.5}
     readings = []
-    for cycle, (mode, bypass) in enumerate(spacing.READING_MODES, start=1):
+    for cycle, (mode, bypass) in enumerate(spacing.READING_MODES):
         start, stop = spacing.MODE_TAPS[mode]
-        dt = fronts[cycle][stop][0] - fronts[cycle][start][0]
+        dt = 0.0 if mode == spacing.ZERO else fronts[cycle][stop][0] - fronts[cycle][start][0]
         width = dt + tail + (0.0 if bypass else toff) + mode_offsets.get(mode, 0.0)
         readings.append((mode, bypass, width, dt))
     along = {code: 150.0 + 40.0 * code for code in range(8)}
@@ -201,14 +201,14 @@ trim_fine0 = 7
 trim_fine1 = 8
 trim_fine2 = 7
 trim_fine3 = 9
-trim_setpoint_raw = -5
+trim_setpoint_steps = -0.0781
 """
 
 
 def test_model_figures_read_codes_and_set_point():
     figures = spacing.model_figures(MODEL_OUTPUT)
     assert [figures[f"fine{segment}"] for segment in range(4)] == [7, 8, 7, 9]
-    assert figures["setpoint_raw"] == -5
+    assert figures["setpoint_steps"] == pytest.approx(-5 / 64, abs=1e-4)
 
 
 def test_model_figures_refuse_a_run_that_did_not_lock_or_is_cut():
