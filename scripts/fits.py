@@ -55,18 +55,30 @@ class Line:
     def segment_edges(values):
         """Each segment's rise delay less the mean segment's, and its fall delay less its rise delay, in ps, averaged
         over the fine states that the line bench times segment by segment; empty lists where it times none."""
-        states = sorted({int(name[1:].split("_")[0]) for name in values
-                         if re.fullmatch(r"f\d+_s[1-4]_(rise|fall)", name)})
+        timed = {}
+        for name in values:
+            match = re.fullmatch(r"f(\d+)_s([1-4])_(rise|fall)", name)
+            if match:
+                timed.setdefault(match[3], {}).setdefault(int(match[1]), set()).add(int(match[2]))
+        for edge, states in timed.items():
+            for state, segments in states.items():
+                if segments != {1, 2, 3, 4}:
+                    raise spicerun.SimulationError(f"the line fit timed the {edge} of fine state {state} in segments "
+                                                   f"{sorted(segments)} only")
+
+        def delays(edge, states):
+            return [[values[f"f{state}_s{k}_{edge}"] * 1e12 for state in states] for k in range(1, 5)]
+
         offsets, falls = [], []
-        try:
-            rises = [[values[f"f{state}_s{k}_rise"] * 1e12 for state in states] for k in range(1, 5)]
-            fallen = [[values[f"f{state}_s{k}_fall"] * 1e12 for state in states] for k in range(1, 5)]
-        except KeyError as missing:
-            raise spicerun.SimulationError(f"the line fit printed no {missing}") from None
-        if states:
-            mean = sum(map(sum, rises)) / (4 * len(states))
-            offsets = [sum(rise) / len(states) - mean for rise in rises]
-            falls = [sum(f - r for f, r in zip(fall, rise)) / len(states) for fall, rise in zip(fallen, rises)]
+        rise_states = sorted(timed.get("rise", {}))
+        if rise_states:
+            rises = delays("rise", rise_states)
+            mean = sum(map(sum, rises)) / (4 * len(rise_states))
+            offsets = [sum(rise) / len(rise_states) - mean for rise in rises]
+        fall_states = sorted(set(timed.get("fall", {})) & set(rise_states))
+        if fall_states:
+            pairs = zip(delays("fall", fall_states), delays("rise", fall_states))
+            falls = [sum(f - r for f, r in zip(fall, rise)) / len(fall_states) for fall, rise in pairs]
         return offsets, falls
 
     def segment_params(self, coarse):

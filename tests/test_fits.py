@@ -137,7 +137,15 @@ def test_segment_edges_of_a_bench_without_them():
     assert fits.Line.segment_edges(line_values()) == ([], [])
 
 
-def test_segment_edges_refuse_a_missing_fall():
+def test_segment_edges_refuse_a_state_timed_in_part():
     values = {f"f0_s{k}_rise": 250e-12 for k in range(1, 5)} | {f"f0_s{k}_fall": 250e-12 for k in range(1, 4)}
     with pytest.raises(spicerun.SimulationError):
         fits.Line.segment_edges(values)
+
+
+def test_segment_edges_take_falls_where_the_bench_times_them():
+    values = {f"f{state}_s{k}_rise": (250 + k) * 1e-12 for state in (0, 1) for k in range(1, 5)}
+    values |= {f"f0_s{k}_fall": (252 + k) * 1e-12 for k in range(1, 5)}
+    offsets, falls = fits.Line.segment_edges(values)
+    assert offsets == pytest.approx([-1.5, -0.5, 0.5, 1.5])
+    assert falls == pytest.approx([2.0, 2.0, 2.0, 2.0])
