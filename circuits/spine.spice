@@ -29,35 +29,42 @@ Xline7 drive7 l0p7 l1p7 l2p7 l3p7 vss spine_line
 * Every device is 0.16 um long because the kit's length mismatch does not shrink with area.
 * At 0.13 um the lane-end skew reached 6.3 ps in ten mismatch samples.
 
-* antiphase, three inversions
-* fanout of 1.2 into a2, wide for mismatch
-XMa1 first in vss vss sg13_lv_nmos w=2.5u l=0.16u ad=0.725p as=0.725p pd=5.58u ps=5.58u
+* input restore
+* Both paths start from this inverter, so a slow tap edge delays them alike.
+* light load on the tap
+XMr1 restored in vss vss sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+* 2.6x nmos, sets the duty of both paths
+XMr2 restored in vdd vdd sg13_lv_pmos w=13u l=0.16u ad=3.77p as=3.77p pd=26.58u ps=26.58u
+
+* phase, three inversions after the restore
+* fanout of 1.2 into a3, wide for mismatch
+XMa1 first restored vss vss sg13_lv_nmos w=2.5u l=0.16u ad=0.725p as=0.725p pd=5.58u ps=5.58u
 * 1.8x nmos for equal edges
-XMa2 first in vdd vdd sg13_lv_pmos w=4.4u l=0.16u ad=1.276p as=1.276p pd=9.38u ps=9.38u
+XMa2 first restored vdd vdd sg13_lv_pmos w=4.4u l=0.16u ad=1.276p as=1.276p pd=9.38u ps=9.38u
 * same as b1, fanout of 2 into the driver
 XMa3 split_true first vss vss sg13_lv_nmos w=3u l=0.16u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-* same as b1
+* same as b2
 XMa4 split_true first vdd vdd sg13_lv_pmos w=5.4u l=0.16u ad=1.566p as=1.566p pd=11.38u ps=11.38u
 
-* phase, pass gate in place of a1
-* falling edge, trimmed for the duty of phase
-XMt1 in vdd pass vss sg13_lv_nmos w=1.7u l=0.16u ad=0.493p as=0.493p pd=3.98u ps=3.98u
-* rising edge, trimmed for equal delay to antiphase
-XMt2 in vss pass vdd sg13_lv_pmos w=2.4u l=0.16u ad=0.696p as=0.696p pd=5.38u ps=5.38u
-* same as a2
+* antiphase, pass gate in place of a1
+* falling edge of antiphase
+XMt1 restored vdd pass vss sg13_lv_nmos w=2u l=0.16u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* rising edge of antiphase, sets its delay against phase
+XMt2 restored vss pass vdd sg13_lv_pmos w=4u l=0.16u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* same as a3
 XMb1 split_comp pass vss vss sg13_lv_nmos w=3u l=0.16u ad=0.87p as=0.87p pd=6.58u ps=6.58u
-* same as a2
+* same as a4
 XMb2 split_comp pass vdd vdd sg13_lv_pmos w=5.4u l=0.16u ad=1.566p as=1.566p pd=11.38u ps=11.38u
 
 * line drivers
 * drives 400 um and four lanes
-XMd1 antiphase split_true vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
+XMd1 phase split_true vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
 * 2.45x nmos, equal edges on the line
-XMd2 antiphase split_true vdd vdd sg13_lv_pmos w=12u l=0.16u ad=3.48p as=3.48p pd=24.58u ps=24.58u
+XMd2 phase split_true vdd vdd sg13_lv_pmos w=12u l=0.16u ad=3.48p as=3.48p pd=24.58u ps=24.58u
 * drives 400 um and four lanes
-XMd3 phase split_comp vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
+XMd3 antiphase split_comp vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
 * 2.45x nmos, equal edges on the line
-XMd4 phase split_comp vdd vdd sg13_lv_pmos w=12u l=0.16u ad=3.48p as=3.48p pd=24.58u ps=24.58u
+XMd4 antiphase split_comp vdd vdd sg13_lv_pmos w=12u l=0.16u ad=3.48p as=3.48p pd=24.58u ps=24.58u
 .ends
 
 .subckt spine_line near lane0 lane1 lane2 lane3 vss

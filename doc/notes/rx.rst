@@ -34,3 +34,29 @@ inverters differ from the shared replica by some millivolts and the input slope 
 Input inverters of 4 um by 0.5 um cut the spread to 2.2 to 15.4 ps but moved the nominal error to -10 ps, and
 0.16 um lengths throughout did not help. A duty-cycle correction loop or a trim of the two bias points is
 needed before the lane-end duty row can be met under mismatch.
+
+Differential front ends
+-----------------------
+
+Several differential front ends were simulated by hand at typ against 40 fF on each output, with ten mismatch
+samples at 400 mVppd. None is in the netlist yet, and the receiver above is still the one in use.
+
+An nmos pair (32 um by 0.5 um) with rppd loads and a replica-set common mode, followed by two current-mirror
+stages and the cross-coupled output stages, spread the ck0 duty error from -4.5 to 15.0 ps, with 12 ps of
+systematic error and 460 ps of delay. The mirror stages rise slowly and fall fast, and the small inverters
+after them see slopes of about 3 mV/ps, so their trip-point mismatch still dominates.
+
+The same pair DC coupled into the existing AC-coupled inverter pair spread it from -11.3 to -0.3 ps at
+0.93 mW. The pair's own offset (about 2.5 mV, so 12 mV at its output) reaches the inverters through a
+first stage whose time constant is near 100 ps, so the error is roughly the input offset times that time
+constant over the linear input range, about 2.5 ps rms. The limit asks for 0.6 ps rms at 200 mVppd, which
+with 50 ps edges needs below 0.6 mV of input offset and a front end much faster than its input edge. An open
+receiver of that size does not fit the 0.8 mW budget.
+
+A correction loop that compares the average of ck0 with half the supply and steers the pair's gate bias
+through an nmos pair with rppd loads was also tried. Its operating point settles with the outputs balanced,
+but its loop gain is about 8 and its time constant about 15 ns, so the duty error was still moving by
+several picoseconds after 40 ns, and with the second AC coupling left in place the loop was open at DC
+and ran to the rails under mismatch. A duty loop with an integrator and a defined start state is the
+remaining cure. Its time constant then sets how long every deck that starts the clock must run before it
+measures the ck0 duty.

@@ -33,3 +33,18 @@ Two cures were simulated and dropped. A two-inverter buffer ahead of the splitte
 depend on the buffer's drive, and no sizing found held the skew within 5 ps at every corner. A splitter
 without a pass gate (one slow inverter against two fast ones) left 8.7 ps of skew at slow with the 50 ohm
 source and 17.5 ps with the inverter driver.
+
+The slow-edge skew was cured by an input inverter ahead of both paths. The antiphase pass gate and the phase
+inverter chain now start from the same restored edge, so a slow tap edge delays both alike, and each tap sees
+one inverter (5 um nmos, 13 um pmos) in place of the first stages of both paths. The pass gate had to be
+widened (2 um nmos, 4 um pmos) because the restored edge is slower than the 50 ohm source it was trimmed
+against, and the restore pmos ratio of 2.6 sets the duty of both paths. With the 50 ohm taps of the spine
+bench (signoff sim, schematic) the lane-end duty error is 0.20% at typ, 0.33% at slow and 0.14% at fast, and
+the worst adjacent spacing error is 3.5 ps, 7.6 ps and 3.5 ps. In ten mismatch samples at typ the duty error
+lies between 0.20% and 0.34% and the spacing error between 3.6 and 7.0 ps. Fed at typ from a segment-like driver (2 um
+and 4.8 um first stage, 80 fF on its middle node, 4 um and 10.8 um output stage), the duty error is 0.13% and
+the spacing error 5.0 ps, of which about 2 ps is the driver's own duty. The same driver stops switching fully
+at slow with 80 fF on its middle node, for the old splitter as for the new one, so that case gives no figure.
+The spacing error at slow and under mismatch is over the 5 ps budget. At slow the pass gate slows more than
+the inverter chain, and under mismatch the restore inverter's trip point moves the phase and antiphase edges
+apart. Both are open.
