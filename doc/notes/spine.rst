@@ -41,10 +41,11 @@ widened (2 um nmos, 4 um pmos) because the restored edge is slower than the 50 o
 against, and the restore pmos ratio of 2.6 sets the duty of both paths. With the 50 ohm taps of the spine
 bench (signoff sim, schematic) the lane-end duty error is 0.20% at typ, 0.33% at slow and 0.14% at fast, and
 the worst adjacent spacing error is 3.5 ps, 7.6 ps and 3.5 ps. In ten mismatch samples at typ the duty error
-lies between 0.20% and 0.34% and the spacing error between 3.6 and 7.0 ps. Fed at typ from a segment-like driver (2 um
-and 4.8 um first stage, 80 fF on its middle node, 4 um and 10.8 um output stage), the duty error is 0.13% and
-the spacing error 5.0 ps, of which about 2 ps is the driver's own duty. The same driver stops switching fully
-at slow with 80 fF on its middle node, for the old splitter as for the new one, so that case gives no figure.
+lies between 0.20% and 0.34% and the spacing error between 3.6 and 7.0 ps. Fed at typ from a segment-like
+driver (2 um and 4.8 um first stage, 80 fF on its middle node, 4 um and 10.8 um output stage), the duty error is 0.13% and
+the spacing error 5.0 ps, of which about 2 ps is the driver's own duty. At slow that driver gives lane-end
+duty errors of 7.5% with the old splitter and 8.0% with the new one, which points at the driver's 80 fF middle
+node rather than the splitter, so that case is not counted yet.
 The spacing error at slow and under mismatch is over the 5 ps budget. At slow the pass gate slows more than
 the inverter chain, and under mismatch the restore inverter's trip point moves the phase and antiphase edges
 apart. Both are open.
