@@ -29,7 +29,7 @@ before them, so every block drops the readings measured while the mux, the codes
 ===== =========== ======================================================================================
 state name        action
 ===== =========== ======================================================================================
-0     wait        16 cycles after reset, in which the register port sets the start-up controls
+0     wait        16 cycles after reset, or until the control register is written
 1     zero        Z from 2^L zero-mode readings (sel 7)
 2     tail        F from 2^L zero-mode readings with bypass high
 12    seek        coarse 0, integrator at mid-scale, trim offsets, e and set-point cleared
@@ -93,8 +93,9 @@ acc            out       integrator, 4 integer and 8 fraction bits
 Registers
 ---------
 
-Writes take effect on the rising edge of clk. Controls and presets written in the 16 wait cycles after reset
-govern the start-up that follows; a restart applies those written later. Z, F, e and the set-point are in 1/64
+Writes take effect on the rising edge of clk. Presets and controls written in the wait after reset govern the
+start-up that follows, and a write to the control register ends that wait, so it is written last. A restart
+applies whatever was written later. Z, F, e and the set-point are in 1/64
 step, e and the set-point in two's complement.
 
 ======= ================= ====== ========= ================================================================
