@@ -14,10 +14,10 @@ xsecond_p out middle vdd vdd sg13_lv_pmos w=10.8u l=0.13u ad=3.132p as=3.132p pd
 xmiddle_cap_c0 middle middle_c0 cap_cmim w=3.85u l=3.85u $ one coarse step
 xmiddle_cap_c1 middle middle_c1 cap_cmim w=5.45u l=5.45u $ two coarse steps
 xmiddle_cap_c2 middle middle_c2 cap_cmim w=5.45u l=10.9u $ four coarse steps
-xmiddle_cap_f0 middle middle_f0 cap_cmim w=1.28u l=1.28u $ one fine step
-xmiddle_cap_f1 middle middle_f1 cap_cmim w=1.8u l=1.8u $ two fine steps
-xmiddle_cap_f2 middle middle_f2 cap_cmim w=2.55u l=2.55u $ four fine steps
-xmiddle_cap_f3 middle middle_f3 cap_cmim w=3.6u l=3.6u $ eight fine steps
+xmiddle_cap_f0 middle middle_f0 cap_cmim w=1.32u l=1.32u $ one fine step
+xmiddle_cap_f1 middle middle_f1 cap_cmim w=1.86u l=1.86u $ two fine steps
+xmiddle_cap_f2 middle middle_f2 cap_cmim w=2.64u l=2.64u $ four fine steps
+xmiddle_cap_f3 middle middle_f3 cap_cmim w=3.72u l=3.72u $ eight fine steps
 xmiddle_switch_c0 middle_c0 on_c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ scaled with its cap
 xmiddle_switch_c1 middle_c1 on_c1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ scaled with its cap
 xmiddle_switch_c2 middle_c2 on_c2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ scaled with its cap
@@ -31,10 +31,10 @@ xmiddle_switch_f3 middle_f3 on_f3 vss vss sg13_lv_nmos w=0.44u l=0.13u ad=0.1276
 xout_cap_c0 out out_c0 cap_cmim w=5.45u l=5.45u $ twice the middle cap
 xout_cap_c1 out out_c1 cap_cmim w=5.45u l=10.9u $ twice the middle cap
 xout_cap_c2 out out_c2 cap_cmim w=7.7u l=15.4u $ twice the middle cap
-xout_cap_f0 out out_f0 cap_cmim w=1.8u l=1.8u $ twice the middle cap
-xout_cap_f1 out out_f1 cap_cmim w=2.55u l=2.55u $ twice the middle cap
-xout_cap_f2 out out_f2 cap_cmim w=3.6u l=3.6u $ twice the middle cap
-xout_cap_f3 out out_f3 cap_cmim w=5.1u l=5.1u $ twice the middle cap
+xout_cap_f0 out out_f0 cap_cmim w=1.86u l=1.86u $ twice the middle cap
+xout_cap_f1 out out_f1 cap_cmim w=2.64u l=2.64u $ twice the middle cap
+xout_cap_f2 out out_f2 cap_cmim w=3.72u l=3.72u $ twice the middle cap
+xout_cap_f3 out out_f3 cap_cmim w=5.28u l=5.28u $ twice the middle cap
 xout_switch_c0 out_c0 off_c0 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ scaled with its cap
 xout_switch_c1 out_c1 off_c1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ scaled with its cap
 xout_switch_c2 out_c2 off_c2 vdd vdd sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ scaled with its cap
@@ -43,20 +43,28 @@ xout_switch_f1 out_f1 off_f1 vdd vdd sg13_lv_pmos w=0.65u l=0.13u ad=0.1885p as=
 xout_switch_f2 out_f2 off_f2 vdd vdd sg13_lv_pmos w=1.3u l=0.13u ad=0.377p as=0.377p pd=3.18u ps=3.18u $ scaled with its cap
 xout_switch_f3 out_f3 off_f3 vdd vdd sg13_lv_pmos w=2.6u l=0.13u ad=0.754p as=0.754p pd=5.78u ps=5.78u $ scaled with its cap
 
-* capture pulse after the output rises, while upd is high
-* the middle node is then low and the output high, so no edge is in flight in this segment
-xsense_n sense out vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ small load on the output
-xsense_p sense out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xsense_delayed_n sense_delayed sense vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ long channel sets the pulse width
-xsense_delayed_p sense_delayed sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long channel sets the pulse width
-xupd_b_n upd_b upd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
-xupd_b_p upd_b upd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xpulse_n1 pulse sense vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
-xpulse_n2 pulse sense_delayed vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
+* capture pulse once the middle node has settled low, while upd is high
+* a cap switched onto a node that is still moving shifts the edge after it, so the pulse waits for the
+* middle node to pass about 0.3 V, and at loads that leave no time before the next edge it does not fire
+xsettled_p settled middle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ strong pull-up, low threshold
+xsettled_n settled middle vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak pull-down, low threshold
+xsettled_b_n settled_b settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
+xsettled_b_p settled_b settled vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
+xlater_n later settled_b vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ long channel sets the pulse width
+xlater_p later settled_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long channel sets the pulse width
+
+* upd passes while the middle node is high and is held while it is low, so upd never cuts a pulse short
+xupd_latch_n upd settled_b upd_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch
+xupd_latch_p upd settled upd_held vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch
+xupd_b_n upd_b upd_held vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
+xupd_b_p upd_b upd_held vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
+
+xpulse_n1 pulse settled_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
+xpulse_n2 pulse later vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
 xpulse_n3 pulse upd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
 xpulse_p1 pulse_stack1 upd_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
-xpulse_p2 pulse_stack2 sense_delayed pulse_stack1 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
-xpulse_p3 pulse sense pulse_stack2 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
+xpulse_p2 pulse_stack2 later pulse_stack1 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
+xpulse_p3 pulse settled_b pulse_stack2 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
 xpulse_b_n pulse_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ drives seven latch gates
 xpulse_b_p pulse_b pulse vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 2x nmos
 

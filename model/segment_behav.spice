@@ -1,9 +1,28 @@
-.subckt segment_behav in c0 c1 c2 f0 f1 f2 f3 out vdd vss params: d0=250p dc=50p df=5p
+.subckt segment_behav in c0 c1 c2 f0 f1 f2 f3 upd out vdd vss params: d0=250p dc=50p df=5p
+
+* input capacitance of the transistor segment, measured at typ with 100 ps edges
+cin in vss 13.5f
+cupd upd vss 1.8f
+cc0 c0 vss 2.4f
+cc1 c1 vss 2.4f
+cc2 c2 vss 2.4f
+cf0 f0 vss 2.4f
+cf1 f1 vss 2.4f
+cf2 f2 vss 2.4f
+cf3 f3 vss 2.4f
 
 * delay from the code levels, held in volts as nanoseconds
-bdelay delay vss v = 1e9*(d0 + dc*((v(c0,vss) > v(vdd,vss)/2 ? 1 : 0) + 2*(v(c1,vss) > v(vdd,vss)/2 ? 1 : 0)
+bcode code vss v = 1e9*(d0 + dc*((v(c0,vss) > v(vdd,vss)/2 ? 1 : 0) + 2*(v(c1,vss) > v(vdd,vss)/2 ? 1 : 0)
 + + 4*(v(c2,vss) > v(vdd,vss)/2 ? 1 : 0)) + df*((v(f0,vss) > v(vdd,vss)/2 ? 1 : 0) + 2*(v(f1,vss) > v(vdd,vss)/2 ? 1 : 0)
 + + 4*(v(f2,vss) > v(vdd,vss)/2 ? 1 : 0) + 8*(v(f3,vss) > v(vdd,vss)/2 ? 1 : 0)))
+
+* the code is taken while upd and the output are high, as in the transistor segment
+* the held delay starts at d0 so that the operating point needs no code
+bcapture vss delay i = 1p/20p*(v(code,vss) - v(delay,vss)) * 0.25*(1 + tanh(20*(v(upd,vss) - v(vdd,vss)/2)))
++ * (1 + tanh(20*(v(out,vss) - v(vdd,vss)/2)))
+cdelay delay vss 1p
+rdelay delay dstart 1e9
+vdstart dstart vss {d0*1e9}
 
 * input level
 bhigh high vss v = 0.5*(1 + tanh(60*(v(in,vss) - v(vdd,vss)/2)))
@@ -11,7 +30,7 @@ bhigh high vss v = 0.5*(1 + tanh(60*(v(in,vss) - v(vdd,vss)/2)))
 * timing ramp at one volt a delay towards 0 or 1.2 V
 * the output switches at 1.0 V going up and at 0.2 V going down, so both edges come one delay after the input
 * crosses half supply; soft limits keep the Newton steps few
-bramp vss ramp i = 1p/(1e-9*v(delay,vss)) * tanh((1.2*v(high,vss) - v(ramp,vss))/0.05)
+bramp vss ramp i = 1p/(1e-9*max(v(delay,vss), 0.01)) * tanh((1.2*v(high,vss) - v(ramp,vss))/0.05)
 cramp ramp vss 1p
 bout drive vss v = v(vdd,vss)*0.5*(1 + tanh(40*(v(ramp,vss) - 0.2 - 0.8*v(high,vss))))
 rout drive out 20

@@ -1,0 +1,95 @@
+code step bench: every segment edge across fine 7 to 8 and coarse 3 to 4 and back, codes taken through upd from div4
+
+.include circuits/line.spice
+
+vsupply vdd 0 {vdd}
+
+* 600 MHz clock through a receiver-sized buffer
+vclock clock 0 pulse(0 {vdd} 1n 40p 40p 793.33p 1.66667n)
+xbuffer_n buffer clock 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ source stage
+xbuffer_p buffer clock vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ 2.4x nmos
+xdriver_n t0 buffer 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as strong as a segment output
+xdriver_p t0 buffer vdd vdd sg13_lv_pmos w=10.8u l=0.13u ad=3.132p as=3.132p pd=22.18u ps=22.18u $ as a segment output
+cwire0 t0 0 10f $ wire estimate
+
+* reset released between ck0 edges, so the logic clock rises on the ck0 edges at 11.0, 17.7, 24.4 and 31.0 ns
+vrst rst 0 pwl(0 {vdd} 10.5n {vdd} 10.55n 0)
+xdivider t0 t2 rst clk_logic req upd vdd 0 div4
+xclock_n clock_in clk_logic 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ logic clock input, 5 fF
+xclock_p clock_in clk_logic vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ 2x nmos
+xrequest_n request_in req 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ enable generator input, 5 fF
+xrequest_p request_in req vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ 2x nmos
+
+* codes as the logic sets them, 0.4 to 0.6 ns after each logic clock edge: coarse 3 and fine 7 through reset,
+* then fine 8, coarse 4, coarse 3 and fine 7, one change a logic cycle
+vc0 c0 0 pwl(0 {vdd} 18.3n {vdd} 18.35n 0 25.0n 0 25.05n {vdd})
+vc1 c1 0 pwl(0 {vdd} 18.3n {vdd} 18.35n 0 25.0n 0 25.05n {vdd})
+vc2 c2 0 pwl(0 0 18.3n 0 18.35n {vdd} 25.0n {vdd} 25.05n 0)
+vf0 f0 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
+vf1 f1 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
+vf2 f2 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
+vf3 f3 0 pwl(0 0 11.6n 0 11.65n {vdd} 31.6n {vdd} 31.65n 0)
+
+xline t0 c0 c1 c2 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 upd t1 t2 t3 t4 vdd 0 line
+
+* next stages: the spine with the clock inputs of its lanes, and the tap inputs of the mux
+xspine t0 t1 t2 t3 t4
++ l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7
++ l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 vdd 0 spine
+* lane clock inputs, a 20 um stub and 1.4 um of gate each
+clane0 l0p0 0 6f
+clane1 l0p1 0 6f
+clane2 l0p2 0 6f
+clane3 l0p3 0 6f
+clane4 l0p4 0 6f
+clane5 l0p5 0 6f
+clane6 l0p6 0 6f
+clane7 l0p7 0 6f
+clane8 l1p0 0 6f
+clane9 l1p1 0 6f
+clane10 l1p2 0 6f
+clane11 l1p3 0 6f
+clane12 l1p4 0 6f
+clane13 l1p5 0 6f
+clane14 l1p6 0 6f
+clane15 l1p7 0 6f
+clane16 l2p0 0 6f
+clane17 l2p1 0 6f
+clane18 l2p2 0 6f
+clane19 l2p3 0 6f
+clane20 l2p4 0 6f
+clane21 l2p5 0 6f
+clane22 l2p6 0 6f
+clane23 l2p7 0 6f
+clane24 l3p0 0 6f
+clane25 l3p1 0 6f
+clane26 l3p2 0 6f
+clane27 l3p3 0 6f
+clane28 l3p4 0 6f
+clane29 l3p5 0 6f
+clane30 l3p6 0 6f
+clane31 l3p7 0 6f
+xmux_t0_0 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t0_1 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t0_2 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t1_0 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t1_1 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t1_2 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t2_0 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t2_1 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t2_2 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t3_0 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t3_1 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t3_2 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t4_0 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t4_1 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmux_t4_2 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 42n 0 40p
+wrdata code_step.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(upd) v(clk_logic) v(f3) v(c2)
+.endc
+
+.end
