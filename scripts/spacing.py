@@ -107,6 +107,16 @@ def logic_source(node, steps, vdd):
     return [f"v{node} {node}_source 0 pwl({pwl})", f"r{node} {node}_source {node} {LOGIC_OHMS}"]
 
 
+def place(name, cell, nodes):
+    """An instance line with its ports joined by name. Every port must be given, so that a port added to a block
+    stops the bench instead of floating."""
+    ports = spicerun.ports(cell)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise spicerun.SimulationError(f"the spacing deck does not drive {cell} port {', '.join(missing)}")
+    return " ".join([name, *(nodes[port] for port in ports), cell])
+
+
 def ck0_rise(cycle, rx_delay_ps):
     return INPUT_RISE_PS + cycle * PERIOD_PS + rx_delay_ps
 
@@ -131,8 +141,9 @@ def deck(vdd, states, rx_delay_ps, loads, waves, output, max_step_ps=STEP_PS):
 
     The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
     """
+    power = {"vdd": "vdd", "vss": "0"}
     lines = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', f"vsupply vdd 0 {vdd}", *input_source(),
-             "xrx inp inn ck0 ck0b vdd 0 rx"]
+             place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "ck0", "ck0b": "ck0b", **power})]
 
     steps = {name: [(0.0, value)] for name, value in (states[0].codes() | states[0].controls()).items()}
     for cycle in range(1, len(states)):
@@ -153,17 +164,22 @@ def deck(vdd, states, rx_delay_ps, loads, waves, output, max_step_ps=STEP_PS):
     # codes are captured after every rising edge, one state a cycle
     lines += logic_source("upd", [(0.0, 1)], vdd)
 
-    codes = " ".join([f"c{bit}" for bit in range(3)] + [f"f{segment}{bit}" for segment in range(4) for bit in range(4)])
-    lanes = " ".join(f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES))
-    lines += [f"xline ck0 {codes} upd t1 t2 t3 t4 vdd 0 line", f"xspine ck0 t1 t2 t3 t4 {lanes} vdd 0 spine"]
+    taps = {tap: tap for tap in TAPS[1:]} | {"ck0b": "ck0b", **power}
+    codes = {name: name for name in states[0].codes()}
+    lanes = {f"l{lane}p{phase}": f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)}
+    controls = {name: name for name in ("s0", "s1", "s2", "start", "stop", "req", "rst", "bypass", "en", "enb",
+                                        "sample", "sign")}
+    lines += [place("xline", "line", {"in": "ck0", "upd": "upd", **codes, **taps}),
+              place("xspine", "spine", {"t0": "ck0", **taps, **lanes})]
     for lane in range(LANES):
-        lines.append(f"xlane{lane} " + " ".join(f"l{lane}p{phase}" for phase in range(PHASES)) + " vdd 0 lane_load")
+        lines.append(place(f"xlane{lane}", "lane_load", {f"p{phase}": f"l{lane}p{phase}" for phase in range(PHASES)}
+                           | power))
 
     lines += [
-        "xmux ck0b ck0 t1 t2 t3 t4 s0 s1 s2 start stop vdd 0 tap_mux",
+        place("xmux", "tap_mux", {"t0": "ck0", **taps, **controls}),
         "cstart start 0 2f $ wire estimate, mux to enable generator",
         "cstop stop 0 2f $ wire estimate, mux to enable generator",
-        "xenable start stop req rst bypass en enb sample sign vdd 0 enable_gen",
+        place("xenable", "enable_gen", {**controls, **power}),
         f"cen en 0 {loads['load_en_ff'] + ENABLE_WIRE_FF:.2f}f",
         f"cenb enb 0 {loads['load_enb_ff'] + ENABLE_WIRE_FF:.2f}f",
         f"csample sample 0 {loads['load_sample_ff']:.2f}f",
@@ -333,9 +349,11 @@ def ring_load(corner):
     """The ring's figures at the corner: the TDC step (the free-running period over its 42 states), and the charge
     over swing that the ring and readout draw on en, enb and sample as the enable rises, in fF."""
     vdd = corner.vdd
-    ring = "xring en enb rst " + " ".join(f"tap{tap}" for tap in range(21)) + " vdd 0 vernier_ring"
-    readout = ("xreadout " + " ".join(f"tap{tap}" for tap in range(21)) + " sample rst " +
-               " ".join(f"q{bit}" for bit in range(21)) + " n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc_readout")
+    nodes = {name: name for name in ("en", "enb", "rst", "sample", "vdd")} | {"vss": "0", "clr": "rst"}
+    nodes |= {f"tap{tap}": f"tap{tap}" for tap in range(21)} | {f"q{bit}": f"q{bit}" for bit in range(21)}
+    nodes |= {f"{name}{bit}": f"{name}{bit}" for name in "nm" for bit in range(4)}
+    ring = place("xring", "vernier_ring", nodes)
+    readout = place("xreadout", "tdc_readout", nodes)
     body = "\n".join([
         f"vsupply vdd 0 {vdd}",
         *logic_source("rst", [(0.0, 1), (200.0, 0)], vdd),
@@ -369,13 +387,8 @@ def model_trim(corner, values, coarse, fine):
     """The logic's start-up on the model plant with these figures, in tracking from the given codes with zero
     calibration, orientation offset and trim: the codes and set-point after lock."""
     (corner.folder / "plant.txt").write_text(parameter_file(values))
-    sources = [str(path) for path in sorted((spicerun.ROOT / "rtl").glob("*.sv"))]
-    sources += [str(spicerun.ROOT / source) for source in MODEL_SOURCES]
-    built = subprocess.run(["iverilog", "-g2012", "-o", "spacing_trim.vvp", *sources], cwd=corner.folder,
-                           capture_output=True, text=True)
-    if built.returncode:
-        raise spicerun.SimulationError(f"iverilog: {built.stderr.strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", "spacing_trim.vvp", "+plant=plant.txt", f"+limit_us={MODEL_LIMIT_US}",
+    vvp = spicerun.compile_logic(corner.folder, "spacing_trim.vvp", MODEL_SOURCES)
+    done = subprocess.run(["vvp", "-n", vvp.name, "+plant=plant.txt", f"+limit_us={MODEL_LIMIT_US}",
                            f"+hold_updates={HOLD_UPDATES}", "+track=1", f"+coarse={coarse}",
                            f"+acc={fine << 8}"], cwd=corner.folder, capture_output=True, text=True,
                           timeout=600)

@@ -218,3 +218,15 @@ def test_model_figures_refuse_a_run_that_did_not_lock_or_is_cut():
         spacing.model_figures(MODEL_OUTPUT.replace("trim_fine2 = 7", "trim_fine2 = x"))
     with pytest.raises(spicerun.SimulationError):
         spacing.model_figures("")
+
+
+def test_place_joins_ports_by_name(monkeypatch):
+    monkeypatch.setattr(spicerun, "ports", lambda cell: ["start", "stop", "vdd", "vss"])
+    line = spacing.place("xgate", "gate", {"vss": "0", "stop": "b", "start": "a", "vdd": "vdd", "extra": "x"})
+    assert line == "xgate a b vdd 0 gate"
+
+
+def test_place_refuses_a_port_that_the_deck_does_not_drive(monkeypatch):
+    monkeypatch.setattr(spicerun, "ports", lambda cell: ["start", "stop", "arm", "vdd", "vss"])
+    with pytest.raises(spicerun.SimulationError):
+        spacing.place("xgate", "gate", {"start": "a", "stop": "b", "vdd": "vdd", "vss": "0"})
