@@ -1,0 +1,92 @@
+Spacing bench
+=============
+
+The spacing bench measures how far each of the eight phases at the lane ends lies from its 250 ps place after
+trim, with the trim codes chosen by the control logic. The figure ``spacing.error_ps`` is the largest
+|t(k+1) - t(k) - T/8| over the eight adjacent rising edges of a lane, 315 to 360 degrees included, over the four
+lanes, at 500 MHz with a 50% input.
+
+The bench is a command bench (``scripts/spacing.py``). Its transistor runs share one deck of rx, line, spine, the
+four lane loads, tap_mux and enable_gen, fed at the input pins by a differential source of 50 ohm a leg with 50 ps
+edges. The deck's device list never changes between the runs of a sample, so every run sees the same mismatch
+draw. The codes, the mux select, bypass, req, rst and upd come from sources of 500 ohm with 50 ps edges, as the
+logic and the divider would drive them. The ring and readout are a capacitive load on en, enb and sample, equal to
+the charge over swing that the transistor ring and readout draw at the corner.
+
+Runs
+----
+
+A sample is made of four ngspice runs and one Icarus run, in this order.
+
+=========  ===========================================================================  ===========  ========
+run        content                                                                      time step    cycles
+=========  ===========================================================================  ===========  ========
+ring       free-running ring with its readout: the TDC step, and the load on en, enb    20 ps        2.5
+           and sample
+probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 11      20 ps        5
+readings   one enable in each of nine modes (below), line at the lock estimate          10 ps        9
+model      dll_ctrl on the model plant, fitted to the readings run, until locked        Icarus       \-
+spacing    the codes that the logic holds after lock, lane edges of one cycle           10 ps        3
+=========  ===========================================================================  ===========  ========
+
+The probe gives the coarse code whose fine range holds a quarter of the half period nearest its middle, and the
+fine code A there. The readings run holds that coarse code throughout. Its first two cycles take the zero mode
+with toff and with toff bypassed, because their enable needs no line edge and the first line edge still has
+unsettled codes. The four segment modes follow at fine B = A + 4, and the gap, lock and lock swapped modes at
+fine A. Every segment code is changed just before ck0 rises, one cycle ahead of the edges that use it, because
+each segment captures its codes after its own rising edge. Every mode is selected while the start and stop taps of
+the old and the new mode are low, after the old start has fallen and armed the enable generator.
+
+Plant fit
+---------
+
+The model plant (``model/dll_plant.sv``) is given figures that reproduce every tap time and enable width of the
+readings run at its codes:
+
+- each segment's gain and offset, from its rising delays at fine A and fine B;
+- the fine span from the mean slope, and the coarse delays of other codes from the probe, shifted onto the
+  readings (the logic reaches them only after a loss of lock);
+- each segment's fall less rise delay, the ck0 duty and the ck0b skew, from the fine A cycles;
+- toff as the zero-mode width less the bypassed width, and the tail as the bypassed width;
+- for every other mode, the stop path offset that makes the plant's width equal the measured one, the zero mode's
+  paths being the reference;
+- the TDC step from the ring run, with no dead time, because the dead time cancels in every difference of two
+  readings that trim and lock use.
+
+The logic starts in tracking at the readings' coarse code with its integrator at fine A, and runs its own zero
+calibration, orientation offset, trim and set-point correction on the plant. Its readings come from the model
+ring, which keeps its residue between enables. Once it has held lock for 32 updates, the codes on its outputs at
+that moment are the codes of the spacing run, and the trim offsets and set-point are read through the register
+port.
+
+Figures
+-------
+
+==================  ====  ===================================================================================
+figure              unit  meaning
+==================  ====  ===================================================================================
+error_ps            ps    spacing error at the lane ends, the row's figure
+line_end_ps         ps    t4 less ck0b in the spacing run
+reading_coarse            coarse code of the readings and of the start in tracking
+reading_fine              fine code A
+step_ps             ps    TDC step from the ring run
+toff_ps, tail_ps    ps    enable generator figures from the zero modes
+fine_span_ps        ps    fine code 0 to 15 of a mean segment
+width_MODE_ps       ps    enable width of each reading
+trim_NAME                 codes, trim offsets, set-point in steps, passes and flags of the model run
+NAME_cpu_min        min   CPU minutes of each ngspice run, and cpu_min their sum
+==================  ====  ===================================================================================
+
+Design notes
+------------
+
+A first line table stepped every coarse code with the four segments at fine 0, 15, 0, 15 and the reverse in turn,
+to time both ends of the fine range in one cycle. A segment's delay depends on the edge that the segment before it
+drives, and that edge depends on the other segment's code, so segments at equal codes read up to 56 ps apart. The
+probe now holds the four segments at one code.
+
+With a 20 ps largest time step the lane-end intervals moved by up to 1.2 ps against a 5 ps step, and with 10 ps by
+0.3 ps. The readings and spacing runs use 10 ps. The probe only picks the codes, so it runs at 20 ps.
+
+In the spacing run the first cycle after the codes are captured reads up to 3.6 ps away from the next, so the
+third cycle is measured.
