@@ -26,7 +26,7 @@ module logic_bench;
     real         step_ps, period_ps, limit_us, reset_ns;
     real         errors [MAX_UPDATES];
     int          lock_update, phase_updates [STATES];
-    bit          lost_seen, locked_seen, failed_seen;
+    bit          lost_seen, failed_seen;
     logic [3:0]  last_state;
     real         setpoint_before, correction_ps, setpoint_final;
     bit          correct_seen;
@@ -77,23 +77,32 @@ module logic_bench;
         return total;
     endfunction
 
-    // preset codes that put the line end the given time after ck0b
+    // Lock point of the line end from the ck0 edge that launched it. The mux paths of the two lock modes differ by
+    // a skew that the orientation offset halves, and the loop rests at the logic's own set-point beyond that.
+    function automatic real lock_point_ps();
+        real skew_ps;
+        skew_ps = plant.parameters.stop_ps[0] - plant.parameters.start_ps[0] - plant.parameters.stop_ps[1]
+                  + plant.parameters.start_ps[1];
+        return plant.detector.ck0b_rise() - skew_ps / 2 + $signed(dut.setpoint) / 64.0 * step_ps;
+    endfunction
+
+    // preset codes that put the line end the given time after its lock point
     task automatic preset_late(input real late_ps);
-        real target, best, delay;
+        real target, best, distance;
         int  best_coarse, best_acc;
-        target = plant.detector.ck0b_rise() + late_ps;
+        target = lock_point_ps() + late_ps;
         best = 1.0e9;
         for (int c = 0; c < 8; c++)
             for (int j = 8; j < 56; j++) begin
-                delay = line_delay_ps(c, 64 * j);
-                if ((delay - target) * (delay - target) < best * best) begin
-                    best = delay - target < 0.0 ? target - delay : delay - target;
+                distance = line_delay_ps(c, 64 * j) - target;
+                if (distance < best && distance > -best) begin
+                    best = distance < 0.0 ? -distance : distance;
                     best_coarse = c;
                     best_acc = 64 * j;
                 end
             end
-        $display("preset coarse %0d, integrator %0d, line end %0.1f ps after ck0b", best_coarse, best_acc,
-                 line_delay_ps(best_coarse, best_acc) - plant.detector.ck0b_rise());
+        $display("preset coarse %0d, integrator %0d, line end %0.1f ps after its lock point", best_coarse, best_acc,
+                 line_delay_ps(best_coarse, best_acc) - lock_point_ps());
         write_register(8'h04, 8'(best_coarse));
         write_register(8'h05, 8'(best_acc));
         write_register(8'h06, 8'(best_acc >> 8));
@@ -157,7 +166,7 @@ module logic_bench;
     // one update a logic cycle
     always @(posedge clk_logic) begin
         if (updates < MAX_UPDATES)
-            errors[updates] = line_error_ps;
+            errors[updates] = line_error_ps + period_ps / 2 - lock_point_ps();
         if (trace)
             $display("update %0d state %0d sel %0d codes %0d %0d %0d %0d %0d acc %0d trim %h error %0.2f ps locked %b",
                      updates, state, sel, coarse, fine0, fine1, fine2, fine3, acc, dut.trim, line_error_ps, locked);
@@ -169,8 +178,8 @@ module logic_bench;
             failed_seen = 1;
         if (locked && lock_update < 0) begin
             lock_update = updates;
-            $display("locked at update %0d, %0.3f us, line error %0.1f ps", updates,
-                     ($realtime - reset_ns * 1000.0) / 1.0e6, line_error_ps);
+            $display("locked at update %0d, %0.3f us, %0.1f ps from the lock point", updates,
+                     ($realtime - reset_ns * 1000.0) / 1.0e6, errors[updates]);
         end
 
         // set-point as the correction blocks start, and the correction they should make
