@@ -22,13 +22,15 @@ vsup vdd 0 {vdd}
 
 * 400 MHz
 xstim400 ck400 tap400 rst400 vdd stimulus period=2.5n
-xdut400 ck400 tap400 rst400 clk400 req400 vdd 0 div4
+xdut400 ck400 tap400 rst400 clk400 req400 upd400 vdd 0 div4
+cupd400 upd400 0 20f $ four segments and 200 um of wire
 xload400 clk400 req400 vdd 0 outload
 
 * 500 MHz
 vsup500 vdd500 0 {vdd}
 xstim500 ck500 tap500 rst500 vdd stimulus period=2n
-xdut500 ck500 tap500 rst500 clk500 req500 vdd500 0 div4
+xdut500 ck500 tap500 rst500 clk500 req500 upd500 vdd500 0 div4
+cupd500 upd500 0 20f $ four segments and 200 um of wire
 xload500 clk500 req500 vdd 0 outload
 
 * 500 MHz, reset asserted again in the middle of a logic clock high phase
@@ -38,12 +40,14 @@ vrst5h srst5h 0 pwl(0 {vdd} {12n-20p} {vdd} {12n+20p} 0 {24n-20p} 0 {24n+20p} {v
 rck5h sck5h ck5h 50
 rt25h st25h tap5h 50
 rrst5h srst5h rst5h 50
-xdut5h ck5h tap5h rst5h clk5h req5h vdd 0 div4
+xdut5h ck5h tap5h rst5h clk5h req5h upd5h vdd 0 div4
+cupd5h upd5h 0 20f $ four segments and 200 um of wire
 xload5h clk5h req5h vdd 0 outload
 
 * 600 MHz
 xstim600 ck600 tap600 rst600 vdd stimulus period=1.66667n
-xdut600 ck600 tap600 rst600 clk600 req600 vdd 0 div4
+xdut600 ck600 tap600 rst600 clk600 req600 upd600 vdd 0 div4
+cupd600 upd600 0 20f $ four segments and 200 um of wire
 xload600 clk600 req600 vdd 0 outload
 
 .tran 2p 50n 0 5p
@@ -192,10 +196,18 @@ xload600 clk600 req600 vdd 0 outload
 .meas tran current500 avg i(vsup500) from=15n to=47n
 .meas tran power_mw param='-current500*vdd*1e3'
 
+* update strobe at 500 MHz: high through reset, then for the second and third cycles of the logic cycle
+.meas tran updreset500 min v(upd500) from=1n to=11n
+.meas tran ur500 when v(upd500)='vdd/2' rise=1 td=13n
+.meas tran uf500 when v(upd500)='vdd/2' fall=1 td=16n
+.meas tran upd_rise_ps param='(ur500-15n)*1e12'
+.meas tran upd_fall_ps param='(uf500-19n)*1e12'
+.meas tran okupd param='(updreset500>0.9*vdd)*(upd_rise_ps>0)*(upd_rise_ps<500)*(upd_fall_ps>0)*(upd_fall_ps<500)'
+
 * figures at 500 MHz, flag over all three rates
 .meas tran clk_logic_period_ns param='period500_ns'
 .meas tran clk_logic_delay_ps param='clkrise500_1'
 .meas tran req_rise_after_t2_ps param='reqrise500_1'
 .meas tran req_fall_after_t2_ps param='reqfall500_1'
-.meas tran div4_ok param='okc400*okc500*okc600*okhold'
+.meas tran div4_ok param='okc400*okc500*okc600*okhold*okupd'
 .end
