@@ -17,6 +17,7 @@ INPUT_RISE_PS = 500.0
 EDGE_PS = 50.0
 LOGIC_OHMS = 500
 RX_DELAY_PS = 300.0
+RESET_PS = 250.0
 LANES = 4
 PHASES = 8
 TAPS = ("ck0", "t1", "t2", "t3", "t4")
@@ -37,13 +38,17 @@ PROBE_SPAN_COARSE = 3
 PROBE_SPAN = (PROBE_FINE, 11)
 PROBE_STATES = ((1, PROBE_FINE), (1, PROBE_FINE), (3, PROBE_FINE), (5, PROBE_FINE), (PROBE_SPAN_COARSE, 11))
 
-# one enable a mode from the first cycle, whose line edge still has unsettled codes, so it takes the zero mode;
-# the segment modes run at fine B, FINE_STEP above the lock estimate A, so that the same run times the fine slope
-# of every segment, and the modes near lock run at A
-READING_MODES = ((ZERO, 0), (ZERO, 1), (SEGMENT1, 0), (SEGMENT2, 0), (SEGMENT3, 0), (SEGMENT4, 0), (GAP, 0),
-                 (LOCK, 0), (LOCK_SWAPPED, 0))
-CYCLES_AT_B = (1, 2, 3, 4, 5)
-CYCLES_AT_A = (6, 7, 8)
+# The enable generator arms on a start fall while req is high and must see req low for a cycle before it arms
+# again, so a reading takes two cycles: req is high from t2 of the cycle before the measured one, as the divider
+# drives it. The first enable after reset is taken and left unused. The zero modes need no line edge and are read
+# in the probe. The segment modes run at fine B, FINE_STEP above the lock estimate A, so that the run also times
+# each segment's fine slope; gap and lock modes run at A.
+PROBE_READINGS = ((0, ZERO, 0), (2, ZERO, 0), (4, ZERO, 1))
+READINGS = ((0, ZERO, 0), (2, SEGMENT1, 0), (4, SEGMENT2, 0), (6, SEGMENT3, 0), (8, SEGMENT4, 0), (10, GAP, 0),
+            (12, LOCK, 0), (14, LOCK_SWAPPED, 0))
+READING_CYCLES = 15
+CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8, 9)
+CYCLES_AT_A = (10, 11, 12, 13, 14)
 FINE_STEP = 4
 
 # the second cycle is the first whose codes were captured by every segment; the third is measured
@@ -51,8 +56,8 @@ SPACING_CYCLES = 3
 MEASURED_CYCLE = 2
 
 # largest time step: 20 ps moves lane edges by up to 1.2 ps against 5 ps, 10 ps by 0.3 ps
-PROBE_STEP_PS = 20
-STEP_PS = 10
+READING_STEP_PS = 20
+SPACING_STEP_PS = 10
 
 MODEL_LIMIT_US = 40
 HOLD_UPDATES = 32
@@ -136,8 +141,19 @@ def mode_change_ps(cycle, previous, mode, rx_delay_ps):
     return ck0_rise(cycle - 1, rx_delay_ps) + (low_from + low_to) / 2
 
 
-def deck(vdd, states, rx_delay_ps, loads, waves, output, max_step_ps=STEP_PS):
-    """rx, line, spine, lanes, tap mux and enable generator with the ring's load, one State an input cycle.
+def with_readings(states, readings):
+    """The states with each reading's mode selected in its own cycle and the one before."""
+    states = list(states)
+    for cycle, mode, bypass in readings:
+        for index in (cycle - 1, cycle):
+            if index >= 0:
+                states[index] = State(states[index].coarse, states[index].fine, mode, bypass)
+    return states
+
+
+def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=SPACING_STEP_PS):
+    """rx, line, spine, lanes, tap mux and enable generator with the ring's load, one State an input cycle, and a
+    request for each reading (cycle, mode, bypass).
 
     The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
     """
@@ -155,12 +171,12 @@ def deck(vdd, states, rx_delay_ps, loads, waves, output, max_step_ps=STEP_PS):
     for name in sorted(steps):
         lines += logic_source(name, steps[name], vdd)
 
-    # request once a cycle, high across the arming fall of every start tap
     request = [(0.0, 0)]
-    for cycle in range(len(states) + 1):
-        request += [(ck0_rise(cycle, rx_delay_ps) + 2 * EIGHTH_PS, 1), (ck0_rise(cycle, rx_delay_ps) + 6 * EIGHTH_PS, 0)]
+    for cycle, _, _ in readings:
+        rise = max(ck0_rise(cycle - 1, rx_delay_ps) + 2 * EIGHTH_PS, RESET_PS + EDGE_PS)
+        request += [(rise, 1), (ck0_rise(cycle, rx_delay_ps) + 2 * EIGHTH_PS, 0)]
     lines += logic_source("req", request, vdd)
-    lines += logic_source("rst", [(0.0, 1), (INPUT_RISE_PS / 2, 0)], vdd)
+    lines += logic_source("rst", [(0.0, 1), (RESET_PS, 0)], vdd)
     # codes are captured after every rising edge, one state a cycle
     lines += logic_source("upd", [(0.0, 1)], vdd)
 
@@ -274,19 +290,19 @@ def enable_width(table, vdd, from_ps, to_ps):
     return falls[0] - rises[0]
 
 
-def detector_readings(table, vdd, fronts, rx_delay_ps):
-    """Enable width and tap time difference (stop less start) of each reading mode, one a cycle from cycle 0, in
-    ps. The zero modes need no line edge, so the first cycle serves them whatever its codes."""
-    readings = []
-    for cycle, (mode, bypass) in enumerate(READING_MODES):
+def detector_readings(table, vdd, fronts, rx_delay_ps, readings):
+    """Enable width and tap time difference (stop less start) of each reading (cycle, mode, bypass), in ps.
+    The zero modes need no line edge."""
+    found = []
+    for cycle, mode, bypass in readings:
         front = fronts.get(cycle)
         if mode != ZERO and (front is None or front["ck0b"][0] is None):
-            raise edges.WaveformError(f"no whole wavefront in the cycle of reading {cycle}")
+            raise edges.WaveformError(f"no whole wavefront in the cycle of a {MODE_NAMES[mode]} reading")
         start_tap, stop_tap = MODE_TAPS[mode]
         opened = ck0_rise(cycle, rx_delay_ps) + NOMINAL_RISE_PS[start_tap]
         width = enable_width(table, vdd, opened - EIGHTH_PS, opened + PERIOD_PS / 2 + EIGHTH_PS)
-        readings.append((mode, bypass, width, 0.0 if mode == ZERO else front[stop_tap][0] - front[start_tap][0]))
-    return readings
+        found.append((mode, bypass, width, 0.0 if mode == ZERO else front[stop_tap][0] - front[start_tap][0]))
+    return found
 
 
 def plant_parameters(fronts, readings, along, reading_state, step_ps):
@@ -364,7 +380,7 @@ def ring_load(corner):
         readout,
         ".control",
         "set num_threads=1",
-        f"tran 2p 5n 0 {PROBE_STEP_PS}p",
+        f"tran 2p 5n 0 {READING_STEP_PS}p",
         f"meas tran ring_period trig v(tap0) val={vdd / 2} rise=2 targ v(tap0) val={vdd / 2} rise=3",
         *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
         "let ring_period_ps = ring_period * 1e12",
@@ -445,30 +461,31 @@ def main():
     cpu = {}
 
     ring, cpu["ring"] = ring_load(corner)
-    probe_states = [State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES]
-    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, RX_DELAY_PS, ring, taps, "probe",
-                                                         PROBE_STEP_PS), minutes=10)
-    fronts = wavefronts(edges.read_table(corner.folder / "probe.txt"), corner.vdd, RX_DELAY_PS,
-                        range(1, len(probe_states)))
+    probe_states = with_readings([State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES], PROBE_READINGS)
+    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, RX_DELAY_PS, ring,
+                                                         [*taps, "en"], "probe", READING_STEP_PS), minutes=10)
+    table = edges.read_table(corner.folder / "probe.txt")
+    fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(1, len(probe_states)))
     probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in range(1, len(probe_states))}
     rx_delay = fronts[1]["ck0"][0] - INPUT_RISE_PS - PERIOD_PS
+    zero_readings = detector_readings(table, corner.vdd, fronts, RX_DELAY_PS, PROBE_READINGS[1:])
     coarse, fine, along, _ = lock_estimate(probe)
     fine_b = fine + FINE_STEP
 
-    reading_states = [State(coarse, [fine if cycle in CYCLES_AT_A else fine_b] * 4, mode, bypass)
-                      for cycle, (mode, bypass) in enumerate(READING_MODES)]
-    _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, rx_delay, ring, [*taps, "en"],
-                                                               "readings"), minutes=10)
+    reading_states = with_readings([State(coarse, [fine if cycle in CYCLES_AT_A else fine_b] * 4)
+                                    for cycle in range(READING_CYCLES)], READINGS)
+    _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, READINGS, rx_delay, ring,
+                                                               [*taps, "en"], "readings", READING_STEP_PS), minutes=10)
     table = edges.read_table(corner.folder / "readings.txt")
     fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
-    readings = detector_readings(table, corner.vdd, fronts, rx_delay)
+    readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS[1:])
 
     values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), ring["step_ps"])
     trim = model_trim(corner, values, coarse, fine)
 
     final = State(int(trim["coarse"]), [int(trim[f"fine{segment}"]) for segment in range(4)], LOCK)
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
-    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, rx_delay, ring,
+    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, (), rx_delay, ring,
                                                              [*taps, *lanes], "spacing"), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
