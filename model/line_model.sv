@@ -15,9 +15,10 @@ module line_model (
     logic [3:0][3:0] fine_held;
 
     function automatic real segment_ps(int k, int c, int f, bit falling);
-        real d;
-        d = parameters.gain[k] * (parameters.coarse_ps[c] + parameters.fine_span_ps[c] * parameters.fine_shape[f])
-            + parameters.offset_ps[k];
+        real low, high, d;
+        low = parameters.coarse_ps[c] + parameters.low_offset_ps[k][c];
+        high = parameters.coarse_ps[c] + parameters.fine_span_ps[c] + parameters.high_offset_ps[k][c];
+        d = parameters.gain[k] * (low + (high - low) * parameters.fine_shape[f]) + parameters.offset_ps[k];
         return falling ? d + parameters.fall_ps[k] : d;
     endfunction
 

@@ -9,10 +9,13 @@ module plant_parameters;
     real duty_ps;
     real ck0b_skew_ps;
 
-    // segment delay d = gain * (coarse_ps[c] + fine_span_ps[c] * fine_shape[f]) + offset_ps
+    // segment delay d = gain * (low + (high - low) * fine_shape[f]) + offset_ps, where low and high are the mean
+    // segment at fine 0 and 15 plus the segment's own departure from it
     real coarse_ps[8];
     real fine_span_ps[8];
     real fine_shape[16];
+    real low_offset_ps[4][8];
+    real high_offset_ps[4][8];
     real gain[4];
     real offset_ps[4];
     real fall_ps[4];
@@ -45,28 +48,65 @@ module plant_parameters;
     bit    span_given[8];
     bit    toff_given, tail_given, step_given;
 
+    // "[a]" or "[a][b]", decimal digits only
+    task automatic indices(input string text, output int first, output int second, output bit good);
+        int value, count, digits;
+        bit bracket;
+
+        first = -1;
+        second = -1;
+        count = 0;
+        bracket = 0;
+        for (int i = 0; i < text.len(); i++) begin
+            if (!bracket && text[i] == "[") begin
+                bracket = 1;
+                value = 0;
+                digits = 0;
+            end else if (bracket && text[i] >= "0" && text[i] <= "9") begin
+                value = 10 * value + (text[i] - "0");
+                digits++;
+            end else if (bracket && text[i] == "]" && digits > 0 && count < 2) begin
+                bracket = 0;
+                if (count == 0)
+                    first = value;
+                else
+                    second = value;
+                count++;
+            end else begin
+                good = 0;
+                return;
+            end
+        end
+        good = !bracket && count > 0;
+    endtask
+
     task automatic set(input string key, input real value);
-        string base, digits;
-        int    index, open;
-        bit    scalar;
+        string base;
+        int    index, second, open;
+        bit    scalar, good;
 
         base = key;
         index = -1;
+        second = -1;
         open = -1;
         for (int i = 0; i < key.len(); i++)
-            if (key[i] == "[")
+            if (key[i] == "[" && open < 0)
                 open = i;
         if (open > 0) begin
             base = key.substr(0, open - 1);
-            digits = key.substr(open + 1, key.len() - 2);
-            index = digits.atoi();
-            if (key[key.len() - 1] != "]" || index < 0 || digits.len() == 0) begin
+            indices(key.substr(open, key.len() - 1), index, second, good);
+            if (!good) begin
                 $display("plant: bad index in %s", key);
                 errors++;
                 return;
             end
         end
         scalar = index < 0;
+        if (second >= 0 && base != "low_offset_ps" && base != "high_offset_ps") begin
+            $display("plant: %s takes one index", key);
+            errors++;
+            return;
+        end
 
         if (scalar && base == "period_ps") period_ps = value;
         else if (scalar && base == "duty_ps") duty_ps = value;
@@ -85,6 +125,8 @@ module plant_parameters;
         else if (!scalar && index < 8 && base == "coarse_ps") begin coarse_ps[index] = value; coarse_given[index] = 1; end
         else if (!scalar && index < 8 && base == "fine_span_ps") begin fine_span_ps[index] = value; span_given[index] = 1; end
         else if (!scalar && index < 16 && base == "fine_shape") fine_shape[index] = value;
+        else if (second >= 0 && index < 4 && second < 8 && base == "low_offset_ps") low_offset_ps[index][second] = value;
+        else if (second >= 0 && index < 4 && second < 8 && base == "high_offset_ps") high_offset_ps[index][second] = value;
         else if (!scalar && index < 4 && base == "gain") gain[index] = value;
         else if (!scalar && index < 4 && base == "offset_ps") offset_ps[index] = value;
         else if (!scalar && index < 4 && base == "fall_ps") fall_ps[index] = value;
@@ -122,6 +164,10 @@ module plant_parameters;
             gain[k] = 1.0;
             offset_ps[k] = 0.0;
             fall_ps[k] = 0.0;
+            for (int c = 0; c < 8; c++) begin
+                low_offset_ps[k][c] = 0.0;
+                high_offset_ps[k][c] = 0.0;
+            end
         end
         for (int mode = 0; mode < 8; mode++) begin
             start_ps[mode] = 0.0;

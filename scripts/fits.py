@@ -81,6 +81,43 @@ class Line:
             falls = [sum(f - r for f, r in zip(fall, rise)) / len(fall_states) for fall, rise in pairs]
         return offsets, falls
 
+    @staticmethod
+    def segment_tables(values):
+        """Each segment's rise delay less the mean segment's at every coarse code, at fine 0 and at fine 15, in ps:
+        two lists of four lists of eight, from the states that the line bench times segment by segment
+        (c{code}_lo_s{k}_rise and c{code}_hi_s{k}_rise). A coarse code that the bench does not time takes the
+        straight line between its timed neighbours, or the nearest one at an end. Empty lists where the bench
+        times no coarse code segment by segment."""
+        tables = []
+        for end in ("lo", "hi"):
+            timed = {}
+            for code in range(8):
+                names = [f"c{code}_{end}_s{k}_rise" for k in range(1, 5)]
+                present = [name in values for name in names]
+                if any(present) and not all(present):
+                    raise spicerun.SimulationError(f"the line fit timed coarse {code} ({end}) in part of the segments")
+                if all(present):
+                    delays = [values[name] * 1e12 for name in names]
+                    mean = sum(delays) / 4
+                    timed[code] = [delay - mean for delay in delays]
+            if not timed:
+                return [], []
+            table = []
+            for k in range(4):
+                row = []
+                for code in range(8):
+                    below = [c for c in timed if c <= code]
+                    above = [c for c in timed if c >= code]
+                    if below and above:
+                        low, high = max(below), min(above)
+                        share = 0 if high == low else (code - low) / (high - low)
+                        row.append(timed[low][k] + share * (timed[high][k] - timed[low][k]))
+                    else:
+                        row.append(timed[(below or above)[-1 if below else 0]][k])
+                table.append(row)
+            tables.append(table)
+        return tables[0], tables[1]
+
     def segment_params(self, coarse):
         """Parameters of one behavioural segment, fitted around the given coarse code."""
         df = (self.high[coarse] - self.low[coarse]) / 15 / 4

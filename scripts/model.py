@@ -31,20 +31,22 @@ class ModelError(Exception):
     pass
 
 
-def plant_figures(line, enable, shape=None, offsets=(), falls=()):
+def plant_figures(line, enable, shape=None, falls=(), lows=(), highs=()):
     """Plant parameters from the line fit (a quarter of the line a segment), the enable fit and, where the line
-    bench gives them, the fine codes of segment 1 (a linear fine code otherwise) and each segment's offset from
-    the mean segment and fall delay less rise delay."""
+    bench gives them, the fine codes of segment 1 (a linear fine code otherwise), each segment's fall delay less
+    rise delay, and each segment's departure from the mean segment at every coarse code, fine 0 and fine 15."""
     figures = {}
     for code in range(8):
         figures[f"coarse_ps[{code}]"] = line.low[code] / 4
         figures[f"fine_span_ps[{code}]"] = (line.high[code] - line.low[code]) / 4
     for code, value in enumerate(shape or ()):
         figures[f"fine_shape[{code}]"] = value
-    for segment, value in enumerate(offsets):
-        figures[f"offset_ps[{segment}]"] = value
     for segment, value in enumerate(falls):
         figures[f"fall_ps[{segment}]"] = value
+    for name, table in (("low_offset_ps", lows), ("high_offset_ps", highs)):
+        for segment, row in enumerate(table):
+            for code, value in enumerate(row):
+                figures[f"{name}[{segment}][{code}]"] = value
     for name in ("step_ps", "toff_ps", "tail_ps", "cap_ps", "dead_ps"):
         figures[name] = enable[name]
     figures["stop_ps[0]"] = enable["lock_offset_ps"]
@@ -172,7 +174,8 @@ def main():
     corner = spicerun.Corner.from_signoff()
     line, line_cpu, values = fits.line(corner, with_values=True)
     enable, enable_cpu = fits.enable(corner)
-    figures = plant_figures(line, enable, line.fine_shape(values), *fits.Line.segment_edges(values))
+    _, falls = fits.Line.segment_edges(values)
+    figures = plant_figures(line, enable, line.fine_shape(values), falls, *fits.Line.segment_tables(values))
     plant = corner.folder / "plant.txt"
     write_plant(plant, figures, f"plant fitted at {corner.name} by scripts/model.py (line bench and enable fit, "
                                 "schematic)")

@@ -149,3 +149,26 @@ def test_segment_edges_take_falls_where_the_bench_times_them():
     offsets, falls = fits.Line.segment_edges(values)
     assert offsets == pytest.approx([-1.5, -0.5, 0.5, 1.5])
     assert falls == pytest.approx([2.0, 2.0, 2.0, 2.0])
+
+
+def test_segment_tables_fill_untimed_codes():
+    values = {}
+    for code in (0, 1, 3):
+        for end, extra in (("lo", 0), ("hi", 60)):
+            for k, departure in enumerate([-4.0 * (code + 1), 1.0 * (code + 1), 1.0 * (code + 1), 2.0 * (code + 1)]):
+                values[f"c{code}_{end}_s{k + 1}_rise"] = (200 + 50 * code + extra + departure) * 1e-12
+    lows, highs = fits.Line.segment_tables(values)
+    assert lows[0][:4] == pytest.approx([-4.0, -8.0, -12.0, -16.0])
+    assert lows[3][2] == pytest.approx(6.0)
+    assert lows[0][7] == pytest.approx(-16.0)
+    assert [value for row in highs for value in row] == pytest.approx([value for row in lows for value in row])
+
+
+def test_segment_tables_of_a_bench_without_them():
+    assert fits.Line.segment_tables(line_values()) == ([], [])
+
+
+def test_segment_tables_refuse_a_code_timed_in_part():
+    values = {f"c0_lo_s{k}_rise": 200e-12 for k in range(1, 4)}
+    with pytest.raises(spicerun.SimulationError):
+        fits.Line.segment_tables(values)

@@ -109,11 +109,13 @@ def test_plant_figures_split_the_line_into_four_segments():
     assert figures["toff_ps"] == 240.0
 
 
-def test_plant_figures_carry_segment_offsets_and_falls():
+def test_plant_figures_carry_segment_tables_and_falls():
     values = {f"d_c{code}_lo_ps": 480.0 + 180 * code for code in range(8)}
     values |= {f"d_c{code}_hi_ps": 780.0 + 180 * code for code in range(8)}
     enable = {"step_ps": 20.0, "toff_ps": 240.0, "tail_ps": 160.0, "cap_ps": 100.0, "dead_ps": 10.0,
               "lock_offset_ps": 4.0, "swapped_offset_ps": -3.0}
-    figures = model.plant_figures(fits.Line(values), enable, None, [-1.0, -3.0, 0.0, 4.0], [2.0, -1.0, 0.0, -1.0])
-    assert figures["offset_ps[3]"] == 4.0 and figures["fall_ps[0]"] == 2.0
+    lows = [[float(k + code) for code in range(8)] for k in range(4)]
+    figures = model.plant_figures(fits.Line(values), enable, None, [2.0, -1.0, 0.0, -1.0], lows, lows)
+    assert figures["fall_ps[0]"] == 2.0
+    assert figures["low_offset_ps[3][5]"] == 8.0 and figures["high_offset_ps[1][0]"] == 1.0
     assert "fine_shape[0]" not in figures

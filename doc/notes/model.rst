@@ -35,17 +35,20 @@ Parameters
 
 The plant reads the file named by ``+plant=FILE``. Each line holds a name and a number, an array element is
 written as ``name[index]``, and ``#`` starts a comment line. A scalar can be overridden by a plusarg of the same
-name (``+period_ps=1666.67``). An unknown name, a line that is not a name and a number, or a missing required
+name (``+period_ps=1666.67``). The tables of segment departures take two indices, segment then coarse code
+(``low_offset_ps[0][3]``). An unknown name, a line that is not a name and a number, or a missing required
 figure stops the run with a fatal error.
 
 =================  ========  ==========================================================  ==================
 name               unit      meaning                                                      source
 =================  ========  ==========================================================  ==================
 period_ps          ps        input period                                                 run setting
-coarse_ps[c]       ps        segment delay at coarse code c and fine code 0               line bench
+coarse_ps[c]       ps        mean segment delay at coarse code c and fine code 0          line bench
 fine_span_ps[c]    ps        delay that fine code 15 adds at coarse code c                line bench
 fine_shape[f]      1         share of the fine span at fine code f (linear by default)    line bench
-offset_ps[k]       ps        segment k less the mean segment                              line bench
+low_offset_ps      ps        [k][c], segment k less the mean segment at fine 0            line bench
+high_offset_ps     ps        [k][c], segment k less the mean segment at fine 15           line bench
+offset_ps[k]       ps        constant added to segment k (0 by default)                   run setting
 fall_ps[k]         ps        fall delay less rise delay of segment k                      line bench
 gain[k]            1         delay scale of segment k (1 by default)                      run setting
 start_ps[s]        ps        start path delay of select code s                            0
@@ -73,9 +76,11 @@ Segment k (k = 0 to 3) at coarse code c and fine code f delays a rising edge by
 
 .. math::
 
-   d_k = g_k \left( d_c + s_c \, h_f \right) + o_k
+   d_k = g_k \left( L_{kc} + (H_{kc} - L_{kc}) \, h_f \right) + o_k, \quad
+   L_{kc} = d_c + l_{kc}, \quad H_{kc} = d_c + s_c + u_{kc}
 
-with :math:`d_c` = ``coarse_ps[c]``, :math:`s_c` = ``fine_span_ps[c]``, :math:`h_f` = ``fine_shape[f]``,
+with :math:`d_c` = ``coarse_ps[c]``, :math:`s_c` = ``fine_span_ps[c]``, :math:`l_{kc}` =
+``low_offset_ps[k][c]``, :math:`u_{kc}` = ``high_offset_ps[k][c]``, :math:`h_f` = ``fine_shape[f]``,
 :math:`g_k` = ``gain[k]`` and :math:`o_k` = ``offset_ps[k]``, and a falling edge by :math:`d_k` plus
 ``fall_ps[k]``. Tap k lies :math:`D_k = \sum_{j<k} d_j` after ck0, and the line end is :math:`D_4`. The codes
 are captured on the update strobe, in input cycle ``update_cycle`` after clk_logic rises, and apply from the
@@ -122,7 +127,9 @@ Fits
 ``scripts/fits.py`` fits the blocks at the corner through the cells and models that signoff hands the bench.
 The line comes from the line bench: the delays of every coarse code at fine codes 0 and 15 give
 ``coarse_ps`` and ``fine_span_ps`` (a quarter of the line each), and the sweep of every fine code of segment 1
-gives ``fine_shape``. Where the bench times each segment, their offsets and fall delays are taken too.
+gives ``fine_shape``. Where the bench times each segment at a coarse code, the departures of each segment from
+the mean segment are taken there, at fine 0 and 15. A coarse code that the bench does not time segment by
+segment takes the straight line between its neighbours. The fall delays come from the fine sweep.
 
 The enable fit (``benches/enable_fit.sp``) drives the real tap mux from 50 ohm sources with 40 ps edges and
 loads the enable generator with the real ring and readout. It makes one enable every two cycles at 500 MHz:
