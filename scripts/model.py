@@ -24,7 +24,9 @@ SETTLED_DRIFT = 0.05
 PLANT = ("model/plant_parameters.sv", "model/line_model.sv", "model/ring_model.sv", "model/detector_model.sv",
          "model/dll_plant.sv", "model/model_bench.sv")
 RESULT = re.compile(r"^(lock_time_us|assertion_failures|search_failed|updates) = ([-+.\deE]+)$", re.M)
-TRACE = re.compile(r"^update ([-+.\deE]+) ([-+.\deE]+) ([01]) ", re.M)
+TRACE = re.compile(r"^update ([-+.\deE]+) ([-+.\deE]+) ([01]) (\d+) ", re.M)
+# sequencer states in which the loop filter acts on lock-mode readings
+LOOP_STATES = ("FINE", "TRACK")
 
 
 class ModelError(Exception):
@@ -72,7 +74,8 @@ def compile_bench(folder):
 
 
 def run(vvp, plant, period_ps, options=(), trace=False):
-    """One closed-loop run of the model; returns its results and, with trace, (time_ns, error_ps, locked)."""
+    """One closed-loop run of the model; returns its results and, with trace, (time_ns, error_ps, locked, state)
+    for every update."""
     command = ["vvp", "-n", str(vvp), f"+plant={plant}", f"+period_ps={period_ps:.4f}", f"+limit_us={LIMIT_US}",
                f"+hold_updates={HOLD_UPDATES}", *options]
     if trace:
@@ -91,7 +94,8 @@ def parse(text, trace=False):
     if "FATAL" in text or "plant:" in text:
         raise ModelError("the plant refused its parameters: " + text.strip()[:400])
     if trace:
-        results["trace"] = [(float(time), float(error), int(locked)) for time, error, locked in TRACE.findall(text)]
+        results["trace"] = [(float(time), float(error), int(locked), int(state))
+                            for time, error, locked, state in TRACE.findall(text)]
         if not results["trace"]:
             raise ModelError("the model printed no update trace")
     return results
@@ -116,31 +120,51 @@ def summary(results):
             "failed_frequencies": len(failed)}, failed
 
 
+def loop_states():
+    """Codes of LOOP_STATES, read from the sequencer."""
+    text = (spicerun.ROOT / "rtl/sequencer.sv").read_text()
+    codes = []
+    for name in LOOP_STATES:
+        match = re.search(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)", text)
+        if not match:
+            raise ModelError(f"the sequencer has no state {name}")
+        codes.append(int(match[1]))
+    return codes
+
+
 def step_response(corner, line, enable, period_ps, settings, shape=None):
-    """Line error of the model after a start at preset codes, [(time_ns, error_ps)] an update, with the register
-    settings (the plusargs of the co-simulation wrapper, such as track, cal, coarse and acc) of the settling run."""
+    """Line error of the model after a start at preset codes, [(time_ns, error_ps)] an update from the first update
+    in which the loop filter acts, with the register settings (the plusargs of the co-simulation wrapper, such as
+    track, cal, coarse and acc) of the settling run."""
     plant = corner.folder / "plant_step.txt"
     write_plant(plant, plant_figures(line, enable, shape), f"plant fitted at {corner.name} for the step response")
     vvp = compile_bench(corner.folder)
     options = [f"+{name}={value}" for name, value in settings.items()]
-    result = run(vvp, plant, period_ps, options, trace=True)
-    return [(time, error) for time, error, _ in result["trace"]]
+    trace = run(vvp, plant, period_ps, options, trace=True)["trace"]
+    states = loop_states()
+    acting = [index for index, (_, _, _, state) in enumerate(trace) if state in states]
+    if not acting:
+        raise ModelError("the loop filter never acted in the model run")
+    return [(time, error) for time, error, _, _ in trace[acting[0]:]]
 
 
 def time_constant(corner, line, enable, period_ps, settings, shape=None, threshold_ps=2.0):
     """Settling time constant of the model in ns, on the same start as the settling run (for loop.model_ratio)."""
-    record = from_first_move(step_response(corner, line, enable, period_ps, settings, shape), threshold_ps)
+    record = from_plateau_move(step_response(corner, line, enable, period_ps, settings, shape), threshold_ps)
     return settling_time_constant([time for time, _ in record], [error for _, error in record])
 
 
-def from_first_move(record, threshold_ps):
-    """The record from the last sample before the error first moves by more than threshold_ps from its start."""
-    if not record:
-        raise ModelError("the settling record is empty")
-    for index, (_, error) in enumerate(record):
-        if abs(error - record[0][1]) > threshold_ps:
-            return record[index - 1:]
-    raise ModelError(f"the error never moved by {threshold_ps} ps")
+def from_plateau_move(record, threshold_ps):
+    """The record from the last sample before the error first leaves a plateau (two samples within threshold_ps)
+    by more than threshold_ps, so that code changes before the loop acts are left out."""
+    for index in range(len(record) - 1):
+        if abs(record[index + 1][1] - record[index][1]) <= threshold_ps:
+            level = record[index][1]
+            for later in range(index + 2, len(record)):
+                if abs(record[later][1] - level) > threshold_ps:
+                    return record[later - 1:]
+            break
+    raise ModelError(f"the error never left a plateau by more than {threshold_ps} ps")
 
 
 def settling_time_constant(times_ns, errors_ps, settled_share=0.25):

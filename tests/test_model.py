@@ -40,14 +40,16 @@ def test_time_constant_refuses_garbled_records():
         model.settling_time_constant([], [])
 
 
-def test_first_move_keeps_the_sample_before_it():
-    record = [(0.0, 80.0), (8.0, 80.5), (16.0, 79.8), (24.0, 70.0), (32.0, 60.0)]
-    assert model.from_first_move(record, 2.0) == record[2:]
+def test_plateau_move_keeps_the_sample_before_it():
+    record = [(0.0, -30.0), (8.0, 80.0), (16.0, 80.5), (24.0, 79.8), (32.0, 70.0), (40.0, 60.0)]
+    assert model.from_plateau_move(record, 2.0) == record[3:]
 
 
-def test_first_move_refuses_a_record_that_never_moves():
+def test_plateau_move_refuses_a_record_that_never_moves():
     with pytest.raises(model.ModelError):
-        model.from_first_move([(0.0, 80.0), (8.0, 80.5)], 2.0)
+        model.from_plateau_move([(0.0, 80.0), (8.0, 80.5), (16.0, 80.2)], 2.0)
+    with pytest.raises(model.ModelError):
+        model.from_plateau_move([(0.0, 80.0), (8.0, 60.0), (16.0, 40.0)], 2.0)
 
 
 def result(lock_us, assertions=0):
@@ -82,7 +84,7 @@ def test_parse_reads_the_results_and_trace():
     parsed = model.parse(text, trace=True)
     assert parsed["lock_time_us"] == pytest.approx(5.096)
     assert parsed["assertion_failures"] == 3
-    assert parsed["trace"] == [(50.0, -508.0, 0), (58.0, -328.8, 1)]
+    assert parsed["trace"] == [(50.0, -508.0, 0, 0), (58.0, -328.8, 1, 0)]
 
 
 def test_parse_refuses_a_missing_result():
