@@ -2,7 +2,7 @@
 
 * input capacitance of the transistor segment, measured at typ with 100 ps edges
 cin in vss 13.5f
-cupd upd vss 1.8f
+cupd upd vss 2.8f
 cc0 c0 vss 2.4f
 cc1 c1 vss 2.4f
 cc2 c2 vss 2.4f
