@@ -151,8 +151,11 @@ Each failed frequency is printed on its own line.
 ``model_bench.sv`` writes the same registers from the same plusargs (track, orientation, trim, background,
 cal, coarse, acc) as the co-simulation wrapper, so a settling run can be repeated on the model.
 ``model.time_constant`` runs the model from the settling run's start and returns the time constant of the line
-error, the time at which its distance from the settled value first falls to 1/e, measured from the last update
-before the error moves. The loop bench takes loop.model_ratio from it.
+error. The record starts at the first update in which the loop filter acts (sequencer state FINE or TRACK),
+and the step is timed from the last update of the plateau at the preset codes. The time constant is the time
+at which the error's distance from its settled value (the mean of the last quarter of the record) first falls
+to 1/e, and a record whose two last eighths differ by more than 5% of the step is refused as unsettled. The loop
+bench takes loop.model_ratio from it.
 
 Design notes
 ------------
