@@ -62,6 +62,10 @@ module sequencer (
     localparam logic [3:0] FAILED = 4'd11;
     localparam logic [3:0] SEEK = 4'd12;
 
+    localparam logic [1:0] NEXT_LAST_PASS = 2'd0;
+    localparam logic [1:0] NEXT_CORRECT = 2'd1;
+    localparam logic [1:0] NEXT_TRACK = 2'd2;
+
     localparam logic [2:0] MODE_LOCK = 3'd0;
     localparam logic [2:0] MODE_SWAPPED = 3'd1;
     localparam logic [2:0] MODE_SEGMENT = 3'd2;
@@ -79,7 +83,8 @@ module sequencer (
     localparam logic [7:0] UNTRIMMED_RANK = 8'b01_11_00_10;
 
     logic [4:0]         wait_count;
-    logic               background, trim_last, settle_to_correct, correct_segment;
+    logic               background, trim_last, correct_segment;
+    logic [1:0]         settle_next;
     logic [2:0]         segment_index;
     logic [6:0]         block_count;
     logic [2:0]         block_log2;
@@ -163,7 +168,7 @@ module sequencer (
             passes            <= 4'd0;
             background        <= 1'b0;
             trim_last         <= 1'b0;
-            settle_to_correct <= 1'b0;
+            settle_next       <= NEXT_LAST_PASS;
             correct_segment   <= 1'b0;
             segment_index     <= 3'd0;
             block_count       <= 7'd0;
@@ -327,21 +332,23 @@ module sequencer (
                                 setpoint          <= 14'((gap_deviation + (28'sd2 <<< TRIM_LAST_LOG2))
                                                          >>> (TRIM_LAST_LOG2 + 3'd2));
                                 sel               <= MODE_LOCK;
-                                settle_to_correct <= 1'b1;
+                                settle_next       <= NEXT_CORRECT;
                                 detector_restart  <= 1'b1;
                                 state             <= SETTLE;
                             end else if (converged) begin
                                 sel               <= MODE_LOCK;
-                                settle_to_correct <= 1'b0;
+                                settle_next       <= NEXT_LAST_PASS;
                                 detector_restart  <= 1'b1;
                                 state             <= SETTLE;
                             end else if (passes == PASS_LIMIT - 4'd1) begin
-                                passes      <= PASS_LIMIT;
-                                trim        <= '0;
-                                rank        <= UNTRIMMED_RANK;
-                                trim_failed <= 1'b1;
-                                sel         <= MODE_LOCK;
-                                state       <= TRACK;
+                                passes           <= PASS_LIMIT;
+                                trim             <= '0;
+                                rank             <= UNTRIMMED_RANK;
+                                trim_failed      <= 1'b1;
+                                sel              <= MODE_LOCK;
+                                settle_next      <= NEXT_TRACK;
+                                detector_restart <= 1'b1;
+                                state            <= SETTLE;
                             end else begin
                                 passes        <= passes + 4'd1;
                                 trim          <= offset_next;
@@ -355,18 +362,22 @@ module sequencer (
                         if (end_of_range) begin
                             lost  <= 1'b1;
                             state <= SEEK;
-                        end else if (detector_locked && !detector_restart) begin
-                            if (settle_to_correct) begin
-                                sel             <= MODE_GAP;
-                                correct_segment <= 1'b0;
-                                state           <= CORRECT;
-                            end else begin
-                                sel           <= MODE_SEGMENT;
-                                segment_index <= 3'd0;
-                                trim_last     <= 1'b1;
-                                state         <= TRIM;
-                            end
-                        end
+                        end else if (detector_locked && !detector_restart)
+                            case (settle_next)
+                                NEXT_CORRECT: begin
+                                    sel             <= MODE_GAP;
+                                    correct_segment <= 1'b0;
+                                    state           <= CORRECT;
+                                end
+                                NEXT_TRACK:
+                                    state <= TRACK;
+                                default: begin
+                                    sel           <= MODE_SEGMENT;
+                                    segment_index <= 3'd0;
+                                    trim_last     <= 1'b1;
+                                    state         <= TRIM;
+                                end
+                            endcase
 
                     // set-point correction from the gap against segment 4
                     CORRECT:

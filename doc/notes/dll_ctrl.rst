@@ -39,7 +39,8 @@ state name        action
 6     orient swap 32 lock swapped readings (sel 1), codes held; e is half the difference of the two blocks
 7     trim        segments 1 to 4 (sel 2 to 5), 16 readings each, until no offset moves; a last pass of 32
                   readings each adds the gap (sel 6), and the set-point becomes the gap less the mean segment
-8     settle      loop tracking until lock is declared again, after the early passes and after the last pass
+8     settle      loop tracking until lock is declared again, after the early passes, after the last pass
+                  and after a failed trim
 9     correct     64 gap and 64 segment-4 readings; their difference is added to the set-point
 10    track       loop tracking with lock detection and the background orientation blocks
 11    failed      search failed, codes held until reset or restart
@@ -54,7 +55,8 @@ Trim moves each segment's offset by the nearest whole number of LSBs against its
 four, taking an LSB as a quarter step, with a deadband of 3/16 step and at most four LSBs a pass. An offset stays
 within -8 to 7 and keeps its segment code at least three codes from either end at the integer part of the time.
 A move that these limits stop leaves the pass unconverged. After six early passes that have not converged,
-trim_failed is raised and the offsets and ranks return to their untrimmed values. The fraction LSB ranks go to the
+trim_failed is raised, the offsets and ranks return to their untrimmed values, and the loop settles again
+before tracking. The fraction LSB ranks go to the
 segments furthest below the mean after the move.
 
 Lock is declared after a run of 16 lock-mode tracking updates within one step that holds at least four sign
@@ -162,3 +164,7 @@ from either end.
 A loss from a code at its end leaves the lock detector's flag set, and fine lock would take it on its first
 cycle. The detector is restarted in seek and on entry to fine and settle, and its flag is ignored while the
 restart is pending.
+
+A failed trim first went straight to tracking with the lock flag held from fine lock. The codes return to their
+untrimmed values in that cycle, so locked rose while the line end was still 81 ps from its lock point (logic bench,
+cold start at 400 MHz on the typical plant). A failed trim now settles and declares lock afresh.
