@@ -23,7 +23,8 @@ vrst rst 0 PWL(0 {vdd} 0.15n {vdd} 0.19n 0)
 xmux ck0b t0 t1 t2 t3 t4 0 0 0 start stop vdd 0 tap_mux
 cstart start 0 2f $ wire estimate, mux to enable generator
 cstop stop 0 2f $ wire estimate, mux to enable generator
-xgen start stop req rst en enb sample sign vdd 0 enable_gen
+vbypass bypass 0 0
+xgen start stop req rst bypass en enb sample sign vdd 0 enable_gen
 cen en 0 10f $ wire estimate, ring enable route
 cenb enb 0 10f $ wire estimate, ring enable route
 xtdc en enb rst sample rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd 0 tdc

@@ -26,13 +26,14 @@ vreq reqsrc 0 PULSE(0 {vdd} {tc+d2} 40p 40p {per-40p} {20*per})
 rreq reqsrc req 50
 vrst rst 0 PWL(0 {vdd} 0.15n {vdd} 0.19n 0)
 vs0 s0 0 {vdd*b0}
+vbypass bypass 0 0
 vs1 s1 0 {vdd*b1}
 vs2 s2 0 {vdd*b2}
 
 xmux ck0b t0 t1 t2 t3 t4 s0 s1 s2 start stop vddmux vss tap_mux
 cstart start 0 2f $ wire estimate, mux to enable generator
 cstop stop 0 2f $ wire estimate, mux to enable generator
-xgen start stop req rst en enb sample sign vddgen vss enable_gen
+xgen start stop req rst bypass en enb sample sign vddgen vss enable_gen
 
 * ring and readout on en, enb and sample
 xtdc en enb rst sample rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd vss tdc
@@ -45,8 +46,8 @@ xlgp signload sign vdd vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd
 
 .control
 * start and stop taps of each select code
-set starttap = ( ck0b t0 t1 t2 t3 t3 ck0b ck0b )
-set stoptap = ( t4 t1 t2 t3 t4 ck0b t4 t4 )
+set starttap = ( ck0b t4 t0 t1 t2 t3 t3 ck0b )
+set stoptap = ( t4 ck0b t1 t2 t3 t4 ck0b ck0b )
 
 * case lists: label, period, dt, stop present, select code, segment delays (0 for an eighth of the period)
 set label = ( m900 m300 m50 m10 z p10 p50 p300 p900 cap m100 p100 m150 p150 mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7 f400m f400p f400cap f600m f600p f600cap m5 p5 m20 p20 m30 p30 )

@@ -8,7 +8,7 @@ xline ck0 c0 c1 c2 f00 f01 f02 f03 f10 f11 f12 f13 f20 f21 f22 f23 f30 f31 f32 f
 
 * detector
 xmux ck0b ck0 t1 t2 t3 t4 s0 s1 s2 start stop vdd vss tap_mux
-xenable start stop req rst en enb sample sign vdd vss enable_gen
+xenable start stop req rst bypass en enb sample sign vdd vss enable_gen
 xring en enb ring_rst tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 vdd vss vernier_ring
 xreadout tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 sample ring_rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 vdd vss tdc_readout
 xdivider ck0 t2 rst clk_logic req upd vdd vss div4

@@ -1,16 +1,12 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
+import shutil
 
 import pytest
 
 import tdc_fit
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
-STEP = 31.0
+STATE_MASK = 0x038E38
 
 
 def pattern(state):
@@ -18,10 +14,10 @@ def pattern(state):
     for bit in range(21):
         if (bit < state) if state < 21 else (bit >= state - 21):
             code |= 1 << bit
-    return code ^ tdc_fit.STATE_MASK
+    return code ^ STATE_MASK
 
 
-def row(kind, width, place):
+def levels(place, sign):
     """Readout levels at ring position place, as the readout holds them."""
     state = place % 42
     period = place // 42
@@ -29,134 +25,146 @@ def row(kind, width, place):
     m = period % 16 if state >= 18 else (period - 1) % 16
     q = pattern(state)
     bits = [q >> r & 1 for r in range(21)] + [n >> b & 1 for b in range(4)] + [m >> b & 1 for b in range(4)]
-    return f"0 {kind} {width} " + " ".join(f"{VDD * b:.3f}" for b in bits)
+    return " ".join(f"{VDD * b:.3f}" for b in bits + [sign])
 
 
-def schedule(step=STEP, sign=1, start=35.3, planted=None):
-    """Fine slots from one reset phase across state 0, then the coarse widths, phase held.
+class Detector:
+    """A detector with a ring that keeps its phase: width |dt + toff| + tail, read in whole steps."""
 
-    planted maps a coarse width to a position shift applied from that reading on, so that
-    one reading alone moves by that many steps.
-    """
-    planted = planted or {}
-    lines = ["time kind width " + " ".join(tdc_fit.SIGNALS)]
-    crossing = (42 - start) * step
-    for k in range(-6, 7):
-        lines.append(row(0, 0, math.floor(start)))
-        width = round(crossing + 2 * k)
-        lines.append(row(1, width, math.floor(start + width / step)))
-    phase = start + width / step
-    shift = 0
-    for width in range(0, 501, 10):
-        phase += sign * width / step
-        shift += planted.get(width, 0)
-        lines.append(row(2, width, math.floor(phase) + shift))
-    return lines
+    def __init__(self, step=31.0, toff=200.0, tail=150.0, shift=0.0, phase=5.3):
+        self.step, self.toff, self.tail, self.shift, self.phase = step, toff, tail, shift, phase
+        self.lines = ["time kind dt period " + " ".join(tdc_fit.SIGNALS)]
 
-
-def write(tmp_path, lines, name="tdc_reads.txt"):
-    path = tmp_path / name
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
-
-
-def test_position_known_answers():
-    assert tdc_fit.position(0x038E38, 0, 15) == 0
-    assert tdc_fit.position(0x038DC7, 3, 2) == 136
-    assert tdc_fit.position(0x0C71C7, 3, 9) == 146
-    assert tdc_fit.position(0x1C71C7, 5, 0) == 231
-    assert tdc_fit.position(0x138E38, 15, 15) == 671
-
-
-def test_position_ignores_the_counter_near_its_edge():
-    for n in range(16):
-        assert tdc_fit.position(pattern(0), n, 4) == 5 * 42
-        assert tdc_fit.position(pattern(41), n, 4) == 4 * 42 + 41
-        assert tdc_fit.position(pattern(20), 7, n) == 7 * 42 + 20
-
-
-def test_step_of_a_known_signal(tmp_path):
-    step, inl = tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, schedule()), VDD))
-    assert step == pytest.approx(STEP, rel=0.01)
-    assert inl < 1.0
-
-
-def test_step_scales_with_the_signal(tmp_path):
-    step, _ = tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, schedule(step=15.5)), VDD))
-    assert step == pytest.approx(15.5, rel=0.01)
-
-
-def test_falling_readings_fail(tmp_path):
-    with pytest.raises(tdc_fit.ReadError):
-        tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, schedule(sign=-1)), VDD))
-
-
-@pytest.mark.parametrize("first, second", [(2, -3), (3, -2), (-3, 2)])
-def test_inl_is_the_worst_deviation(tmp_path, first, second):
-    # a 10 ps step from the middle of a state reads every width exactly, so only the planted errors remain
-    lines = schedule(step=10.0, start=35.5, planted={200: first, 400: second})
-    _, inl = tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, lines), VDD))
-    assert inl == pytest.approx(max(abs(first), abs(second)), abs=0.2)
-
-
-def test_missing_input_fails(tmp_path):
-    with pytest.raises(tdc_fit.ReadError):
-        tdc_fit.read_records(str(tmp_path / "absent.txt"), VDD)
-    assert tdc_fit.main(["tdc_fit.py", str(tmp_path / "absent.txt")]) == 1
-
-
-@pytest.mark.parametrize("damage", ["outside supply", "short line", "text", "no header", "bad kind"])
-def test_garbled_input_fails(tmp_path, damage):
-    lines = schedule()
-    fields = lines[5].split()
-    if damage == "outside supply":
-        fields[3 + 22] = "5.000"
-        lines[5] = " ".join(fields)
-    elif damage == "short line":
-        lines[5] = " ".join(fields[:20])
-    elif damage == "text":
-        fields[8] = "nan?"
-        lines[5] = " ".join(fields)
-    elif damage == "no header":
-        lines = lines[1:]
-    else:
-        fields[1] = "7"
-        lines[5] = " ".join(fields)
-    path = write(tmp_path, lines)
-    assert tdc_fit.main(["tdc_fit.py", path]) == 1
-
-
-def test_fine_sweep_must_straddle_the_counted_edge(tmp_path):
-    # the same fine widths from a reset phase 14 states earlier stop far from state 0
-    lines = schedule()
-    moved = [lines[0]]
-    for line in lines[1:]:
-        kind, width = line.split()[1], int(line.split()[2])
-        if kind == "0":
-            moved.append(row(0, 0, math.floor(35.3 - 14)))
-        elif kind == "1":
-            moved.append(row(1, width, math.floor(35.3 - 14 + width / STEP)))
+    def slot(self, kind, dt, period=2000, flip=False):
+        if kind in (tdc_fit.KIND_FLUSH, tdc_fit.KIND_ZERO):
+            late = self.toff
+        elif kind == tdc_fit.KIND_TAIL:
+            late = 0.0
         else:
-            moved.append(line)
+            late = dt - self.shift + self.toff
+        sign = int(late < 0) ^ int(flip)
+        self.phase += (abs(late) + self.tail) / self.step
+        self.lines.append(f"0 {kind} {dt} {period} " + levels(math.floor(self.phase), sign))
+
+    def calibrate(self, zero=8, tail=8):
+        for _ in range(2):
+            self.slot(tdc_fit.KIND_FLUSH, 0)
+        for _ in range(zero):
+            self.slot(tdc_fit.KIND_ZERO, 0)
+        for _ in range(tail):
+            self.slot(tdc_fit.KIND_TAIL, 0)
+
+    def write(self, folder, name="tdc_reads.txt"):
+        path = folder / name
+        path.write_text("\n".join(self.lines) + "\n")
+        return path
+
+
+def tdc_run(folder, flip_below=None, bump=None, **kwargs):
+    detector = Detector(**kwargs)
+    detector.calibrate()
+    for dt in tdc_fit.SWEEP:
+        if bump and dt == bump[0]:
+            detector.phase += bump[1]
+        detector.slot(tdc_fit.KIND_LOCK, dt, flip=flip_below is not None and dt < flip_below)
+        if bump and dt == bump[0]:
+            detector.phase -= bump[1]
+    for dt in (-450, -450, 600, 600):
+        detector.slot(tdc_fit.KIND_LOCK, dt, period=1666.7)
+    return detector.write(folder)
+
+
+def analyse(path):
+    records = tdc_fit.read_records(path, VDD)
+    return tdc_fit.analyse(records, tdc_fit.decode(records, path.parent))
+
+
+def test_icarus_is_there():
+    assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+def test_decode_known_positions(tmp_path):
+    detector = Detector()
+    for place in (0, 17, 41, 42, 136, 231, 671):
+        detector.lines.append("0 1 0 2000 " + levels(place, 0))
+    path = detector.write(tmp_path)
+    records = tdc_fit.read_records(path, VDD)
+    assert tdc_fit.decode(records, tmp_path) == [0, 17, 41, 42, 136, 231, 671]
+
+
+def test_step_and_zero_counts_of_a_known_detector(tmp_path):
+    result = analyse(tdc_run(tmp_path, step=31.0, toff=200.0, tail=150.0))
+    assert result["step_ps"] == pytest.approx(31.0, rel=0.02)
+    assert result["zero_steps"] == pytest.approx(350 / 31, abs=0.2)
+    assert result["tail_steps"] == pytest.approx(150 / 31, abs=0.2)
+    assert result["inl_steps"] < 1.1
+    assert result["sign_errors"] == 0
+
+
+def test_half_the_step_reads_half(tmp_path):
+    result = analyse(tdc_run(tmp_path, step=15.5, toff=200.0, tail=150.0))
+    assert result["step_ps"] == pytest.approx(15.5, rel=0.02)
+
+
+def test_edges_read_with_their_sign(tmp_path):
+    result = analyse(tdc_run(tmp_path))
+    edges = dict()
+    for dt, steps in result["edges"]:
+        edges.setdefault(round(dt), []).append(steps)
+    assert max(edges[-450]) < -10
+    assert min(edges[600]) > 10
+
+
+def test_a_wrong_fold_shows_in_the_inl(tmp_path):
+    result = analyse(tdc_run(tmp_path, flip_below=-200))
+    assert result["inl_steps"] > 3
+
+
+def test_a_swapped_sign_everywhere_fails(tmp_path):
     with pytest.raises(tdc_fit.ReadError):
-        tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, moved), VDD))
+        analyse(tdc_run(tmp_path, flip_below=1000))
 
 
-def test_command_prints_figures(tmp_path):
-    write(tmp_path, schedule())
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "tdc_fit.py")], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
-    assert result.returncode == 0
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["step_ps"]) == pytest.approx(STEP, rel=0.01)
-    assert float(figures["inl_steps"]) < 1.0
+@pytest.mark.parametrize("where", [-480, 470])
+def test_one_bad_reading_is_found_at_either_end(tmp_path, where):
+    result = analyse(tdc_run(tmp_path, bump=(where, 4.0)))
+    assert result["inl_steps"] > 3.5
 
 
-def test_level_between_rails_reads_by_half_supply(tmp_path):
-    # the ring can stop mid-edge, so a level between the rails is read as the logic would read it
-    lines = schedule()
-    fields = lines[5].split()
-    fields[3 + 4] = "0.700" if float(fields[3 + 4]) > 0.6 else "0.500"
-    lines[5] = " ".join(fields)
-    step, _ = tdc_fit.analyse(tdc_fit.read_records(write(tmp_path, lines), VDD))
-    assert step == pytest.approx(STEP, rel=0.01)
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(tdc_fit.ReadError):
+        tdc_fit.read_records(tmp_path / "none.txt", VDD)
+
+
+def test_garbled_lines_fail(tmp_path):
+    path = tdc_run(tmp_path)
+    lines = path.read_text().splitlines()
+    for bad in (lines[:1] + [lines[1].replace("1.200", "x", 1)] + lines[2:],
+                lines[:1] + [lines[1] + " 0.0"] + lines[2:],
+                [lines[0].replace("sign", "sgn")] + lines[1:],
+                lines[:1] + [lines[1].replace("1.200", "2.500", 1)] + lines[2:]):
+        path.write_text("\n".join(bad) + "\n")
+        with pytest.raises(tdc_fit.ReadError):
+            tdc_fit.read_records(path, VDD)
+
+
+def test_a_short_sweep_fails(tmp_path):
+    path = tdc_run(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(tdc_fit.ReadError):
+        analyse(path)
+
+
+def test_no_zero_readings_fails(tmp_path):
+    detector = Detector()
+    for dt in tdc_fit.SWEEP:
+        detector.slot(tdc_fit.KIND_LOCK, dt)
+    with pytest.raises(tdc_fit.ReadError):
+        analyse(detector.write(tmp_path))
+
+
+@pytest.mark.parametrize("order", [(-3.0, -12.0), (-12.0, -3.0)])
+def test_worst_edge_is_nearest_the_wrong_sign(order):
+    edges = [(-450.0, order[0]), (-450.0, order[1]), (600.0, 9.0), (600.0, 4.0)]
+    assert tdc_fit.worst_edges(edges) == {-450: -3.0, 600: 4.0}

@@ -46,9 +46,9 @@ Smaller drivers alone did not close the gap. Each stage here takes 40 to 50 ps a
 nodes, with the first edge through a two-high pmos stack and both-seen as a nor, took 100 ps to rise and
 was dropped as well.
 
-en now ends a fixed delay (toff) after the second edge. Two inverters after the both-seen nand feed the
-enable gate, so en is at least toff wide and no time difference is lost in the drivers. The narrow pmos
-of the first inverter sets toff, about 146 ps at typ for a dt of 0, and the logic must subtract it. To
+en then ended a fixed delay after the second edge, now called the tail. Two inverters after the
+both-seen nand feed the enable gate, so en is at least the tail wide and no time difference is lost in
+the drivers. The narrow pmos of the first inverter sets the tail, about 146 ps at typ. To
 stay within 70 devices the nand lost its split stack, and a stop-first dt reads 6 to 9 ps wider than the
 same start-first dt at typ.
 
@@ -63,3 +63,36 @@ value at 0 (typ and slow).
 The bench with the ring and readout as load has no operating point at slow and -40 C: gmin and source
 stepping both fail and the transient does not start. Which block keeps the solver from converging has not
 been found, so the enable generator is unverified at that corner, and at fast with 125 C and 1.14 V.
+
+Delayed stop
+------------
+
+The enable generator now compares start with stop delayed by a fixed toff. The enable runs from the first of
+start and the delayed stop to the second, plus the tail, so near lock it is about toff plus the tail wide and
+its width is linear in the time difference through zero. The arbiter decides only near dt = -toff, where
+sign goes high (the delayed stop came first). Below that point the logic folds the count on the count of the
+tail alone (F). The bypass input selects the undelayed stop through the same two nand gates, and the start
+path has a matching pair, so a zero-mode enable with bypass high is the tail alone.
+
+With the stop delayed, the stop flop must become ready after the previous cycle's delayed stop and before
+the earliest delayed stop of the measured cycle. For a sign that is right within half a period less 100 ps
+either way, that is a window about 200 ps wide, centred toff after the start fall, whatever the frequency.
+The arm delay from the start fall to a ready stop flop therefore has to match toff, not merely be short.
+
+The stop delay was first four inverters with 1/2 um loads, 265 ps at typ and 382 ps at slow, and the arm
+path took up to 310 ps to a ready flop. Lighter loads and faster arm devices brought toff to 192 ps at typ,
+but the arm path then scaled by more than three from fast to slow against less than two for toff, so the
+window centre moved by about 110 ps between the corners. A chain of nor gates, to give toff the arm path's
+pmos stacks, kept the same ratio and was dropped. The arm devices are back at their first sizes and the
+inverter loads are set so that the two corners share the error (0.5/1 um loads).
+
+Arming from a tap ahead of the mux was tried with a request flop clocked by t3. In lock mode the start is
+low when t3 rises, and the arm stack is level sensitive, so the block armed at the flop output, one cycle
+early and only an eighth of a period before the start rise. No single tap serves every mode: each one either
+races req, which changes on t2, or lies on the start fall of some mode. The request latch is clocked by the
+start pin instead, ahead of the input gates. Clocked after them, it lost the request at slow and 600 MHz,
+because req falls a quarter period after the lock-mode start falls at the mux input, and the mux fall and
+the two gates took about 400 ps of that.
+
+rst now also pulls disarm high through its own pmos and clears the sign latch. Before, disarm could rise only
+while start was low, so a reset with start high left the flops and the sign in whatever state power-up gave.

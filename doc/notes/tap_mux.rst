@@ -23,3 +23,32 @@ each of the six select lines keep the difference within about 1.5 ps for every c
 
 The enable generator clocks its arm flop from start, which left stop about 7 fF lighter. The matching gate area on
 stop is placed here, because the enable generator has no devices to spare.
+
+The mux now has eight modes on its select code (s2 s1 s0): lock, lock swapped, segments 1 to 4, gap and
+zero. Each tree has eight leaves, and every leaf is a four-high nmos stack with its own tap device at the
+foot, so a path through the tree is the same for every code and the modes differ only by device mismatch.
+The zero mode feeds ck0b to both trees through leaves placed as the lock leaves, so the zero count differs
+from a lock reading at zero difference only by that mismatch. ck0b drives five leaves and the other taps
+fewer, and each tap is topped up with dummy tap devices to five, so every tap sees the same mux load.
+
+====  ============  =====  ====
+code  mode          start  stop
+====  ============  =====  ====
+0     lock          ck0b   t4
+1     lock swapped  t4     ck0b
+2     segment 1     t0     t1
+3     segment 2     t1     t2
+4     segment 3     t2     t3
+5     segment 4     t3     t4
+6     gap           t3     ck0b
+7     zero          ck0b   ck0b
+====  ============  =====  ====
+
+The pull-up was split into a 0.5 um pmos that is always on and a 1 um keeper gated by the output, to cut
+the static current while the selected tap is high. The rising edge was unchanged, but the output then fell
+660 ps after the tap at slow, against about 390 ps before. The enable generator latches its request on that
+falling edge, and at 600 MHz the request changes a quarter period after the lock-mode start falls, so the
+block missed its request. The 1 um pull-up is kept, and the static current is as before.
+
+The dummy load for the enable generator's arm clock on stop has moved into the enable generator, next to
+the clock it matches.

@@ -1,0 +1,50 @@
+import pytest
+
+import detector_offset
+import tdc_fit
+from test_tdc_fit import VDD, Detector
+
+
+def offset_run(folder, shift, step=2.0, zero=12):
+    detector = Detector(step=step, toff=200.0, tail=150.0, shift=shift)
+    detector.calibrate(zero=zero, tail=0)
+    for dt in detector_offset.SWEEP:
+        detector.slot(tdc_fit.KIND_LOCK, dt)
+    return detector.write(folder)
+
+
+def crossing(path):
+    records = tdc_fit.read_records(path, VDD)
+    return detector_offset.offset(records, tdc_fit.decode(records, path.parent))
+
+
+@pytest.mark.parametrize("shift", [3.0, -3.0, 0.0])
+def test_known_offset_with_its_sign(tmp_path, shift):
+    found, slope, zero = crossing(offset_run(tmp_path, shift))
+    assert found == pytest.approx(shift, abs=0.4)
+    assert slope == pytest.approx(0.5, rel=0.05)
+    assert zero == pytest.approx(175, abs=0.2)
+
+
+def test_coarse_step_stays_within_its_resolution(tmp_path):
+    found, slope, _ = crossing(offset_run(tmp_path, 6.0, step=20.0))
+    assert slope == pytest.approx(0.05, rel=0.35)
+    assert found == pytest.approx(6.0, abs=4.0)
+
+
+def test_no_zero_readings_fails(tmp_path):
+    with pytest.raises(tdc_fit.ReadError):
+        crossing(offset_run(tmp_path, 0.0, zero=0))
+
+
+def test_missing_sweep_point_fails(tmp_path):
+    path = offset_run(tmp_path, 0.0)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(tdc_fit.ReadError):
+        crossing(path)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert detector_offset.main(["detector_offset", str(tmp_path / "none.txt")]) == 1
+    assert "missing" in capsys.readouterr().err
