@@ -32,11 +32,15 @@ MODE_TAPS = {LOCK: ("ck0b", "t4"), LOCK_SWAPPED: ("t4", "ck0b"), SEGMENT1: ("ck0
 NOMINAL_RISE_PS = {"ck0": 0.0, "t1": EIGHTH_PS, "t2": 2 * EIGHTH_PS, "t3": 3 * EIGHTH_PS, "t4": 4 * EIGHTH_PS,
                    "ck0b": 4 * EIGHTH_PS}
 
-# probe of the line: uniform codes, one state a cycle after a cycle that settles the code latches
+# Every run starts with the lowest codes, so that the first edges pass the line at every corner whatever the code
+# latches hold at the operating point, and every segment captures the codes of the second cycle. The probe's
+# longest line comes last, because a line longer than a period lets the last segment capture the next state a
+# cycle early.
+FIRST = (0, 0)
 PROBE_FINE = 7
-PROBE_SPAN_COARSE = 3
+PROBE_SPAN_COARSE = 2
 PROBE_SPAN = (PROBE_FINE, 11)
-PROBE_STATES = ((1, PROBE_FINE), (1, PROBE_FINE), (3, PROBE_FINE), (5, PROBE_FINE), (PROBE_SPAN_COARSE, 11))
+PROBE_STATES = (FIRST, (0, PROBE_FINE), (2, PROBE_FINE), (2, 11), (4, PROBE_FINE))
 
 # The enable generator arms on a start fall while req is high and must see req low for a cycle before it arms
 # again, so a reading takes two cycles: req is high from t2 of the cycle before the measured one, as the divider
@@ -265,6 +269,8 @@ def lock_estimate(probe):
     if span <= 0:
         raise spicerun.SimulationError(f"the segment is not longer at fine {high_fine} than at {low_fine}")
     known = sorted((coarse, delay) for (coarse, fine), delay in probe.items() if fine == PROBE_FINE)
+    if len(known) < 2:
+        raise spicerun.SimulationError(f"the probe timed {len(known)} coarse codes at fine {PROBE_FINE}")
     if any(later[1] <= earlier[1] for earlier, later in zip(known, known[1:])):
         raise spicerun.SimulationError(f"the segment delay does not rise with the coarse code: {known}")
     along = {}
@@ -300,7 +306,7 @@ def detector_readings(table, vdd, fronts, rx_delay_ps, readings):
             raise edges.WaveformError(f"no whole wavefront in the cycle of a {MODE_NAMES[mode]} reading")
         start_tap, stop_tap = MODE_TAPS[mode]
         opened = ck0_rise(cycle, rx_delay_ps) + NOMINAL_RISE_PS[start_tap]
-        width = enable_width(table, vdd, opened - EIGHTH_PS, opened + PERIOD_PS / 2 + EIGHTH_PS)
+        width = enable_width(table, vdd, opened - 2 * EIGHTH_PS, opened + PERIOD_PS)
         found.append((mode, bypass, width, 0.0 if mode == ZERO else front[stop_tap][0] - front[start_tap][0]))
     return found
 
@@ -466,14 +472,18 @@ def main():
                                                          [*taps, "en"], "probe", READING_STEP_PS), minutes=10)
     table = edges.read_table(corner.folder / "probe.txt")
     fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(1, len(probe_states)))
-    probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in range(1, len(probe_states))}
+    if 1 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
+        raise spicerun.SimulationError(f"the probe lost the line edge at the fine span codes (cycles {sorted(fronts)})")
+    probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in fronts}
     rx_delay = fronts[1]["ck0"][0] - INPUT_RISE_PS - PERIOD_PS
-    zero_readings = detector_readings(table, corner.vdd, fronts, RX_DELAY_PS, PROBE_READINGS[1:])
+    zero_readings = detector_readings(table, corner.vdd, fronts, rx_delay, PROBE_READINGS[1:])
     coarse, fine, along, _ = lock_estimate(probe)
     fine_b = fine + FINE_STEP
 
-    reading_states = with_readings([State(coarse, [fine if cycle in CYCLES_AT_A else fine_b] * 4)
-                                    for cycle in range(READING_CYCLES)], READINGS)
+    reading_states = [State(FIRST[0], [FIRST[1]] * 4)]
+    reading_states += [State(coarse, [fine if cycle in CYCLES_AT_A else fine_b] * 4)
+                       for cycle in range(1, READING_CYCLES)]
+    reading_states = with_readings(reading_states, READINGS)
     _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, READINGS, rx_delay, ring,
                                                                [*taps, "en"], "readings", READING_STEP_PS), minutes=10)
     table = edges.read_table(corner.folder / "readings.txt")
@@ -485,7 +495,8 @@ def main():
 
     final = State(int(trim["coarse"]), [int(trim[f"fine{segment}"]) for segment in range(4)], LOCK)
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
-    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, [final] * SPACING_CYCLES, (), rx_delay, ring,
+    spacing_states = [State(FIRST[0], [FIRST[1]] * 4, LOCK)] + [final] * (SPACING_CYCLES - 1)
+    _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, spacing_states, (), rx_delay, ring,
                                                              [*taps, *lanes], "spacing"), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)

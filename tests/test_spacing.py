@@ -126,20 +126,29 @@ def test_wavefronts_leave_out_a_cycle_without_a_line_end():
 
 
 def test_lock_estimate_picks_the_coarse_code_around_an_eighth_period():
-    probe = {(1, 7): 180.0, (3, 7): 240.0, (5, 7): 300.0, (3, 11): 260.0}
+    probe = {(0, 7): 180.0, (2, 7): 240.0, (4, 7): 300.0, (2, 11): 260.0}
     coarse, fine, along, span = spacing.lock_estimate(probe)
     assert span == pytest.approx(75.0)
-    assert along[2] == pytest.approx(210.0)
-    assert along[7] == pytest.approx(360.0)
-    assert coarse == 3
+    assert along[1] == pytest.approx(210.0)
+    assert along[7] == pytest.approx(390.0)
+    assert coarse == 2
     assert fine == 9
+
+
+def test_lock_estimate_works_from_two_coarse_codes():
+    probe = {(0, 7): 180.0, (2, 7): 240.0, (2, 11): 260.0}
+    coarse, fine, along, _ = spacing.lock_estimate(probe)
+    assert along[4] == pytest.approx(300.0)
+    assert (coarse, fine) == (2, 9)
 
 
 def test_lock_estimate_refuses_a_line_that_does_not_grow():
     with pytest.raises(spicerun.SimulationError):
-        spacing.lock_estimate({(1, 7): 180.0, (3, 7): 170.0, (5, 7): 300.0, (3, 11): 190.0})
+        spacing.lock_estimate({(0, 7): 180.0, (2, 7): 170.0, (4, 7): 300.0, (2, 11): 190.0})
     with pytest.raises(spicerun.SimulationError):
-        spacing.lock_estimate({(1, 7): 180.0, (3, 7): 240.0, (5, 7): 300.0, (3, 11): 230.0})
+        spacing.lock_estimate({(0, 7): 180.0, (2, 7): 240.0, (4, 7): 300.0, (2, 11): 230.0})
+    with pytest.raises(spicerun.SimulationError):
+        spacing.lock_estimate({(2, 7): 240.0, (2, 11): 260.0})
 
 
 def reading_fronts(at_a, at_b, high=1000.0, skew=2.0):

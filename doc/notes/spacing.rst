@@ -18,24 +18,30 @@ Runs
 
 A sample is made of four ngspice runs and one Icarus run, in this order.
 
-=========  ===========================================================================  ===========  ========
-run        content                                                                      time step    cycles
-=========  ===========================================================================  ===========  ========
-ring       free-running ring with its readout: the TDC step, and the load on en, enb    20 ps        2.5
+=========  ============================================================================  =========  ======
+run        content                                                                       time step  cycles
+=========  ============================================================================  =========  ======
+ring       free-running ring with its readout: the TDC step, and the load on en, enb     20 ps      2.5
            and sample
-probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 11      20 ps        5
-readings   one enable in each of nine modes (below), line at the lock estimate          10 ps        9
-model      dll_ctrl on the model plant, fitted to the readings run, until locked        Icarus       \-
-spacing    the codes that the logic holds after lock, lane edges of one cycle           10 ps        3
-=========  ===========================================================================  ===========  ========
+probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 11; the  20 ps      5
+           zero mode with toff and with toff bypassed
+readings   segment modes at fine B, gap, lock and lock swapped at fine A                 20 ps      15
+model      dll_ctrl on the model plant, fitted to the two runs before, until locked      Icarus     \-
+spacing    the codes that the logic holds after lock, lane edges of one cycle            10 ps      3
+=========  ============================================================================  =========  ======
 
 The probe gives the coarse code whose fine range holds a quarter of the half period nearest its middle, and the
-fine code A there. The readings run holds that coarse code throughout. Its first two cycles take the zero mode
-with toff and with toff bypassed, because their enable needs no line edge and the first line edge still has
-unsettled codes. The four segment modes follow at fine B = A + 4, and the gap, lock and lock swapped modes at
-fine A. Every segment code is changed just before ck0 rises, one cycle ahead of the edges that use it, because
-each segment captures its codes after its own rising edge. Every mode is selected while the start and stop taps of
-the old and the new mode are low, after the old start has fallen and armed the enable generator.
+fine code A there. The readings run holds that coarse code throughout, with every segment at fine B = A + 4 until
+the segment modes are read and at A after. The enable generator arms on a start fall while req is high, and it
+must see req low for a cycle before it arms again, so a reading takes two cycles. req is driven as the divider
+drives it, high from the t2 rise of the cycle before the measured one to the t2 rise of the measured one. The
+first enable after reset is taken in the zero mode and left unused. The zero modes need no line edge, so they are
+read in the probe run, which has the same device list.
+
+Every segment code is changed just before ck0 rises, one cycle ahead of the edges that use it, because each
+segment captures its codes after its own rising edge while upd is high, and upd is held high. A mode is selected
+in the cycle before its arming cycle, while the start and stop taps of the old and the new mode are all low, so
+that no edge reaches the enable generator from the mux while it switches.
 
 Plant fit
 ---------
@@ -86,7 +92,9 @@ drives, and that edge depends on the other segment's code, so segments at equal 
 probe now holds the four segments at one code.
 
 With a 20 ps largest time step the lane-end intervals moved by up to 1.2 ps against a 5 ps step, and with 10 ps by
-0.3 ps. The readings and spacing runs use 10 ps. The probe only picks the codes, so it runs at 20 ps.
+0.3 ps. The spacing run uses 10 ps. The readings run uses 20 ps to stay within its CPU time, because a reading
+needs two cycles. A tighter local truncation tolerance (trtol of 1) cost as much as a 10 ps step and was no more
+accurate.
 
 In the spacing run the first cycle after the codes are captured reads up to 3.6 ps away from the next, so the
 third cycle is measured.
