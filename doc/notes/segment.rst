@@ -1,106 +1,143 @@
 Segment design notes
 ====================
 
-The segment is two inverters with a switched capacitor node between them. The first inverter (2 um
-nmos, 4.4 um pmos) drives the node, which carries a binary cap_cmim bank for the coarse code (units of
-about 45 fF, weights 1, 2 and 4) and one for the fine code (units of about 6.6 fF, weights 1 to 8),
-each cap switched to vss by an nmos scaled with it. The output inverter (4 um, 9.6 um) drives the next
-segment, one spine splitter, one tap mux input and the wire. Both edges cross the same node, one on the
-nmos and one on the pmos, so the first inverter's pmos ratio sets the rise and fall balance. The seven
-code bits are retimed by the dynamic latches of the first cut, opened by a pulse made from the
-segment's own rising output edge. The segment holds 63 transistors and seven capacitors.
+Design
+------
 
-The first cut put three transmission-gate muxes in series in front of a minimum trim driver, and the
-segment took 308 ps at typ with every code lowest. Each gate pair with its loads costs about 40 ps in
-this kit, and the three form one RC ladder from the previous segment's driver. Three-state inverter
-muxes made it slower (130 to 180 ps a stage with two or three devices in series), and a four-to-one
-three-state mux as the trim driver took 280 ps. The best mux segment measured 260 ps at typ and 368 ps at
-slow with every code lowest, so selection by muxes was dropped for capacitive coarse tuning.
+The segment is two inverters, and every code bit switches a cap_cmim onto both nodes. The first inverter
+(2 um nmos, 4.8 um pmos) drives the middle node and the second (4 um, 10.8 um) drives the output, which
+carries the next segment, a spine splitter, three tap mux inputs and 10 fF of wire. The output cap of a
+bit is twice its middle cap, matching the drive ratio of the two inverters, so each node carries half of
+the delay and finishes its swing within the half period at far higher codes than a single loaded node.
+The middle caps are switched to vss by nmos devices and the output caps to vdd by pmos devices, because
+codes are applied while the middle node is low and the output high.
 
-Plain inverters in the mux design's two- and four-cell chains gave stage weights of 1 : 1 : 2.5 instead
-of 1 : 2 : 4, because the gating gate and the stage driver dominated each chain. Long-channel chains
-fixed the weights but made rising edges 30 to 45 ps slower than falling ones. An odd number of
-inversions in one chain lost edges (negative delays).
+=====  ==========================  ==========================  =========
+bit    middle cap (switch)         output cap (switch)         weight
+=====  ==========================  ==========================  =========
+c0     3.85 x 3.85 um (0.5 um n)   5.45 x 5.45 um (3 um p)     1 coarse
+c1     5.45 x 5.45 um (1 um n)     5.45 x 10.9 um (6 um p)     2 coarse
+c2     5.45 x 10.9 um (2 um n)     7.7 x 15.4 um (12 um p)     4 coarse
+f0     1.32 x 1.32 um (0.15 um n)  1.86 x 1.86 um (0.33 um p)  1 fine
+f1     1.86 x 1.86 um (0.15 um n)  2.64 x 2.64 um (0.65 um p)  2 fine
+f2     2.64 x 2.64 um (0.22 um n)  3.72 x 3.72 um (1.3 um p)   4 fine
+f3     3.72 x 3.72 um (0.44 um n)  5.28 x 5.28 um (2.6 um p)   8 fine
+=====  ==========================  ==========================  =========
 
-At the fast corner the operating point did not converge. At -40 C the held code nodes and the open
-caps have almost no leakage to set their DC level. Every deck that holds the transistor segment needs
-.option rshunt=1e12.
+Each code bit has a dynamic latch (a minimum transmission gate and two inverters that drive the two
+switches). The latches open on a pulse that starts when the middle node has fallen below about 0.3 V,
+which a low-threshold inverter senses, and lasts two gate delays. The pulse fires only while the held
+copy of upd is high. upd is passed into the segment while the middle node is high and held while it is
+low, so a change of upd never cuts a pulse short. The segment holds 78 transistors and 14 capacitors.
 
-The line bench first changed codes while edges were in flight. At the slow corner a segment at its top
-codes takes more than half a period, so its latches switched while the falling edge was inside and
-edges were added or dropped. Before every state the bench now leaves the line empty, moves the codes
-and sends one long pulse that loads the latches. The same hazard stands in the circuit: the retiming is
-only safe while a segment is shorter than half a period.
+=======  =========  ==============================================================
+port     direction  function
+=======  =========  ==============================================================
+in       input      clock from the receiver or the previous segment
+c0..c2   input      coarse code, shared by the four segments
+f0..f3   input      fine code of this segment
+upd      input      update strobe from div4, high for two input cycles a logic cycle
+out      output     tap
+=======  =========  ==============================================================
 
-The behavioural segment first came out 2 to 5 ps late against its formula, and its error changed with
-the time step. A sharp output stage driven from the ramp was crossed between time points. Its output
-is now a linear function of the timing ramp, and the input threshold is sharp enough that the ramp
-starts within 0.5 ps of the input crossing. With a 10 ps step the error is 0.56 ps at every corner.
-The model applies a code change at once, without retiming.
+Code updates
+------------
 
-A capacitive path of four inverters (coarse bank after the first, fine bank after the second, two to
-restore the edge and drive the output) measured 213 ps at typ with every code lowest. In this kit an
-inverter stage costs about 50 ps at typ even at a fanout of three, so four of them with the open banks
-left no room for 184 ps at slow. The path now has two inverters.
+The logic changes its codes on the rising edge of clk_logic. div4 raises upd one input cycle later and
+holds it for two cycles (see the div4 notes), so every segment takes the settled code on one or two of
+its own edges inside that window and applies it while no edge is in flight in it. The new code takes
+effect between a rising edge and the falling edge after it, so a step of the code changes that one high
+pulse by the sum of the step over the segments it has passed. A coarse step changes it by at most four
+coarse steps of one segment.
 
-With the coarse bank on the middle node and the fine bank on the output, the fine range of a segment
-in the line ran from 51 ps at coarse 0 to 88 ps at coarse 7, and the coarse overlap went negative
-(-26 ps) at the lowest codes. The output stage's drive depends on the slope of its input, so the fine
-step followed the coarse code. Both banks now load the middle node, which keeps the fine range at a
-fixed ratio of the coarse step (1.6 to 1.8 at typ over the low codes).
+The hold nodes and the bottom plates of the open caps are dynamic. Through reset upd is high, so every
+segment takes the reset code on each cycle, and the plates reach their running levels within a few
+cycles of a running clock. The first edges after the clock starts are slow, because the plates start
+from the operating point, and at the slow corner the first pulse can be lost. Every deck that holds the
+segment needs .option rshunt=1e12 for the operating point at the cold corner.
 
-A sizing bench that loaded the output with an estimated splitter input gave 113 ps at typ with every
-code lowest, and the same segment measured 136 ps in the line bench with the real spine, tap mux and
-lanes. The splitter's pass gate adds its junctions to the input, so the estimate was about 25 fF light.
-The sizing bench now loads each output with a real spine splitter, and the first inverter was raised
-from 1.5 um to 2 um, which gives 123 ps at typ in the line.
+Results
+-------
 
-Switching the bank at the middle node cannot keep its full swing at the top codes: with every code
-highest the node's time constant is about half of the half period, so at 500 MHz the node starts each
-edge short of the rail. The top coarse steps shrink (60 ps at coarse 0 to 35 ps at coarse 7 at typ)
-and so does the fine range there. The loop only needs these codes at the fast corner, where they
-are shorter.
+Line bench, schematic, one run a corner. Coarse 0 to 3 and the fine sweep at coarse 2 run at 600 MHz and
+coarse 4 to 7 at 400 MHz. The rise and fall difference is the largest over the four segments and over the
+states whose line delay lies between 0.83 and 1.25 ns.
 
-The first capacitive line bench at the slow corner measured coarse steps of 95 ps (target 75 ps), and
-from coarse 4 with fine 15 upward the line lost edges, so every later state paired the wrong edges and
-printed delays of tens of nanoseconds. The bank had been sized against the light sizing bench. The
-coarse caps were made 15% smaller, which gives 52 ps at typ and 83 ps at slow at coarse 0 and
-keeps the lowest codes. The loss itself comes from the bench's load pulse: after eight nanoseconds
-at one level the first 1 ns pulse enters a segment whose middle node needs more than that to swing,
-it leaves narrower, and three segments later it is gone. The rise counts of t0 and t4 then no longer
-pair. It remains at slow from coarse 5 with fine 15 upward (a segment above about 570 ps).
+=====================================  ===========  ===========  ===========
+figure                                 slow         typ          fast
+=====================================  ===========  ===========  ===========
+line, every code lowest (delay_min)    0.634 ns      0.446 ns     0.324 ns
+line, every code highest (delay_max)   3.232 ns      2.136 ns     1.396 ns
+coarse overlap                         180.6 ps       142.5 ps     92.3 ps
+fine range in coarse steps, least      1.56       1.76         1.78
+fine LSB, mean of four segments        8.98 ps      5.78 ps      3.64 ps
+least fine step                        4.53 ps       2.53 ps      1.48 ps
+rise and fall difference, lock codes   8.8 ps       10.1 ps      7.7 ps
+lost edges                             0            0            0
+code-step bad edges (code-step bench)  16       5            1
+=====================================  ===========  ===========  ===========
 
-The line bench now loads the line with the real spine, its four lanes, the tap mux at select 0 and an
-enable generator held in reset. With them it takes about 8.5 CPU minutes a corner, against about 5
-with the gate-load stand-ins.
+At typ and 500 MHz with the line at 0.977 ns (coarse 2, fine 9) the line draws 1.06 mW from its own
+supply (a short run by hand with the spine as load).
 
-Simulated in the line bench at 500 MHz (per segment, a quarter of the line):
+Code states and frequency
+-------------------------
 
-=====================================  ========  ========  ========
-figure                                 slow      typ       fast
-=====================================  ========  ========  ========
-every code lowest                      176 ps    123 ps    89 ps
-every code highest                     (lost)    484 ps    345 ps
-coarse step, coarse 0 to 1 and 6 to 7  83, --    52, 36    33, 26
-fine LSB, segment 1 at coarse 3        8.0 ps    5.6 ps    3.8 ps
-least fine step                        6.0 ps    4.7 ps    2.9 ps
-coarse overlap (line)                  (lost)    137 ps    115 ps
-=====================================  ========  ========  ========
+At the slow corner and 600 MHz the line passes every edge up to coarse 4 with fine 15 (2.38 ns), and
+from coarse 5 with fine 15 it loses edges, because the four segments then take about 650 ps each and the
+nodes no longer finish their swing. The search cannot reach those states at 600 MHz. It starts at
+coarse 0 and stops at the first late coarse code, and at the slow corner the line is late at coarse 1
+with any fine code (0.89 ns and more), so fine lock and trim work at coarse 0 or 1, whose highest state
+is 1.40 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
+near the line delay at that code, and every state up to coarse 7 with fine 15 passes at 400 MHz. The line
+bench therefore runs coarse 4 to 7 at 400 MHz. At the fast corner the search does reach coarse 4 and 5
+at 600 MHz, and the bench does not run them there; an earlier sizing with 10% smaller caps passed every
+edge at fast and 600 MHz with coarse 7 and fine 15.
 
-The line is 1.0 ns at typ near coarse 2, fine 4. At those codes the line draws 0.80 mW at typ
-(0.74 mW slow, 0.87 mW fast), and rising and falling edges differ by 3 to 5 ps a segment at typ
-and fast, 4.5 ps at slow for an inner segment and 16 ps for the first, which is driven by the
-kit-inverter stand-in for the receiver.
+Design failures
+---------------
 
-Not met:
+Three transmission-gate muxes in series in front of a minimum trim driver gave 308 ps at typ with every
+code lowest, and three-state inverter muxes were slower. Selection by muxes was dropped for capacitive
+tuning.
 
-- At slow, from coarse 5 with fine 15 upward (a segment above about 570 ps), the line loses the
-  first pulse after the bench's load pulse, so those states and the coarse overlap print wrong
-  values. The lowest codes, 1.0 ns and 1.25 ns are reached well below that.
-- The coarse step is not uniform, because the middle node does not finish its swing within the
-  half period at the top codes: 52 to 36 ps at typ (target 48), 83 to 54 ps at slow (target 75) and
-  33 to 26 ps at fast (target 32).
-- Fine LSB at typ is 5.6 ps (target 5), 3.8 ps at fast (target 3.2).
-- The first segment's edges differ by 16 ps at slow.
-- Line power at coarse 3, fine 7 (1.24 ns at typ) is 0.98 mW. At lock it is within 0.9 mW.
-- The line bench takes about 8.5 CPU minutes a corner (target 6).
+A four-inverter path with the banks after the first and second inverters measured 213 ps at typ with
+every code lowest, which leaves no room for 184 ps a segment at slow. The segment has two inverters.
+
+The first capacitive segment loaded the middle node alone. At slow and 600 MHz a line of such segments
+lost every edge from the third segment on with the codes highest, because the one node could not finish
+its swing in the half period. Loading both nodes in the ratio of the drives cut the delay of each node
+by half, and the line now passes up to coarse 4 with fine 15 there.
+
+The line bench paired edges by their count from the start. At slow the first pulse after the operating
+point was lost in the third segment, because the bottom plates of the open caps start at the operating
+point and load the first edge as if every cap were switched in. The count was then one off for the rest
+of the run. The bench now starts with two 200 MHz cycles at the lowest codes. A state order with large
+steps down lost a pulse the same way, because the new code narrows one high pulse by the step, so the
+states run in rising order of delay.
+
+The first latch pulse followed the rising output edge. At that moment the middle node is still near
+0.5 V, and a cap switched in then had its plate far below ground; pulling the plate to vss pushed the
+middle node up and moved the next edge by up to 100 ps at slow on a coarse step. The pulse now waits for
+the middle node to pass about 0.3 V. A pulse that began as upd rose was cut short and left a code half
+taken, so upd is now held inside the segment while the middle node is low.
+
+Not met
+-------
+
+- Rise and fall differ by up to 8.8 ps at slow, 10.1 ps at typ and 7.7 ps at fast at lock codes, against
+  1 ps. The difference grows with the fine code, about 0.4 ps an LSB at typ for segment 1, and it changes
+  sign between slow and fast by about 10 ps at the same codes, so no single pmos ratio meets it. The
+  small fine switches, an nmos on the middle node and a pmos on the output, hide their caps by different
+  amounts on the two edges.
+- The code-step bench counts 16 bad edges at slow, 5 at typ and 1 at fast. No edge is lost, but
+  when a segment's output caps switch in while its output is high, the plate charge dips the output by up
+  to 0.15 V, and the falling edge that follows in the next segment comes 5 to 12 ps early. Applying the
+  output caps in a second pulse while the output is low would avoid it.
+- Line power at typ, 500 MHz and 0.98 ns is 1.06 mW, against the 0.9 mW budget, because both nodes now
+  carry switched caps.
+- The line bench took 175 CPU seconds at slow, 293 at typ and 279 at fast, against 120, measured while
+  the machine ran about twelve simulations on eight cores. Before the capture pulse was reworked it took
+  95 seconds at slow on a lighter load.
+- The fine step from 7 to 8 is the smallest, 2.5 ps at typ against an LSB of 5.8 ps, because the
+  minimum switches of f0 and f1 add more than their share of junction load.
