@@ -358,8 +358,17 @@ module sequencer (
                             end
                         end
 
+                    // A code at its end after a trim step gives the trim up rather than search again. The codes
+                    // leave the end one edge after the offsets, while the restart is still pending.
                     SETTLE:
-                        if (end_of_range) begin
+                        if (end_of_range && settle_next != NEXT_TRACK) begin
+                            trim             <= '0;
+                            rank             <= UNTRIMMED_RANK;
+                            setpoint         <= 14'sd0;
+                            trim_failed      <= 1'b1;
+                            settle_next      <= NEXT_TRACK;
+                            detector_restart <= 1'b1;
+                        end else if (end_of_range && !detector_restart) begin
                             lost  <= 1'b1;
                             state <= SEEK;
                         end else if (detector_locked && !detector_restart)

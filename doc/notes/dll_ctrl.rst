@@ -56,7 +56,8 @@ four, taking an LSB as a quarter step, with a deadband of 3/16 step and at most 
 within -8 to 7 and keeps its segment code at least three codes from either end at the integer part of the time.
 A move that these limits stop leaves the pass unconverged. After six early passes that have not converged,
 trim_failed is raised, the offsets and ranks return to their untrimmed values, and the loop settles again
-before tracking. The fraction LSB ranks go to the
+before tracking. A segment code that reaches either end while the loop settles after a trim pass gives the trim
+up in the same way, with the set-point cleared. The fraction LSB ranks go to the
 segments furthest below the mean after the move.
 
 Lock is declared after a run of 16 lock-mode tracking updates within one step that holds at least four sign
@@ -168,3 +169,7 @@ restart is pending.
 A failed trim first went straight to tracking with the lock flag held from fine lock. The codes return to their
 untrimmed values in that cycle, so locked rose while the line end was still 81 ps from its lock point (logic bench,
 cold start at 400 MHz on the typical plant). A failed trim now settles and declares lock afresh.
+
+In the model bench at typ and 500 MHz the set-point of the last trim pass moved the integrator until a trimmed
+segment reached code 15 in the settle that followed. That was a loss of lock, the search ran again, trim met the
+same end, and lock took 11.3 us. A code end in a settle after trim now fails the trim instead.
