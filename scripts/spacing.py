@@ -44,12 +44,12 @@ PROBE_STATES = (FIRST, (0, PROBE_FINE), (2, PROBE_FINE), (2, 11), (4, PROBE_FINE
 
 # The enable generator arms on a start fall while req is high and must see req low for a cycle before it arms
 # again, so a reading takes two cycles: req is high from t2 of the cycle before the measured one, as the divider
-# drives it. The first enable after reset is taken and left unused. The zero modes need no line edge and are read
-# in the probe. The segment modes run at fine B, FINE_STEP above the lock estimate A, so that the run also times
-# each segment's fine slope; gap and lock modes run at A.
+# drives it. The zero modes need no line edge and are read in the probe, after a first enable that is left unused.
+# The segment modes run at fine B, FINE_STEP above the lock estimate A, so that the run also times each segment's
+# fine slope; gap and lock modes run at A.
 PROBE_READINGS = ((0, ZERO, 0), (2, ZERO, 0), (4, ZERO, 1))
-READINGS = ((0, ZERO, 0), (2, SEGMENT1, 0), (4, SEGMENT2, 0), (6, SEGMENT3, 0), (8, SEGMENT4, 0), (10, GAP, 0),
-            (12, LOCK, 0), (14, LOCK_SWAPPED, 0))
+READINGS = ((2, SEGMENT1, 0), (4, SEGMENT2, 0), (6, SEGMENT3, 0), (8, SEGMENT4, 0), (10, GAP, 0), (12, LOCK, 0),
+            (14, LOCK_SWAPPED, 0))
 READING_CYCLES = 15
 CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8, 9)
 CYCLES_AT_A = (10, 11, 12, 13, 14)
@@ -142,17 +142,19 @@ def mode_change_ps(cycle, previous, mode, rx_delay_ps):
     rises = [NOMINAL_RISE_PS[tap] for tap in (*MODE_TAPS[previous], *MODE_TAPS[mode])]
     low_from = max(rises) + PERIOD_PS / 2
     low_to = min(rises) + PERIOD_PS
+    if low_to - low_from < 2 * EIGHTH_PS and previous != mode:
+        raise ValueError(f"modes {MODE_NAMES[previous]} and {MODE_NAMES[mode]} leave no time with every tap low")
     return ck0_rise(cycle - 1, rx_delay_ps) + (low_from + low_to) / 2
 
 
 def with_readings(states, readings):
-    """The states with each reading's mode selected in its own cycle and the one before."""
-    states = list(states)
-    for cycle, mode, bypass in readings:
-        for index in (cycle - 1, cycle):
-            if index >= 0:
-                states[index] = State(states[index].coarse, states[index].fine, mode, bypass)
-    return states
+    """The states with each reading's mode from its own cycle on, and the first reading's mode before it. The deck
+    switches the mux in the cycle before, after the previous start has fallen and armed the enable generator."""
+    result = []
+    for cycle, state in enumerate(states):
+        _, mode, bypass = max((reading for reading in readings if reading[0] <= cycle), default=readings[0])
+        result.append(State(state.coarse, state.fine, mode, bypass))
+    return result
 
 
 def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=SPACING_STEP_PS):
@@ -488,7 +490,7 @@ def main():
                                                                [*taps, "en"], "readings", READING_STEP_PS), minutes=10)
     table = edges.read_table(corner.folder / "readings.txt")
     fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
-    readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS[1:])
+    readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS)
 
     values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), ring["step_ps"])
     trim = model_trim(corner, values, coarse, fine)

@@ -170,7 +170,7 @@ def test_plant_parameters_reproduce_the_transistor_figures():
     fronts = reading_fronts(at_a, at_b)
     toff, tail, mode_offsets = 180.0, 140.0, {spacing.LOCK: 3.0, spacing.GAP: -2.0, spacing.SEGMENT3: 1.5}
     readings = []
-    for cycle, mode, bypass in spacing.PROBE_READINGS[1:] + spacing.READINGS[1:]:
+    for cycle, mode, bypass in spacing.PROBE_READINGS[1:] + spacing.READINGS:
         start, stop = spacing.MODE_TAPS[mode]
         dt = 0.0 if mode == spacing.ZERO else fronts[cycle][stop][0] - fronts[cycle][start][0]
         width = dt + tail + (0.0 if bypass else toff) + mode_offsets.get(mode, 0.0)
@@ -200,7 +200,7 @@ def test_plant_parameters_reproduce_the_transistor_figures():
 def test_plant_parameters_refuse_zero_modes_out_of_order():
     fronts = reading_fronts([250.0] * 4, [270.0] * 4)
     readings = [(mode, bypass, 400.0 if bypass else 300.0, 0.0)
-                for _, mode, bypass in spacing.PROBE_READINGS[1:] + spacing.READINGS[1:]]
+                for _, mode, bypass in spacing.PROBE_READINGS[1:] + spacing.READINGS]
     with pytest.raises(spicerun.SimulationError):
         spacing.plant_parameters(fronts, readings, {code: 150.0 + 40.0 * code for code in range(8)}, (3, 7, 11), 22.0)
 
