@@ -98,7 +98,7 @@ module sequencer (
     logic [15:0]        background_count;
     logic [3:0][3:0]    offset_next;
     logic [3:0][1:0]    rank_next;
-    logic               converged;
+    logic               converged, blocked;
     logic signed [27:0] gap_deviation;
     logic signed [25:0] correction;
 
@@ -135,7 +135,8 @@ module sequencer (
 
     trim_solver solver (
         .segment_sum(solver_sum), .length_log2(trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2), .offset(trim),
-        .integer_code(integer_code), .offset_next(offset_next), .rank(rank_next), .converged(converged)
+        .integer_code(integer_code), .offset_next(offset_next), .rank(rank_next), .converged(converged),
+        .blocked(blocked)
     );
 
     // the gap against the mean segment, scaled by 4N as the solver's deviations
@@ -340,8 +341,8 @@ module sequencer (
                                 settle_next       <= NEXT_LAST_PASS;
                                 detector_restart  <= 1'b1;
                                 state             <= SETTLE;
-                            end else if (passes == PASS_LIMIT - 4'd1) begin
-                                passes           <= PASS_LIMIT;
+                            end else if (blocked || passes == PASS_LIMIT - 4'd1) begin
+                                passes           <= passes + 4'd1;
                                 trim             <= '0;
                                 rank             <= UNTRIMMED_RANK;
                                 trim_failed      <= 1'b1;

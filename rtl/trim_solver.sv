@@ -7,7 +7,8 @@ module trim_solver (
     input  logic [3:0]         integer_code,
     output logic [3:0][3:0]    offset_next,
     output logic [3:0][1:0]    rank,
-    output logic               converged
+    output logic               converged,
+    output logic               blocked
 );
 
     // one fine LSB is taken as a quarter step; it lies between 0.23 and 0.25 step at every corner
@@ -31,6 +32,7 @@ module trim_solver (
 
     always_comb begin
         converged = 1'b1;
+        blocked = 1'b0;
         for (int k = 0; k < 4; k++) begin
             deviation[k] = (28'(segment_sum[k]) <<< 2) - total;
 
@@ -58,6 +60,8 @@ module trim_solver (
             residual[k] = deviation[k] + (28'(applied[k]) <<< (32'(length_log2) + 6));
             if (wanted[k] != 0)
                 converged = 1'b0;
+            if (applied[k] != wanted[k])
+                blocked = 1'b1;
         end
 
         // rank 0 goes to the segment furthest below the mean, which takes the first fraction LSB

@@ -54,11 +54,10 @@ and integrator after calibration.
 Trim moves each segment's offset by the nearest whole number of LSBs against its deviation from the mean of the
 four, taking an LSB as a quarter step, with a deadband of 3/16 step and at most four LSBs a pass. An offset stays
 within -8 to 7 and keeps its segment code at least three codes from either end at the integer part of the time.
-A move that these limits stop leaves the pass unconverged. After six early passes that have not converged,
-trim_failed is raised, the offsets and ranks return to their untrimmed values, and the loop settles again
-before tracking. A segment code that reaches either end while the loop settles after a trim pass gives the trim
-up in the same way, with the set-point cleared. The fraction LSB ranks go to the
-segments furthest below the mean after the move.
+The fraction LSB ranks go to the segments furthest below the mean after the move. When these limits stop a move,
+or six early passes have not converged, trim_failed is raised, the offsets and ranks return to their untrimmed
+values, and the loop settles again before tracking. A segment code that reaches either end while the loop settles
+after a trim pass gives the trim up in the same way, with the set-point cleared.
 
 Lock is declared after a run of 16 lock-mode tracking updates within one step that holds at least four sign
 reversals. Lock is lost after four tracking updates beyond eight steps or a segment code at either end, and the

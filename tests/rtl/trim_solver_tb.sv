@@ -8,13 +8,13 @@ module trim_solver_tb;
     logic [3:0]         integer_code = 4'd8;
     logic [3:0][3:0]    offset_next;
     logic [3:0][1:0]    rank;
-    logic               converged;
+    logic               converged, blocked;
     int                 passed = 0;
     int                 failed = 0;
 
     trim_solver dut (
         .segment_sum(segment_sum), .length_log2(length_log2), .offset(offset), .integer_code(integer_code),
-        .offset_next(offset_next), .rank(rank), .converged(converged)
+        .offset_next(offset_next), .rank(rank), .converged(converged), .blocked(blocked)
     );
 
     task automatic check(input string what, input int got, input int want);
@@ -55,11 +55,13 @@ module trim_solver_tb;
         check_offsets("equal", 0, 0, 0, 0);
         check_ranks("equal", 0, 1, 2, 3);
         check("equal, converged", converged, 1);
+        check("equal, blocked", blocked, 0);
 
         // a step long and a step short: four LSBs each way
         means(768, 832, 768, 704);
         check_offsets("one step either way", 0, -4, 0, 4);
         check("one step either way, converged", converged, 0);
+        check("one step either way, blocked", blocked, 0);
 
         // 3/16 step is inside the deadband, 4/16 is not
         means(780, 756, 768, 768);
@@ -78,6 +80,7 @@ module trim_solver_tb;
         // at most four LSBs a pass
         means(896, 640, 768, 768);
         check_offsets("two steps", -4, 4, 0, 0);
+        check("two steps, blocked", blocked, 0);
 
         // the same with 32 readings
         length_log2 = 3'd5;
@@ -93,6 +96,7 @@ module trim_solver_tb;
         means(704, 768, 832, 768);
         check_offsets("offset ends", 7, 0, -8, 0);
         check("offset ends, converged", converged, 0);
+        check("offset ends, blocked", blocked, 1);
         offset = {4'sd0, 4'sd0, 4'sd0, 4'sd2};
         integer_code = 4'd10;
         means(704, 768, 768, 832);
