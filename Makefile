@@ -3,7 +3,7 @@ CORNER ?= typ
 BENCHES := line tdc spine loop ref10 logic
 SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv rtl/sequencer.sv rtl/registers.sv rtl/dll_ctrl.sv
 
-.PHONY: all test test-python test-rtl cosim signoff plots loop-full $(BENCHES)
+.PHONY: all test test-python test-rtl cosim signoff plots loop-full tdc-fold $(BENCHES)
 
 all: test
 
@@ -36,3 +36,9 @@ plots:
 # whole transistor loop at typ, hours; results go to runs/loop_full
 loop-full:
 	python3 scripts/loop_full.py
+
+# the detector across its fold, -300 to -100 ps in 2 ps steps at slow, about 12 CPU minutes; result in runs/tdc_fold.md
+tdc-fold:
+	mkdir -p build
+	sed -e 's#benches/tdc.sp#benches/tdc_fold.sp#' -e 's#scripts/tdc_fit.py"#scripts/tdc_fit.py --fold"#' $(CONFIG) > build/tdc_fold.toml
+	signoff sim build/tdc_fold.toml tdc --corner slow --out build/tdc-fold

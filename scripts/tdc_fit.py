@@ -24,6 +24,7 @@ MIN_CALIBRATION = 4
 SWEEP_PERIOD_PS = 2000
 SWEEP = list(range(-500, 501, 10))
 SIGN_MARGIN_PS = 50
+FOLD = list(range(-300, -99, 2))
 
 READER = """`timescale 1ns/1ps
 module tdc_decode_reader;
@@ -197,6 +198,23 @@ def analyse(records, positions):
             "sign_errors": sign_errors(readings), "edges": edges}
 
 
+def analyse_fold(records, positions):
+    """Linearity across the fold at -toff: the sweep of FOLD read with the run's own Z and F."""
+    taken = counts(records, positions)
+    zero, tail = zero_counts(taken)
+    if tail is None:
+        raise ReadError("no bypassed zero-mode readings")
+    points = sweep(lock_readings(taken, zero, tail), SWEEP_PERIOD_PS, FOLD)
+    slope, intercept = fit(points)
+    if slope <= 0:
+        raise ReadError(f"readings fall with the time difference (slope {slope:.4f} steps/ps)")
+    inl = max(abs(steps - (intercept + slope * dt)) for dt, steps in points)
+    ordered = sorted(points)
+    jump = max(abs(b[1] - a[1] - slope * (b[0] - a[0])) for a, b in zip(ordered, ordered[1:]))
+    return {"fold_step_ps": 1 / slope, "fold_inl_steps": inl, "fold_jump_steps": jump, "zero_steps": zero,
+            "tail_steps": tail}
+
+
 def worst_edges(edges):
     """The reading nearest the wrong sign at each time difference of the sign-range check."""
     worst = {}
@@ -209,14 +227,21 @@ def worst_edges(edges):
 
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    fold = "--fold" in argv
+    argv = [arg for arg in argv if arg != "--fold"]
     path = Path(argv[1]) if len(argv) > 1 else folder / "tdc_reads.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         records = read_records(path, vdd)
-        result = analyse(records, decode(records, folder))
+        positions = decode(records, folder)
+        result = analyse_fold(records, positions) if fold else analyse(records, positions)
     except ReadError as error:
         print(f"tdc_fit: {error}", file=sys.stderr)
         return 1
+    if fold:
+        for name, value in result.items():
+            print(f"{name} = {value:.3f}")
+        return 0
     print(f"step_ps = {result['step_ps']:.3f}")
     print(f"inl_steps = {result['inl_steps']:.3f}")
     print(f"zero_steps = {result['zero_steps']:.3f}")

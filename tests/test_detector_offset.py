@@ -9,7 +9,7 @@ def offset_run(folder, shift, step=2.0, zero=12):
     detector = Detector(step=step, toff=200.0, tail=150.0, shift=shift)
     detector.calibrate(zero=zero, tail=0)
     for dt in detector_offset.SWEEP:
-        detector.slot(tdc_fit.KIND_LOCK, dt)
+        detector.slot(tdc_fit.KIND_LOCK, dt, period=detector_offset.SWEEP_PERIOD_PS)
     return detector.write(folder)
 
 

@@ -168,3 +168,27 @@ def test_no_zero_readings_fails(tmp_path):
 def test_worst_edge_is_nearest_the_wrong_sign(order):
     edges = [(-450.0, order[0]), (-450.0, order[1]), (600.0, 9.0), (600.0, 4.0)]
     assert tdc_fit.worst_edges(edges) == {-450: -3.0, 600: 4.0}
+
+
+def fold_run(folder, flip_below=None):
+    detector = Detector(step=31.0, toff=200.0, tail=150.0)
+    detector.calibrate()
+    for dt in tdc_fit.FOLD:
+        detector.slot(tdc_fit.KIND_LOCK, dt, flip=flip_below is not None and dt < flip_below)
+    return detector.write(folder)
+
+
+def test_fold_of_a_known_detector(tmp_path):
+    path = fold_run(tmp_path)
+    records = tdc_fit.read_records(path, VDD)
+    result = tdc_fit.analyse_fold(records, tdc_fit.decode(records, tmp_path))
+    assert result["fold_step_ps"] == pytest.approx(31.0, rel=0.05)
+    assert result["fold_inl_steps"] < 1.1
+    assert result["fold_jump_steps"] < 2.1
+
+
+def test_a_wrong_tail_count_shows_as_a_jump(tmp_path):
+    path = fold_run(tmp_path, flip_below=-250)
+    records = tdc_fit.read_records(path, VDD)
+    result = tdc_fit.analyse_fold(records, tdc_fit.decode(records, tmp_path))
+    assert result["fold_jump_steps"] > 2.5
