@@ -98,6 +98,7 @@ module model_bench;
         $display("lock_time_us = %0.4f", locked_at_ps < 0.0 ? -1.0 : (locked_at_ps - reset_ns * 1000.0) / 1.0e6);
         $display("assertion_failures = %0d", assertion_failures);
         $display("search_failed = %0d", search_failed);
+        $display("trim_failed = %0d", trim_failed);
         $display("updates = %0d", updates);
         $finish;
     endtask

@@ -1,9 +1,8 @@
 """Command bench model: block fits at the corner, then the control logic cold-started around the real-number plant
 from 400 to 600 MHz in 5 MHz steps.
 
-The worst lock time (reset to lock, through calibration, search and trim) is model.lock_time_us; a frequency that
-does not lock within LIMIT_US prints LIMIT_US, so the row fails. model.assertion_failures counts the plant's
-monotonic-code and capped-enable assertions over the whole sweep.
+A frequency that does not lock within LIMIT_US, or whose search or trim fails, has not locked through search and
+trim, so it counts as LIMIT_US in model.lock_time_us.
 """
 
 import math
@@ -23,7 +22,7 @@ HOLD_UPDATES = 32
 SETTLED_DRIFT = 0.05
 PLANT = ("model/plant_parameters.sv", "model/line_model.sv", "model/ring_model.sv", "model/detector_model.sv",
          "model/dll_plant.sv", "model/model_bench.sv")
-RESULT = re.compile(r"^(lock_time_us|assertion_failures|search_failed|updates) = ([-+.\deE]+)$", re.M)
+RESULT = re.compile(r"^(lock_time_us|assertion_failures|search_failed|trim_failed|updates) = ([-+.\deE]+)$", re.M)
 TRACE = re.compile(r"^update ([-+.\deE]+) ([-+.\deE]+) ([01]) (\d+) ", re.M)
 # sequencer states in which the loop filter acts on lock-mode readings
 LOOP_STATES = ("FINE", "TRACK")
@@ -107,17 +106,21 @@ def sweep(vvp, plant, frequencies=FREQUENCIES_MHZ):
 
 
 def summary(results):
-    """Worst lock time (LIMIT_US where a frequency did not lock), its frequency, assertions and failed frequencies."""
+    """Worst lock time, its frequency, assertions and failed frequencies. A frequency that did not lock, or whose
+    search or trim failed, has not locked through search and trim, so it takes LIMIT_US."""
     if not results:
         raise ModelError("no frequency was run")
-    times = {mhz: (result["lock_time_us"] if result["lock_time_us"] >= 0 else LIMIT_US)
+    times = {mhz: (LIMIT_US if result["lock_time_us"] < 0 or result.get("search_failed", 0) > 0
+                   or result.get("trim_failed", 0) > 0 else result["lock_time_us"])
              for mhz, result in results.items()}
     worst = max(times, key=lambda mhz: (times[mhz], mhz))
     failed = [mhz for mhz, result in results.items()
-              if result["lock_time_us"] < 0 or result["assertion_failures"] > 0 or result.get("search_failed", 0) > 0]
+              if result["lock_time_us"] < 0 or result["assertion_failures"] > 0 or result.get("search_failed", 0) > 0
+              or result.get("trim_failed", 0) > 0]
     return {"lock_time_us": times[worst], "worst_frequency_mhz": worst,
             "assertion_failures": sum(result["assertion_failures"] for result in results.values()),
-            "failed_frequencies": len(failed)}, failed
+            "failed_frequencies": len(failed),
+            "trim_failed_frequencies": sum(1 for result in results.values() if result.get("trim_failed", 0) > 0)}, failed
 
 
 def loop_states():
@@ -211,7 +214,9 @@ def main():
     for mhz in failed:
         result = results[mhz]
         state = "no lock" if result["lock_time_us"] < 0 else f"lock at {result['lock_time_us']:.3f} us"
-        print(f"failed: {mhz} MHz, {state}, {result['assertion_failures']:.0f} assertion failures")
+        flags = [name for name in ("search_failed", "trim_failed") if result.get(name, 0) > 0]
+        print(f"failed: {mhz} MHz, {state}, {result['assertion_failures']:.0f} assertion failures"
+              + "".join(f", {flag}" for flag in flags))
     report = totals | {name: value for name, value in enable.items()} | {
         "fit_cpu_min": line_cpu + enable_cpu, "model_cpu_min": model_cpu}
     for name, value in report.items():

@@ -73,6 +73,13 @@ def test_summary_counts_a_frequency_without_lock_at_the_limit():
     assert sorted(failed) == [405, 410]
 
 
+def test_summary_counts_a_failed_trim():
+    failing = result(6.0) | {"trim_failed": 1}
+    totals, failed = model.summary({400: result(5.0), 405: failing})
+    assert totals["lock_time_us"] == model.LIMIT_US
+    assert totals["trim_failed_frequencies"] == 1 and failed == [405]
+
+
 def test_summary_refuses_an_empty_sweep():
     with pytest.raises(model.ModelError):
         model.summary({})

@@ -144,9 +144,10 @@ Model bench
 
 The ``model`` bench fits the blocks, writes the plant file, compiles ``rtl/`` with the plant and
 ``model/model_bench.sv``, and cold-starts the logic at every frequency from 400 to 600 MHz in 5 MHz steps. Each
-run ends 32 updates after lock or at 20 us. model.lock_time_us is the worst time from reset to lock, and a
-frequency that does not lock reads 20 us, so the row fails. model.assertion_failures is the sum over the sweep.
-Each failed frequency is printed on its own line.
+run ends 32 updates after lock or at 20 us. model.lock_time_us is the worst time from reset to lock. A frequency
+that does not lock, or whose search or trim fails, has not locked through search and trim and reads 20 us, so
+the row fails. model.assertion_failures is the sum over the sweep. Each failed frequency is printed on its own
+line and counted in model.failed_frequencies, and model.trim_failed_frequencies counts those whose trim failed.
 
 ``model_bench.sv`` writes the same registers from the same plusargs (track, orientation, trim, background,
 cal, coarse, acc) as the co-simulation wrapper, so a settling run can be repeated on the model.
