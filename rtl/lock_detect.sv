@@ -16,23 +16,26 @@ module lock_detect (
 
     logic [17:0] magnitude;
     logic        negative, good, bad, reversal;
-    logic        last_negative;
+    logic [1:0]  sign, last_sign;
     logic [4:0]  run;
     logic [2:0]  reversals;
     logic [1:0]  bad_count;
 
+    // The sign is negative, zero or positive, and any change of it counts as a reversal. With a whole-step zero
+    // count a settled loop reads 0 and +1 (or 0 and -1), which has no change between negative and positive.
     assign negative = error < 0;
+    assign sign = negative ? 2'd2 : error == 0 ? 2'd0 : 2'd1;
     assign magnitude = negative ? 18'(-error) : 18'(error);
     assign good = magnitude <= WINDOW;
     assign bad = magnitude > LIMIT;
-    assign reversal = run != 5'd0 && negative != last_negative;
+    assign reversal = run != 5'd0 && sign != last_sign;
 
     // a run of readings within one step, with its count of sign reversals
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             locked        <= 1'b0;
             loss          <= 1'b0;
-            last_negative <= 1'b0;
+            last_sign     <= 2'd0;
             run           <= 5'd0;
             reversals     <= 3'd0;
             bad_count     <= 2'd0;
@@ -45,7 +48,7 @@ module lock_detect (
         end else begin
             loss <= 1'b0;
             if (update) begin
-                last_negative <= negative;
+                last_sign <= sign;
                 if (!locked) begin
                     if (good) begin
                         run <= run == 5'd16 ? run : run + 5'd1;

@@ -121,9 +121,9 @@ def cases():
     # trim from adverse ring residues, with a gap mode a step longer so that the set-point is a step
     for start in (0.02, 0.27, 0.52, 0.77, 0.98):
         adverse = {"ring_start": 27.0 + start, "stop_ps[6]": slow["step_ps"]}
-        listed.append(Case(f"trim_residue_{start:.2f}_slow_500", "slow", 2000.0, adverse,
+        listed.append(Case(f"trim_residue_{start:.2f}_slow_600", "slow", 1e6 / 600, adverse,
                            settings={"interval": 7},
-                           checks={"setpoint_ps": 1.0, "hold_steps": 0.25, "expect_trim_failed": 0}, updates=1600))
+                           checks={"setpoint_ps": 1.0, "hold_steps": 0.25, "expect_trim_failed": 0}, updates=2000))
     return listed
 
 

@@ -172,3 +172,9 @@ cold start at 400 MHz on the typical plant). A failed trim now settles and decla
 In the model bench at typ and 500 MHz the set-point of the last trim pass moved the integrator until a trimmed
 segment reached code 15 in the settle that followed. That was a loss of lock, the search ran again, trim met the
 same end, and lock took 11.3 us. A code end in a settle after trim now fails the trim instead.
+
+Lock first counted only changes between negative and positive readings. On the slow plant with the zero width
+swept in 1/32 steps, one width calibrated to exactly 14 steps, the loop settled within 0.05 step and read 0 and
++1 for over 400 updates while the integrator crept towards the next fine LSB, and lock was never declared. The
+sign of a reading is now negative, zero or positive, and any change of it is a reversal. Readings of +1 and +2
+steps still hold none.

@@ -70,6 +70,20 @@ module lock_detect_tb;
         reading(5);
         check("21 readings, 4 reversals", locked, 1);
 
+        // readings of 0 and +1 step reverse between zero and positive
+        start_over();
+        for (int i = 0; i < 15; i++)
+            reading(i < 4 ? (i % 2 ? 64 : 0) : 64);
+        check("15 readings of 0 and 1 step, 3 reversals", locked, 0);
+        reading(0);
+        check("16 readings of 0 and 1 step, 4 reversals", locked, 1);
+
+        // positive readings within a step have no reversal
+        start_over();
+        for (int i = 0; i < 20; i++)
+            reading(i % 2 ? 20 : 50);
+        check("20 readings of 20/64 and 50/64 step", locked, 0);
+
         // a reading just over a step restarts the run
         start_over();
         for (int i = 0; i < 10; i++)
