@@ -135,6 +135,13 @@ module spacing_trim;
         join_any
     end
 
+    // +trace prints every update
+    always @(posedge clk_logic)
+        if ($test$plusargs("trace"))
+            $display("update %0.3f state %0d sel %0d coarse %0d fine %0d %0d %0d %0d error %0.2f width %0.1f",
+                     $realtime / 1.0e6, state, sel, coarse, fine0, fine1, fine2, fine3, line_error_ps,
+                     enable_width_ps);
+
     always @(posedge clk_logic)
         if (locked && !lost)
             updates_after_lock <= updates_after_lock + 1;

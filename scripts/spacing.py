@@ -407,14 +407,13 @@ def ring_load(corner):
 MODEL_FIGURE = re.compile(r"^trim_(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$", re.M)
 
 
-def model_trim(corner, values, coarse, fine):
-    """The logic's start-up on the model plant with these figures, in tracking from the given codes with zero
-    calibration, orientation offset and trim: the codes and set-point after lock."""
+def model_trim(corner, values):
+    """The logic's cold start on the model plant with these figures (zero calibration, coarse search, fine lock,
+    orientation offset and trim): the codes and set-point after lock."""
     (corner.folder / "plant.txt").write_text(parameter_file(values))
     vvp = spicerun.compile_logic(corner.folder, "spacing_trim.vvp", MODEL_SOURCES)
     done = subprocess.run(["vvp", "-n", vvp.name, "+plant=plant.txt", f"+limit_us={MODEL_LIMIT_US}",
-                           f"+hold_updates={HOLD_UPDATES}", "+track=1", f"+coarse={coarse}",
-                           f"+acc={fine << 8}"], cwd=corner.folder, capture_output=True, text=True,
+                           f"+hold_updates={HOLD_UPDATES}"], cwd=corner.folder, capture_output=True, text=True,
                           timeout=600)
     (corner.folder / "spacing_trim.log").write_text(done.stdout + done.stderr)
     if done.returncode:
@@ -493,7 +492,7 @@ def main():
     readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS)
 
     values = plant_parameters(fronts, readings, along, (coarse, fine, fine_b), ring["step_ps"])
-    trim = model_trim(corner, values, coarse, fine)
+    trim = model_trim(corner, values)
 
     final = State(int(trim["coarse"]), [int(trim[f"fine{segment}"]) for segment in range(4)], LOCK)
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]

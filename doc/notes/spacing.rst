@@ -34,14 +34,16 @@ The probe gives the coarse code whose fine range holds a quarter of the half per
 fine code A there. The readings run holds that coarse code throughout, with every segment at fine B = A + 4 until
 the segment modes are read and at A after. The enable generator arms on a start fall while req is high, and it
 must see req low for a cycle before it arms again, so a reading takes two cycles. req is driven as the divider
-drives it, high from the t2 rise of the cycle before the measured one to the t2 rise of the measured one. The
-first enable after reset is taken in the zero mode and left unused. The zero modes need no line edge, so they are
-read in the probe run, which has the same device list.
+drives it, high from the t2 rise of the cycle before the measured one to the t2 rise of the measured one. The zero
+modes need no line edge, so they are read in the probe run, which has the same device list, after a first enable
+that is left unused.
 
-Every segment code is changed just before ck0 rises, one cycle ahead of the edges that use it, because each
-segment captures its codes after its own rising edge while upd is high, and upd is held high. A mode is selected
-in the cycle before its arming cycle, while the start and stop taps of the old and the new mode are all low, so
-that no edge reaches the enable generator from the mux while it switches.
+Every run starts with every code at its lowest, so that the first edges pass the line at every corner whatever
+the code latches hold at the operating point. Every segment code is changed just before ck0 rises, one cycle
+ahead of the edges that use it, because each segment captures its codes after its own rising edge while upd is
+high, and upd is held high. The mux is switched in the cycle before a reading, after the old start tap has fallen
+and armed the enable generator, while the start and stop taps of the old and the new mode are all low. The
+readings are ordered so that every pair of neighbouring modes has such a time.
 
 Plant fit
 ---------
