@@ -131,6 +131,42 @@ address name              access default   content
 0x17    passes            R                [3:0] early trim passes made
 ======= ================= ====== ========= ================================================================
 
+Logic bench
+-----------
+
+The command bench ``logic`` runs the reset test, then closes dll_ctrl around the real-number plant (model/) in
+51 cases, each a run of tests/logic/logic_bench.sv with the plant figures of a corner from tests/cases/logic/. The
+bench writes the controls through the register port and checks the plant's assertions, lock within 10 us, no
+loss flag at any time (trim included), the lock flag at the end, and the checks of each case below. A line error
+is taken against the lock point that the plant's mux skew and the logic's own set-point give.
+
+========================== ============================================================ ==================
+case                       plant and check                                              result
+========================== ============================================================ ==================
+cold, 9 cases              each corner at 400, 500 and 600 MHz from reset, trim must    slow 600 MHz met,
+                           not fail, 16-update means within 0.25 step                  8 miss on trim
+out of range               fast at 300 MHz: search_failed and no lock                   met
+mismatch                   slow at 600 MHz, segments 2.4% apart: trim and lock hold     met
+trim ends                  typ at 500 MHz, segment 2 30% long: trim_failed, untrimmed   met
+zero one step off          slow, toff one step longer: Z within 0.1 step                met
+late start                 slow, tracking from 80 ps late: lock rises within a step     met
+residue, 32 cases          slow, zero width over a step in 1/32 steps, 2.9 steps late:  met
+                           16-update means within 0.1 step from 64 updates after lock
+trim residue, 5 cases      slow at 600 MHz, ring starts across a state, gap a step      met
+                           long: set-point correction within 1 ps, lock point held
+                           over the background orientation blocks within 0.25 step
+========================== ============================================================ ==================
+
+Results are from the run of the bench at commit 1ea8141 on the plant figures that scripts/model.py fitted to the
+schematics at each corner. The eight misses all come from the line. Segment 1 is 60 to 80 ps shorter than the
+others at coarse 4 at typ (line fit, 250 ps against 313 ps with the fine codes lowest), so equal segments would
+need 11 fine codes between segment 1 and the rest, more than the trim range leaves. Trim then fails at its first
+pass and the loop tracks untrimmed.
+
+At slow and 600 MHz, where trim converges, a cold start takes 665 updates (4.4 us): 4 waiting for the control
+write, 32 for Z, 34 for F, 5 of search, 37 of fine lock, 66 for the orientation blocks, 315 of trim (two early
+passes and the last), 38 of settling and 133 for the set-point correction.
+
 Design failures
 ---------------
 
