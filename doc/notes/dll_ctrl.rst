@@ -144,7 +144,7 @@ is taken against the lock point that the plant's mux skew and the logic's own se
 case                       plant and check                                              result
 ========================== ============================================================ ==================
 cold, 9 cases              each corner at 400, 500 and 600 MHz from reset, trim must    slow 600 MHz met,
-                           not fail, 16-update means within 0.25 step                  8 miss on trim
+                           not fail, 16-update means within 0.25 step                   8 miss on trim
 out of range               fast at 300 MHz: search_failed and no lock                   met
 mismatch                   slow at 600 MHz, segments 2.4% apart: trim and lock hold     met
 trim ends                  typ at 500 MHz, segment 2 30% long: trim_failed, untrimmed   met
