@@ -40,7 +40,7 @@ module dll_ctrl (
     logic [10:0]        difference;
     logic [3:0]         mode, last_mode, reading_mode;
     logic               reading_steady;
-    logic [24:0]        outputs, last_outputs;
+    logic [23:0]        outputs, last_outputs;
     logic [1:0]         age;
     logic               accept;
     logic signed [17:0] raw_error, lock_error, track_error;

@@ -322,7 +322,7 @@ module sequencer (
                             if (segment_index == 3'd4)
                                 gap_sum <= sum_next;
                             else
-                                segment_sum[segment_index] <= sum_next;
+                                segment_sum[segment_index[1:0]] <= sum_next;
 
                             if (segment_index < 3'd3 || (segment_index == 3'd3 && trim_last)) begin
                                 segment_index <= segment_index + 3'd1;
