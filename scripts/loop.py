@@ -10,14 +10,18 @@ import sys
 import edges
 import fits
 import loop_fits
+import model
 import ref10
 import spicerun
 
 PERIOD_PS = 2000.0
 START_ERROR_PS = 80.0
-STOP_NS = 900.0
+# the run ends ref10.SETTLED_NS after lock, and here at the latest
+STOP_NS = 1200.0
 UPDATE_CYCLES = 4
 MIN_UPDATES_AFTER_LOCK = 16
+# the error must leave its plateau at the preset codes by this much before a settling record starts
+FIRST_MOVE_PS = 2.0
 
 
 def build_logic(corner, step_ps):
@@ -84,9 +88,11 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns):
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
         *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "clk_logic", "search_failed", "trim_failed",
                                                     *[f"acc{bit}" for bit in range(ref10.ACC_BITS)])],
+        *ref10.settled_stop(corner.vdd),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        ref10.SETTLED_STOP,
         f"tran 2p {stop_ns}n 0 15p",
         "wrdata waves.txt v(ck0) v(t4) v(locked) v(lost) v(clk_logic) "
         + " ".join(f"v(acc{bit})" for bit in range(ref10.ACC_BITS)),
@@ -124,26 +130,53 @@ def start_acc(line, coarse, fine):
     return acc + 1 if acc == 2048 else acc
 
 
+def tracking_record(table, vdd, preset_acc, reference_name="ck0", end_name="t4"):
+    """[(time_ns, error_ps)] of every input cycle from one logic cycle after the integrator took preset_acc, when
+    the segments hold the preset codes, to the end of the run."""
+    ps = [value * 1e12 for value in edges.column(table, "time")]
+    acc = [sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(ref10.ACC_BITS))
+           for index in range(len(ps))]
+    loaded = next((index for index in range(len(ps)) if acc[index] == preset_acc), None)
+    if loaded is None:
+        raise spicerun.SimulationError(f"the integrator never took its preset {preset_acc}")
+    start = ps[loaded] + UPDATE_CYCLES * PERIOD_PS
+    reference = edges.crossings(ps, edges.column(table, reference_name), vdd / 2)
+    end = edges.crossings(ps, edges.column(table, end_name), vdd / 2)
+    return [(edge / 1000, delay - PERIOD_PS / 2) for edge, delay in edges.delays(reference, end, PERIOD_PS / 2)
+            if edge >= start]
+
+
 def main():
     corner = spicerun.Corner.from_signoff()
     loads, load_cpu = loop_fits.input_loads(corner)
     line, _, line_cpu = loop_fits.line_fit(corner, loads)
-    step, ring_cpu = fits.tdc_step(corner)
+    enable, enable_cpu = fits.enable(corner)
     coarse, fine = line.codes_for(PERIOD_PS / 2)
     settings = ref10.start_settings(coarse, start_acc(line, coarse, fine))
-    vvp = build_logic(corner, step)
+    vvp = build_logic(corner, enable["step_ps"])
     _, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, loads, settings, vvp, STOP_NS),
                                  minutes=40)
-    figures = judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd)
-    figures |= {"step_ps": step, "coarse": coarse, "start_acc": settings["acc"],
-                "fit_cpu_min": load_cpu + line_cpu + ring_cpu, "settling_cpu_min": settle_cpu}
+    table = edges.read_table(corner.folder / "waves.txt")
+    figures = judge(table, corner.vdd) | {
+        "step_ps": enable["step_ps"], "coarse": coarse, "start_acc": settings["acc"],
+        "fit_cpu_min": load_cpu + line_cpu + enable_cpu, "settling_cpu_min": settle_cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
+    # the model on the same start
+    record = model.from_plateau_move(tracking_record(table, corner.vdd, settings["acc"]), FIRST_MOVE_PS)
+    transistor_ns = model.settling_time_constant([time for time, _ in record], [error for _, error in record])
+    started = model.subprocess_cpu()
+    model_ns = model.time_constant(corner, line, enable, PERIOD_PS, settings, threshold_ps=FIRST_MOVE_PS)
+    comparison = {"model_ratio": model_ns / transistor_ns, "settling_ns": transistor_ns,
+                  "model_settling_ns": model_ns, "start_error_ps": record[0][1],
+                  "model_cpu_min": (model.subprocess_cpu() - started) / 60}
+    for name, value in comparison.items():
+        print(f"{name} = {value:.6g}")
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, edges.WaveformError) as error:
+    except (spicerun.SimulationError, edges.WaveformError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,6 +14,7 @@ from pathlib import Path
 import edges
 import loop
 import loop_fits
+import model
 import ref10
 import spicerun
 
@@ -21,7 +22,7 @@ ROOT = spicerun.ROOT
 FOLDER = ROOT / "build/loop_full"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["rx", "segment", "tap_mux", "enable_gen", "vernier_ring", "tdc_readout", "div4", "spine", "lane_load"]
-STOP_NS = 900.0
+STOP_NS = 1500.0
 
 
 def typical_corner():
@@ -56,16 +57,22 @@ def main():
     coarse, fine = line.codes_for(loop.PERIOD_PS / 2)
     settings = ref10.start_settings(coarse, loop.start_acc(line, coarse, fine))
     vvp = ref10.build_logic(corner)
-    deck = ref10.whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=("xdut.ck0", "xdut.t4", "locked"))
+    deck = ref10.whole_deck(corner, settings, vvp, stop_ns=STOP_NS, until_settled=True,
+                            waves=("xdut.ck0", "xdut.t4", "locked", *(f"acc{bit}" for bit in range(ref10.ACC_BITS))))
     heading = (f"Whole transistor loop at typ, schematic, started {started} from commit {source}, coarse {coarse}, "
                f"start integrator {settings['acc']} (about {loop.START_ERROR_PS:.0f} ps late), "
-               f"{STOP_NS:.0f} ns simulated")
+               f"run until {ref10.SETTLED_NS:.0f} ns after lock or {STOP_NS:.0f} ns")
     try:
         _, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
-        figures = loop.judge(edges.read_table(corner.folder / "waves.txt"), corner.vdd, "xdut.ck0", "xdut.t4")
+        table = edges.read_table(corner.folder / "waves.txt")
+        figures = loop.judge(table, corner.vdd, "xdut.ck0", "xdut.t4")
+        record = model.from_plateau_move(loop.tracking_record(table, corner.vdd, settings["acc"], "xdut.ck0",
+                                                              "xdut.t4"), loop.FIRST_MOVE_PS)
+        figures["settling_ns"] = model.settling_time_constant([time for time, _ in record],
+                                                              [error for _, error in record])
         result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
         text = f"{heading} in {cpu:.0f} CPU minutes.\n\n| figure | value |\n|---|---|\n{result}\n"
-    except (spicerun.SimulationError, edges.WaveformError) as error:
+    except (spicerun.SimulationError, edges.WaveformError, model.ModelError) as error:
         text = f"{heading}. The run failed: {error}\n"
     record.write_text(text)
     print(text)

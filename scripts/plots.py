@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import edges  # noqa: E402
+import ref10  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff"
@@ -51,7 +52,7 @@ def lock_transient():
     table = edges.read_table(waves)
     time = [value * 1e9 for value in edges.column(table, "time")]
     vdd = max(edges.column(table, "ck0"))
-    code = [sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(10)) / 64
+    code = [sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(ref10.ACC_BITS)) / 256
             for index in range(len(time))]
     ps = [value * 1e3 for value in time]
     pairs = edges.delays(edges.crossings(ps, edges.column(table, "ck0"), vdd / 2),

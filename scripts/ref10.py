@@ -1,7 +1,8 @@
 """Command bench ref10: block fits, then ten reference cycles (ten updates) on the whole transistor deck.
 
-The deck starts in lock with a preset error of about five TDC steps, the line end early. Each reading is taken from
-the integrator's change, and compared with the time error of the cycle that the detector measured.
+The logic first calibrates its zero counts in the same run, with the short calibration setting, and then starts
+tracking from preset codes about five TDC steps early. Each reading is taken from the integrator's change, and
+compared with the time error of the cycle that the detector measured.
 """
 
 import sys
@@ -17,13 +18,17 @@ RESET_NS = 4.0
 POWER_UP_NS = 1.0
 UPDATES = 10
 UPDATE_CYCLES = 4
-# counted from 0 at the first logic edge after reset: two edges release the ring, one sample has no previous
-FIRST_UPDATE_EDGE = 4
-STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 1.5) * UPDATE_CYCLES * PERIOD_PS / 1000
+# logic edges after reset to the first tracking update: the register writes, two calibration blocks of
+# 2^CALIBRATION_LOG2 readings with their mode changes, and the preset load
+FIRST_UPDATE_EDGE = 15
+STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 2) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 12
 CALIBRATION_LOG2 = 1
 # a reading of one step moves the integrator by 1/16 code, 16 of its LSBs
 ACC_PER_STEP = 16
+# a settling run stops this long after lock: the 16 updates of the static error and one spare
+SETTLED_NS = 136.0
+SETTLED_STOP = f"stop when v(lock_time) > {SETTLED_NS / 1000}"
 WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
 
@@ -41,7 +46,12 @@ def start_settings(coarse, acc, calibration_log2=CALIBRATION_LOG2):
             "cal": calibration_log2}
 
 
-def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None):
+def settled_stop(vdd):
+    """A clock of the time since lock, in volts a microsecond, for a run that stops once it has settled."""
+    return [f"block_time 0 lock_time i = 1e-6 * (v(locked) > {vdd / 2} ? 1 : 0)", "clock_time lock_time 0 1p"]
+
+
+def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled=False):
     fine = [f"f{segment}{bit}" for segment in range(4) for bit in range(4)]
     q = [f"q{bit}" for bit in range(21)]
     counters = [f"n{bit}" for bit in range(4)] + [f"m{bit}" for bit in range(4)]
@@ -71,13 +81,16 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None):
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
         *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "search_failed", "trim_failed",
                                                     *[f"acc{bit}" for bit in range(ACC_BITS)])],
+        *(settled_stop(corner.vdd) if until_settled else ()),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        *((SETTLED_STOP,) if until_settled else ()),
         f"tran 2p {stop_ns:.3f}n 0 10p",
-        "meas tran supply_current avg i(vsupply) from={:.3f}n to={:.3f}n".format(RESET_NS + 8, stop_ns),
-        "let power_mw = -supply_current * {} * 1000".format(corner.vdd),
-        "print power_mw",
+        *(() if until_settled else (
+            "meas tran supply_current avg i(vsupply) from={:.3f}n to={:.3f}n".format(RESET_NS + 8, stop_ns),
+            "let power_mw = -supply_current * {} * 1000".format(corner.vdd),
+            "print power_mw")),
         "wrdata waves.txt " + " ".join(f"v({name})" for name in waves or WAVES),
         ".endc",
     ]

@@ -73,6 +73,15 @@ def _small_reversal(line):
     return bool(match) and 0 <= float(match[1]) - float(match[2]) <= MAX_REVERSAL_S
 
 
+def problems(text):
+    """Lines of an ngspice log that void a run. A transient paused by the deck's own stop condition is no failure."""
+    planned = "condition met: stop" in text
+    return [line for line in text.split("\n")
+            if re.search(r"(?i)^\s*error|\bmeas\w*\b.*failed|simulation interrupted|doAnalyses: TRAN|timestep too small|"
+                         r"singular matrix", line) and not _small_reversal(line)
+            and not (planned and line.strip() == "tran simulation interrupted")]
+
+
 def run(corner, name, body, minutes=60):
     """Run a deck in the corner's folder and return its log text and the CPU minutes it took.
 
@@ -92,11 +101,9 @@ def run(corner, name, body, minutes=60):
     cpu = (after.children_user + after.children_system - started[1].children_user - started[1].children_system) / 60
     text = done.stdout + done.stderr
     log.write_text(text)
-    problems = [line for line in text.split("\n")
-                if re.search(r"(?i)^\s*error|\bmeas\w*\b.*failed|simulation interrupted|doAnalyses: TRAN|timestep too small|"
-                             r"singular matrix", line) and not _small_reversal(line)]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3]) or 'see ' + str(log)}")
+    found = problems(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}: {'; '.join(found[:3]) or 'see ' + str(log)}")
     return text, cpu
 
 

@@ -3,6 +3,7 @@ import pytest
 import edges
 import fits
 import loop
+import ref10
 import spicerun
 from test_edges import square
 
@@ -99,3 +100,35 @@ def test_tap_toggles_need_every_tap():
     del table["v(xtdc.tap20)"]
     with pytest.raises(edges.WaveformError):
         fits.tap_toggles(table, VDD, 0, 500)
+
+
+def acc_table(end_delay, preset, load_at, stop=60000.0, step=10.0):
+    base = table(end_delay, 10 ** 9, stop=stop, step=step)
+    for bit in range(ref10.ACC_BITS):
+        base[f"v(acc{bit})"] = [VDD * ((preset if t * 1e12 >= load_at else 2048) >> bit & 1) for t in base["time"]]
+    return base
+
+
+@pytest.mark.parametrize("end_delay", [1080.0, 930.0])
+def test_tracking_record_starts_a_logic_cycle_after_the_preset(end_delay):
+    record = loop.tracking_record(acc_table(end_delay, 2810, 20000.0), VDD, 2810)
+    assert record[0][0] == pytest.approx(28.02, abs=0.01)
+    assert all(error == pytest.approx(end_delay - 1000, abs=0.05) for _, error in record)
+
+
+def test_tracking_record_without_the_preset_fails():
+    with pytest.raises(spicerun.SimulationError):
+        loop.tracking_record(acc_table(1080.0, 2810, 20000.0), VDD, 2811)
+
+
+def test_start_acc_puts_the_line_end_late():
+    line = fits.Line(line_values(700, 1000))
+    coarse, fine = line.codes_for(1000)
+    acc = loop.start_acc(line, coarse, fine)
+    assert line.delay(coarse, acc / 256) - 1000 == pytest.approx(loop.START_ERROR_PS, abs=0.1)
+
+
+def test_start_acc_avoids_the_reset_value():
+    line = fits.Line(line_values(700, 1000))
+    late = 8 - loop.START_ERROR_PS / 20
+    assert loop.start_acc(line, 1, late) == 2049

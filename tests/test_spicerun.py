@@ -1,3 +1,5 @@
+import pytest
+
 import spicerun
 
 
@@ -16,3 +18,29 @@ def test_other_errors_are_not_reversals():
 def test_figures_parse_names_and_numbers():
     assert spicerun.figures("power_mw = 2.77411\nstep_ps = 2.2e+01 extra\nnot a figure\n") == {"power_mw": 2.77411,
                                                                                               "step_ps": 22.0}
+
+
+def test_stop_on_the_decks_own_condition_is_no_failure():
+    text = "1 : condition met: stop  when v(lock_time) > 0.136\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert spicerun.problems(text) == []
+
+
+def test_interruption_without_a_stop_condition_fails():
+    assert spicerun.problems("tran simulation interrupted\n") == ["tran simulation interrupted"]
+
+
+def test_errors_and_failed_measures_fail():
+    text = "Error: no such vector v(xdut.t4)\nmeas tran ton failed!\ntimestep too small\nall fine\n"
+    assert len(spicerun.problems(text)) == 3
+
+
+def test_ports_of_a_subcircuit_and_an_instance_joined_by_name():
+    ports = spicerun.ports("lane_load")
+    assert ports == ["p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vdd", "vss"]
+    line = spicerun.instance("xlane", "lane_load", {"p0": "a", "vdd": "vdd", "vss": "0"})
+    assert line.split() == ["xlane", "a", *[f"xlane_p{k}" for k in range(1, 8)], "vdd", "0", "lane_load"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.ports("no_such_block")
