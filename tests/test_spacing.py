@@ -240,3 +240,26 @@ def test_place_refuses_a_port_that_the_deck_does_not_drive(monkeypatch):
     monkeypatch.setattr(spicerun, "ports", lambda cell: ["start", "stop", "arm", "vdd", "vss"])
     with pytest.raises(spicerun.SimulationError):
         spacing.place("xgate", "gate", {"start": "a", "stop": "b", "vdd": "vdd", "vss": "0"})
+
+
+def test_detector_readings_pair_each_enable_with_its_taps():
+    fronts = reading_fronts([251.0, 247.0, 250.0, 253.0], [271.0, 268.0, 270.0, 272.0])
+    readings = [(2, spacing.SEGMENT1, 0), (12, spacing.LOCK, 0)]
+    pulses = []
+    for cycle, width in ((2, 610.0), (12, 335.0)):
+        start = spacing.ck0_rise(cycle, 300.0) + (1000.0 if cycle == 12 else 0.0) + 180.0
+        pulses.append((start, start + width))
+    table = pulse_table(pulses, stop=spacing.ck0_rise(14, 300.0), step=5.0)
+    found = spacing.detector_readings(table, VDD, fronts, 300.0, readings)
+    assert [(mode, bypass) for mode, bypass, _, _ in found] == [(spacing.SEGMENT1, 0), (spacing.LOCK, 0)]
+    assert [width for _, _, width, _ in found] == pytest.approx([610.0, 335.0], abs=0.5)
+    lock_dt = fronts[12]["t4"][0] - fronts[12]["ck0b"][0]
+    assert [dt for _, _, _, dt in found] == pytest.approx([271.0, lock_dt])
+
+
+def test_detector_readings_need_an_enable_in_each_reading_cycle():
+    fronts = reading_fronts([251.0, 247.0, 250.0, 253.0], [271.0, 268.0, 270.0, 272.0])
+    start = spacing.ck0_rise(2, 300.0) + 180.0
+    table = pulse_table([(start, start + 610.0)], stop=spacing.ck0_rise(14, 300.0), step=5.0)
+    with pytest.raises(edges.WaveformError):
+        spacing.detector_readings(table, VDD, fronts, 300.0, [(2, spacing.SEGMENT1, 0), (4, spacing.SEGMENT2, 0)])

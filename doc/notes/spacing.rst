@@ -53,7 +53,7 @@ readings run at its codes:
 
 - each segment's gain and offset, from its rising delays at fine A and fine B;
 - the fine span from the mean slope, and the coarse delays of other codes from the probe, shifted onto the
-  readings (the logic reaches them only after a loss of lock);
+  readings;
 - each segment's fall less rise delay, the ck0 duty and the ck0b skew, from the fine A cycles;
 - toff as the zero-mode width less the bypassed width, and the tail as the bypassed width;
 - for every other mode, the stop path offset that makes the plant's width equal the measured one, the zero mode's
@@ -61,11 +61,12 @@ readings run at its codes:
 - the TDC step from the ring run, with no dead time, because the dead time cancels in every difference of two
   readings that trim and lock use.
 
-The logic starts in tracking at the readings' coarse code with its integrator at fine A, and runs its own zero
-calibration, orientation offset, trim and set-point correction on the plant. Its readings come from the model
-ring, which keeps its residue between enables. Once it has held lock for 32 updates, the codes on its outputs at
-that moment are the codes of the spacing run, and the trim offsets and set-point are read through the register
-port.
+The logic cold-starts on the plant from reset: zero calibration, coarse search, fine lock, orientation offset,
+trim and set-point correction, as on the chip. Its readings come from the model ring, which keeps its residue
+between enables. Once it has held lock for 32 updates, the codes on its outputs at that moment are the codes of
+the spacing run, and the trim offsets and set-point are read through the register port. The search may settle on
+a coarse code next to the readings' one, and the segment fit then holds at that code only as far as each
+segment's gain and offset carry over.
 
 Figures
 -------
@@ -75,7 +76,7 @@ figure              unit  meaning
 ==================  ====  ===================================================================================
 error_ps            ps    spacing error at the lane ends, the row's figure
 line_end_ps         ps    t4 less ck0b in the spacing run
-reading_coarse            coarse code of the readings and of the start in tracking
+reading_coarse            coarse code of the readings
 reading_fine              fine code A
 step_ps             ps    TDC step from the ring run
 toff_ps, tail_ps    ps    enable generator figures from the zero modes
