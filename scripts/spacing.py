@@ -158,8 +158,8 @@ def with_readings(states, readings):
 
 
 def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=SPACING_STEP_PS):
-    """rx, line, spine, lanes, tap mux and enable generator with the ring's load, one State an input cycle, and a
-    request for each reading (cycle, mode, bypass).
+    """rx, line, spine, lanes, tap mux and enable generator with the ring's and the divider's loads, one State an
+    input cycle, and a request for each reading (cycle, mode, bypass).
 
     The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
     """
@@ -205,6 +205,8 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=S
         f"cen en 0 {loads['load_en_ff'] + ENABLE_WIRE_FF:.2f}f",
         f"cenb enb 0 {loads['load_enb_ff'] + ENABLE_WIRE_FF:.2f}f",
         f"csample sample 0 {loads['load_sample_ff']:.2f}f",
+        f"cdivider_ck0 ck0 0 {loads['load_ck0_ff']:.2f}f",
+        f"cdivider_t2 t2 0 {loads['load_t2_ff']:.2f}f",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -370,35 +372,56 @@ def parameter_file(values):
 
 
 def ring_load(corner):
-    """The ring's figures at the corner: the TDC step (the free-running period over its 42 states), and the charge
-    over swing that the ring and readout draw on en, enb and sample as the enable rises, in fF."""
+    """Figures of the blocks that the spacing deck holds as loads, at the corner: the TDC step (the free-running
+    ring period over its 42 states), the charge over swing that the ring and readout draw on en, enb and sample as
+    the enable rises, and the mean charge over swing of a rising and a falling edge that the divider draws on ck0
+    and t2, in fF."""
     vdd = corner.vdd
     nodes = {name: name for name in ("en", "enb", "rst", "sample", "vdd")} | {"vss": "0", "clr": "rst"}
     nodes |= {f"tap{tap}": f"tap{tap}" for tap in range(21)} | {f"q{bit}": f"q{bit}" for bit in range(21)}
     nodes |= {f"{name}{bit}": f"{name}{bit}" for name in "nm" for bit in range(4)}
     ring = place("xring", "vernier_ring", nodes)
     readout = place("xreadout", "tdc_readout", nodes)
+    divider = place("xdivider", "div4", {"ck0": "ck0", "t2": "t2", "rst": "rst", "clk_logic": "clk_logic",
+                                         "req": "req", "upd": "upd", "vdd": "vdd", "vss": "0"})
+    clocks = []
+    for node, delay in (("ck0", 600.0), ("t2", 600.0 + 2 * EIGHTH_PS)):
+        steps = [(0.0, 0)]
+        for cycle in range(3):
+            steps += [(delay + cycle * PERIOD_PS, 1), (delay + cycle * PERIOD_PS + PERIOD_PS / 2, 0)]
+        clocks += logic_source(node, steps, vdd)
+    # the divider's second cycle, after reset
+    divider_edges = {node: (600.0 + extra + PERIOD_PS, 600.0 + extra + 1.5 * PERIOD_PS)
+                     for node, extra in (("ck0", 0.0), ("t2", 2 * EIGHTH_PS))}
     body = "\n".join([
         f"vsupply vdd 0 {vdd}",
         *logic_source("rst", [(0.0, 1), (200.0, 0)], vdd),
         *logic_source("en", [(0.0, 0), (400.0, 1)], vdd),
         *logic_source("enb", [(0.0, 1), (400.0, 0)], vdd),
         *logic_source("sample", [(0.0, 1), (400.0, 0)], vdd),
+        *clocks,
         ring,
         readout,
+        divider,
+        "cclk_logic clk_logic 0 5f",
+        "creq req 0 5f",
+        "cupd upd 0 20f",
         ".control",
         "set num_threads=1",
         f"tran 2p 5n 0 {READING_STEP_PS}p",
         f"meas tran ring_period trig v(tap0) val={vdd / 2} rise=2 targ v(tap0) val={vdd / 2} rise=3",
         *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
+        *[f"meas tran {node}_{edge} integ i(v{node}) from={at - 100:g}p to={at + 300:g}p"
+          for node, times in divider_edges.items() for edge, at in zip(("rise", "fall"), times)],
         "let ring_period_ps = ring_period * 1e12",
         *[f"let load_{node}_ff = abs(charge_{node}) / {vdd} * 1e15" for node in ("en", "enb", "sample")],
-        "print ring_period_ps load_en_ff load_enb_ff load_sample_ff",
+        *[f"let load_{node}_ff = (abs({node}_rise) + abs({node}_fall)) / {2 * vdd} * 1e15" for node in divider_edges],
+        "print ring_period_ps load_en_ff load_enb_ff load_sample_ff load_ck0_ff load_t2_ff",
         ".endc",
     ])
     text, cpu = spicerun.run(corner, "ring", body, minutes=5)
     values = spicerun.figures(text)
-    names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff")
+    names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff", "load_ck0_ff", "load_t2_ff")
     if any(values.get(name, 0) <= 0 for name in names):
         raise spicerun.SimulationError("the ring run printed no period or loads")
     return {"step_ps": values["ring_period_ps"] / 42, **{name: values[name] for name in names[1:]}}, cpu
