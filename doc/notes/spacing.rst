@@ -10,8 +10,8 @@ The bench is a command bench (``scripts/spacing.py``). Its transistor runs share
 four lane loads, tap_mux and enable_gen, fed at the input pins by a differential source of 50 ohm a leg with 50 ps
 edges. The deck's device list never changes between the runs of a sample, so every run sees the same mismatch
 draw. The codes, the mux select, bypass, req, rst and upd come from sources of 500 ohm with 50 ps edges, as the
-logic and the divider would drive them. The ring and readout are a capacitive load on en, enb and sample, equal to
-the charge over swing that the transistor ring and readout draw at the corner.
+logic and the divider would drive them. The ring and readout are a capacitive load on en, enb and sample, and the
+divider one on ck0 and t2, each equal to the charge over swing that the transistor block draws at the corner.
 
 Runs
 ----
@@ -21,8 +21,8 @@ A sample is made of four ngspice runs and one Icarus run, in this order.
 =========  ============================================================================  =========  ======
 run        content                                                                       time step  cycles
 =========  ============================================================================  =========  ======
-ring       free-running ring with its readout: the TDC step, and the load on en, enb     20 ps      2.5
-           and sample
+ring       free-running ring with its readout, and the divider: the TDC step, and the     20 ps      2.5
+           loads on en, enb, sample, ck0 and t2
 probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 11; the  20 ps      5
            zero mode with toff and with toff bypassed
 readings   segment modes at fine B, gap, lock and lock swapped at fine A                 20 ps      15
