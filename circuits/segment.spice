@@ -17,7 +17,7 @@ xmiddle_cap_c2 middle middle_c2 cap_cmim w=5.45u l=10.9u $ four coarse steps
 xmiddle_cap_f0 middle middle_f0 cap_cmim w=1.32u l=1.32u $ one fine step
 xmiddle_cap_f1 middle middle_f1 cap_cmim w=1.86u l=1.86u $ two fine steps
 xmiddle_cap_f2 middle middle_f2 cap_cmim w=2.64u l=2.64u $ four fine steps
-xmiddle_cap_f3 middle middle_f3 cap_cmim w=3.72u l=3.72u $ eight fine steps
+xmiddle_cap_f3 middle middle_f3 cap_cmim w=3.85u l=3.85u $ eight fine steps
 xmiddle_switch_c0 middle_c0 on_c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ scaled with its cap
 xmiddle_switch_c1 middle_c1 on_c1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ scaled with its cap
 xmiddle_switch_c2 middle_c2 on_c2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ scaled with its cap
@@ -34,7 +34,7 @@ xout_cap_c2 out out_c2 cap_cmim w=7.7u l=15.4u $ twice the middle cap
 xout_cap_f0 out out_f0 cap_cmim w=1.86u l=1.86u $ twice the middle cap
 xout_cap_f1 out out_f1 cap_cmim w=2.64u l=2.64u $ twice the middle cap
 xout_cap_f2 out out_f2 cap_cmim w=3.72u l=3.72u $ twice the middle cap
-xout_cap_f3 out out_f3 cap_cmim w=5.28u l=5.28u $ twice the middle cap
+xout_cap_f3 out out_f3 cap_cmim w=5.46u l=5.46u $ twice the middle cap
 xout_switch_c0 out_c0 off_c0 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ scaled with its cap
 xout_switch_c1 out_c1 off_c1 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ scaled with its cap
 xout_switch_c2 out_c2 off_c2 vdd vdd sg13_lv_pmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ scaled with its cap
