@@ -87,9 +87,10 @@ supply (a short run by hand with the spine as load).
 Code states and frequency
 -------------------------
 
-At the slow corner and 600 MHz the line passes every edge up to coarse 4 with fine 15 (2.38 ns), and
-from coarse 5 with fine 15 it loses edges, because the four segments then take about 650 ps each and the
-nodes no longer finish their swing. The search cannot reach those states at 600 MHz. It starts at
+At the slow corner and 600 MHz a sizing with 15% smaller coarse caps passed every edge up to coarse 4 with
+fine 15 (2.38 ns) and lost edges from coarse 5 with fine 15, because the four segments then take about
+650 ps each and the nodes no longer finish their swing. The final sizing was not run at those states at
+600 MHz. The search cannot reach those states at 600 MHz. It starts at
 coarse 0 and stops at the first late coarse code, and at the slow corner the line is late at coarse 1
 with any fine code (0.89 ns and more), so fine lock and trim work at coarse 0 or 1, whose highest state
 is 1.40 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
@@ -135,13 +136,18 @@ Not met
 
 - Rise and fall differ by up to 10.5 ps at slow, 9.8 ps at typ and 6.8 ps at fast at lock codes, against
   1 ps. The difference grows with the fine code, about 0.4 ps an LSB at typ for segment 1, and it changes
-  sign between slow and fast by about 10 ps at the same codes, so no single pmos ratio meets it. The
-  small fine switches, an nmos on the middle node and a pmos on the output, hide their caps by different
-  amounts on the two edges.
-- The code-step bench counts 15 bad edges at slow, 1 at typ and 1 at fast. No edge is lost, but
-  when a segment's output caps switch in while its output is high, the plate charge dips the output by up
-  to 0.15 V, and the falling edge that follows in the next segment comes 5 to 12 ps early. Applying the
-  output caps in a second pulse while the output is low would avoid it.
+  sign between slow and fast by about 10 ps at the same codes, so no single pmos ratio meets it. A likely
+  cause is that the small fine switches, an nmos on the middle node and a pmos on the output, hide their
+  caps by different amounts on the two edges; it was not confirmed.
+- The code-step bench counts 15 bad edges at slow, 1 at typ and 1 at fast. No edge is lost, added or
+  cut short. At slow, nine edges leave the band between the old and the new delay by 2 to 14 ps, most of
+  them falling edges in the segment after one that has just taken its code. The output caps switch in
+  while the output is high, and the charge on their plates dips the output, by an estimate from the
+  plate clamp level about 0.15 V for c2, just before the next segment's falling edge. Applying the output
+  caps in a second pulse while the output is low would avoid it. Three more, and the one at typ, are
+  segments whose delay moved by about 2 ps as soon as the code lines changed, before upd: the code edges
+  couple through the closed latches into the dynamic hold nodes. A keeper on each hold node, or more
+  capacitance on it, would hold it. The one at fast is a 1 ps overshoot after a step down.
 - Line power at typ, 500 MHz and 0.98 ns is 1.06 mW, against the 0.9 mW budget, because both nodes now
   carry switched caps.
 - ngspice reported 194 s of analysis time for the line bench at slow, 239 s at typ and 302 s at fast,
