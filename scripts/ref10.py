@@ -18,9 +18,9 @@ RESET_NS = 4.0
 POWER_UP_NS = 1.0
 UPDATES = 10
 UPDATE_CYCLES = 4
-# logic edges after reset to the first tracking update: the register writes, two calibration blocks of
-# 2^CALIBRATION_LOG2 readings with their mode changes, and the preset load
-FIRST_UPDATE_EDGE = 15
+# Logic edges from reset to the first tracking update: the 16-cycle wait for the register writes, two calibration
+# blocks of 2^CALIBRATION_LOG2 readings with their mode changes, and the preset load (settling run at typ).
+FIRST_UPDATE_EDGE = 25
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 2) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 12
 CALIBRATION_LOG2 = 1

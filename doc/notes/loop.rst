@@ -14,16 +14,61 @@ within 1 ps of its formula at a 10 ps step and within 4 ps at 20 ps.
 
 A 400 ns settling run at typ, with stand-in line fits and the first enable generator, declared lock at 172 ns
 with the line end still 68 ps late, and ended 47 ps late. The enable generator gave no en pulse for |dt| below
-about 60 ps, so every reading there was zero and only the sign-only half step (0.6 ps a update at typ) moved
-the line, while the lock detector counted the zero readings as good ones. The enable drivers had been sized for
-160 fF, where the ring puts about 20 fF on en and enb. Smaller drivers alone still lost pulses under about
-90 ps, so the enable now ends a fixed time after the second edge (about 140 ps at typ, 200 ps at slow), and
-no pulse is ever narrow. An enable at zero difference then counts about 6 to 8 steps, and the logic subtracts
-that count (zero_count) from every reading before the sign is applied. The loop and ref10 benches fit it at
-the corner from the enable width at zero difference over the step (benches/detector_fit.sp); a calibration of
-it by the logic itself comes with trim.
+about 60 ps, so every reading there was zero and only the sign-only half step (0.6 ps an update at typ) moved
+the line, while the lock detector counted the zero readings as good ones. The enable now ends a fixed time
+after the second edge, so no pulse is ever narrow.
 
 The first segment could not reach a 1.0 ns line at typ (1.04 ns with every code lowest), so the loop had no
 lock point at 500 MHz. Its bypass multiplexers cost 40 to 180 ps a stage. The segment was redrawn with both
-code banks as switched capacitors on one node between two inverters, and the line now spans 0.49 to 1.94 ns
-at typ.
+code banks as switched capacitors on one node between two inverters.
+
+Loads of the behavioural blocks
+-------------------------------
+
+The settling run once drove behavioural segments with no input capacitance and had no spine, so ck0 and the
+taps were lighter than in the IP. It settled 29.5 ps late where the whole transistor loop settled 31 ps early.
+Every behavioural block now presents the input load of the transistor block it stands for. The segment carries
+its own input capacitance. The spine (model/spine_behav.spice), the ring and readout (en, enb, sample) and the
+divider (ck0, t2) are loaded by capacitors that the loop bench measures at the corner, from the source charge of
+each pin over both edges with the transistor block and its own loads behind it. At typ the spine takes 44 fF on
+each of t0 to t3 and 22 fF on t4, whose splitter drives no line.
+
+Operating point at the cold corner
+----------------------------------
+
+The whole transistor deck had no operating point at fast (-40 C), so ref10 printed nothing there. With the
+receiver replaced by two sources the same deck converged in 0.7 CPU minutes, and the receiver alone converged,
+but at its metastable point: its inputs are AC coupled and biased at their trip points, so at DC both legs sit
+at the trip point and ck0 and ck0b both sit near 0.83 V. Every clocked node downstream (TSPC divider, code
+latches, ring, enable flops) then has no defined state, and Newton fails. The whole deck and the settling deck
+now power up: the supply ramps from 0 V in 1 ns with rst rising beside it, which is the state a real power-up
+reaches, and the receiver's outputs are full-swing clocks before reset ends.
+
+Calibration and start
+---------------------
+
+The logic calibrates its zero counts Z and F itself, so no bench passes a count into it. The decks write the
+logic's registers through the co-simulation wrapper: start in tracking from the preset codes, no orientation
+block, no trim, no background calibration, and the short calibration setting (two readings for Z and two for
+F). Tracking starts 24 logic cycles after reset (196 ns at 500 MHz), of which 16 are the wait for the register
+writes. The integrator is preset so that the line end starts about 80 ps late (loop) or five steps early (ref10).
+A run that must settle stops 136 ns after lock is declared, which holds the 16 updates of the static error.
+
+Block fits
+----------
+
+The loop and ref10 benches first ran the whole line bench (about 14 CPU minutes) for a delay table of which the
+settling run uses one coarse code. They now run a short line fit: the transistor line with its real loads
+through the sixteen states of every coarse code at fine codes 0 and 15, one logic cycle each, with the update
+strobe from a source timed as the divider's (about 2 CPU minutes at typ). The loop bench takes the TDC step from
+the enable fit that the model needs anyway, and ref10 from the free-running ring.
+
+Model agreement
+---------------
+
+The model runs from the same register settings and preset codes as the settling run. Both records start where
+the error leaves its plateau at the preset codes, and the time constant is the time to fall to 1/e of the
+starting distance from the settled value. In a settling run at typ made by hand with the bench's decks
+(schematic, before the settled stop), the line end started 74 ps late, fell with a time constant of 102 ns,
+lock was declared at 546 ns and the mean error of the 19 updates after lock was -3.5 ps. The model on the same
+start gave 106 ns, a ratio of 1.04.
