@@ -1,6 +1,10 @@
 detector offset bench: lock pair from -40 to +40 ps with the zero count (written by scripts/tdc_deck.py)
 .include circuits/tdc.spice
 
+* The default truncation-error tolerance moved edges in the enable path by up to 10 ps between
+* otherwise equal slots at slow, so it is tightened to the picosecond this bench resolves.
+.option trtol=1
+
 vsupply vdd 0 {vdd}
 
 * clocks, line end and request, 50 ohm sources with 40 ps edges
@@ -42,7 +46,9 @@ vck0 ck0_source 0 pwl(
 + 81988.3p {vdd} 82781.6p {vdd} 82821.6p 0 83615.0p 0 83655.0p {vdd} 84448.3p {vdd}
 + 84488.3p 0 85281.7p 0 85321.7p {vdd} 86115.0p {vdd} 86155.0p 0 86948.4p 0
 + 86988.4p {vdd} 87781.7p {vdd} 87821.7p 0 88615.1p 0 88655.1p {vdd} 89448.4p {vdd}
-+ 89488.4p 0)
++ 89488.4p 0 90281.8p 0 90321.8p {vdd} 91115.1p {vdd} 91155.1p 0 91948.5p 0
++ 91988.5p {vdd} 92781.8p {vdd} 92821.8p 0 93615.2p 0 93655.2p {vdd} 94448.5p {vdd}
++ 94488.5p 0 95281.9p 0 95321.9p {vdd} 96115.2p {vdd} 96155.2p 0)
 rck0 ck0_source t0 50
 vck0b ck0b_source 0 pwl(
 + 0.0p {vdd} 280.0p {vdd} 320.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd}
@@ -81,7 +87,9 @@ vck0b ck0b_source 0 pwl(
 + 81988.3p 0 82781.6p 0 82821.6p {vdd} 83615.0p {vdd} 83655.0p 0 84448.3p 0
 + 84488.3p {vdd} 85281.7p {vdd} 85321.7p 0 86115.0p 0 86155.0p {vdd} 86948.4p {vdd}
 + 86988.4p 0 87781.7p 0 87821.7p {vdd} 88615.1p {vdd} 88655.1p 0 89448.4p 0
-+ 89488.4p {vdd})
++ 89488.4p {vdd} 90281.8p {vdd} 90321.8p 0 91115.1p 0 91155.1p {vdd} 91948.5p {vdd}
++ 91988.5p 0 92781.8p 0 92821.8p {vdd} 93615.2p {vdd} 93655.2p 0 94448.5p 0
++ 94488.5p {vdd} 95281.9p {vdd} 95321.9p 0 96115.2p 0 96155.2p {vdd})
 rck0b ck0b_source ck0b 50
 vt4 t4_source 0 pwl(
 + 0.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd} 1986.7p 0 2780.1p 0
@@ -96,31 +104,33 @@ vt4 t4_source 0 pwl(
 + 22820.5p {vdd} 23613.8p {vdd} 23653.8p 0 24447.2p 0 24487.2p {vdd} 25280.5p {vdd}
 + 25320.5p 0 26113.9p 0 26153.9p {vdd} 26947.2p {vdd} 26987.2p 0 27780.6p 0
 + 27820.6p {vdd} 28613.9p {vdd} 28653.9p 0 29447.3p 0 29487.3p {vdd} 30280.6p {vdd}
-+ 30320.6p 0 31114.0p 0 31154.0p {vdd} 31947.3p {vdd} 31987.3p 0 32740.7p 0
-+ 32780.7p {vdd} 33574.0p {vdd} 33614.0p 0 34407.4p 0 34447.4p {vdd} 35240.7p {vdd}
-+ 35280.7p 0 36079.1p 0 36119.1p {vdd} 36912.4p {vdd} 36952.4p 0 37745.8p 0
-+ 37785.8p {vdd} 38579.1p {vdd} 38619.1p 0 39417.4p 0 39457.4p {vdd} 40250.8p {vdd}
-+ 40290.8p 0 41084.1p 0 41124.1p {vdd} 41917.5p {vdd} 41957.5p 0 42755.8p 0
-+ 42795.8p {vdd} 43589.2p {vdd} 43629.2p 0 44422.5p 0 44462.5p {vdd} 45255.9p {vdd}
-+ 45295.9p 0 46094.2p 0 46134.2p {vdd} 46927.6p {vdd} 46967.6p 0 47760.9p 0
-+ 47800.9p {vdd} 48594.3p {vdd} 48634.3p 0 49432.6p 0 49472.6p {vdd} 50266.0p {vdd}
-+ 50306.0p 0 51099.3p 0 51139.3p {vdd} 51932.7p {vdd} 51972.7p 0 52771.0p 0
-+ 52811.0p {vdd} 53604.4p {vdd} 53644.4p 0 54437.7p 0 54477.7p {vdd} 55271.1p {vdd}
-+ 55311.1p 0 56109.4p 0 56149.4p {vdd} 56942.8p {vdd} 56982.8p 0 57776.1p 0
-+ 57816.1p {vdd} 58609.5p {vdd} 58649.5p 0 59447.8p 0 59487.8p {vdd} 60281.2p {vdd}
-+ 60321.2p 0 61114.5p 0 61154.5p {vdd} 61947.9p {vdd} 61987.9p 0 62786.2p 0
-+ 62826.2p {vdd} 63619.6p {vdd} 63659.6p 0 64452.9p 0 64492.9p {vdd} 65286.3p {vdd}
-+ 65326.3p 0 66124.6p 0 66164.6p {vdd} 66958.0p {vdd} 66998.0p 0 67791.3p 0
-+ 67831.3p {vdd} 68624.7p {vdd} 68664.7p 0 69463.0p 0 69503.0p {vdd} 70296.4p {vdd}
-+ 70336.4p 0 71129.7p 0 71169.7p {vdd} 71963.1p {vdd} 72003.1p 0 72801.4p 0
-+ 72841.4p {vdd} 73634.8p {vdd} 73674.8p 0 74468.1p 0 74508.1p {vdd} 75301.5p {vdd}
-+ 75341.5p 0 76139.8p 0 76179.8p {vdd} 76973.2p {vdd} 77013.2p 0 77806.5p 0
-+ 77846.5p {vdd} 78639.9p {vdd} 78679.9p 0 79478.2p 0 79518.2p {vdd} 80311.6p {vdd}
-+ 80351.6p 0 81144.9p 0 81184.9p {vdd} 81978.3p {vdd} 82018.3p 0 82816.6p 0
-+ 82856.6p {vdd} 83650.0p {vdd} 83690.0p 0 84483.3p 0 84523.3p {vdd} 85316.7p {vdd}
-+ 85356.7p 0 86155.0p 0 86195.0p {vdd} 86988.4p {vdd} 87028.4p 0 87821.7p 0
-+ 87861.7p {vdd} 88655.1p {vdd} 88695.1p 0 89488.4p 0 89528.4p {vdd} 90321.8p {vdd}
-+ 90361.8p 0)
++ 30320.6p 0 31114.0p 0 31154.0p {vdd} 31947.3p {vdd} 31987.3p 0 32780.7p 0
++ 32820.7p {vdd} 33614.0p {vdd} 33654.0p 0 34447.4p 0 34487.4p {vdd} 35280.7p {vdd}
++ 35320.7p 0 36074.1p 0 36114.1p {vdd} 36907.4p {vdd} 36947.4p 0 37740.8p 0
++ 37780.8p {vdd} 38574.1p {vdd} 38614.1p 0 39407.4p 0 39447.4p {vdd} 40240.8p {vdd}
++ 40280.8p 0 41074.1p 0 41114.1p {vdd} 41907.5p {vdd} 41947.5p 0 42745.8p 0
++ 42785.8p {vdd} 43579.2p {vdd} 43619.2p 0 44412.5p 0 44452.5p {vdd} 45245.9p {vdd}
++ 45285.9p 0 46084.2p 0 46124.2p {vdd} 46917.6p {vdd} 46957.6p 0 47750.9p 0
++ 47790.9p {vdd} 48584.3p {vdd} 48624.3p 0 49422.6p 0 49462.6p {vdd} 50256.0p {vdd}
++ 50296.0p 0 51089.3p 0 51129.3p {vdd} 51922.7p {vdd} 51962.7p 0 52761.0p 0
++ 52801.0p {vdd} 53594.4p {vdd} 53634.4p 0 54427.7p 0 54467.7p {vdd} 55261.1p {vdd}
++ 55301.1p 0 56099.4p 0 56139.4p {vdd} 56932.8p {vdd} 56972.8p 0 57766.1p 0
++ 57806.1p {vdd} 58599.5p {vdd} 58639.5p 0 59437.8p 0 59477.8p {vdd} 60271.2p {vdd}
++ 60311.2p 0 61104.5p 0 61144.5p {vdd} 61937.9p {vdd} 61977.9p 0 62776.2p 0
++ 62816.2p {vdd} 63609.6p {vdd} 63649.6p 0 64442.9p 0 64482.9p {vdd} 65276.3p {vdd}
++ 65316.3p 0 66114.6p 0 66154.6p {vdd} 66948.0p {vdd} 66988.0p 0 67781.3p 0
++ 67821.3p {vdd} 68614.7p {vdd} 68654.7p 0 69453.0p 0 69493.0p {vdd} 70286.4p {vdd}
++ 70326.4p 0 71119.7p 0 71159.7p {vdd} 71953.1p {vdd} 71993.1p 0 72791.4p 0
++ 72831.4p {vdd} 73624.8p {vdd} 73664.8p 0 74458.1p 0 74498.1p {vdd} 75291.5p {vdd}
++ 75331.5p 0 76129.8p 0 76169.8p {vdd} 76963.2p {vdd} 77003.2p 0 77796.5p 0
++ 77836.5p {vdd} 78629.9p {vdd} 78669.9p 0 79468.2p 0 79508.2p {vdd} 80301.6p {vdd}
++ 80341.6p 0 81134.9p 0 81174.9p {vdd} 81968.3p {vdd} 82008.3p 0 82806.6p 0
++ 82846.6p {vdd} 83640.0p {vdd} 83680.0p 0 84473.3p 0 84513.3p {vdd} 85306.7p {vdd}
++ 85346.7p 0 86145.0p 0 86185.0p {vdd} 86978.4p {vdd} 87018.4p 0 87811.7p 0
++ 87851.7p {vdd} 88645.1p {vdd} 88685.1p 0 89483.4p 0 89523.4p {vdd} 90316.8p {vdd}
++ 90356.8p 0 91150.1p 0 91190.1p {vdd} 91983.5p {vdd} 92023.5p 0 92821.8p 0
++ 92861.8p {vdd} 93655.2p {vdd} 93695.2p 0 94488.5p 0 94528.5p {vdd} 95321.9p {vdd}
++ 95361.9p 0 96155.2p 0 96195.2p {vdd} 96988.6p {vdd} 97028.6p 0)
 rt4 t4_source t4 50
 vreq req_source 0 pwl(
 + 0.0p 0 2363.4p 0 2403.4p {vdd} 4030.1p {vdd} 4070.1p 0 5696.8p 0
@@ -140,7 +150,8 @@ vreq req_source 0 pwl(
 + 70738.1p 0 72364.8p 0 72404.8p {vdd} 74031.5p {vdd} 74071.5p 0 75698.2p 0
 + 75738.2p {vdd} 77364.9p {vdd} 77404.9p 0 79031.6p 0 79071.6p {vdd} 80698.3p {vdd}
 + 80738.3p 0 82365.0p 0 82405.0p {vdd} 84031.7p {vdd} 84071.7p 0 85698.4p 0
-+ 85738.4p {vdd} 87365.1p {vdd} 87405.1p 0)
++ 85738.4p {vdd} 87365.1p {vdd} 87405.1p 0 89031.8p 0 89071.8p {vdd} 90698.5p {vdd}
++ 90738.5p 0 92365.2p 0 92405.2p {vdd} 94031.9p {vdd} 94071.9p 0)
 rreq req_source req 50
 rt1 t1 0 50
 rt2 t2 0 50
@@ -148,13 +159,13 @@ rt3 t3 0 50
 
 * mode select and toff bypass from the logic
 vs0 s0_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 32447.3p {vdd} 32487.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
 rs0 s0_source s0 50
 vs1 s1_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 32447.3p {vdd} 32487.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
 rs1 s1_source s1 50
 vs2 s2_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 32447.3p {vdd} 32487.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
 rs2 s2_source s2 50
 vbypass bypass_source 0 pwl(
 + 0.0p 0 2446.7p 0 2486.7p 0)
@@ -203,11 +214,11 @@ clogicsign sign 0 2f
 
 .control
 * the supply comes up with every node at ground, as at power-up, and rst holds the blocks
-tran 2p 90302p 0 50p uic
-compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08
-compose readkind values 0 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
-compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
-compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
+tran 2p 96969p 0 50p uic
+compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08 9.3219e-08 9.6552e-08
+compose readkind values 0 0 1 1 1 1 1 1 1 1 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
+compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
+compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
 echo "time kind dt period q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 sign" > tdc_reads.txt
 let i = 0
 while i < length(readtime)

@@ -15,8 +15,9 @@ READ_AT = 0.75
 SELECT_AT = 0.3
 REQUEST_DELAY_PS = 0
 
-# mode: (select code, bypass, kind written to the readings file)
-MODES = {"flush": (7, 0, 0), "zero": (7, 0, 1), "tail": (7, 1, 2), "lock": (0, 0, 3)}
+# mode: (select code, bypass, kind written to the readings file); a flush slot is read and not counted
+MODES = {"flush": (7, 0, 0), "zero": (7, 0, 1), "flush tail": (7, 1, 0), "tail": (7, 1, 2), "flush lock": (0, 0, 0),
+         "lock": (0, 0, 3)}
 
 SIGNALS = [f"q{r}" for r in range(21)] + [f"n{b}" for b in range(4)] + [f"m{b}" for b in range(4)] + ["sign"]
 
@@ -29,8 +30,19 @@ class Slot:
 
 
 def calibration(period_ps, zero=8, tail=8):
-    return ([Slot("flush", 0, period_ps)] + [Slot("zero", 0, period_ps)] * zero
-            + [Slot("tail", 0, period_ps)] * tail)
+    """Zero-mode readings, then those with toff bypassed.
+
+    The sub-delay lines settle over the first enables after reset, and the first enable after a change of
+    mode reads up to three steps out, so those slots are flushed.
+    """
+    slots = [Slot("flush", 0, period_ps)] * 2 + [Slot("zero", 0, period_ps)] * zero
+    if tail:
+        slots += [Slot("flush tail", 0, period_ps)] + [Slot("tail", 0, period_ps)] * tail
+    return slots
+
+
+def sweep(values, period_ps):
+    return [Slot("flush lock", values[0], period_ps)] + [Slot("lock", dt, period_ps) for dt in values]
 
 
 def cycles(slots):
@@ -99,7 +111,10 @@ def write_deck(title, slots):
         points[0] = (0.0, points[1][1])
         return points
 
-    lines = [title, ".include circuits/tdc.spice", "", "vsupply vdd 0 {vdd}", "",
+    lines = [title, ".include circuits/tdc.spice", "",
+             "* The default truncation-error tolerance moved edges in the enable path by up to 10 ps between",
+             "* otherwise equal slots at slow, so it is tightened to the picosecond this bench resolves.",
+             ".option trtol=1", "", "vsupply vdd 0 {vdd}", "",
              "* clocks, line end and request, 50 ohm sources with 40 ps edges",
              "* t1 to t3 reach only unselected leaves in the lock and zero modes, so they are held low."]
     for name in ["ck0", "ck0b", "t4", "req"]:
@@ -158,18 +173,17 @@ def write_deck(title, slots):
 
 def tdc_slots():
     """The INL sweep at 500 MHz, then the ends of the sign range at 600 MHz."""
-    slots = calibration(2000)
-    slots += [Slot("lock", dt, 2000) for dt in range(-500, 501, 10)]
-    slots += [Slot("lock", dt, 1666.7) for dt in (-450, -450, 600, 600)]
+    slots = calibration(2000) + sweep(list(range(-500, 501, 10)), 2000)
+    slots += sweep([-450, -450, 600, 600], 1666.7)
     return slots
 
 
 def offset_slots():
-    return calibration(1666.7, tail=0) + [Slot("lock", dt, 1666.7) for dt in range(-40, 41, 5)]
+    return calibration(1666.7, tail=0) + sweep(list(range(-40, 41, 5)), 1666.7)
 
 
 def fold_slots():
-    return calibration(2000) + [Slot("lock", dt, 2000) for dt in range(-300, -99, 2)]
+    return calibration(2000) + sweep(list(range(-300, -99, 2)), 2000)
 
 
 DECKS = {

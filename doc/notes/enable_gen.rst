@@ -96,3 +96,10 @@ the two gates took about 400 ps of that.
 
 rst now also pulls disarm high through its own pmos and clears the sign latch. Before, disarm could rise only
 while start was low, so a reset with start high left the flops and the sign in whatever state power-up gave.
+
+The first detector offset bench read 21.5 ps at slow, and a check deck gave a lock enable 12 ps wider than a
+zero-mode enable at 600 MHz but 6 ps narrower at 500 MHz, with the mux outputs within 2 ps of each other.
+The difference sat in the toff inverters and came from the simulator's default truncation-error tolerance
+(trtol of 7), which let the time step grow across their slow edges. With trtol at 1 the two enables differ
+by 2.3 ps and the path from the mux to the flops by 1.5 ps. The detector decks set trtol to 1, which takes
+about 1.9 times the iterations.
