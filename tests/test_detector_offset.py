@@ -5,9 +5,10 @@ import tdc_fit
 from test_tdc_fit import VDD, Detector
 
 
-def offset_run(folder, shift, step=2.0, zero=12):
+def offset_run(folder, shift, step=2.0, zero=8):
     detector = Detector(step=step, toff=200.0, tail=150.0, shift=shift)
     detector.calibrate(zero=zero, tail=0)
+    detector.slot(tdc_fit.KIND_FLUSH, -40, period=detector_offset.SWEEP_PERIOD_PS)
     for dt in detector_offset.SWEEP:
         detector.slot(tdc_fit.KIND_LOCK, dt, period=detector_offset.SWEEP_PERIOD_PS)
     return detector.write(folder)
@@ -26,10 +27,21 @@ def test_known_offset_with_its_sign(tmp_path, shift):
     assert zero == pytest.approx(175, abs=0.2)
 
 
-def test_coarse_step_stays_within_its_resolution(tmp_path):
-    found, slope, _ = crossing(offset_run(tmp_path, 6.0, step=20.0))
-    assert slope == pytest.approx(0.05, rel=0.35)
-    assert found == pytest.approx(6.0, abs=4.0)
+@pytest.mark.parametrize("phase", [0.05, 0.35, 0.65, 0.95])
+def test_coarse_step_stays_within_its_resolution(tmp_path, phase):
+    detector = Detector(step=30.0, toff=200.0, tail=150.0, shift=4.0, phase=5 + phase)
+    detector.calibrate(zero=8, tail=0)
+    detector.slot(tdc_fit.KIND_FLUSH, -40, period=detector_offset.SWEEP_PERIOD_PS)
+    for dt in detector_offset.SWEEP:
+        detector.slot(tdc_fit.KIND_LOCK, dt, period=detector_offset.SWEEP_PERIOD_PS)
+    found, slope, _ = crossing(detector.write(tmp_path))
+    assert slope == pytest.approx(1 / 30, rel=0.2)
+    assert found == pytest.approx(4.0, abs=3.0)
+
+
+def test_a_factor_of_two_in_the_step_shows_in_the_slope(tmp_path):
+    _, slope, _ = crossing(offset_run(tmp_path, 0.0, step=4.0))
+    assert slope == pytest.approx(0.25, rel=0.05)
 
 
 def test_no_zero_readings_fails(tmp_path):
