@@ -157,7 +157,7 @@ trim residue, 5 cases      slow at 600 MHz, ring starts across a state, gap a st
                            over the background orientation blocks within 0.25 step
 ========================== ============================================================ ==================
 
-Results are from the run of the bench at commit 1ea8141 on the plant figures that scripts/model.py fitted to the
+Results are from the run of the bench at commit 58b1fbf on the plant figures that scripts/model.py fitted to the
 schematics at each corner. The eight misses all come from the line. Segment 1 is 60 to 80 ps shorter than the
 others at coarse 4 at typ (line fit, 250 ps against 313 ps with the fine codes lowest), so equal segments would
 need 11 fine codes between segment 1 and the rest, more than the trim range leaves. Trim then fails at its first
