@@ -159,8 +159,8 @@ trim residue, 5 cases      slow at 600 MHz, ring starts across a state, gap a st
 
 Results are from the run of the bench at commit 58b1fbf on the plant figures that scripts/model.py fitted to the
 schematics at each corner. The eight misses all come from the line. Segment 1 is 60 to 80 ps shorter than the
-others at coarse 4 at typ (line fit, 250 ps against 313 ps with the fine codes lowest), so equal segments would
-need 11 fine codes between segment 1 and the rest, more than the trim range leaves. Trim then fails at its first
+others at coarse 4 at typ (the model bench's line fit gives 250 ps against 313 ps with the fine codes lowest), so
+equal segments would need 11 fine codes between segment 1 and the rest, more than the trim range leaves. Trim then fails at its first
 pass and the loop tracks untrimmed.
 
 At slow and 600 MHz, where trim converges, a cold start takes 665 updates (4.4 us): 4 waiting for the control
