@@ -220,7 +220,7 @@ module sequencer (
                         else
                             wait_count <= wait_count + 5'd1;
 
-                    // zero-difference count Z, then the tail alone F, both in sixteenths of a step
+                    // zero-difference count Z, then the tail alone F, both in 1/64 step
                     ZERO:
                         if (block_done) begin
                             zero   <= 14'((sum_next + (26'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
