@@ -31,7 +31,7 @@ def build_logic(corner, step_ps):
                                   (f"loop_behav_cosim.step_ps={step_ps:.4f}",))
 
 
-def input_source(vdd):
+def input_source():
     """Differential clock, 400 mVppd at the pins with 50 ohm a leg, 50 ps edges."""
     half = PERIOD_PS / 2 - 50
     return "\n".join([
@@ -56,7 +56,7 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns):
         f'.include "{spicerun.ROOT / "model/segment_behav.spice"}"',
         f'.include "{spicerun.ROOT / "model/spine_behav.spice"}"',
         f"vsupply vdd 0 pwl(0 0 {ref10.POWER_UP_NS}n {corner.vdd})",
-        input_source(corner.vdd),
+        input_source(),
         "xrx inp inn ck0 ck0b vdd 0 rx",
     ]
     for segment in range(4):
