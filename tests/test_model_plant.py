@@ -80,3 +80,12 @@ def test_plant_refuses_a_garbled_file(program, tmp_path):
     path.write_text(plant_file(tmp_path).read_text().replace("toff_ps 200", "toff_ps two hundred"))
     status, text = run(program, path)
     assert "FATAL" in text and "read " not in text
+
+
+def test_plant_asserts_an_enable_over_half_a_period(program, tmp_path):
+    # the line end comes 20 ps after arming, so the stop-first enable runs 1080 ps
+    status, text = run(program, plant_file(tmp_path), "+sel=0", "+coarse=4", "+fine=5")
+    assert status == 0
+    assert all(width == 1080.0 and sign == 1 for _, sign, width in readings(text))
+    assert "enable of 1080.0 ps is over half a period" in text
+    assert "assertion_failures = 0" not in text
