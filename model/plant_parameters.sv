@@ -122,11 +122,19 @@ module plant_parameters;
         else if (scalar && base == "ring_start") ring_start = value;
         else if (scalar && base == "measure_cycle") measure_cycle = value;
         else if (scalar && base == "update_cycle") update_cycle = value;
-        else if (!scalar && index < 8 && base == "coarse_ps") begin coarse_ps[index] = value; coarse_given[index] = 1; end
-        else if (!scalar && index < 8 && base == "fine_span_ps") begin fine_span_ps[index] = value; span_given[index] = 1; end
+        else if (!scalar && index < 8 && base == "coarse_ps") begin
+            coarse_ps[index] = value;
+            coarse_given[index] = 1;
+        end
+        else if (!scalar && index < 8 && base == "fine_span_ps") begin
+            fine_span_ps[index] = value;
+            span_given[index] = 1;
+        end
         else if (!scalar && index < 16 && base == "fine_shape") fine_shape[index] = value;
-        else if (second >= 0 && index < 4 && second < 8 && base == "low_offset_ps") low_offset_ps[index][second] = value;
-        else if (second >= 0 && index < 4 && second < 8 && base == "high_offset_ps") high_offset_ps[index][second] = value;
+        else if (second >= 0 && index < 4 && second < 8 && base == "low_offset_ps")
+            low_offset_ps[index][second] = value;
+        else if (second >= 0 && index < 4 && second < 8 && base == "high_offset_ps")
+            high_offset_ps[index][second] = value;
         else if (!scalar && index < 4 && base == "gain") gain[index] = value;
         else if (!scalar && index < 4 && base == "offset_ps") offset_ps[index] = value;
         else if (!scalar && index < 4 && base == "fall_ps") fall_ps[index] = value;

@@ -105,22 +105,27 @@ def sweep(vvp, plant, frequencies=FREQUENCIES_MHZ):
     return {mhz: run(vvp, plant, 1e6 / mhz) for mhz in frequencies}
 
 
+def through_trim(result):
+    """Whether a run locked with its search and trim done."""
+    return result["lock_time_us"] >= 0 and not result.get("search_failed", 0) and not result.get("trim_failed", 0)
+
+
 def summary(results):
     """Worst lock time, its frequency, assertions and failed frequencies. A frequency that did not lock, or whose
     search or trim failed, has not locked through search and trim, so it takes LIMIT_US."""
     if not results:
         raise ModelError("no frequency was run")
-    times = {mhz: (LIMIT_US if result["lock_time_us"] < 0 or result.get("search_failed", 0) > 0
-                   or result.get("trim_failed", 0) > 0 else result["lock_time_us"])
-             for mhz, result in results.items()}
+    times = {mhz: result["lock_time_us"] if through_trim(result) else LIMIT_US for mhz, result in results.items()}
     worst = max(times, key=lambda mhz: (times[mhz], mhz))
-    failed = [mhz for mhz, result in results.items()
-              if result["lock_time_us"] < 0 or result["assertion_failures"] > 0 or result.get("search_failed", 0) > 0
-              or result.get("trim_failed", 0) > 0]
-    return {"lock_time_us": times[worst], "worst_frequency_mhz": worst,
-            "assertion_failures": sum(result["assertion_failures"] for result in results.values()),
-            "failed_frequencies": len(failed),
-            "trim_failed_frequencies": sum(1 for result in results.values() if result.get("trim_failed", 0) > 0)}, failed
+    failed = [mhz for mhz, result in results.items() if not through_trim(result) or result["assertion_failures"]]
+    totals = {
+        "lock_time_us": times[worst],
+        "worst_frequency_mhz": worst,
+        "assertion_failures": sum(result["assertion_failures"] for result in results.values()),
+        "failed_frequencies": len(failed),
+        "trim_failed_frequencies": sum(1 for result in results.values() if result.get("trim_failed", 0)),
+    }
+    return totals, failed
 
 
 def loop_states():
@@ -217,8 +222,7 @@ def main():
         flags = [name for name in ("search_failed", "trim_failed") if result.get(name, 0) > 0]
         print(f"failed: {mhz} MHz, {state}, {result['assertion_failures']:.0f} assertion failures"
               + "".join(f", {flag}" for flag in flags))
-    report = totals | {name: value for name, value in enable.items()} | {
-        "fit_cpu_min": line_cpu + enable_cpu, "model_cpu_min": model_cpu}
+    report = totals | enable | {"fit_cpu_min": line_cpu + enable_cpu, "model_cpu_min": model_cpu}
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 
