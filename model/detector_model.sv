@@ -1,8 +1,6 @@
 `timescale 1ps/1fs
 
-// Tap mux and enable generator. Start and stop are the selected edges with their mux paths; the enable runs from
-// the first of start and the delayed stop to the second plus the tail, and never past the fall of start plus the
-// cap delay. The arbiter's sign is high when the delayed stop came first.
+// sign is high when the delayed stop came first, as the arbiter gives it
 module detector_model (
     output logic sign,
     output real  width_ps,

@@ -1,7 +1,6 @@
 `timescale 1ps/1fs
 
-// Real-number plant of the loop around dll_ctrl: receiver clock, divider, line, tap mux, enable generator, ring and
-// readout. Its figures come from plant_parameters, loaded at run time.
+// plant of the loop around dll_ctrl, with its figures loaded at run time
 module dll_plant (
     input  logic [2:0]  coarse,
     input  logic [3:0]  fine0,

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// Four segments in series. Codes are captured on the update strobe and applied to the next launched edge.
+// codes are captured on the update strobe and apply from the next launched edge
 module line_model (
     input  logic       capture,
     input  logic [2:0] coarse,

@@ -1,8 +1,7 @@
 `timescale 1ps/1fs
 
-// dll_ctrl closed around the plant from reset. Presets and controls come as plusargs and are written through the
-// register port after reset, as the co-simulation wrapper does. Prints the line error of every update with +trace,
-// the lock time and the plant's assertion count.
+// presets and controls come as plusargs and are written through the register port after reset, as the
+// co-simulation wrapper does
 module model_bench;
 
     logic        rst;

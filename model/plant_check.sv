@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 
-// The plant alone at held codes: prints the readout and the enable width at every rising edge of clk_logic.
+// the plant alone at held codes
 module plant_check;
 
     logic        rst, clk_logic, tdc_sign;

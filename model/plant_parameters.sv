@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
-// Every figure of the plant, in ps and TDC steps. The file named by +plant=FILE holds one "name value" pair a
-// line (arrays as name[index]); a scalar can then be overridden by a plusarg of the same name.
+// the file named by +plant=FILE holds one "name value" pair a line, arrays as name[index], and a plusarg of the
+// same name overrides a scalar
 module plant_parameters;
 
     // input clock

@@ -1,7 +1,6 @@
 `timescale 1ps/1fs
 
-// Gated ring and readout. The phase (in TDC steps) holds its residue between enables; q, n and m are what the
-// state latches, the counter and its latch copy hold at sample.
+// the phase, in TDC steps, keeps its residue between enables
 module ring_model (
     input  logic        clear,
     output logic [20:0] q,
