@@ -222,7 +222,8 @@ def main():
         flags = [name for name in ("search_failed", "trim_failed") if result.get(name, 0) > 0]
         print(f"failed: {mhz} MHz, {state}, {result['assertion_failures']:.0f} assertion failures"
               + "".join(f", {flag}" for flag in flags))
-    report = totals | enable | {"fit_cpu_min": line_cpu + enable_cpu, "model_cpu_min": model_cpu}
+    report = totals | enable | {"line_fit_cpu_min": line_cpu, "enable_fit_cpu_min": enable_cpu,
+                                "model_cpu_min": model_cpu}
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 
