@@ -8,7 +8,7 @@
 xfirst_n middle in vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ with the banks, sets both steps
 xfirst_p middle in vdd vdd sg13_lv_pmos w=4.8u l=0.13u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ 2.4x nmos, as in the output stage
 xsecond_n out middle vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ twice the first stage
-xsecond_p out middle vdd vdd sg13_lv_pmos w=10.8u l=0.13u ad=3.132p as=3.132p pd=22.18u ps=22.18u $ 2.7x nmos, sets rise against fall at lock codes
+xsecond_p out middle vdd vdd sg13_lv_pmos w=10.7u l=0.13u ad=3.103p as=3.103p pd=21.98u ps=21.98u $ 2.7x nmos, sets rise against fall at lock codes
 
 * middle banks, switched to vss
 xmiddle_cap_c0 middle middle_c0 cap_cmim w=3.85u l=3.85u $ one coarse step
@@ -18,13 +18,13 @@ xmiddle_cap_f0 middle middle_f0 cap_cmim w=1.32u l=1.32u $ one fine step
 xmiddle_cap_f1 middle middle_f1 cap_cmim w=1.86u l=1.86u $ two fine steps
 xmiddle_cap_f2 middle middle_f2 cap_cmim w=2.64u l=2.64u $ four fine steps
 xmiddle_cap_f3 middle middle_f3 cap_cmim w=3.85u l=3.85u $ eight fine steps
-xmiddle_switch_c0 middle_c0 on_c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ scaled with its cap
-xmiddle_switch_c1 middle_c1 on_c1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ scaled with its cap
-xmiddle_switch_c2 middle_c2 on_c2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ scaled with its cap
-xmiddle_switch_f0 middle_f0 on_f0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min
-xmiddle_switch_f1 middle_f1 on_f1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min
-xmiddle_switch_f2 middle_f2 on_f2 vss vss sg13_lv_nmos w=0.22u l=0.13u ad=0.0638p as=0.0638p pd=1.02u ps=1.02u $ scaled with its cap
-xmiddle_switch_f3 middle_f3 on_f3 vss vss sg13_lv_nmos w=0.44u l=0.13u ad=0.1276p as=0.1276p pd=1.46u ps=1.46u $ scaled with its cap
+xmiddle_switch_c0 middle_c0 on_c0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ scaled with its cap
+xmiddle_switch_c1 middle_c1 on_c1 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ scaled with its cap
+xmiddle_switch_c2 middle_c2 on_c2 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ scaled with its cap
+xmiddle_switch_f0 middle_f0 on_f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ scaled with its cap
+xmiddle_switch_f1 middle_f1 on_f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ scaled with its cap
+xmiddle_switch_f2 middle_f2 on_f2 vss vss sg13_lv_nmos w=0.44u l=0.13u ad=0.1276p as=0.1276p pd=1.46u ps=1.46u $ scaled with its cap
+xmiddle_switch_f3 middle_f3 on_f3 vss vss sg13_lv_nmos w=0.88u l=0.13u ad=0.2552p as=0.2552p pd=2.34u ps=2.34u $ scaled with its cap
 
 * output banks, switched to vdd
 * the output is high when codes are applied, so its caps switch to the rail it sits on
