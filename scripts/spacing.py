@@ -55,9 +55,10 @@ CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8, 9)
 CYCLES_AT_A = (10, 11, 12, 13, 14)
 FINE_STEP = 4
 
-# the second cycle is the first whose codes were captured by every segment; the third is measured
-SPACING_CYCLES = 3
-MEASURED_CYCLE = 2
+# The second cycle is the first whose codes every segment captured. The receiver's coupling still moves ck0's high
+# time by about 1 ps over the next cycles, so the fifth is measured, within 0.4 ps of the settled spacing at typ.
+SPACING_CYCLES = 5
+MEASURED_CYCLE = 4
 
 # largest time step: 20 ps moves lane edges by up to 1.2 ps against 5 ps, 10 ps by 0.3 ps
 READING_STEP_PS = 20

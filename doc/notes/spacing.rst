@@ -27,7 +27,7 @@ probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 
            zero mode with toff and with toff bypassed
 readings   segment modes at fine B, gap, lock and lock swapped at fine A                 20 ps      15
 model      dll_ctrl on the model plant, fitted to the two runs before, until locked      Icarus     \-
-spacing    the codes that the logic holds after lock, lane edges of one cycle            10 ps      3
+spacing    the codes that the logic holds after lock, lane edges of one cycle            10 ps      5
 =========  ============================================================================  =========  ======
 
 The probe gives the coarse code whose fine range holds a quarter of the half period nearest its middle, and the
@@ -99,5 +99,8 @@ With a 20 ps largest time step the lane-end intervals moved by up to 1.2 ps agai
 needs two cycles. A tighter local truncation tolerance (trtol of 1) cost as much as a 10 ps step and was no more
 accurate.
 
-In the spacing run the first cycle after the codes are captured reads up to 3.6 ps away from the next, so the
-third cycle is measured.
+In the spacing run the first cycle after the codes are captured read up to 3.6 ps away from the next. The
+receiver's coupling capacitors start at their mean charge, which is close to their steady state but not at it,
+because the inverters they drive load them unevenly over a cycle. ck0's high time then grows by about 1.7 ps over
+the first six cycles, and the spacing figure at typ fell from 63.9 ps in the third cycle to 62.5 ps in the fifth
+and 62.1 ps in the eighth (spacing deck at typ, schematic). The fifth cycle is measured.
