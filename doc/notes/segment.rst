@@ -5,7 +5,7 @@ Design
 ------
 
 The segment is two inverters, and every code bit switches a cap_cmim onto both nodes. The first inverter
-(2 um nmos, 4.8 um pmos) drives the middle node and the second (4 um, 10.8 um) drives the output, which
+(2 um nmos, 4.8 um pmos) drives the middle node and the second (4 um, 10.7 um) drives the output, which
 carries the next segment, a spine splitter, three tap mux inputs and 10 fF of wire. The output cap of a
 bit is twice its middle cap, matching the drive ratio of the two inverters, so each node carries half of
 the delay and finishes its swing within the half period at far higher codes than a single loaded node.
@@ -15,13 +15,13 @@ codes are applied while the middle node is low and the output high.
 =====  ==========================  ==========================  =========
 bit    middle cap (switch)         output cap (switch)         weight
 =====  ==========================  ==========================  =========
-c0     3.85 x 3.85 um (0.5 um n)   5.45 x 5.45 um (3 um p)     1 coarse
-c1     5.45 x 5.45 um (1 um n)     5.45 x 10.9 um (6 um p)     2 coarse
-c2     5.45 x 10.9 um (2 um n)     7.7 x 15.4 um (12 um p)     4 coarse
-f0     1.32 x 1.32 um (0.15 um n)  1.86 x 1.86 um (0.33 um p)  1 fine
-f1     1.86 x 1.86 um (0.15 um n)  2.64 x 2.64 um (0.65 um p)  2 fine
-f2     2.64 x 2.64 um (0.22 um n)  3.72 x 3.72 um (1.3 um p)   4 fine
-f3     3.85 x 3.85 um (0.44 um n)  5.46 x 5.46 um (2.6 um p)   8 fine
+c0     3.85 x 3.85 um (1 um n)     5.45 x 5.45 um (3 um p)     1 coarse
+c1     5.45 x 5.45 um (2 um n)     5.45 x 10.9 um (6 um p)     2 coarse
+c2     5.45 x 10.9 um (4 um n)     7.7 x 15.4 um (12 um p)     4 coarse
+f0     1.32 x 1.32 um (0.3 um n)   1.86 x 1.86 um (0.33 um p)  1 fine
+f1     1.86 x 1.86 um (0.3 um n)   2.64 x 2.64 um (0.65 um p)  2 fine
+f2     2.64 x 2.64 um (0.44 um n)  3.72 x 3.72 um (1.3 um p)   4 fine
+f3     3.85 x 3.85 um (0.88 um n)  5.46 x 5.46 um (2.6 um p)   8 fine
 =====  ==========================  ==========================  =========
 
 Each code bit has a dynamic latch (a minimum transmission gate and two inverters that drive the two
@@ -66,22 +66,22 @@ states whose line delay lies between 0.83 and 1.25 ns.
 =====================================  ===========  ===========  ===========
 figure                                 slow         typ          fast
 =====================================  ===========  ===========  ===========
-line, every code lowest (delay_min)    0.634 ns     0.446 ns     0.324 ns
-line, every code highest (delay_max)   3.245 ns     2.149 ns     1.404 ns
-coarse overlap                         193.1 ps     152.0 ps     97.6 ps
-fine range in coarse steps, least      1.60         1.83         1.84
-fine LSB, mean of four segments        9.25 ps      5.96 ps      3.79 ps
-least fine step                        4.83 ps      2.41 ps      2.23 ps
-rise and fall difference, lock codes   10.5 ps      9.8 ps       6.8 ps
+line, every code lowest (delay_min)    0.664 ns     0.469 ns     0.337 ns
+line, every code highest (delay_max)   3.342 ns     2.184 ns     1.428 ns
+coarse overlap                         218.5 ps     155.2 ps     100.7 ps
+fine range in coarse steps, least      1.69         1.83         1.83
+fine LSB, mean of four segments        9.35 ps      5.97 ps      3.79 ps
+least fine step                        5.52 ps      3.72 ps      2.44 ps
+rise and fall difference, lock codes   4.1 ps       8.6 ps       5.2 ps
 lost edges                             0            0            0
-code-step bad edges (code-step bench)  15           1            1
+code-step bad edges (code-step bench)  11           1            3
 =====================================  ===========  ===========  ===========
 
-The line bench was also run by hand at ss, -40 C, 1.14 V (cold) and at ff, 125 C, 1.14 V (hot), with the fine
-bit 3 caps 7% smaller than above. It lost no edge at either, and read 0.598 and 0.416 ns with every code
+The line bench was also run by hand at ss, -40 C, 1.14 V (cold) and at ff, 125 C, 1.14 V (hot), on an
+earlier sizing with the middle switches half as wide and the fine bit 3 caps 7% smaller. It lost no edge at either, and read 0.598 and 0.416 ns with every code
 lowest, 3.14 and 1.79 ns with every code highest, and coarse overlaps of 212 and 119 ps.
 
-At typ and 500 MHz with the line at 0.977 ns (coarse 2, fine 9) the line draws 1.06 mW from its own
+At typ and 500 MHz with the line at 1.03 ns (coarse 2, fine 9) the line draws 1.08 mW from its own
 supply (a short run by hand with the spine as load).
 
 Code states and frequency
@@ -89,14 +89,16 @@ Code states and frequency
 
 At the slow corner and 600 MHz the line passes every edge up to coarse 4 with fine 15 (2.30 ns) once
 running, and loses edges from coarse 5 with fine 15, because the four segments then take about 650 ps
-each and the nodes no longer finish their swing (runs by hand with every code held and upd high). The search cannot reach those states at 600 MHz. It starts at
+each and the nodes no longer finish their swing (runs by hand with every code held and upd high,
+before the middle switches were doubled). The search cannot reach those states at 600 MHz. It starts at
 coarse 0 and stops at the first late coarse code, and at the slow corner the line is late at coarse 1
 with any fine code (0.89 ns and more), so fine lock and trim work at coarse 0 or 1, whose highest state
 is 1.40 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
 near the line delay at that code, and every state up to coarse 7 with fine 15 passes at 400 MHz. The line
 bench therefore runs coarse 4 to 7 at 400 MHz. At the fast corner the search does reach coarse 4 and 5
 at 600 MHz, which the bench does not run there. By hand, the line passed every edge at fast and 600 MHz
-with coarse 5 and fine 8 (1.04 ns) and with coarse 7 and fine 15 (1.40 ns).
+with coarse 5 and fine 8 (1.04 ns) and with coarse 7 and fine 15 (1.40 ns), also before the middle
+switches were doubled.
 
 Design failures
 ---------------
@@ -128,28 +130,33 @@ taken, so upd is now held inside the segment while the middle node is low.
 
 The first fine bit 3 caps left the step from 7 to 8 at 2.5 ps at typ against an LSB of 5.8 ps, because
 the minimum switches of f0 and f1 add more than their share of junction load. The bit 3 caps were made
-7% larger, which gives 4.3 ps for that step in segment 1 and 6.7 to 8.4 ps in the others.
+7% larger, which gave 4.3 ps for that step in segment 1 and 6.7 to 8.4 ps in the others.
+
+With the middle switches half as wide (1 um of nmos for each 45 fF), rise and fall at lock codes differed
+by up to 10.5 ps at slow, where the rise was late, and 6.8 ps at fast, where the fall was late. A pmos
+ratio moves every corner alike and could not close that spread. The likely cause was the on-resistance
+of the narrow switches, highest at slow, which hid the middle caps more on one edge than the other. Doubling the middle switches brought the spread to
+about 5 ps, and the second pmos was trimmed from 10.8 to 10.7 um to centre it.
 
 Not met
 -------
 
-- Rise and fall differ by up to 10.5 ps at slow, 9.8 ps at typ and 6.8 ps at fast at lock codes, against
-  1 ps. The difference grows with the fine code, about 0.4 ps an LSB at typ for segment 1, and it changes
-  sign between slow and fast by about 10 ps at the same codes, so no single pmos ratio meets it. A likely
-  cause is that the small fine switches, an nmos on the middle node and a pmos on the output, hide their
-  caps by different amounts on the two edges; it was not confirmed.
-- The code-step bench counts 15 bad edges at slow, 1 at typ and 1 at fast. No edge is lost, added or
-  cut short. At slow, nine edges leave the band between the old and the new delay by 2 to 14 ps, most of
+- Rise and fall differ by up to 4.1 ps at slow, 8.6 ps at typ and 5.2 ps at fast at lock codes, against
+  1 ps. At typ segments 2 to 4 stay within 2.3 ps and segment 1, driven by the bench's stand-in for the
+  receiver, is 3.7 to 8.6 ps late on the fall. Segment 4, whose output carries no next segment, is the
+  worst at slow (4.1 ps), and at fast every segment is 2.4 to 5.2 ps late on the fall. The spread between
+  slow and fast is about 5 ps, so no pmos ratio alone meets it.
+- The code-step bench counts 11 bad edges at slow, 1 at typ and 3 at fast. No edge is lost, added or
+  cut short. At slow, seven edges leave the band between the old and the new delay by 2 to 8 ps, most of
   them falling edges in the segment after one that has just taken its code. The output caps switch in
   while the output is high, and the charge on their plates dips the output, by an estimate from the
   plate clamp level about 0.15 V for c2, just before the next segment's falling edge. Applying the output
-  caps in a second pulse while the output is low would avoid it. Three more, and the one at typ, are
-  segments whose delay moved by about 2 ps as soon as the code lines changed, before upd: the code edges
+  caps in a second pulse while the output is low would avoid it. The others, at slow and typ, are
+  segments whose falling delay moved as soon as the code lines changed, before upd: the code edges
   couple through the closed latches into the dynamic hold nodes. A keeper on each hold node, or more
-  capacitance on it, would hold it. The one at fast is a 1 ps overshoot after a step down.
-- Line power at typ, 500 MHz and 0.98 ns is 1.06 mW, against the 0.9 mW budget, because both nodes now
+  capacitance on it, would hold it. At fast, 1 to 2 ps overshoots after a step down are counted.
+- Line power at typ, 500 MHz and 1.03 ns is 1.08 mW, against the 0.9 mW budget, because both nodes now
   carry switched caps.
-- ngspice reported 194 s of analysis time for the line bench at slow, 239 s at typ and 302 s at fast,
+- ngspice reported 149 s of analysis time for the line bench at slow, 206 s at typ and 222 s at fast,
   against 120 CPU seconds, while the machine ran ten to thirteen simulations on eight cores. At the cold
-  and hot crossings the same run took 141 and 140 s of user time for 191 s of analysis time. Before the
-  capture pulse was reworked it took 95 s at slow on a lighter load.
+  and hot crossings the same run took 141 and 140 s of user time for 191 s of analysis time.
