@@ -90,10 +90,10 @@ Code states and frequency
 At the slow corner and 600 MHz the line passes every edge up to coarse 4 with fine 15 (2.36 ns) once
 running, and loses edges from coarse 5 with fine 15, because the four segments then take about 650 ps
 each and the nodes no longer finish their swing (runs by hand with every code held and upd high; the
-limit at coarse 5 was found before the middle switches were doubled). The search cannot reach those states at 600 MHz. It starts at
-coarse 0 and stops at the first late coarse code, and at the slow corner the line is late at coarse 1
-with any fine code (0.89 ns and more), so fine lock and trim work at coarse 0 or 1, whose highest state
-is 1.40 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
+limit at coarse 5 was found before the middle switches were doubled). The search cannot reach those
+states at 600 MHz. It starts at coarse 0 and stops at the first late coarse code, and at the slow corner
+the line is late at coarse 1 with any fine code (0.95 ns and more), so fine lock and trim work at
+coarse 0 or 1, whose highest state is 1.51 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
 near the line delay at that code, and every state up to coarse 7 with fine 15 passes at 400 MHz. The line
 bench therefore runs coarse 4 to 7 at 400 MHz. At the fast corner the search does reach coarse 4 and 5
 at 600 MHz, which the bench does not run there. By hand, the line passed every edge at fast and 600 MHz
