@@ -60,9 +60,10 @@ FINE_STEP = 4
 SPACING_CYCLES = 5
 MEASURED_CYCLE = 4
 
-# largest time step: 20 ps moves lane edges by up to 1.2 ps against 5 ps, 10 ps by 0.3 ps
-READING_STEP_PS = 20
-SPACING_STEP_PS = 10
+# Largest time step: 20 ps moved lane edges by up to 1.2 ps against 5 ps and enable widths by up to 3.7 ps against
+# 10 ps, where 10 ps moved lane edges by 0.3 ps. The ring run only times a free-running period.
+STEP_PS = 10
+RING_STEP_PS = 20
 
 MODEL_LIMIT_US = 40
 HOLD_UPDATES = 32
@@ -158,7 +159,7 @@ def with_readings(states, readings):
     return result
 
 
-def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=SPACING_STEP_PS):
+def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, tail_ps=0.0):
     """rx, line, spine, lanes, tap mux and enable generator with the ring's and the divider's loads, one State an
     input cycle, and a request for each reading (cycle, mode, bypass).
 
@@ -212,7 +213,7 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, max_step_ps=S
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {ck0_rise(len(states), rx_delay_ps) + 3 * EIGHTH_PS:g}p 0 {max_step_ps}p",
+        f"tran 2p {ck0_rise(len(states), rx_delay_ps) + tail_ps:g}p 0 {STEP_PS}p",
         f"wrdata {output}.txt " + " ".join(f"v({wave})" for wave in waves),
         ".endc",
     ]
@@ -409,7 +410,7 @@ def ring_load(corner):
         "cupd upd 0 20f",
         ".control",
         "set num_threads=1",
-        f"tran 2p 5n 0 {READING_STEP_PS}p",
+        f"tran 2p 5n 0 {RING_STEP_PS}p",
         f"meas tran ring_period trig v(tap0) val={vdd / 2} rise=2 targ v(tap0) val={vdd / 2} rise=3",
         *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
         *[f"meas tran {node}_{edge} integ i(v{node}) from={at - 100:g}p to={at + 300:g}p"
@@ -494,7 +495,7 @@ def main():
     ring, cpu["ring"] = ring_load(corner)
     probe_states = with_readings([State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES], PROBE_READINGS)
     _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, RX_DELAY_PS, ring,
-                                                         [*taps, "en"], "probe", READING_STEP_PS), minutes=10)
+                                                         [*taps, "en"], "probe"), minutes=10)
     table = edges.read_table(corner.folder / "probe.txt")
     fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(1, len(probe_states)))
     if 1 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
@@ -510,7 +511,7 @@ def main():
                        for cycle in range(1, READING_CYCLES)]
     reading_states = with_readings(reading_states, READINGS)
     _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, READINGS, rx_delay, ring,
-                                                               [*taps, "en"], "readings", READING_STEP_PS), minutes=10)
+                                                               [*taps, "en"], "readings"), minutes=10)
     table = edges.read_table(corner.folder / "readings.txt")
     fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
     readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS)
@@ -522,7 +523,7 @@ def main():
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
     spacing_states = [State(FIRST[0], [FIRST[1]] * 4, LOCK)] + [final] * (SPACING_CYCLES - 1)
     _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, spacing_states, (), rx_delay, ring,
-                                                             [*taps, *lanes], "spacing"), minutes=10)
+                                                             [*taps, *lanes], "spacing", 2 * EIGHTH_PS), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
     error = spacing_error(lane_edges(table, corner.vdd), first, last)

@@ -23,9 +23,9 @@ run        content                                                              
 =========  ============================================================================  =========  ======
 ring       free-running ring with its readout, and the divider: the TDC step, and the     20 ps      2.5
            loads on en, enb, sample, ck0 and t2
-probe      the line at coarse 1, 3 and 5 with fine 7, and at coarse 3 with fine 11; the  20 ps      5
-           zero mode with toff and with toff bypassed
-readings   segment modes at fine B, gap, lock and lock swapped at fine A                 20 ps      15
+probe      the line at coarse 0 and 2 with fine 7, at coarse 2 with fine 11 and at       10 ps      5
+           coarse 4 with fine 7; the zero mode with toff and with toff bypassed
+readings   segment modes at fine B, gap, lock and lock swapped at fine A                 10 ps      15
 model      dll_ctrl on the model plant, fitted to the two runs before, until locked      Icarus     \-
 spacing    the codes that the logic holds after lock, lane edges of one cycle            10 ps      5
 =========  ============================================================================  =========  ======
@@ -95,9 +95,9 @@ drives, and that edge depends on the other segment's code, so segments at equal 
 probe now holds the four segments at one code.
 
 With a 20 ps largest time step the lane-end intervals moved by up to 1.2 ps against a 5 ps step, and with 10 ps by
-0.3 ps. The spacing run uses 10 ps. The readings run uses 20 ps to stay within its CPU time, because a reading
-needs two cycles. A tighter local truncation tolerance (trtol of 1) cost as much as a 10 ps step and was no more
-accurate.
+0.3 ps. A readings run at 20 ps gave enable widths less their tap time differences 0.5 to 3.7 ps away from the
+same run at 10 ps, unevenly over the modes, which is as large as the trim steps. Every run but the ring run uses
+10 ps. A tighter local truncation tolerance (trtol of 1) cost as much as a 10 ps step and was no more accurate.
 
 In the spacing run the first cycle after the codes are captured read up to 3.6 ps away from the next. The
 receiver's coupling capacitors start at their mean charge, which is close to their steady state but not at it,
