@@ -32,15 +32,14 @@ MODE_TAPS = {LOCK: ("ck0b", "t4"), LOCK_SWAPPED: ("t4", "ck0b"), SEGMENT1: ("ck0
 NOMINAL_RISE_PS = {"ck0": 0.0, "t1": EIGHTH_PS, "t2": 2 * EIGHTH_PS, "t3": 3 * EIGHTH_PS, "t4": 4 * EIGHTH_PS,
                    "ck0b": 4 * EIGHTH_PS}
 
-# Every run starts with the lowest codes, so that the first edges pass the line at every corner whatever the code
-# latches hold at the operating point, and every segment captures the codes of the second cycle. The probe's
-# longest line comes last, because a line longer than a period lets the last segment capture the next state a
-# cycle early.
+# Every run starts with the lowest codes. A segment whose latches came up heavy at the operating point may pass its
+# first edge too late to capture, so the codes are sure from the third cycle. The probe's longest line comes last,
+# because a line longer than a period lets the last segment capture the next state a cycle early.
 FIRST = (0, 0)
 PROBE_FINE = 7
 PROBE_SPAN_COARSE = 2
 PROBE_SPAN = (PROBE_FINE, 11)
-PROBE_STATES = (FIRST, (0, PROBE_FINE), (2, PROBE_FINE), (2, 11), (4, PROBE_FINE))
+PROBE_STATES = (FIRST, FIRST, (0, PROBE_FINE), (2, PROBE_FINE), (2, 11), (4, PROBE_FINE))
 
 # The enable generator arms on a start fall while req is high and must see req low for a cycle before it arms
 # again, so a reading takes two cycles: req is high from t2 of the cycle before the measured one, as the divider
@@ -179,10 +178,12 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, tail_ps=0.0):
     for name in sorted(steps):
         lines += logic_source(name, steps[name], vdd)
 
+    # req falls 3/8 of a period into the measured cycle, so that the arm latch has closed after a lock-mode start
+    # fall even with the receiver 175 ps slower than RX_DELAY_PS, and before a segment 1 start falls again
     request = [(0.0, 0)]
     for cycle, _, _ in readings:
         rise = max(ck0_rise(cycle - 1, rx_delay_ps) + 2 * EIGHTH_PS, RESET_PS + EDGE_PS)
-        request += [(rise, 1), (ck0_rise(cycle, rx_delay_ps) + 2 * EIGHTH_PS, 0)]
+        request += [(rise, 1), (ck0_rise(cycle, rx_delay_ps) + 3 * EIGHTH_PS, 0)]
     lines += logic_source("req", request, vdd)
     lines += logic_source("rst", [(0.0, 1), (RESET_PS, 0)], vdd)
     # codes are captured after every rising edge, one state a cycle
@@ -336,12 +337,14 @@ def plant_parameters(fronts, readings, along, reading_state, step_ps):
     base = edges.mean(at_a) - span * fine_a / 15
     shift = base - (along[coarse] - span * PROBE_FINE / 15)
 
-    cycles = CYCLES_AT_A
-    rises = {tap: edges.mean(fronts[cycle][tap][0] for cycle in cycles) for tap in TAPS}
-    falls = {tap: edges.mean(fronts[cycle][tap][1] for cycle in cycles) for tap in TAPS}
-    ck0b = edges.mean(fronts[cycle]["ck0b"][0] for cycle in cycles)
-    rise_delays = [rises[later] - rises[earlier] for earlier, later in zip(TAPS, TAPS[1:])]
-    fall_delays = [falls[later] - falls[earlier] for earlier, later in zip(TAPS, TAPS[1:])]
+    # the run may end before the last cycle's falls
+    fallen = [fronts[cycle] for cycle in CYCLES_AT_A if all(fronts[cycle][tap][1] is not None for tap in TAPS)]
+    if not fallen:
+        raise edges.WaveformError("no falling wavefront at fine A")
+    fall_less_rise = [edges.mean((front[later][1] - front[earlier][1]) - (front[later][0] - front[earlier][0])
+                                 for front in fallen) for earlier, later in zip(TAPS, TAPS[1:])]
+    high = edges.mean(front["ck0"][1] - front["ck0"][0] for front in fallen)
+    skew = edges.mean(front["ck0b"][0] - front["ck0"][1] for front in fallen)
 
     widths = {(mode, bypass): (width, dt) for mode, bypass, width, dt in readings}
     tail = widths[(ZERO, 1)][0]
@@ -349,9 +352,8 @@ def plant_parameters(fronts, readings, along, reading_state, step_ps):
     if tail <= 0 or toff <= 0:
         raise spicerun.SimulationError(f"zero-mode enables out of order: toff {toff:.1f} ps, tail {tail:.1f} ps")
 
-    values = {"period_ps": PERIOD_PS, "duty_ps": falls["ck0"] - rises["ck0"] - PERIOD_PS / 2,
-              "ck0b_skew_ps": ck0b - falls["ck0"], "toff_ps": toff, "tail_ps": tail, "step_ps": step_ps,
-              "dead_ps": 0.0}
+    values = {"period_ps": PERIOD_PS, "duty_ps": high - PERIOD_PS / 2, "ck0b_skew_ps": skew, "toff_ps": toff,
+              "tail_ps": tail, "step_ps": step_ps, "dead_ps": 0.0}
     for code in range(8):
         values[f"coarse_ps[{code}]"] = along[code] - span * PROBE_FINE / 15 + shift
         values[f"fine_span_ps[{code}]"] = span
@@ -359,7 +361,7 @@ def plant_parameters(fronts, readings, along, reading_state, step_ps):
         gain = slopes[segment] / slope
         values[f"gain[{segment}]"] = gain
         values[f"offset_ps[{segment}]"] = at_a[segment] - gain * (base + span * fine_a / 15)
-        values[f"fall_ps[{segment}]"] = fall_delays[segment] - rise_delays[segment]
+        values[f"fall_ps[{segment}]"] = fall_less_rise[segment]
     for mode in range(8):
         values[f"start_ps[{mode}]"] = 0.0
         if mode != ZERO:
@@ -497,11 +499,11 @@ def main():
     _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, RX_DELAY_PS, ring,
                                                          [*taps, "en"], "probe"), minutes=10)
     table = edges.read_table(corner.folder / "probe.txt")
-    fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(1, len(probe_states)))
-    if 1 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
+    fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(2, len(probe_states)))
+    if 2 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
         raise spicerun.SimulationError(f"the probe lost the line edge at the fine span codes (cycles {sorted(fronts)})")
     probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in fronts}
-    rx_delay = fronts[1]["ck0"][0] - INPUT_RISE_PS - PERIOD_PS
+    rx_delay = fronts[2]["ck0"][0] - INPUT_RISE_PS - 2 * PERIOD_PS
     zero_readings = detector_readings(table, corner.vdd, fronts, rx_delay, PROBE_READINGS[1:])
     coarse, fine, along, _ = lock_estimate(probe)
     fine_b = fine + FINE_STEP

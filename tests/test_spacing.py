@@ -175,6 +175,8 @@ def test_plant_parameters_reproduce_the_transistor_figures():
         dt = 0.0 if mode == spacing.ZERO else fronts[cycle][stop][0] - fronts[cycle][start][0]
         width = dt + tail + (0.0 if bypass else toff) + mode_offsets.get(mode, 0.0)
         readings.append((mode, bypass, width, dt))
+    last = spacing.CYCLES_AT_A[-1]
+    fronts[last] = {tap: (rise, None) for tap, (rise, _) in fronts[last].items()}
     along = {code: 150.0 + 40.0 * code for code in range(8)}
     values = spacing.plant_parameters(fronts, readings, along, (3, 7, 11), 22.0)
 
@@ -263,3 +265,13 @@ def test_detector_readings_need_an_enable_in_each_reading_cycle():
     table = pulse_table([(start, start + 610.0)], stop=spacing.ck0_rise(14, 300.0), step=5.0)
     with pytest.raises(edges.WaveformError):
         spacing.detector_readings(table, VDD, fronts, 300.0, [(2, spacing.SEGMENT1, 0), (4, spacing.SEGMENT2, 0)])
+
+
+def test_plant_parameters_need_a_falling_wavefront():
+    fronts = reading_fronts([250.0] * 4, [270.0] * 4)
+    for cycle in spacing.CYCLES_AT_A:
+        fronts[cycle] = {tap: (rise, None) for tap, (rise, _) in fronts[cycle].items()}
+    readings = [(mode, bypass, 200.0 if bypass else 400.0, 0.0)
+                for _, mode, bypass in spacing.PROBE_READINGS[1:] + spacing.READINGS]
+    with pytest.raises(edges.WaveformError):
+        spacing.plant_parameters(fronts, readings, {code: 150.0 + 40.0 * code for code in range(8)}, (3, 7, 11), 22.0)
