@@ -23,7 +23,7 @@ run        content                                                              
 =========  ============================================================================  =========  ======
 ring       free-running ring with its readout, and the divider: the TDC step, and the     20 ps      2.5
            loads on en, enb, sample, ck0 and t2
-probe      the line at coarse 0 and 2 with fine 7, at coarse 2 with fine 11 and at       10 ps      5
+probe      the line at coarse 0 and 2 with fine 7, at coarse 2 with fine 11 and at       10 ps      6
            coarse 4 with fine 7; the zero mode with toff and with toff bypassed
 readings   segment modes at fine B, gap, lock and lock swapped at fine A                 10 ps      15
 model      dll_ctrl on the model plant, fitted to the two runs before, until locked      Icarus     \-
@@ -33,13 +33,16 @@ spacing    the codes that the logic holds after lock, lane edges of one cycle   
 The probe gives the coarse code whose fine range holds a quarter of the half period nearest its middle, and the
 fine code A there. The readings run holds that coarse code throughout, with every segment at fine B = A + 4 until
 the segment modes are read and at A after. The enable generator arms on a start fall while req is high, and it
-must see req low for a cycle before it arms again, so a reading takes two cycles. req is driven as the divider
-drives it, high from the t2 rise of the cycle before the measured one to the t2 rise of the measured one. The zero
+must see req low for a cycle before it arms again, so a reading takes two cycles. req rises with t2 in the cycle
+before the measured one, as the divider drives it, and falls 3/8 of a period into the measured cycle, later than
+t2. The arm latch needs req for some time after a lock-mode start fall, and req is timed from the expected ck0,
+which at slow comes 175 ps after the nominal one in the probe run. The zero
 modes need no line edge, so they are read in the probe run, which has the same device list, after a first enable
 that is left unused.
 
 Every run starts with every code at its lowest, so that the first edges pass the line at every corner whatever
-the code latches hold at the operating point. Every segment code is changed just before ck0 rises, one cycle
+the code latches hold at the operating point. A segment whose latches come up heavy can still pass its first edge
+too late to capture, so codes are taken as sure from the third cycle. Every segment code is changed just before ck0 rises, one cycle
 ahead of the edges that use it, because each segment captures its codes after its own rising edge while upd is
 high, and upd is held high. The mux is switched in the cycle before a reading, after the old start tap has fallen
 and armed the enable generator, while the start and stop taps of the old and the new mode are all low. The
