@@ -29,16 +29,20 @@ xlatchbn midb mida vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u 
 xlatchbp midb mida vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as xlatchap
 
 * drivers
-xdriven ck0 midb vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ about 30 fF of load
-xdrivep ck0 midb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 2x nmos, sets the duty of ck0
-xdrivebn ck0b mida vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ matches the ck0 driver
-xdrivebp ck0b mida vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ matches the ck0 driver
-xpairan ck0 ck0b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ two thirds of the driver, aligns ck0 with ck0b
-xpairap ck0 ck0b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2x nmos for equal edges
-xpairbn ck0b ck0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as xpairan
-xpairbp ck0b ck0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as xpairap
+xdriven ck0 midb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 100 fF of blocks and wire on ck0
+xdrivep ck0 midb vdd vdd sg13_lv_pmos w=9.2u l=0.13u ad=2.668p as=2.668p pd=18.98u ps=18.98u $ 2.3x nmos, sets the duty of ck0 into its loads
+xdrivebn ck0b mida vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matches the ck0 driver
+xdrivebp ck0b mida vdd vdd sg13_lv_pmos w=9.2u l=0.13u ad=2.668p as=2.668p pd=18.98u ps=18.98u $ matches the ck0 driver
+xpairan ck0 ck0b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as strong as the driver, holds ck0b complementary to ck0 at fast
+xpairap ck0 ck0b vdd vdd sg13_lv_pmos w=9.2u l=0.13u ad=2.668p as=2.668p pd=18.98u ps=18.98u $ as the driver
+xpairbn ck0b ck0 vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as xpairan
+xpairbp ck0b ck0 vdd vdd sg13_lv_pmos w=9.2u l=0.13u ad=2.668p as=2.668p pd=18.98u ps=18.98u $ as xpairap
 
-* ck0 carries about 10 fF more gate load than ck0b
-xdummyn vss ck0b vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.725p as=0.725p pd=5.58u ps=5.58u $ load only, evens the ck0b load
-xdummyp vdd ck0b vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ load only, 2x nmos as a gate
+* ck0 drives segment 1, the spine's t0 splitter, the tap_mux t0 leaf and div4 (about 82 fF at typ), while ck0b
+* drives only the tap_mux ck0b leaves (about 17 fF), so ck0b carries a dummy of the difference.
+cwire_ck0 ck0 vss 20f $ wire estimate, 100 um to four blocks
+cwire_ck0b ck0b vss 10f $ wire estimate, 50 um to the tap mux
+xdummyn dummy ck0b vss vss sg13_lv_nmos w=12u l=0.13u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ trimmed for equal ck0 and ck0b edges into the real loads
+xdummyp dummy ck0b vdd vdd sg13_lv_pmos w=31.2u l=0.13u ad=9.048p as=9.048p pd=62.98u ps=62.98u $ 2.6x nmos, as the spine restore stage
+xdummyload dummy vss cap_cmim w=4.8u l=4.8u $ about 35 fF, stands for the next stages of the loads it copies
 .ends
