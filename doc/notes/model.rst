@@ -165,37 +165,39 @@ The figures below come from one ``model`` bench run at each corner (``signoff si
 schematics at that corner and the control logic as committed at the time of the run. CPU minutes are those of
 one thread.
 
-==========================================  ===========  ===========  ===========
-figure                                      typ          slow         fast
-==========================================  ===========  ===========  ===========
-TDC step (ps)                               23.55        31.61        16.96
-toff (ps)                                   178.7        256.5        127.0
-tail (ps)                                   147.4        204.5        104.6
-cap past the fall of start (ps)             256.9        349.6        147.5
-ring dead time (ps)                         -0.2         32.3         16.4
-lock and lock swapped path offsets (ps)     2.1, 1.4     -1.4, -2.9   6.1, 6.3
-mean segment at coarse 0, fine 0 (ps)       111.6        158.5        80.9
-mean coarse step (ps)                       47.7         75.9         30.2
-fine LSB at coarse 2 (ps)                   5.96         9.25         3.79
-segment 1 less the mean, coarse 2 (ps)      -23.7, -43.0 -36.8, -62.2 -13.9, -26.1
-frequencies whose trim failed (of 41)       38           16           41
-worst lock time where trim succeeded (us)   6.0          9.0          none
-model.lock_time_us                          20           20           20
-model.assertion_failures                    0            0            0
-fit CPU minutes (line bench, enable fit)    4.7          3.9          4.8
-model CPU minutes (41 runs)                 0.28         0.42         0.26
-==========================================  ===========  ===========  ===========
+==========================================  =============  =============  =============
+figure                                      typ            slow           fast
+==========================================  =============  =============  =============
+TDC step (ps)                               23.55          31.61          16.96
+toff (ps)                                   178.7          256.5          127.0
+tail (ps)                                   147.4          204.5          104.6
+cap past the fall of start (ps)             256.9          349.6          147.5
+ring dead time (ps)                         -0.2           32.3           16.4
+lock and lock swapped path offsets (ps)     2.1, 1.4       -1.4, -2.9     6.1, 6.3
+mean segment at coarse 0, fine 0 (ps)       117.2          166.0          84.4
+mean coarse step (ps)                       48.1           77.1           30.6
+fine LSB at coarse 2 (ps)                   5.97           9.35           3.79
+segment 1 less the mean, coarse 2 (ps)      -24.1, -43.6   -36.3, -63.7   -14.1, -25.7
+frequencies whose trim failed (of 41)       35             17             41
+model.lock_time_us                          20             20             20
+model.assertion_failures                    0              0              0
+line fit CPU minutes                        2.68           2.12           3.34
+enable fit CPU minutes                      1.63           1.52           1.36
+model CPU minutes (41 runs)                 0.29           0.40           0.31
+==========================================  =============  =============  =============
 
 The segment departures are given at fine 0 and fine 15. The lock_time row fails because trim fails at most
 frequencies. In the line bench, segment 1 is driven by a receiver-sized buffer and segments 2 to 4 by a segment
-output with its switched bank, and segment 1 comes out 24 ps (typ) to 37 ps (slow) shorter than the mean at
+output with its switched bank, and segment 1 comes out 24 ps (typ) to 36 ps (slow) shorter than the mean at
 coarse 2, fine 0, and more at the higher codes. Trim must then raise segment 1 by four to six fine codes against
-the others, and the trim gives up when a code reaches the room it keeps at either end. With every segment at
-the mean (the departures left out) the same logic still failed trim at 8 of 41 frequencies at typ.
+the others, and the trim gives up when a code reaches the room it keeps at either end. Run again by hand on the
+same plant files, the frequencies whose trim succeeded locked within 6.9 us at typ and 9.5 us at slow. With the
+departures left out, so that every segment is the mean segment, trim failed at 6 of 41 frequencies at typ, 10 at
+slow and none at fast.
 
 The planted fault ``segment_fine_bits_swapped`` (the latches of fine bits 1 and 2 take each other's inputs) was
-run through the same bench at typ on a patched copy. The line bench's fine sweep then falls from code 3 to 4
-and from 11 to 12, and model.assertion_failures read 2632.
+run through the same bench on a patched copy at typ and at fast. The line bench's fine sweep then falls from
+code 3 to 4 and from 11 to 12, and model.assertion_failures read 2632 at typ and 2625 at fast.
 
 Design notes
 ------------
