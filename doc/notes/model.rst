@@ -193,7 +193,8 @@ coarse 2, fine 0, and more at the higher codes. Trim must then raise segment 1 b
 the others, and the trim gives up when a code reaches the room it keeps at either end. Run again by hand on the
 same plant files, the frequencies whose trim succeeded locked within 6.9 us at typ and 9.5 us at slow. With the
 departures left out, so that every segment is the mean segment, trim failed at 6 of 41 frequencies at typ, 10 at
-slow and none at fast.
+slow and none at fast. There the passes did not converge, because the fraction LSB moved to another segment after
+every pass (600 MHz at typ: fine codes 8 8 7 8, then 8 8 9 7, 8 7 8 9 and 8 9 8 7).
 
 The planted fault ``segment_fine_bits_swapped`` (the latches of fine bits 1 and 2 take each other's inputs) was
 run through the same bench on a patched copy at typ and at fast. The line bench's fine sweep then falls from
