@@ -45,13 +45,14 @@ PROBE_STATES = (FIRST, FIRST, (0, PROBE_FINE), (2, PROBE_FINE), (2, 11), (4, PRO
 # again, so a reading takes two cycles: req is high from t2 of the cycle before the measured one, as the divider
 # drives it. The zero modes need no line edge and are read in the probe, after a first enable that is left unused.
 # The segment modes run at fine B, FINE_STEP above the lock estimate A, so that the run also times each segment's
-# fine slope; gap and lock modes run at A.
+# fine slope; gap and lock modes run at A. A reading takes its time difference from its own wavefront, so it may
+# come in the second cycle, before the codes are sure; the fits use the later cycles.
 PROBE_READINGS = ((0, ZERO, 0), (2, ZERO, 0), (4, ZERO, 1))
-READINGS = ((2, SEGMENT1, 0), (4, SEGMENT2, 0), (6, SEGMENT3, 0), (8, SEGMENT4, 0), (10, GAP, 0), (12, LOCK, 0),
-            (14, LOCK_SWAPPED, 0))
-READING_CYCLES = 15
-CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8, 9)
-CYCLES_AT_A = (10, 11, 12, 13, 14)
+READINGS = ((1, SEGMENT1, 0), (3, SEGMENT2, 0), (5, SEGMENT3, 0), (7, SEGMENT4, 0), (9, GAP, 0), (11, LOCK, 0),
+            (13, LOCK_SWAPPED, 0))
+READING_CYCLES = 14
+CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8)
+CYCLES_AT_A = (9, 10, 11, 12, 13)
 FINE_STEP = 4
 
 # The second cycle is the first whose codes every segment captured. The receiver's coupling still moves ck0's high
@@ -158,9 +159,10 @@ def with_readings(states, readings):
     return result
 
 
-def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, tail_ps=0.0):
+def deck(vdd, states, readings, rx_delay_ps, loads, waves, output):
     """rx, line, spine, lanes, tap mux and enable generator with the ring's and the divider's loads, one State an
-    input cycle, and a request for each reading (cycle, mode, bypass).
+    input cycle, and a request for each reading (cycle, mode, bypass). The run ends a quarter period after the
+    last cycle, when the last enable at slow and the lane edges of the last cycle are over.
 
     The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
     """
@@ -214,7 +216,7 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, tail_ps=0.0):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {ck0_rise(len(states), rx_delay_ps) + tail_ps:g}p 0 {STEP_PS}p",
+        f"tran 2p {ck0_rise(len(states), rx_delay_ps) + 2 * EIGHTH_PS:g}p 0 {STEP_PS}p",
         f"wrdata {output}.txt " + " ".join(f"v({wave})" for wave in waves),
         ".endc",
     ]
@@ -525,7 +527,7 @@ def main():
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
     spacing_states = [State(FIRST[0], [FIRST[1]] * 4, LOCK)] + [final] * (SPACING_CYCLES - 1)
     _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, spacing_states, (), rx_delay, ring,
-                                                             [*taps, *lanes], "spacing", 2 * EIGHTH_PS), minutes=10)
+                                                             [*taps, *lanes], "spacing"), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
     error = spacing_error(lane_edges(table, corner.vdd), first, last)

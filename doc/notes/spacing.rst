@@ -25,7 +25,7 @@ ring       free-running ring with its readout, and the divider: the TDC step, an
            loads on en, enb, sample, ck0 and t2
 probe      the line at coarse 0 and 2 with fine 7, at coarse 2 with fine 11 and at       10 ps      6
            coarse 4 with fine 7; the zero mode with toff and with toff bypassed
-readings   segment modes at fine B, gap, lock and lock swapped at fine A                 10 ps      15
+readings   segment modes at fine B, gap, lock and lock swapped at fine A                 10 ps      14
 model      dll_ctrl on the model plant, fitted to the two runs before, until locked      Icarus     \-
 spacing    the codes that the logic holds after lock, lane edges of one cycle            10 ps      5
 =========  ============================================================================  =========  ======
