@@ -153,7 +153,7 @@ def test_lock_estimate_refuses_a_line_that_does_not_grow():
 
 def reading_fronts(at_a, at_b, high=1000.0, skew=2.0):
     fronts = {}
-    for cycle in (*spacing.CYCLES_AT_A, *spacing.CYCLES_AT_B):
+    for cycle in (1, *spacing.CYCLES_AT_B, *spacing.CYCLES_AT_A):
         delays = at_a if cycle in spacing.CYCLES_AT_A else at_b
         start = spacing.ck0_rise(cycle, 300.0)
         rises = [start]
