@@ -57,7 +57,7 @@ set present = ( 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 1 1 0 1 1 1 1 
 set code = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 3 4 5 6 7 0 0 0 0 0 0 0 0 0 0 0 0 )
 set custom = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 )
 * expected widths of the select runs, taps at 180, 420 and 700 ps and the line end at 1200 ps
-set expect = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 200 180 240 280 500 300 200 200 0 0 0 0 0 0 0 0 0 0 0 0 )
+set expect = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 200 -200 180 240 280 500 300 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 
 set worstmode = 0
 set worstmux = 0

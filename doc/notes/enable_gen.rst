@@ -103,3 +103,25 @@ The difference sat in the toff inverters and came from the simulator's default t
 (trtol of 7), which let the time step grow across their slow edges. With trtol at 1 the two enables differ
 by 2.3 ps and the path from the mux to the flops by 1.5 ps. The detector decks set trtol to 1, which takes
 about 1.9 times the iterations.
+
+Measured figures
+----------------
+
+The figures below come from check decks run by hand on the schematics (mux, enable generator, ring and
+readout from 50 ohm sources with 40 ps edges, 500 MHz, trtol of 1), except the offset, which is the
+detector_offset bench. toff is the lock enable at zero difference less the tail, and the tail is the
+zero-mode enable with bypass high. The slope is the change of the lock enable from -20 to +20 ps over
+40 ps, and the power is the supply of each block over four input cycles that hold one measurement.
+
+========================================  =====  =====  =====
+figure                                    typ    slow   fast
+========================================  =====  =====  =====
+toff (ps)                                 180    255    130
+tail, narrowest enable (ps)               146    205    103
+lock enable at zero difference (ps)       326    460    233
+slope near zero (ps per ps)               0.98   0.89   0.91
+zero-mode less lock enable (ps)           -0.3   -0.5   0.3
+detector offset, bench (ps)               2.2    2.8    1.3
+enable generator power (uW)               126    109    147
+tap mux power (uW)                        302    209    451
+========================================  =====  =====  =====

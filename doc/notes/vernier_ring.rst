@@ -36,3 +36,11 @@ off, and short pulses lose more. Mirrored to negative widths this dead zone give
 the largest deviation in the bench, and it is open. Above 150 ps the deviation still reaches 2.0 steps,
 which is more than the quantisation of two positions, so the tap spacing of the full netlist at slow is
 worse than the 0.16 steps of the ring bench that set the lengths.
+
+The TDC bench now drives the ring through the lock pair of the mux and the enable generator, with both
+signs simulated, and the logic's decode reads the readout. Every enable is at least the tail wide (about
+206 ps at slow), so the dead zone of short pulses no longer enters. The remaining error is the ring's own.
+At slow, zero-mode enables of equal width read 12 to 14 steps, where a ring that keeps its phase exactly
+would read only two adjacent counts, so a position carries an error of up to about a step and a half. The
+first readings after reset and after a change of mode were up to three steps out, and the decks now flush
+those slots. The position error sets the INL of single readings, and it is open.
