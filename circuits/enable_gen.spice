@@ -8,8 +8,8 @@ xbyp bypassb bypass vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1
 
 * stop delayed by toff
 * The stop flop must be ready after the previous cycle's delayed stop and before the earliest one
-* of the measured cycle, a window as wide as the period less the two 100 ps margins. toff and the
-* arm delay scale differently over corners, so their difference is centred between slow and fast.
+* of the measured cycle, which leaves about 200 ps over the whole range of dt. toff and the arm
+* delay scale differently over corners, so their difference is centred between slow and fast.
 xtd1n stopdelay1 stop vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ sets toff
 xtd1p stopdelay1 stop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ sets toff
 xtl1n vss stopdelay1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ load, sets toff
@@ -90,7 +90,7 @@ xpa6 stopn stopready vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58
 xpa7 stopseen stopwait vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ as the start flop
 xpa8 stopseen stopwait vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u  $ as the start flop
 
-* both seen, delayed by toff
+* both seen, delayed by the tail
 * The two inverters after the nand make en end a fixed delay after the second edge, so en is
 * never narrower than that delay and small time differences still reach the ring.
 xbo1 bothn1 startseen vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ nand of both edges

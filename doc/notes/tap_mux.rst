@@ -27,7 +27,7 @@ stop is placed here, because the enable generator has no devices to spare.
 The mux now has eight modes on its select code (s2 s1 s0): lock, lock swapped, segments 1 to 4, gap and
 zero. Each tree has eight leaves, and every leaf is a four-high nmos stack with its own tap device at the
 foot, so a path through the tree is the same for every code and the modes differ only by device mismatch.
-The zero mode feeds ck0b to both trees through leaves placed as the lock leaves, so the zero count differs
+The zero mode feeds ck0b to both trees through leaves built as the lock leaves, so the zero count differs
 from a lock reading at zero difference only by that mismatch. ck0b drives five leaves and the other taps
 fewer, and each tap is topped up with dummy tap devices to five, so every tap sees the same mux load.
 
