@@ -3,7 +3,7 @@ Spacing bench
 
 The spacing bench measures how far each of the eight phases at the lane ends lies from its 250 ps place after
 trim, with the trim codes chosen by the control logic. The figure ``spacing.error_ps`` is the largest
-|t(k+1) - t(k) - T/8| over the eight adjacent rising edges of a lane, 315 to 360 degrees included, over the four
+``|t(k+1) - t(k) - T/8|`` over the eight adjacent rising edges of a lane, 315 to 360 degrees included, over the four
 lanes, at 500 MHz with a 50% input.
 
 The bench is a command bench (``scripts/spacing.py``). Its transistor runs share one deck of rx, line, spine, the
@@ -107,3 +107,33 @@ receiver's coupling capacitors start at their mean charge, which is close to the
 because the inverters they drive load them unevenly over a cycle. ck0's high time then grows by about 1.7 ps over
 the first six cycles, and the spacing figure at typ fell from 63.9 ps in the third cycle to 62.5 ps in the fifth
 and 62.1 ps in the eighth (spacing deck at typ, schematic). The fifth cycle is measured.
+
+The enable generator arms on a start fall while req is high and needs req low for a cycle before it arms again.
+With req high in every cycle the readings run made one enable and no more, so readings now come every second
+cycle. A mux switch between the zero mode and segment 1 has no time with every tap low, because ck0 and ck0b are
+complements, and at slow an enable in flight was cut by the switch and the next reading never armed. The mux now
+switches in the idle cycle before each reading, and the readings are ordered so that neighbouring modes share a
+time with their taps low. At slow the probe's first reading armed only partly, because req fell 140 ps after the
+lock-mode start: the receiver is 175 ps slower there than the nominal delay that the probe times req from. req
+now falls 3/8 of a period into the measured cycle.
+
+The readings give the tap mux's path offset of each mode against the zero mode, as the widths less the tap time
+differences less toff and the tail. Modes that start from ck0 or ck0b read long and modes that stop on ck0b read
+short, against near zero for the segment modes between line taps:
+
+======  =========  ======  ============  ======  ===============
+corner  segment 1  lock    lock swapped  gap     segments 2 to 4
+======  =========  ======  ============  ======  ===============
+typ     +35.9      +23.7   -24.5         -27.0   -2.4 to +1.7
+slow    +31.1      +12.0   -11.8         -16.1   -1.7 to +2.9
+fast    +35.3      +27.9   -27.9         -30.5   -0.7 to +1.1
+======  =========  ======  ============  ======  ===============
+
+The figures are in ps, from the readings runs of the spacing bench at each corner (schematic). At typ ck0 and ck0b
+rise in 81 and 90 ps (20 to 80%) and the line taps in 130 ps, so the mux sees the receiver's edges and the
+segments' edges at different points of their swing. Trim copies the segment 1 offset into the first segment,
+which came out 35 ps short at the taps at typ, and the lock and gap offsets put the line end about 22 ps early
+against ck0b. The spine passes ck0 about 17 ps later than the line taps, which takes back half of the first
+segment's error at the lane ends, so the spacing stayed within the limit in these runs. The two effects come from
+different blocks and need not track each other under mismatch. Matching the mux's leaf inputs, or the receiver's
+output edges, to the segment edge would remove the offsets.
