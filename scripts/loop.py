@@ -55,6 +55,7 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns):
     lines = [
         f'.include "{spicerun.ROOT / "model/segment_behav.spice"}"',
         f'.include "{spicerun.ROOT / "model/spine_behav.spice"}"',
+        f".option trtol={ref10.TRTOL}",
         f"vsupply vdd 0 pwl(0 0 {ref10.POWER_UP_NS}n {corner.vdd})",
         input_source(),
         "xrx inp inn ck0 ck0b vdd 0 rx",

@@ -23,6 +23,7 @@ UPDATE_CYCLES = 4
 FIRST_UPDATE_EDGE = 25
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 2) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 12
+TRTOL = 1
 CALIBRATION_LOG2 = 1
 # a reading of one step moves the integrator by 1/16 code, 16 of its LSBs
 ACC_PER_STEP = 16
@@ -64,6 +65,9 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled
     lines = [
         f'.include "{spicerun.ROOT / "circuits/line.spice"}"',
         f'.include "{spicerun.ROOT / "circuits/dll_top.spice"}"',
+        # the default truncation-error tolerance lets the step grow across the slow edges of the enable
+        # generator's toff chain, which moved a lock enable against a zero-mode one by up to 20 ps
+        f".option trtol={TRTOL}",
         # The receiver is AC coupled, so at DC both its outputs sit at the trip point and every clocked node
         # downstream is undefined (no operating point at fast, -40 C). The deck powers up from 0 V instead.
         f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {corner.vdd})",
