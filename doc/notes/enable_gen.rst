@@ -125,3 +125,13 @@ detector offset, bench (ps)               2.2    2.8    1.3
 enable generator power (uW)               126    109    147
 tap mux power (uW)                        302    209    451
 ========================================  =====  =====  =====
+
+At 600 MHz the sign is right from -825 to +800 ps at typ, down to -775 ps at slow and up to +775 ps at
+fast (check decks with trtol of 1, bisected to 25 ps, on the side where each corner binds). The limit is
+733 ps either way. Run from power-up with every node at ground, the check deck also settles and measures at
+ss, -40 C, 1.14 V (449 ps enable at zero difference) and at ff, 125 C, 1.14 V (294 ps).
+
+In the TDC bench at slow, the reading nearest the fold (dt of -280 ps, the sign high) counted 2 steps where
+the tail alone counts 4.6, and the next reading was in line, so that enable was about 80 ps short and not
+misread. The first TDC run showed the same at -300 ps. Start and the delayed stop arrive within a few tens
+of picoseconds of each other there. The cause has not been found, and it is the largest INL term left.

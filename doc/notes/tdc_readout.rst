@@ -37,3 +37,9 @@ between 292 and 294 ps (readings of 17 and 18 steps).
 A counter bit was read at 0.57 V, half supply, after the ring stopped one state past the counted edge of n.
 The decode takes m there, so the position was right, and the next readings were in line. The bench reads
 every bit as the logic's input would, at half supply.
+
+The TDC bench through the mux and the enable generator (slow, trtol of 1) read one position 336 steps out,
+at dt = +480 ps, where the period count went from 7 to 8. 336 steps are eight periods, so bit 3 of the
+period was read wrong, and the next reading was out by the same amount the other way. A ripple bit left
+between the rails by a ring that stopped at the counted edge is the likely cause. It has not been found or
+fixed, and the bench reports the misread in its INL.
