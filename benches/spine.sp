@@ -4,8 +4,7 @@ spine bench: lane-end duty from the input pins through rx and the line at lock c
 
 vsupply vdd 0 {vdd}
 vreceiver vdd_rx 0 {vdd}
-.param spine_on=1
-vspine vdd_spine 0 {vdd*spine_on}
+vspine vdd_spine 0 {vdd}
 
 * 400 mVppd at 500 MHz, 50 ohm a leg, 50 ps edges
 * The legs start at the common mode and the first high phase lasts a quarter period, so the coupling
@@ -58,7 +57,8 @@ set num_threads=1
 * code search on the second clock cycle, coarse at fine 8 and then fine from 0 at that coarse code
 * A trial is kept while the line end still rises before the ck0b edge that the detector pairs it with.
 * The line end is taken from 600 ps ahead of that edge, which only the first clock edge could reach at a
-* delay over 1.9 ns. The spine is unpowered while searching, which saves most of its time steps.
+* delay over 1.9 ns. The spine stays powered while searching, because an unpowered spine loads the taps
+* differently and moved the lock point by about 120 ps at slow.
 set coarse_code = 0
 set fine_code = 8
 foreach stage 0 1
@@ -80,7 +80,6 @@ foreach stage 0 1
       alterparam coarse = $coarse_code
       alterparam fine = $trial
     end
-    alterparam spine_on = 0
     reset
     tran 2p 5.2n 0 10p
     let half = 0.5*v(vdd)[0]
@@ -104,7 +103,6 @@ end
 * measurement run at the codes found, second clock cycle
 alterparam coarse = $coarse_code
 alterparam fine = $fine_code
-alterparam spine_on = 1
 reset
 tran 2p 6.6n 0 10p
 let half = 0.5*v(vdd)[0]
