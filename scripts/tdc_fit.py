@@ -124,9 +124,17 @@ def decode(records, folder=None):
 
 
 def counts(records, positions):
-    """(record, count) for every record after the first; the ring only runs forward."""
-    return [(record, (place - previous) % SPAN)
-            for record, previous, place in zip(records[1:], positions, positions[1:])]
+    """(record, count) for every record after the first; the ring only runs forward.
+
+    No enable runs the ring half the counter span, so a count that long is a misread position.
+    """
+    taken = []
+    for number, (record, previous, place) in enumerate(zip(records[1:], positions, positions[1:]), start=2):
+        count = (place - previous) % SPAN
+        if count >= SPAN // 2:
+            raise ReadError(f"reading {number} counts {count} steps, more than half the counter span")
+        taken.append((record, count))
+    return taken
 
 
 def zero_counts(taken):

@@ -192,3 +192,9 @@ def test_a_wrong_tail_count_shows_as_a_jump(tmp_path):
     records = tdc_fit.read_records(path, VDD)
     result = tdc_fit.analyse_fold(records, tdc_fit.decode(records, tmp_path))
     assert result["fold_jump_steps"] > 2.5
+
+
+def test_a_misread_period_fails(tmp_path):
+    path = tdc_run(tmp_path, bump=(480, 8 * 42))
+    with pytest.raises(tdc_fit.ReadError):
+        analyse(path)
