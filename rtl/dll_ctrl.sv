@@ -52,7 +52,7 @@ module dll_ctrl (
     logic [11:0]        preset_acc;
     logic [13:0]        zero, tail;
     logic signed [13:0] orientation, setpoint;
-    logic               filter_load, track_update, detector_restart, detector_locked, detector_loss;
+    logic               filter_load, absorb, track_update, detector_restart, detector_locked, detector_loss;
     logic [11:0]        filter_preset;
     logic [3:0][3:0]    trim, fine;
     logic [3:0][1:0]    rank;
@@ -127,16 +127,19 @@ module dll_ctrl (
         .background_enable(background_enable), .calibration_log2(calibration_log2),
         .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
         .consume(primed), .accept(accept), .tag(reading_mode), .tag_steady(reading_steady), .count(count),
-        .raw_error(raw_error), .lock_error(lock_error), .integer_code(acc[11:8]), .end_of_range(end_of_range),
+        .raw_error(raw_error), .lock_error(lock_error), .integer_code(acc[11:8]), .fraction(acc[7:6]),
+        .end_of_range(end_of_range),
         .detector_locked(detector_locked), .detector_loss(detector_loss),
-        .sel(sel), .bypass(bypass), .coarse(coarse), .filter_load(filter_load), .filter_preset(filter_preset),
+        .sel(sel), .bypass(bypass), .coarse(coarse), .filter_load(filter_load), .absorb(absorb),
+        .filter_preset(filter_preset),
         .track_update(track_update), .detector_restart(detector_restart), .trim(trim), .rank(rank),
         .zero(zero), .tail(tail), .orientation(orientation), .setpoint(setpoint), .state(state),
         .locked(locked), .lost(lost), .search_failed(search_failed), .trim_failed(trim_failed), .passes(passes)
     );
 
     loop_filter filter (
-        .clk(clk), .rst(clear), .load(filter_load), .preset(filter_preset), .update(track_update),
+        .clk(clk), .rst(clear), .load(filter_load), .preset(filter_preset), .absorb(absorb),
+        .update(track_update),
         .error(track_error), .trim(trim), .rank(rank), .acc(acc), .fine(fine), .end_of_range(end_of_range)
     );
 

@@ -5,6 +5,7 @@ module loop_filter (
     input  logic               rst,
     input  logic               load,
     input  logic [11:0]        preset,
+    input  logic               absorb,
     input  logic               update,
     input  logic signed [17:0] error,
     input  logic [3:0][3:0]    trim,
@@ -56,11 +57,16 @@ module loop_filter (
             if (load) begin
                 acc       <= preset;
                 remainder <= 2'd0;
-            end else if (update) begin
+            end else if (absorb)
+                acc[7:6] <= 2'd0;
+            else if (update) begin
                 acc       <= acc_next;
                 remainder <= carried[1:0];
             end
-            fine <= segment_codes(code_source, trim, rank);
+
+            // The trim offsets take over the fraction LSBs in the same edge, so the codes are held through it.
+            if (!absorb)
+                fine <= segment_codes(code_source, trim, rank);
         end
 
     always_comb begin

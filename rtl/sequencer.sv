@@ -23,6 +23,7 @@ module sequencer (
     input  logic signed [17:0] raw_error,
     input  logic signed [17:0] lock_error,
     input  logic [3:0]         integer_code,
+    input  logic [1:0]         fraction,
     input  logic               end_of_range,
     input  logic               detector_locked,
     input  logic               detector_loss,
@@ -31,6 +32,7 @@ module sequencer (
     output logic               bypass,
     output logic [2:0]         coarse,
     output logic               filter_load,
+    output logic               absorb,
     output logic [11:0]        filter_preset,
     output logic               track_update,
     output logic               detector_restart,
@@ -62,10 +64,6 @@ module sequencer (
     localparam logic [3:0] FAILED = 4'd11;
     localparam logic [3:0] SEEK = 4'd12;
 
-    localparam logic [1:0] NEXT_LAST_PASS = 2'd0;
-    localparam logic [1:0] NEXT_CORRECT = 2'd1;
-    localparam logic [1:0] NEXT_TRACK = 2'd2;
-
     localparam logic [2:0] MODE_LOCK = 3'd0;
     localparam logic [2:0] MODE_SWAPPED = 3'd1;
     localparam logic [2:0] MODE_SEGMENT = 3'd2;
@@ -83,8 +81,7 @@ module sequencer (
     localparam logic [7:0] UNTRIMMED_RANK = 8'b01_11_00_10;
 
     logic [4:0]         wait_count;
-    logic               background, trim_last, correct_segment;
-    logic [1:0]         settle_next;
+    logic               background, trim_last, correct_segment, settle_correct;
     logic [2:0]         segment_index;
     logic [6:0]         block_count;
     logic [2:0]         block_log2;
@@ -96,9 +93,9 @@ module sequencer (
     logic signed [25:0] magnitude_next, magnitude_previous;
     logic               tracking_state, late;
     logic [15:0]        background_count;
-    logic [3:0][3:0]    offset_next;
+    logic [3:0][3:0]    offset_next, held;
     logic [3:0][1:0]    rank_next;
-    logic               converged, blocked;
+    logic               converged, near, blocked;
     logic signed [27:0] gap_deviation;
     logic signed [25:0] correction;
 
@@ -136,8 +133,13 @@ module sequencer (
     trim_solver solver (
         .segment_sum(solver_sum), .length_log2(trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2), .offset(trim),
         .integer_code(integer_code), .offset_next(offset_next), .rank(rank_next), .converged(converged),
-        .blocked(blocked)
+        .near(near), .blocked(blocked)
     );
+
+    // fraction LSBs taken into the offsets when trim starts
+    always_comb
+        for (int k = 0; k < 4; k++)
+            held[k] = trim[k] + {3'd0, fraction > rank[k]};
 
     // the gap against the mean segment, scaled by 4N as the solver's deviations
     assign gap_deviation = (28'(sum_next) <<< 2) - 28'(segment_sum[0]) - 28'(segment_sum[1]) - 28'(segment_sum[2])
@@ -155,6 +157,7 @@ module sequencer (
             bypass            <= 1'b0;
             coarse            <= 3'd0;
             filter_load       <= 1'b0;
+            absorb            <= 1'b0;
             filter_preset     <= 12'h800;
             detector_restart  <= 1'b0;
             trim              <= '0;
@@ -169,7 +172,7 @@ module sequencer (
             passes            <= 4'd0;
             background        <= 1'b0;
             trim_last         <= 1'b0;
-            settle_next       <= NEXT_LAST_PASS;
+            settle_correct    <= 1'b0;
             correct_segment   <= 1'b0;
             segment_index     <= 3'd0;
             block_count       <= 7'd0;
@@ -182,7 +185,13 @@ module sequencer (
                 segment_sum[k] <= 26'sd0;
         end else begin
             filter_load      <= 1'b0;
+            absorb           <= 1'b0;
             detector_restart <= 1'b0;
+
+            // The integrator and the ranks are held while trim runs, so its passes compare the same codes. The
+            // fraction LSBs are moved into the offsets one edge after the integrator's last update.
+            if (absorb)
+                trim <= held;
 
             if (!block_state || block_done) begin
                 block_count <= 7'd0;
@@ -283,6 +292,7 @@ module sequencer (
                             if (orientation_enable)
                                 state <= ORIENT_LOCK;
                             else if (trim_enable) begin
+                                absorb        <= 1'b1;
                                 sel           <= MODE_SEGMENT;
                                 segment_index <= 3'd0;
                                 trim_last     <= 1'b0;
@@ -305,6 +315,7 @@ module sequencer (
                             orientation <= 14'((orientation_sum - sum_next + (26'sd1 <<< ORIENTATION_LOG2))
                                                >>> (ORIENTATION_LOG2 + 3'd1));
                             if (!background && trim_enable) begin
+                                absorb        <= 1'b1;
                                 sel           <= MODE_SEGMENT;
                                 segment_index <= 3'd0;
                                 trim_last     <= 1'b0;
@@ -316,7 +327,9 @@ module sequencer (
                             end
                         end
 
-                    // segments 1 to 4, then the gap in the last pass
+                    // Segments 1 to 4, then the gap in the last pass. Early passes move the offsets alone, and the
+                    // ranks follow from the delays of the last pass. The loop last settled before e was known, so
+                    // e comes off the set-point.
                     TRIM:
                         if (block_done) begin
                             if (segment_index == 3'd4)
@@ -331,63 +344,55 @@ module sequencer (
                                 trim              <= offset_next;
                                 rank              <= rank_next;
                                 setpoint          <= 14'((gap_deviation + (28'sd2 <<< TRIM_LAST_LOG2))
-                                                         >>> (TRIM_LAST_LOG2 + 3'd2));
+                                                         >>> (TRIM_LAST_LOG2 + 3'd2)) - orientation;
                                 sel               <= MODE_LOCK;
-                                settle_next       <= NEXT_CORRECT;
+                                settle_correct    <= 1'b1;
                                 detector_restart  <= 1'b1;
                                 state             <= SETTLE;
                             end else if (converged) begin
-                                sel               <= MODE_LOCK;
-                                settle_next       <= NEXT_LAST_PASS;
-                                detector_restart  <= 1'b1;
-                                state             <= SETTLE;
-                            end else if (blocked || passes == PASS_LIMIT - 4'd1) begin
+                                segment_index <= 3'd0;
+                                sel           <= MODE_SEGMENT;
+                                trim_last     <= 1'b1;
+                            end else if (blocked || (passes == PASS_LIMIT - 4'd1 && !near)) begin
                                 passes           <= passes + 4'd1;
                                 trim             <= '0;
                                 rank             <= UNTRIMMED_RANK;
                                 trim_failed      <= 1'b1;
                                 sel              <= MODE_LOCK;
-                                settle_next      <= NEXT_TRACK;
+                                settle_correct   <= 1'b0;
                                 detector_restart <= 1'b1;
                                 state            <= SETTLE;
                             end else begin
+                                // moves of one LSB at most are checked by the last pass itself
                                 passes        <= passes + 4'd1;
                                 trim          <= offset_next;
-                                rank          <= rank_next;
                                 segment_index <= 3'd0;
                                 sel           <= MODE_SEGMENT;
+                                trim_last     <= near;
                             end
                         end
 
                     // A code at its end after a trim step gives the trim up rather than search again. The codes
                     // leave the end one edge after the offsets, while the restart is still pending.
                     SETTLE:
-                        if (end_of_range && settle_next != NEXT_TRACK) begin
+                        if (end_of_range && settle_correct) begin
                             trim             <= '0;
                             rank             <= UNTRIMMED_RANK;
                             setpoint         <= 14'sd0;
                             trim_failed      <= 1'b1;
-                            settle_next      <= NEXT_TRACK;
+                            settle_correct   <= 1'b0;
                             detector_restart <= 1'b1;
                         end else if (end_of_range && !detector_restart) begin
                             lost  <= 1'b1;
                             state <= SEEK;
-                        end else if (detector_locked && !detector_restart)
-                            case (settle_next)
-                                NEXT_CORRECT: begin
-                                    sel             <= MODE_GAP;
-                                    correct_segment <= 1'b0;
-                                    state           <= CORRECT;
-                                end
-                                NEXT_TRACK:
-                                    state <= TRACK;
-                                default: begin
-                                    sel           <= MODE_SEGMENT;
-                                    segment_index <= 3'd0;
-                                    trim_last     <= 1'b1;
-                                    state         <= TRIM;
-                                end
-                            endcase
+                        end else if (detector_locked && !detector_restart) begin
+                            if (settle_correct) begin
+                                sel             <= MODE_GAP;
+                                correct_segment <= 1'b0;
+                                state           <= CORRECT;
+                            end else
+                                state <= TRACK;
+                        end
 
                     // set-point correction from the gap against segment 4
                     CORRECT:

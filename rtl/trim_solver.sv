@@ -8,6 +8,7 @@ module trim_solver (
     output logic [3:0][3:0]    offset_next,
     output logic [3:0][1:0]    rank,
     output logic               converged,
+    output logic               near,
     output logic               blocked
 );
 
@@ -32,6 +33,7 @@ module trim_solver (
 
     always_comb begin
         converged = 1'b1;
+        near = 1'b1;
         blocked = 1'b0;
         for (int k = 0; k < 4; k++) begin
             deviation[k] = (28'(segment_sum[k]) <<< 2) - total;
@@ -60,7 +62,9 @@ module trim_solver (
             residual[k] = deviation[k] + (28'(applied[k]) <<< (32'(length_log2) + 6));
             if (wanted[k] != 0)
                 converged = 1'b0;
-            if (applied[k] != wanted[k])
+            if (wanted[k] > 1 || wanted[k] < -1)
+                near = 1'b0;
+            if (wanted[k] != 0 && applied[k] == 0)
                 blocked = 1'b1;
         end
 

@@ -182,12 +182,14 @@ module logic_bench;
                      ($realtime - reset_ns * 1000.0) / 1.0e6, errors[updates]);
         end
 
-        // set-point as the correction blocks start, and the correction they should make
+        // Set-point as the correction blocks start, and the correction they should make. The last loop update
+        // can move a code on the edge that starts the blocks, so the due correction is taken at their last update.
         if (state == STATE_CORRECT && last_state != STATE_CORRECT) begin
             setpoint_before = $signed(dut.setpoint) / 64.0;
-            correction_ps = (mode_steps(6) - mode_steps(5)) * step_ps;
             correct_seen = 1;
         end
+        if (state == STATE_CORRECT)
+            correction_ps = (mode_steps(6) - mode_steps(5)) * step_ps;
         if (state == STATE_ORIENT && last_state == STATE_TRACK)
             background_blocks++;
         if (state == STATE_TRACK && last_state == STATE_CORRECT)

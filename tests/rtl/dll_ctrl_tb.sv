@@ -263,26 +263,35 @@ module dll_ctrl_tb;
         check("search failed", search_failed, 1);
         check("no lock", locked, 0);
 
-        // orientation offset and trim: half the lock and swapped difference, a gap a step long
+        // Orientation offset and trim: half the lock and swapped difference, a gap a step long. Segments 1, 2 and 4
+        // hold a fraction LSB at fine lock, which their offsets take over, and segment 4 ends a quarter step long.
         defaults();
         line_base = -30.5;
         lock_offset = 0.5;
         segment_base = '{12.0, 13.0, 12.0, 11.0};
         gap_base = 13.0;
         start(8'b0000_0110, 3, 0, 2048);
+        run_until(6, 2000);
+        earlier = {fine3, fine2, fine1, fine0};
+        run_until(7, 200);
+        repeat (3) @(posedge clk);
+        #1000;
+        check("codes held as trim starts", {fine3, fine2, fine1, fine0}, earlier);
+        check("fraction LSBs cleared from the integrator", acc[7:6], 0);
+        check("rank held in trim", dut.rank, 8'b01_11_00_10);
         run_until(TRACK, 2000);
         read_pair(8'h14, value);
         check("orientation offset, 1/64 step", value, 32, 2);
         read_register(8'h0c, value);
-        check("trim offsets of segments 1 and 2", value, 8'hc0);
+        check("trim offsets of segments 1 and 2", value, 8'hd1);
         read_register(8'h0d, value);
-        check("trim offsets of segments 3 and 4", value, 8'h40);
+        check("trim offsets of segments 3 and 4", value, 8'h50);
         read_pair(8'h12, value);
-        check("set-point, 1/64 step", value, 64, 4);
+        check("set-point, 1/64 step", value, 48, 4);
         check("trim flag", trim_failed, 0);
         check("lock after trim", locked, 1);
         repeat (64) @(posedge clk);
-        check("line end at the set-point, 1/4 step", $rtoi(line_steps() * 4.0), 4, 1);
+        check("line end at the set-point, 1/4 step", $rtoi(line_steps() * 4.0), 3, 1);
 
         // segments that do not follow their codes: trim fails and leaves them untrimmed
         trim_gain = 0.0;

@@ -70,13 +70,40 @@ module lock_detect_tb;
         reading(5);
         check("21 readings, 4 reversals", locked, 1);
 
+        // within a sixteenth of a step, 16 readings lock without a reversal
+        start_over();
+        for (int i = 0; i < 15; i++)
+            reading(1);
+        check("15 readings of 1/64 step", locked, 0);
+        reading(4);
+        check("16 readings within 4/64 step", locked, 1);
+        start_over();
+        for (int i = 0; i < 15; i++)
+            reading(-4);
+        reading(-5);
+        check("15 readings of -4/64 step, one of -5/64", locked, 0);
+        for (int i = 0; i < 15; i++)
+            reading(-3);
+        check("15 quiet readings after one of -5/64 step", locked, 0);
+        reading(0);
+        check("16 quiet readings after one of -5/64 step", locked, 1);
+
         // readings of 0 and +1 step reverse between zero and positive
         start_over();
         for (int i = 0; i < 15; i++)
-            reading(i < 4 ? (i % 2 ? 64 : 0) : 64);
-        check("15 readings of 0 and 1 step, 3 reversals", locked, 0);
+            reading(i < 5 ? (i % 2 ? 0 : 64) : 0);
+        check("15 readings of 0 and 1 step, 4 reversals", locked, 0);
         reading(0);
         check("16 readings of 0 and 1 step, 4 reversals", locked, 1);
+
+        // reversals about half a step hold no lock, because the running mean is off centre
+        start_over();
+        for (int i = 0; i < 40; i++)
+            reading(i % 2 ? 64 : 0);
+        check("40 readings alternating 0 and 1 step", locked, 0);
+        for (int i = 0; i < 40; i++)
+            reading(i % 2 ? -40 : 40);
+        check("40 readings alternating -5/8 and 5/8 step", locked, 1);
 
         // positive readings within a step have no reversal
         start_over();
@@ -84,16 +111,16 @@ module lock_detect_tb;
             reading(i % 2 ? 20 : 50);
         check("20 readings of 20/64 and 50/64 step", locked, 0);
 
-        // a reading just over a step restarts the run
+        // a reading just over 5/4 step restarts the run
         start_over();
         for (int i = 0; i < 10; i++)
-            reading(i % 2 ? 64 : -64);
-        reading(65);
+            reading(i % 2 ? 80 : -80);
+        reading(81);
         for (int i = 0; i < 15; i++)
             reading(i % 2 ? 50 : -50);
-        check("15 readings after one of 65/64 step", locked, 0);
+        check("15 readings after one of 81/64 step", locked, 0);
         reading(-1);
-        check("16 readings after one of 65/64 step", locked, 1);
+        check("16 readings after one of 81/64 step", locked, 1);
 
         // held while no update comes
         @(negedge clk);

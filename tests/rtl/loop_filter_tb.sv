@@ -5,6 +5,7 @@ module loop_filter_tb;
     logic               clk = 1'b0;
     logic               rst = 1'b0;
     logic               load = 1'b0;
+    logic               absorb = 1'b0;
     logic [11:0]        preset = 12'h800;
     logic               update = 1'b0;
     logic signed [17:0] error = '0;
@@ -21,7 +22,7 @@ module loop_filter_tb;
     localparam logic [7:0] REVERSED_ORDER = 8'b00_01_10_11;
 
     loop_filter dut (
-        .clk(clk), .rst(rst), .load(load), .preset(preset), .update(update), .error(error), .trim(trim),
+        .clk(clk), .rst(rst), .load(load), .preset(preset), .absorb(absorb), .update(update), .error(error), .trim(trim),
         .rank(rank), .acc(acc), .fine(fine), .end_of_range(end_of_range)
     );
 
@@ -194,6 +195,28 @@ module loop_filter_tb;
         settle();
         check_codes("fraction LSB and offset", 0, 8, 9, 8, 1);
         trim = '0;
+
+        // absorbed fraction: top fraction bits cleared, codes held while the offsets take them over
+        for (int fraction = 1; fraction < 4; fraction++) begin
+            load_acc(2048 + 64 * fraction + 37);
+            settle();
+            @(negedge clk);
+            absorb = 1'b1;
+            update = 1'b1;
+            error = 18'sd6400;
+            @(negedge clk);
+            absorb = 1'b0;
+            update = 1'b0;
+            error = '0;
+            check($sformatf("absorb fraction %0d, integrator", fraction), acc, 2048 + 37);
+            check_codes($sformatf("absorb fraction %0d, codes held", fraction),
+                        8 + (fraction >= 2), 8, 8 + (fraction >= 1), 8 + (fraction >= 3), 0);
+            trim = {4'(fraction >= 2), 4'd0, 4'(fraction >= 1), 4'(fraction >= 3)};
+            settle();
+            check_codes($sformatf("absorb fraction %0d, codes from the offsets", fraction),
+                        8 + (fraction >= 2), 8, 8 + (fraction >= 1), 8 + (fraction >= 3), 0);
+            trim = '0;
+        end
 
         $display("loop_filter_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0)

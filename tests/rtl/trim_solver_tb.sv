@@ -8,13 +8,14 @@ module trim_solver_tb;
     logic [3:0]         integer_code = 4'd8;
     logic [3:0][3:0]    offset_next;
     logic [3:0][1:0]    rank;
-    logic               converged, blocked;
+    logic               converged, near, blocked;
     int                 passed = 0;
     int                 failed = 0;
 
     trim_solver dut (
         .segment_sum(segment_sum), .length_log2(length_log2), .offset(offset), .integer_code(integer_code),
-        .offset_next(offset_next), .rank(rank), .converged(converged), .blocked(blocked)
+        .offset_next(offset_next), .rank(rank), .converged(converged), .near(near),
+        .blocked(blocked)
     );
 
     task automatic check(input string what, input int got, input int want);
@@ -56,12 +57,14 @@ module trim_solver_tb;
         check_ranks("equal", 0, 1, 2, 3);
         check("equal, converged", converged, 1);
         check("equal, blocked", blocked, 0);
+        check("equal, near", near, 1);
 
         // a step long and a step short: four LSBs each way
         means(768, 832, 768, 704);
         check_offsets("one step either way", 0, -4, 0, 4);
         check("one step either way, converged", converged, 0);
         check("one step either way, blocked", blocked, 0);
+        check("one step either way, near", near, 0);
 
         // 3/16 step is inside the deadband, 4/16 is not
         means(780, 756, 768, 768);
@@ -70,6 +73,12 @@ module trim_solver_tb;
         means(784, 752, 768, 768);
         check_offsets("4/16 step", -1, 1, 0, 0);
         check("4/16 step, converged", converged, 0);
+        check("4/16 step, near", near, 1);
+        means(752, 784, 768, 768);
+        check_offsets("4/16 step, reversed", 1, -1, 0, 0);
+        check("4/16 step reversed, near", near, 1);
+        means(804, 732, 768, 768);
+        check("9/16 step, near", near, 0);
 
         // rounding to the nearest LSB, 2.25 and 2.5 LSB
         means(804, 732, 768, 768);
@@ -101,6 +110,19 @@ module trim_solver_tb;
         integer_code = 4'd10;
         means(704, 768, 768, 832);
         check_offsets("code 12 at most, short segment", 2, 0, 0, -4);
+        check("code 12 at most, short segment, blocked", blocked, 1);
+
+        // a move cut short by the room is taken, and only a move with no room at all blocks
+        offset = {4'sd0, 4'sd0, 4'sd0, 4'sd2};
+        integer_code = 4'd8;
+        means(704, 768, 832, 768);
+        check_offsets("two LSBs of room up", 4, 0, -4, 0);
+        check("two LSBs of room up, blocked", blocked, 0);
+        check("two LSBs of room up, converged", converged, 0);
+        offset = {4'sd0, -4'sd3, 4'sd0, 4'sd0};
+        means(768, 768, 832, 704);
+        check_offsets("two LSBs of room down", 0, 0, -5, 4);
+        check("two LSBs of room down, blocked", blocked, 0);
         offset = {4'sd0, 4'sd0, 4'sd0, 4'sd5};
         integer_code = 4'd8;
         means(704, 768, 832, 768);
