@@ -1,30 +1,33 @@
-code step bench: every segment edge across fine 7 to 8 and coarse 3 to 4 and back, codes taken through upd from div4
+code step bench: every segment edge across fine 7 to 8 and coarse 0 to 1 and back, codes taken through upd from div4
 
 .include circuits/line.spice
 
 vsupply vdd 0 {vdd}
 
-* 600 MHz clock through a receiver-sized buffer
+* 600 MHz clock through a stand-in for a segment at coarse 2 and fine 8, as in the line bench
 vclock clock 0 pulse(0 {vdd} 1n 40p 40p 793.33p 1.66667n)
-xbuffer_n buffer clock 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ source stage
-xbuffer_p buffer clock vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ 2.4x nmos
-xdriver_n t0 buffer 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as strong as a segment output
-xdriver_p t0 buffer vdd vdd sg13_lv_pmos w=10.8u l=0.13u ad=3.132p as=3.132p pd=22.18u ps=22.18u $ as a segment output
+xsource_n source clock 0 0 sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n
+xsource_p source clock vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p
+xsource_cap source 0 cap_cmim w=14.62u l=14.62u $ xcap_c2 and xcap_f3 together
+xdriver_n t0 source 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ as xout_n
+xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p
 cwire0 t0 0 10f $ wire estimate
 
-* reset released between ck0 edges, so the logic clock rises on the ck0 edges at 11.0, 17.7, 24.4 and 31.0 ns
-vrst rst 0 pwl(0 {vdd} 10.5n {vdd} 10.55n 0)
+* reset released between ck0 edges, a logic cycle ahead of the first code change, so that the divider runs
+* before the first step; the logic clock rises about 0.5 ns after the ck0 edges at 4.3, 11.0, 17.7, 24.3 and 31.0 ns
+vrst rst 0 pwl(0 {vdd} 3.83n {vdd} 3.88n 0)
 xdivider t0 t2 rst clk_logic req upd vdd 0 div4
 xclock_n clock_in clk_logic 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ logic clock input, 5 fF
 xclock_p clock_in clk_logic vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ 2x nmos
 xrequest_n request_in req 0 0 sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ enable generator input, 5 fF
 xrequest_p request_in req vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ 2x nmos
 
-* codes as the logic sets them, 0.4 to 0.6 ns after each logic clock edge: coarse 3 and fine 7 through reset,
-* then fine 8, coarse 4, coarse 3 and fine 7, one change a logic cycle
-vc0 c0 0 pwl(0 {vdd} 18.3n {vdd} 18.35n 0 25.0n 0 25.05n {vdd})
-vc1 c1 0 pwl(0 {vdd} 18.3n {vdd} 18.35n 0 25.0n 0 25.05n {vdd})
-vc2 c2 0 pwl(0 0 18.3n 0 18.35n {vdd} 25.0n {vdd} 25.05n 0)
+* codes as the logic sets them, 0.4 to 0.6 ns after each logic clock edge: coarse 0 and fine 7 through reset,
+* then fine 8, coarse 1, coarse 0 and fine 7, one change a logic cycle. The search reaches coarse 0 and 1 at
+* 600 MHz at every corner, whereas at slow coarse 3 and up lie beyond it and leave the middle node short of its rails.
+vc0 c0 0 pwl(0 0 18.3n 0 18.35n {vdd} 25.0n {vdd} 25.05n 0)
+vc1 c1 0 0
+vc2 c2 0 0
 vf0 f0 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
 vf1 f1 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
 vf2 f2 0 pwl(0 {vdd} 11.6n {vdd} 11.65n 0 31.6n 0 31.65n {vdd})
@@ -89,7 +92,7 @@ xmux_t4_2 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 set wr_singlescale
 set wr_vecnames
 tran 2p 42n 0 40p
-wrdata code_step.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(upd) v(clk_logic) v(f3) v(c2)
+wrdata code_step.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(upd) v(clk_logic) v(f3) v(c0)
 .endc
 
 .end

@@ -19,7 +19,7 @@ import edges
 
 TAPS = ("t0", "t1", "t2", "t3", "t4")
 # code lines whose change marks a step; both are the top bit of their step, so a rising line is a longer delay
-STEP_LINES = ("f3", "c2")
+STEP_LINES = ("f3", "c0")
 PERIOD_PS = 1000.0 / 0.6
 CYCLES_PER_UPDATE = 4
 # settled delays agree within this, plus a tenth of the step for the plates that settle after a large step

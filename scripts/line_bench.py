@@ -14,8 +14,11 @@ WARMUP_CYCLES = 2
 WARMUP_PERIOD_NS = 5.0
 EDGE_NS = 0.04
 SWEEP_COARSE = 2
-FAST_COARSE = range(4)
+FAST_COARSE = range(3)
 LOCK_LOW_NS, LOCK_HIGH_NS = 0.83, 1.25
+# the first slow coarse code, run once more at 600 MHz, so that the step from the last fast coarse code is
+# taken at one frequency
+BRIDGE = f"c{FAST_COARSE[-1] + 1}_bridge"
 
 
 def states():
@@ -31,6 +34,8 @@ def states():
             found += [(f"f{fine}", coarse, fine, period) for fine in range(16)]
         else:
             found += [(f"c{coarse}_{side}", coarse, fine, period) for side, fine in (("lo", 0), ("hi", 15))]
+        if coarse == FAST_COARSE[-1]:
+            found.append((BRIDGE, coarse + 1, 0, period))
     return found
 
 
@@ -105,13 +110,16 @@ def deck():
            "vsupply vdd 0 {vdd}",
            "vline vdd_line 0 {vdd}",
            "",
-           "* clock through a receiver-sized buffer: three 200 MHz cycles at the lowest codes, then 600 MHz for",
-           "* coarse 0 to 3 and 400 MHz for coarse 4 to 7",
+           "* clock through a stand-in for a segment at coarse 2 and fine 8 (its first stage, the bank of those",
+           "* codes as one fixed cap, and its output stage), so segment 1 takes the edge a segment gives",
+           "* two 200 MHz cycles at the lowest codes, then 600 MHz for coarse 0 to 2 and a first state of coarse 3,",
+           "* and 400 MHz for coarse 3 to 7",
            clock_source(rises, periods),
-           "xbuffer_n buffer clock 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ source stage",
-           "xbuffer_p buffer clock vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ 2.4x nmos",
-           "xdriver_n t0 buffer 0 0 sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as strong as a segment output",
-           "xdriver_p t0 buffer vdd vdd sg13_lv_pmos w=10.8u l=0.13u ad=3.132p as=3.132p pd=22.18u ps=22.18u $ as a segment output",
+           "xsource_n source clock 0 0 sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n",
+           "xsource_p source clock vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p",
+           "xsource_cap source 0 cap_cmim w=14.62u l=14.62u $ xcap_c2 and xcap_f3 together",
+           "xdriver_n t0 source 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ as xout_n",
+           "xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p",
            "cwire0 t0 0 10f $ wire estimate",
            "",
            "* codes change at the start of a state and upd is high from half a cycle to two and a half cycles in,",
@@ -190,13 +198,22 @@ def deck():
             f".meas tran lost_edges param='{' + '.join(lost_terms)}'",
             ".meas tran delay_min_ns param='lost_edges > 0 ? -1 : c0_lo_rise*1e9'",
             ".meas tran delay_max_ns param='lost_edges > 0 ? -1 : c7_hi_rise*1e9'"]
-    overlaps = [f"{state(c, 'hi')}_rise - {state(c + 1, 'lo')}_rise" for c in range(7)]
+    def next_low(coarse):
+        return BRIDGE if coarse == FAST_COARSE[-1] else state(coarse + 1, "lo")
+
+    overlaps = [f"{state(c, 'hi')}_rise - {next_low(c)}_rise" for c in range(7)]
     out.append(f".meas tran coarse_overlap_ps param='lost_edges > 0 ? -1 : 1e12*{nested('min', overlaps)}'")
-    ranges = [f"({state(c, 'hi')}_rise - {state(c, 'lo')}_rise)/({state(c + 1, 'lo')}_rise - {state(c, 'lo')}_rise)" for c in range(7)]
+    ranges = [f"({state(c, 'hi')}_rise - {state(c, 'lo')}_rise)/({next_low(c)}_rise - {state(c, 'lo')}_rise)" for c in range(7)]
     out.append(f".meas tran fine_range_steps param='lost_edges > 0 ? -1 : {nested('min', ranges)}'")
     steps = [f"f{fine + 1}_s{s}_rise - f{fine}_s{s}_rise" for s in range(1, 5) for fine in range(15)]
     out.append(f".meas tran fine_step_min_ps param='lost_edges > 0 ? -1 : 1e12*{nested('min', steps)}'")
     out.append(f".meas tran fine_lsb_ps param='lost_edges > 0 ? -1 : 1e12*(f15_rise - f0_rise)/60'")
+    spreads = []
+    for name, _, _, _ in table:
+        delays = [f"{name}_s{s}_rise" for s in range(1, 5)]
+        out.append(f".meas tran {name}_spread param='{nested('max', delays)} - {nested('min', delays)}'")
+        spreads.append(f"{name}_spread")
+    out.append(f".meas tran segment_spread_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', spreads)}'")
     out.append(f".meas tran rise_fall_lock_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', lock_terms)}'")
     out += ["", ".end", ""]
     return "\n".join(out)

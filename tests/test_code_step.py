@@ -61,7 +61,7 @@ def table(delay, drop=None, runt=None, stop=42000.0):
     fine = [(CHANGES[0], True), (CHANGES[3], False)]
     coarse = [(CHANGES[1], True), (CHANGES[2], False)]
     result["v(f3)"] = [level(fine, value) for value in times]
-    result["v(c2)"] = [level(coarse, value) for value in times]
+    result["v(c0)"] = [level(coarse, value) for value in times]
     return result
 
 
@@ -145,9 +145,9 @@ def test_smallest_step_picks_the_least_in_either_order():
 
 
 def test_missing_code_line_fails(clean):
-    broken = {name: values for name, values in clean.items() if name not in ("v(f3)", "v(c2)")}
+    broken = {name: values for name, values in clean.items() if name not in ("v(f3)", "v(c0)")}
     broken["v(f3)"] = [0.0] * len(clean["time"])
-    broken["v(c2)"] = [0.0] * len(clean["time"])
+    broken["v(c0)"] = [0.0] * len(clean["time"])
     with pytest.raises(edges.WaveformError):
         code_step.check(broken, VDD)
 
