@@ -135,18 +135,28 @@ def line_fit_deck(corner, loads):
 def line_fit_values(table, vdd):
     """Line delays in ps of the measured cycle of every code state, named as the line bench names them.
 
-    Rising edges are paired in order from the start, so a delay over a period still pairs the right edges, and
-    a lost edge fails."""
+    The line may swallow its first edge while the code latches settle, so edges are not paired by count. The
+    first state (the shortest line, under a period at every corner) takes the first output edge after its input
+    edge. Each later state takes the output edge nearest to the previous state's delay, which moves by much less
+    than half a period from one state to the next. A state whose edge lies half a period or more from there has
+    lost an edge, and fails."""
     ps = [value * 1e12 for value in edges.column(table, "time")]
     starts = edges.crossings(ps, edges.column(table, "t0"), vdd / 2)
     ends = edges.crossings(ps, edges.column(table, "t4"), vdd / 2)
-    expected = FIT_LEAD_CYCLES + len(FIT_STATES) * STATE_CYCLES
-    if len(starts) < expected or len(ends) not in (len(starts), len(starts) - 1):
-        raise spicerun.SimulationError(f"line fit: {len(starts)} input edges and {len(ends)} output edges")
-    values = {}
+    if len(starts) < FIT_LEAD_CYCLES + len(FIT_STATES) * STATE_CYCLES:
+        raise spicerun.SimulationError(f"line fit: only {len(starts)} input edges")
+    values, lost, previous = {}, [], None
     for state, (coarse, fine) in enumerate(FIT_STATES):
-        edge = FIT_LEAD_CYCLES + state * STATE_CYCLES + MEASURED_CYCLE
-        values[f"d_c{coarse}_{'lo' if fine == 0 else 'hi'}_ps"] = ends[edge] - starts[edge]
+        start = starts[FIT_LEAD_CYCLES + state * STATE_CYCLES + MEASURED_CYCLE]
+        later = [end - start for end in ends if end > start]
+        if not later:
+            raise spicerun.SimulationError(f"line fit: no output edge after the input edge at {start:.0f} ps")
+        delay = later[0] if previous is None else min(later, key=lambda value: abs(value - previous))
+        if previous is not None and abs(delay - previous) >= PERIOD_PS / 2:
+            lost.append(f"coarse {coarse} fine {fine}")
+        values[f"d_c{coarse}_{'lo' if fine == 0 else 'hi'}_ps"] = previous = delay
+    if lost:
+        raise spicerun.SimulationError(f"line fit: the line lost an edge at {', '.join(lost)}")
     return values
 
 

@@ -55,8 +55,9 @@ def pulses(rises, width, stop, step=10.0, edge=40.0):
     return time, level
 
 
-def fit_table(delays, lose_state=None):
-    """t0 and t4 of the line fit deck, with delays[k] in every cycle of state k, and one t4 edge dropped."""
+def fit_table(delays, lose_state=None, swallow_first=False):
+    """t0 and t4 of the line fit deck, with delays[k] in every cycle of state k, the output edge of the measured
+    cycle of lose_state dropped, and with swallow_first no output for the first input edge."""
     period = loop_fits.PERIOD_PS
     cycles = loop_fits.FIT_LEAD_CYCLES + len(delays) * loop_fits.STATE_CYCLES + 1
     starts = [period * (cycle + 1) for cycle in range(cycles)]
@@ -64,7 +65,8 @@ def fit_table(delays, lose_state=None):
     ends = []
     for cycle, start in enumerate(starts):
         state = min(len(delays) - 1, max(0, (cycle - loop_fits.FIT_LEAD_CYCLES) // loop_fits.STATE_CYCLES))
-        if state == lose_state and cycle == loop_fits.FIT_LEAD_CYCLES + state * loop_fits.STATE_CYCLES:
+        measured = loop_fits.FIT_LEAD_CYCLES + state * loop_fits.STATE_CYCLES + loop_fits.MEASURED_CYCLE
+        if (state == lose_state and cycle == measured) or (swallow_first and cycle == 0):
             continue
         ends.append(start + delays[state])
     time, t0 = pulses(starts, period / 2, stop)
@@ -82,6 +84,13 @@ def test_line_fit_values_name_each_state():
 def test_line_fit_pairs_delays_over_a_period():
     delays = [1800 + 30 * state for state in range(len(loop_fits.FIT_STATES))]
     values = loop_fits.line_fit_values(fit_table(delays), VDD)
+    assert values["d_c7_hi_ps"] == pytest.approx(delays[-1], abs=0.5)
+
+
+def test_swallowed_first_edge_leaves_the_delays():
+    delays = [700 + 25 * state for state in range(len(loop_fits.FIT_STATES))]
+    values = loop_fits.line_fit_values(fit_table(delays, swallow_first=True), VDD)
+    assert values["d_c0_lo_ps"] == pytest.approx(700, abs=0.5)
     assert values["d_c7_hi_ps"] == pytest.approx(delays[-1], abs=0.5)
 
 
