@@ -1,7 +1,6 @@
 `timescale 1ps/1fs
 
-// dll_ctrl from reset around the plant of the spacing bench, through search, trim and lock. After lock it holds
-// for +hold_updates updates, then prints the codes that the line is to be run with and the trim registers.
+// dll_ctrl cold-started around the plant of the spacing bench
 module spacing_trim;
 
     localparam logic [7:0] STATUS = 8'h00;

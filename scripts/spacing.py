@@ -1,9 +1,4 @@
-"""Command bench spacing: trim readings on transistors, the logic's trim on the model, then the lane-end spacing.
-
-The three transistor runs use one deck, so one device list and one mismatch draw: a line table, the trim readings
-through the tap mux and enable generator, and the spacing run with the codes that the logic chose on the model.
-"""
-
+"""Command bench spacing: the lane-end phase spacing with the trim codes that the logic chooses on the model."""
 import re
 import subprocess
 import sys
@@ -55,8 +50,8 @@ CYCLES_AT_B = (2, 3, 4, 5, 6, 7, 8)
 CYCLES_AT_A = (9, 10, 11, 12, 13)
 FINE_STEP = 4
 
-# The second cycle is the first whose codes every segment captured. The receiver's coupling still moves ck0's high
-# time by about 1 ps over the next cycles, so the fifth is measured, within 0.4 ps of the settled spacing at typ.
+# The receiver's coupling still moves ck0's high time by about 1 ps over the first cycles, so the fifth is measured,
+# within 0.4 ps of the settled spacing at typ.
 SPACING_CYCLES = 5
 MEASURED_CYCLE = 4
 
