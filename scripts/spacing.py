@@ -1,4 +1,5 @@
 """Command bench spacing: the lane-end phase spacing with the trim codes that the logic chooses on the model."""
+
 import re
 import subprocess
 import sys
