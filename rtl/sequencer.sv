@@ -252,13 +252,15 @@ module sequencer (
                                 state <= SEEK;
                         end
 
-                    // coarse 0, fine codes at mid-scale, every trim figure cleared
+                    // Coarse 0 and every trim figure cleared. The integrator starts at 7.5 codes, the middle of the
+                    // codes that trim keeps free (3 to 12), so the search settles on the coarse code that leaves
+                    // trim the most room.
                     SEEK: begin
                         detector_restart <= 1'b1;
                         sel              <= MODE_LOCK;
                         coarse           <= 3'd0;
                         filter_load      <= 1'b1;
-                        filter_preset    <= 12'h800;
+                        filter_preset    <= 12'h780;
                         trim             <= '0;
                         rank             <= UNTRIMMED_RANK;
                         orientation      <= 14'sd0;
@@ -394,7 +396,8 @@ module sequencer (
                                 state <= TRACK;
                         end
 
-                    // set-point correction from the gap against segment 4
+                    // Set-point correction from the gap against segment 4. The lock point moves with it, so lock is
+                    // declared afresh.
                     CORRECT:
                         if (block_done) begin
                             if (!correct_segment) begin
@@ -402,10 +405,12 @@ module sequencer (
                                 correct_segment <= 1'b1;
                                 sel             <= MODE_LAST_SEGMENT;
                             end else begin
-                                setpoint <= setpoint + 14'((correction + (26'sd1 <<< (CORRECT_LOG2 - 3'd1)))
-                                                           >>> CORRECT_LOG2);
-                                sel      <= MODE_LOCK;
-                                state    <= TRACK;
+                                setpoint         <= setpoint + 14'((correction + (26'sd1 <<< (CORRECT_LOG2 - 3'd1)))
+                                                                   >>> CORRECT_LOG2);
+                                sel              <= MODE_LOCK;
+                                settle_correct   <= 1'b0;
+                                detector_restart <= 1'b1;
+                                state            <= SETTLE;
                             end
                         end
 

@@ -192,7 +192,7 @@ module logic_bench;
             correction_ps = (mode_steps(6) - mode_steps(5)) * step_ps;
         if (state == STATE_ORIENT && last_state == STATE_TRACK)
             background_blocks++;
-        if (state == STATE_TRACK && last_state == STATE_CORRECT)
+        if (state != STATE_CORRECT && last_state == STATE_CORRECT)
             setpoint_final = $signed(dut.setpoint) / 64.0;
         last_state = state;
 
