@@ -32,36 +32,46 @@ state name        action
 0     wait        16 cycles after reset, or until the control register is written
 1     zero        Z from 2^L zero-mode readings (sel 7)
 2     tail        F from 2^L zero-mode readings with bypass high
-12    seek        coarse 0, integrator at mid-scale, trim offsets, e and set-point cleared
+12    seek        coarse 0, integrator at 7.5 codes, trim offsets, e and set-point cleared
 3     search      4 lock-mode readings a coarse code, upward from 0
 4     fine        loop tracking until lock is declared
 5     orient lock 32 lock-mode readings, codes held
 6     orient swap 32 lock swapped readings (sel 1), codes held; e is half the difference of the two blocks
-7     trim        segments 1 to 4 (sel 2 to 5), 16 readings each, until no offset moves; a last pass of 32
-                  readings each adds the gap (sel 6), and the set-point becomes the gap less the mean segment
-8     settle      loop tracking until lock is declared again, after the early passes, after the last pass
-                  and after a failed trim
+7     trim        segments 1 to 4 (sel 2 to 5), 16 readings each, until the moves are single LSBs; a last
+                  pass of 32 readings each adds the gap (sel 6), and the set-point becomes the gap less the
+                  mean segment and e
+8     settle      loop tracking until lock is declared again, after the last pass, after a failed trim and
+                  after the correction
 9     correct     64 gap and 64 segment-4 readings; their difference is added to the set-point
 10    track       loop tracking with lock detection and the background orientation blocks
 11    failed      search failed, codes held until reset or restart
 ===== =========== ======================================================================================
 
-The search keeps whichever of the last two coarse codes gave the smaller reading at the first sign change. A line
-that is late at coarse 0, or still early at coarse 7, goes to fine lock at that code, and search_failed is raised
-only if a fine code then reaches either end. Start in tracking skips the search and loads the preset coarse code
-and integrator after calibration.
+The search keeps whichever of the last two coarse codes gave the smaller reading at the first sign change. The
+integrator sits at 7.5 codes while it runs, the middle of the codes that trim keeps free, so the coarse code it
+keeps is the one that leaves trim the most room. A line that is late at coarse 0, or still early at coarse 7,
+goes to fine lock at that code, and search_failed is raised only if a fine code then reaches either end. Start in
+tracking skips the search and loads the preset coarse code and integrator after calibration.
 
-Trim moves each segment's offset by the nearest whole number of LSBs against its deviation from the mean of the
-four, taking an LSB as a quarter step, with a deadband of 3/16 step and at most four LSBs a pass. An offset stays
-within -8 to 7 and keeps its segment code at least three codes from either end at the integer part of the time.
-The fraction LSB ranks go to the segments furthest below the mean after the move. When these limits stop a move,
-or six early passes have not converged, trim_failed is raised, the offsets and ranks return to their untrimmed
-values, and the loop settles again before tracking. A segment code that reaches either end while the loop settles
-after a trim pass gives the trim up in the same way, with the set-point cleared.
+The integrator and the ranks are held from fine lock until trim is done, so every pass compares the same codes.
+On the edge after trim starts, the fraction LSBs that the segments hold move into their offsets and the top two
+fraction bits of the integrator are cleared, with the codes held through that edge. Each pass then moves each
+segment's offset by the nearest whole number of LSBs against its deviation from the mean of the four, taking an
+LSB as a quarter step, with a deadband of 3/16 step and at most four LSBs a pass. A pass whose moves are all one
+LSB or none goes on to the last pass, which checks them with its own readings. The last pass moves the offsets once
+more and sets the ranks from its residues, so that the segment furthest below the mean takes the first fraction
+LSB. Its set-point is the gap less the mean segment and less e, because the loop last settled before e was known.
 
-Lock is declared after a run of 16 lock-mode tracking updates within one step that holds at least four sign
-reversals. Lock is lost after four tracking updates beyond eight steps or a segment code at either end, and the
-sequencer then seeks again. Lock detection is held in every state but fine, settle and track. The locked output
+An offset stays within -8 to 7 and keeps its segment code at least three codes from either end at the integer
+part of the time. A move that these limits cut short is taken as far as they allow. When a segment that must move
+has no room at all, or six early passes have not converged, trim_failed is raised, the offsets and ranks return to
+their untrimmed values, and the loop settles again before tracking. A segment code that reaches either end while
+the loop settles after the last pass gives the trim up in the same way, with the set-point cleared.
+
+Lock is declared after a run of 16 lock-mode tracking updates within 5/4 step that holds at least four sign
+reversals, or 16 updates within 1/16 step, while a running mean of the readings (an eighth of each new reading
+added to seven eighths of the old mean) lies within 1/8 step. Lock is lost after four tracking updates beyond
+eight steps or a segment code at either end, and the sequencer then seeks again. Lock detection is held in every state but fine, settle and track. The locked output
 is asserted in track and in the background orientation blocks that interrupt it.
 
 Ports
@@ -135,16 +145,18 @@ Logic bench
 -----------
 
 The command bench ``logic`` runs the reset test, then closes dll_ctrl around the real-number plant (model/) in
-51 cases, each a run of tests/logic/logic_bench.sv with the plant figures of a corner from tests/cases/logic/. The
-bench writes the controls through the register port and checks the plant's assertions, lock within 10 us, no
-loss flag at any time (trim included), the lock flag at the end, and the checks of each case below. A line error
-is taken against the lock point that the plant's mux skew and the logic's own set-point give.
+51 cases, each a run of tests/logic/logic_bench.sv with the plant figures of a corner from tests/cases/logic/.
+Those files are the model bench's plant files (tests/cases/model/) with the segment departures left out, so the
+four segments agree; ``python3 scripts/logic.py --cases`` writes them. The bench writes the controls through the
+register port and checks the plant's assertions, lock within 10 us, no loss flag at any time (trim included), the
+lock flag at the end, and the checks of each case below. A line error is taken against the lock point that the
+plant's mux skew and the logic's own set-point give.
 
 ========================== ============================================================ ==================
 case                       plant and check                                              result
 ========================== ============================================================ ==================
-cold, 9 cases              each corner at 400, 500 and 600 MHz from reset, trim must    slow 600 MHz met,
-                           not fail, 16-update means within 0.25 step                   8 miss on trim
+cold, 9 cases              each corner at 400, 500 and 600 MHz from reset, trim must    met
+                           not fail, 16-update means within 0.25 step
 out of range               fast at 300 MHz: search_failed and no lock                   met
 mismatch                   slow at 600 MHz, segments 2.4% apart: trim and lock hold     met
 trim ends                  typ at 500 MHz, segment 2 30% long: trim_failed, untrimmed   met
@@ -157,15 +169,49 @@ trim residue, 5 cases      slow at 600 MHz, ring starts across a state, gap a st
                            over the background orientation blocks within 0.25 step
 ========================== ============================================================ ==================
 
-Results are from the run of the bench at commit 58b1fbf on the plant figures that scripts/model.py fitted to the
-schematics at each corner. The eight misses all come from the line. Segment 1 is 60 to 80 ps shorter than the
-others at coarse 4 at typ (the model bench's line fit gives 250 ps against 313 ps with the fine codes lowest), so
-equal segments would need 11 fine codes between segment 1 and the rest, more than the trim range leaves. Trim then fails at its first
-pass and the loop tracks untrimmed.
+Results are from the run of the bench at commit dc16215 (logic.failures 0, logic.cases 51,
+logic.unknown_outputs 0), in 0.65 CPU minutes. The cold starts locked in 606 to 678 updates (4.1 to 6.8 us).
+With the planted fault logic_setpoint_before_negation applied to a copy, the five trim residue cases fail on the
+lock point held over the background blocks.
 
-At slow and 600 MHz, where trim converges, a cold start takes 665 updates (4.4 us): 4 waiting for the control
-write, 32 for Z, 34 for F, 5 of search, 37 of fine lock, 66 for the orientation blocks, 315 of trim (two early
-passes and the last), 38 of settling and 133 for the set-point correction.
+Lock time on the model
+----------------------
+
+The model bench's cold start (model_bench.sv compiled with rtl/ as scripts/model.py does, 400 to 600 MHz in
+5 MHz steps) was run at commit dc16215 on the plant files of tests/cases/model, and again with their segment
+departures left out, which stands for a segment that agrees with the others. The fits were not run. A frequency
+fails when it does not lock or its trim fails, and the lock time is the worst over the frequencies that passed.
+
+=====================================  ==============  ==============  ==============
+figure                                 typ             slow            fast
+=====================================  ==============  ==============  ==============
+fitted departures, trim failed (of 41) 33              5               41
+fitted, worst lock time of the rest    6.38 us         7.10 us         none locked
+agreeing segments, trim failed         0               0               0
+agreeing segments, worst lock time     6.59 us         6.20 us         6.73 us
+updates of that worst start            659 (400 MHz)   620 (400 MHz)   681 (405 MHz)
+=====================================  ==============  ==============  ==============
+
+The worst starts with agreeing segments spend their updates as follows.
+
+========================================  =====  =====  =====
+phase                                     typ    slow   fast
+========================================  =====  =====  =====
+wait for the control write                5      5      4
+Z and F                                   66     66     66
+seek and search                           32     20     50
+fine lock                                 47     39     58
+orientation blocks                        66     66     66
+trim, one early pass and the last         243    243    242
+settle after the last pass                24     29     44
+correction blocks                         132    132    132
+settle after the correction               44     20     19
+========================================  =====  =====  =====
+
+With the fitted departures, trim fails because segment 1 is shorter than the others by more than the trim room
+leaves (24 to 36 ps at coarse 2, more at higher codes). With the departures at a quarter of their fitted values,
+trim failed at 1 frequency at typ, none at slow and 5 at fast, where the lock point lies within a code of the edge
+of the trim room at both neighbouring coarse codes.
 
 Design failures
 ---------------
@@ -214,3 +260,31 @@ swept in 1/32 steps, one width calibrated to exactly 14 steps, the loop settled 
 +1 for over 400 updates while the integrator crept towards the next fine LSB, and lock was never declared. The
 sign of a reading is now negative, zero or positive, and any change of it is a reversal. Readings of +1 and +2
 steps still hold none.
+
+With every segment equal, trim first failed at 6 of 41 frequencies at typ and 10 at slow in the model bench,
+because each pass set the ranks afresh and the fraction LSB moved to another segment after every pass (600 MHz
+at typ: fine codes 8 8 7 8, then 8 8 9 7, 8 7 8 9 and 8 9 8 7). The integrator and the ranks are now held through
+trim, the fraction LSBs move into the offsets as trim starts, and the ranks are set once from the last pass.
+
+The settle after the last pass then took 308 updates at typ and 465 MHz. The loop sat 1/64 step off its
+set-point, read +1/64 step on every update and crept towards the next fraction LSB at a quarter of an integrator
+LSB an update, with no reversal to count. A run of 16 readings within 1/16 step now locks without reversals.
+
+In the Icarus test of trim with a lock path offset of half a step, lock was declared while the loop still walked
+in from the new set-point, because readings of 0 and -1 step hold reversals on the way. The correction blocks that
+followed took the remaining 0.4 step into the set-point. Lock now also needs the running mean within 1/8 step.
+
+With that mean, the slow plant at 530 MHz never locked: the settled loop read -2/64 step and now and then -66/64,
+which lay outside the one-step window and restarted the run. The window is now 5/4 step.
+
+Lock was held from the settle before the correction blocks, so locked rose as soon as they ended, while the loop
+still walked 16 ps to the corrected set-point (logic bench, cold start at 400 MHz on the slow plant). The loop now
+settles and declares lock again after the correction.
+
+A lock point at 11.75 codes (typ, 445 MHz, departures at a quarter of their fitted values) left a short segment
+no room to rise, and the next coarse code would have put it at 3.75 codes. The search ran at 8 codes and kept the
+coarse code nearer to that. It now runs at 7.5 codes, the middle of the trim room.
+
+The logic bench took the correction due from the plant's edges at the first update of the correction blocks, on
+the edge where the last loop update could still move a code, and flagged a correction 9.7 ps off in one trim
+residue case. It now takes the due correction at the last update of the blocks.
