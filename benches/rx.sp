@@ -55,7 +55,7 @@ run
 let half = 0.5*v(vdd)[0]
 let period = 2e-9
 
-* fifth cycle, input rising crossing at 10.5 ns
+* cycle from the input rising crossing at 10.5 ns
 meas tran clock_rise when v(ck0)=$&half rise=1 td=10.5n
 meas tran clock_fall when v(ck0)=$&half fall=1 td=$&clock_rise
 meas tran clock_next when v(ck0)=$&half rise=1 td=$&clock_fall
