@@ -62,10 +62,11 @@ Results
 -------
 
 The rx bench drives the receiver into the transistor blocks that load it, from a 400 mVppd source at 0.6 V
-through 50 ohm a leg, and times the cycle that starts with the input crossing at 10.5 ns. The skew is the rising edge of ck0b against the falling edge of
-ck0, and the lock offset is the rising edge of ck0b against the rising edge of ck0 plus half a period, which is
-what the detector locks the line to. Two more receivers in the same deck take 200 mVppd at 0.5 V and 800 mVppd
-at 0.7 V. Figures are from signoff sim of the rx bench on the schematic, without mismatch.
+through 50 ohm a leg, and times the cycle that starts with the input crossing at 10.5 ns. The skew is the rising
+edge of ck0b against the falling edge of ck0, and the lock offset is the rising edge of ck0b against the rising
+edge of ck0 plus half a period, which is what the detector locks the line to. Two more receivers in the same deck
+take 200 mVppd at 0.5 V and 800 mVppd at 0.7 V. Figures are from signoff sim of the rx bench on the schematic,
+without mismatch.
 
 .. list-table:: rx bench
    :header-rows: 1
