@@ -118,8 +118,9 @@ lock-mode start: the receiver is 175 ps slower there than the nominal delay that
 now falls 3/8 of a period into the measured cycle.
 
 The readings give the tap mux's path offset of each mode against the zero mode, as the widths less the tap time
-differences less toff and the tail. Modes that start from ck0 or ck0b read long and modes that stop on ck0b read
-short, against near zero for the segment modes between line taps:
+differences less toff and the tail. With the receiver and the mux as they stood in the first working runs of the
+bench, modes that start from ck0 or ck0b read long and modes that stop on ck0b read short, against near zero for
+the segment modes between line taps:
 
 ======  =========  ======  ============  ======  ===============
 corner  segment 1  lock    lock swapped  gap     segments 2 to 4
@@ -130,10 +131,8 @@ fast    +35.3      +27.9   -27.9         -30.5   -0.7 to +1.1
 ======  =========  ======  ============  ======  ===============
 
 The figures are in ps, from the readings runs of the spacing bench at each corner (schematic). At typ ck0 and ck0b
-rise in 81 and 90 ps (20 to 80%) and the line taps in 130 ps, so the mux sees the receiver's edges and the
-segments' edges at different points of their swing. Trim copies the segment 1 offset into the first segment,
-which came out 35 ps short at the taps at typ, and the lock and gap offsets put the line end about 22 ps early
-against ck0b. The spine passes ck0 about 17 ps later than the line taps, which takes back half of the first
-segment's error at the lane ends, so the spacing stayed within the limit in these runs. The two effects come from
-different blocks and need not track each other under mismatch. Matching the mux's leaf inputs, or the receiver's
-output edges, to the segment edge would remove the offsets.
+rose in 81 and 90 ps (20 to 80%) and the line taps in 130 ps, so the mux saw the receiver's edges and the
+segments' edges at different points of their swing. Trim copied the segment 1 offset into the first segment,
+which came out 35 ps short at the taps at typ. In the runs of the results below the offsets are within 3 ps at
+typ and 5 ps at fast, and up to 10.5 ps at slow, where lock, lock swapped and gap change sign against the
+table above.
