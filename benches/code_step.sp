@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 vclock clock 0 pulse(0 {vdd} 1n 40p 40p 793.33p 1.66667n)
 xsource_n source clock 0 0 sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n
 xsource_p source clock vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p
-xsource_cap source 0 cap_cmim w=14.62u l=14.62u $ xcap_c2 and xcap_f3 together
+xsource_cap source 0 cap_cmim w=12.6u l=12.6u $ gives the tap edge of a segment at those codes
 xdriver_n t0 source 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ as xout_n
 xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p
 cwire0 t0 0 10f $ wire estimate

@@ -33,8 +33,8 @@ xsettled_p settled middle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174
 xsettled_n settled middle vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ weak pull-down, low threshold
 xsettled_b_n settled_b settled vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xsettled_b_p settled_b settled vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xlater_n later settled_b vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ long channel sets the pulse width
-xlater_p later settled_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long channel sets the pulse width
+xlater_n later settled_b vss vss sg13_lv_nmos w=0.15u l=0.7u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ long channel sets the pulse width
+xlater_p later settled_b vdd vdd sg13_lv_pmos w=0.3u l=0.7u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ long channel sets the pulse width
 
 * upd passes while the middle node is high and is held while it is low, so upd never cuts a pulse short
 xupd_latch_n upd settled_b upd_held vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch
@@ -62,55 +62,55 @@ xoff_c0_n off_c0 hold_c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p
 xoff_c0_p off_c0 hold_c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c0_n on_c0 off_c0 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c0_p on_c0 off_c0 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c0_n hold_c0 off_c0 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c0_p hold_c0 off_c0 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c0_n hold_c0 off_c0 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c0_p hold_c0 off_c0 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_c1_n c1 pulse hold_c1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_c1_p c1 pulse_b hold_c1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_c1_n off_c1 hold_c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_c1_p off_c1 hold_c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c1_n on_c1 off_c1 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c1_p on_c1 off_c1 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c1_n hold_c1 off_c1 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c1_p hold_c1 off_c1 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c1_n hold_c1 off_c1 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c1_p hold_c1 off_c1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_c2_n c2 pulse hold_c2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_c2_p c2 pulse_b hold_c2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_c2_n off_c2 hold_c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_c2_p off_c2 hold_c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c2_n on_c2 off_c2 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c2_p on_c2 off_c2 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c2_n hold_c2 off_c2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c2_p hold_c2 off_c2 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c2_n hold_c2 off_c2 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c2_p hold_c2 off_c2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f0_n f0 pulse hold_f0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f0_p f0 pulse_b hold_f0 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f0_n off_f0 hold_f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f0_p off_f0 hold_f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f0_n on_f0 off_f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f0_p on_f0 off_f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f0_n hold_f0 off_f0 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f0_p hold_f0 off_f0 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f0_n hold_f0 off_f0 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f0_p hold_f0 off_f0 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f1_n f1 pulse hold_f1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f1_p f1 pulse_b hold_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f1_n off_f1 hold_f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f1_p off_f1 hold_f1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f1_n on_f1 off_f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f1_p on_f1 off_f1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f1_n hold_f1 off_f1 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f1_p hold_f1 off_f1 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f1_n hold_f1 off_f1 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f1_p hold_f1 off_f1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f2_n f2 pulse hold_f2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f2_p f2 pulse_b hold_f2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f2_n off_f2 hold_f2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f2_p off_f2 hold_f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f2_n on_f2 off_f2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f2_p on_f2 off_f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f2_n hold_f2 off_f2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f2_p hold_f2 off_f2 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f2_n hold_f2 off_f2 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f2_p hold_f2 off_f2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f3_n f3 pulse hold_f3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f3_p f3 pulse_b hold_f3 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f3_n off_f3 hold_f3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f3_p off_f3 hold_f3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f3_n on_f3 off_f3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f3_p on_f3 off_f3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f3_n hold_f3 off_f3 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f3_p hold_f3 off_f3 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f3_n hold_f3 off_f3 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f3_p hold_f3 off_f3 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 
 .ends

@@ -3,8 +3,10 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FAST_PERIOD_NS = 1.0 / 0.6
-SLOW_PERIOD_NS = 2.5
+# clock period of each coarse code: 600 MHz up to the codes the search reaches there at every corner, 400 MHz
+# for the codes it reaches at typ and fast, and 200 MHz for the top codes, which the search reaches only at
+# fast, where a segment is short enough to settle at 400 MHz too
+PERIOD_NS = {0: 1.0 / 0.6, 1: 1.0 / 0.6, 2: 1.0 / 0.6, 3: 2.5, 4: 2.5, 5: 5.0, 6: 5.0, 7: 5.0}
 CYCLES_PER_STATE = 3
 # fine codes between the ends of the sweep are timed on their rising edge alone
 RISE_ONLY_CYCLES = 2
@@ -14,11 +16,17 @@ WARMUP_CYCLES = 2
 WARMUP_PERIOD_NS = 5.0
 EDGE_NS = 0.04
 SWEEP_COARSE = 2
-FAST_COARSE = range(3)
 LOCK_LOW_NS, LOCK_HIGH_NS = 0.83, 1.25
-# the first slow coarse code, run once more at 600 MHz, so that the step from the last fast coarse code is
-# taken at one frequency
-BRIDGE = f"c{FAST_COARSE[-1] + 1}_bridge"
+
+
+def bridged(coarse):
+    """True for the last coarse code of a clock period, whose step to the next code is timed with that next code
+    run once more at the same period."""
+    return coarse < 7 and PERIOD_NS[coarse + 1] != PERIOD_NS[coarse]
+
+
+def bridge(coarse):
+    return f"c{coarse + 1}_bridge"
 
 
 def states():
@@ -29,13 +37,13 @@ def states():
     """
     found = []
     for coarse in range(8):
-        period = FAST_PERIOD_NS if coarse in FAST_COARSE else SLOW_PERIOD_NS
+        period = PERIOD_NS[coarse]
         if coarse == SWEEP_COARSE:
             found += [(f"f{fine}", coarse, fine, period) for fine in range(16)]
         else:
             found += [(f"c{coarse}_{side}", coarse, fine, period) for side, fine in (("lo", 0), ("hi", 15))]
-        if coarse == FAST_COARSE[-1]:
-            found.append((BRIDGE, coarse + 1, 0, period))
+        if bridged(coarse):
+            found.append((bridge(coarse), coarse + 1, 0, period))
     return found
 
 
@@ -110,14 +118,14 @@ def deck():
            "vsupply vdd 0 {vdd}",
            "vline vdd_line 0 {vdd}",
            "",
-           "* clock through a stand-in for a segment at coarse 2 and fine 8 (its first stage, the bank of those",
-           "* codes as one fixed cap, and its output stage), so segment 1 takes the edge a segment gives",
-           "* two 200 MHz cycles at the lowest codes, then 600 MHz for coarse 0 to 2 and a first state of coarse 3,",
-           "* and 400 MHz for coarse 3 to 7",
+           "* clock through a stand-in for a segment at coarse 2 and fine 8 (its first stage, one fixed cap and its",
+           "* output stage), so segment 1 takes the edge a segment gives",
+           "* two 200 MHz cycles at the lowest codes, then 600 MHz for coarse 0 to 2, 400 MHz for coarse 3 and 4 and",
+           "* 200 MHz for coarse 5 to 7, each change of period bridged by the next coarse code at the old period",
            clock_source(rises, periods),
            "xsource_n source clock 0 0 sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n",
            "xsource_p source clock vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p",
-           "xsource_cap source 0 cap_cmim w=14.62u l=14.62u $ xcap_c2 and xcap_f3 together",
+           "xsource_cap source 0 cap_cmim w=12.6u l=12.6u $ gives the tap edge of a segment at those codes",
            "xdriver_n t0 source 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ as xout_n",
            "xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p",
            "cwire0 t0 0 10f $ wire estimate",
@@ -199,7 +207,7 @@ def deck():
             ".meas tran delay_min_ns param='lost_edges > 0 ? -1 : c0_lo_rise*1e9'",
             ".meas tran delay_max_ns param='lost_edges > 0 ? -1 : c7_hi_rise*1e9'"]
     def next_low(coarse):
-        return BRIDGE if coarse == FAST_COARSE[-1] else state(coarse + 1, "lo")
+        return bridge(coarse) if bridged(coarse) else state(coarse + 1, "lo")
 
     overlaps = [f"{state(c, 'hi')}_rise - {next_low(c)}_rise" for c in range(7)]
     out.append(f".meas tran coarse_overlap_ps param='lost_edges > 0 ? -1 : 1e12*{nested('min', overlaps)}'")
@@ -212,8 +220,10 @@ def deck():
     for name, _, _, _ in table:
         delays = [f"{name}_s{s}_rise" for s in range(1, 5)]
         out.append(f".meas tran {name}_spread param='{nested('max', delays)} - {nested('min', delays)}'")
-        spreads.append(f"{name}_spread")
-    out.append(f".meas tran segment_spread_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', spreads)}'")
+        out.append(f".meas tran {name}_spread_lock param='({name}_rise > {LOCK_LOW_NS}n && {name}_rise < {LOCK_HIGH_NS}n) ? {name}_spread : 0'")
+        spreads.append(name)
+    out.append(f".meas tran segment_spread_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', [f'{name}_spread' for name in spreads])}'")
+    out.append(f".meas tran segment_spread_lock_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', [f'{name}_spread_lock' for name in spreads])}'")
     out.append(f".meas tran rise_fall_lock_ps param='lost_edges > 0 ? -1 : 1e12*{nested('max', lock_terms)}'")
     out += ["", ".end", ""]
     return "\n".join(out)

@@ -4,31 +4,34 @@ Segment design notes
 Design
 ------
 
-The segment is two inverters, and every code bit switches a cap_cmim onto both nodes. The first inverter
-(2 um nmos, 4.8 um pmos) drives the middle node and the second (4 um, 10.7 um) drives the output, which
-carries the next segment, a spine splitter, three tap mux inputs and 10 fF of wire. The output cap of a
-bit is twice its middle cap, matching the drive ratio of the two inverters, so each node carries half of
-the delay and finishes its swing within the half period at far higher codes than a single loaded node.
-The middle caps are switched to vss by nmos devices and the output caps to vdd by pmos devices, because
-codes are applied while the middle node is low and the output high.
+The segment is two inverters. The first (2.55 um nmos, 5.9 um pmos) drives the middle node, which carries
+the whole bank of switched cap_cmim, and the second (5 um, 13.3 um) is the output stage. The output stage
+drives the next segment, a spine splitter, three tap mux leaves and 10 fF of wire, and no code touches its
+node, so the load on every tap is the same at every code. Each cap is switched to vss by an nmos scaled
+with it, and the codes are applied while the middle node is low, which is the rail that the switches hold.
 
-=====  ==========================  ==========================  =========
-bit    middle cap (switch)         output cap (switch)         weight
-=====  ==========================  ==========================  =========
-c0     3.85 x 3.85 um (1 um n)     5.45 x 5.45 um (3 um p)     1 coarse
-c1     5.45 x 5.45 um (2 um n)     5.45 x 10.9 um (6 um p)     2 coarse
-c2     5.45 x 10.9 um (4 um n)     7.7 x 15.4 um (12 um p)     4 coarse
-f0     1.32 x 1.32 um (0.3 um n)   1.86 x 1.86 um (0.33 um p)  1 fine
-f1     1.86 x 1.86 um (0.3 um n)   2.64 x 2.64 um (0.65 um p)  2 fine
-f2     2.64 x 2.64 um (0.44 um n)  3.72 x 3.72 um (1.3 um p)   4 fine
-f3     3.85 x 3.85 um (0.88 um n)  5.46 x 5.46 um (2.6 um p)   8 fine
-=====  ==========================  ==========================  =========
+=====  ======================  ===========  =========
+bit    cap                     switch       weight
+=====  ======================  ===========  =========
+c0     6.53 x 6.53 um          2.88 um      1 coarse
+c1     9.25 x 9.25 um          5.76 um      2 coarse
+c2     9.25 x 18.5 um          11.5 um      4 coarse
+f0     2.23 x 2.23 um          0.86 um      1 fine
+f1     3.15 x 3.15 um          0.86 um      2 fine
+f2     4.48 x 4.48 um          1.27 um      4 fine
+f3     6.53 x 6.53 um          2.53 um      8 fine
+=====  ======================  ===========  =========
 
-Each code bit has a dynamic latch (a minimum transmission gate and two inverters that drive the two
-switches). The latches open on a pulse that starts when the middle node has fallen below about 0.3 V,
-which a low-threshold inverter senses, and lasts two gate delays. The pulse fires only while the held
-copy of upd is high. upd is passed into the segment while the middle node is high and held while it is
-low, so a change of upd never cuts a pulse short. The segment holds 78 transistors and 14 capacitors.
+The f3 cap is 7% larger than twice the f2 cap, because the small f0 and f1 switches add more than their
+share of junction load.
+
+Each code bit has a latch: a minimum transmission gate, an inverter, a second inverter that drives the
+switch gate, and a weak keeper (2 um long) from the first inverter back to the held node. The latches
+open on a pulse that starts when the middle node has fallen below about 0.3 V, which a low-threshold
+inverter senses, and lasts about 300 ps at typ, set by a 0.7 um long inverter. The pulse fires only while the held copy of upd is high. upd
+is passed into the segment while the middle node is high and held, with its own keeper, while it is low,
+so a change of upd never cuts a pulse short. The segment holds 87 transistors and 7 capacitors, and its
+input presents 16.8 fF (typ, 100 ps edges, coarse 2 and fine 8).
 
 =======  =========  ==============================================================
 port     direction  function
@@ -40,6 +43,24 @@ upd      input      update strobe from div4, high for two input cycles a logic c
 out      output     tap
 =======  =========  ==============================================================
 
+The line places a dummy first stage (the segment's input inverter with 20 fF on its output) on t4, so
+segment 4 carries the same load as the others.
+
+Input edge
+----------
+
+The output stage follows the slope of the middle node, so the edge on a tap still slows as the codes of
+its segment rise, and the delay of the next segment follows that slope. With equal codes, segments 2 to 4
+see equal edges and agree within 3.1 ps at every corner. Segment 1 is driven by the receiver's ck0 buffer.
+In the line and code-step benches it is driven by a stand-in for a segment at coarse 2 and fine 8: the
+segment's first stage, one cap_cmim of 12.6 x 12.6 um, and its output stage. The cap was chosen so that
+the stand-in's edge matches a segment's, 127 ps from 10% to 90% at typ into the line, spine and mux,
+against 122 to 129 ps on t1 to t4. ck0 should match that edge. Segment 1 then agrees with the others
+near coarse 2 and fine 8, is slower by up to 22 ps (slow) at the lowest codes, where the other segments
+give sharper edges, and faster by up to 29 ps (slow) at the highest codes. In lock every segment has the
+same coarse code and fine codes within the trim range, so the offset of segment 1 is a few fine steps at
+most, which trim takes up.
+
 Code updates
 ------------
 
@@ -47,57 +68,68 @@ The logic changes its codes on the rising edge of clk_logic. div4 raises upd one
 holds it for two cycles (see the div4 notes), so every segment takes the settled code on one or two of
 its own edges inside that window and applies it while no edge is in flight in it. The new code takes
 effect between a rising edge and the falling edge after it, so a step of the code changes that one high
-pulse by the sum of the step over the segments it has passed. A coarse step changes it by at most four
-coarse steps of one segment.
+pulse by the sum of the step over the segments it has passed.
 
-The hold nodes and the bottom plates of the open caps are dynamic. Through reset upd is high, so every
-segment takes the reset code on each cycle, and the plates reach their running levels within a few
-cycles of a running clock. The first edges after the clock starts are slow, because the plates start
-from the operating point, and at the slow corner the first pulse can be lost. Every deck that holds the
-segment needs .option rshunt=1e12 for the operating point at the cold corner.
+Through reset upd is high, so every segment takes the reset code on each cycle. The plates of the open
+caps float and reach their running levels within a few cycles of a running clock, so the first edges after
+the clock starts are slow. Every deck that holds the segment needs .option rshunt=1e12 for the operating
+point at the cold corner.
 
 Results
 -------
 
-Line bench, schematic, one run a corner. Coarse 0 to 3 and the fine sweep at coarse 2 run at 600 MHz and
-coarse 4 to 7 at 400 MHz. The rise and fall difference is the largest over the four segments and over the
-states whose line delay lies between 0.83 and 1.25 ns.
+Line bench, schematic, one run a corner (build/sim-line2-12 at slow, build/sim-line2-11 at typ and
+build/sim-line2-13 at fast). Coarse 0 to 2 with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4
+at 400 MHz and coarse 5 to 7 at 200 MHz. Where the period changes, the next coarse code is run once more at
+the old period, and the fine range and overlap of that step are taken against it, so that both ends of a
+step are timed at one frequency. The segment spread is the largest difference between the four segment
+delays of one state, over every state and over the states whose line delay lies between 0.83 and 1.25 ns.
+The rise and fall difference is the largest over the four segments and over those same states.
 
-=====================================  ===========  ===========  ===========
-figure                                 slow         typ          fast
-=====================================  ===========  ===========  ===========
-line, every code lowest (delay_min)    0.664 ns     0.469 ns     0.337 ns
-line, every code highest (delay_max)   3.342 ns     2.184 ns     1.428 ns
-coarse overlap                         218.5 ps     155.2 ps     100.7 ps
-fine range in coarse steps, least      1.69         1.83         1.83
-fine LSB, mean of four segments        9.35 ps      5.97 ps      3.79 ps
-least fine step                        5.52 ps      3.72 ps      2.44 ps
-rise and fall difference, lock codes   4.1 ps       8.6 ps       5.2 ps
-lost edges                             0            0            0
-code-step bad edges (code-step bench)  11           1            3
-=====================================  ===========  ===========  ===========
+=========================================  ===========  ===========  ===========
+figure                                     slow         typ          fast
+=========================================  ===========  ===========  ===========
+line, every code lowest (delay_min)        0.655 ns     0.460 ns     0.333 ns
+line, every code highest (delay_max)       3.296 ns     2.082 ns     1.375 ns
+coarse overlap                             177.8 ps     141.9 ps     91.9 ps
+fine range in coarse steps, least          1.65         1.78         1.78
+fine LSB, mean of four segments            7.64 ps      5.59 ps      3.66 ps
+least fine step                            4.59 ps      4.30 ps      2.76 ps
+segment spread, every state                30.0 ps      18.9 ps      12.4 ps
+segment spread, lock states                15.0 ps      5.2 ps       9.8 ps
+spread of segments 2 to 4, every state     3.1 ps       2.0 ps       1.8 ps
+rise and fall difference, lock states      1.6 ps       5.0 ps       7.3 ps
+lost edges                                 0            0            0
+code-step bad edges (code-step bench)      3            3            1
+=========================================  ===========  ===========  ===========
 
-The line bench was also run by hand at ss, -40 C, 1.14 V (cold) and at ff, 125 C, 1.14 V (hot), on an
-earlier sizing with the middle switches half as wide and the fine bit 3 caps 7% smaller. It lost no edge at either, and read 0.598 and 0.416 ns with every code
-lowest, 3.14 and 1.79 ns with every code highest, and coarse overlaps of 212 and 119 ps.
+The spread of segments 2 to 4 is taken from the segment delays in the run logs, and the code-step runs are
+build/sim-line2-19, build/sim-line2-18 and build/sim-line2-20. ngspice reported 170 s of analysis time for
+the line bench at slow, 246 s at typ and 257 s at fast, while the machine ran eight to eleven simulations on
+eight cores. The code-step bench took about a minute of wall time at each corner.
 
-At typ and 500 MHz with the line at 1.03 ns (coarse 2, fine 9) the line draws 1.08 mW from its own
-supply (a short run by hand with the spine as load).
+At typ, 500 MHz, coarse 2 and fine 9 (line 1.07 ns) the edges on t1 to t4 rise and fall from 10% to 90%
+in 122 to 129 ps, the stand-in's edge on t0 in 127 ps, and the line draws 0.99 mW from its own supply (short
+run by hand with the spine, the mux leaves and the stand-in as in the line bench).
 
 Code states and frequency
 -------------------------
 
-At the slow corner and 600 MHz the line passes every edge up to coarse 4 with fine 15 (2.36 ns) once
-running, and loses edges from coarse 5 with fine 15, because the four segments then take about 650 ps
-each and the nodes no longer finish their swing (runs by hand with every code held and upd high; the
-limit at coarse 5 was found before the middle switches were doubled). The search cannot reach those
-states at 600 MHz. It starts at coarse 0 and stops at the first late coarse code, and at the slow corner
-the line is late at coarse 1 with any fine code (0.95 ns and more), so fine lock and trim work at
-coarse 0 or 1, whose highest state is 1.51 ns. The lowest frequency at which a coarse code can be set is the one that puts the half period
-near the line delay at that code, and every state up to coarse 7 with fine 15 passes at 400 MHz. The line
-bench therefore runs coarse 4 to 7 at 400 MHz. At the fast corner the search does reach coarse 4 and 5
-at 600 MHz, which the bench does not run there. By hand, the line passed every edge at fast and 600 MHz
-with coarse 7 and fine 15 (1.43 ns).
+A single loaded node settles in about three times its delay. At 600 MHz a segment of more than about
+450 ps at slow no longer brings its middle node to the rails within the half period, each segment then
+shortens the high pulse further, and at slow with coarse 3 and fine 15 (2.14 ns) the pulse was lost after
+the third segment. At 400 MHz the same happens from about 650 ps a segment, at coarse 6 and 7 at slow.
+The search never selects those states. It starts at coarse 0 and stops at the first late coarse code, so
+at slow it goes no further than coarse 1 at 600 MHz and coarse 2 at 400 MHz, and at typ no further than
+coarse 3 and 5. Only at fast does it reach coarse 5 at 600 MHz and coarse 7 at 400 MHz, and there a
+segment takes at most 0.35 ns and its middle node settles within either half period. The line bench
+runs every coarse code at a frequency at which its middle node settles at slow, which is 600 MHz up to
+coarse 2, 400 MHz for coarse 3 and 4 and 200 MHz above. Short runs by hand, with every code held and
+upd high, passed every edge at fast and 600 MHz with coarse 5 and with coarse 7, both at fine 15 (line
+1.15 and 1.35 ns), and at typ and 400 MHz with coarse 5 and fine 15 (1.72 ns).
+
+The code-step bench steps fine 7 to 8 and coarse 0 to 1 and back at 600 MHz, codes that the search
+reaches at every corner.
 
 Design failures
 ---------------
@@ -106,56 +138,63 @@ Three transmission-gate muxes in series in front of a minimum trim driver gave 3
 code lowest, and three-state inverter muxes were slower. Selection by muxes was dropped for capacitive
 tuning.
 
-A four-inverter path with the banks after the first and second inverters measured 213 ps at typ with
-every code lowest, which leaves no room for 184 ps a segment at slow. The segment has two inverters.
+The first capacitive segment loaded the middle node alone and drove the next segment from the next
+inverter, with no restoring stage. At slow and 600 MHz a line of such segments lost every edge from the
+third segment on with the codes highest, because the one node could not finish its swing in the half
+period.
 
-The first capacitive segment loaded the middle node alone. At slow and 600 MHz a line of such segments
-lost every edge from the third segment on with the codes highest, because the one node could not finish
-its swing in the half period. Loading both nodes in the ratio of the drives cut the delay of each node
-by half, and the line now passes up to coarse 4 with fine 15 there.
+The second segment split the bank between the middle node and the output, in the ratio of the drives.
+Each node then carried half of the delay, but the tap edge followed the segment's own codes, and each
+segment's delay followed the edge it was given. In build/sim-line-23 at typ segment 1, fed by a sharp
+edge, was 20 to 25% shorter than segments 2 to 4 at every code (228 against 277 ps at fine 9), so trim
+needed about 11 fine codes against its range of -8 to 7. Output caps switched in while the output was
+still rising also dipped the tap through their floating plates (11 bad code-step edges at slow). The bank
+was moved off the output.
+
+Four inverters with a bank on each of the first two nodes and a restoring pair behind them measured
+155 ps at typ with no bank at all (quick runs by hand), far over the 184 ps a segment allowed at slow. The
+bank went back onto a single middle node, followed by one output stage, which meets the lowest-code limit
+with 18 ps a segment to spare at slow. The price is the edge dependence described under Input edge, and
+the short swing of the middle node at the highest codes at 600 MHz.
 
 The line bench paired edges by their count from the start. At slow the first pulse after the operating
-point was lost in the third segment, because the bottom plates of the open caps start at the operating
-point and load the first edge as if every cap were switched in. The count was then one off for the rest
-of the run. The bench now starts with two 200 MHz cycles at the lowest codes. A state order with large
-steps down lost a pulse the same way, because the new code narrows one high pulse by the step, so the
-states run in rising order of delay.
+point was lost in the third segment, because the plates of the open caps start at the operating point. The
+bench now starts with two 200 MHz cycles at the lowest codes, and its states run in rising order of delay,
+because a large step down narrows one high pulse by the step.
 
-The first latch pulse followed the rising output edge. At that moment the middle node is still near
-0.5 V, and a cap switched in then had its plate far below ground; pulling the plate to vss pushed the
-middle node up and moved the next edge by up to 100 ps at slow on a coarse step. The pulse now waits for
-the middle node to pass about 0.3 V. A pulse that began as upd rose was cut short and left a code half
-taken, so upd is now held inside the segment while the middle node is low.
+The first latch pulse followed the rising output edge, while the middle node was still near 0.5 V, and a
+cap switched in then pushed the middle node up and moved the next edge by up to 100 ps at slow. The pulse
+now waits for the middle node to pass about 0.3 V. A pulse that began as upd rose was cut short and left a
+code half taken, so upd is held inside the segment while the middle node is low.
 
-The first fine bit 3 caps left the step from 7 to 8 at 2.5 ps at typ against an LSB of 5.8 ps, because
-the minimum switches of f0 and f1 add more than their share of junction load. The bit 3 caps were made
-7% larger, which gave 4.3 ps for that step in segment 1 and 6.7 to 8.4 ps in the others.
+The dynamic hold nodes let the code lines couple in through the closed latches, and a segment's delay
+moved as soon as its code lines changed, before upd. Every held node now has a keeper. With 1 um keepers
+and the old pulse of about 150 ps, the pulse rose to only 0.8 V and the keepers won against the latch
+switches, so at fine 7 to 8 segment 3 kept f3 off while f0 to f2 drifted off, and one edge ran 40 ps short
+(code-step bench, typ, build/sim-line2-14). The keepers are now 2 um long and the pulse twice as wide.
 
-With the middle switches half as wide (1 um of nmos for each 45 fF), rise and fall at lock codes differed
-by up to 10.5 ps at slow, where the rise was late, and 6.8 ps at fast, where the fall was late. A pmos
-ratio moves every corner alike and could not close that spread. The likely cause was the on-resistance
-of the narrow switches, highest at slow, which hid the middle caps more on one edge than the other. Doubling the middle switches brought the spread to
-about 5 ps, and the second pmos was trimmed from 10.8 to 10.7 um to centre it.
+In the code-step bench reset was released just before the first code change, so the delays before that
+change were timed with the divider stopped. ck0's load changes once div4 runs, and segment 1 moved by 3 ps
+without a code change. Reset is now released a logic cycle earlier.
 
 Not met
 -------
 
-- Rise and fall differ by up to 4.1 ps at slow, 8.6 ps at typ and 5.2 ps at fast at lock codes, against
-  1 ps. At typ segments 2 to 4 stay within 2.3 ps and segment 1, driven by the bench's stand-in for the
-  receiver, is 3.7 to 8.6 ps late on the fall. Segment 4, whose output carries no next segment, is the
-  worst at slow (4.1 ps), and at fast every segment is 2.4 to 5.2 ps late on the fall. The spread between
-  slow and fast is about 5 ps, so no pmos ratio alone meets it.
-- The code-step bench counts 11 bad edges at slow, 1 at typ and 3 at fast. No edge is lost, added or
-  cut short. At slow, seven edges leave the band between the old and the new delay by 2 to 8 ps, most of
-  them falling edges in the segment after one that has just taken its code. The output caps switch in
-  while the output is high, and the charge on their plates dips the output, by an estimate from the
-  plate clamp level about 0.15 V for c2, just before the next segment's falling edge. Applying the output
-  caps in a second pulse while the output is low would avoid it. The others, at slow and typ, are
-  segments whose falling delay moved as soon as the code lines changed, before upd: the code edges
-  couple through the closed latches into the dynamic hold nodes. A keeper on each hold node, or more
-  capacitance on it, would hold it. At fast, 1 to 2 ps overshoots after a step down are counted.
-- Line power at typ, 500 MHz and 1.03 ns is 1.08 mW, against the 0.9 mW budget, because both nodes now
-  carry switched caps.
-- ngspice reported 149 s of analysis time for the line bench at slow, 206 s at typ and 222 s at fast,
-  against 120 CPU seconds, while the machine ran ten to thirteen simulations on eight cores. At the cold
-  and hot crossings the same run took 141 and 140 s of user time for 191 s of analysis time.
+- Rise and fall differ by up to 1.6 ps at slow, 5.0 ps at typ and 7.3 ps at fast at lock codes, against
+  1 ps. The fall is 1.5% slower than the rise at typ and 2.5% faster at fast, and the two ratios of the
+  segment move every corner alike, so no ratio meets 1 ps at all three. The pmos of the first stage is
+  set for the least error at slow, where case 18 was found.
+- Segment 1 differs from the others by up to 15 ps in the lock states at slow (two fine steps), because
+  its input edge comes from the stand-in at coarse 2 and fine 8 while slow locks at coarse 0 and 1. The
+  spread over every state is 30 ps at slow. Segments 2 to 4 stay within 3.1 ps.
+- The code-step bench counts 3 bad edges at slow, 3 at typ and 1 at fast. No edge is lost, added or cut
+  short, and every segment takes each step once and in time. Two causes remain. The plates of caps that
+  have been off since the operating point sit about 0.3 V below ground while the middle node is low, so
+  the first switch-on lifts the middle node and the next falling edge comes up to 7 ps early (slow,
+  fine 7 to 8, segments 1 and 3). A reset code that turns every cap on once, which upd takes through
+  reset, would set those plates. The others are falling edges of segment 1 that move by 1.5 to 2 ps
+  with the state of div4, whose clock input load changes with its count, through segment 1's
+  dependence on its input slope. A buffer on ck0 and t2 inside div4 would hold that load.
+- The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget.
+- The line bench took 170 to 257 s of analysis time a corner on a loaded machine, against 120 CPU
+  seconds. The latches hold 56 of the segment's 87 transistors, and the run holds 31 states.
