@@ -103,10 +103,10 @@ XND14 dummy14 tap14 vss vss sg13_lv_nmos w=0.22u l=0.166u ng=1 ad=0.0638p as=0.0
 * counter clock from tap20, n counts its rising edge (state 0)
 XPK1 k1 tap20 vdd vdd sg13_lv_pmos w=0.55u l=0.166u ng=1 ad=0.1595p as=0.1595p pd=1.68u ps=1.68u $ as the input of a sub-delay cell
 XNK1 k1 tap20 vss vss sg13_lv_nmos w=0.22u l=0.166u ng=1 ad=0.0638p as=0.0638p pd=1.02u ps=1.02u $ as the input of a sub-delay cell
-XPK2 k2 k1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ drives k3 and four clock gates
-XNK2 k2 k1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives k3 and four clock gates
-XPK3 k3 k2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ drives four clock gates
-XNK3 k3 k2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives four clock gates
+XPK2 k2 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ drives k3 and four clock gates
+XNK2 k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ drives k3 and four clock gates
+XPK3 k3 k2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ drives the wide slave clock
+XNK3 k3 k2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ drives the wide slave clock
 
 * m latch clock from tap17, open in states 18 to 38
 XPJ1 j1 tap17 vdd vdd sg13_lv_pmos w=0.55u l=0.166u ng=1 ad=0.1595p as=0.1595p pd=1.68u ps=1.68u $ as the input of a sub-delay cell
@@ -127,13 +127,13 @@ XPF0 pF0 y0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18
 XPF0C x0 k3 pF0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
 XNF0C x0 k2 nF0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
 XNF0 nF0 y0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size, keeper
-XPV0 pV0 y0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size
-XPV0C z0 k3 pV0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
-XNV0C z0 k2 nV0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
-XNV0 nV0 y0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
-XPH0A pH0 z0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ nor keeps the clear static
-XPH0B n0 clr pH0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ series pmos, 2x
-XNH0A n0 z0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
+XPV0 pV0 y0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, drives the next bit's clocks
+XPV0C z0 k3 pV0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, as the data device
+XNV0C z0 k2 nV0 vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, as the data device
+XNV0 nV0 y0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, drives the next bit's clocks
+XPH0A pH0 z0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XPH0B n0 clr pH0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XNH0A n0 z0 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge
 XNH0B n0 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
 XPW0 pW0 n0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size, keeper
 XPW0C z0 k2 pW0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
@@ -153,13 +153,13 @@ XPF1 pF1 y1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18
 XPF1C x1 n0 pF1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
 XNF1C x1 z0 nF1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
 XNF1 nF1 y1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size, keeper
-XPV1 pV1 y1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size
-XPV1C z1 n0 pV1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
-XNV1C z1 z0 nV1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
-XNV1 nV1 y1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
-XPH1A pH1 z1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ nor keeps the clear static
-XPH1B n1 clr pH1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ series pmos, 2x
-XNH1A n1 z1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
+XPV1 pV1 y1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, drives the next bit's clocks
+XPV1C z1 n0 pV1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, as the data device
+XNV1C z1 z0 nV1 vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, as the data device
+XNV1 nV1 y1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, drives the next bit's clocks
+XPH1A pH1 z1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XPH1B n1 clr pH1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XNH1A n1 z1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge
 XNH1B n1 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
 XPW1 pW1 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size, keeper
 XPW1C z1 z0 pW1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
@@ -179,13 +179,13 @@ XPF2 pF2 y2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18
 XPF2C x2 n1 pF2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
 XNF2C x2 z1 nF2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
 XNF2 nF2 y2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size, keeper
-XPV2 pV2 y2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size
-XPV2C z2 n1 pV2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
-XNV2C z2 z1 nV2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
-XNV2 nV2 y2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
-XPH2A pH2 z2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ nor keeps the clear static
-XPH2B n2 clr pH2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ series pmos, 2x
-XNH2A n2 z2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
+XPV2 pV2 y2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, drives the next bit's clocks
+XPV2C z2 n1 pV2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, as the data device
+XNV2C z2 z1 nV2 vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, as the data device
+XNV2 nV2 y2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, drives the next bit's clocks
+XPH2A pH2 z2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XPH2B n2 clr pH2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XNH2A n2 z2 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge
 XNH2B n2 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
 XPW2 pW2 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size, keeper
 XPW2C z2 z1 pW2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
@@ -205,13 +205,13 @@ XPF3 pF3 y3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18
 XPF3C x3 n2 pF3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
 XNF3C x3 z2 nF3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
 XNF3 nF3 y3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size, keeper
-XPV3 pV3 y3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size
-XPV3C z3 n2 pV3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device
-XNV3C z3 z2 nV3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ clock, as the data device
-XNV3 nV3 y3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
-XPH3A pH3 z3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ nor keeps the clear static
-XPH3B n3 clr pH3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u $ series pmos, 2x
-XNH3A n3 z3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
+XPV3 pV3 y3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, drives the next bit's clocks
+XPV3C z3 n2 pV3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, as the data device
+XNV3C z3 z2 nV3 vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, as the data device
+XNV3 nV3 y3 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge, drives the next bit's clocks
+XPH3A pH3 z3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XPH3B n3 clr pH3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u $ ripple edge, series pmos
+XNH3A n3 z3 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ ripple edge
 XNH3B n3 clr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ min size
 XPW3 pW3 n3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min size, keeper
 XPW3C z3 z2 pW3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u $ clock, as the data device

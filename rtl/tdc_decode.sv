@@ -5,7 +5,9 @@
 // bits 0 .. s-1 are set, in state 21+k bits k .. 20 are set, so b[20] marks the second half.
 // n counts entries into state 0 (rising edge of tap20). m latches n while the ring is in
 // states 18 to 38, so m equals n from 18 to 41 and n-1 from 0 to 17.
-// Near state 0 n may be mid-count, so states 32 to 10 take the period from m.
+// The ripple through n takes about a nanosecond at the slow corner, so a ring that stops soon
+// after state 0 can be read before n settles. n is trusted only from state 17, and states 32
+// to 16 take the period from m.
 module tdc_decode (
   input  logic [20:0] q,
   input  logic [3:0]  n,
@@ -36,7 +38,7 @@ module tdc_decode (
     // an illegal pattern still maps to a state next to its count of ones
     state = second_half ? 6'd42 - 6'(ones) : 6'(ones);
 
-    if (state >= 6'd11 && state <= 6'd31) period = n;
+    if (state >= 6'd17 && state <= 6'd31) period = n;
     else if (state >= 6'd32)              period = m;
     else                                  period = m + 4'd1;
 

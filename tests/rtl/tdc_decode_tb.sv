@@ -48,7 +48,7 @@ module tdc_decode_tb;
       period = p / 42;
       n_true = 4'(period);
       m_true = (state >= 18) ? 4'(period) : 4'(period - 1);
-      if (state >= 11 && state <= 31) begin
+      if (state >= 17 && state <= 31) begin
         check(pattern(state), n_true, m_true, p, "n region");
         check(pattern(state), n_true, m_true + 4'd1, p, "n region, m off by one");
         check(pattern(state), n_true, m_true - 4'd1, p, "n region, m off by one");
