@@ -1,7 +1,7 @@
 .subckt segment_behav in c0 c1 c2 f0 f1 f2 f3 upd out vdd vss params: d0=250p dc=50p df=5p
 
 * input capacitance of the transistor segment, measured at typ with 100 ps edges
-cin in vss 16.8f
+cin in vss 16.4f
 cupd upd vss 2.8f
 cc0 c0 vss 2.4f
 cc1 c1 vss 2.4f

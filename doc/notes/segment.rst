@@ -31,7 +31,7 @@ open on a pulse that starts when the middle node has fallen below about 0.3 V, w
 inverter senses, and lasts about 300 ps at typ, set by a 0.7 um long inverter. The pulse fires only while the held copy of upd is high. upd
 is passed into the segment while the middle node is high and held, with its own keeper, while it is low,
 so a change of upd never cuts a pulse short. The segment holds 87 transistors and 7 capacitors, and its
-input presents 16.8 fF (typ, 100 ps edges, coarse 2 and fine 8).
+input presents 16.4 fF (typ, 100 ps edges, coarse 2 and fine 8).
 
 =======  =========  ==============================================================
 port     direction  function
