@@ -132,6 +132,11 @@ fast (check decks with trtol of 1, bisected to 25 ps, on the side where each cor
 ss, -40 C, 1.14 V (449 ps enable at zero difference) and at ff, 125 C, 1.14 V (294 ps).
 
 In the TDC bench at slow, the reading nearest the fold (dt of -280 ps, the sign high) counted 2 steps where
-the tail alone counts 4.6, and the next reading was in line, so that enable was about 80 ps short and not
-misread. The first TDC run showed the same at -300 ps. Start and the delayed stop arrive within a few tens
-of picoseconds of each other there. The cause has not been found, and it is the largest INL term left.
+the tail alone counts 4.6, and the next reading was in line. A check deck at slow through the mux, the
+enable generator, the ring and the readout swept the lock pair from -300 to -245 ps in 5 ps steps at
+500 MHz (trtol of 1) and measured en and enb at half supply. The narrowest en was 203.4 ps at -270 ps, where
+start and the delayed stop arrive within 4 ps of each other, against 205.1 ps for the tail alone, and en
+grew on either side to 219.5 ps at -300 ps. enb was 14 to 15 ps narrower than en throughout, the same as
+for the tail alone. The enable is therefore never more than 2 ps short of the tail at the fold. The short
+reading came from the ring, which stopped with taps 20 and 0 both between the rails (see the Vernier ring
+notes).

@@ -39,7 +39,17 @@ The decode takes m there, so the position was right, and the next readings were 
 every bit as the logic's input would, at half supply.
 
 The TDC bench through the mux and the enable generator (slow, trtol of 1) read one position 336 steps out,
-at dt = +480 ps, where the period count went from 7 to 8. 336 steps are eight periods, so bit 3 of the
-period was read wrong, and the next reading was out by the same amount the other way. A ripple bit left
-between the rails by a ring that stopped at the counted edge is the likely cause. It has not been found or
-fixed, and the bench reports the misread in its INL.
+at dt = +480 ps, where the period count went from 7 to 8. The ring had stopped in state 11, and n read 0, 0,
+0.18 V and 0.43 V from bit 0 up, so bits 2 and 3 were still rippling when the readout was read, about 1.7 ns
+after the counted edge. The two other readings of that run with a counter bit between the rails (states 1
+and 4, each on a count from 15 to 0) were on the same long ripple. A readout-alone deck with clean taps at
+slow took 1.09 ns from the tap20 edge to n3, about 300 ps a bit, because each slave stage pulled its output
+up through two minimum pmos in series into five clock gates of the next bit. In the full chain bit 0 alone
+took about 490 ps (tap20 is a sub-delay output with a slow edge). The decode took n as settled from state
+11, 350 ps after the edge, and relied on the time between the stop and the read for the rest.
+
+The slave stages (1.2/0.45 um) and the n gates (1.2 um series pmos, 0.45 um nmos) are wider, and k2 and k3
+are sized up to drive them. On the same deck the ripple to n3 takes 0.76 ns. The decode now takes n only
+from state 17, where the ring has run half a period past the count, and m+1 below that, so n has at least
+half a ring period plus the time to the read to settle. m is closed from state 39 to 17 and holds the
+count of the previous period there, whatever n is doing.

@@ -43,4 +43,13 @@ signs simulated, and the logic's decode reads the readout. Every enable is at le
 At slow, zero-mode enables of equal width read 12 to 14 steps, where a ring that keeps its phase exactly
 would read only two adjacent counts, so a position carries an error of up to about a step and a half. The
 first readings after reset and after a change of mode were up to three steps out, and the decks now flush
-those slots. The position error sets the INL of single readings, and it is open.
+those slots.
+
+The spread comes from the stop. A stage edge spans about three taps, so when en falls the ring freezes
+with up to three taps between the rails, and each latch passes its tap's level on to the logic's threshold.
+A position is then read up to about a step and a half from the ring's real phase. The ring keeps that
+phase, and the next enable completes the frozen taps, so the error of one position enters one reading with
+one sign and the next reading with the other, and the sum of successive readings telescopes. In the TDC
+bench at slow the reading at -280 ps stopped with taps 20 and 0 between the rails and counted 2 steps, and
+the reading after it was in line with its neighbours. The error of single readings sets their INL, and it
+is open.
