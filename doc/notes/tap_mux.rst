@@ -52,3 +52,28 @@ block missed its request. The 1 um pull-up is kept, and the static current is as
 
 The dummy load for the enable generator's arm clock on stop has moved into the enable generator, next to
 the clock it matches.
+
+Mismatch and power
+------------------
+
+Six mismatch samples at typ (mos_tt_mismatch, seeds 1 to 6) were run by hand on a check deck of the
+schematic: ck0b and t4 with equal 40 ps edges from 50 ohm sources at 500 MHz, t0 to t3 held low through
+50 ohm, the enable generator as the load on start and stop, six cycles in the lock mode and then six in the
+zero mode, trtol of 1. The skew is the rising stop less the rising start at the mux outputs, taken at half
+supply, and the lock-mode skew less the zero-mode skew is what the detector sees after its zero count.
+
+=====  ==============  ==============  =========  ==========
+seed   lock skew (ps)  zero skew (ps)  lock less  power (uW)
+                                       zero (ps)
+=====  ==============  ==============  =========  ==========
+1      0.81            -1.18           1.99       301
+2      -3.76           -3.16           -0.60      301
+3      -5.32           -3.60           -1.72      304
+4      2.83            2.44            0.39       309
+5      2.46            -1.15           3.61       298
+6      0.05            -0.46           0.51       304
+=====  ==============  ==============  =========  ==========
+
+The lock skew is 3.1 ps rms, and after the zero count 1.9 ps rms with a mean of 0.7 ps, within the 4 ps
+budget in these six samples. The skew repeated within 0.03 ps from cycle to cycle in every sample. The mux
+draws about 0.30 mW at typ, nearly all of it in the pull-ups of the leaves while the selected tap is high.
