@@ -75,5 +75,5 @@ seed   lock skew (ps)  zero skew (ps)  lock less  power (uW)
 =====  ==============  ==============  =========  ==========
 
 The lock skew is 3.1 ps rms, and after the zero count 1.9 ps rms with a mean of 0.7 ps, within the 4 ps
-budget in these six samples. The skew repeated within 0.03 ps from cycle to cycle in every sample. The mux
-draws about 0.30 mW at typ, nearly all of it in the pull-ups of the leaves while the selected tap is high.
+budget in these six samples. The skew repeated within 0.03 ps from cycle to cycle in every sample. The power is
+the mux supply averaged over cycles two to five, in the lock mode, and it is 0.30 mW at typ in every sample.
