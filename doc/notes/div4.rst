@@ -11,5 +11,11 @@ and rst, buffered for the four segments and 200 um of wire. It is high all throu
 reset, from the first to the third rising ck0 edge after each rising edge of clk_logic, so it opens one
 input cycle after the logic has changed its codes and closes one cycle before the next change. A window
 of two cycles holds at least one whole capture pulse of every segment, whatever its phase. In the div4
-bench at typ, upd rises 235 ps after the first ck0 edge and falls 225 ps after the third. The divider
-now holds 46 transistors.
+bench at typ, upd rises 283 ps after the first ck0 edge and falls 272 ps after the third, and clk_logic
+rises 196 ps after its ck0 edge at 400, 500 and 600 MHz (run by hand, schematic).
+
+ck0 reaches the flip-flops through two inverters. The clock gates of the flip-flops present a load that
+changes with their state, and segment 1, whose delay follows the slope of its input edge, moved by 1.5 to
+2 ps with the count, which the code-step bench counted as bad edges at every corner. The first inverter
+presents the old mean load of 7.5 um of gate at every state, and with it the code-step bench at typ
+counted no bad edge. The divider now holds 50 transistors.
