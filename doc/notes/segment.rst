@@ -100,11 +100,11 @@ segment spread, lock states                15.0 ps      5.2 ps       9.8 ps
 spread of segments 2 to 4, every state     3.1 ps       2.0 ps       1.8 ps
 rise and fall difference, lock states      1.6 ps       5.0 ps       7.3 ps
 lost edges                                 0            0            0
-code-step bad edges (code-step bench)      3            3            1
+code-step bad edges (code-step bench)      1            0            3
 =========================================  ===========  ===========  ===========
 
-The spread of segments 2 to 4 is taken from the segment delays in the run logs, and the code-step runs are
-build/sim-line2-19, build/sim-line2-18 and build/sim-line2-20. ngspice reported 170 s of analysis time for
+The spread of segments 2 to 4 is taken from the segment delays in the run logs, and the code-step runs,
+made with the clock buffer in div4, are build/sim-line2-22, build/sim-line2-21 and build/sim-line2-23. ngspice reported 170 s of analysis time for
 the line bench at slow, 246 s at typ and 257 s at fast, while the machine ran eight to eleven simulations on
 eight cores. The code-step bench took about a minute of wall time at each corner.
 
@@ -187,14 +187,15 @@ Not met
 - Segment 1 differs from the others by up to 15 ps in the lock states at slow (two fine steps), because
   its input edge comes from the stand-in at coarse 2 and fine 8 while slow locks at coarse 0 and 1. The
   spread over every state is 30 ps at slow. Segments 2 to 4 stay within 3.1 ps.
-- The code-step bench counts 3 bad edges at slow, 3 at typ and 1 at fast. No edge is lost, added or cut
-  short, and every segment takes each step once and in time. Two causes remain. The plates of caps that
-  have been off since the operating point sit about 0.3 V below ground while the middle node is low, so
-  the first switch-on lifts the middle node and the next falling edge comes up to 7 ps early (slow,
-  fine 7 to 8, segments 1 and 3). A reset code that turns every cap on once, which upd takes through
-  reset, would set those plates. The others are falling edges of segment 1 that move by 1.5 to 2 ps
-  with the state of div4, whose clock input load changes with its count, through segment 1's
-  dependence on its input slope. A buffer on ck0 and t2 inside div4 would hold that load.
+- The code-step bench counts 1 bad edge at slow, none at typ and 3 at fast. No edge is lost, added or
+  cut short, and every segment takes each step once and in time. At slow the plates of caps that have
+  been off since the operating point sit about 0.3 V below ground while the middle node is low, so the
+  first switch-on lifts the middle node and the next falling edge of segment 1 comes 7 ps early (fine 7
+  to 8). A reset code that turns every cap on once, which upd takes through reset, would set those
+  plates. At fast the rising delay of segment 1 moves by 1.5 to 2 ps every second cycle, with no code
+  change, while segments 2 to 4 hold within 0.5 ps. The cause was not found. Before the clock buffer in
+  div4 the same bench counted 3, 3 and 1, the typ and fast ones from the load of div4's flip-flops on
+  ck0 (build/sim-line2-18 to build/sim-line2-20).
 - The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget.
 - The line bench took 170 to 257 s of analysis time a corner on a loaded machine, against 120 CPU
   seconds. The latches hold 56 of the segment's 87 transistors, and the run holds 31 states.
