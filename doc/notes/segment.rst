@@ -78,8 +78,8 @@ point at the cold corner.
 Results
 -------
 
-Line bench, schematic, one run a corner (build/sim-line2-12 at slow, build/sim-line2-11 at typ and
-build/sim-line2-13 at fast). Coarse 0 to 2 with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4
+Line bench, schematic, one run a corner (build/sim-line2-15 at slow, build/sim-line2-17 at typ and
+build/sim-line2-16 at fast). Coarse 0 to 2 with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4
 at 400 MHz and coarse 5 to 7 at 200 MHz. Where the period changes, the next coarse code is run once more at
 the old period, and the fine range and overlap of that step are taken against it, so that both ends of a
 step are timed at one frequency. The segment spread is the largest difference between the four segment
@@ -103,10 +103,10 @@ lost edges                                 0            0            0
 code-step bad edges (code-step bench)      1            0            3
 =========================================  ===========  ===========  ===========
 
-The spread of segments 2 to 4 is taken from the segment delays in the run logs, and the code-step runs,
-made with the clock buffer in div4, are build/sim-line2-22, build/sim-line2-21 and build/sim-line2-23. ngspice reported 170 s of analysis time for
-the line bench at slow, 246 s at typ and 257 s at fast, while the machine ran eight to eleven simulations on
-eight cores. The code-step bench took about a minute of wall time at each corner.
+The spread of segments 2 to 4 is taken from the segment delays in the run logs. The code-step runs,
+made with the clock buffer in div4, are build/sim-line2-22, build/sim-line2-21 and build/sim-line2-23.
+ngspice reported 170 s of analysis time for the line bench at slow, 246 s at typ and 257 s at fast, while
+the machine ran eight to eleven simulations on eight cores. The code-step bench took about a minute of wall time at each corner.
 
 At typ, 500 MHz, coarse 2 and fine 9 (line 1.07 ns) the edges on t1 to t4 rise and fall from 10% to 90%
 in 122 to 129 ps, the stand-in's edge on t0 in 127 ps, and the line draws 0.99 mW from its own supply (short
@@ -117,11 +117,13 @@ Code states and frequency
 
 A single loaded node settles in about three times its delay. At 600 MHz a segment of more than about
 450 ps at slow no longer brings its middle node to the rails within the half period, each segment then
-shortens the high pulse further, and at slow with coarse 3 and fine 15 (2.14 ns) the pulse was lost after
-the third segment. At 400 MHz the same happens from about 650 ps a segment, at coarse 6 and 7 at slow.
+shortens the high pulse further, and at slow with coarse 3 and fine 15 the pulse was lost after the third
+segment (build/sim-line2-6). At 400 MHz the pulse shrinks the same way from about 650 ps a segment, at
+coarse 6 and 7 at slow, where it spread the segments by 73 ps and closed the coarse overlap
+(build/sim-line2-8).
 The search never selects those states. It starts at coarse 0 and stops at the first late coarse code, so
 at slow it goes no further than coarse 1 at 600 MHz and coarse 2 at 400 MHz, and at typ no further than
-coarse 3 and 5. Only at fast does it reach coarse 5 at 600 MHz and coarse 7 at 400 MHz, and there a
+coarse 2 and 5. Only at fast does it reach coarse 5 at 600 MHz and coarse 7 at 400 MHz, and there a
 segment takes at most 0.35 ns and its middle node settles within either half period. The line bench
 runs every coarse code at a frequency at which its middle node settles at slow, which is 600 MHz up to
 coarse 2, 400 MHz for coarse 3 and 4 and 200 MHz above. Short runs by hand, with every code held and
