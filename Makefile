@@ -1,9 +1,9 @@
 CONFIG := signoff/ottaro.toml
 CORNER ?= typ
-BENCHES := line tdc spine loop ref10 logic
+BENCHES := line code_step tdc detector_offset rx spine spacing model loop ref10 logic
 SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv rtl/sequencer.sv rtl/registers.sv rtl/dll_ctrl.sv
 
-.PHONY: all test test-python test-rtl cosim signoff plots loop-full tdc-fold $(BENCHES)
+.PHONY: all test test-python test-rtl cosim signoff plots loop-full tdc-fold crossings $(BENCHES)
 
 all: test
 
@@ -42,3 +42,11 @@ tdc-fold:
 	mkdir -p build
 	sed -e 's#benches/tdc.sp#benches/tdc_fold.sp#' -e 's#scripts/tdc_fit.py"#scripts/tdc_fit.py --fold"#' $(CONFIG) > build/tdc_fold.toml
 	signoff sim build/tdc_fold.toml tdc --corner slow --out build/tdc-fold
+
+# each block's shortest bench at the crossings of the specification's ranges; results go to runs/crossings.md
+CROSSINGS := slow_cold fast_hot_low fast_wcs slow_bcs
+CROSSING_BENCHES := line code_step rx detector_offset spine
+crossings:
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+	done; done
