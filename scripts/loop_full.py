@@ -66,10 +66,10 @@ def main():
         _, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
         table = edges.read_table(corner.folder / "waves.txt")
         figures = loop.judge(table, corner.vdd, "xdut.ck0", "xdut.t4")
-        record = model.from_plateau_move(loop.tracking_record(table, corner.vdd, settings["acc"], "xdut.ck0",
-                                                              "xdut.t4"), loop.FIRST_MOVE_PS)
-        figures["settling_ns"] = model.settling_time_constant([time for time, _ in record],
-                                                              [error for _, error in record])
+        settling = model.from_plateau_move(loop.tracking_record(table, corner.vdd, settings["acc"], "xdut.ck0",
+                                                                "xdut.t4"), loop.FIRST_MOVE_PS)
+        figures["settling_ns"] = model.settling_time_constant([time for time, _ in settling],
+                                                              [error for _, error in settling])
         result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
         text = f"{heading} in {cpu:.0f} CPU minutes.\n\n| figure | value |\n|---|---|\n{result}\n"
     except (spicerun.SimulationError, edges.WaveformError, model.ModelError) as error:
