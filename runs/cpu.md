@@ -1,16 +1,21 @@
 # CPU minutes of the closed-loop benches
 
-From the CI verification run of 2026-12-20 (a whole `signoff run signoff/ottaro.toml` on a clean clone, 8 cores,
-one thread an ngspice run), as the loop and ref10 benches print them. Fits are the line bench, the free-running
-ring and the detector at zero difference, run inside each bench at its corner.
+CPU minutes as the loop and ref10 benches print them (ngspice children of the bench, one thread a run). The
+runs below were made on the shared 8-core design machine while other simulations kept its load at 9 to 12, so
+they read high: the same 80 ns of the settling deck took 1.9 and 2.5 CPU minutes in two runs with an equal
+iteration count (50,400). Fits are the input loads of the behavioural blocks, the short line fit, and the enable
+fit (loop) or the free-running ring (ref10).
 
-| bench | corner | fits (CPU min) | main run (CPU min) | result |
-|---|---|---|---|---|
-| loop | typ | 14.4 | 15.4 (settling, 900 ns) | locked, static error 29.5 ps |
-| loop | fast | 15.2 | 15.2 (settling, 900 ns) | locked, static error 21.1 ps |
-| loop | slow | stopped | not run | the line fit saw lost edges at the top codes |
-| ref10 | typ | 14.5 | 12.6 (whole deck, 134 ns) | count error 0.23 steps, sign right, 2.78 mW |
-| ref10 | fast | not printed | failed | the whole deck's operating point failed at -40 C, before the figures were printed |
-| ref10 | slow | stopped | not run | the line fit saw lost edges at the top codes |
+| bench | corner | run | trtol | loads | line fit | step fit | main run | result |
+|---|---|---|---|---|---|---|---|---|
+| loop | typ | by hand, bench decks | 7 | 0.37 | 2.14 | 1.24 (ring) | 22.9 (settling, 700 ns) | locked at 546 ns, static error -3.5 ps, settling 102 ns against 106 ns on the model |
+| ref10 | typ | by hand, bench decks | 7 | 0.49 | 2.86 | 1.66 (ring) | 30.1 (whole deck, 300 ns) | count error 1.23 steps, sign right, 3.25 mW |
+| ref10 | typ | `signoff sim`, commit 586268b | 1 | 4.05 (loads, line fit and ring together) | | | 31.7 (whole deck, 300 ns) | count error 0.157 steps, sign right, 3.60 mW |
+| enable fit | typ | by hand | 7 | | | 1.89 | | step 22.6 ps, toff 216 ps, tail 149 ps |
+| loop-full | typ | make loop-full, commit 145e4ef | 7 | | | | about 80 (whole deck, 700 ns) | locked at 567 ns, 63 ps early |
 
-The whole sign-off took about 33 minutes of wall time (spec check 1961 s, faults 20 s).
+The whole deck runs at about 6 CPU seconds a simulated ns at either tolerance on this loaded machine, and the
+settling deck at about 2. The logic starts tracking 24 logic cycles (196 ns) after reset, so ref10 simulates
+300 ns and a settling run about 700 ns to lock and 16 updates past it. Both benches therefore exceed their budget
+of 15 CPU minutes a corner, ref10 by a factor of about 2.4 and the loop bench by about 2. The decks run at a
+truncation-error tolerance of 1, as the detector decks do.
