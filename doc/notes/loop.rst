@@ -72,3 +72,15 @@ starting distance from the settled value. In a settling run at typ made by hand 
 (schematic, before the settled stop), the line end started 74 ps late, fell with a time constant of 102 ns,
 lock was declared at 546 ns and the mean error of the 19 updates after lock was -3.5 ps. The model on the same
 start gave 106 ns, a ratio of 1.04.
+
+Truncation-error tolerance
+--------------------------
+
+A ref10 run at typ with the simulator's default truncation-error tolerance (trtol of 7) read 1.23 steps less
+than the measured error on average, and the whole transistor loop settled 63 ps early. The same tolerance had
+let the time step grow across the slow edges of the enable generator's toff chain in the detector decks, where a
+lock enable and a zero-mode enable then differed by up to 20 ps. The settling and whole decks now run at trtol
+of 1. ref10 at typ then read within 0.16 steps of the measured error, with the sign right and 3.60 mW (signoff
+sim at commit 586268b, schematic). The whole transistor loop has not been run again at that tolerance, so its
+63 ps against the settling run's 3.5 ps is still open, and so is the part that the receiver change of that time
+(ck0b dummy sized for the real ck0 loads) accounts for.
