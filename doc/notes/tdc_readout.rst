@@ -53,3 +53,7 @@ are sized up to drive them. On the same deck the ripple to n3 takes 0.76 ns. The
 from state 17, where the ring has run half a period past the count, and m+1 below that, so n has at least
 half a ring period plus the time to the read to settle. m is closed from state 39 to 17 and holds the
 count of the previous period there, whatever n is doing.
+
+With the wider stages and the new decode, the TDC bench at slow read no counter bit between the rails and
+gave a step of 31.47 ps and an INL of 2.96 steps. The ring positions were the same as in the run with the
+misread, so the INL is the ring's (see the Vernier ring notes).

@@ -47,9 +47,13 @@ those slots.
 
 The spread comes from the stop. A stage edge spans about three taps, so when en falls the ring freezes
 with up to three taps between the rails, and each latch passes its tap's level on to the logic's threshold.
-A position is then read up to about a step and a half from the ring's real phase. The ring keeps that
-phase, and the next enable completes the frozen taps, so the error of one position enters one reading with
-one sign and the next reading with the other, and the sum of successive readings telescopes. In the TDC
-bench at slow the reading at -280 ps stopped with taps 20 and 0 between the rails and counted 2 steps, and
-the reading after it was in line with its neighbours. The error of single readings sets their INL, and it
-is open.
+A position is then read up to about a step and a half from the ring's phase. If the ring keeps that phase,
+the next enable completes the frozen taps, and the error enters one reading with one sign and the next
+reading with the other. In the TDC bench at slow after the readout fix, successive deviations from the fit
+correlate at -0.37, where a pure position error would give -0.5, so only part of the spread telescopes.
+The rest is a variation of the time each enable loses while the tri-state stages turn on and off. Its
+cause was not found. Grouped by the state the ring started from, modulo one stage, the mean deviations
+differ by less than 0.3 steps. The reading at -280 ps is the worst case (2.96 steps). It started in state 17 with tap 16
+between the rails, moved only two states, stopped with taps 20 and 0 between the rails, and the reading
+after it was in line, so that enable lost about 80 ps in the ring itself. The error of single readings sets
+their INL, and it is open.
