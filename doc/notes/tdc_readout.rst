@@ -55,5 +55,5 @@ half a ring period plus the time to the read to settle. m is closed from state 3
 count of the previous period there, whatever n is doing.
 
 With the wider stages and the new decode, the TDC bench at slow read no counter bit between the rails and
-gave a step of 31.47 ps and an INL of 2.96 steps. The ring positions were the same as in the run with the
-misread, so the INL is the ring's (see the Vernier ring notes).
+gave a step of 31.47 ps and an INL of 2.96 steps. Of 126 ring states, 115 were the same as in the run with
+the misread and 11 differed by one, so the INL is the ring's (see the Vernier ring notes).
