@@ -12,7 +12,6 @@ EIGHTH_PS = PERIOD_PS / 8
 INPUT_RISE_PS = 500.0
 EDGE_PS = 50.0
 LOGIC_OHMS = 500
-RX_DELAY_PS = 300.0
 RESET_PS = 250.0
 LANES = 4
 PHASES = 8
@@ -177,7 +176,7 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output):
         lines += logic_source(name, steps[name], vdd)
 
     # req falls 3/8 of a period into the measured cycle, so that the arm latch has closed after a lock-mode start
-    # fall even with the receiver 175 ps slower than RX_DELAY_PS, and before a segment 1 start falls again
+    # fall even with the receiver 175 ps slower than expected, and before a segment 1 start falls again
     request = [(0.0, 0)]
     for cycle, _, _ in readings:
         rise = max(ck0_rise(cycle - 1, rx_delay_ps) + 2 * EIGHTH_PS, RESET_PS + EDGE_PS)
@@ -377,7 +376,8 @@ def ring_load(corner):
     """Figures of the blocks that the spacing deck holds as loads, at the corner: the TDC step (the free-running
     ring period over its 42 states), the charge over swing that the ring and readout draw on en, enb and sample as
     the enable rises, and the mean charge over swing of a rising and a falling edge that the divider draws on ck0
-    and t2, in fF."""
+    and t2, in fF. Also the receiver's delay from the input pins to ck0 with no load, which only times the probe's
+    sources."""
     vdd = corner.vdd
     nodes = {name: name for name in ("en", "enb", "rst", "sample", "vdd")} | {"vss": "0", "clr": "rst"}
     nodes |= {f"tap{tap}": f"tap{tap}" for tap in range(21)} | {f"q{bit}": f"q{bit}" for bit in range(21)}
@@ -402,6 +402,9 @@ def ring_load(corner):
         *logic_source("enb", [(0.0, 1), (400.0, 0)], vdd),
         *logic_source("sample", [(0.0, 1), (400.0, 0)], vdd),
         *clocks,
+        *input_source(),
+        place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "receiver_ck0", "ck0b": "receiver_ck0b", "vdd": "vdd",
+                            "vss": "0"}),
         ring,
         readout,
         divider,
@@ -415,15 +418,18 @@ def ring_load(corner):
         *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
         *[f"meas tran {node}_{edge} integ i(v{node}) from={at - 100:g}p to={at + 300:g}p"
           for node, times in divider_edges.items() for edge, at in zip(("rise", "fall"), times)],
+        f"meas tran receiver_rise when v(receiver_ck0)={vdd / 2} rise=2",
         "let ring_period_ps = ring_period * 1e12",
+        f"let rx_delay_ps = receiver_rise * 1e12 - {INPUT_RISE_PS + PERIOD_PS}",
         *[f"let load_{node}_ff = abs(charge_{node}) / {vdd} * 1e15" for node in ("en", "enb", "sample")],
         *[f"let load_{node}_ff = (abs({node}_rise) + abs({node}_fall)) / {2 * vdd} * 1e15" for node in divider_edges],
-        "print ring_period_ps load_en_ff load_enb_ff load_sample_ff load_ck0_ff load_t2_ff",
+        "print ring_period_ps load_en_ff load_enb_ff load_sample_ff load_ck0_ff load_t2_ff rx_delay_ps",
         ".endc",
     ])
     text, cpu = spicerun.run(corner, "ring", body, minutes=5)
     values = spicerun.figures(text)
-    names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff", "load_ck0_ff", "load_t2_ff")
+    names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff", "load_ck0_ff", "load_t2_ff",
+             "rx_delay_ps")
     if any(values.get(name, 0) <= 0 for name in names):
         raise spicerun.SimulationError("the ring run printed no period or loads")
     return {"step_ps": values["ring_period_ps"] / 42, **{name: values[name] for name in names[1:]}}, cpu
@@ -494,10 +500,10 @@ def main():
 
     ring, cpu["ring"] = ring_load(corner)
     probe_states = with_readings([State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES], PROBE_READINGS)
-    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, RX_DELAY_PS, ring,
-                                                         [*taps, "en"], "probe"), minutes=10)
+    _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, ring["rx_delay_ps"],
+                                                         ring, [*taps, "en"], "probe"), minutes=10)
     table = edges.read_table(corner.folder / "probe.txt")
-    fronts = wavefronts(table, corner.vdd, RX_DELAY_PS, range(2, len(probe_states)))
+    fronts = wavefronts(table, corner.vdd, ring["rx_delay_ps"], range(2, len(probe_states)))
     if 2 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
         raise spicerun.SimulationError(f"the probe lost the line edge at the fine span codes (cycles {sorted(fronts)})")
     probe = {PROBE_STATES[cycle]: edges.mean(mean_segment(fronts, [cycle])) for cycle in fronts}
