@@ -47,7 +47,7 @@ xsource_large inp_large inn_large source swing=0.8 common=0.7
 xdut_large inp_large inn_large ck0_large ck0b_large vdd 0 rx
 xloads_large ck0_large ck0b_large vdd 0 loads
 
-.tran 2p 13.2n 0 4p
+.tran 2p 14n 0 4p
 
 .control
 set num_threads=1

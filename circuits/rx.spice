@@ -8,20 +8,20 @@ xreference vdd nbias vss rppd w=0.5u l=50u $ about 23 uA at typ
 xreference_n nbias nbias vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long channel for the tail mirrors
 xcommon_top vdd common vss rppd w=0.5u l=20u $ about 50 uA
 xcommon_n common common common_low vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tracks the input pair's gate-source voltage
-xcommon_low common_low vss vss rppd w=0.5u l=4u $ about 0.2 V for the tail's drain
+xcommon_low common_low vss vss rppd w=0.5u l=4u $ about 0.1 V, the tails keep about 0.3 V at typ
 
 * Each leg is AC coupled onto the first pair's gate, biased from the common node through rppd. The common node
-* sits a pair's gate-source voltage plus 0.2 V above vss, so the tail keeps its headroom at ss, -40 C, 1.14 V.
+* follows the pair's gate-source voltage, so the tails keep their headroom at ss, -40 C, 1.14 V.
 xcoupla inp gatea cap_cmim w=26u l=26u $ about 1 pF, ten times the pair's gate
 xcouplb inn gateb cap_cmim w=26u l=26u $ as xcoupla
-xbiasa gatea common vss rppd w=0.5u l=7u $ about 2 ns with the coupling capacitor
+xbiasa gatea common vss rppd w=0.5u l=7u $ about 3.6 kohm, 4 ns with the coupling capacitor
 xbiasb gateb common vss rppd w=0.5u l=7u $ as xbiasa
 
 * first stage
 xtail1 tail1 nbias vss vss sg13_lv_nmos w=12u l=1u ad=3.48p as=3.48p pd=24.58u ps=24.58u $ six times the reference
 xfirsta firsta gatea tail1 vss sg13_lv_nmos w=24u l=0.5u ad=6.96p as=6.96p pd=48.58u ps=48.58u $ 12 um2 a side for about 1 mV of offset
 xfirstb firstb gateb tail1 vss sg13_lv_nmos w=24u l=0.5u ad=6.96p as=6.96p pd=48.58u ps=48.58u $ as xfirsta
-xloada vdd firsta vss rppd w=2u l=21.4u $ about 2.7 kohm, low gain and a fast output
+xloada vdd firsta vss rppd w=2u l=21.4u $ about 2.7 kohm, a gain of about 4
 xloadb vdd firstb vss rppd w=2u l=21.4u $ as xloada
 
 * second stage
@@ -42,14 +42,14 @@ xweakbn convertb converta vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087
 xweakbp convertb converta vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ as xweakap
 
 * restore and cross-couple
-xmidan mida converta vss vss sg13_lv_nmos w=2.5u l=0.2u ad=0.725p as=0.725p pd=5.58u ps=5.58u $ drives the output driver's gates
-xmidap mida converta vdd vdd sg13_lv_pmos w=7.25u l=0.2u ad=2.103p as=2.103p pd=15.08u ps=15.08u $ 2.9x nmos, sets rising ck0b against falling ck0
-xmidbn midb convertb vss vss sg13_lv_nmos w=2.5u l=0.2u ad=0.725p as=0.725p pd=5.58u ps=5.58u $ as leg a
-xmidbp midb convertb vdd vdd sg13_lv_pmos w=7.25u l=0.2u ad=2.103p as=2.103p pd=15.08u ps=15.08u $ as leg a
-xlatchan mida midb vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ holds the legs complementary
-xlatchap mida midb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ 2x nmos
-xlatchbn midb mida vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ as xlatchan
-xlatchbp midb mida vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ as xlatchap
+xmidan mida converta vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ light load on the converter
+xmidap mida converta vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2x nmos, keeps the skew flat over the corners
+xmidbn midb convertb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as leg a
+xmidbp midb convertb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as leg a
+xlatchan mida midb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as strong as the restore stage, averages the legs
+xlatchap mida midb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 2x nmos for equal edges
+xlatchbn midb mida vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as xlatchan
+xlatchbp midb mida vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as xlatchap
 
 * drivers
 xdriven ck0 midb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 100 fF of blocks and wire on ck0
