@@ -121,7 +121,7 @@ tail, narrowest enable (ps)               146    205    103
 lock enable at zero difference (ps)       326    460    233
 slope near zero (ps per ps)               0.98   0.89   0.91
 zero-mode less lock enable (ps)           -0.3   -0.5   0.3
-detector offset, bench (ps)               2.2    2.8    1.3
+detector offset, bench (ps)               1.7    2.8    1.3
 enable generator power (uW)               126    109    147
 tap mux power (uW)                        302    209    451
 ========================================  =====  =====  =====
