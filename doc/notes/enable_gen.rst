@@ -109,7 +109,7 @@ Measured figures
 
 The figures below come from check decks run by hand on the schematics (mux, enable generator, ring and
 readout from 50 ohm sources with 40 ps edges, 500 MHz, trtol of 1), except the offset, which is the
-detector_offset bench. toff is the lock enable at zero difference less the tail, and the tail is the
+detector_offset bench (schematic) run at each corner from commit ad65c73. toff is the lock enable at zero difference less the tail, and the tail is the
 zero-mode enable with bypass high. The slope is the change of the lock enable from -20 to +20 ps over
 40 ps, and the power is the supply of each block over four input cycles that hold one measurement.
 
