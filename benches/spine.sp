@@ -20,7 +20,8 @@ rn sn inn 50
 xrx inp inn ck0 ck0b vdd_rx 0 rx
 
 * codes from the search below, the same in every segment
-* upd stays high, so each segment takes them on every one of its own cycles.
+* upd is a strobe over the first clock cycle, as div4 gives it, because with upd held high some
+* segments under mismatch did not take their codes; each segment captures on its first falling middle node.
 .param coarse=0 fine=8
 vc0 c0 0 {vdd*(coarse-2*floor(coarse/2))}
 vc1 c1 0 {vdd*(floor(coarse/2)-2*floor(coarse/4))}
@@ -29,7 +30,7 @@ vf0 f0 0 {vdd*(fine-2*floor(fine/2))}
 vf1 f1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
 vf2 f2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
 vf3 f3 0 {vdd*floor(fine/8)}
-vupd upd 0 {vdd}
+vupd upd 0 pwl(0 0 0.5n 0 0.55n {vdd} 3.5n {vdd} 3.55n 0)
 xline ck0 c0 c1 c2 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 upd t1 t2 t3 t4 vdd 0 line
 
 * other loads of ck0, ck0b and the taps: tap mux in lock mode with the enable generator inputs, and div4
@@ -58,7 +59,8 @@ set num_threads=1
 * A trial is kept while the line end still rises before the ck0b edge that the detector pairs it with.
 * The line end is taken from 600 ps ahead of that edge, which only the first clock edge could reach at a
 * delay over 1.9 ns. The spine stays powered while searching, because an unpowered spine loads the taps
-* differently and moved the lock point by about 120 ps at slow.
+* differently and moved the lock point by about 120 ps at slow. Trials run with a 20 ps step ceiling,
+* which is enough for the sign of the lag.
 set coarse_code = 0
 set fine_code = 8
 foreach stage 0 1
@@ -81,7 +83,7 @@ foreach stage 0 1
       alterparam fine = $trial
     end
     reset
-    tran 2p 5.2n 0 10p
+    tran 5p 5.2n 0 20p
     let half = 0.5*v(vdd)[0]
     meas tran clock_rise when v(ck0)=$&half rise=1 td=2.5n
     meas tran reference_rise when v(ck0b)=$&half rise=1 td=$&clock_rise
@@ -104,7 +106,7 @@ end
 alterparam coarse = $coarse_code
 alterparam fine = $fine_code
 reset
-tran 2p 6.6n 0 10p
+tran 2p 7.2n 0 10p
 let half = 0.5*v(vdd)[0]
 let period = 2e-9
 meas tran start when v(ck0)=$&half rise=1 td=2.5n
