@@ -56,9 +56,9 @@ xlane3 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 vdd_spine 0 lane_load
 set num_threads=1
 
 * code search on the second clock cycle, coarse at fine 8 and then fine from 0 at that coarse code
-* A trial is kept while the line end still rises before the ck0b edge that the detector pairs it with.
-* The line end is taken from 600 ps ahead of that edge, which only the first clock edge could reach at a
-* delay over 1.9 ns. The spine stays powered while searching, because an unpowered spine loads the taps
+* A trial is kept while the line end rises in the 600 ps before the ck0b edge that the detector pairs it
+* with, which only the first clock edge could reach at a delay over 1.9 ns. The trial reads the level of t4
+* at both ends of that window instead of timing its edge, because at slow the top codes lose the edge. The spine stays powered while searching, because an unpowered spine loads the taps
 * differently and moved the lock point by about 120 ps at slow. Trials run with a 20 ps step ceiling,
 * which is enough for the sign of the lag.
 set coarse_code = 0
@@ -88,10 +88,10 @@ foreach stage 0 1
     meas tran clock_rise when v(ck0)=$&half rise=1 td=2.5n
     meas tran reference_rise when v(ck0b)=$&half rise=1 td=$&clock_rise
     let window = reference_rise - 0.6e-9
-    meas tran end_rise when v(t4)=$&half rise=1 td=$&window
-    let lag = 1e12*(end_rise - reference_rise)
-    echo "search $stage $trial lag $&lag"
-    if lag < 0
+    meas tran window_level find v(t4) at=$&window
+    meas tran end_level find v(t4) at=$&reference_rise
+    echo "search $stage $trial t4 $&window_level to $&end_level"
+    if end_level > half & window_level < half
       if $stage = 0
         set coarse_code = $trial
       else

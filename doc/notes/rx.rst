@@ -4,11 +4,15 @@ rx design notes
 Design
 ------
 
-The receiver terminates the forwarded clock in a 100 ohm rppd and AC couples each leg through cap_cmim onto an
-inverter biased at its own trip point by a replica inverter through rppd. A restore stage with a cross-coupled
-pair follows each leg, and the drivers of ck0 and ck0b are held together by a second cross-coupled pair of the
-same strength. ck0 drives segment 1, the spine's t0 input, the tap_mux t0 leaf and div4, while ck0b drives only
-the tap_mux ck0b leaves, so ck0b carries a dummy inverter that stands for the difference.
+The receiver terminates the forwarded clock in a 100 ohm rppd and AC couples each leg through a 1 pF cap_cmim
+onto the gates of an nmos pair. The gates are biased through rppd from a common node that follows the pair's
+gate-source voltage, so the tails keep their headroom at ss, -40 C, 1.14 V and the input common mode (0.5 to
+0.7 V) does not enter. The first pair (24 um by 0.5 um a side) and a second pair (8 um by 0.3 um) are loaded by
+rppd and fed by nmos mirrors from one reference. The second stage swings about 0.75 V on each side into two
+inverters, one a side, whose outputs are held together by a weak cross-coupled pair. A restore stage with a
+cross-coupled pair follows, and the drivers of ck0 and ck0b are held together by a second cross-coupled pair
+of the same strength. ck0 drives segment 1, the spine's t0 input, the tap_mux t0 leaf and div4, while ck0b
+drives only the tap_mux ck0b leaves, so ck0b carries a dummy inverter that stands for the difference.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -76,82 +80,103 @@ without mismatch.
      - slow
      - fast
    * - ck0 duty error, 400 mVppd
-     - 0.45 ps
-     - 1.28 ps
-     - 2.79 ps
+     - -1.25 ps
+     - -1.85 ps
+     - 1.88 ps
    * - ck0 duty error, 200 mVppd
-     - 1.41 ps
-     - -0.46 ps
-     - 4.87 ps
+     - -1.44 ps
+     - -2.84 ps
+     - 1.76 ps
    * - ck0 duty error, 800 mVppd
-     - 0.40 ps
-     - 1.80 ps
-     - 2.40 ps
+     - -1.28 ps
+     - -1.81 ps
+     - 1.89 ps
    * - skew (rising ck0b against falling ck0)
-     - -0.56 ps
-     - -1.22 ps
-     - -2.83 ps
-   * - lock offset
-     - -0.11 ps
-     - 0.06 ps
+     - 0.11 ps
      - -0.04 ps
+     - -2.41 ps
+   * - lock offset
+     - -1.14 ps
+     - -1.89 ps
+     - -0.53 ps
    * - delay, input crossing to ck0
-     - 336 ps
-     - 469 ps
-     - 242 ps
+     - 644 ps
+     - 872 ps
+     - 490 ps
    * - power
-     - 0.51 mW
-     - 0.44 mW
-     - 0.62 mW
+     - 1.06 mW
+     - 0.88 mW
+     - 1.31 mW
 
-At fast both ck0 and ck0b stay high a few picoseconds too long, because the pmos to nmos ratio that balances
-them at typ is too strong there. Their lock offset stays within 0.1 ps at all three corners, since the long
-high time of ck0 and the early rise of ck0b cancel.
+At typ and slow ck0 is high 1 to 3 ps too short and at fast about 2 ps too long, and ck0b follows it, so the
+lock offset stays within 2 ps. The delay is about twice that of the earlier receiver, because the two gain
+stages settle slowly into their loads.
 
 Mismatch
 --------
 
-Under mismatch the receiver is far from the limit, which asks for 0.6 ps rms of ck0 duty error. The trip points
-of the two input inverters differ from the shared replica by several millivolts, and the input edge crosses them
-at about 4 mV/ps a leg at 400 mVppd. The spine bench samples are signoff's mismatch draws at typ. The hand
-samples use the kit's mismatch sections with seeds 1 to 10 and capacitors for the measured loads, timed in the
-sixth cycle.
+Under mismatch the receiver does not meet the 0.6 ps rms of ck0 duty error that the duty budget asks for. The
+figures below come from a hand deck with the kit's mismatch sections and seeds 1 to 10, the receiver driven
+through 50 ohm a leg with 50 ps edges and loaded by 82 fF on ck0 and 17 fF on ck0b, timed on the cycle that
+starts at the input crossing at 6.5 ns (schematic). The clock runs in every sample, including 200 mVppd at
+ss, -40 C, 1.14 V.
 
-.. list-table:: ck0 duty error under mismatch, schematic
+.. list-table:: ck0 duty error under mismatch, hand deck, ten samples
    :header-rows: 1
 
-   * - run
-     - samples
+   * - corner
+     - input
      - range
      - mean
      - rms
-   * - spine bench, typ, 400 mVppd
-     - 9
-     - 0.9 to 38.5 ps
-     - 13.7 ps
-     - 17.9 ps
-   * - hand deck, typ, 400 mVppd
-     - 10
-     - -1.5 to 34.4 ps
-     - 11.7 ps
-     - 15.9 ps
-   * - hand deck, ss, -40 C, 1.14 V, 400 mVppd
-     - 10
-     - -67 to 87 ps
-     - 17.7 ps
-     - 46 ps
+   * - typ
+     - 400 mVppd at 0.6 V
+     - -6.0 to 18.9 ps
+     - 3.3 ps
+     - 7.2 ps
+   * - typ
+     - 200 mVppd at 0.5 V
+     - -2.3 to 37.4 ps
+     - 6.6 ps
+     - 12.7 ps
+   * - typ
+     - 800 mVppd at 0.7 V
+     - -6.9 to 16.2 ps
+     - 2.8 ps
+     - 6.7 ps
+   * - ss, -40 C, 1.14 V
+     - 400 mVppd at 0.6 V
+     - -8.6 to 15.7 ps
+     - 2.8 ps
+     - 7.0 ps
+   * - ss, -40 C, 1.14 V
+     - 200 mVppd at 0.5 V
+     - -4.7 to 26.0 ps
+     - 4.8 ps
+     - 9.2 ps
+   * - ss, -40 C, 1.14 V
+     - 800 mVppd at 0.7 V
+     - -8.9 to 14.7 ps
+     - 2.6 ps
+     - 6.9 ps
 
-At ss, -40 C, 1.14 V and 200 mVppd at 0.5 V the receiver fails outright: the unmatched deck has -36 ps of duty
-error, and in five of ten samples ck0 stops, because the input inverters' gain there cannot make up the offset
-between their trip points and the replica's.
+The duty error of each differential node, timed at the crossing of its two sides, shows where the error comes
+from. In the first version of the chain at typ and 400 mVppd the first stage's outputs carried 1 to 3 ps, the
+second stage's a few picoseconds more, and the converters added 4 to 6 ps in the worst samples. By the load
+estimates the first stage settles with a time constant of about 200 ps and the second with about 300 ps (6 kohm
+into the converters' gates and the pair's drains), so the converters' trip points are crossed at only 1 to 2
+mV/ps, and a trip-point spread of a few millivolts becomes several picoseconds. Sample 2 is the worst at every
+corner, mostly from the two gain stages, and grows to 37 ps at 200 mVppd.
 
 Duty path
 ---------
 
 The spine bench drives the IP's input pins from the same kind of source, through rx and the four segments into
 the spine and its four lanes, with the tap mux in lock mode, the enable generator's inputs and div4 on their
-nets. The lock codes are found in the run itself: a binary search over coarse at fine 8 and then over fine,
-which keeps a trial while the line end still rises before the ck0b edge that the detector pairs it with. The
+nets. upd is a strobe over the first clock cycle, so each segment captures the codes once. The lock codes are
+found in the run itself: a binary search over coarse at fine 8 and then over fine, which keeps a trial while
+the line end rises in the 600 ps before the ck0b edge that the detector pairs it with. A trial reads the level
+of t4 at both ends of that window rather than timing its edge, because at slow the top codes lose the edge. The
 lanes are then timed on the second clock cycle. Figures are from signoff sim of the spine bench on the schematic.
 
 .. list-table:: spine bench
@@ -160,45 +185,52 @@ lanes are then timed on the second clock cycle. Figures are from signoff sim of 
    * - figure
      - typ
      - slow
+     - fast
    * - lock codes (coarse, fine)
      - 1, 13
-     - 0, 0
+     - 0, 6
+     - 4, 10
    * - line end against ck0b
-     - -10 ps
-     - 26 ps
+     - -9.2 ps
+     - -3.7 ps
+     - -9.9 ps
    * - ck0 duty error
-     - 3.4 ps
-     - 4.5 ps
+     - -1.4 ps
+     - -1.2 ps
+     - 1.4 ps
    * - ck0 skew (rising ck0b against falling ck0)
-     - -1.0 ps
-     - -1.9 ps
+     - 0.2 ps
+     - 0.0 ps
+     - -2.2 ps
    * - worst tap duty error (t0 to t3)
-     - 0.17 %
-     - 7.8 %
+     - 0.07 %
+     - 2.74 %
+     - 0.70 %
    * - worst lane-end duty error
-     - 0.35 %
-     - 9.2 %
+     - 0.30 %
+     - 3.04 %
+     - 0.75 %
 
-In the spine bench's own mismatch draws at typ the lane-end duty error ranged from 0.51 % to 66 %. Besides the
-receiver's share, two causes came from the line. In four samples (4, 6, 8 and 9) the line delay did not move with
-the codes at all (t1 rose 121 ps after ck0 whatever the code), so the search ran to the top codes and the taps
-were meaningless, which points at the segments' code capture with upd held high. In sample 1, segment 3 rose
-160 ps after t2 but fell 292 ps after it, so t3 was high for 1129 ps.
+The ck0 duty error is under 1.5 ps at all three corners, which is below 0.08 % of the period. At slow and
+fast the lane-end figure is carried by the taps, whose rise and fall delays part in the segments, and it misses
+the 0.75 % limit at slow (3.04 %) and by a hair at fast (0.754 %). A run takes 3.3 CPU minutes at typ and about
+2.7 at slow and fast, over the 1.5 minutes planned, because the eight trials and the measurement run each carry
+the whole spine and its lanes.
 
-At slow the line is still 26 ps late with every code lowest (1.03 ns from ck0 to t4 in this run), and t3 is
-high for only 843 ps, because the segments' rise and fall delays part there. Both come from the line, and the
-ck0 duty error adds less than 0.25 % to the lane-end figure. The fast corner was run only with an earlier
-version of the search, which left the spine unpowered while searching: 1.23 % at the lane ends, of which the taps
-carried 1.06 %.
+The spine bench's own mismatch draws were run only in part, with the first version of the chain (restore
+stage at 2.5 um). Four of the ten samples finished: in samples 1, 2 and 5 the line delay did not move with the
+codes (t4 rose 460 ps after ck0 whatever the code), so the search ran to the top codes, as it did with upd held
+high in earlier runs, which points at the segments' code capture under mismatch. Sample 6 locked at coarse 1
+and fine 13 with 0.74 % at the lane ends and a ck0 duty error of -7.1 ps.
 
 Start-up
 --------
 
-The coupling capacitors settle with the bias resistors in about 2 ns, but a clock that starts from the common
-mode with a whole first half period leaves the gate charge off its steady state, and the ck0 duty error then
-decays from about -21 ps over the first 8 ns (typ, hand deck). A first high phase of a quarter period starts the
-gates on their steady-state charge, so that ck0 is within about 3 ps of its settled duty from the second cycle.
-The rx and spine benches start their sources that way.
+The coupling capacitors settle with the bias resistors in about 4 ns. A clock that starts from the common mode
+with a whole first half period leaves the gate charge off its steady state, and with the earlier receiver the
+ck0 duty error decayed from about -21 ps over the first 8 ns (typ, hand deck). A first high phase of a quarter
+period starts the gates on their steady-state charge, so that ck0 is within 0.3 ps of its settled duty from the
+second cycle (typ, hand deck, nominal and sample 2). The rx and spine benches start their sources that way.
 
 Design failures
 ---------------
@@ -250,5 +282,57 @@ and steered the bias of the two input inverters. Four versions failed, in this o
   point was not unique (the cross-coupled pairs are bistable at DC) and it ran into a 40 to 70 ps limit cycle.
 
 A loop of this kind needs an error amplifier whose input sees little ripple, a start state that the benches
-reach, and a settling time within the benches' run. None of the versions above met all three, so the receiver
-carries no duty loop yet.
+reach, and a settling time within the benches' run. None of the versions above met all three,
+and the receiver was redesigned as a differential chain instead.
+
+The AC-coupled receiver had a ck0 duty error under mismatch of 17.9 ps rms over the spine bench's samples at
+typ, 15.9 ps rms in the hand deck at typ and 46 ps rms at ss, -40 C, 1.14 V, and at 200 mVppd there ck0 stopped
+in five of ten samples. The trip points of its two input inverters differ from the shared replica's by several
+millivolts, the input edge crosses them at about 4 mV/ps a leg, and at ss, -40 C, 1.14 V the inverters' gain
+could not make up the offset at 200 mVppd.
+
+Two more attempts at the mismatch were simulated by hand before the present chain, at typ and seeds 1 to 10.
+An nmos pair with current-mirror stages gave -4.5 to 15 ps, because the mirror nodes are slow, and the same
+pair DC coupled into inverters gave -11.3 to -0.3 ps, because each inverter's trip point still set its leg's
+edges.
+
+The differential chain was first built with converters of 1 um and 5 um at 0.2 um, a restore stage of 1 um
+and 2 um, and tails of eight and six times the reference. It gave 8.8 ps rms at typ and 400 mVppd and drew
+1.15 mW. The first three variants below were applied in turn, the others each on top of the third, and all
+were run on the same ten samples (hand deck, typ, 400 mVppd).
+
+.. list-table:: Variants of the differential chain
+   :header-rows: 1
+
+   * - change
+     - rms duty error
+     - power
+   * - converters 2 um and 8 um at 0.3 um, restore stage 2.5 um at 0.2 um
+     - 7.2 ps
+     - 1.22 mW
+   * - tails of six and five times the reference
+     - 7.1 ps
+     - 1.11 mW
+   * - restore pmos 2.9 times its nmos, for zero skew into capacitor loads
+     - 5.0 ps
+     - 1.14 mW
+   * - converters 1 um and 12 um, trip point in the middle of the swing
+     - 12.1 ps
+     - 1.12 mW
+   * - weak pair across the converters at 0.8 um
+     - 6.8 ps
+     - 1.15 mW
+   * - second stage at twice the current and half the load
+     - 7.6 ps
+     - 1.30 mW
+   * - first stage at 1.8 kohm and eight times the reference
+     - 6.2 ps
+     - 1.22 mW
+
+These runs used netlists without junction areas. The third variant with its junction areas gives 6.0 ps on
+the same samples, but in the rx bench its skew was 1.62 ps at typ, 4.06 ps at slow and -2.74 ps at fast,
+over the 3 ps limit at slow. The restore stage and cross-coupled pair of the earlier receiver (1 um and 2 um
+at 0.13 um) keep the skew flat over the corners, so they were put back, which gives 7.2 ps rms and 1.06 mW. A second stage at twice the current did not reduce the error, so the second stage's slew
+alone does not explain the converters' share, and the cause is not settled. The receiver draws 1.06 mW at
+typ in the rx bench, over the 0.8 mW that was planned, of which the reference currents account for about
+0.39 mW in the gain stages and their bias.
