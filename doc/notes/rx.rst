@@ -282,8 +282,8 @@ and steered the bias of the two input inverters. Four versions failed, in this o
   point was not unique (the cross-coupled pairs are bistable at DC) and it ran into a 40 to 70 ps limit cycle.
 
 A loop of this kind needs an error amplifier whose input sees little ripple, a start state that the benches
-reach, and a settling time within the benches' run. None of the versions above met all three,
-and the receiver was redesigned as a differential chain instead.
+reach, and a settling time within the benches' run. None of the versions above met all three, and the
+receiver was redesigned as a differential chain instead.
 
 The AC-coupled receiver had a ck0 duty error under mismatch of 17.9 ps rms over the spine bench's samples at
 typ, 15.9 ps rms in the hand deck at typ and 46 ps rms at ss, -40 C, 1.14 V, and at 200 mVppd there ck0 stopped
@@ -298,8 +298,8 @@ edges.
 
 The differential chain was first built with converters of 1 um and 5 um at 0.2 um, a restore stage of 1 um
 and 2 um, and tails of eight and six times the reference. It gave 8.8 ps rms at typ and 400 mVppd and drew
-1.15 mW. The first three variants below were applied in turn, the others each on top of the third, and all
-were run on the same ten samples (hand deck, typ, 400 mVppd).
+1.15 mW. The first three variants below were applied in turn. The fourth changed the second and the others
+changed the third. All were run on the same ten samples (hand deck, typ, 400 mVppd).
 
 .. list-table:: Variants of the differential chain
    :header-rows: 1
@@ -322,17 +322,18 @@ were run on the same ten samples (hand deck, typ, 400 mVppd).
    * - weak pair across the converters at 0.8 um
      - 6.8 ps
      - 1.15 mW
-   * - second stage at twice the current and half the load
+   * - second stage at twice the current and half the load, converters 1.5 um and 6 um at 0.25 um
      - 7.6 ps
      - 1.30 mW
-   * - first stage at 1.8 kohm and eight times the reference
+   * - first stage at 1.8 kohm and eight times the reference, with junction areas
      - 6.2 ps
      - 1.22 mW
 
-These runs used netlists without junction areas. The third variant with its junction areas gives 6.0 ps on
-the same samples, but in the rx bench its skew was 1.62 ps at typ, 4.06 ps at slow and -2.74 ps at fast,
-over the 3 ps limit at slow. The restore stage and cross-coupled pair of the earlier receiver (1 um and 2 um
-at 0.13 um) keep the skew flat over the corners, so they were put back, which gives 7.2 ps rms and 1.06 mW. A second stage at twice the current did not reduce the error, so the second stage's slew
-alone does not explain the converters' share, and the cause is not settled. The receiver draws 1.06 mW at
-typ in the rx bench, over the 0.8 mW that was planned, of which the reference currents account for about
-0.39 mW in the gain stages and their bias.
+These runs used netlists without junction areas unless marked. The third variant with its junction areas gives
+6.0 ps on the same samples, but in the rx bench its skew was 1.62 ps at typ, 4.06 ps at slow and -2.74 ps at
+fast, over the 3 ps limit at slow. The restore stage and cross-coupled pair of the earlier receiver (1 um and 2
+um at 0.13 um) keep the skew flat over the corners, so they were put back, which gives 7.2 ps rms and 1.06 mW. A
+second stage at twice the current did not reduce the error, so the second stage's slew alone does not explain
+the converters' share, and the cause is not settled. The receiver draws 1.06 mW at typ in the rx bench, over the
+0.8 mW that was planned, of which the reference currents account for about 0.39 mW in the gain stages and their
+bias.
