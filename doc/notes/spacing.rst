@@ -21,8 +21,8 @@ A sample is made of four ngspice runs and one Icarus run, in this order.
 =========  ============================================================================  =========  ======
 run        content                                                                       time step  cycles
 =========  ============================================================================  =========  ======
-ring       free-running ring with its readout, and the divider: the TDC step, and the     20 ps      2.5
-           loads on en, enb, sample, ck0 and t2
+ring       free-running ring with its readout, the divider and the receiver: the TDC     20 ps      2.5
+           step, the loads on en, enb, sample, ck0 and t2, and the receiver delay
 probe      the line at coarse 0 and 2 with fine 7, at coarse 2 with fine 11 and at       10 ps      6
            coarse 4 with fine 7; the zero mode with toff and with toff bypassed
 readings   segment modes at fine B, gap, lock and lock swapped at fine A                 10 ps      14
@@ -32,21 +32,20 @@ spacing    the codes that the logic holds after lock, lane edges of one cycle   
 
 The probe gives the coarse code whose fine range holds a quarter of the half period nearest its middle, and the
 fine code A there. The readings run holds that coarse code throughout, with every segment at fine B = A + 4 until
-the segment modes are read and at A after. The enable generator arms on a start fall while req is high, and it
-must see req low for a cycle before it arms again, so a reading takes two cycles. req rises with t2 in the cycle
-before the measured one, as the divider drives it, and falls 3/8 of a period into the measured cycle, later than
-t2. The arm latch needs req for some time after a lock-mode start fall, and req is timed from the expected ck0,
-which at slow comes 175 ps after the nominal one in the probe run. The zero
-modes need no line edge, so they are read in the probe run, which has the same device list, after a first enable
-that is left unused.
+the segment modes are read and at A after. The enable generator arms on a start fall while req is high, and it must
+see req low for a cycle before it arms again, so a reading takes two cycles. req rises with t2 in the cycle before
+the measured one, as the divider drives it, and falls 3/8 of a period into the measured cycle, later than t2. The
+arm latch needs req for some time after a lock-mode start fall. The probe's sources are timed from the receiver
+delay of the ring run, and the later runs' from the one that the probe measures. The zero modes need no line edge,
+so they are read in the probe run, which has the same device list, after a first enable that is left unused.
 
-Every run starts with every code at its lowest, so that the first edges pass the line at every corner whatever
-the code latches hold at the operating point. A segment whose latches come up heavy can still pass its first edge
-too late to capture, so codes are taken as sure from the third cycle. Every segment code is changed just before ck0 rises, one cycle
-ahead of the edges that use it, because each segment captures its codes after its own rising edge while upd is
-high, and upd is held high. The mux is switched in the cycle before a reading, after the old start tap has fallen
-and armed the enable generator, while the start and stop taps of the old and the new mode are all low. The
-readings are ordered so that every pair of neighbouring modes has such a time.
+Every run starts with every code at its lowest, so that the first edges pass the line at every corner whatever the
+code latches hold at the operating point. A segment whose latches come up heavy can still pass its first edge too
+late to capture, so codes are taken as sure from the third cycle. Every segment code is changed just before ck0
+rises, one cycle ahead of the edges that use it, because each segment captures its codes after its own rising edge
+while upd is high, and upd is held high. The mux is switched in the cycle before a reading, after the old start tap
+has fallen and armed the enable generator, while the start and stop taps of the old and the new mode are all low.
+The readings are ordered so that every pair of neighbouring modes has such a time.
 
 Plant fit
 ---------
@@ -89,6 +88,42 @@ trim_NAME                 codes, trim offsets, set-point in steps, passes and fl
 NAME_cpu_min        min   CPU minutes of each ngspice run, and cpu_min their sum
 ==================  ====  ===================================================================================
 
+Results
+-------
+
+The figures below come from one spacing bench run at each corner (``signoff sim``, schematic) on the blocks as
+committed at 01:35, and from the six mismatch samples at typ. Codes are the coarse code, the four segment fine
+codes, the trim offsets and the set-point that the logic held after lock on the model. CPU minutes are the sum of
+the four ngspice runs of a sample, with the readings and spacing runs alone in parentheses.
+
+==============  ========  ===========  ======  ============  ============  =========  ============
+run             error ps  line end ps  coarse  fine codes    trim offsets  set-point  CPU minutes
+==============  ========  ===========  ======  ============  ============  =========  ============
+typ             4.7       +1.5         2       6 5 5 6       +1 0 0 +1     -0.047     3.86 (2.68)
+slow            16.5      +12.7        0       8 8 9 8       0 0 0 0       -0.234     3.71 (2.51)
+fast            17.1      -5.1         4       11 10 10 11   +1 0 0 +1     -0.031     3.69 (2.61)
+typ sample 1    9.5       +1.0         2       6 5 5 5       +1 0 0 +1     -0.016     4.51 (2.99)
+typ sample 2    15.3      +6.1         2       6 6 5 7       +1 +1 0 +1    +0.234     3.85 (2.47)
+typ sample 3    29.7      -4.2         2       5 6 6 6       0 +1 0 +1     -0.172     3.77 (2.54)
+typ sample 4    90.1      +10.0        2       8 8 7 8       +1 +1 0 +1    -0.094     3.64 (2.44)
+typ sample 5    25.7      -7.0         2       5 6 7 5       0 0 +1 0      -0.406     3.91 (2.84)
+typ sample 6    16.2      -2.9         2       5 6 7 6       0 0 +1 0      -0.094     3.76 (2.60)
+==============  ========  ===========  ======  ============  ============  =========  ============
+
+The line end is t4 less ck0b, and the set-point is in TDC steps. At typ every interval is within 4.7 ps. At slow
+the 135 to 180 degree interval is 16.5 ps short: the lock and lock swapped modes read 10 ps short and long and the
+gap mode 10.7 ps long (mux path offsets against the zero mode), so the line end sits 12.7 ps late against ck0b. At
+fast every segment falls 4 ps earlier than it rises, so t3 is high 16 ps short of t0 and the 315 to 360 degree
+interval is 17.1 ps long. Trim compares rising edges only and corrects neither.
+
+The mismatch samples were run at 01:15, before the receiver's last change, and miss the row in samples 3, 4 and
+5. In each of them the worst interval is the 315 to 360 degree one, which follows the high times of ck0 and of the
+line taps, because the complement phases are the taps' falling edges. Sample 4 has ck0 high for 1033 ps, 33 ps
+over half the period, and segment 2 falls 19.2 ps later than it rises, so its 315 to 360 degree interval is 90 ps
+short. Sample 3 has ck0 high 7.8 ps long with segments 2 to 4 falling 9 to 12 ps late, and sample 5 has segment 3
+falling 22.7 ps late. The three runs of every sample show the same ck0 high time within 0.5 ps, which confirms
+that they share one mismatch draw.
+
 Design notes
 ------------
 
@@ -114,8 +149,10 @@ cycle. A mux switch between the zero mode and segment 1 has no time with every t
 complements, and at slow an enable in flight was cut by the switch and the next reading never armed. The mux now
 switches in the idle cycle before each reading, and the readings are ordered so that neighbouring modes share a
 time with their taps low. At slow the probe's first reading armed only partly, because req fell 140 ps after the
-lock-mode start: the receiver is 175 ps slower there than the nominal delay that the probe times req from. req
-now falls 3/8 of a period into the measured cycle.
+lock-mode start: the receiver is 175 ps slower there than the nominal delay that the probe timed req from. req
+now falls 3/8 of a period into the measured cycle. A later receiver came out at 835 ps at slow, and the probe then
+found no line edge where it looked, so the probe's sources are now timed from the receiver delay that the ring run
+measures.
 
 The readings give the tap mux's path offset of each mode against the zero mode, as the widths less the tap time
 differences less toff and the tail. With the receiver and the mux as they stood in the first working runs of the
@@ -134,5 +171,5 @@ The figures are in ps, from the readings runs of the spacing bench at each corne
 rose in 81 and 90 ps (20 to 80%) and the line taps in 130 ps, so the mux saw the receiver's edges and the
 segments' edges at different points of their swing. Trim copied the segment 1 offset into the first segment,
 which came out 35 ps short at the taps at typ. In the runs of the results below the offsets are within 3 ps at
-typ and 5 ps at fast, and up to 10.5 ps at slow, where lock, lock swapped and gap change sign against the
+typ and 5.2 ps at fast, and up to 10.7 ps at slow, where lock, lock swapped and gap change sign against the
 table above.
