@@ -84,3 +84,10 @@ of 1. ref10 at typ then read within 0.16 steps of the measured error, with the s
 sim at commit 586268b, schematic). The whole transistor loop has not been run again at that tolerance, so its
 63 ps against the settling run's 3.5 ps is still open, and so is the part that the receiver change of that time
 (ck0b dummy sized for the real ck0 loads) accounts for.
+
+The loop bench at typ through signoff sim (commit 9bc28f9, with the receiver as two resistor-loaded differential
+stages, trtol of 1, schematic) locked at 509 ns and settled 28.7 ps late, over the 20 ps limit. The line end
+started 79.6 ps late and settled with a time constant of 88 ns, against 96 ns on the model (ratio 1.09). The
+detector aligns t4 with ck0b, while the static error is taken against ck0 plus half a period, so a receiver skew
+or duty error enters it whole. ck0b was not recorded in that run, and the split between receiver and detector has
+not been measured.

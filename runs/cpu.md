@@ -12,6 +12,7 @@ fit (loop) or the free-running ring (ref10).
 | ref10 | typ | by hand, bench decks | 7 | 0.49 | 2.86 | 1.66 (ring) | 30.1 (whole deck, 300 ns) | count error 1.23 steps, sign right, 3.25 mW |
 | ref10 | typ | `signoff sim`, commit 586268b | 1 | 4.05 (loads, line fit and ring together) | | | 31.7 (whole deck, 300 ns) | count error 0.157 steps, sign right, 3.60 mW |
 | enable fit | typ | by hand | 7 | | | 1.89 | | step 22.6 ps, toff 216 ps, tail 149 ps |
+| loop | typ | `signoff sim`, commit 9bc28f9 | 1 | 4.74 (loads, line fit and enable fit together) | | | 20.9 (settling, stopped 136 ns after lock at 509 ns) | locked, static error +28.7 ps, model ratio 1.088 (96 ns over 88 ns) |
 | loop-full | typ | make loop-full, commit 145e4ef | 7 | | | | about 80 (whole deck, 700 ns) | locked at 567 ns, 63 ps early |
 
 The whole deck runs at about 6 CPU seconds a simulated ns at either tolerance on this loaded machine, and the
