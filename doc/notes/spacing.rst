@@ -91,9 +91,9 @@ NAME_cpu_min        min   CPU minutes of each ngspice run, and cpu_min their sum
 Results
 -------
 
-The figures below come from one spacing bench run at each corner (``signoff sim``, schematic) on the blocks as
-committed at 01:35, and from the six mismatch samples at typ. Codes are the coarse code, the four segment fine
-codes, the trim offsets and the set-point that the logic held after lock on the model. CPU minutes are the sum of
+The figures below come from one spacing bench run at each corner and one run of the six mismatch samples at typ
+(``signoff sim``, schematic), made one after the other after the receiver's last change. Codes are the coarse
+code, the four segment fine codes, the trim offsets and the set-point that the logic held after lock on the model. CPU minutes are the sum of
 the four ngspice runs of a sample, with the readings and spacing runs alone in parentheses.
 
 ==============  ========  ===========  ======  ============  ============  =========  ============
@@ -102,12 +102,12 @@ run             error ps  line end ps  coarse  fine codes    trim offsets  set-p
 typ             4.7       +1.5         2       6 5 5 6       +1 0 0 +1     -0.047     3.86 (2.68)
 slow            16.5      +12.7        0       8 8 9 8       0 0 0 0       -0.234     3.71 (2.51)
 fast            17.1      -5.1         4       11 10 10 11   +1 0 0 +1     -0.031     3.69 (2.61)
-typ sample 1    9.5       +1.0         2       6 5 5 5       +1 0 0 +1     -0.016     4.51 (2.99)
-typ sample 2    15.3      +6.1         2       6 6 5 7       +1 +1 0 +1    +0.234     3.85 (2.47)
-typ sample 3    29.7      -4.2         2       5 6 6 6       0 +1 0 +1     -0.172     3.77 (2.54)
-typ sample 4    90.1      +10.0        2       8 8 7 8       +1 +1 0 +1    -0.094     3.64 (2.44)
-typ sample 5    25.7      -7.0         2       5 6 7 5       0 0 +1 0      -0.406     3.91 (2.84)
-typ sample 6    16.2      -2.9         2       5 6 7 6       0 0 +1 0      -0.094     3.76 (2.60)
+typ sample 1    14.4      +0.1         2       5 6 6 6       0 +1 +2 +1    +0.109     4.36 (2.97)
+typ sample 2    43.3      +3.1         2       7 5 7 8       +1 -1 +1 +2   +0.031     5.16 (3.66)
+typ sample 3    8.3       -0.1         2       6 6 5 6       +1 +1 0 +1    -0.172     4.74 (3.32)
+typ sample 4    14.8      +3.0         2       4 6 5 6       -1 +1 0 +2    -0.078     3.74 (2.52)
+typ sample 5    10.5      -0.5         2       6 5 7 6       0 -1 0 0      +0.094     3.79 (2.48)
+typ sample 6    24.2      -3.7         2       6 7 6 5       0 +1 0 0      -0.344     3.12 (2.07)
 ==============  ========  ===========  ======  ============  ============  =========  ============
 
 The line end is t4 less ck0b, and the set-point is in TDC steps. At typ every interval is within 4.7 ps. At slow
@@ -116,13 +116,13 @@ gap mode 10.7 ps long (mux path offsets against the zero mode), so the line end 
 fast every segment falls 4 ps earlier than it rises, so t3 is high 16 ps short of t0 and the 315 to 360 degree
 interval is 17.1 ps long. Trim compares rising edges only and corrects neither.
 
-The mismatch samples were run at 01:15, before the receiver's last change, and miss the row in samples 3, 4 and
-5. In each of them the worst interval is the 315 to 360 degree one, which follows the high times of ck0 and of the
-line taps, because the complement phases are the taps' falling edges. Sample 4 has ck0 high for 1033 ps, 33 ps
-over half the period, and segment 2 falls 19.2 ps later than it rises, so its 315 to 360 degree interval is 90 ps
-short. Sample 3 has ck0 high 7.8 ps long with segments 2 to 4 falling 9 to 12 ps late, and sample 5 has segment 3
-falling 22.7 ps late. The three runs of every sample show the same ck0 high time within 0.5 ps, which confirms
-that they share one mismatch draw.
+The mismatch row misses in sample 2 only. Its worst interval is the 315 to 360 degree one, which follows the high
+times of ck0 and of the line taps, because the complement phases are the taps' falling edges. In sample 2 ck0 is
+high 16.7 ps over half the period and the segments fall 5 to 15 ps later than they rise, so that interval is 43 ps
+short. Sample 6 reaches 24.2 ps. An earlier run of the six samples, on the receiver before
+its last change, gave 9.5 to 90.1 ps, with ck0 high 33 ps long in its worst sample. The three runs of every sample
+show the same ck0 high time within 0.5 ps, which confirms that they share one mismatch draw. The CPU minutes of the
+samples were taken while the machine ran other benches, and range from 3.1 to 5.2.
 
 Design notes
 ------------
