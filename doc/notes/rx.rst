@@ -217,11 +217,12 @@ the 0.75 % limit at slow (3.04 %) and by a hair at fast (0.754 %). A run takes 3
 2.7 at slow and fast, over the 1.5 minutes planned, because the eight trials and the measurement run each carry
 the whole spine and its lanes.
 
-The spine bench's own mismatch draws were run only in part, with the first version of the chain (restore
-stage at 2.5 um). Four of the ten samples finished: in samples 1, 2 and 5 the line delay did not move with the
-codes (t4 rose 460 ps after ck0 whatever the code), so the search ran to the top codes, as it did with upd held
-high in earlier runs, which points at the segments' code capture under mismatch. Sample 6 locked at coarse 1
-and fine 13 with 0.74 % at the lane ends and a ck0 duty error of -7.1 ps.
+With the present receiver and the strobe, seven of the spine bench's ten mismatch draws at typ finished before
+the run was stopped. Samples 1, 4 and 5 locked at coarse 1 and fine 12 or 13 with 0.42 %, 0.45 % and 0.40 % at
+the lane ends and ck0 duty errors of 2.4, -8.3 and -5.0 ps. In samples 2, 3 and 7 the line delay did not move
+with the codes (t4 read the same levels whatever the code), so the search ran to the top codes and the lanes
+read 62 to 65 %. The same signature was seen with upd held high in earlier runs and with the first version of
+the chain, so it points at the segments' code capture under mismatch and not at the strobe.
 
 Start-up
 --------
