@@ -57,3 +57,13 @@ differ by less than 0.3 steps. The reading at -280 ps is the worst case (2.96 st
 between the rails, moved only two states, stopped with taps 20 and 0 between the rails, and the reading
 after it was in line, so that enable lost about 80 ps in the ring itself. The error of single readings sets
 their INL, and it is open.
+
+The TDC bench from commit ad65c73 (schematic) gave the figures below.
+
+======  =========  ===========
+corner  step (ps)  INL (steps)
+======  =========  ===========
+typ     22.88      2.91
+slow    31.47      2.96
+fast    16.42      2.40
+======  =========  ===========
