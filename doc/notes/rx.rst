@@ -217,12 +217,14 @@ the 0.75 % limit at slow (3.04 %) and by a hair at fast (0.754 %). A run takes 3
 2.7 at slow and fast, over the 1.5 minutes planned, because the eight trials and the measurement run each carry
 the whole spine and its lanes.
 
-With the present receiver and the strobe, seven of the spine bench's ten mismatch draws at typ finished before
-the run was stopped. Samples 1, 4 and 5 locked at coarse 1 and fine 12 or 13 with 0.42 %, 0.45 % and 0.40 % at
-the lane ends and ck0 duty errors of 2.4, -8.3 and -5.0 ps. In samples 2, 3 and 7 the line delay did not move
-with the codes (t4 read the same levels whatever the code), so the search ran to the top codes and the lanes
-read 62 to 65 %. The same signature was seen with upd held high in earlier runs and with the first version of
-the chain, so it points at the segments' code capture under mismatch and not at the strobe.
+With the present receiver and the strobe, the spine bench's ten mismatch draws at typ gave no row figure.
+Samples 1, 4 and 5 locked at coarse 1 and fine 12 or 13 with 0.42 %, 0.45 % and 0.40 % at the lane ends. In
+samples 2, 3, 7, 8, 9 and 10 the line delay did not move with the codes (t4 read the same levels whatever the
+code), so the search ran to the top codes and the lanes read 62 to 65 %. The same signature was seen with upd
+held high in earlier runs, so it points at the segments' code capture under mismatch and not at the strobe. In
+sample 6 the deck's operating point failed. Over the nine samples that ran, the ck0 duty error ranged from -8.3
+to 16.8 ps, with a mean of 1.4 ps and 6.9 ps rms, in line with the hand deck. The run took 30 CPU minutes for
+the nominal deck and ten samples.
 
 Start-up
 --------
