@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand.
-A second reading of the plan added cases 10 to 15. Each row gives the failing case, its severity, the fix, and
-the test or run that covers it. Where the part is not built yet, the row says so, and the case stands on the
-pending list (signoff/pending).
+A second reading of the plan added cases 10 to 15. The first loop as built was then read against the
+specification and the plan (cases 16 to 25), and the revised detector plan once more (cases 26 to 30). Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. Where a part is not built or a
+row is not met, the row says so, and the item stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -19,21 +20,23 @@ pending list (signoff/pending).
      - With 2 fraction bits in the integrator, count/16 was lost below 4 steps and the sign-only half step
        always, so a loop started 60 to 90 ps from lock never moved.
      - serious
-     - 4 integer and 6 fraction bits; a zero reading adds its sign as 1/32 of a code.
-     - Icarus unit tests of the loop filter with constant readings of +1 and -1 step and sign-only readings
-       (the code must move); loop bench static_error at typ. Other corners are listed as pending.
+     - An integrator of 4 integer and 8 fraction bits (case 28 replaced the sign-only step).
+     - Icarus unit tests of the loop filter with constant readings of +1 and -1 step (the code must move); loop
+       bench static_error at every corner.
    * - 2
      - The search kept the first late coarse code, so the fine range could not reach lock and bands of input
        frequency never locked.
      - serious
      - Keep the better of the last two codes; fine range at least 1.5 coarse cells at every corner.
-     - Line bench coarse_overlap at every corner. The search and the model sweep are not built yet.
+     - Control logic unit tests of the search; line bench coarse_overlap at every corner; model bench cold start
+       from 400 to 600 MHz in 5 MHz steps at every corner (model.lock_time_us).
    * - 3
      - With the fine codes at mid-scale the line was already late at coarse 0 (slow, 600 MHz), or still early
        at coarse 7 (fast, 400 MHz), and searching on finds one and a half cycles.
      - serious
      - Hand over to fine lock at the end code; search-failed only when a fine code then rails.
-     - Not built yet (search, model sweep and the cannot-calibrate logic case).
+     - Logic bench case with an input outside the line's range (fast figures, 300 MHz: search-failed, no lock);
+       the model bench sweep includes 400 and 600 MHz at every corner.
    * - 4
      - Ten input cycles are 2.5 updates, so with the logic's latency no code change landed within ref10.
      - serious
@@ -45,25 +48,28 @@ pending list (signoff/pending).
        error land.
      - serious
      - Gap trim whose difference from the mean segment becomes a lock set-point.
-     - Not built yet (trim, spacing bench).
+     - Logic bench trim cases; spacing bench at every corner and over six mismatch samples, with the codes and
+       set-point from the logic on the model.
    * - 6
      - A ripple count and a latched state that disagree near a counted edge give a reading a whole ring period
        out.
      - serious
      - Two counters clocked 21 states apart; the decode uses the one whose edge lies far from the state.
-     - Decode unit tests at every state next to a counted edge; TDC bench stepping across a counted edge in
-       2 ps steps.
+     - Decode unit tests at every state next to a counted edge; the tdc bench, which fails on any count longer
+       than half the counter span.
    * - 7
      - A trim reading is a whole segment, so loss-of-lock tripped during trim and start-up looped.
      - serious
      - Lock detection on lock-mode readings only, held during search and trim.
-     - Unit test: readings outside lock mode raise no loss flag. Trim itself is not built yet.
+     - Lock detection unit tests; the logic bench checks that no loss flag rises during trim in every cold
+       start.
    * - 8
      - A segment code sum could wrap from 15 to 0 and the loop ran away.
      - serious
      - Clamped integrator, saturated segment sums, end-of-range test on every segment code.
-     - Unit tests with trim offsets at both code ends and the integrator at both clamps. The model's
-       monotonic-code assertion is not built yet.
+     - Unit tests with trim offsets at both code ends and the integrator at both clamps; logic bench case with
+       trim offsets at the code ends; the model's monotonic-code assertion, with the planted fault
+       segment_fine_bits_swapped.
    * - 9
      - Budgets summed at typical values exceeded both limits at slow.
      - serious
@@ -76,37 +82,146 @@ pending list (signoff/pending).
        top end).
      - serious
      - Trim room at both ends: segment delay at the lowest codes at most 184 ps at slow, at the highest codes
-       at least 326 ps at fast.
-     - Project rows trim_room_low (slow) and trim_room_high (fast) on the line bench. The mismatched 600 MHz
-       case of the logic bench is not built yet.
+       at least 326 ps at fast. The search settles its coarse code with the fine codes at 7.5, the middle of the
+       trim room.
+     - Project rows trim_room_low (slow) and trim_room_high (fast) on the line bench; logic bench case at slow,
+       600 MHz, with segments mismatched by 2.4%.
    * - 11
      - Codes retimed on the segment's input edge switch while that edge is still inside the segment, so a
        capacitor or tap can switch under a moving edge.
      - serious
-     - The retiming flip-flops of each segment are clocked from its own output, after the edge has left.
-     - Segment circuit: its code latches open on a pulse made from its own output rising edge. The transistor
-       check of every output edge across a code step is not built yet.
+     - Each segment takes a new code on a pulse made from its own settled middle node, while the update strobe
+       is high.
+     - Code-step bench: every segment edge across a fine step from 7 to 8 and a coarse step and back
+       (project row code_step_edges).
    * - 12
      - Multi-bit codes reach the segment flip-flops with no capture window that is safe at every corner and
        frequency, so a step from 0111 to 1000 can be taken as 1111 or 0000 for one cycle.
      - serious
-     - An update strobe from div4, so that segments capture once per logic cycle, two input cycles after the
-       codes change.
-     - Still open and listed: the strobe needs a segment port that the plan does not have yet.
+     - An update strobe (upd) from div4, high from the first to the third input edge after each logic clock
+       edge, so that the codes are settled before any segment captures them.
+     - div4 bench checks upd; code-step bench.
    * - 13
      - The gap set-point is ignored below half a TDC step, which covers the whole expected detector offset.
      - serious
      - Correct the line from the difference of gap-mode and segment-4 readings after trim.
-     - Not built yet (trim).
+     - Logic bench trim cases at adverse ring residues (the correction within 1 ps).
    * - 14
      - The spacing deck hands true segment delays to trim, so tap_mux mismatch that trim copies into the phases
        is never seen.
      - serious
      - Put tap_mux, loaded by enable_gen, in the spacing deck under the same mismatch draw, and budget its
        mismatch.
-     - Not built yet (spacing bench).
+     - Spacing bench, whose trim readings are taken through the transistor mux and enable generator.
    * - 15
      - Static error was defined with a sign but limited only from above, so a line end 40 ps early passed.
      - serious
      - Report static_error_ps and count_error_steps as magnitudes.
      - Unit tests of the loop bench's measurement with an early and a late line end.
+   * - 16
+     - The settling run at typ rested 20 to 30 ps late for 56 updates: near zero the mean reading was a relay
+       that switched where the sign flipped, so the loop locked to the sign's flip point, and the integer zero
+       count and half step could not move it.
+     - serious
+     - The enable compares start with stop delayed by a fixed toff and runs a tail past the second edge, so in
+       lock it is about toff plus the tail wide and its reading is linear through zero; the arbiter decides only
+       near dt = -toff.
+     - Project row detector_offset at every corner (zero crossing of the mean reading from -40 to +40 ps in 5 ps
+       steps through the lock pair of the mux); static_error at every corner.
+   * - 17
+     - The receiver's duty error under mismatch reached 27.8 ps at ck0 (eight samples at typ), and the duty bench,
+       driven from 50 ohm sources straight into the spine, never saw it.
+     - serious
+     - A differential receiver, and a spine bench that runs from the input pins through rx and the line at lock
+       codes into the spine and lanes.
+     - Spine bench (duty, duty_mismatch over ten samples) from the input pins; rx bench.
+   * - 18
+     - At slow the rising and falling delays of an inner segment differed by 4.5 ps at lock codes, which the
+       line carries into the high time of t3 and the 315 to 360 degree gap, and no trim mode sees.
+     - serious
+     - Rise and fall delays of each segment within 1 ps at lock codes at every corner.
+     - Line bench figure rise_fall_lock_ps at every corner.
+   * - 19
+     - With a flat width near zero and lock declared within 2 steps, lock rose at slow with the line still about
+       40 ps from its lock point.
+     - serious
+     - Lock after 16 lock-mode updates within a window of about one step that include at least four sign
+       reversals, or 16 updates within 1/16 step, and a running mean within 1/8 step.
+     - Logic bench case started 80 ps late at slow figures (the line error when lock rises).
+   * - 20
+     - The TDC bench drove the ring from ideal edges and mirrored its positive widths, so the enable generator
+       and the negative half were never simulated.
+     - serious
+     - The TDC bench measures the chain as the loop uses it: tap_mux in lock mode, enable_gen, ring and
+       readout, decoded by the logic's own decode, from -500 to +500 ps in 10 ps steps with both signs simulated.
+     - tdc bench at slow (tdc_step, tdc_inl).
+   * - 21
+     - Driven by a segment-like inverter, the spine's lane-end skew rose to 15 ps at typ and 19 ps at slow,
+       because its pass-gate path did not restore a slow edge.
+     - serious
+     - A restoring inverter ahead of both splitter paths.
+     - Spine bench driven through rx and the transistor line.
+   * - 22
+     - At slow the line lost edges from coarse 5 with the fine codes high, so delay_max and coarse_overlap gave
+       no figure there.
+     - serious
+     - The segment's switched bank sits on an inner node with a restoring output stage, so every code state
+       passes every edge where the search can set it.
+     - Line bench at every corner (line_edges, delay_max, coarse_overlap), with its upper codes at 400 MHz and a
+       600 MHz bridge state.
+   * - 23
+     - At fast and -40 C the whole transistor deck had no operating point, so ref10 gave no figure.
+     - serious
+     - Every held node has a defined start state: the update strobe is high through reset, so every code latch
+       takes the reset code, keepers hold the dynamic nodes, and the enable generator's reset clears its flops and
+       sign; the decks start from 0 V, as at power-up.
+     - ref10 at every corner.
+   * - 24
+     - The zero-difference count was fitted by the benches and passed into the logic, so the product could not
+       run without a simulation beside it.
+     - serious
+     - The logic calibrates Z (zero mode) and F (zero mode with toff bypassed) itself after reset, with fraction
+       bits. No bench passes a figure into the logic.
+     - Logic bench case with a zero count one step off; loop and ref10 run the logic's own calibration.
+   * - 25
+     - The settling deck loaded ck0, ck0b and the taps lighter than the IP, and the whole transistor loop
+       settled 31 ps early where the settling run said 29.5 ps late.
+     - serious
+     - Every deck loads each block with its real next stage: the behavioural segments and spine present the
+       transistor blocks' input capacitance; rx buffers ck0 for its real loads and gives ck0b a matching dummy.
+     - Project row rx_skew (ck0 against ck0b into the transistor loads) at every corner; loop bench static_error
+       against make loop-full at typ (runs/loop_full.md).
+   * - 26
+     - Swapping the lock pair every update stops the ring integrating dt, so the loop rests anywhere within about
+       a step and, with an integer Z, lock is never declared.
+     - serious
+     - Track in one orientation; measure the orientation offset in blocks with the codes held (32 lock readings,
+       then 32 swapped) and subtract half the difference; repeat the blocks in the background.
+     - Logic bench residue sweep: zero width in 1/32-step increments, started 2.9 steps late, 16-update mean
+       within 0.1 step.
+   * - 27
+     - Below dt = -toff the reading needs the zero of the tail alone, F, which no mode measured.
+     - serious
+     - The enable generator's bypass input, and F calibrated by the logic from 32 zero-mode readings with toff
+       bypassed.
+     - Control logic unit tests of the F calibration and the fold; make tdc-fold at slow (-300 to -100 ps in
+       2 ps steps, recorded in runs/tdc_fold.md).
+   * - 28
+     - With 6 fraction bits r/16 lost 3 to 7 ps at slow with a fractional Z, the sign-only step added bias, and a
+       set-point subtracted before negation cancelled over a swapped pair.
+     - serious
+     - 8 fraction bits, no sign-only step in lock modes, the set-point subtracted after any negation.
+     - Loop filter unit tests (a fractional Z does not drift, integer-Z zero readings do not move the
+       integrator); the planted fault logic_setpoint_before_negation, caught by the logic bench.
+   * - 29
+     - The gap correction from two 16-reading blocks that share a residue was good only to 2/16 step.
+     - serious
+     - 32 readings in the last trim pass and 64 for the gap correction, modes never interleaved in a block.
+     - Logic bench trim cases at adverse ring residues (set-point error below 1 ps).
+   * - 30
+     - The stop flop was ready only about 460 ps (typ) to 670 ps (slow) after the start fell, so with a delayed
+       stop a stop was missed, and at slow, 600 MHz, +600 ps made an enable over the half-period cap.
+     - serious
+     - The request is latched on the start pin and the stop flop is ready well before the earliest delayed stop;
+       an enable at the cap reads as a saturated count of the right sign.
+     - tdc bench points at -450 and +600 ps at 600 MHz, slow; enable bench sign range.
