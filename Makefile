@@ -48,5 +48,5 @@ CROSSINGS := slow_cold fast_hot_low fast_wcs slow_bcs
 CROSSING_BENCHES := line code_step rx detector_offset spine
 crossings:
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+		signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner; \
 	done; done

@@ -127,20 +127,24 @@ row is not met, the row says so, and the item stands on the pending list (signof
        lock it is about toff plus the tail wide and its reading is linear through zero; the arbiter decides only
        near dt = -toff.
      - Project row detector_offset at every corner (zero crossing of the mean reading from -40 to +40 ps in 5 ps
-       steps through the lock pair of the mux); static_error at every corner.
+       steps through the lock pair of the mux); static_error at every corner, not met yet (listed).
    * - 17
      - The receiver's duty error under mismatch reached 27.8 ps at ck0 (eight samples at typ), and the duty bench,
        driven from 50 ohm sources straight into the spine, never saw it.
      - serious
-     - A differential receiver, and a spine bench that runs from the input pins through rx and the line at lock
-       codes into the spine and lanes.
-     - Spine bench (duty, duty_mismatch over ten samples) from the input pins; rx bench.
+     - A differential receiver (an AC-coupled pair, a second resistor-loaded pair and cross-coupled converters to
+       CMOS), and a spine bench that runs from the input pins through rx and the line at lock codes into the spine
+       and lanes.
+     - Spine bench (duty, duty_mismatch over ten samples) from the input pins; rx bench. The receiver's ck0 duty
+       error under mismatch is still 7.2 ps rms at typ against the plan's 0.6 ps, and duty_mismatch is not met
+       (both listed).
    * - 18
      - At slow the rising and falling delays of an inner segment differed by 4.5 ps at lock codes, which the
        line carries into the high time of t3 and the 315 to 360 degree gap, and no trim mode sees.
      - serious
      - Rise and fall delays of each segment within 1 ps at lock codes at every corner.
-     - Line bench figure rise_fall_lock_ps at every corner.
+     - Line bench figure rise_fall_lock_ps at every corner; not met yet (1.6, 5.0 and 7.3 ps at slow, typ and
+       fast, listed).
    * - 19
      - With a flat width near zero and lock declared within 2 steps, lock rose at slow with the line still about
        40 ps from its lock point.
@@ -154,7 +158,7 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - serious
      - The TDC bench measures the chain as the loop uses it: tap_mux in lock mode, enable_gen, ring and
        readout, decoded by the logic's own decode, from -500 to +500 ps in 10 ps steps with both signs simulated.
-     - tdc bench at slow (tdc_step, tdc_inl).
+     - tdc bench at slow (tdc_step, tdc_inl); the INL is not met yet (listed).
    * - 21
      - Driven by a segment-like inverter, the spine's lane-end skew rose to 15 ps at typ and 19 ps at slow,
        because its pass-gate path did not restore a slow edge.
@@ -190,7 +194,7 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - Every deck loads each block with its real next stage: the behavioural segments and spine present the
        transistor blocks' input capacitance; rx buffers ck0 for its real loads and gives ck0b a matching dummy.
      - Project row rx_skew (ck0 against ck0b into the transistor loads) at every corner; loop bench static_error
-       against make loop-full at typ (runs/loop_full.md).
+       against make loop-full at typ (runs/loop_full.md), which has not yet been run from the final tree (listed).
    * - 26
      - Swapping the lock pair every update stops the ring integrating dt, so the loop rests anywhere within about
        a step and, with an integer Z, lock is never declared.

@@ -6,8 +6,11 @@ identical line segments locked to half a cycle, and sends eight phases 250 ps ap
 four quarter-rate lane receivers at 2 Gb/s. Phases 0 to 135 degrees are the segment taps and phases 180 to 315
 degrees their complements. The phase detector is a gated-ring-oscillator TDC with Vernier interpolation: seven
 tri-state stages, each driving a three-cell sub-delay line, give 21 taps and 42 states a ring period, and the ring
-holds its phase between measurements, which shapes the quantisation error to first order. The control logic is
-synthesisable SystemVerilog clocked at a quarter of the input rate and is co-simulated in ngspice.
+holds its phase between measurements, which shapes the quantisation error to first order. The enable generator
+compares its start with the stop delayed by a fixed toff and runs a short tail past the second edge, so near lock
+the reading is a linear function of the time difference through zero and the arbiter decides only far from the
+lock point. The control logic is synthesisable SystemVerilog clocked at a quarter of the input rate, calibrates its
+own zero counts, searches, trims the four segments and the gap, and is co-simulated in ngspice.
 
 Every analog block is a hand-written transistor-level SPICE subcircuit on sg13_lv, cap_cmim and rppd.
 
@@ -17,70 +20,111 @@ Every analog block is a hand-written transistor-level SPICE subcircuit on sg13_l
               │            └──── t0..t3 ──► spine ──► 4 × lane_load (8 phases each)
               ▼                                                     ▼
             tap_mux ◄────────── t0..t4 ──────────────────────────────┘
-              │ start, stop
+              │ start, stop (8 modes)
               ▼
           enable_gen ──en/enb, sample, sign──► vernier_ring ──tap0..20──► tdc_readout
-              ▲ req (retimed on t2)                                        │ q, n, m, sign
-ck0 ──► div4 ─┴── clk_logic ──────────────────────► dll_ctrl (SystemVerilog) ◄┘
-                                                     │ coarse, fine0..3, sel, ring_rst
-                                                     └──► segments, tap_mux, vernier_ring
+              ▲ req, bypass                                                │ q, n, m, sign
+ck0 ──► div4 ─┴── clk_logic, upd ─────────────────► dll_ctrl (SystemVerilog) ◄┘
+                                                     │ coarse, fine0..3, sel, bypass, ring_rst
+                                                     └──► segments, tap_mux, enable_gen, vernier_ring
 ```
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ottaro.toml` on a clean clone (the CI verification
-run of 2026-12-20), on schematics with junction areas and estimated wire loads; no block is drawn yet, and no
-figure comes from a model. The settling run has rx, tap_mux and enable_gen as transistors and the segments, TDC
-and divider as behavioural blocks fitted at the corner; ref10 is the whole transistor deck with the logic
-co-simulated. A dash marks a corner at which the specification holds no row. The line bench reads -1 where the
-line lost an edge (slow, top codes), which fails those rows. Rows that are not met, and the rows, cells and
-faults not built yet, are listed with their reasons in signoff/pending.
+Every figure below comes from one whole `signoff run signoff/ottaro.toml` on a clean clone (the verification run
+of 2026-12-21 at commit 94155b0), on schematics with junction areas and estimated wire loads; no block is drawn
+yet. The loop bench's settling run has rx, tap_mux and enable_gen as transistors and the segments, TDC, divider and
+spine as behavioural blocks fitted at the corner, with their transistor input loads; ref10 is the whole transistor
+deck with the logic co-simulated; the model rows come from the real-number model with its parameters fitted by
+block benches in the same run. A dash marks a corner at which the specification holds no row. Rows that are not
+met, and the parts not built yet, are listed with their reasons in signoff/pending.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| delay_min | ≤ 0.83 ns | 0.4926 | 0.7037 | 0.3568 | line bench, schematic |
-| delay_max | ≥ 1.25 ns | 1.937 | -1 | 1.378 | line bench, schematic |
-| coarse_overlap | ≥ 1 ps | 136.9 | -1 | 115.1 | line bench, schematic |
-| fine_monotonic | ≥ 0.5 ps | 4.69 | 6.039 | 2.929 | line bench, schematic |
+| delay_min | ≤ 0.83 ns | 0.460 | 0.655 | 0.333 | line bench, schematic |
+| delay_max | ≥ 1.25 ns | 2.082 | 3.296 | 1.375 | line bench, schematic |
+| coarse_overlap | ≥ 1 ps | 141.9 | 177.8 | 91.9 | line bench, schematic |
+| fine_monotonic | ≥ 0.5 ps | 4.29 | 4.59 | 2.76 | line bench, schematic |
 | lock_typ | ≥ 1 | 1 | – | – | loop bench, settling run, schematic |
-| lock_corners | ≥ 1 | 1 | not run (line fit stops) | 1 | loop bench, settling run, schematic |
-| static_error | ≤ 20 ps | 29.5 | not run (line fit stops) | 21.1 | loop bench, settling run, schematic |
-| ref_count | ≤ 1 steps | 0.23 | not run (line fit stops) | operating point failed | ref10 bench, whole transistor deck |
-| ref_sign | ≥ 1 | 1 | not run (line fit stops) | operating point failed | ref10 bench, whole transistor deck |
-| power | ≤ 5 mW | 2.781 | – | – | ref10 bench, whole transistor deck |
-| duty | ≤ 0.75 % | 0.07865 | 0.05605 | 0.0663 | spine bench, schematic |
-| duty_mismatch | ≤ 0.75 % | 0.1129 to 0.2125 (10 samples) | – | – | spine bench, schematic |
-| tdc_step | ≤ 35 ps | – | 32.95 | – | tdc bench, schematic |
-| tdc_inl | ≤ 1.5 steps | – | 2.731 | – | tdc bench, schematic |
+| lock_corners | ≥ 1 | 1 | 1 | no figure (run over its 40-minute limit) | loop bench, settling run, schematic |
+| static_error | ≤ 20 ps | 28.7 | 60.1 | no figure | loop bench, settling run, schematic |
+| model_agreement | 0.8 to 1.2 | 0.998 | 1.145 | no figure | loop bench, model over settling run |
+| ref_count | ≤ 1 step | 0.135 | 0.742 | 0.011 | ref10 bench, whole transistor deck |
+| ref_sign | ≥ 1 | 1 | 1 | 1 | ref10 bench, whole transistor deck |
+| power | ≤ 5 mW | 4.18 | – | – | ref10 bench, whole transistor deck |
+| duty | ≤ 0.75 % | 0.299 | 3.04 | 0.754 | spine bench from the input pins, schematic |
+| duty_mismatch | ≤ 0.75 % | 0.40 to 65 (9 of 10 samples ran) | – | – | spine bench, schematic |
+| spacing | ≤ 25 ps | 4.68 | 16.5 | 17.1 | spacing bench, schematic, trim by the logic on the model |
+| spacing_mismatch | ≤ 25 ps | 8.3 to 43.3 (6 samples) | – | – | spacing bench, schematic |
+| tdc_step | ≤ 35 ps | – | 31.47 | – | tdc bench, schematic |
+| tdc_inl | ≤ 1.5 steps | – | 2.96 | – | tdc bench, schematic |
+| lock_time | ≤ 10 us | 6.37 | 6.21 | 20 (trim failed at 2 of 41 frequencies) | model bench, model |
+| model_assertions | ≤ 0 | 0 | 0 | 0 | model bench, model |
+| logic_bench | ≤ 0 | 0 | – | – | logic bench, Icarus around the model |
+| logic_cases | ≥ 5 | 51 | – | – | logic bench, Icarus around the model |
 | logic_reset | ≤ 0 | 0 | – | – | logic bench, Icarus |
-| trim_room_low | ≤ 0.736 ns | – | 0.7037 | – | line bench, schematic |
-| trim_room_high | ≥ 1.304 ns | – | – | 1.378 | line bench, schematic |
-| line_edges | ≤ 0 | 0 | 1 | 0 | line bench, schematic |
+| jitter, flow rows | | not built | | | |
 
-The whole IP (dll_top) holds 958 transistors, 30 cap_cmim and 3 rppd (`python3 scripts/device_count.py`). At
-typ and 500 MHz the ten-update run draws 2.78 mW from the analog supply, spine and lane loads included. CPU
-minutes of the loop and ref10 runs at each corner are in runs/cpu.md.
+Project rows of the same run:
 
-doc/plots/line_tuning.png (line bench, typ) and doc/plots/lock_transient.png (loop bench settling run, typ)
-were drawn by scripts/plots.py from the same verification run, on schematics. The lock transient shows the
-line end settling 20 to 30 ps late: about a step either side of zero reads as a sign alone, and the half steps
-walk that last stretch slowly.
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| detector_offset | ≤ 5 ps | 1.69 | 2.84 | 1.27 | detector offset bench, schematic |
+| rx_skew | ≤ 3 ps | 0.11 | 0.04 | 2.41 | rx bench, schematic |
+| code_step_edges | ≤ 0 | 0 | 1 | 3 | code-step bench, schematic |
+| line_edges | ≤ 0 | 0 | 0 | 0 | line bench, schematic |
+| trim_room_low | ≤ 0.736 ns | – | 0.655 | – | line bench, schematic |
+| trim_room_high | ≥ 1.304 ns | – | – | 1.375 | line bench, schematic |
+
+The whole IP (dll_top) holds 1144 transistors, 31 cap_cmim and 10 rppd (`python3 scripts/device_count.py`). CPU
+minutes of every bench in this run, and the wall time of the whole run, are in runs/cpu.md. The plots in
+doc/plots/ were drawn by scripts/plots.py from runs of the first loop (session of 2026-12-20) and have not been
+redrawn from this run.
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| rx | circuits/rx.spice | 100 ohm rppd termination, self-biased differential receiver, true/complement splitter |
-| segment | circuits/segment.spice | coarse buffer taps with selector, 4-bit switched cap_cmim load, output driver, code retiming on its own output |
-| tap_mux | circuits/tap_mux.spice | six matched start/stop pairs: lock, four segments, gap |
-| enable_gen | circuits/enable_gen.spice | armed PFD, cap at half a period, arbiter, enable driver |
+| rx | circuits/rx.spice | 100 ohm rppd termination, AC-coupled input pair and a second resistor-loaded pair, cross-coupled converters to CMOS, ck0 drivers for the measured loads and a matched ck0b dummy |
+| segment | circuits/segment.spice | two inverters, an 8-code coarse and 4-bit fine bank of switched cap_cmim on the inner node, a restoring output stage, codes captured on upd from the settled inner node, keepers on held nodes |
+| tap_mux | circuits/tap_mux.spice | eight matched start/stop modes: lock, lock swapped, segments 1 to 4, gap, zero |
+| enable_gen | circuits/enable_gen.spice | request latch on start, stop delayed by toff (bypass input), edge flops, tail past the second edge, half-period cap, arbiter, enable driver |
 | vernier_ring | circuits/vernier_ring.spice | 7 tri-state stages, each with a three-cell sub-delay line |
-| tdc_readout | circuits/tdc_readout.spice | 21 state latches, two 4-bit ripple counters 21 states apart |
-| div4 | circuits/div4.spice | TSPC divide-by-4, request retimed on t2 |
-| spine | circuits/spine.spice | true/complement splitters, tapered inverters, wire RC to four lanes |
+| tdc_readout | circuits/tdc_readout.spice | 21 state latches, a 4-bit ripple counter and its latch copy 21 states apart |
+| div4 | circuits/div4.spice | TSPC divide-by-4 behind a clock buffer, request retimed on t2, update strobe upd |
+| spine | circuits/spine.spice | restoring input inverter ahead of true/complement splitters, tapered inverters, wire RC to four lanes |
 | lane_load | circuits/lane_load.spice | clock inputs of one lane's eight samplers |
 | line, tdc, dll_top | circuits/line.spice, tdc.spice, dll_top.spice | levels above, included by the decks |
-| dll_ctrl | rtl/ | TDC decode, loop filter, lock detection |
+| dll_ctrl | rtl/ | sequencer, TDC decode with fold, zero calibration, coarse search, loop filter, orientation offset, trim, lock detection, register block |
+
+## Registers
+
+The logic has a synchronous 8-bit register port in the clk_logic domain (reg_address, reg_write_data, reg_write,
+reg_read_data). Writes take effect on the rising edge of clk_logic. The controls written in the wait after reset
+govern the start-up that follows, and a write to the control register ends that wait, so it is written last. Z,
+F, e and the set-point are in 1/64 TDC step, e and the set-point in two's complement.
+
+| address | name | access | default | content |
+|---|---|---|---|---|
+| 0x00 | status | R | | [0] locked, [1] lost, [2] search_failed, [3] trim_failed, [7:4] state |
+| 0x01 | control | R/W | 0x0e | [0] start in tracking, [1] orientation blocks, [2] trim, [3] background orientation blocks, [7] restart (write only) |
+| 0x02 | calibration | R/W | 5 | [2:0] log2 of the readings for Z and for F, 0 to 6 |
+| 0x03 | background | R/W | 10 | [3:0] log2 of the tracking updates between background blocks |
+| 0x04 | preset coarse | R/W | 0 | [2:0] coarse code for a start in tracking |
+| 0x05 | preset acc low | R/W | 0x00 | integrator preset, bits 7:0 |
+| 0x06 | preset acc high | R/W | 0x08 | integrator preset, bits 11:8 |
+| 0x07 | coarse | R | | [2:0] coarse code |
+| 0x08, 0x09 | acc | R | | integrator, bits 7:0 and 11:8 (4 integer and 8 fraction bits) |
+| 0x0a, 0x0b | fine | R | | fine codes of segments 1 and 2, and 3 and 4, 4 bits each |
+| 0x0c, 0x0d | trim | R | | trim offsets of segments 1 and 2, and 3 and 4, two's complement |
+| 0x0e, 0x0f | zero | R | | Z, bits 7:0 and 13:8 |
+| 0x10, 0x11 | tail | R | | F, bits 7:0 and 13:8 |
+| 0x12, 0x13 | set-point | R | | set-point, bits 7:0 and 13:8, sign extended |
+| 0x14, 0x15 | orientation | R | | e, bits 7:0 and 13:8, sign extended |
+| 0x16 | rank | R | | fraction LSB rank of segments 1 to 4, 2 bits each |
+| 0x17 | passes | R | | [3:0] early trim passes made |
+
+The start-up states, the trim and the lock rule are described in doc/notes/dll_ctrl.rst.
 
 ## Use
 
@@ -96,9 +140,11 @@ Run the tests:
 
     make test
 
-Each bench runs at one corner with `make BENCH CORNER=typ|slow|fast` (line, tdc, spine, loop, ref10). The whole
-sign-off is `make signoff`, and CI runs `.ci/run`. `make plots` draws the line tuning curve and the lock
-transient from the typical runs into doc/plots/ (generated files). `make loop-full` runs the whole transistor
-loop at typical until settled, which takes hours, and records its result in runs/loop_full.md.
+Each bench runs at one corner with `make BENCH CORNER=typ|slow|fast` (line, code_step, tdc, detector_offset, rx,
+spine, spacing, model, loop, ref10, logic). The whole sign-off is `make signoff`, and CI runs `.ci/run`.
+`make plots` draws the line tuning curve and the lock transient into doc/plots/ (generated files). Longer runs are
+make targets whose results are recorded: `make loop-full` (the whole transistor loop at typ, runs/loop_full.md),
+`make tdc-fold` (the detector across its fold at slow, runs/tdc_fold.md) and `make crossings` (each block's
+shortest bench at the crossings of the ranges, runs/crossings.md).
 
 What is not met or not built yet is listed, with its reason, in signoff/pending.

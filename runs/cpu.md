@@ -1,22 +1,73 @@
-# CPU minutes of the closed-loop benches
+# CPU minutes of the sign-off run
 
-CPU minutes as the loop and ref10 benches print them (ngspice children of the bench, one thread a run). The
-runs below were made on the shared 8-core design machine while other simulations kept its load at 9 to 12, so
-they read high: the same 80 ns of the settling deck took 1.9 and 2.5 CPU minutes in two runs with an equal
-iteration count (50,400). Fits are the input loads of the behavioural blocks, the short line fit, and the enable
-fit (loop) or the free-running ring (ref10).
+From the verification run of 2026-12-21 (a whole `signoff run signoff/ottaro.toml` by `.ci/run` on a clean clone
+of commit 94155b0, 8 cores, one thread an ngspice run). Command benches print their own CPU minutes (fits and
+main runs, ngspice children of the bench). The line deck gives ngspice's elapsed time, and decks that print no time the wall minutes of their run,
+which on a machine with a run for every core is close to their CPU time.
 
-| bench | corner | run | trtol | loads | line fit | step fit | main run | result |
-|---|---|---|---|---|---|---|---|---|
-| loop | typ | by hand, bench decks | 7 | 0.37 | 2.14 | 1.24 (ring) | 22.9 (settling, 700 ns) | locked at 546 ns, static error -3.5 ps, settling 102 ns against 106 ns on the model |
-| ref10 | typ | by hand, bench decks | 7 | 0.49 | 2.86 | 1.66 (ring) | 30.1 (whole deck, 300 ns) | count error 1.23 steps, sign right, 3.25 mW |
-| ref10 | typ | `signoff sim`, commit 586268b | 1 | 4.05 (loads, line fit and ring together) | | | 31.7 (whole deck, 300 ns) | count error 0.157 steps, sign right, 3.60 mW |
-| enable fit | typ | by hand | 7 | | | 1.89 | | step 22.6 ps, toff 216 ps, tail 149 ps |
-| loop | typ | `signoff sim`, commit 9bc28f9 | 1 | 4.74 (loads, line fit and enable fit together) | | | 20.9 (settling, stopped 136 ns after lock at 509 ns) | locked, static error +28.7 ps, model ratio 1.088 (96 ns over 88 ns) |
-| loop-full | typ | make loop-full, commit 145e4ef | 7 | | | | about 80 (whole deck, 700 ns) | locked at 567 ns, 63 ps early |
+| bench | corner or sample | CPU minutes | how it was read |
+|---|---|---|---|
+| line | fast | 4.6 | ngspice's total elapsed time |
+| line | slow | 2.8 | ngspice's total elapsed time |
+| line | typ | 3.7 | ngspice's total elapsed time |
+| code_step | fast | 1.7 | wall minutes of the one-thread run |
+| code_step | slow | 1.1 | wall minutes of the one-thread run |
+| code_step | typ | 1.6 | wall minutes of the one-thread run |
+| tdc | slow | 17.8 | wall minutes of the one-thread run |
+| detector_offset | fast | 4.7 | wall minutes of the one-thread run |
+| detector_offset | slow | 4.1 | wall minutes of the one-thread run |
+| detector_offset | typ | 4.7 | wall minutes of the one-thread run |
+| rx | fast | 2.2 | wall minutes of the one-thread run |
+| rx | slow | 2.7 | wall minutes of the one-thread run |
+| rx | typ | 3.2 | wall minutes of the one-thread run |
+| spine | fast | 2.9 | wall minutes of the one-thread run |
+| spine | slow | 2.7 | wall minutes of the one-thread run |
+| spine | typ | 3.4 | wall minutes of the one-thread run |
+| spine | typ_sample_1 | 2.4 | wall minutes of the one-thread run |
+| spine | typ_sample_10 | 2.4 | wall minutes of the one-thread run |
+| spine | typ_sample_2 | 7.5 | wall minutes of the one-thread run |
+| spine | typ_sample_3 | 6.7 | wall minutes of the one-thread run |
+| spine | typ_sample_4 | 2.6 | wall minutes of the one-thread run |
+| spine | typ_sample_5 | 2.5 | wall minutes of the one-thread run |
+| spine | typ_sample_6 | 5.7 | wall minutes of the one-thread run |
+| spine | typ_sample_7 | 2.3 | wall minutes of the one-thread run |
+| spine | typ_sample_8 | 2.4 | wall minutes of the one-thread run |
+| spine | typ_sample_9 | 2.3 | wall minutes of the one-thread run |
+| spacing | fast | 4.0 | as the bench prints it |
+| spacing | slow | 3.9 | as the bench prints it |
+| spacing | typ | 4.2 | as the bench prints it |
+| spacing | typ_sample_1 | 4.0 | as the bench prints it |
+| spacing | typ_sample_2 | 5.0 | as the bench prints it |
+| spacing | typ_sample_3 | 4.7 | as the bench prints it |
+| spacing | typ_sample_4 | 4.1 | as the bench prints it |
+| spacing | typ_sample_5 | 4.1 | as the bench prints it |
+| spacing | typ_sample_6 | 4.1 | as the bench prints it |
+| model | fast | 7.5 | as the bench prints it |
+| model | slow | 5.8 | as the bench prints it |
+| model | typ | 6.7 | as the bench prints it |
+| loop | fast | about 45 | fits, then the settling run stopped by its 40-minute limit |
+| loop | slow | 17.1 | as the bench prints it |
+| loop | typ | 25.3 | as the bench prints it |
+| ref10 | fast | 47.6 | as the bench prints it |
+| ref10 | slow | 34.3 | as the bench prints it |
+| ref10 | typ | 40.5 | as the bench prints it |
+| logic | typ | about 0.7 | Icarus, no corner |
 
-The whole deck runs at about 6 CPU seconds a simulated ns at either tolerance on this loaded machine, and the
-settling deck at about 2. The logic starts tracking 24 logic cycles (196 ns) after reset, so ref10 simulates
-300 ns and a settling run about 700 ns to lock and 16 updates past it. Both benches therefore exceed their budget
-of 15 CPU minutes a corner, ref10 by a factor of about 2.4 and the loop bench by about 2. The decks run at a
-truncation-error tolerance of 1, as the detector decks do.
+The spec runs took about 369 CPU minutes, and the planted faults rerun the duty row (spine bench at three
+corners), the model_assertions row (model bench at three corners) and the logic bench, about 30 more. The whole
+run is therefore near 400 CPU minutes, twice the 200 that CI may spend on a 2-core machine (listed as ci_cpu in
+signoff/pending). The spec check took 3097 s of wall time on 8 cores. The long poles are ref10 (34 to 48 CPU
+minutes a corner: tracking starts 196 ns after reset, and the whole deck costs about 6 CPU seconds a simulated ns
+at a truncation-error tolerance of 1), the settling run (17 to 25, and over 40 at fast), the tdc bench (18 at slow)
+and the spine and spacing samples (2.3 to 7.5 each).
+
+## Earlier runs by hand
+
+| bench | corner | run | trtol | fits | main run | result |
+|---|---|---|---|---|---|---|
+| loop | typ | by hand, bench decks | 7 | 3.75 | 22.9 (settling, 700 ns) | locked at 546 ns, static error -3.5 ps |
+| ref10 | typ | by hand, bench decks | 7 | 5.01 | 30.1 (whole deck, 300 ns) | count error 1.23 steps, sign right, 3.25 mW |
+| loop-full | typ | make loop-full, commit 145e4ef | 7 | | about 80 (whole deck, 700 ns) | locked at 567 ns, 63 ps early |
+
+At the default tolerance the enable generator's lock and zero-mode enables were seen to differ by up to 20 ps, so
+every deck with the detector in it now runs at a tolerance of 1, which takes about 1.9 times the iterations.
