@@ -107,6 +107,19 @@ def figures(corner_reports, power_report, drc_report, route_log, route_check, me
     return result
 
 
+def step_minutes(logs):
+    steps = {}
+    for log in sorted(logs.glob("[0-9]*.log")):
+        found = re.findall(r"CPU time: user (\S+) sys (\S+)", log.read_text())
+        if not found:
+            raise FlowError(f"no CPU time in {log.name}")
+        user, system = found[-1]
+        steps[log.stem] = (float(user) + float(system)) / 60
+    if not steps:
+        raise FlowError(f"no step logs in {logs}")
+    return steps
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"missing {path}")
@@ -198,6 +211,8 @@ def main():
         reports_dir = orfs / "reports" / PLATFORM / DESIGN / "base"
         logs = orfs / "logs" / PLATFORM / DESIGN / "base"
         metrics = json.loads(read(logs / "6_report.json"))
+        for step, minutes in step_minutes(logs).items():
+            print(f"step {step}: {minutes:.2f} CPU minutes")
         result = figures(reports, power, read(reports_dir / "5_route_drc.rpt"), read(logs / "5_2_route.log"),
                          route_check(work, orfs), metrics)
     except (FlowError, json.JSONDecodeError, OSError) as error:

@@ -115,3 +115,27 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(flow.FlowError):
         flow.corner_session(tmp_path, tmp_path, tmp_path, "slow")
+
+
+def test_step_minutes(tmp_path):
+    (tmp_path / "5_2_route.log").write_text(
+        "Elapsed time: 17:40.29[h:]min:sec. CPU time: user 1194.00 sys 6.00 (188%). Peak memory: 915808KB.\n")
+    (tmp_path / "1_2_yosys.log").write_text(
+        "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 0.00 (99%). Peak memory: 1KB.\n"
+        "Elapsed time: 0:14.78[h:]min:sec. CPU time: user 14.40 sys 0.60 (100%). Peak memory: 113388KB.\n")
+    (tmp_path / "notes.log").write_text("not a step\n")
+    steps = flow.step_minutes(tmp_path)
+    assert list(steps) == ["1_2_yosys", "5_2_route"]
+    assert steps["5_2_route"] == pytest.approx(20.0)
+    assert steps["1_2_yosys"] == pytest.approx(0.25)
+
+
+def test_step_without_cpu_time_fails(tmp_path):
+    (tmp_path / "5_2_route.log").write_text("[INFO DRT-0194] Start detail routing.\n")
+    with pytest.raises(flow.FlowError):
+        flow.step_minutes(tmp_path)
+
+
+def test_no_step_logs_fail(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.step_minutes(tmp_path)
