@@ -45,7 +45,7 @@ module dll_ctrl (
     logic [23:0]        outputs, last_outputs;
     logic [1:0]         age;
     logic               sample_accept, accept, reading_sign, block_negate;
-    logic signed [17:0] raw_offset, lock_offset, block_offset, track_offset, reading, track_error, detector_error;
+    logic signed [17:0] raw_offset, lock_offset, block_offset, track_offset, track_error, detector_error;
     logic signed [17:0] raw_error;
     logic               detector_update;
     logic [15:0]        count64;
@@ -165,10 +165,10 @@ module dll_ctrl (
             end
         end
 
-    // readings in 1/64 step, positive for a late stop: the count alone in zero mode, the lock error in the lock
-    // modes, the raw error otherwise, and the lock error less e for the loop
+    // Readings are in 1/64 step, positive for a late stop: the count alone in zero mode, the lock error in the lock
+    // modes, the raw error otherwise, and the lock error less e for the loop. A block reading goes to the sequencer
+    // as its offset, count and sign, which are added into the block sum at once.
     assign count64 = {count, 6'd0};
-    assign reading = block_negate ? block_offset - $signed({2'd0, count64}) : block_offset + $signed({2'd0, count64});
     assign track_error = reading_sign ? track_offset - $signed({2'd0, count64})
                                       : track_offset + $signed({2'd0, count64});
 
@@ -191,7 +191,8 @@ module dll_ctrl (
         .start_tracking(start_tracking), .orientation_enable(orientation_enable), .trim_enable(trim_enable),
         .background_enable(background_enable), .calibration_log2(calibration_log2),
         .background_log2(background_log2), .preset_coarse(preset_coarse), .preset_acc(preset_acc),
-        .consume(primed), .accept(accept), .tag_epoch(reading_epoch), .epoch(epoch), .tag(reading_mode), .tag_steady(reading_steady), .reading(reading),
+        .consume(primed), .accept(accept), .tag_epoch(reading_epoch), .epoch(epoch), .tag(reading_mode),
+        .tag_steady(reading_steady), .reading_offset(block_offset), .reading_count(count64), .reading_negate(block_negate),
         .integer_code(acc[11:8]), .fraction(acc[7:6]),
         .end_of_range(end_of_range),
         .detector_locked(detector_locked), .detector_loss(detector_loss),

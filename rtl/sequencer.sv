@@ -20,7 +20,9 @@ module sequencer (
     input  logic [3:0]         tag,
     input  logic               tag_steady,
     input  logic               tag_epoch,
-    input  logic signed [17:0] reading,
+    input  logic signed [17:0] reading_offset,
+    input  logic [15:0]        reading_count,
+    input  logic               reading_negate,
     input  logic [3:0]         integer_code,
     input  logic [1:0]         fraction,
     input  logic               end_of_range,
@@ -93,21 +95,25 @@ module sequencer (
     logic [2:0]         segment_index;
     logic [6:0]         block_count;
     logic [2:0]         block_log2;
-    logic signed [23:0] block_sum, block_value, sum_next, held_sum;
+    logic signed [23:0] block_sum, sum_next, held_sum;
+    logic [23:0]        addend, sum_bits, sum_carries;
     logic               block_state, block_reading, block_done, block_held;
     logic               tracking_state, late, nearer;
     logic [15:0]        background_count;
     logic [3:0][3:0]    offset_next, held;
     logic [3:0][1:0]    rank_next;
-    logic               converged, near, blocked, blocked_up, retried;
+    logic               converged, near, blocked, blocked_up, short, retried;
     logic               solving, solver_start, solver_done;
     logic [2:0]         retry_from;
     logic signed [26:0] gap_deviation;
     logic signed [23:0] correction;
-    logic signed [23:0] lsb_difference, lsb_rounded;
+    logic signed [23:0] lsb_difference;
+    logic [5:0]         lsb_rounded;
+    logic               lsb_low, lsb_high;
     logic               lsb_second, lsb_down, lsb_pending;
-    logic               zero_pending, tail_pending, orientation_pending, correct_pending, nearer_pending;
+    logic               zero_pending, tail_pending, orientation_pending, correct_pending, correct_apply, nearer_pending;
     logic signed [5:0]  first_code;
+    logic [3:0]         retry_code;
 
     // readings of a block
     assign block_state = state == ZERO || state == TAIL || state == SEARCH || state == ORIENT_LOCK
@@ -121,10 +127,15 @@ module sequencer (
             TRIM:                     block_log2 = trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2;
             default:                  block_log2 = CORRECT_LOG2;
         endcase
-    assign block_value = 24'(reading);
+    // The offset, the count or its complement and the block sum are added in carry-save form, with the negation's
+    // one in the carry vector, to keep a single carry chain after the count register.
+    assign addend = reading_negate ? ~{8'd0, reading_count} : {8'd0, reading_count};
+    assign sum_bits = 24'(reading_offset) ^ block_sum ^ addend;
+    assign sum_carries = {(24'(reading_offset) & block_sum | 24'(reading_offset) & addend | block_sum & addend) << 1}
+                         | {23'd0, reading_negate};
     assign block_reading = block_state && !solving && consume && accept && tag == {bypass, sel}
                            && tag_epoch == epoch;
-    assign sum_next = block_sum + block_value;
+    assign sum_next = sum_bits + sum_carries;
     assign block_done = block_reading && 7'(block_count + 7'd1) == 7'd1 << block_log2;
 
     // loop and lock detection run on steady lock-mode readings only
@@ -144,7 +155,7 @@ module sequencer (
         .start(solver_start), .last(trim_last), .length_log2(trim_last ? TRIM_LAST_LOG2 : TRIM_EARLY_LOG2),
         .lsb(lsb), .offset(trim), .integer_code(integer_code), .done(solver_done), .offset_next(offset_next),
         .rank(rank_next), .remainder(gap_deviation), .converged(converged), .near(near), .blocked(blocked),
-        .blocked_up(blocked_up)
+        .blocked_up(blocked_up), .short(short)
     );
 
     // fraction LSBs taken into the offsets when trim starts
@@ -157,7 +168,13 @@ module sequencer (
     // segment 1 moves towards the middle of its codes for the second LSB block
     assign first_code = $signed({2'd0, integer_code}) + 6'($signed(trim[0]));
     assign lsb_difference = lsb_down ? held_sum - block_sum : block_sum - held_sum;
-    assign lsb_rounded = (lsb_difference + (24'sd1 <<< (LSB_LOG2 + 3'd1))) >>> (LSB_LOG2 + 3'd2);
+    // the LSB is the difference over 128, rounded and held within its limits, judged on the difference itself
+    assign lsb_rounded = lsb_difference[12:7] + {5'd0, lsb_difference[6]};
+    assign lsb_low = lsb_difference < $signed(24'(LSB_MIN) <<< 7) - 24'sd64;
+    assign lsb_high = lsb_difference >= $signed(24'(LSB_MAX) <<< 7) + 24'sd64;
+
+    assign retry_code = blocked_up ? (integer_code > 4'd10 ? integer_code - 4'd8 : 4'd2)
+                                   : (integer_code < 4'd5 ? integer_code + 4'd8 : 4'd12);
 
     assign locked = detector_locked && (state == TRACK || (background && (state == ORIENT_LOCK
                                                                          || state == ORIENT_SWAP)));
@@ -201,6 +218,7 @@ module sequencer (
             tail_pending      <= 1'b0;
             orientation_pending <= 1'b0;
             correct_pending   <= 1'b0;
+            correct_apply     <= 1'b0;
             nearer_pending    <= 1'b0;
             epoch             <= 1'b0;
             solving           <= 1'b0;
@@ -242,18 +260,23 @@ module sequencer (
             tail_pending        <= 1'b0;
             orientation_pending <= 1'b0;
             correct_pending     <= 1'b0;
+            correct_apply       <= correct_pending;
             nearer_pending      <= 1'b0;
             if (lsb_pending)
-                lsb <= lsb_rounded < $signed({18'd0, LSB_MIN}) ? LSB_MIN
-                       : lsb_rounded > $signed({18'd0, LSB_MAX}) ? LSB_MAX : lsb_rounded[5:0];
+                lsb <= lsb_low ? LSB_MIN : lsb_high ? LSB_MAX : lsb_rounded;
             if (zero_pending)
                 zero <= 14'((block_sum + (24'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
             if (tail_pending)
                 tail <= 14'((block_sum + (24'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
             if (orientation_pending)
                 orientation <= 14'((held_sum - block_sum + (24'sd1 <<< ORIENTATION_LOG2)) >>> (ORIENTATION_LOG2 + 3'd1));
+            // The correction is held for an edge before it is added, and its rounding bit enters as the carry, to
+            // keep two adders apart.
             if (correct_pending)
-                setpoint <= setpoint + 14'((correction + (24'sd1 <<< (CORRECT_LOG2 - 3'd1))) >>> CORRECT_LOG2);
+                held_sum <= correction;
+            if (correct_apply)
+                setpoint <= 14'(({setpoint, 1'b1} + {14'(held_sum >>> CORRECT_LOG2), held_sum[CORRECT_LOG2 - 3'd1]})
+                                >> 1);
             if (nearer_pending && nearer)
                 coarse <= coarse - 3'd1;
 
@@ -449,16 +472,18 @@ module sequencer (
                                 segment_index <= 3'd0;
                                 sel           <= MODE_SEGMENT;
                                 trim_last     <= 1'b1;
-                            end else if (blocked && !retried && (blocked_up ? coarse != 3'd7 : coarse != 3'd0)) begin
+                            end else if ((blocked || short) && !retried && (blocked_up ? coarse != 3'd7 : coarse != 3'd0)) begin
                                 // No room for a move at this coarse code, so the loop locks again at the
-                                // neighbouring one and trim starts afresh there, with e and the LSB kept.
+                                // neighbouring one and trim starts afresh there, with e and the LSB kept. A coarse
+                                // step is 8 to 10 fine codes at every corner, so the integrator starts 8 codes
+                                // away, within 2.5 to 12.5 codes.
                                 retried          <= 1'b1;
                                 retry_from       <= coarse;
                                 coarse           <= blocked_up ? coarse + 3'd1 : coarse - 3'd1;
                                 trim             <= '0;
                                 rank             <= UNTRIMMED_RANK;
                                 filter_load      <= 1'b1;
-                                filter_preset    <= 12'h780;
+                                filter_preset    <= {retry_code, 8'h80};
                                 sel              <= MODE_LOCK;
                                 detector_restart <= 1'b1;
                                 state            <= FINE;

@@ -22,7 +22,7 @@ module logic_bench;
     bit          lost_seen, failed_seen;
     logic [3:0]  last_state;
     real         setpoint_before, correction_ps, setpoint_final;
-    bit          correct_seen, correct_left;
+    bit          correct_seen, correct_left, correct_written;
     int          background_blocks;
     bit          trace;
 
@@ -102,6 +102,7 @@ module logic_bench;
         lock_update = -1;
         correct_seen = 0;
         correct_left = 0;
+        correct_written = 0;
         background_blocks = 0;
         trace = $test$plusargs("trace");
         foreach (phase_updates[i])
@@ -158,9 +159,10 @@ module logic_bench;
             correction_ps = (mode_steps(6) - mode_steps(5)) * step_ps;
         if (state == STATE_ORIENT && last_state == STATE_TRACK)
             background_blocks++;
-        // the logic writes the corrected set-point one edge after the blocks end
-        if (correct_left)
+        // the logic writes the corrected set-point two edges after the blocks end
+        if (correct_written)
             setpoint_final = $signed(control_logic.setpoint) / 64.0;
+        correct_written = correct_left;
         correct_left = state != STATE_CORRECT && last_state == STATE_CORRECT;
         last_state = state;
 

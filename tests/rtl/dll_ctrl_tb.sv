@@ -310,7 +310,7 @@ module dll_ctrl_tb;
         check("untrimmed offsets", dut.trim, 0);
         read_register(8'h17, value);
         check("coarse code of the first lock", coarse, 3);
-        check("passes until a move is stopped at its end, LSB at its floor of 1/8 step", value, 2);
+        check("passes until a move is cut short, LSB at its floor of 1/8 step", value, 1);
         check("lock without trim", locked, 1);
 
         // without a control write, calibration starts 16 cycles after reset

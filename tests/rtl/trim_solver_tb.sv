@@ -16,7 +16,7 @@ module trim_solver_tb;
     logic [3:0][3:0]    offset_next;
     logic [3:0][1:0]    rank;
     logic signed [26:0] remainder;
-    logic               converged, near, blocked, blocked_up;
+    logic               converged, near, blocked, blocked_up, short;
     int                 passed = 0;
     int                 failed = 0;
 
@@ -24,7 +24,7 @@ module trim_solver_tb;
         .clk(clk), .rst(rst), .store(store), .block_sum(block_sum), .gap(gap), .gap_ready(start), .start(start),
         .last(1'b1), .length_log2(length_log2), .lsb(lsb), .offset(offset), .integer_code(integer_code),
         .done(done), .offset_next(offset_next), .rank(rank), .remainder(remainder), .converged(converged),
-        .near(near), .blocked(blocked), .blocked_up(blocked_up)
+        .near(near), .blocked(blocked), .blocked_up(blocked_up), .short(short)
     );
 
     always #4000 clk = !clk;
@@ -102,11 +102,14 @@ module trim_solver_tb;
         check_offsets("4/16 step", -1, 1, 0, 0);
         check("4/16 step, converged", converged, 0);
         check("4/16 step, near", near, 1);
+        check("4/16 step, short", short, 0);
         means(752, 784, 768, 768);
         check_offsets("4/16 step, reversed", 1, -1, 0, 0);
         check("4/16 step reversed, near", near, 1);
         means(804, 732, 768, 768);
-        check("9/16 step, near", near, 0);
+        check("9/16 step, near", near, 1);
+        means(808, 728, 768, 768);
+        check("10/16 step, near", near, 1);
 
         // rounding to the nearest LSB, 2.25 and 2.5 LSB
         means(804, 732, 768, 768);
@@ -161,6 +164,8 @@ module trim_solver_tb;
         check_offsets("two LSBs of room up", 4, 0, -4, 0);
         check("two LSBs of room up, blocked", blocked, 0);
         check("two LSBs of room up, converged", converged, 0);
+        check("two LSBs of room up, short", short, 1);
+        check("two LSBs of room up, short upward", blocked_up, 1);
         offset = {4'sd0, -4'sd3, 4'sd0, 4'sd0};
         integer_code = 4'd7;
         means(768, 768, 832, 704);
