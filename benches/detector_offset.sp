@@ -48,7 +48,13 @@ vck0 ck0_source 0 pwl(
 + 86988.4p {vdd} 87781.7p {vdd} 87821.7p 0 88615.1p 0 88655.1p {vdd} 89448.4p {vdd}
 + 89488.4p 0 90281.8p 0 90321.8p {vdd} 91115.1p {vdd} 91155.1p 0 91948.5p 0
 + 91988.5p {vdd} 92781.8p {vdd} 92821.8p 0 93615.2p 0 93655.2p {vdd} 94448.5p {vdd}
-+ 94488.5p 0 95281.9p 0 95321.9p {vdd} 96115.2p {vdd} 96155.2p 0)
++ 94488.5p 0 95281.9p 0 95321.9p {vdd} 96115.2p {vdd} 96155.2p 0 96948.6p 0
++ 96988.6p {vdd} 97781.9p {vdd} 97821.9p 0 98615.3p 0 98655.3p {vdd} 99448.6p {vdd}
++ 99488.6p 0 100282.0p 0 100322.0p {vdd} 101115.3p {vdd} 101155.3p 0 101948.7p 0
++ 101988.7p {vdd} 102782.0p {vdd} 102822.0p 0 103615.4p 0 103655.4p {vdd} 104448.7p {vdd}
++ 104488.7p 0 105282.1p 0 105322.1p {vdd} 106115.4p {vdd} 106155.4p 0 106948.8p 0
++ 106988.8p {vdd} 107782.1p {vdd} 107822.1p 0 108615.5p 0 108655.5p {vdd} 109448.8p {vdd}
++ 109488.8p 0)
 rck0 ck0_source t0 50
 vck0b ck0b_source 0 pwl(
 + 0.0p {vdd} 280.0p {vdd} 320.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd}
@@ -89,7 +95,13 @@ vck0b ck0b_source 0 pwl(
 + 86988.4p 0 87781.7p 0 87821.7p {vdd} 88615.1p {vdd} 88655.1p 0 89448.4p 0
 + 89488.4p {vdd} 90281.8p {vdd} 90321.8p 0 91115.1p 0 91155.1p {vdd} 91948.5p {vdd}
 + 91988.5p 0 92781.8p 0 92821.8p {vdd} 93615.2p {vdd} 93655.2p 0 94448.5p 0
-+ 94488.5p {vdd} 95281.9p {vdd} 95321.9p 0 96115.2p 0 96155.2p {vdd})
++ 94488.5p {vdd} 95281.9p {vdd} 95321.9p 0 96115.2p 0 96155.2p {vdd} 96948.6p {vdd}
++ 96988.6p 0 97781.9p 0 97821.9p {vdd} 98615.3p {vdd} 98655.3p 0 99448.6p 0
++ 99488.6p {vdd} 100282.0p {vdd} 100322.0p 0 101115.3p 0 101155.3p {vdd} 101948.7p {vdd}
++ 101988.7p 0 102782.0p 0 102822.0p {vdd} 103615.4p {vdd} 103655.4p 0 104448.7p 0
++ 104488.7p {vdd} 105282.1p {vdd} 105322.1p 0 106115.4p 0 106155.4p {vdd} 106948.8p {vdd}
++ 106988.8p 0 107782.1p 0 107822.1p {vdd} 108615.5p {vdd} 108655.5p 0 109448.8p 0
++ 109488.8p {vdd})
 rck0b ck0b_source ck0b 50
 vt4 t4_source 0 pwl(
 + 0.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd} 1986.7p 0 2780.1p 0
@@ -106,31 +118,37 @@ vt4 t4_source 0 pwl(
 + 27820.6p {vdd} 28613.9p {vdd} 28653.9p 0 29447.3p 0 29487.3p {vdd} 30280.6p {vdd}
 + 30320.6p 0 31114.0p 0 31154.0p {vdd} 31947.3p {vdd} 31987.3p 0 32780.7p 0
 + 32820.7p {vdd} 33614.0p {vdd} 33654.0p 0 34447.4p 0 34487.4p {vdd} 35280.7p {vdd}
-+ 35320.7p 0 36074.1p 0 36114.1p {vdd} 36907.4p {vdd} 36947.4p 0 37740.8p 0
-+ 37780.8p {vdd} 38574.1p {vdd} 38614.1p 0 39407.4p 0 39447.4p {vdd} 40240.8p {vdd}
-+ 40280.8p 0 41074.1p 0 41114.1p {vdd} 41907.5p {vdd} 41947.5p 0 42745.8p 0
-+ 42785.8p {vdd} 43579.2p {vdd} 43619.2p 0 44412.5p 0 44452.5p {vdd} 45245.9p {vdd}
-+ 45285.9p 0 46084.2p 0 46124.2p {vdd} 46917.6p {vdd} 46957.6p 0 47750.9p 0
-+ 47790.9p {vdd} 48584.3p {vdd} 48624.3p 0 49422.6p 0 49462.6p {vdd} 50256.0p {vdd}
-+ 50296.0p 0 51089.3p 0 51129.3p {vdd} 51922.7p {vdd} 51962.7p 0 52761.0p 0
-+ 52801.0p {vdd} 53594.4p {vdd} 53634.4p 0 54427.7p 0 54467.7p {vdd} 55261.1p {vdd}
-+ 55301.1p 0 56099.4p 0 56139.4p {vdd} 56932.8p {vdd} 56972.8p 0 57766.1p 0
-+ 57806.1p {vdd} 58599.5p {vdd} 58639.5p 0 59437.8p 0 59477.8p {vdd} 60271.2p {vdd}
-+ 60311.2p 0 61104.5p 0 61144.5p {vdd} 61937.9p {vdd} 61977.9p 0 62776.2p 0
-+ 62816.2p {vdd} 63609.6p {vdd} 63649.6p 0 64442.9p 0 64482.9p {vdd} 65276.3p {vdd}
-+ 65316.3p 0 66114.6p 0 66154.6p {vdd} 66948.0p {vdd} 66988.0p 0 67781.3p 0
-+ 67821.3p {vdd} 68614.7p {vdd} 68654.7p 0 69453.0p 0 69493.0p {vdd} 70286.4p {vdd}
-+ 70326.4p 0 71119.7p 0 71159.7p {vdd} 71953.1p {vdd} 71993.1p 0 72791.4p 0
-+ 72831.4p {vdd} 73624.8p {vdd} 73664.8p 0 74458.1p 0 74498.1p {vdd} 75291.5p {vdd}
-+ 75331.5p 0 76129.8p 0 76169.8p {vdd} 76963.2p {vdd} 77003.2p 0 77796.5p 0
-+ 77836.5p {vdd} 78629.9p {vdd} 78669.9p 0 79468.2p 0 79508.2p {vdd} 80301.6p {vdd}
-+ 80341.6p 0 81134.9p 0 81174.9p {vdd} 81968.3p {vdd} 82008.3p 0 82806.6p 0
-+ 82846.6p {vdd} 83640.0p {vdd} 83680.0p 0 84473.3p 0 84513.3p {vdd} 85306.7p {vdd}
-+ 85346.7p 0 86145.0p 0 86185.0p {vdd} 86978.4p {vdd} 87018.4p 0 87811.7p 0
-+ 87851.7p {vdd} 88645.1p {vdd} 88685.1p 0 89483.4p 0 89523.4p {vdd} 90316.8p {vdd}
-+ 90356.8p 0 91150.1p 0 91190.1p {vdd} 91983.5p {vdd} 92023.5p 0 92821.8p 0
-+ 92861.8p {vdd} 93655.2p {vdd} 93695.2p 0 94488.5p 0 94528.5p {vdd} 95321.9p {vdd}
-+ 95361.9p 0 96155.2p 0 96195.2p {vdd} 96988.6p {vdd} 97028.6p 0)
++ 35320.7p 0 36114.1p 0 36154.1p {vdd} 36947.4p {vdd} 36987.4p 0 37780.8p 0
++ 37820.8p {vdd} 38614.1p {vdd} 38654.1p 0 39447.4p 0 39487.4p {vdd} 40280.8p {vdd}
++ 40320.8p 0 41114.1p 0 41154.1p {vdd} 41947.5p {vdd} 41987.5p 0 42780.8p 0
++ 42820.8p {vdd} 43614.2p {vdd} 43654.2p 0 44447.5p 0 44487.5p {vdd} 45280.9p {vdd}
++ 45320.9p 0 46114.2p 0 46154.2p {vdd} 46947.6p {vdd} 46987.6p 0 47780.9p 0
++ 47820.9p {vdd} 48614.3p {vdd} 48654.3p 0 49407.6p 0 49447.6p {vdd} 50241.0p {vdd}
++ 50281.0p 0 51074.3p 0 51114.3p {vdd} 51907.7p {vdd} 51947.7p 0 52741.0p 0
++ 52781.0p {vdd} 53574.4p {vdd} 53614.4p 0 54407.7p 0 54447.7p {vdd} 55241.1p {vdd}
++ 55281.1p 0 56079.4p 0 56119.4p {vdd} 56912.8p {vdd} 56952.8p 0 57746.1p 0
++ 57786.1p {vdd} 58579.5p {vdd} 58619.5p 0 59417.8p 0 59457.8p {vdd} 60251.2p {vdd}
++ 60291.2p 0 61084.5p 0 61124.5p {vdd} 61917.9p {vdd} 61957.9p 0 62756.2p 0
++ 62796.2p {vdd} 63589.6p {vdd} 63629.6p 0 64422.9p 0 64462.9p {vdd} 65256.3p {vdd}
++ 65296.3p 0 66094.6p 0 66134.6p {vdd} 66928.0p {vdd} 66968.0p 0 67761.3p 0
++ 67801.3p {vdd} 68594.7p {vdd} 68634.7p 0 69433.0p 0 69473.0p {vdd} 70266.4p {vdd}
++ 70306.4p 0 71099.7p 0 71139.7p {vdd} 71933.1p {vdd} 71973.1p 0 72771.4p 0
++ 72811.4p {vdd} 73604.8p {vdd} 73644.8p 0 74438.1p 0 74478.1p {vdd} 75271.5p {vdd}
++ 75311.5p 0 76109.8p 0 76149.8p {vdd} 76943.2p {vdd} 76983.2p 0 77776.5p 0
++ 77816.5p {vdd} 78609.9p {vdd} 78649.9p 0 79448.2p 0 79488.2p {vdd} 80281.6p {vdd}
++ 80321.6p 0 81114.9p 0 81154.9p {vdd} 81948.3p {vdd} 81988.3p 0 82786.6p 0
++ 82826.6p {vdd} 83620.0p {vdd} 83660.0p 0 84453.3p 0 84493.3p {vdd} 85286.7p {vdd}
++ 85326.7p 0 86125.0p 0 86165.0p {vdd} 86958.4p {vdd} 86998.4p 0 87791.7p 0
++ 87831.7p {vdd} 88625.1p {vdd} 88665.1p 0 89463.4p 0 89503.4p {vdd} 90296.8p {vdd}
++ 90336.8p 0 91130.1p 0 91170.1p {vdd} 91963.5p {vdd} 92003.5p 0 92801.8p 0
++ 92841.8p {vdd} 93635.2p {vdd} 93675.2p 0 94468.5p 0 94508.5p {vdd} 95301.9p {vdd}
++ 95341.9p 0 96140.2p 0 96180.2p {vdd} 96973.6p {vdd} 97013.6p 0 97806.9p 0
++ 97846.9p {vdd} 98640.3p {vdd} 98680.3p 0 99478.6p 0 99518.6p {vdd} 100312.0p {vdd}
++ 100352.0p 0 101145.3p 0 101185.3p {vdd} 101978.7p {vdd} 102018.7p 0 102817.0p 0
++ 102857.0p {vdd} 103650.4p {vdd} 103690.4p 0 104483.7p 0 104523.7p {vdd} 105317.1p {vdd}
++ 105357.1p 0 106155.4p 0 106195.4p {vdd} 106988.8p {vdd} 107028.8p 0 107822.1p 0
++ 107862.1p {vdd} 108655.5p {vdd} 108695.5p 0 109488.8p 0 109528.8p {vdd} 110322.2p {vdd}
++ 110362.2p 0)
 rt4 t4_source t4 50
 vreq req_source 0 pwl(
 + 0.0p 0 2363.4p 0 2403.4p {vdd} 4030.1p {vdd} 4070.1p 0 5696.8p 0
@@ -151,7 +169,10 @@ vreq req_source 0 pwl(
 + 75738.2p {vdd} 77364.9p {vdd} 77404.9p 0 79031.6p 0 79071.6p {vdd} 80698.3p {vdd}
 + 80738.3p 0 82365.0p 0 82405.0p {vdd} 84031.7p {vdd} 84071.7p 0 85698.4p 0
 + 85738.4p {vdd} 87365.1p {vdd} 87405.1p 0 89031.8p 0 89071.8p {vdd} 90698.5p {vdd}
-+ 90738.5p 0 92365.2p 0 92405.2p {vdd} 94031.9p {vdd} 94071.9p 0)
++ 90738.5p 0 92365.2p 0 92405.2p {vdd} 94031.9p {vdd} 94071.9p 0 95698.6p 0
++ 95738.6p {vdd} 97365.3p {vdd} 97405.3p 0 99032.0p 0 99072.0p {vdd} 100698.7p {vdd}
++ 100738.7p 0 102365.4p 0 102405.4p {vdd} 104032.1p {vdd} 104072.1p 0 105698.8p 0
++ 105738.8p {vdd} 107365.5p {vdd} 107405.5p 0)
 rreq req_source req 50
 rt1 t1 0 50
 rt2 t2 0 50
@@ -159,13 +180,13 @@ rt3 t3 0 50
 
 * mode select and toff bypass from the logic
 vs0 s0_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
 rs0 s0_source s0 50
 vs1 s1_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
 rs1 s1_source s1 50
 vs2 s2_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 35780.7p {vdd} 35820.7p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
 rs2 s2_source s2 50
 vbypass bypass_source 0 pwl(
 + 0.0p 0 2446.7p 0 2486.7p 0)
@@ -214,11 +235,11 @@ clogicsign sign 0 2f
 
 .control
 * the supply comes up with every node at ground, as at power-up, and rst holds the blocks
-tran 2p 96969p 0 50p uic
-compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08 9.3219e-08 9.6552e-08
-compose readkind values 0 0 1 1 1 1 1 1 1 1 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
-compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
-compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
+tran 2p 110302p 0 50p uic
+compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08 9.3219e-08 9.6552e-08 9.9885e-08 1.0322e-07 1.0655e-07 1.0989e-07
+compose readkind values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
+compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
+compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
 echo "time kind dt period q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 sign" > tdc_reads.txt
 let i = 0
 while i < length(readtime)

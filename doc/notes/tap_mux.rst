@@ -102,3 +102,25 @@ pmos stacks and their junctions on startmux make the fall slower than the single
 no stack in its way, and wider stacks add their junctions again. The pull-ups are kept, and the mux still
 draws about 0.3 mW at typ. A static mux needs its start fall within about 250 ps at slow, or an arm path
 that does not depend on it.
+
+Select line drivers
+-------------------
+
+The complement select lines were driven by the mux's own inverters, while the true lines came straight
+from the logic. When a selected stack discharges, its switch gates are pulled down through the channel
+capacitance. A complement line dropped by about 80 mV at slow and took some 150 ps to recover, whereas a
+true line held by a stiff source hardly moved. Lock mode (code 0) runs on the complement lines and zero
+mode (code 7) on the true lines, so in a check deck at slow (detector offset deck cut to four zero-mode
+readings and lock readings at -40, 0 and +40 ps, drawn ring, trtol of 1) ck0b reached the start output
+196.5 ps after its own crossing in zero mode and 217.5 ps after it in lock mode. The stop path from t4 was
+slower by the same amount, so the lock enable at zero difference was only 2.6 ps wider than the zero-mode
+enable in that deck, but every code ran at a delay set by how many of its lines were true lines and how
+stiff the logic's outputs were. The loop bench drives s0 to s2 from ideal bridges and saw the start path
+9 to 17 ps slower in lock mode than in zero mode.
+
+Each select now has two matched inverters, one driving the complement line from the pin and one driving
+the true line from a minimum inverter on the pin, and the 6 um gate capacitor sits on each of the six
+internal lines. The logic's output only drives two inverter inputs. In the same check deck the start
+path took 216.3 ps in zero mode and 217.5 ps in lock mode, and the lock enable at zero difference was
+459.8 ps against 460.3 ps for the zero-mode mean (1 ps is the spread of repeated runs at this
+tolerance). The mux has 12 more devices, and its static current is unchanged.
