@@ -107,6 +107,7 @@ module sequencer (
     logic [2:0]         retry_from;
     logic signed [26:0] gap_deviation;
     logic signed [23:0] correction;
+    logic [13:0]        calibrated;
     logic signed [23:0] lsb_difference;
     logic [5:0]         lsb_rounded;
     logic               lsb_low, lsb_high;
@@ -163,11 +164,13 @@ module sequencer (
         for (int k = 0; k < 4; k++)
             held[k] = trim[k] + {3'd0, fraction > rank[k]};
 
+    // one subtractor for the correction, e and the LSB, and one rounding for Z and F
     assign correction = held_sum - block_sum;
+    assign calibrated = 14'(block_sum >>> calibration_log2) + 14'(((block_sum <<< 1) >>> calibration_log2) & 24'sd1);
 
     // segment 1 moves towards the middle of its codes for the second LSB block
     assign first_code = $signed({2'd0, integer_code}) + 6'($signed(trim[0]));
-    assign lsb_difference = lsb_down ? held_sum - block_sum : block_sum - held_sum;
+    assign lsb_difference = lsb_down ? correction : -correction;
     // the LSB is the difference over 128, rounded and held within its limits, judged on the difference itself
     assign lsb_rounded = lsb_difference[12:7] + {5'd0, lsb_difference[6]};
     assign lsb_low = lsb_difference < $signed(24'(LSB_MIN) <<< 7) - 24'sd64;
@@ -265,11 +268,11 @@ module sequencer (
             if (lsb_pending)
                 lsb <= lsb_low ? LSB_MIN : lsb_high ? LSB_MAX : lsb_rounded;
             if (zero_pending)
-                zero <= 14'((block_sum + (24'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
+                zero <= calibrated;
             if (tail_pending)
-                tail <= 14'((block_sum + (24'sd1 <<< calibration_log2 >>> 1)) >>> calibration_log2);
+                tail <= calibrated;
             if (orientation_pending)
-                orientation <= 14'((held_sum - block_sum + (24'sd1 <<< ORIENTATION_LOG2)) >>> (ORIENTATION_LOG2 + 3'd1));
+                orientation <= 14'(correction >>> (ORIENTATION_LOG2 + 3'd1)) + 14'(correction[ORIENTATION_LOG2]);
             // The correction is held for an edge before it is added, and its rounding bit enters as the carry, to
             // keep two adders apart.
             if (correct_pending)
@@ -279,6 +282,9 @@ module sequencer (
                                 >> 1);
             if (nearer_pending && nearer)
                 coarse <= coarse - 3'd1;
+            // An early search block is kept from its held sum, so that the sum's sign sets no register enable.
+            if (block_held && state == SEARCH)
+                held_sum <= block_sum;
 
             if (restart) begin
                 state         <= WAIT;
@@ -357,10 +363,8 @@ module sequencer (
                                 detector_restart <= 1'b1;
                                 state            <= FINE;
                                 nearer_pending   <= late && coarse != 3'd0;
-                            end else begin
-                                held_sum        <= sum_next;
-                                coarse          <= coarse + 3'd1;
-                            end
+                            end else
+                                coarse <= coarse + 3'd1;
                         end
 
                     // A neighbouring coarse code taken for trim that holds no lock point sends the loop back

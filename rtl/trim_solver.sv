@@ -38,56 +38,90 @@ module trim_solver (
     localparam logic [2:0] RANK = 3'd5;
     localparam logic [2:0] FINISH = 3'd6;
 
+    localparam logic [2:0] TRIM_EARLY_LOG2 = 3'd4;
+    localparam logic [2:0] TRIM_LAST_LOG2 = 3'd5;
+
     // Sums are in 1/64 step and the LSB in 1/64 step. A deviation carries a factor 4N (four times a segment sum,
     // less the total of the four), so an LSB is 4N lsb. The values rotate, so the segment at work is always the
     // first, and in the last pass each deviation less its move replaces the segment's sum.
     logic signed [26:0] value [4];
-    logic signed [26:0] total, adder, deviation, magnitude, residue_move, rotated;
+    logic signed [26:0] total, deviation, magnitude, residue_move, rotated, operand, addend;
+    logic               subtract;
     logic [2:0]         phase, count;
     logic [1:0]         judged_segment;
     logic               judged_negative, judged_outside, not_above, ordered, gap_stored, rotate;
     logic [2:0]         judged_steps, steps, judged_reach, reach;
-    logic [16:0]        unit, unit3, unit10, unit14;
+    logic [26:0]        scaled;
+    logic [12:0]        judged;
+    logic [8:0]         lsb3, lsb5, lsb7;
+    logic [10:0]        move_magnitude;
+    logic               fraction;
     logic [4:0]         wanted, applied;
     logic signed [5:0]  room_up, room_down, present, base;
     logic signed [4:0]  moved, held_move;
     logic signed [11:0] move_product;
     logic signed [26:0] later, earlier;
 
-    // deviation of the first value, or of the gap, from the mean
-    assign deviation = ((phase == GAP ? 27'(gap) : value[0]) <<< 2) - total;
+    // One adder serves every phase: the total, the deviation of the first value or of the gap from the mean, the
+    // residue of the first value, and in the ranking the later segment of each pair less the earlier one.
+    assign later = count == 3'd5 ? value[0] : count == 3'd1 || count == 3'd3 ? value[2] : value[1];
+    assign earlier = count == 3'd5 ? value[1] : value[0];
+    always_comb begin
+        operand = value[0] <<< 2;
+        addend = total;
+        case (phase)
+            TOTAL:    operand = value[0];
+            RESIDUAL: begin
+                operand = value[0];
+                addend = residue_move;
+            end
+            RANK: begin
+                operand = later;
+                addend = earlier;
+            end
+            GAP:      operand = 27'(gap) <<< 2;
+            default:  ;
+        endcase
+    end
+    assign subtract = phase != TOTAL && phase != RESIDUAL;
+    assign deviation = operand + (subtract ? ~addend : addend) + 27'(subtract);
+    assign not_above = !deviation[26];
 
-    // half an LSB in deviation units is lsb << length_log2, so the judged thresholds are fixed through a pass
-    assign unit = 17'(lsb) << length_log2;
-    assign unit3 = unit + (unit << 1);
-    assign unit10 = (unit << 3) + (unit << 1);
-    assign unit14 = (unit << 4) - (unit << 1);
+    // Half an LSB in deviation units is lsb << length_log2, so the deviation is judged in units of that shift
+    // against multiples of lsb, with a flag for the bits shifted out that keeps the strict comparisons exact.
     assign magnitude = remainder[26] ? -remainder : remainder;
+    assign scaled = length_log2 == TRIM_LAST_LOG2 ? magnitude >> TRIM_LAST_LOG2 : magnitude >> TRIM_EARLY_LOG2;
+    assign fraction = length_log2 == TRIM_LAST_LOG2 ? magnitude[TRIM_LAST_LOG2 - 1:0] != '0
+                                                    : magnitude[TRIM_EARLY_LOG2 - 1:0] != '0;
+    assign judged = scaled >= 27'd4096 ? 13'h1fff : {scaled[11:0], fraction};
+    assign lsb3 = {3'd0, lsb} + {2'd0, lsb, 1'b0};
+    assign lsb5 = {3'd0, lsb} + {1'd0, lsb, 2'd0};
+    assign lsb7 = {lsb, 3'd0} - {3'd0, lsb};
 
-    // nearest whole LSB up to four, and a deadband of 3/4 LSB met exactly
+    // nearest whole LSB up to four (1, 3, 5 and 7 half LSBs), and a deadband of 3/4 LSB met exactly
     always_comb
-        if (magnitude >= 27'(unit14))
+        if (judged >= {lsb7, 2'd0})
             steps = 3'd4;
-        else if (magnitude >= 27'(unit10))
+        else if (judged >= {lsb5, 2'd0})
             steps = 3'd3;
-        else if (magnitude >= 27'(unit3) <<< 1)
+        else if (judged >= {lsb3, 2'd0})
             steps = 3'd2;
-        else if (magnitude >= 27'(unit) <<< 1)
+        else if (judged >= {4'd0, lsb, 2'd0})
             steps = 3'd1;
         else
             steps = 3'd0;
 
     // whole LSBs that the deviation exceeds, up to five
     always_comb
-        if (magnitude > 27'(unit10) <<< 1)
+        if (judged > {lsb5, 3'd0})
             reach = 3'd5;
-        else if (magnitude > 27'(unit) <<< 4)
+        else if (judged > {1'd0, lsb, 5'd0})
             reach = 3'd4;
-        else if (magnitude > 27'(unit3) <<< 2)
+        else if (judged > {lsb3, 3'd0})
             reach = 3'd3;
-        else if (magnitude > 27'(unit) <<< 3)
+        else if (judged > {2'd0, lsb, 4'd0})
             reach = 3'd2;
-        else if (magnitude > 27'(unit) <<< 2)
+        else if (judged > {3'd0, lsb, 3'd0})
             reach = 3'd1;
         else
             reach = 3'd0;
@@ -109,15 +143,16 @@ module trim_solver (
 
     // A segment's move and its product with the LSB are registered on the two edges before its residue is formed.
     assign moved = 5'($signed(offset_next[count[1:0]])) - 5'($signed(offset[count[1:0]]));
+    always_comb
+        case (held_move[4] ? -held_move : held_move)
+            5'd1:    move_magnitude = {5'd0, lsb};
+            5'd2:    move_magnitude = {4'd0, lsb, 1'b0};
+            5'd3:    move_magnitude = {2'd0, lsb3};
+            5'd4:    move_magnitude = {3'd0, lsb, 2'b0};
+            default: move_magnitude = 11'd0;
+        endcase
     assign residue_move = 27'(move_product) <<< (length_log2 + 3'd2);
 
-    // the total, or the residue of the first value
-    assign adder = value[0] + (phase == RESIDUAL ? residue_move : total);
-
-    // the later segment of each pair less the earlier one
-    assign later = count == 3'd5 ? value[0] : count == 3'd1 || count == 3'd3 ? value[2] : value[1];
-    assign earlier = count == 3'd5 ? value[1] : value[0];
-    assign not_above = later >= earlier;
 
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
@@ -167,7 +202,7 @@ module trim_solver (
                     end
 
                 TOTAL: begin
-                    total  <= adder;
+                    total  <= deviation;
                     count  <= count + 3'd1;
                     rotate = 1'b1;
                     if (count == 3'd3) begin
@@ -188,7 +223,7 @@ module trim_solver (
                     if (count >= 3'd1 && count <= 3'd4) begin
                         judged_segment  <= 2'(count - 3'd1);
                         judged_negative <= remainder[26];
-                        judged_outside  <= magnitude > 27'(unit3);
+                        judged_outside  <= judged > {lsb3, 1'b0};
                         judged_steps    <= steps;
                         judged_reach    <= reach;
                     end
@@ -219,10 +254,10 @@ module trim_solver (
                 // residue of the last pass, each deviation less its move, in place of the segment's sum
                 RESIDUAL: begin
                     held_move    <= moved;
-                    move_product <= held_move * $signed({1'b0, lsb});
+                    move_product <= held_move[4] ? -$signed({1'b0, move_magnitude}) : $signed({1'b0, move_magnitude});
                     if (count >= 3'd2) begin
                         rotate = 1'b1;
-                        rotated = adder;
+                        rotated = deviation;
                     end
                     count <= count + 3'd1;
                     if (count == 3'd5) begin

@@ -142,6 +142,13 @@ module trim_solver_tb;
         means(716, 820, 768, 768);
         check_offsets("two LSBs of 26/64 step", 2, -2, 0, 0);
         check_ranks("two LSBs of 26/64 step, no residue", 0, 1, 2, 3);
+
+        // an LSB of 48/64 step, the largest kept, at 3.4 and 3.6 LSB
+        lsb = 6'd48;
+        means(768 - 163, 768 + 163, 768, 768);
+        check_offsets("3.4 LSB of 48/64 step", 3, -3, 0, 0);
+        means(768 + 173, 768 - 173, 768, 768);
+        check_offsets("3.6 LSB of 48/64 step", -4, 4, 0, 0);
         lsb = 6'd16;
 
         // offsets stop at their own ends and two codes from the code ends
