@@ -179,6 +179,38 @@ slow_bcs (ss, 125 C, 1.14 V)       1.61         0.0429            3.0
 
 The bench now also has an operating point at ss, -40 C and 1.14 V with the ring and readout as load.
 
+Detector offset with the drawn ring
+-----------------------------------
+
+The verification run of commit a699da4 (drawn ring, extraction) gave 8.09 ps at slow, with a fitted slope
+of 0.0248 steps a ps. A rerun of the same bench from commit ba20273 gave 8.09 ps again (signoff sim,
+4.0 CPU minutes). Two parts were found in it.
+
+The first is the mux. A check deck at slow (the detector offset deck cut to four zero-mode readings and
+lock readings at -40, 0 and +40 ps, drawn ring, trtol of 1, run by hand) gave a lock enable at zero
+difference of 461.2 ps against 458.6 ps for the zero-mode enables, which moves the crossing by about
+-2.7 ps. The paths from ck0b to the start output differed by 21 ps between the two modes, because lock
+mode runs on the complement select lines, which droop as a stack discharges, and zero mode on the true
+lines, which the bench holds stiff (see the tap mux notes). With both polarities driven alike the same
+deck gave 459.8 ps against 460.3 ps.
+
+The second is the reading itself. In the rerun the eight zero-mode counts ranged from 11 to 14 steps, so a
+held position carries about 0.65 steps rms of error. The zero count Z is fitted to the unwrapped positions
+of its block and the lock count to those of the sweep, and with 8 zero-mode readings against 17 lock
+readings Z was the weaker of the two. For independent position errors of 0.65 steps the crossing then
+scatters by about 3.4 ps rms at slow, and by 2.2 ps rms with 12 zero-mode readings, which the deck now
+takes.
+
+With both changes (commit 7f8a1d8, drawn ring, signoff sim) the bench gave:
+
+======  ===========  ================  =============
+corner  offset (ps)  slope (steps/ps)  CPU (minutes)
+======  ===========  ================  =============
+typ     0.09         0.0447            4.7
+slow    0.68         0.0305            4.0
+fast    0.26         0.0576            5.2
+======  ===========  ================  =============
+
 Bench cost
 ----------
 
@@ -198,3 +230,32 @@ at commit 7191d90 (user CPU time of ngspice). The offset is
 the difference of two block means, and each held position carries the ring's own error (see the Vernier
 ring notes), so fewer readings take the figure to the limit. A request held high to get one reading every
 input cycle gave one enable and no more, because the arm latch needs req low between measurements.
+
+With the drawn ring the detector offset deck at slow takes about 7.5 CPU seconds a reading (9967
+Newton iterations for 2070 accepted and 565 rejected time points in the ten slots of the check deck
+above, 90% of the time in device evaluation). Only a fifth of the time points fall while en is high,
+and the rest come in bursts at every clock edge, about 200 accepted points a reading. The options below
+were compared on that check deck at slow, hand runs, user CPU seconds of ngspice, with the enables taken
+at half supply. The first four rows have the mux before its select drivers were matched, the rest the
+present mux.
+
+=========================================  ===========  ==========  ============  ==========================
+deck                                       CPU (s)      iterations  zero-mode en  lock en at -40 / 0 / +40
+                                                                    (ps)          (ps)
+=========================================  ===========  ==========  ============  ==========================
+trtol 1, max step 50 ps (the bench)        80.4         9967        458.6         421.8 / 461.2 / 498.7
+trtol 7                                    47.3                     456.3         427.7 / 475.9 / 491.1
+trtol 1, gear integration                  116.0        13810       462.8         424.0 / 463.6 / 499.0
+trtol 1, ck0 held low                      79.2         9936        459.4         421.9 / 460.0 / 498.6
+trtol 1 (the bench)                        82.3                     460.3         421.4 / 459.8 / 498.8
+trtol 1, max step 200 ps                   81.9         9906        460.6         421.4 / 461.5 / 498.8
+trtol 2                                    64.1         7611        460.7         416.4 / 460.5 / 498.8
+trtol 1, vntol 1e-4, abstol 1e-10          79.1         9411        460.3         421.4 / 461.2 / 498.6
+trtol 1, vntol 1e-5                        80.5         9736        460.3         421.4 / 461.6 / 498.7
+=========================================  ===========  ==========  ============  ==========================
+
+Repeated runs that differ only in such options spread by about 1 ps at trtol 1. trtol of 2 moved the lock
+enable at -40 ps by 5 ps and trtol of 7 moved it at 0 by 15 ps, and the other options saved at most 5%
+of the iterations, so the bench keeps trtol of 1 and a 50 ps step. Held low, ck0 saved nothing, since it
+reaches only unselected leaves and dummies. The reading count is set by the sweep and by the scatter of
+Z, so the deck stays at 4.0 to 5.2 CPU minutes a corner, over the 2 minutes planned for it.
