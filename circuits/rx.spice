@@ -33,7 +33,7 @@ xloady vdd y vss rppd w=2u l=18u $ as xloadx
 * comparator
 xtail2 tail2 nbias vss vss sg13_lv_nmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ eight times the reference, fast enough for 600 MHz at ss
 xcompy cd y tail2 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ minimum length for speed
-xcompx c0 x tail2 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.638p as=0.638p pd=4.98u ps=4.98u $ 10% wider than xcompy, so c0 is low at the operating point and the toggle starts from a decided state; the offset cancels like the rest
+xcompx c0 x tail2 vss sg13_lv_nmos w=2.2u l=0.13u ad=0.638p as=0.638p pd=4.98u ps=4.98u $ 10% wider than xcompy, which keeps c0 low at the operating point; the offset cancels like the rest
 xmirrord cd cd vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ twice the pair for a fast rise of c0
 xmirroro c0 cd vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as xmirrord
 
@@ -71,7 +71,7 @@ xslavebpclock sbp pclk vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12
 xslavekan s sb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ weak keepers
 xslavekap s sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xslavekbn sb s vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xslavekbp sb s vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ wider than xslavekap, so the operating point has ck0 low and not the latch's metastable point, where the receiver started up to 4 ns late at ss
+xslavekbp sb s vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ wider than xslavekap, the operating point of some mismatch samples failed to converge with equal keepers
 
 * outputs
 xqn q sb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ drives a driver, a switch pair and the master
@@ -90,6 +90,19 @@ xpairan ck0 ck0b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps
 xpairap ck0 ck0b vdd vdd sg13_lv_pmos w=2.3u l=0.13u ad=0.667p as=0.667p pd=5.18u ps=5.18u
 xpairbn ck0b ck0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xpairbp ck0b ck0 vdd vdd sg13_lv_pmos w=2.3u l=0.13u ad=0.667p as=0.667p pd=5.18u ps=5.18u
+
+* start-up
+* idle is high at the operating point and after a pause of the input. It then holds s low, so ck0 waits for a rising
+* input crossing, and it pulls y down, so the comparator stays low at zero input whatever the mismatch. The first
+* comparator edge discharges idle while c2 and clkb are both high, before the slave is clocked.
+xidlep idle vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 0.4 to 0.9 uA, idle stays under 0.15 V between edges
+xidlecap idle vdd cap_cmim w=3u l=3u $ about 13 fF, idle follows the supply as it ramps
+xidlen idle c2 idlemid vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ discharges idle within the three stages from c2 to clkb
+xidlenclock idlemid clkb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xstarts s idle vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ stronger than xslavekap, weaker than the slave's pull-up stack
+xstartsb sb vss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ off, matches the load of xstarts on s
+xstarty y idle vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 13 to 30 uA, 28 to 65 mV at y, several times the comparator's offset
+xstartx x vss vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ off, matches the load of xstarty on x
 
 * ck0 drives segment 1, the spine's t0 splitter, the tap_mux t0 leaf and div4 (about 82 fF at typ), while ck0b
 * drives only the tap_mux ck0b leaves (about 17 fF), so ck0b carries a dummy of the difference.
