@@ -182,6 +182,18 @@ module sequencer (
     assign locked = detector_locked && (state == TRACK || (background && (state == ORIENT_LOCK
                                                                          || state == ORIENT_SWAP)));
 
+    // Trim starts at the held codes with the fraction LSBs taken into the offsets. The LSB is measured first,
+    // unless it was measured at the coarse code before a retry.
+    task automatic start_trim();
+        absorb        <= 1'b1;
+        sel           <= MODE_SEGMENT;
+        segment_index <= 3'd0;
+        trim_last     <= 1'b0;
+        passes        <= 4'd0;
+        lsb_second    <= 1'b0;
+        state         <= retried ? TRIM : LSB;
+    endtask
+
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             state             <= WAIT;
@@ -383,24 +395,11 @@ module sequencer (
                             state         <= FAILED;
                         end else if (detector_locked && !detector_restart) begin
                             background <= 1'b0;
-                            if (retried && trim_enable) begin
-                                absorb        <= 1'b1;
-                                sel           <= MODE_SEGMENT;
-                                segment_index <= 3'd0;
-                                trim_last     <= 1'b0;
-                                passes        <= 4'd0;
-                                state         <= TRIM;
-                            end else if (orientation_enable)
+                            if (trim_enable && (retried || !orientation_enable))
+                                start_trim();
+                            else if (orientation_enable)
                                 state <= ORIENT_LOCK;
-                            else if (trim_enable) begin
-                                absorb        <= 1'b1;
-                                sel           <= MODE_SEGMENT;
-                                segment_index <= 3'd0;
-                                trim_last     <= 1'b0;
-                                passes        <= 4'd0;
-                                lsb_second    <= 1'b0;
-                                state         <= LSB;
-                            end else
+                            else
                                 state <= TRACK;
                         end
 
@@ -415,15 +414,9 @@ module sequencer (
                     ORIENT_SWAP:
                         if (block_done) begin
                             orientation_pending <= 1'b1;
-                            if (!background && trim_enable) begin
-                                absorb        <= 1'b1;
-                                sel           <= MODE_SEGMENT;
-                                segment_index <= 3'd0;
-                                trim_last     <= 1'b0;
-                                passes        <= 4'd0;
-                                lsb_second    <= 1'b0;
-                                state         <= LSB;
-                            end else begin
+                            if (!background && trim_enable)
+                                start_trim();
+                            else begin
                                 sel   <= MODE_LOCK;
                                 state <= TRACK;
                             end
