@@ -92,17 +92,17 @@ xpairbn ck0b ck0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps
 xpairbp ck0b ck0 vdd vdd sg13_lv_pmos w=2.3u l=0.13u ad=0.667p as=0.667p pd=5.18u ps=5.18u
 
 * start-up
-* idle is high at the operating point and after a pause of the input. It then holds s low, so ck0 waits for a rising
-* input crossing, and it pulls y down, so the comparator stays low at zero input whatever the mismatch. The first
-* comparator edge discharges idle while c2 and clkb are both high, before the slave is clocked.
-xidlep idle vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 0.4 to 0.9 uA, idle stays under 0.15 V between edges
-xidlecap idle vdd cap_cmim w=3u l=3u $ about 13 fF, idle follows the supply as it ramps
-xidlen idle c2 idlemid vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ discharges idle within the three stages from c2 to clkb
-xidlenclock idlemid clkb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xstarts s idle vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ stronger than xslavekap, weaker than the slave's pull-up stack
-xstartsb sb vss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ off, matches the load of xstarts on s
-xstarty y idle vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ 13 to 30 uA, 28 to 65 mV at y, several times the comparator's offset
-xstartx x vss vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ off, matches the load of xstarty on x
+* active is low at the operating point and after a pause of the input. It then holds sb high, so ck0 waits for a
+* rising input crossing, and it lifts x, so the comparator stays low at zero input whatever the mismatch. The first
+* comparator edge charges active while c1 and clk are both low, before the slave is clocked.
+xactiven active vdd vss vss sg13_lv_nmos w=0.15u l=10u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ about 1 uA, active stays within 0.3 V of the supply between edges
+xactivecap active vss cap_cmim w=3u l=3u $ about 13 fF, active stays low as the supply ramps
+xactivep activemid c1 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ charges active within the three stages from c1 to clk
+xactivepclock active clk activemid vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u $ next to active, so that the stack's turn-off lifts active by under 0.15 V
+xstartsb sb active vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ stronger than xslavekbn, weaker than the slave's pull-down stack
+xstarts s vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ off, matches the load of xstartsb on sb
+xstartx x active vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 39 to 69 mV at x, several times the comparator's offset
+xstarty y vdd vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ off, matches the load of xstartx on x
 
 * ck0 drives segment 1, the spine's t0 splitter, the tap_mux t0 leaf and div4 (about 82 fF at typ), while ck0b
 * drives only the tap_mux ck0b leaves (about 17 fF), so ck0b carries a dummy of the difference.
