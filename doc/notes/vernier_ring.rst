@@ -150,3 +150,10 @@ not to fall behind the counters, is the open item for the INL.
 The sub-delay lengths of 0.163 and 0.166 um lay off the kit's 5 nm grid, so the drawn cells came out 1.2% long and
 LVS refused them. Both are now 0.165 um. With them `make layout` matches in LVS, and the ring configuration at
 slow gave a drawn step of 32.67 ps (signoff run of signoff/ring.toml, extraction).
+
+With the mux's matched select drivers (commit 7f8a1d8) the TDC bench at slow (drawn ring, signoff sim, 18.0
+CPU minutes) gave a step of 30.97 ps and an INL of 2.85 steps, with Z of 12.63 and F of 3.63 steps. The
+largest deviation is -2.85 steps at -500 ps, a folded reading, and the other deviations over 2 steps lie
+between -200 and -60 ps. The reading at -60 ps came out at +0.38 steps, a wrong sign from a position read
+2.7 steps high, which the bench counts as its one sign error. The INL is the spread of single held
+positions as before.
