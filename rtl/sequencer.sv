@@ -90,7 +90,6 @@ module sequencer (
     // fraction LSBs go to segments 1, 3, 0 and 2 in that order until trim ranks them
     localparam logic [7:0] UNTRIMMED_RANK = 8'b01_11_00_10;
 
-    logic [4:0]         wait_count;
     logic               background, trim_last, correct_segment, settle_correct;
     logic [2:0]         segment_index;
     logic [6:0]         block_count;
@@ -197,7 +196,6 @@ module sequencer (
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             state             <= WAIT;
-            wait_count        <= 5'd0;
             sel               <= MODE_ZERO;
             bypass            <= 1'b0;
             coarse            <= 3'd0;
@@ -299,31 +297,33 @@ module sequencer (
                 held_sum <= block_sum;
 
             if (restart) begin
-                state         <= WAIT;
-                wait_count    <= 5'd0;
-                sel           <= MODE_ZERO;
-                bypass        <= 1'b0;
-                coarse        <= 3'd0;
-                filter_load   <= 1'b1;
-                filter_preset <= 12'h800;
-                trim          <= '0;
-                rank          <= UNTRIMMED_RANK;
-                orientation   <= 14'sd0;
-                setpoint      <= 14'sd0;
-                lost          <= 1'b0;
-                search_failed <= 1'b0;
-                trim_failed   <= 1'b0;
-                passes        <= 4'd0;
-                retried       <= 1'b0;
-                solving       <= 1'b0;
+                state            <= WAIT;
+                background_count <= 16'd0;
+                sel              <= MODE_ZERO;
+                bypass           <= 1'b0;
+                coarse           <= 3'd0;
+                filter_load      <= 1'b1;
+                filter_preset    <= 12'h800;
+                trim             <= '0;
+                rank             <= UNTRIMMED_RANK;
+                orientation      <= 14'sd0;
+                setpoint         <= 14'sd0;
+                lost             <= 1'b0;
+                search_failed    <= 1'b0;
+                trim_failed      <= 1'b0;
+                passes           <= 4'd0;
+                retried          <= 1'b0;
+                solving          <= 1'b0;
             end else
                 case (state)
-                    // registers written in these cycles set up the start, and a control write ends them
+                    // Registers written in these cycles set up the start, and a control write ends them. The wait
+                    // counts on the background counter, which only tracking uses otherwise.
                     WAIT:
-                        if (wait_count == 5'd15 || proceed)
-                            state <= ZERO;
-                        else
-                            wait_count <= wait_count + 5'd1;
+                        if (background_count == 16'd15 || proceed) begin
+                            background_count <= 16'd0;
+                            state            <= ZERO;
+                        end else
+                            background_count <= background_count + 16'd1;
 
                     // zero-difference count Z, then the tail alone F, both in 1/64 step
                     ZERO:
