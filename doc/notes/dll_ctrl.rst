@@ -12,11 +12,15 @@ registered once more, so every reading reaches the loop one update after it is s
 
 Each reading is the count, negated or not, plus an offset that depends only on the mode, the arbiter's sign and
 the calibration. The offsets (one for the blocks, one for the loop) are formed beside the decode from Z, F, e and
-the set-point and are registered with the count, so one adder lies between the count and each reading.
+the set-point and are registered with the count, so one adder lies between the count and each reading. A block
+reading is not formed on its own: its offset, the count (or its complement, with the negation's one as a carry)
+and the block sum are added in carry-save form, so one carry chain lies between the count register and the sum.
 
 A block's decision (the next mode, the next code) is taken on the edge of its last reading. The figures drawn
 from its sum (Z, F, e, the fine LSB, the set-point correction and the search's step back to the nearer code) are
-written one edge later from the registered sum, which stays in place until the next block's first reading.
+written one edge later from the registered sum, which stays in place until the next block's first reading. The
+set-point correction is held for one more edge before it is added, and an early search block is kept from the
+registered sum too, so that no register enable waits for the sign of a sum.
 
 Near lock the enable is toff + tail + dt wide, so the reading is the count less the zero-mode count Z. When the
 arbiter says that the delayed stop came first, the enable is tail - toff - dt wide, and the reading folds onto the
@@ -73,27 +77,33 @@ fraction bits of the integrator are cleared, with the codes held through that ed
 segment's offset by the nearest whole number of LSBs against its deviation from the mean of the four, with a
 deadband of 3/4 LSB and at most four LSBs a pass. The LSB is the one measured in the lsb state, held within 1/8
 to 3/4 step. It lies between 0.22 and 0.41 step over the corners, because the ring's step and the line's fine
-step do not scale alike. A pass whose moves are all one LSB or none goes on to the last pass, which checks them
-with its own readings. The last pass moves the offsets once more and sets the ranks from its residues, so that the
+step do not scale alike. A pass whose moves are all three LSBs or fewer goes on to the last pass, which checks
+them with its own readings. With the LSB measured, a move of three LSBs lands within about 0.3 LSB of its due, so
+a further early pass would move nothing. The last pass moves the offsets once more and sets the ranks from its residues, so that the
 segment furthest below the mean takes the first fraction LSB. Its set-point is the gap less the mean segment and less e, because the loop last settled before e was known.
 
 An offset stays within -8 to 7 and keeps its segment code within 2 to 13 at the integer part of the time. A move
-that these limits cut short is taken as far as they allow. The first time a segment that must move has no room at
-all, the coarse code steps once towards the room it needs (up when a segment must rise), the integrator returns
-to 7.5 codes, the offsets and ranks are cleared, and the loop locks again in fine and trims again there, with e
-and the LSB kept. When that code has no lock point (a fine code reaches an end in fine lock), the loop returns to
+that these limits cut short is taken as far as they allow. A segment whose deviation exceeds its move by more than
+one LSB is short: after the pass it would lie 3/4 of that excess from the new mean, outside the deadband, with no
+room left. The first time a segment is short or has no room at all, the coarse code steps once towards the room it
+needs (up when a segment must rise), the offsets and ranks are cleared, and the loop locks again in fine and trims
+again there, with e and the LSB kept. A coarse step is 8 to 10 fine codes at every corner, so the integrator
+starts 8 codes from where it was, held within 2.5 to 12.5 codes. When that code has no lock point (a fine code reaches an end in fine lock), the loop returns to
 the first coarse code untrimmed. When a segment has no room at the second coarse code, or six early passes have
 not converged, trim_failed is raised, the offsets and ranks return to their untrimmed values, and the loop
 settles again before tracking. A segment code that reaches either end while
 the loop settles after the last pass gives the trim up in the same way, with the set-point cleared.
 
-The trim solver works one segment at a time through a single adder. The four segment sums shift into it as
-their blocks end and rotate as they are worked, so the segment at work is always in the same register. A pass
-takes the total in four cycles, then for each segment its deviation, up to six threshold steps (each judged on the
-edge after its subtraction), and the move. In the last pass each residue replaces its sum, one LSB a cycle, the
-gap deviation is taken once the gap block has ended, and six comparisons of pairs set the ranks. The last pass
-starts the solver after segment 4, so it works while the gap is measured. An early pass takes about 25 cycles
-and the last about 40, during which the readings wait.
+The trim solver works one segment a cycle through three registered stages and a single adder. The four segment
+sums shift into it as their blocks end and rotate as they are worked, so the segment at work is always in the
+same register. A pass takes the total in four cycles. Then each segment's deviation is formed on one edge and
+replaces its sum, judged on the next, and moved on the one after, so the four moves take six cycles. The judgement
+shifts the deviation's magnitude right by the block length, keeps a flag for the bits shifted out, and compares
+the result with multiples of the LSB (1, 3, 5 and 7 half LSBs for the move, 3/4 LSB for the deadband and one to
+five LSBs for a short move), which are fixed through a pass. In the last pass each residue (the deviation less
+its move times the LSB) replaces the deviation, the gap deviation is taken once the gap block has ended, and six
+comparisons of pairs set the ranks. The last pass starts the solver after segment 4, so it works while the gap
+is measured. An early pass takes 12 cycles, during which the readings wait, and the last about 26.
 
 Lock detection takes each loop update one edge after the integrator, from a registered copy of the reading.
 Lock is declared after a run of 16 lock-mode tracking updates within 5/4 step that holds at least four sign
@@ -205,11 +215,15 @@ trim residue, 5 cases      slow at 600 MHz, ring starts across a state, gap a st
                            over the background orientation blocks within 0.25 step
 ========================== ============================================================ ==================
 
-Results are from a run of ``python3 scripts/logic.py`` on the logic of commit 5ccc2d1 (logic.failures 0,
-logic.cases 59, logic.unknown_outputs 0). A run on commit 9699ca4 took 0.78 CPU minutes. The cold starts and the
-short-segment and fine-LSB cases locked in 4.8 to 9.2 us, the longest short_segment_fast_400, which makes one early
-pass more than the logic of commit d89c31f did. With the planted fault logic_setpoint_before_negation applied to a
-copy, the five trim residue cases fail on the lock point held over the background blocks.
+Results are from a run of ``python3 scripts/logic.py`` on the logic of commit d239335 (logic.failures 0,
+logic.cases 59, logic.unknown_outputs 0), which took 0.75 CPU minutes. The cold starts and the short-segment and
+fine-LSB cases locked in 4.8 to 8.0 us (counted from the updates of each state before tracking), the longest
+short_segment_fast_400. The logic of commit 5ccc2d1 took 4.8 to 9.2 us there. With the planted fault
+logic_setpoint_before_negation applied to a copy of commit f97c673, the five trim residue cases fail on the lock
+point held over the background blocks (1.04 steps moved over six blocks).
+
+The bench reads the corrected set-point two edges after the correction blocks end, because the logic holds the
+correction for an edge before it adds it.
 
 Lock time on the model
 ----------------------
@@ -249,6 +263,46 @@ settle after the last pass                24     29     44
 correction blocks                         132    132    132
 settle after the correction               44     20     19
 ========================================  =====  =====  =====
+
+The model bench at fast (``signoff sim``, commit 5ccc2d1, the plant fitted in that run) locked at every frequency
+from 400 to 600 MHz without a failed trim, but at 410 MHz only after 11.9 us, and a run on commit 859e71b (step
+16.8 ps at fast) gave 12.3 us there. The search's two last codes lie equally far from the middle of the trim room
+(fine lock at codes 12 on coarse 6 or 3 on coarse 7, 55 ps either side of the lock point), and the four-reading
+search blocks kept coarse 6. Segment 1 runs about three codes short there, so trim found no room for it, stepped
+to coarse 7 and trimmed again. Each of the five early passes cost 25 to 45 updates of the serial solver.
+
+The cold start was rerun by hand (model_bench.sv compiled with rtl/ as scripts/model.py does, 400 to 600 MHz in
+5 MHz steps) on that fast plant file, on the typ plant of the same run and on the slow plant of commit d89c31f, with
+each change in turn. The fits were not run again.
+
+=================================================== ============= ============= =============
+logic                                               fast, 410 MHz typ, worst    slow, worst
+=================================================== ============= ============= =============
+commit 859e71b                                      12.32 us      7.80 us
+solver one segment a cycle                          11.33 us      7.71 us
+a move cut more than an LSB short retries at once   10.48 us      7.71 us
+retry starts 8 codes away                           10.06 us      7.71 us
+moves of three LSBs or fewer go to the last pass    9.26 us       7.71 us       7.11 us
+=================================================== ============= ============= =============
+
+At 410 MHz the first trim at coarse 6 now ends after one pass, in which segment 1 needs about 2.3 LSBs and has room
+for one, and the retry at coarse 7 needs one early pass and the last. The model bench run through ``signoff sim``
+on commit 624e28d (circuits as they stood at 11:00 UTC, fits made in the run) gave these lock times. There the
+search kept coarse 7 at 410 MHz, so no start retried, and 9.26 us on the plant of commit 859e71b is the longest
+start seen with the present logic.
+
+==================================  =============  =============  =============
+figure                              typ            slow           fast
+==================================  =============  =============  =============
+model.lock_time_us                  7.66           7.13           7.90
+frequency of the worst start (MHz)  400            405            410
+frequencies whose trim failed       0              0              0
+model.assertion_failures            0              0              0
+==================================  =============  =============  =============
+
+The worst start at fast (410 MHz) spends its updates as follows: 3 waiting for the control write, 69 for Z and F,
+58 in seek and search, 81 in fine lock, 67 in the orientation blocks, 71 measuring the LSB, 275 in trim (one early
+pass and the last), 31 settling, 134 in the correction blocks and 21 settling again.
 
 Design failures
 ---------------
@@ -359,40 +413,47 @@ last reading, the two-edge rule is kept and readings in flight are dropped by th
 pass solves the segments while the gap is measured. The case then trims at coarse 4 and locks in 903 updates (7.2 us). The
 deadband decision itself still turns on one ring state in such a case.
 
+The first pipelined solver formed each last-pass residue in one cycle: the segment's move, taken from the offsets
+by the solver's count, times the LSB, added to the deviation and written back in place of the sum. In synthesis
+that path had -0.63 ns at slow. The move and its product are now registered on the two edges before the residue.
+
+The solver's phases first chose their sums in a case statement. Yosys built an adder for each branch, and the
+solver came to 3,212 cells. With one adder and its two operands chosen ahead of it, it is 2,652 cells.
+
+The retry first started the integrator 8 codes away with no floor. In the Icarus test of segments that do not
+follow their codes, the integrator then started at code 0, where the end flag was raised at once, so the retry
+failed for that reason and not for want of a lock point. The start is now held within 2.5 to 12.5 codes.
+
 Timing
 ------
 
-The logic is timed at 150 MHz (clk_logic from a 600 MHz input) with the constraints of the flow notes. Before this
-rework its longest path ran from the readout register through decode, count, reading, block sums and the
+The logic is timed at 150 MHz (clk_logic from a 600 MHz input) with the constraints of the flow notes. Before the
+first rework its longest path ran from the readout register through decode, count, reading, block sums and the
 combinational trim solver to the rank registers, about 21 ns at slow. Synthesis in the flow's way (Kogge-Stone
-adders, the flow's area script for ABC with its buffering) followed by OpenSTA on the netlist with an ideal clock
-and no wires, the reset synchroniser's fan-out left out, gives these figures for commit 5ccc2d1.
+adders, the flow's area script for ABC with its buffering, one flattened module) followed by OpenSTA on the netlist
+with an ideal clock and no wires, the reset synchroniser's fan-out left out, gives these figures. The input path
+from the readout through the state decode has 1.04 ns at slow in every commit below, so the register-to-register
+slack is given apart.
 
-========================== ========================================================================
-figure                     value
-========================== ========================================================================
-cells                      8,111 (675 flip-flops), 97,500 um2, with the buffers of the area script
-setup slack, slow          +1.04 ns
-setup slack, fast          +3.48 ns
-hold slack, slow and fast  +0.11 ns and +0.06 ns
-========================== ========================================================================
+=================================== ================================ ================================
+figure                              commit a699da4                   commit d239335
+=================================== ================================ ================================
+cells                               8,021, 95,632 um2                8,660, 101,848 um2
+flip-flops                          676                              688
+register-to-register setup, slow    +1.07 ns (solver step to total)  +1.51 ns (solver count to value)
+input setup, slow                   +1.04 ns                         +1.04 ns
+setup, fast                         +3.48 ns                         +3.48 ns
+hold, slow and fast                 +0.11 ns and +0.06 ns            +0.11 ns and +0.06 ns
+=================================== ================================ ================================
 
-Commit 9699ca4, with the block figures still written on the edge of the last reading, gave +0.61 ns at slow in
-the same way and -0.02 ns after the flow's clock tree, on the search's step back to the nearer code.
-The routed run of commit 5ccc2d1 (flow notes, section Results) meets setup by 0.26 ns at slow and 3.17 ns at
-fast on extracted parasitics.
+The routed run of commit 859e71b (flow notes, section Results) missed setup by 0.032 ns at slow, about 1.1 ns
+below its register-to-register slack in this synthesis. The paths that limited a699da4 were the serial solver's
+operand selection into its adder (+1.07 ns), the reading into the block sums (+1.19 ns) and the set-point
+correction (+1.46 ns). The pipelined solver, the carry-save block sum and the correction held for an edge take
+every path of the logic's own files to +1.5 ns or more. The next paths lie in the lock detector (its running mean
+into the lock flag, +1.57 ns) and the loop filter (+1.60 ns). The routed figure of d239335 has not been run.
 
 The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the
 1.333 ns input delay. The modular count takes both candidates at once, with 672 less the previous position
 registered. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
 at slow.
-
-The model bench at fast (``signoff sim``, commit 5ccc2d1, the plant fitted in that run) locked at every frequency
-from 400 to 600 MHz without a failed trim, but at 410 MHz only after 11.9 us, against 8.1 us for the logic of
-commit 99f24c2 on the same plant. There the search's two last codes lie equally far from the middle of the trim
-room (fine lock at codes 12 on coarse 6 or 3 on coarse 7), and the four-reading search blocks, taken at other ring
-phases than before, kept coarse 6. Trim then found no room for segment 1, stepped to coarse 7 and trimmed again.
-The serial solver adds 25 to 45 updates to every pass, so the two trims with five early passes cost about 2 us
-more than before. A second run on commit 859e71b, with the ring and plant fitted as committed then (step
-16.8 ps at fast), gave 12.3 us at 410 MHz, and 7.8 us at 400 MHz at typ. Not fixed: a solver that works one segment a cycle (thresholds of 3, 5 and 7 half units
-registered once a pass and compared at once) would take most of those updates back.

@@ -233,6 +233,36 @@ Earlier runs of this bench (verification run of commit 94155b0, before the ring 
 at typ and 6.21 us at slow, and at fast trim failed at 410 and 450 MHz, which is described in the dll_ctrl notes.
 The model bench was then 5.8 to 7.5 CPU minutes a corner, of which the line bench took 3.6 to 5.4.
 
+Runs of the bench through ``signoff sim`` on commit 624e28d, with the circuits as they stood at 11:00 UTC on
+2026-12-21 (the drawn ring's step is 23.5 ps at typ), gave these figures, with the fits made on schematics at
+each corner.
+
+==========================================  =============  =============  =============
+figure                                      typ            slow           fast
+==========================================  =============  =============  =============
+TDC step (ps)                               23.51          32.29          16.71
+toff (ps)                                   189.6          266.6          139.6
+tail (ps)                                   137.4          193.0          98.1
+cap past the fall of start (ps)             251.8          346.6          146.9
+ring dead time (ps)                         15.4           30.6           6.7
+lock and lock swapped path offsets (ps)     0.94, 0.04     1.30, 2.38     0.93, 0.11
+model.lock_time_us                          7.66           7.13           7.90
+frequency of the worst start (MHz)          400            405            410
+frequencies whose trim failed (of 41)       0              0              0
+model.assertion_failures                    0              0              0
+line fit CPU minutes                        2.06           1.90           2.51
+enable fit CPU minutes                      1.68           1.64           1.82
+model CPU minutes (41 runs)                 0.50           0.39           0.51
+bench CPU minutes                           4.24           3.93           4.84
+==========================================  =============  =============  =============
+
+The bench is still over its budget of 3 CPU minutes, and the two fits take 3.5 to 4.3 of it. The line fit's time
+goes into the edges through the four segments, not into the quiet parts of its cycles: with a largest time step
+of 100 ps instead of 40 ps the fit at fast took 159.6 CPU seconds against 160.4 (run by hand on the deck of the
+fast run above), and its delays moved by 0.2 ps on average and 1.9 ps at most. The spine, whose five splitters
+load the taps, holds 70 of the deck's roughly 430 devices, so a load that keeps only their input stages would
+save about a sixth of the fit.
+
 The planted fault ``segment_fine_bits_swapped`` (the latches of fine bits 1 and 2 take each other's inputs) was run
 through the bench on a patched copy at typ with the model's own line fit. Segment 1's codes 3 and 4 and segment
 3's codes 11 and 12 then fall in the mixed states, and model.assertion_failures read 2624 (typ, schematic).
