@@ -436,22 +436,26 @@ from the readout through the state decode has 1.04 ns at slow in every commit be
 slack is given apart.
 
 =================================== ================================ ================================
-figure                              commit a699da4                   commit d239335
+figure                              commit a699da4                   commit ae01084
 =================================== ================================ ================================
-cells                               8,021, 95,632 um2                8,660, 101,848 um2
-flip-flops                          676                              688
-register-to-register setup, slow    +1.07 ns (solver step to total)  +1.51 ns (solver count to value)
-input setup, slow                   +1.04 ns                         +1.04 ns
-setup, fast                         +3.48 ns                         +3.48 ns
+cells                               8,021, 95,632 um2                8,722, 102,168 um2
+flip-flops                          676                              683
+register-to-register setup, slow    +1.07 ns (solver step to total)  +1.70 ns (block sum to e)
+input setup, slow                   +1.04 ns                         +1.13 ns
+setup, fast                         +3.48 ns                         +3.52 ns
 hold, slow and fast                 +0.11 ns and +0.06 ns            +0.11 ns and +0.06 ns
 =================================== ================================ ================================
+
+ABC's choices move these figures between syntheses of nearly the same logic. Commit d239335, which differs from
+ae01084 only in the wait counter, gave 8,660 cells and +1.51 ns register to register (solver count to value).
 
 The routed run of commit 859e71b (flow notes, section Results) missed setup by 0.032 ns at slow, about 1.1 ns
 below its register-to-register slack in this synthesis. The paths that limited a699da4 were the serial solver's
 operand selection into its adder (+1.07 ns), the reading into the block sums (+1.19 ns) and the set-point
 correction (+1.46 ns). The pipelined solver, the carry-save block sum and the correction held for an edge take
-every path of the logic's own files to +1.5 ns or more. The next paths lie in the lock detector (its running mean
-into the lock flag, +1.57 ns) and the loop filter (+1.60 ns). The routed figure of d239335 has not been run.
+every path of the sequencer and the solver to +1.5 ns or more. In the synthesis of d239335 the next paths lay in
+the lock detector (its running mean into the lock flag, +1.57 ns) and the loop filter (+1.60 ns). No routed run of
+the reworked logic has been made.
 
 The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the
 1.333 ns input delay. The modular count takes both candidates at once, with 672 less the previous position
