@@ -35,64 +35,36 @@ vf3 f3 0 pwl(0 0 11.6n 0 11.65n {vdd} 31.6n {vdd} 31.65n 0)
 
 xline t0 c0 c1 c2 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 f0 f1 f2 f3 upd t1 t2 t3 t4 vdd 0 line
 
-* next stages: the spine with the clock inputs of its lanes, and the tap inputs of the mux
-xspine t0 t1 t2 t3 t4
-+ l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7
-+ l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 vdd 0 spine
-* lane clock inputs, a 20 um stub and 1.4 um of gate each
-clane0 l0p0 0 6f
-clane1 l0p1 0 6f
-clane2 l0p2 0 6f
-clane3 l0p3 0 6f
-clane4 l0p4 0 6f
-clane5 l0p5 0 6f
-clane6 l0p6 0 6f
-clane7 l0p7 0 6f
-clane8 l1p0 0 6f
-clane9 l1p1 0 6f
-clane10 l1p2 0 6f
-clane11 l1p3 0 6f
-clane12 l1p4 0 6f
-clane13 l1p5 0 6f
-clane14 l1p6 0 6f
-clane15 l1p7 0 6f
-clane16 l2p0 0 6f
-clane17 l2p1 0 6f
-clane18 l2p2 0 6f
-clane19 l2p3 0 6f
-clane20 l2p4 0 6f
-clane21 l2p5 0 6f
-clane22 l2p6 0 6f
-clane23 l2p7 0 6f
-clane24 l3p0 0 6f
-clane25 l3p1 0 6f
-clane26 l3p2 0 6f
-clane27 l3p3 0 6f
-clane28 l3p4 0 6f
-clane29 l3p5 0 6f
-clane30 l3p6 0 6f
-clane31 l3p7 0 6f
-xmux_t0_0 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t0_1 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t0_2 0 t0 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t1_0 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t1_1 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t1_2 0 t1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t2_0 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t2_1 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t2_2 0 t2 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t3_0 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t3_1 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t3_2 0 t3 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t4_0 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t4_1 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmux_t4_2 0 t4 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* next stages
+* Each tap drives a spine splitter, whose input inverter is kept with 49 fF in place of the rest of the
+* splitter (the charge its output draws over a swing, 47 to 51 fF over the corners), and three 2 um mux
+* gates at the foot of discharged leaf stacks, drawn as one device of their total width.
+xsplit_t0_n split_t0 t0 0 0 sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xsplit_t0_p split_t0 t0 vdd vdd sg13_lv_pmos w=12.35u l=0.16u ad=3.582p as=3.582p pd=25.28u ps=25.28u
+csplit_t0 split_t0 0 49f
+xsplit_t1_n split_t1 t1 0 0 sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xsplit_t1_p split_t1 t1 vdd vdd sg13_lv_pmos w=12.35u l=0.16u ad=3.582p as=3.582p pd=25.28u ps=25.28u
+csplit_t1 split_t1 0 49f
+xsplit_t2_n split_t2 t2 0 0 sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xsplit_t2_p split_t2 t2 vdd vdd sg13_lv_pmos w=12.35u l=0.16u ad=3.582p as=3.582p pd=25.28u ps=25.28u
+csplit_t2 split_t2 0 49f
+xsplit_t3_n split_t3 t3 0 0 sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xsplit_t3_p split_t3 t3 vdd vdd sg13_lv_pmos w=12.35u l=0.16u ad=3.582p as=3.582p pd=25.28u ps=25.28u
+csplit_t3 split_t3 0 49f
+xsplit_t4_n split_t4 t4 0 0 sg13_lv_nmos w=5u l=0.16u ad=1.45p as=1.45p pd=10.58u ps=10.58u
+xsplit_t4_p split_t4 t4 vdd vdd sg13_lv_pmos w=12.35u l=0.16u ad=3.582p as=3.582p pd=25.28u ps=25.28u
+csplit_t4 split_t4 0 49f
+xmux_t0 0 t0 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xmux_t1 0 t1 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xmux_t2 0 t2 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xmux_t3 0 t3 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
+xmux_t4 0 t4 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 42n 0 40p
+tran 2p 40n 0 40p
 wrdata code_step.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(upd) v(clk_logic) v(f3) v(c0)
 .endc
 

@@ -47,9 +47,9 @@ xupd_keep_p upd_held upd_b vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.043
 xpulse_n1 pulse settled_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
 xpulse_n2 pulse later vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
 xpulse_n3 pulse upd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ nor pull-down, min
-xpulse_p1 pulse_stack1 upd_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
-xpulse_p2 pulse_stack2 later pulse_stack1 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
-xpulse_p3 pulse settled_b pulse_stack2 vdd sg13_lv_pmos w=1.6u l=0.13u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ three in series
+xpulse_p1 pulse_stack1 upd_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ three in series
+xpulse_p2 pulse_stack2 later pulse_stack1 vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ three in series
+xpulse_p3 pulse settled_b pulse_stack2 vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ three in series
 xpulse_b_n pulse_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ drives seven latch gates
 xpulse_b_p pulse_b pulse vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 2x nmos
 
@@ -62,55 +62,55 @@ xoff_c0_n off_c0 hold_c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p
 xoff_c0_p off_c0 hold_c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c0_n on_c0 off_c0 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c0_p on_c0 off_c0 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c0_n hold_c0 off_c0 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c0_p hold_c0 off_c0 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c0_n hold_c0 off_c0 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c0_p hold_c0 off_c0 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_c1_n c1 pulse hold_c1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_c1_p c1 pulse_b hold_c1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_c1_n off_c1 hold_c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_c1_p off_c1 hold_c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c1_n on_c1 off_c1 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c1_p on_c1 off_c1 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c1_n hold_c1 off_c1 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c1_p hold_c1 off_c1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c1_n hold_c1 off_c1 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c1_p hold_c1 off_c1 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_c2_n c2 pulse hold_c2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_c2_p c2 pulse_b hold_c2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_c2_n off_c2 hold_c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_c2_p off_c2 hold_c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_c2_n on_c2 off_c2 vss vss sg13_lv_nmos w=1.44u l=0.13u ad=0.4176p as=0.4176p pd=3.46u ps=3.46u $ drives the bank switch
 xon_c2_p on_c2 off_c2 vdd vdd sg13_lv_pmos w=2.88u l=0.13u ad=0.8352p as=0.8352p pd=6.34u ps=6.34u $ 2x nmos
-xkeep_c2_n hold_c2 off_c2 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_c2_p hold_c2 off_c2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c2_n hold_c2 off_c2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_c2_p hold_c2 off_c2 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f0_n f0 pulse hold_f0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f0_p f0 pulse_b hold_f0 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f0_n off_f0 hold_f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f0_p off_f0 hold_f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f0_n on_f0 off_f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f0_p on_f0 off_f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f0_n hold_f0 off_f0 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f0_p hold_f0 off_f0 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f0_n hold_f0 off_f0 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f0_p hold_f0 off_f0 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f1_n f1 pulse hold_f1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f1_p f1 pulse_b hold_f1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f1_n off_f1 hold_f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f1_p off_f1 hold_f1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
 xon_f1_n on_f1 off_f1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
 xon_f1_p on_f1 off_f1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f1_n hold_f1 off_f1 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f1_p hold_f1 off_f1 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f1_n hold_f1 off_f1 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f1_p hold_f1 off_f1 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f2_n f2 pulse hold_f2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f2_p f2 pulse_b hold_f2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f2_n off_f2 hold_f2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f2_p off_f2 hold_f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xon_f2_n on_f2 off_f2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
-xon_f2_p on_f2 off_f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f2_n hold_f2 off_f2 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f2_p hold_f2 off_f2 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xon_f2_n on_f2 off_f2 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ drives the bank switch
+xon_f2_p on_f2 off_f2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ 2x nmos
+xkeep_f2_n hold_f2 off_f2 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f2_p hold_f2 off_f2 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 xlatch_f3_n f3 pulse hold_f3 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xlatch_f3_p f3 pulse_b hold_f3 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min switch, little feedthrough
 xoff_f3_n off_f3 hold_f3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ min
 xoff_f3_p off_f3 hold_f3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xon_f3_n on_f3 off_f3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ drives the bank switch
-xon_f3_p on_f3 off_f3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ 2x nmos
-xkeep_f3_n hold_f3 off_f3 vss vss sg13_lv_nmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
-xkeep_f3_p hold_f3 off_f3 vdd vdd sg13_lv_pmos w=0.15u l=2u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xon_f3_n on_f3 off_f3 vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ drives the bank switch
+xon_f3_p on_f3 off_f3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ 2x nmos
+xkeep_f3_n hold_f3 off_f3 vss vss sg13_lv_nmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
+xkeep_f3_p hold_f3 off_f3 vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ keeper, weaker than the switch
 
 .ends
