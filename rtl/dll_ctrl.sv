@@ -38,7 +38,7 @@ module dll_ctrl (
     logic [3:0]         ring_period, sampled_period;
     logic               sign;
     logic               sampled, ready, primed;
-    logic [9:0]         position, previous, wrapped, count;
+    logic [9:0]         position, previous, count;
     logic [10:0]        difference;
     logic [3:0]         mode, last_mode, sample_mode, reading_mode;
     logic               sample_steady, reading_steady, epoch, sample_epoch, reading_epoch;
@@ -91,7 +91,6 @@ module dll_ctrl (
             sampled       <= 1'b0;
             ready         <= 1'b0;
             previous      <= '0;
-            wrapped       <= '0;
             last_mode     <= '0;
             sample_mode   <= '0;
             sample_steady <= 1'b0;
@@ -105,7 +104,6 @@ module dll_ctrl (
             sampled       <= !hold;
             ready         <= sampled;
             previous      <= position;
-            wrapped       <= RING_STATES - position;
             last_mode     <= mode;
             sample_mode   <= mode;
             sample_steady <= mode == last_mode;
@@ -118,8 +116,7 @@ module dll_ctrl (
     tdc_state decode (.q(tdc_q), .n(tdc_n), .m(tdc_m), .state(sampled_state), .period(sampled_period));
     assign position = 10'(ring_period) * 10'd42 + 10'(ring_state);
 
-    // The ring only runs forward, so the count is the phase advance modulo the ring's states. Both candidates
-    // are formed at once, with the wrap of the previous position registered, to keep one adder after the decode.
+    // the ring only runs forward, so the count is the phase advance modulo the ring's states
     assign difference = {1'b0, position} - {1'b0, previous};
 
     // Every reading is the count, negated or not, plus an offset that depends only on the mode, the sign and the
@@ -145,7 +142,7 @@ module dll_ctrl (
             block_negate   <= 1'b0;
             track_offset   <= '0;
         end else begin
-            count          <= difference[10] ? position + wrapped : difference[9:0];
+            count          <= difference[10] ? difference[9:0] + RING_STATES : difference[9:0];
             primed         <= ready;
             reading_sign   <= sign;
             reading_mode   <= sample_mode;
