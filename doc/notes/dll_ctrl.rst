@@ -436,18 +436,21 @@ from the readout through the state decode has 1.04 ns at slow in every commit be
 slack is given apart.
 
 =================================== ================================ ================================
-figure                              commit a699da4                   commit ae01084
+figure                              commit a699da4                   commit f0df912
 =================================== ================================ ================================
-cells                               8,021, 95,632 um2                8,722, 102,168 um2
-flip-flops                          676                              683
-register-to-register setup, slow    +1.07 ns (solver step to total)  +1.70 ns (block sum to e)
-input setup, slow                   +1.04 ns                         +1.13 ns
+cells                               8,021, 95,632 um2                8,593, 101,836 um2
+flip-flops                          676                              674
+register-to-register setup, slow    +1.07 ns (solver step to total)  +1.60 ns (solver count to value)
+input setup, slow                   +1.04 ns                         +1.11 ns
 setup, fast                         +3.48 ns                         +3.52 ns
 hold, slow and fast                 +0.11 ns and +0.06 ns            +0.11 ns and +0.06 ns
 =================================== ================================ ================================
 
-ABC's choices move these figures between syntheses of nearly the same logic. Commit d239335, which differs from
-ae01084 only in the wait counter, gave 8,660 cells and +1.51 ns register to register (solver count to value).
+ABC's choices move these figures by up to 0.2 ns and about 60 cells between syntheses of nearly the same logic
+(commits d239335 and ae01084 gave +1.51 and +1.70 ns register to register, 8,660 and 8,722 cells). The solver's
+pipeline, its comparisons and the carry-save block sum add about 600 cells to the logic of a699da4. The wait after
+reset now counts on the background counter, and the count wraps by adding 672 to a negative difference, so the
+logic holds two flip-flops fewer than before.
 
 The routed run of commit 859e71b (flow notes, section Results) missed setup by 0.032 ns at slow, about 1.1 ns
 below its register-to-register slack in this synthesis. The paths that limited a699da4 were the serial solver's
@@ -458,6 +461,6 @@ the lock detector (its running mean into the lock flag, +1.57 ns) and the loop f
 the reworked logic has been made.
 
 The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the
-1.333 ns input delay. The modular count takes both candidates at once, with 672 less the previous position
-registered. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
+1.333 ns input delay. The modular count adds the ring's 672 states to a negative difference of positions, which
+leaves more than 3 ns at slow after the decoded register. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
 at slow.
