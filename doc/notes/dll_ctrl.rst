@@ -462,5 +462,5 @@ the reworked logic has been made.
 
 The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the
 1.333 ns input delay. The modular count adds the ring's 672 states to a negative difference of positions, which
-leaves more than 3 ns at slow after the decoded register. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
+leaves 2.9 ns of setup slack at slow after the decoded register. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
 at slow.
