@@ -460,7 +460,7 @@ every path of the sequencer and the solver to +1.5 ns or more. In the synthesis 
 the lock detector (its running mean into the lock flag, +1.57 ns) and the loop filter (+1.60 ns). No routed run of
 the reworked logic has been made.
 
-The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the
-1.333 ns input delay. The modular count adds the ring's 672 states to a negative difference of positions, which
-leaves 2.9 ns of setup slack at slow after the decoded register. Without the Kogge-Stone adders that the flow maps, the solver's adder alone is a ripple of about 5 ns
-at slow.
+The readout's count of ones is a tree of three-bit sums and is decoded before the readout register, inside the 1.333
+ns input delay. The modular count adds the ring's 672 states to a negative difference of positions, which leaves 2.9
+ns of setup slack at slow after the decoded register. Without the Kogge-Stone adders that the flow maps, the
+solver's adder alone is a ripple of about 5 ns at slow.
