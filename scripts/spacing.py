@@ -19,6 +19,12 @@ TAPS = ("ck0", "t1", "t2", "t3", "t4")
 
 ENABLE_WIRE_FF = 10.0
 
+# Input charge over swing of a lane_load phase and of the enable generator's start and stop, at typ (hand deck,
+# 40 ps edges). A run carries either the lanes or the enable generator, and the other as these loads.
+LANE_INPUT_FF = 6.8
+ENABLE_START_FF = 12.6
+ENABLE_STOP_FF = 11.0
+
 # select codes of the tap mux, and the taps that each code puts on start and stop
 LOCK, LOCK_SWAPPED, SEGMENT1, SEGMENT2, SEGMENT3, SEGMENT4, GAP, ZERO = range(8)
 MODE_NAMES = ("lock", "swapped", "segment1", "segment2", "segment3", "segment4", "gap", "zero")
@@ -101,6 +107,11 @@ def input_source():
     return lines
 
 
+def receiver_start():
+    """Operating point hint with the receiver in the state that its start-up circuit sets."""
+    return ".nodeset v(xrx.active)=0 v(xrx.s)=0"
+
+
 def logic_source(node, steps, vdd):
     """A logic output through its own resistance, stepping at the given times (ps) with 50 ps edges."""
     level = steps[0][1]
@@ -154,16 +165,19 @@ def with_readings(states, readings):
     return result
 
 
-def deck(vdd, states, readings, rx_delay_ps, loads, waves, output):
-    """rx, line, spine, lanes, tap mux and enable generator with the ring's and the divider's loads, one State an
-    input cycle, and a request for each reading (cycle, mode, bypass). The run ends a quarter period after the
-    last cycle, when the last enable at slow and the lane edges of the last cycle are over.
+def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, lanes=False):
+    """rx, line, spine, tap mux and either the enable generator or the lanes, with the ring's and the divider's
+    loads, one State an input cycle, and a request for each reading (cycle, mode, bypass). The block that is left
+    out is replaced by the load it presents. The run ends a quarter period after the last cycle, when the last
+    enable at slow and the lane edges of the last cycle are over.
 
-    The device list is the same whatever the states, so every run of a sample has the same mismatch draw.
+    ngspice draws the mismatch of each device in netlist order, so rx, line, spine and mux come first and get the
+    same draw in every run of a sample, and the enable generator gets the same draw in the probe and the readings.
     """
     power = {"vdd": "vdd", "vss": "0"}
     lines = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', f"vsupply vdd 0 {vdd}", *input_source(),
-             place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "ck0", "ck0b": "ck0b", **power})]
+             place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "ck0", "ck0b": "ck0b", **power}),
+             receiver_start()]
 
     steps = {name: [(0.0, value)] for name, value in (states[0].codes() | states[0].controls()).items()}
     for cycle in range(1, len(states)):
@@ -188,23 +202,26 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output):
 
     taps = {tap: tap for tap in TAPS[1:]} | {"ck0b": "ck0b", **power}
     codes = {name: name for name in states[0].codes()}
-    lanes = {f"l{lane}p{phase}": f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)}
+    outputs = {f"l{lane}p{phase}": f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)}
     controls = {name: name for name in ("s0", "s1", "s2", "start", "stop", "req", "rst", "bypass", "en", "enb",
                                         "sample", "sign")}
     lines += [place("xline", "line", {"in": "ck0", "upd": "upd", **codes, **taps}),
-              place("xspine", "spine", {"t0": "ck0", **taps, **lanes})]
-    for lane in range(LANES):
-        lines.append(place(f"xlane{lane}", "lane_load", {f"p{phase}": f"l{lane}p{phase}" for phase in range(PHASES)}
-                           | power))
-
+              place("xspine", "spine", {"t0": "ck0", **taps, **outputs}),
+              place("xmux", "tap_mux", {"t0": "ck0", **taps, **controls}),
+              "cstart start 0 2f $ wire estimate, mux to enable generator",
+              "cstop stop 0 2f $ wire estimate, mux to enable generator"]
+    if lanes:
+        lines += [f"cenable_start start 0 {ENABLE_START_FF:g}f", f"cenable_stop stop 0 {ENABLE_STOP_FF:g}f"]
+        for lane in range(LANES):
+            lines.append(place(f"xlane{lane}", "lane_load",
+                               {f"p{phase}": f"l{lane}p{phase}" for phase in range(PHASES)} | power))
+    else:
+        lines += [place("xenable", "enable_gen", {**controls, **power}),
+                  f"cen en 0 {loads['load_en_ff'] + ENABLE_WIRE_FF:.2f}f",
+                  f"cenb enb 0 {loads['load_enb_ff'] + ENABLE_WIRE_FF:.2f}f",
+                  f"csample sample 0 {loads['load_sample_ff']:.2f}f"]
+        lines += [f"clane_{node} {node} 0 {LANE_INPUT_FF:g}f" for node in outputs]
     lines += [
-        place("xmux", "tap_mux", {"t0": "ck0", **taps, **controls}),
-        "cstart start 0 2f $ wire estimate, mux to enable generator",
-        "cstop stop 0 2f $ wire estimate, mux to enable generator",
-        place("xenable", "enable_gen", {**controls, **power}),
-        f"cen en 0 {loads['load_en_ff'] + ENABLE_WIRE_FF:.2f}f",
-        f"cenb enb 0 {loads['load_enb_ff'] + ENABLE_WIRE_FF:.2f}f",
-        f"csample sample 0 {loads['load_sample_ff']:.2f}f",
         f"cdivider_ck0 ck0 0 {loads['load_ck0_ff']:.2f}f",
         f"cdivider_t2 t2 0 {loads['load_t2_ff']:.2f}f",
         ".control",
@@ -405,6 +422,7 @@ def ring_load(corner):
         *input_source(),
         place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "receiver_ck0", "ck0b": "receiver_ck0b", "vdd": "vdd",
                             "vss": "0"}),
+        receiver_start(),
         ring,
         readout,
         divider,
@@ -529,7 +547,7 @@ def main():
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
     spacing_states = [State(FIRST[0], [FIRST[1]] * 4, LOCK)] + [final] * (SPACING_CYCLES - 1)
     _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, spacing_states, (), rx_delay, ring,
-                                                             [*taps, *lanes], "spacing"), minutes=10)
+                                                             [*taps, *lanes], "spacing", lanes=True), minutes=10)
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
     error = spacing_error(lane_edges(table, corner.vdd), first, last)
