@@ -4,15 +4,13 @@ vsupply vdd 0 {vdd}
 vreceiver vdd_rx 0 {vdd}
 
 * differential source, 50 ohm a leg, 50 ps edges
-* The legs start at the common mode and the first high phase lasts a quarter period, so the coupling
-* capacitors start on their steady-state charge. Rising crossings at 1, 2.5, 4.5 ns and on.
+* The legs start at the common mode and step to the low level at once, so the coupling capacitors start on their
+* steady-state charge. Rising crossings at 0.5, 2.5, 4.5 ns and on.
 .subckt source inp inn params: swing=0.4 common=0.6
-vp sp 0 pwl(0 {common} 0.975n {common} 1n {common+swing/4} 1.025n {common+swing/2}
-+ 1.475n {common+swing/2} 1.525n {common-swing/2} 2.475n {common-swing/2} 2.525n {common+swing/2}
-+ 3.475n {common+swing/2} 3.525n {common-swing/2}) r=1.525n
-vn sn 0 pwl(0 {common} 0.975n {common} 1n {common-swing/4} 1.025n {common-swing/2}
-+ 1.475n {common-swing/2} 1.525n {common+swing/2} 2.475n {common+swing/2} 2.525n {common-swing/2}
-+ 3.475n {common-swing/2} 3.525n {common+swing/2}) r=1.525n
+vp sp 0 pwl(0 {common} 1p {common-swing/2} 0.475n {common-swing/2} 0.525n {common+swing/2}
++ 1.475n {common+swing/2} 1.525n {common-swing/2} 2.475n {common-swing/2}) r=0.475n
+vn sn 0 pwl(0 {common} 1p {common+swing/2} 0.475n {common+swing/2} 0.525n {common-swing/2}
++ 1.475n {common-swing/2} 1.525n {common+swing/2} 2.475n {common+swing/2}) r=0.475n
 rp sp inp 50
 rn sn inn 50
 .ends
@@ -40,16 +38,20 @@ xdut inp inn ck0 ck0b vdd_rx 0 rx
 xloads ck0 ck0b vdd 0 loads
 
 * ends of the input range, 200 mVppd at 0.5 V and 800 mVppd at 0.7 V
+* These two receivers time only ck0's duty, so their blocks are replaced by the input loads that the blocks
+* present at typ (charge over swing, receiver notes).
 xsource_small inp_small inn_small source swing=0.2 common=0.5
 xdut_small inp_small inn_small ck0_small ck0b_small vdd 0 rx
-xloads_small ck0_small ck0b_small vdd 0 loads
+cload_small ck0_small 0 82f
+cloadb_small ck0b_small 0 17f
 xsource_large inp_large inn_large source swing=0.8 common=0.7
 xdut_large inp_large inn_large ck0_large ck0b_large vdd 0 rx
-xloads_large ck0_large ck0b_large vdd 0 loads
+cload_large ck0_large 0 82f
+cloadb_large ck0b_large 0 17f
 
-* operating point hint for the toggles of the three receivers; without it the operating point did not converge at
-* ff, 125 C, 1.14 V
+* operating point hint, the state that each receiver's start-up circuit sets
 .nodeset v(ck0)=0 v(ck0_small)=0 v(ck0_large)=0 v(xdut.s)=0 v(xdut_small.s)=0 v(xdut_large.s)=0
+.nodeset v(xdut.active)=0 v(xdut_small.active)=0 v(xdut_large.active)=0
 
 .tran 2p 7.4n 0 8p
 
@@ -58,6 +60,14 @@ set num_threads=1
 run
 let half = 0.5*v(vdd)[0]
 let period = 2e-9
+
+* start-up, every receiver's first rise from the first rising crossing
+meas tran first_rise when v(ck0)=$&half rise=1
+meas tran small_first_rise when v(ck0_small)=$&half rise=1
+meas tran large_first_rise when v(ck0_large)=$&half rise=1
+let missed_cycles = floor((first_rise - 0.5e-9)/period) + floor((small_first_rise - 0.5e-9)/period)
+let missed_cycles = missed_cycles + floor((large_first_rise - 0.5e-9)/period)
+let first_delay_ps = 1e12*(first_rise - 0.5e-9)
 
 * cycle from the input rising crossing at 4.5 ns
 meas tran clock_rise when v(ck0)=$&half rise=1 td=4.5n
@@ -101,5 +111,7 @@ echo "range_duty_error_ps = $&range_duty_error_ps"
 echo "skew_ps = $&skew_ps"
 echo "delay_ps = $&delay_ps"
 echo "power_mw = $&power_mw"
+echo "first_delay_ps = $&first_delay_ps"
+echo "missed_cycles = $&missed_cycles"
 .endc
 .end
