@@ -10,11 +10,18 @@ PERIOD_NS = {0: 1.0 / 0.6, 1: 1.0 / 0.6, 2: 1.0 / 0.6, 3: 2.5, 4: 2.5, 5: 5.0, 6
 CYCLES_PER_STATE = 3
 # fine codes between the ends of the sweep are timed on their rising edge alone
 RISE_ONLY_CYCLES = 2
-TAIL_CYCLES = 2
+# at 200 MHz the whole line delay fits in one cycle at every corner, so a state lasts two cycles and is timed on
+# the first edges of the next state, which every segment passes before it takes the next code
+SHORT_PERIOD_NS = 5.0
+SHORT_CYCLES = 2
+# the last timed fall crosses the line within 3.6 ns at every corner
+TAIL_CYCLES = 1
+TAIL_NS = 4.0
 WARMUP_CYCLES = 2
 # the open caps' plates start far from their running levels, so the first edges are slow
 WARMUP_PERIOD_NS = 5.0
 EDGE_NS = 0.04
+CODE_DELAY_NS = 0.45
 SWEEP_COARSE = 2
 LOCK_LOW_NS, LOCK_HIGH_NS = 0.83, 1.25
 
@@ -51,13 +58,28 @@ def rise_only(name):
     return name.startswith("f") and name not in ("f0", "f15")
 
 
-def cycles(name):
-    return RISE_ONLY_CYCLES if rise_only(name) else CYCLES_PER_STATE
+def cycles(name, period):
+    if rise_only(name):
+        return RISE_ONLY_CYCLES
+    return SHORT_CYCLES if period == SHORT_PERIOD_NS else CYCLES_PER_STATE
+
+
+def update_window(name, period):
+    """Where upd rises and falls, in cycles from the start of a state.
+
+    A segment holds upd as its middle node settles low after a rising edge, so upd is low at that moment for the
+    edge that times the state before, in every segment and at every corner, and high for the rising edge ahead of
+    the one that times this state."""
+    if rise_only(name):
+        return 0.3, 1.7
+    if period == SHORT_PERIOD_NS:
+        return 0.84, 1.8
+    return 0.5, 2.5
 
 
 def timeline():
     """Clock rising edges with their periods, state start times, and the number of each state's measured rising
-    edge, the one two cycles after the state starts."""
+    edge, the third after the state starts, which is the first of the next state in states of two cycles."""
     rises, periods, starts, measured = [], [], [], []
     time = 1.0
     for _ in range(WARMUP_CYCLES):
@@ -68,7 +90,7 @@ def timeline():
     for name, _, _, period in table:
         starts.append(time)
         measured.append(len(rises) + 3)
-        for _ in range(cycles(name)):
+        for _ in range(cycles(name, period)):
             rises.append(time)
             periods.append(period)
             time += period
@@ -76,7 +98,7 @@ def timeline():
         rises.append(time)
         periods.append(table[-1][3])
         time += table[-1][3]
-    return rises, periods, starts, measured, time
+    return rises, periods, starts, measured, time - table[-1][3] / 2 + TAIL_NS
 
 
 def pwl(points):
@@ -130,14 +152,16 @@ def deck():
            "xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p",
            "cwire0 t0 0 10f $ wire estimate",
            "",
-           "* codes change at the start of a state and upd is high from half a cycle to two and a half cycles in,",
+           "* codes change 0.45 ns into a state and upd is high from half a cycle to two and a half cycles in,",
            "* so the third rising edge of a state leaves t0 after every segment has taken the new code, and the",
            "* next state's code reaches no segment before the falling edge after it; states timed on the rising",
-           "* edge alone last two cycles, with upd high from 0.3 to 1.7 cycles in"]
-    code_times = [start + 0.1 for start in starts]
+           "* edge alone last two cycles, with upd high from 0.3 to 1.7 cycles in, and so do the 200 MHz states,",
+           "* with upd high from 0.84 to 1.8 cycles in"]
+    # at slow a capture pulse of the rising edge a cycle before can last until the state starts
+    code_times = [start + CODE_DELAY_NS for start in starts]
     upd_points = [(0, "{vdd}"), (starts[0] - 0.5, "{vdd}"), (starts[0] - 0.45, 0)]
     for start, (name, _, _, period) in zip(starts, table):
-        opens, closes = (0.3, 1.7) if rise_only(name) else (0.5, 2.5)
+        opens, closes = update_window(name, period)
         upd_points += [(start + opens * period, 0), (start + opens * period + 0.05, "{vdd}"),
                        (start + closes * period, "{vdd}"), (start + closes * period + 0.05, 0)]
     out.append("vupd upd 0 pwl(\n" + pwl(upd_points))
@@ -155,10 +179,10 @@ def deck():
     for lane in range(4):
         for phase in range(8):
             out.append(f"clane{lane}_{phase} l{lane}p{phase} 0 6f $ lane clock input, 20 um stub and 1.4 um of gate")
-    out.append("* the mux presents three 2 um nmos gates on every tap, at the foot of discharged leaf stacks")
+    out.append("* the mux presents three 2 um nmos gates on every tap, at the foot of discharged leaf stacks, drawn here")
+    out.append("* as one device of their total width")
     for tap in ["t0", "t1", "t2", "t3", "t4"]:
-        for leaf in range(3):
-            out.append(f"xmux_{tap}_{leaf} 0 {tap} 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u")
+        out.append(f"xmux_{tap} 0 {tap} 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u")
     out += ["", f".tran 2p {stop:.3f}n 0 40p", ""]
     taps = ["t0", "t1", "t2", "t3", "t4"]
     lost_terms, lock_terms = [], []
