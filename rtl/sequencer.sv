@@ -142,9 +142,10 @@ module sequencer (
     assign tracking_state = state == FINE || state == SETTLE || state == TRACK;
     assign track_update = tracking_state && consume && tag_steady && tag == {1'b0, MODE_LOCK};
 
-    // a late block after an early one is nearer when it outweighs the early sum
+    // The early code is the nearer when the late block's sum outweighs the early one or ties with it. The early
+    // sum is held inverted, so the shared subtractor gives the negated total of the two less one.
     assign late = sum_next > 0;
-    assign nearer = 25'(held_sum) + 25'(block_sum) > 0;
+    assign nearer = correction[23];
 
     // The solver starts after segment 4. In the last pass it works while the gap is measured and waits for it.
     assign solver_start = state == TRIM && block_done && segment_index == 3'd3;
@@ -294,7 +295,7 @@ module sequencer (
                 coarse <= coarse - 3'd1;
             // An early search block is kept from its held sum, so that the sum's sign sets no register enable.
             if (block_held && state == SEARCH)
-                held_sum <= block_sum;
+                held_sum <= ~block_sum;
 
             if (restart) begin
                 state            <= WAIT;

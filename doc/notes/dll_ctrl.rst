@@ -65,7 +65,8 @@ state name        action
 11    failed      search failed, codes held until reset or restart
 ===== =========== ======================================================================================
 
-The search keeps whichever of the last two coarse codes gave the smaller reading at the first sign change. The
+The search keeps whichever of the last two coarse codes gave the smaller reading at the first sign change, the
+earlier one on a tie. The
 integrator sits at 7.5 codes while it runs, the middle of the codes that trim keeps free, so the coarse code it
 keeps is the one that leaves trim the most room. A line that is late at coarse 0, or still early at coarse 7,
 goes to fine lock at that code, and search_failed is raised only if a fine code then reaches either end. Start in
