@@ -437,21 +437,22 @@ from the readout through the state decode has 1.04 ns at slow in every commit be
 slack is given apart.
 
 =================================== ================================ ================================
-figure                              commit a699da4                   commit f0df912
+figure                              commit a699da4                   commit a782221
 =================================== ================================ ================================
-cells                               8,021, 95,632 um2                8,593, 101,836 um2
+cells                               8,021, 95,632 um2                8,357, 98,910 um2
 flip-flops                          676                              674
-register-to-register setup, slow    +1.07 ns (solver step to total)  +1.60 ns (solver count to value)
-input setup, slow                   +1.04 ns                         +1.11 ns
-setup, fast                         +3.48 ns                         +3.52 ns
+register-to-register setup, slow    +1.07 ns (solver step to total)  +1.70 ns (solver count to value)
+input setup, slow                   +1.04 ns                         +1.06 ns
+setup, fast                         +3.48 ns                         +3.49 ns
 hold, slow and fast                 +0.11 ns and +0.06 ns            +0.11 ns and +0.06 ns
 =================================== ================================ ================================
 
 ABC's choices move these figures by up to 0.2 ns and about 60 cells between syntheses of nearly the same logic
 (commits d239335 and ae01084 gave +1.51 and +1.70 ns register to register, 8,660 and 8,722 cells). The solver's
-pipeline, its comparisons and the carry-save block sum add about 600 cells to the logic of a699da4. The wait after
-reset now counts on the background counter, and the count wraps by adding 672 to a negative difference, so the
-logic holds two flip-flops fewer than before.
+pipeline, its comparisons and the carry-save block sum add about 600 cells to the logic of a699da4. Sharing one
+subtractor for the search, the correction, e and the LSB took back about 280 of them. The wait after reset counts
+on the background counter, and the count wraps by adding 672 to a negative difference, so the logic holds two
+flip-flops fewer than before.
 
 The routed run of commit 859e71b (flow notes, section Results) missed setup by 0.032 ns at slow, about 1.1 ns
 below its register-to-register slack in this synthesis. The paths that limited a699da4 were the serial solver's
