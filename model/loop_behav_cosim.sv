@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 
 // ivlng passes at most 32 bits a port, so the outputs take two ports; on the d_cosim instance their nodes follow
-// one vector dout[42:0], most significant bit first
+// one vector dout[43:0], most significant bit first
 module loop_behav_cosim #(parameter real step_ps = 20.0) (
     input  [5:0]   din,
-    output [42:26] dout_status,
+    output [43:26] dout_status,
     output [25:0]  dout
 );
 
@@ -12,7 +12,7 @@ module loop_behav_cosim #(parameter real step_ps = 20.0) (
     logic        clk_logic, req, upd;
     logic [20:0] q;
     logic [3:0]  n, m;
-    logic [39:24] status;
+    logic [40:24] status;
     logic [23:0] codes;
     logic        ring_rst;
 

@@ -25,6 +25,9 @@ CALIBRATION_LOG2 = 3
 STOP_NS = 1200.0
 UPDATE_CYCLES = 4
 MIN_UPDATES_AFTER_LOCK = 16
+# A relative tolerance of 2e-3 in place of the kit header's 1e-3 took 44 % off the run and moved the mean
+# enable widths and line end by at most 1 ps on a 250 ns window (loop notes, tolerances).
+OPTIONS = f"{ref10.OPTIONS} reltol=2e-3"
 # the error must leave its plateau at the preset codes by this much before a settling record starts
 FIRST_MOVE_PS = 2.0
 
@@ -47,6 +50,10 @@ def input_source():
     ])
 
 
+WAVES = ("ck0", "ck0b", "t4", "start", "stop", "en", "sign", "s0", "s1", "s2", "bypass", "locked", "lost", "clk_logic",
+         *(f"acc{bit}" for bit in range(ref10.ACC_BITS)))
+
+
 def settling_deck(corner, line, loads, settings, vvp, stop_ns, end_rise_ps):
     # a straight edge takes 0.6 of its rail-to-rail time from 20 to 80 %
     params = line.segment_params(settings["coarse"]) | {"edge": end_rise_ps / 0.6 * 1e-12}
@@ -57,14 +64,14 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns, end_rise_ps):
     taps = ["ck0", "t1", "t2", "t3", "t4"]
     # d_cosim takes each vector most significant bit first
     inputs = ["sign", "sample", "en", "rst", "t2", "ck0"]
-    outputs = ["clk_logic", "bypass", "lost", "search_failed", "trim_failed",
+    outputs = ["clk_logic", "done", "bypass", "lost", "search_failed", "trim_failed",
                *[f"acc{bit}" for bit in reversed(range(ref10.ACC_BITS))], "locked", "ring_rst", "s2", "s1", "s0",
                *[f"f{segment}{bit}" for segment in reversed(range(4)) for bit in reversed(range(4))],
                "c2", "c1", "c0", "req", "upd"]
     lines = [
         f'.include "{spicerun.ROOT / "model/segment_behav.spice"}"',
         f'.include "{spicerun.ROOT / "model/spine_behav.spice"}"',
-        f".option trtol={ref10.TRTOL}",
+        f".option {OPTIONS}",
         f"vsupply vdd 0 pwl(0 0 {ref10.POWER_UP_NS}n {corner.vdd})",
         input_source(),
         "xrx inp inn ck0 ck0b vdd 0 rx",
@@ -96,16 +103,16 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns, end_rise_ps):
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" {ref10.plusargs(settings)}] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
-        *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "clk_logic", "search_failed", "trim_failed",
+        *[f"rload_{name} {name} 0 1meg" for name in ("done", "locked", "lost", "clk_logic", "search_failed", "trim_failed",
                                                     *[f"acc{bit}" for bit in range(ref10.ACC_BITS)])],
         *ref10.settled_stop(corner.vdd),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save lock_time {' '.join(WAVES)}",
         ref10.SETTLED_STOP,
         f"tran 2p {stop_ns}n 0 30p",
-        "wrdata waves.txt v(ck0) v(ck0b) v(t4) v(start) v(stop) v(en) v(sign) v(s0) v(s1) v(s2) v(bypass) "
-        "v(locked) v(lost) v(clk_logic) " + " ".join(f"v(acc{bit})" for bit in range(ref10.ACC_BITS)),
+        "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
         "rusage all",
         ".endc",
     ]

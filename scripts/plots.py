@@ -1,6 +1,7 @@
 """Plots for the datasheet, from the typical-corner runs that `make line loop` leaves in build/.
 
-Writes doc/plots/line_tuning.png and doc/plots/lock_transient.png.
+Writes doc/plots/line_tuning.png and doc/plots/lock_transient.png, or only the latter from the loop run whose
+output folder is given.
 """
 
 import re
@@ -47,9 +48,8 @@ def line_tuning():
     figure.savefig(OUT / "line_tuning.png")
 
 
-def lock_transient():
-    waves = RUNS / "ottaro.sim.loop/spec/loop/typ/waves.txt"
-    table = edges.read_table(waves)
+def lock_transient(run=RUNS / "ottaro.sim.loop"):
+    table = edges.read_table(Path(run) / "spec/loop/typ/waves.txt")
     time = [value * 1e9 for value in edges.column(table, "time")]
     vdd = max(edges.column(table, "ck0"))
     code = [sum((edges.column(table, f"acc{bit}")[index] > vdd / 2) << bit for bit in range(ref10.ACC_BITS)) / 256
@@ -71,8 +71,12 @@ def lock_transient():
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        line_tuning()
-        lock_transient()
+        # with a loop run's output folder, only the lock transient is drawn, from that run
+        if len(sys.argv) > 1:
+            lock_transient(sys.argv[1])
+        else:
+            line_tuning()
+            lock_transient()
     except (edges.WaveformError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,22 +18,25 @@ RESET_NS = 4.0
 POWER_UP_NS = 1.0
 UPDATES = 10
 UPDATE_CYCLES = 4
-# Logic edges from reset to the first tracking update: the register writes up to the control write, two
-# calibration blocks of 2^CALIBRATION_LOG2 readings with their mode changes, and the preset load (13 in the
-# settling run at typ), and three spare.
-FIRST_UPDATE_EDGE = 17
+# The run stops one logic edge after the last update that it reads, when the logic wrapper raises done. Here it
+# stops at the latest: the register writes up to the control write, two calibration blocks of
+# 2^CALIBRATION_LOG2 readings with their mode changes and the preset load (16 logic edges at typ), and three spare.
+FIRST_UPDATE_EDGE = 19
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 2) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 12
 TRTOL = 1
+# KLU gives the same figures as the default sparse solver in a tenth less CPU (loop notes, tolerances)
+OPTIONS = f"trtol={TRTOL} klu"
 # the step is held below this between edges; at the edges trtol sets it
-MAX_STEP_PS = 10
+MAX_STEP_PS = 30
 CALIBRATION_LOG2 = 1
 # logic edges from the edge that opens a measurement window to the integrator's change
 READING_LATENCY = 3
 # a reading of one step moves the integrator by 1/16 code, 16 of its LSBs
 ACC_PER_STEP = 16
-# a settling run stops this long after lock: the 16 updates of the static error and one spare
-SETTLED_NS = 136.0
+# a settling run stops this long after lock: the 64 input cycles of the static error's 16 updates and the line
+# end of the last one
+SETTLED_NS = 130.0
 SETTLED_STOP = f"stop when v(lock_time) > {SETTLED_NS / 1000}"
 WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
@@ -63,7 +66,8 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled
     counters = [f"n{bit}" for bit in range(4)] + [f"m{bit}" for bit in range(4)]
     # d_cosim takes each vector most significant bit first
     inputs = ["sign", *reversed(counters), *reversed(q), "rst", "clk_logic"]
-    outputs = ["bypass", "lost", "search_failed", "trim_failed", *[f"acc{bit}" for bit in reversed(range(ACC_BITS))],
+    outputs = ["done", "bypass", "lost", "search_failed", "trim_failed",
+               *[f"acc{bit}" for bit in reversed(range(ACC_BITS))],
                "locked", "ring_rst", "s2", "s1", "s0", *reversed(fine), "c2", "c1", "c0"]
     half = PERIOD_PS / 2 - 50
     nodes = {port: port for port in spicerun.ports("dll_top")} | {"vss": "0"}
@@ -72,7 +76,7 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled
         f'.include "{spicerun.ROOT / "circuits/dll_top.spice"}"',
         # the default truncation-error tolerance lets the step grow across the slow edges of the enable
         # generator's toff chain, which moved a lock enable against a zero-mode one by up to 20 ps
-        f".option trtol={TRTOL}",
+        f".option {OPTIONS}",
         # The receiver is AC coupled, so at DC both its outputs sit at the trip point and every clocked node
         # downstream is undefined (no operating point at fast, -40 C). The deck powers up from 0 V instead.
         f"vsupply vdd 0 pwl(0 0 {POWER_UP_NS}n {corner.vdd})",
@@ -88,17 +92,19 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}" {plusargs(settings)}] delay=1e-12',
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p)",
-        *[f"rload_{name} {name} 0 1meg" for name in ("locked", "lost", "search_failed", "trim_failed",
+        *[f"rload_{name} {name} 0 1meg" for name in ("done", "locked", "lost", "search_failed", "trim_failed",
                                                     *[f"acc{bit}" for bit in range(ACC_BITS)])],
         *(settled_stop(corner.vdd) if until_settled else ()),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        *((SETTLED_STOP,) if until_settled else ()),
+        "save " + " ".join((*(waves or WAVES), *(("lock_time",) if until_settled else ("done", "vsupply#branch")))),
+        SETTLED_STOP if until_settled else f"stop when v(done) > {corner.vdd / 2}",
         f"tran 2p {stop_ns:.3f}n 0 {MAX_STEP_PS}p",
         *(() if until_settled else (
-            "meas tran supply_current avg i(vsupply) from={:.3f}n to={:.3f}n".format(RESET_NS + 8, stop_ns),
-            "let power_mw = -supply_current * {} * 1000".format(corner.vdd),
+            "let end_time = time[length(time) - 1]",
+            f"meas tran supply_current avg i(vsupply) from={RESET_NS + 8:.3f}n to=$&end_time",
+            f"let power_mw = -supply_current * {corner.vdd} * 1000",
             "print power_mw")),
         "wrdata waves.txt " + " ".join(f"v({name})" for name in waves or WAVES),
         ".endc",
@@ -157,7 +163,7 @@ def main():
     step, ring_cpu = fits.tdc_step(corner)
     coarse, fine = line.codes_for(PERIOD_PS / 2 - PRESET_STEPS * step)
     acc = max(0, min(4095, round(fine * 256)))
-    settings = start_settings(coarse, acc + 1 if acc == 2048 else acc)
+    settings = start_settings(coarse, acc + 1 if acc == 2048 else acc) | {"updates": UPDATES}
     vvp = build_logic(corner)
     text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, settings, vvp), minutes=55)
     values = spicerun.figures(text)

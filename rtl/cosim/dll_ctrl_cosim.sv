@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 
 // ivlng passes at most 32 bits a port, so the outputs take two ports. Listed in this order, their nodes on the
-// d_cosim instance follow one 40-bit vector dout[39:0], most significant bit first.
+// d_cosim instance follow one 41-bit vector dout[40:0], most significant bit first.
 module dll_ctrl_cosim (
     input  [31:0]  din,
-    output [39:24] dout_status,
+    output [40:24] dout_status,
     output [23:0]  dout
 );
 
@@ -18,6 +18,9 @@ module dll_ctrl_cosim (
     logic [7:0]  control;
     int          value;
     logic [15:0] writes [$];
+    int          updates, tracked;
+    logic [11:0] preset, last_acc;
+    logic        loaded, done;
 
     assign clk = din[0];
     assign rst = din[1];
@@ -71,6 +74,28 @@ module dll_ctrl_cosim (
         .search_failed(search_failed), .trim_failed(trim_failed), .state(state), .acc(acc)
     );
 
+    // Raised one edge after the integrator has moved +updates=N times from its preset, counting every logic edge
+    // from its first move, so that a run can stop as soon as its last update is read.
+    initial begin
+        updates = 0;
+        preset = 12'd0;
+        if ($value$plusargs("acc=%d", value))
+            preset = 12'(value);
+        void'($value$plusargs("updates=%d", updates));
+        tracked = 0;
+        loaded = 1'b0;
+        done = 1'b0;
+    end
+
+    always @(negedge clk) begin
+        if (loaded && (tracked > 0 || acc != last_acc))
+            tracked = tracked + 1;
+        if (!rst && acc === preset)
+            loaded = 1'b1;
+        last_acc = acc;
+        done = updates > 0 && tracked >= updates;
+    end
+
     // every reading the logic consumes, for the benches' record of the lock point
     always @(negedge clk)
         if (control_logic.primed)
@@ -78,7 +103,7 @@ module dll_ctrl_cosim (
                      control_logic.reading_mode, control_logic.count, control_logic.raw_error, control_logic.zero,
                      control_logic.tail, acc, locked);
 
-    assign dout_status = {bypass, lost, search_failed, trim_failed, acc};
+    assign dout_status = {done, bypass, lost, search_failed, trim_failed, acc};
     assign dout = {locked, ring_rst, sel, fine3, fine2, fine1, fine0, coarse};
 
 endmodule
