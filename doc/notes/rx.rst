@@ -77,14 +77,15 @@ Results
 -------
 
 The rx bench drives the receiver into the transistor blocks that load it, from a 400 mVppd source at 0.6 V through
-50 ohm a leg, and times the cycle that starts with the input crossing at 4.5 ns. The skew is the rising edge of
-ck0b against the falling edge of ck0, and the lock offset is the rising edge of ck0b against the rising edge of ck0
-plus half a period, which is what the detector locks the line to. Two more receivers in the same deck take 200
-mVppd at 0.5 V and 800 mVppd at 0.7 V. Figures are from signoff sim of the rx bench on the schematic, without
-mismatch, run before the comparator's x-side device was widened. That change moved the skew by under 0.05 ps and
-the duty error by under 0.7 ps in the hand deck at the three corners. With the final circuit and the node set
-described below, the bench gave a skew of 1.80 ps, a ck0 duty error of 0.34 ps and 1.21 mW at typ. The figures of
-the final circuit at the crossings of the ranges follow below.
+50 ohm a leg, and times the cycle that starts with the input crossing at 4.5 ns, the third rising crossing. The
+skew is the rising edge of ck0b against the falling edge of ck0, and the lock offset is the rising edge of ck0b
+against the rising edge of ck0 plus half a period, which is what the detector locks the line to. Two more
+receivers in the same deck take 200 mVppd at 0.5 V and 800 mVppd at 0.7 V. They time only the duty of ck0, so
+they drive the input loads of the blocks (82 fF on ck0 and 17 fF on ck0b) instead of the blocks, which brought a
+run from 1.5 to 1.9 CPU minutes down to 0.4 to 0.6. The bench also gives the first rise of ck0 after the first
+rising crossing and the number of input cycles that any receiver misses before its first rise (row rx_start).
+The figures below are from signoff sim of the rx bench with the start-up circuit of the start-up section
+(schematic, without mismatch, commit of the rx bench with that row).
 
 .. list-table:: rx bench
    :header-rows: 1
@@ -94,44 +95,62 @@ the final circuit at the crossings of the ranges follow below.
      - slow
      - fast
    * - ck0 duty error, 400 mVppd
-     - 0.34 ps
-     - -3.76 ps
-     - 1.98 ps
+     - 0.25 ps
+     - -3.13 ps
+     - 1.89 ps
    * - ck0 duty error, 200 mVppd
-     - -0.02 ps
-     - -2.83 ps
-     - 1.70 ps
+     - 0.99 ps
+     - -1.74 ps
+     - 2.33 ps
    * - ck0 duty error, 800 mVppd
-     - 0.08 ps
-     - -7.21 ps
-     - 2.22 ps
+     - 1.51 ps
+     - -4.03 ps
+     - 3.40 ps
    * - skew (rising ck0b against falling ck0)
-     - 1.75 ps
-     - 1.75 ps
-     - -0.15 ps
+     - 0.91 ps
+     - 0.44 ps
+     - -0.81 ps
+   * - falling ck0b against rising ck0
+     - 2.72 ps
+     - 3.94 ps
+     - 3.94 ps
    * - lock offset
-     - 2.09 ps
-     - -2.01 ps
-     - 1.83 ps
+     - 1.16 ps
+     - -2.69 ps
+     - 1.08 ps
    * - delay, input crossing to ck0
-     - 465 ps
-     - 651 ps
-     - 343 ps
+     - 490 ps
+     - 683 ps
+     - 360 ps
+   * - first rise after the first crossing
+     - 519 ps
+     - 754 ps
+     - 383 ps
+   * - input cycles missed
+     - 0
+     - 0
+     - 0
    * - power
-     - 1.21 mW
-     - 0.99 mW
-     - 1.49 mW
+     - 1.23 mW
+     - 1.00 mW
+     - 1.52 mW
+   * - CPU minutes
+     - 0.59
+     - 0.43
+     - 0.55
 
-The receiver draws 1.21 mW at typ, over the 0.8 mW that was planned. The input pair's tail (six reference
+Before the start-up circuit, with every receiver into its real blocks, the bench gave skews of 1.75, 1.75 and
+-0.15 ps, ck0 duty errors of 0.34, -3.76 and 1.98 ps and 1.21, 0.99 and 1.49 mW at typ, slow and fast.
+
+The receiver draws 1.23 mW at typ, over the 0.8 mW that was planned. The input pair's tail (six reference
 currents), the comparator's tail (eight), the reference and the common-mode replica take about 0.47 mW, and the
-clocks, the toggle and the drivers the rest. The bench measures the third input cycle so that a run stays near
-1.5 CPU minutes. The skew is the same within
+clocks, the toggle and the drivers the rest. The skew is the same within
 0.01 ps from the third to the fifth cycle (hand deck, typ, slow and fast), but at slow the duty error of ck0 is
 still settling there: in the hand deck at slow it moved from 10.5 ps in the third cycle to 3.0 ps in the fourth
-and 2.5 ps in the fifth, with the earlier dummy. The largest time step is 8 ps, which moved the skew by 0.03 ps
-and the duty error by 0.02 ps against 4 ps at typ.
+and 2.5 ps in the fifth, with the earlier dummy. The largest time step is 8 ps, which moved
+the skew by 0.03 ps and the duty error by 0.02 ps against 4 ps at typ.
 
-.. list-table:: rx bench at the crossings of the ranges (final circuit, schematic)
+.. list-table:: rx bench at the crossings of the ranges (receiver before the start-up circuit, schematic)
    :header-rows: 1
 
    * - figure
@@ -297,22 +316,76 @@ earlier version that clocked the slave from the first inverter after the compara
 Start-up
 --------
 
-The coupling capacitors settle with the bias resistors in about 4 ns. The rx bench starts its source from the
-common mode with a first high phase of a quarter period, and the spacing bench starts its source at the mean in
-the middle of a low half, so the gates start on their steady-state charge.
+The coupling capacitors settle with the bias resistors in about 4 ns, so every bench starts its source at the
+common mode, where the capacitors hold their steady-state charge, and steps it to the low level at once.
 
-The toggle is a pair of latches, and a symmetric latch can sit at its metastable point at the operating point,
-where the switches pass equal currents to both loads and the comparator has nothing to decide. With symmetric
-keepers the receiver began toggling regularly only after about 3 ns at typ and 6 ns at ss, 125 C (hand deck,
-400 mVppd). A slave keeper on sb wider than the one on s fixed the hand deck, but in the spacing bench's readings
-deck the operating point still left both slave outputs near 0.63 V and the receiver idle for the first 4 ns, so
-that run lost its first readings. The comparator's input device on the x side is therefore 10% wider than the one
-on the y side, which puts c0 low at zero input and gives every deck a decided toggle at the operating point. That
-offset cancels like the comparator's own. Moving the same asymmetry into the master's keepers instead shifted the
-duty error of ck0 by about 4.5 ps at typ, because the master must still settle within the low clock phase.
+The toggle starts from a state that a start-up circuit sets. Node active is pulled down by a long nmos of about
+1 uA and held to ground by 13 fF, so it is low at the operating point, through a supply ramp and after a pause of
+the input. While active is low, a pmos holds sb high (s and ck0 low, switches straight) against the slave's
+keeper, and a second pmos lifts x by 39 to 69 mV, several times the comparator's mismatch offset, which keeps the
+comparator low at zero input. The operating point then has one solution, and ck0 rises on the first rising input
+crossing. The comparator's first edge charges active through a pmos stack gated by c1 and clk, which are both
+low only in the three stages after c0 rises, so active is never charged at DC. The slave's pull-down stack
+overcomes the hold on sb during that first edge, which makes the first rise of ck0 35 to 90 ps later than the
+following ones. Between edges active stays within 0.3 V of the supply at 500 MHz, where the pmos it drives are
+off. The stack's turn-off lifts active by up to 0.15 V above the supply (0.11, 0.13 and 0.15 V at slow, typ and
+fast), which the gates of the two pmos see against their drains. The devices on sb and x have copies that are
+held off on s and y, so the loads stay matched.
 
-The hand deck's first half period is a quarter period (500 ps), shorter than the path from a crossing to the swap
-at ss, -40 C, 1.14 V, so there the receiver misses the first falling crossing and falls into step one cycle later.
+.. list-table:: First rise of ck0 after the operating point (hand deck, source as in the spacing bench, 82 fF and
+   17 fF on ck0 and ck0b, schematic)
+   :header-rows: 1
+
+   * - corner
+     - state at the operating point
+     - first rise after the crossing
+     - later rises
+   * - typ
+     - active 0.2 mV, s and ck0 low
+     - 524 ps
+     - 479 ps
+   * - slow
+     - active 0.7 mV, s and ck0 low
+     - 762 ps
+     - 674 ps
+   * - fast
+     - active 0.3 mV, s and ck0 low
+     - 385 ps
+     - 352 ps
+
+The same deck gave the same state at ss, -40 C, 1.14 V (first rise 675 ps), at ff, 125 C, 1.14 V (512 ps) and in
+ten mismatch samples at typ (514 to 536 ps). Over those ten samples the high time of ck0 in the fourth cycle
+less half a period was -0.1 to 4.2 ps, 0.6 ps more on average than without the start-up circuit. The rx bench
+reports the first rise of the nominal receiver as first_delay_ps and counts the input cycles that any of its
+three receivers misses before its first rise as missed_cycles.
+
+Without the start-up circuit the operating point could come up with ck0 high. The receiver then toggled on the
+source's first step to the low level, and where the path from a crossing to the swap is longer than that first
+low half (475 ps in the spacing bench), the swap was still in flight at the first rising crossing, which was
+missed. In the spacing bench's readings deck at slow ck0 first rose at 3.2 ns instead of about 1.2 ns, and the
+same hand deck gave ck0 high at the operating point at slow and fast. A symmetric slave latch can also come up at
+its metastable point, and with symmetric keepers the receiver first toggled only after about 3 ns at typ and 6 ns
+at ss, 125 C (hand deck, 400 mVppd). A wider keeper on sb and a wider comparator device on x moved the
+operating point at typ but left ck0 high at slow and fast, and a node set of ck0 and s low in the spacing decks
+fixed fast but stopped three of six mismatch samples.
+
+Two earlier start-up circuits used a node idle that was high at DC, pulled up by a long pmos of about 0.5 uA,
+with nmos devices that held s low and pulled y down, and a discharge stack gated by c2 and clkb. The first had no
+capacitor on idle. In the rx bench deck, whose operating point needs ngspice's transient start after gmin and
+source stepping fail, idle then had to charge through the 0.5 uA pmos, and the start ran for over 3 CPU minutes
+or failed with a time step too small. The second coupled idle to the supply by 13 fF, and the start finished in
+under a minute in a hand deck of the rx bench netlist at typ, but gmin stepping still failed for the receiver
+alone at typ and slow, where it succeeds without a start-up circuit. The weak pull-up of idle is outweighed by
+ngspice's stepped conductance to ground until late in the stepping, so the solution jumps when idle comes up. The
+spacing bench at fast then gave 8.06 ps, but its spacing deck at slow found no operating point, with and without
+a node set of idle and s. A node that is low at DC agrees with that conductance, and with the present circuit
+gmin stepping succeeds for the receiver alone at every corner (dynamic stepping at slow and fast, true stepping
+at typ). The rx bench and the spacing decks give ngspice a node set with active and s low, the state that the
+circuit sets.
+
+The keeper on sb and the x-side comparator device were left wider than their partners. With both made equal, the
+duty error of ck0 in the hand deck at slow went from -3.3 to +1.6 ps in the fourth cycle, but the operating point
+failed to converge in two of ten mismatch samples at typ, and with only the keepers equal in one of ten.
 
 Duty path
 ---------
