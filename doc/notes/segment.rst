@@ -26,7 +26,7 @@ The f3 cap is 7% larger than twice the f2 cap, because the small f0 and f1 switc
 share of junction load.
 
 Each code bit has a latch: a minimum transmission gate, an inverter, a second inverter that drives the
-switch gate, and a weak keeper (2 um long) from the first inverter back to the held node. The latches
+switch gate, and a weak keeper (1 um long) from the first inverter back to the held node. The latches
 open on a pulse that starts when the middle node has fallen below about 0.3 V, which a low-threshold
 inverter senses, and lasts about 300 ps at typ, set by a 0.7 um long inverter. The pulse fires only while the held copy of upd is high. upd
 is passed into the segment while the middle node is high and held, with its own keeper, while it is low,
@@ -78,35 +78,42 @@ point at the cold corner.
 Results
 -------
 
-Line bench, schematic, one run a corner (build/sim-line2-15 at slow, build/sim-line2-17 at typ and
-build/sim-line2-16 at fast). Coarse 0 to 2 with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4
-at 400 MHz and coarse 5 to 7 at 200 MHz. Where the period changes, the next coarse code is run once more at
-the old period, and the fine range and overlap of that step are taken against it, so that both ends of a
-step are timed at one frequency. The segment spread is the largest difference between the four segment
-delays of one state, over every state and over the states whose line delay lies between 0.83 and 1.25 ns.
-The rise and fall difference is the largest over the four segments and over those same states.
+Line bench, schematic, one `signoff sim` run a corner on the tree of commit dadded3 with the faster latch
+(build/sim-segment5-19 at slow, build/sim-segment5-20 at typ and build/sim-segment5-21 at fast). Coarse 0 to 2
+with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4 at 400 MHz and coarse 5 to 7 at 200 MHz. Where
+the period changes, the next coarse code is run once more at the old period, and the fine range and overlap
+of that step are taken against it, so that both ends of a step are timed at one frequency. The segment spread
+is the largest difference between the four segment delays of one state, over every state and over the states
+whose line delay lies between 0.83 and 1.25 ns. The rise and fall difference is the largest over the four
+segments and over those same states.
 
 =========================================  ===========  ===========  ===========
 figure                                     slow         typ          fast
 =========================================  ===========  ===========  ===========
-line, every code lowest (delay_min)        0.655 ns     0.460 ns     0.333 ns
-line, every code highest (delay_max)       3.296 ns     2.082 ns     1.375 ns
-coarse overlap                             177.8 ps     141.9 ps     91.9 ps
-fine range in coarse steps, least          1.65         1.78         1.78
-fine LSB, mean of four segments            7.64 ps      5.59 ps      3.66 ps
-least fine step                            4.59 ps      4.30 ps      2.76 ps
-segment spread, every state                30.0 ps      18.9 ps      12.4 ps
-segment spread, lock states                15.0 ps      5.2 ps       9.8 ps
-spread of segments 2 to 4, every state     3.1 ps       2.0 ps       1.8 ps
-rise and fall difference, lock states      1.6 ps       5.0 ps       7.3 ps
+line, every code lowest (delay_min)        0.651 ns     0.457 ns     0.331 ns
+line, every code highest (delay_max)       3.287 ns     2.076 ns     1.371 ns
+coarse overlap                             177.7 ps     142.2 ps     91.5 ps
+fine range in coarse steps, least          1.65         1.78         1.79
+fine LSB, mean of four segments            7.65 ps      5.57 ps      3.65 ps
+least fine step                            5.56 ps      4.18 ps      2.85 ps
+segment spread, every state                29.8 ps      19.0 ps      12.3 ps
+segment spread, lock states                14.9 ps      5.2 ps       9.2 ps
+spread of segments 2 to 4, every state     3.6 ps       1.7 ps       1.4 ps
+rise and fall difference, lock states      3.5 ps       5.2 ps       7.6 ps
 lost edges                                 0            0            0
-code-step bad edges (code-step bench)      1            0            3
+code-step bad edges (code-step bench)      1            0            0
+CPU minutes, line bench                    2.83         3.30         3.75
+CPU minutes, code-step bench               0.70         0.74         0.92
 =========================================  ===========  ===========  ===========
 
-The spread of segments 2 to 4 is taken from the segment delays in the run logs. The code-step runs,
-made with the clock buffer in div4, are build/sim-line2-22, build/sim-line2-21 and build/sim-line2-23.
-ngspice reported 170 s of analysis time for the line bench at slow, 246 s at typ and 257 s at fast, while
-the machine ran eight to eleven simulations on eight cores. The code-step bench took about a minute of wall time at each corner.
+The spread of segments 2 to 4 is taken from the segment delays in the run logs. The code-step runs are
+build/sim-segment5-12, build/sim-segment5-14 and build/sim-segment5-13. The CPU minutes are the user time of
+each `signoff sim` run while the machine carried a load of 12 to 24 on eight cores (the ngspice analysis time
+of the line bench was 324, 371 and 356 s). The verification run of a699da4 read 4.6 to 5.7 minutes for the old
+line bench and 0.9 to 1.6 for the old code-step bench from ngspice's elapsed time under a like load.
+
+The line tuning plot of the datasheet (doc/plots/line_tuning.png) is drawn by the line_tuning function of
+scripts/plots.py from the typ run above, build/sim-segment5-20 (schematic).
 
 At typ, 500 MHz, coarse 2 and fine 9 (line 1.07 ns) the edges on t1 to t4 rise and fall from 10% to 90%
 in 122 to 129 ps, the stand-in's edge on t0 in 127 ps, and the line draws 0.99 mW from its own supply (short
@@ -130,8 +137,47 @@ coarse 2, 400 MHz for coarse 3 and 4 and 200 MHz above. Short runs by hand, with
 upd high, passed every edge at fast and 600 MHz with coarse 5 and with coarse 7, both at fine 15 (line
 1.15 and 1.35 ns), and at typ and 400 MHz with coarse 5 and fine 15 (1.72 ns).
 
+A segment takes upd as its middle node settles low after a rising edge, so a state of the line bench
+must hold upd low at that moment for the edge that times the state before, in every segment, and high for
+the rising edge ahead of the one that times the state. At 600 and 400 MHz a state lasts three cycles, upd
+is high from half a cycle to two and a half cycles in, and the third rising edge and the fall after it are
+timed. States of the fine sweep are timed on their rise alone and last two cycles (upd from 0.3 to 1.7
+cycles), and their timed rise is the first rise of the next state, which every segment passes before it
+takes the next code. At 200 MHz the whole line (3.3 ns at slow with coarse 7 and fine 15) fits in one cycle,
+so the states of coarse 5 to 7 last two cycles as well, with upd from 0.84 to 1.8 cycles, and are timed on
+the first rise and fall of the next state. A window that closed at 1.45 cycles left segments 3 and 4 on
+old codes at slow from coarse 5 on (build/sim-segment5-5, segment spread 264 ps), because segment 4's
+middle node settles low about 3.2 ns after a rising edge there. Codes change 0.45 ns into a state. With the
+faster latch (see The first switch-on at slow) a capture pulse of the rising edge a cycle earlier was still
+open 0.1 ns into a state at slow, so segment 2 took each fine code of the sweep one state early from fine 1
+to 6 (build/sim-segment5-15, least fine step 2.52 ps).
+
 The code-step bench steps fine 7 to 8 and coarse 0 to 1 and back at 600 MHz, codes that the search
 reaches at every corner.
+
+Bench cost
+----------
+
+The line bench simulates 196.7 ns in 79 clock cycles. The states of coarse 5 to 7 took three cycles each
+and the run two tail cycles of 5 ns before (230.2 ns), and the three mux gates on each tap are now one device
+of their total width. The bench cannot lose the spine, because the model bench copies the line bench's tap
+loads for its line fit. ngspice's options were compared on one deck at typ (hand runs with acct in
+build/segment5, codes changing 0.1 ns into a state, the segment before the faster latch, the machine under a
+load of 12 to 24):
+
+================================  ==========  ===========  =========  =============  ==============
+options                           iterations  time points  delay_min  least fine     segment spread
+                                                                      step
+================================  ==========  ===========  =========  =============  ==============
+signoff's, maximum step 40 ps     39,516      10,050       0.4564 ns  3.97 ps        19.2 ps
+maximum step 100 ps               40,166      9,889        0.4570 ns  4.34 ps        22.6 ps
+trtol 14                          28,621      6,893        0.4641 ns  4.37 ps        18.8 ps
+reltol 2e-3, maximum step 100 ps  26,886      6,054        0.4932 ns  2.30 ps        28.4 ps
+================================  ==========  ===========  =========  =============  ==============
+
+The looser tolerances move the shortest line by 8 and 37 ps, so the deck keeps signoff's options and a
+maximum step of 40 ps. The verification run of a699da4 gave delay_min 0.456 ns and the least fine step
+4.05 ps at typ with the old deck.
 
 Design failures
 ---------------
@@ -178,6 +224,40 @@ switches, so at fine 7 to 8 segment 3 kept f3 off while f0 to f2 drifted off, an
 In the code-step bench reset was released just before the first code change, so the delays before that
 change were timed with the divider stopped. ck0's load changes once div4 runs, and segment 1 moved by 3 ps
 without a code change. Reset is now released a logic cycle earlier.
+
+The first switch-on at slow
+---------------------------
+
+At slow and 600 MHz the capture pulse of the original latch started about 130 ps after the middle node had
+passed 0.3 V, and the switch gates changed 370 ps later, when the input was already falling (code-step bench
+at slow, fine 7 to 8, segment 1, hand probe of build/sim-segment5-4). A new code therefore landed on the
+middle node's rise. A cap that has been open since the operating point sits 0.3 V below vss while the middle
+node is low, and its switch then pulls the plate up and lifts the middle node, so the next fall came 7 to
+15 ps early. The code-step bench counted 1 such edge with the spine on the taps (build/sim-segment5-2) and 3,
+in segments 1, 3 and 4, with the splitter input stand-in of this session (build/sim-segment5-4). Four cures
+were simulated with the code-step bench at slow (hand runs in build/segment5):
+
+- A clear device on each plate, an eighth of its switch, driven from the capture pulse. The pulse lasts about
+  750 ps at slow and runs into the middle node's rise, so every fall while upd was high took about 90 ps
+  more, and the bench counted 46 bad edges.
+- Clear devices a quarter of the switch, driven by a nand of settled and the input and an inverter. They
+  turned off two gate delays after the input fell, every fall took 70 ps more, and the bench counted 3.
+- A series pair on each plate, one device on the input and one on settled. The bench counted none at slow,
+  but 1 and 2 at typ (transition edges 0.1 to 0.4 ps outside the band, with either order of the pair), and
+  the line bench at slow lost fine monotonicity (segment 2 at fine 1 came out 10 ps long, least step -2.75 ps,
+  build/sim-segment5-6). Settled falls slowly after a rise, so it was still high when the next rise came and
+  the clear loaded the falling middle node. With a low-threshold detector of its own in place of settled
+  the pair still held the plates while the input fell, every fall took about 10 ps more at typ, and the
+  bench counted 5 at typ (build/sim-segment5-10).
+- A faster latch with no new device: keepers 1 um long in place of 2 um, which halves the gate load on the
+  first latch inverter, the pulse pull-up pmos 2.4 um in place of 1.6 um, and the drivers of the f2 and f3
+  switches twice as wide. The bench counts 1 at slow (segment 3, fall 16 ps early), none at typ and none at
+  fast (build/sim-segment5-12, -14 and -13). Wider first latch inverters and pulse inverter on top of that
+  gave 5 at slow (hand run), because the held node then takes longer to charge.
+
+The faster latch is kept. A clear that holds the plates only for a short time after the middle node has
+settled, ending before the input falls at every corner, would need a one-shot of its own and about 20 more
+devices a segment, and was not built.
 
 Rise and fall
 -------------
@@ -252,17 +332,15 @@ Not met
   129 ps from 10 to 90% at typ). In the
   line bench, whose stand-in is a segment at coarse 2 and fine 8, segment 1 is off by up to 15 ps in the lock
   states at slow. Segments 2 to 4 stay within 3.1 ps.
-- The code-step bench counted 1 bad edge at slow, none at typ and 3 at fast in the verification run. With the
-  tree of this session (resized spine inputs, build/sim-segment3-7) it counts none at fast, and slow was not
-  run again. No edge is lost, added or
-  cut short, and every segment takes each step once and in time. At slow the plates of caps that have
-  been off since the operating point sit about 0.3 V below ground while the middle node is low, so the
-  first switch-on lifts the middle node and the next falling edge of segment 1 comes 7 ps early (fine 7
-  to 8). A reset code that turns every cap on once, which upd takes through reset, would set those
-  plates. At fast the rising delay of segment 1 moves by 1.5 to 2 ps every second cycle, with no code
-  change, while segments 2 to 4 hold within 0.5 ps. The cause was not found. Before the clock buffer in
-  div4 the same bench counted 3, 3 and 1, the typ and fast ones from the load of div4's flip-flops on
-  ck0 (build/sim-line2-18 to build/sim-line2-20).
+- The code-step bench counts 1 bad edge at slow (segment 3, fall 16 ps early at fine 7 to 8), none at typ and
+  none at fast with the faster latch (build/sim-segment5-12, -14 and -13). No edge is lost, added or cut short,
+  and every segment takes each step once and in time. At slow a new code can still land as the middle node
+  begins to rise, and a cap that has been open since the operating point then lifts the middle node (see The
+  first switch-on at slow). A reset code that turns every cap on once, which upd takes through reset, would
+  set those plates from the logic.
 - The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget.
-- The line bench took 170 to 257 s of analysis time a corner on a loaded machine, against 120 CPU
-  seconds. The latches hold 56 of the segment's 87 transistors, and the run holds 31 states.
+- The line bench took 2.8 to 3.8 CPU minutes a corner on a machine under a load of 12 to 24 (see Bench cost and
+  Results), against 2.5 minutes in the CPU budget. At typ it made 39,516 Newton iterations over about 430
+  devices (hand run in Bench cost), which is about 2.1 minutes at the 7.5 us a device and iteration measured on an idle thread. The
+  latches hold 56 of the segment's 87 transistors, the spine 70 of the bench's devices, and the run holds 31
+  states. The looser ngspice tolerances that were tried move the shortest line by 8 to 37 ps.

@@ -86,8 +86,17 @@ The bench runs from the input pins through rx and the line into the spine and it
 in lock mode, the enable generator inputs and div4 on their nets. The codes are the same in every segment. The
 bench finds them from the lag of the line end behind the ck0b edge that the detector pairs it with: at fine 0
 and fine 15 of coarse 0, and then once more at the codes that those two lags give, taking a coarse step as
-8.5 fine steps. The last lag corrects the fine code by its own slope. Every figure is then taken in one run at
-those codes.
+8.5 fine steps. The last lag corrects the fine code by its own slope.
+
+The search and the timed cycle are one transient. Reset is held until 19.5 ns, so upd stays high and every
+segment takes its code lines after each rising edge. The trials are timed on the input edges at 7.75, 11.75 and
+15.75 ns. The run stops 1.5 ns after each of them, the control script reads the lags and steps the code sources,
+and the segments take the new codes on the next rising edge, two input cycles ahead of the next trial. A segment
+takes a code only after a rising edge has passed its first stage, so no timed edge sees a change. The code
+sources step at once, and 1 kohm in each code line gives the lines an edge of about 20 ps. Reset is released a
+quarter cycle ahead of the input edge at 19.75 ns, so upd runs as in lock, and every figure is taken on that
+cycle. Every measure of the search and of the timed cycle is checked, and a missing edge stops the run
+without figures.
 
 The bench used to find its codes by a binary search with upd as a single strobe over the first 3 ns. Under
 mismatch ck0 can start high at the operating point (the input pair sits at its common mode there), and then the
@@ -106,8 +115,8 @@ committed (5950b94) gave its first regular ck0 edge only after about 5 ns at typ
 from the state of the operating point, and the third input cycle then read a ck0 high time of 758 ps (duty
 error 12%). The receiver was changed since so that its toggle is decided at the operating point (7387d52), and
 the later timing was kept, because it was verified at every corner below.
-The bench now times the rising input edge at 7.75 ns, which leaves the line two whole cycles after ck0 has
-started.
+The first search trial is timed on the rising input edge at 7.75 ns, which leaves the line two whole cycles
+after ck0 has started, and the timed cycle now comes six cycles later.
 
 In one of ten mismatch samples at typ (sample 2) the operating point failed even after gmin and source
 stepping: the rppd models of the receiver went to nan during the first Newton steps. A starting guess
@@ -148,9 +157,12 @@ carries the rest: the rise less the fall of single segments reaches -16.3 ps (sa
 three segments at nominal give -2.4 to -3.0 ps. The slew-limited first stage of the segment turns the current
 mismatch of its nmos and pmos into rise against fall, as it does over the corners (see the segment notes).
 
-The bench costs about 4 CPU minutes at typ on this machine under full load (hand run with the receiver with
-switched loads: three search runs to 10.2 ns and the timed run to 11.1 ns, with gmin or source stepping at each
-operating point), against 1.5 minutes in the budget. Timed on the third input cycle it took about 100 CPU
-seconds, and the binary search with 8 runs to 5.2 and 7.2 ns about 2.5 minutes. It logs ngspice's elapsed time
-at the end of its run.
+The bench used to make three search runs to 10.2 ns and a timed run to 11.1 ns, each from its own operating
+point, which cost 1.9 to 3.3 CPU minutes a run in the verification run of a699da4 against 1.5 in the budget.
+The single run to 23.1 ns took 97 CPU seconds at typ in a hand run on this machine under a load of about 12
+(lock codes 2 and 6, lane-end duty 0.730% against 0.735% from the four runs on the same tree). On the tree of
+commit c3c9fb6 with the faster segment latch of this session, `signoff sim` at typ (build/sim-segment5-18) took
+102 CPU seconds under the same load, found coarse 2 and fine 6 with the line end 9.6 ps after its ck0b edge,
+and gave a lane-end duty error of 0.739% (tap part 0.488%, ck0 high time 0.82 ps long). ngspice's resource
+report at the end of the run gives elapsed time only, so the CPU time is that of the process.
 
