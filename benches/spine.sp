@@ -91,8 +91,8 @@ set num_threads=1
 * line end is timed against the ck0b edge that the detector pairs it with, at fine 0 and 15 of coarse 0, two
 * input cycles apart. The lag is close to linear in the switched capacitance, and a coarse step is taken as
 * 8.5 fine steps, so one more trial near the estimate and a correction from its own lag give the lock codes.
-* Each stop lies a quarter cycle before an input edge, and the codes set there are taken on that edge and
-* timed on the edge after it. A segment takes new codes only after a rising edge has passed its first stage,
+* Each stop lies 0.25 ns after an input edge, ahead of the capture pulses of the ck0 edge that follows it at
+* every corner, so the codes set there are taken on that edge and timed on the edge after it. A segment takes new codes only after a rising edge has passed its first stage,
 * so no timed edge sees them.
 let vdd_level = 0
 let half = 0
@@ -100,10 +100,10 @@ set fine_code = 0
 set coarse_code = 0
 foreach trial 0 1 2
   if $trial = 0
-    stop when time > 9.25n
+    stop when time > 10n
     tran 2p 23.1n 0 10p
   else
-    let stop_time = (9.25 + 4*$trial)*1e-9
+    let stop_time = (10 + 4*$trial)*1e-9
     delete all
     stop when time > $&stop_time
     resume

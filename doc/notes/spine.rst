@@ -90,8 +90,10 @@ and fine 15 of coarse 0, and then once more at the codes that those two lags giv
 
 The search and the timed cycle are one transient. Reset is held until 19.5 ns, so upd stays high and every
 segment takes its code lines after each rising edge. The trials are timed on the input edges at 7.75, 11.75 and
-15.75 ns. The run stops 1.5 ns after each of them, the control script reads the lags and steps the code sources,
-and the segments take the new codes on the next rising edge, two input cycles ahead of the next trial. A segment
+15.75 ns. The run stops 2.25 ns after each of them, the control script reads the lags and steps the code
+sources, and the segments take the new codes on the ck0 edge that follows, two input cycles ahead of the next
+trial. A stop 1.5 ns after the trial edge came before the ck0b edge at slow, where ck0 rises 0.68 ns after the
+input edge (build/sim-segment5-22). A segment
 takes a code only after a rising edge has passed its first stage, so no timed edge sees a change. The code
 sources step at once, and 1 kohm in each code line gives the lines an edge of about 20 ps. Reset is released a
 quarter cycle ahead of the input edge at 19.75 ns, so upd runs as in lock, and every figure is taken on that
