@@ -54,7 +54,13 @@ vck0 ck0_source 0 pwl(
 + 101988.7p {vdd} 102782.0p {vdd} 102822.0p 0 103615.4p 0 103655.4p {vdd} 104448.7p {vdd}
 + 104488.7p 0 105282.1p 0 105322.1p {vdd} 106115.4p {vdd} 106155.4p 0 106948.8p 0
 + 106988.8p {vdd} 107782.1p {vdd} 107822.1p 0 108615.5p 0 108655.5p {vdd} 109448.8p {vdd}
-+ 109488.8p 0)
++ 109488.8p 0 110282.2p 0 110322.2p {vdd} 111115.5p {vdd} 111155.5p 0 111948.9p 0
++ 111988.9p {vdd} 112782.2p {vdd} 112822.2p 0 113615.6p 0 113655.6p {vdd} 114448.9p {vdd}
++ 114488.9p 0 115282.3p 0 115322.3p {vdd} 116115.6p {vdd} 116155.6p 0 116949.0p 0
++ 116989.0p {vdd} 117782.3p {vdd} 117822.3p 0 118615.7p 0 118655.7p {vdd} 119449.0p {vdd}
++ 119489.0p 0 120282.4p 0 120322.4p {vdd} 121115.7p {vdd} 121155.7p 0 121949.1p 0
++ 121989.1p {vdd} 122782.4p {vdd} 122822.4p 0 123615.8p 0 123655.8p {vdd} 124449.1p {vdd}
++ 124489.1p 0 125282.5p 0 125322.5p {vdd} 126115.8p {vdd} 126155.8p 0)
 rck0 ck0_source t0 50
 vck0b ck0b_source 0 pwl(
 + 0.0p {vdd} 280.0p {vdd} 320.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd}
@@ -101,7 +107,13 @@ vck0b ck0b_source 0 pwl(
 + 101988.7p 0 102782.0p 0 102822.0p {vdd} 103615.4p {vdd} 103655.4p 0 104448.7p 0
 + 104488.7p {vdd} 105282.1p {vdd} 105322.1p 0 106115.4p 0 106155.4p {vdd} 106948.8p {vdd}
 + 106988.8p 0 107782.1p 0 107822.1p {vdd} 108615.5p {vdd} 108655.5p 0 109448.8p 0
-+ 109488.8p {vdd})
++ 109488.8p {vdd} 110282.2p {vdd} 110322.2p 0 111115.5p 0 111155.5p {vdd} 111948.9p {vdd}
++ 111988.9p 0 112782.2p 0 112822.2p {vdd} 113615.6p {vdd} 113655.6p 0 114448.9p 0
++ 114488.9p {vdd} 115282.3p {vdd} 115322.3p 0 116115.6p 0 116155.6p {vdd} 116949.0p {vdd}
++ 116989.0p 0 117782.3p 0 117822.3p {vdd} 118615.7p {vdd} 118655.7p 0 119449.0p 0
++ 119489.0p {vdd} 120282.4p {vdd} 120322.4p 0 121115.7p 0 121155.7p {vdd} 121949.1p {vdd}
++ 121989.1p 0 122782.4p 0 122822.4p {vdd} 123615.8p {vdd} 123655.8p 0 124449.1p 0
++ 124489.1p {vdd} 125282.5p {vdd} 125322.5p 0 126115.8p 0 126155.8p {vdd})
 rck0b ck0b_source ck0b 50
 vt4 t4_source 0 pwl(
 + 0.0p 0 1113.3p 0 1153.3p {vdd} 1946.7p {vdd} 1986.7p 0 2780.1p 0
@@ -123,32 +135,38 @@ vt4 t4_source 0 pwl(
 + 40320.8p 0 41114.1p 0 41154.1p {vdd} 41947.5p {vdd} 41987.5p 0 42780.8p 0
 + 42820.8p {vdd} 43614.2p {vdd} 43654.2p 0 44447.5p 0 44487.5p {vdd} 45280.9p {vdd}
 + 45320.9p 0 46114.2p 0 46154.2p {vdd} 46947.6p {vdd} 46987.6p 0 47780.9p 0
-+ 47820.9p {vdd} 48614.3p {vdd} 48654.3p 0 49407.6p 0 49447.6p {vdd} 50241.0p {vdd}
-+ 50281.0p 0 51074.3p 0 51114.3p {vdd} 51907.7p {vdd} 51947.7p 0 52741.0p 0
-+ 52781.0p {vdd} 53574.4p {vdd} 53614.4p 0 54407.7p 0 54447.7p {vdd} 55241.1p {vdd}
-+ 55281.1p 0 56079.4p 0 56119.4p {vdd} 56912.8p {vdd} 56952.8p 0 57746.1p 0
-+ 57786.1p {vdd} 58579.5p {vdd} 58619.5p 0 59417.8p 0 59457.8p {vdd} 60251.2p {vdd}
-+ 60291.2p 0 61084.5p 0 61124.5p {vdd} 61917.9p {vdd} 61957.9p 0 62756.2p 0
-+ 62796.2p {vdd} 63589.6p {vdd} 63629.6p 0 64422.9p 0 64462.9p {vdd} 65256.3p {vdd}
-+ 65296.3p 0 66094.6p 0 66134.6p {vdd} 66928.0p {vdd} 66968.0p 0 67761.3p 0
-+ 67801.3p {vdd} 68594.7p {vdd} 68634.7p 0 69433.0p 0 69473.0p {vdd} 70266.4p {vdd}
-+ 70306.4p 0 71099.7p 0 71139.7p {vdd} 71933.1p {vdd} 71973.1p 0 72771.4p 0
-+ 72811.4p {vdd} 73604.8p {vdd} 73644.8p 0 74438.1p 0 74478.1p {vdd} 75271.5p {vdd}
-+ 75311.5p 0 76109.8p 0 76149.8p {vdd} 76943.2p {vdd} 76983.2p 0 77776.5p 0
-+ 77816.5p {vdd} 78609.9p {vdd} 78649.9p 0 79448.2p 0 79488.2p {vdd} 80281.6p {vdd}
-+ 80321.6p 0 81114.9p 0 81154.9p {vdd} 81948.3p {vdd} 81988.3p 0 82786.6p 0
-+ 82826.6p {vdd} 83620.0p {vdd} 83660.0p 0 84453.3p 0 84493.3p {vdd} 85286.7p {vdd}
-+ 85326.7p 0 86125.0p 0 86165.0p {vdd} 86958.4p {vdd} 86998.4p 0 87791.7p 0
-+ 87831.7p {vdd} 88625.1p {vdd} 88665.1p 0 89463.4p 0 89503.4p {vdd} 90296.8p {vdd}
-+ 90336.8p 0 91130.1p 0 91170.1p {vdd} 91963.5p {vdd} 92003.5p 0 92801.8p 0
-+ 92841.8p {vdd} 93635.2p {vdd} 93675.2p 0 94468.5p 0 94508.5p {vdd} 95301.9p {vdd}
-+ 95341.9p 0 96140.2p 0 96180.2p {vdd} 96973.6p {vdd} 97013.6p 0 97806.9p 0
-+ 97846.9p {vdd} 98640.3p {vdd} 98680.3p 0 99478.6p 0 99518.6p {vdd} 100312.0p {vdd}
-+ 100352.0p 0 101145.3p 0 101185.3p {vdd} 101978.7p {vdd} 102018.7p 0 102817.0p 0
-+ 102857.0p {vdd} 103650.4p {vdd} 103690.4p 0 104483.7p 0 104523.7p {vdd} 105317.1p {vdd}
-+ 105357.1p 0 106155.4p 0 106195.4p {vdd} 106988.8p {vdd} 107028.8p 0 107822.1p 0
-+ 107862.1p {vdd} 108655.5p {vdd} 108695.5p 0 109488.8p 0 109528.8p {vdd} 110322.2p {vdd}
-+ 110362.2p 0)
++ 47820.9p {vdd} 48614.3p {vdd} 48654.3p 0 49447.6p 0 49487.6p {vdd} 50281.0p {vdd}
++ 50321.0p 0 51114.3p 0 51154.3p {vdd} 51947.7p {vdd} 51987.7p 0 52781.0p 0
++ 52821.0p {vdd} 53614.4p {vdd} 53654.4p 0 54447.7p 0 54487.7p {vdd} 55281.1p {vdd}
++ 55321.1p 0 56114.4p 0 56154.4p {vdd} 56947.8p {vdd} 56987.8p 0 57781.1p 0
++ 57821.1p {vdd} 58614.5p {vdd} 58654.5p 0 59447.8p 0 59487.8p {vdd} 60281.2p {vdd}
++ 60321.2p 0 61114.5p 0 61154.5p {vdd} 61947.9p {vdd} 61987.9p 0 62781.2p 0
++ 62821.2p {vdd} 63614.6p {vdd} 63654.6p 0 64447.9p 0 64487.9p {vdd} 65281.3p {vdd}
++ 65321.3p 0 66074.6p 0 66114.6p {vdd} 66908.0p {vdd} 66948.0p 0 67741.3p 0
++ 67781.3p {vdd} 68574.7p {vdd} 68614.7p 0 69408.0p 0 69448.0p {vdd} 70241.4p {vdd}
++ 70281.4p 0 71074.7p 0 71114.7p {vdd} 71908.1p {vdd} 71948.1p 0 72746.4p 0
++ 72786.4p {vdd} 73579.8p {vdd} 73619.8p 0 74413.1p 0 74453.1p {vdd} 75246.5p {vdd}
++ 75286.5p 0 76084.8p 0 76124.8p {vdd} 76918.2p {vdd} 76958.2p 0 77751.5p 0
++ 77791.5p {vdd} 78584.9p {vdd} 78624.9p 0 79423.2p 0 79463.2p {vdd} 80256.6p {vdd}
++ 80296.6p 0 81089.9p 0 81129.9p {vdd} 81923.3p {vdd} 81963.3p 0 82761.6p 0
++ 82801.6p {vdd} 83595.0p {vdd} 83635.0p 0 84428.3p 0 84468.3p {vdd} 85261.7p {vdd}
++ 85301.7p 0 86100.0p 0 86140.0p {vdd} 86933.4p {vdd} 86973.4p 0 87766.7p 0
++ 87806.7p {vdd} 88600.1p {vdd} 88640.1p 0 89438.4p 0 89478.4p {vdd} 90271.8p {vdd}
++ 90311.8p 0 91105.1p 0 91145.1p {vdd} 91938.5p {vdd} 91978.5p 0 92776.8p 0
++ 92816.8p {vdd} 93610.2p {vdd} 93650.2p 0 94443.5p 0 94483.5p {vdd} 95276.9p {vdd}
++ 95316.9p 0 96115.2p 0 96155.2p {vdd} 96948.6p {vdd} 96988.6p 0 97781.9p 0
++ 97821.9p {vdd} 98615.3p {vdd} 98655.3p 0 99453.6p 0 99493.6p {vdd} 100287.0p {vdd}
++ 100327.0p 0 101120.3p 0 101160.3p {vdd} 101953.7p {vdd} 101993.7p 0 102792.0p 0
++ 102832.0p {vdd} 103625.4p {vdd} 103665.4p 0 104458.7p 0 104498.7p {vdd} 105292.1p {vdd}
++ 105332.1p 0 106130.4p 0 106170.4p {vdd} 106963.8p {vdd} 107003.8p 0 107797.1p 0
++ 107837.1p {vdd} 108630.5p {vdd} 108670.5p 0 109468.8p 0 109508.8p {vdd} 110302.2p {vdd}
++ 110342.2p 0 111135.5p 0 111175.5p {vdd} 111968.9p {vdd} 112008.9p 0 112807.2p 0
++ 112847.2p {vdd} 113640.6p {vdd} 113680.6p 0 114473.9p 0 114513.9p {vdd} 115307.3p {vdd}
++ 115347.3p 0 116145.6p 0 116185.6p {vdd} 116979.0p {vdd} 117019.0p 0 117812.3p 0
++ 117852.3p {vdd} 118645.7p {vdd} 118685.7p 0 119484.0p 0 119524.0p {vdd} 120317.4p {vdd}
++ 120357.4p 0 121150.7p 0 121190.7p {vdd} 121984.1p {vdd} 122024.1p 0 122822.4p 0
++ 122862.4p {vdd} 123655.8p {vdd} 123695.8p 0 124489.1p 0 124529.1p {vdd} 125322.5p {vdd}
++ 125362.5p 0 126155.8p 0 126195.8p {vdd} 126989.2p {vdd} 127029.2p 0)
 rt4 t4_source t4 50
 vreq req_source 0 pwl(
 + 0.0p 0 2363.4p 0 2403.4p {vdd} 4030.1p {vdd} 4070.1p 0 5696.8p 0
@@ -172,7 +190,10 @@ vreq req_source 0 pwl(
 + 90738.5p 0 92365.2p 0 92405.2p {vdd} 94031.9p {vdd} 94071.9p 0 95698.6p 0
 + 95738.6p {vdd} 97365.3p {vdd} 97405.3p 0 99032.0p 0 99072.0p {vdd} 100698.7p {vdd}
 + 100738.7p 0 102365.4p 0 102405.4p {vdd} 104032.1p {vdd} 104072.1p 0 105698.8p 0
-+ 105738.8p {vdd} 107365.5p {vdd} 107405.5p 0)
++ 105738.8p {vdd} 107365.5p {vdd} 107405.5p 0 109032.2p 0 109072.2p {vdd} 110698.9p {vdd}
++ 110738.9p 0 112365.6p 0 112405.6p {vdd} 114032.3p {vdd} 114072.3p 0 115699.0p 0
++ 115739.0p {vdd} 117365.7p {vdd} 117405.7p 0 119032.4p 0 119072.4p {vdd} 120699.1p {vdd}
++ 120739.1p 0 122365.8p 0 122405.8p {vdd} 124032.5p {vdd} 124072.5p 0)
 rreq req_source req 50
 rt1 t1 0 50
 rt2 t2 0 50
@@ -180,13 +201,13 @@ rt3 t3 0 50
 
 * mode select and toff bypass from the logic
 vs0 s0_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 65781.3p {vdd} 65821.3p 0)
 rs0 s0_source s0 50
 vs1 s1_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 65781.3p {vdd} 65821.3p 0)
 rs1 s1_source s1 50
 vs2 s2_source 0 pwl(
-+ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 49114.3p {vdd} 49154.3p 0)
++ 0.0p {vdd} 2446.7p {vdd} 2486.7p {vdd} 65781.3p {vdd} 65821.3p 0)
 rs2 s2_source s2 50
 vbypass bypass_source 0 pwl(
 + 0.0p 0 2446.7p 0 2486.7p 0)
@@ -235,11 +256,11 @@ clogicsign sign 0 2f
 
 .control
 * the supply comes up with every node at ground, as at power-up, and rst holds the blocks
-tran 2p 110302p 0 50p uic
-compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08 9.3219e-08 9.6552e-08 9.9885e-08 1.0322e-07 1.0655e-07 1.0989e-07
-compose readkind values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
-compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
-compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
+tran 2p 126969p 0 50p uic
+compose readtime values 6.5501e-09 9.8835e-09 1.3217e-08 1.6550e-08 1.9884e-08 2.3217e-08 2.6551e-08 2.9884e-08 3.3217e-08 3.6551e-08 3.9884e-08 4.3218e-08 4.6551e-08 4.9884e-08 5.3218e-08 5.6551e-08 5.9885e-08 6.3218e-08 6.6551e-08 6.9885e-08 7.3218e-08 7.6552e-08 7.9885e-08 8.3218e-08 8.6552e-08 8.9885e-08 9.3219e-08 9.6552e-08 9.9885e-08 1.0322e-07 1.0655e-07 1.0989e-07 1.1322e-07 1.1655e-07 1.1989e-07 1.2322e-07 1.2655e-07
+compose readkind values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3 3
+compose readdt values (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (0) (-40) (-40) (-35) (-30) (-25) (-20) (-15) (-10) (-5) (0) (5) (10) (15) (20) (25) (30) (35) (40)
+compose readperiod values 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7 1666.7
 echo "time kind dt period q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 n0 n1 n2 n3 m0 m1 m2 m3 sign" > tdc_reads.txt
 let i = 0
 while i < length(readtime)

@@ -19,7 +19,7 @@ import tdc_fit  # noqa: E402
 
 SWEEP = list(range(-40, 41, 5))
 SWEEP_PERIOD_PS = 1666.7
-MIN_ZERO = 12
+MIN_ZERO = 17
 
 
 def blocks(records, positions):

@@ -179,9 +179,9 @@ def tdc_slots():
 
 
 def offset_slots():
-    # Z and the lock count each carry the ring's position error over their block, and the zero block
-    # was the shorter one, so it gets twelve readings against the sweep's seventeen.
-    return calibration(1666.7, zero=12, tail=0) + sweep(list(range(-40, 41, 5)), 1666.7)
+    # Z and the lock count each carry the ring's position error over their block, so the zero block is
+    # as long as the sweep.
+    return calibration(1666.7, zero=17, tail=0) + sweep(list(range(-40, 41, 5)), 1666.7)
 
 
 def fold_slots():

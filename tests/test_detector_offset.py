@@ -5,7 +5,7 @@ import tdc_fit
 from test_tdc_fit import VDD, Detector
 
 
-def offset_run(folder, shift, step=2.0, zero=12):
+def offset_run(folder, shift, step=2.0, zero=17):
     detector = Detector(step=step, toff=200.0, tail=150.0, shift=shift)
     detector.calibrate(zero=zero, tail=0)
     detector.slot(tdc_fit.KIND_FLUSH, -40, period=detector_offset.SWEEP_PERIOD_PS)
@@ -30,7 +30,7 @@ def test_known_offset_with_its_sign(tmp_path, shift):
 @pytest.mark.parametrize("phase", [0.05, 0.35, 0.65, 0.95])
 def test_coarse_step_stays_within_its_resolution(tmp_path, phase):
     detector = Detector(step=30.0, toff=200.0, tail=150.0, shift=4.0, phase=5 + phase)
-    detector.calibrate(zero=12, tail=0)
+    detector.calibrate(zero=17, tail=0)
     detector.slot(tdc_fit.KIND_FLUSH, -40, period=detector_offset.SWEEP_PERIOD_PS)
     for dt in detector_offset.SWEEP:
         detector.slot(tdc_fit.KIND_LOCK, dt, period=detector_offset.SWEEP_PERIOD_PS)

@@ -198,18 +198,36 @@ The second is the reading itself. In the rerun the eight zero-mode counts ranged
 held position carries about 0.65 steps rms of error. The zero count Z is fitted to the unwrapped positions
 of its block and the lock count to those of the sweep, and with 8 zero-mode readings against 17 lock
 readings Z was the weaker of the two. For independent position errors of 0.65 steps the crossing then
-scatters by about 3.4 ps rms at slow, and by 2.2 ps rms with 12 zero-mode readings, which the deck now
-takes.
+scatters by about 3.4 ps rms at slow, and by 2.2 ps rms with 12 zero-mode readings.
 
-With both changes (commit 7f8a1d8, drawn ring, signoff sim) the bench gave:
+The runs below are signoff sim runs of the detector offset bench on the drawn ring with the matched mux
+(commit 7f8a1d8 with 12 zero-mode readings, and the deck with 17 zero-mode readings that followed it),
+except the two hand runs, which ran the deck with 17 zero-mode readings on the same netlists. The hand run
+at slow and the bench at slow read 2.81 and 3.33 ps from the same deck and subcircuits, which were only
+included from other files.
 
-======  ===========  ================  =============
-corner  offset (ps)  slope (steps/ps)  CPU (minutes)
-======  ===========  ================  =============
-typ     0.09         0.0447            4.7
-slow    0.68         0.0305            4.0
-fast    0.26         0.0576            5.2
-======  ===========  ================  =============
+================================  =========  ===========  ================  =============
+corner                            zero-mode  offset (ps)  slope (steps/ps)  CPU (minutes)
+                                  readings
+================================  =========  ===========  ================  =============
+typ                               12         0.09         0.0447            4.7
+slow                              12         0.68         0.0305            4.0
+fast                              12         0.26         0.0576            5.2
+slow_cold (ss, -40 C, 1.14 V)     12         5.89         0.0255            4.8
+fast_hot_low (ff, 125 C, 1.14 V)  12         2.72         0.0431            4.5
+slow, hand run                    17         2.81         0.0260            4.2
+slow_cold, hand run               17         0.61         0.0286            4.8
+typ                               17         1.89         0.0414            4.5
+slow                              17         3.33         0.0260            3.9
+================================  =========  ===========  ================  =============
+
+A check deck at slow_cold, cut as above, gave zero-mode enables of 446.6 to 449.7 ps (448.4 ps mean) and a
+lock enable at zero difference of 448.0 ps, so the circuit is matched there too, and the 5.89 ps came from
+the readings. The first seven figures scatter by 2.7 ps rms, more than the estimate for independent
+errors. The ring's tap errors repeat with its phase, and a count of 12 steps visits only seven of the 42
+states, so they do not average out over a block. A slot more or less moves every later reading to another
+ring phase, which is why the figures change from deck to deck. The deck now takes 17 zero-mode readings,
+as many as the sweep, at about 15% more time.
 
 Bench cost
 ----------
@@ -217,13 +235,13 @@ Bench cost
 The detector decks take 8 to 9 CPU seconds a reading with the truncation-error tolerance at 1.
 Three cuts were tried on the detector offset deck and none was kept:
 
-==================================================  ==========  =============  ===================
-deck                                                corner      CPU (minutes)  offset (ps)
-==================================================  ==========  =============  ===================
-17 lock readings, 8 zero-mode, tolerance 1          typ         4.2            0.76
-same, tolerance 2                                   typ         3.4            1.24
+===================================================  ==========  =============  ===========
+deck                                                 corner      CPU (minutes)  offset (ps)
+===================================================  ==========  =============  ===========
+17 lock readings, 8 zero-mode, tolerance 1           typ         4.2            0.76
+same, tolerance 2                                    typ         3.4            1.24
 9 lock readings (10 ps apart), 6 zero-mode, 1 flush  slow        2.2            5.06
-==================================================  ==========  =============  ===================
+===================================================  ==========  =============  ===========
 
 The first two rows are hand runs of the deck, the third is the detector offset bench, all on the schematic
 at commit 7191d90 (user CPU time of ngspice). The offset is
