@@ -68,7 +68,8 @@ The logic changes its codes on the rising edge of clk_logic. div4 raises upd one
 holds it for two cycles (see the div4 notes), so every segment takes the settled code on one or two of
 its own edges inside that window and applies it while no edge is in flight in it. The new code takes
 effect between a rising edge and the falling edge after it, so a step of the code changes that one high
-pulse by the sum of the step over the segments it has passed.
+pulse by the sum of the step over the segments it has passed. At slow and 600 MHz a new code can still land
+as the middle node begins to rise (see The first switch-on at slow).
 
 Through reset upd is high, so every segment takes the reset code on each cycle. The plates of the open
 caps float and reach their running levels within a few cycles of a running clock, so the first edges after

@@ -144,6 +144,22 @@ slow_bcs (ss, 1.14 V, 125 C)      0.492%  0.568%    -7.66 ps   0, 10       17
 The runs are build/sim-segment3-N. At ff, 125 C, 1.14 V the segments' rise less fall (about +10 ps each) carries
 the lane-end duty over 0.75%, and typ sits within 0.02% of the limit.
 
+With the single-run bench of commit b8bc322 and the faster segment latch (`signoff sim`, schematic, the receiver
+of commit 0e6d27e, CPU minutes under a machine load of about 12):
+
+=====================  ======  ========  =========  ==========  =====================  ===========
+corner                 duty    tap part  ck0 error  lock codes  run                    CPU minutes
+=====================  ======  ========  =========  ==========  =====================  ===========
+typ                    0.739%  0.489%    +0.82 ps   2, 6        build/sim-segment5-25  1.7
+slow                   0.249%  0.339%    -2.60 ps   0, 8        build/sim-segment5-23  1.4
+fast                   0.469%  0.537%    +2.38 ps   4, 11       build/sim-segment5-24  1.6
+=====================  ======  ========  =========  ==========  =====================  ===========
+
+The typ CPU time is that of build/sim-segment5-18, the same deck with its stops 0.75 ns earlier, which gave the
+same codes and figures. Two mismatch samples at typ in build/sim-segment5-25 took coarse 2 and fine 6 and gave
+0.471% and 1.290% (sample 2, tap part 1.168%, ck0 high time 1.33 ps long). The operating point of sample 2
+converges with the receiver of this session.
+
 Ten mismatch samples at typ (build/sim-segment3-9, from commit 792e47b, before the receiver with switched
 loads, timed on the third input cycle) all took their codes, at coarse 2 and fine 5 or 6. The operating point
 of sample 2 still failed with the guess, so nine samples gave a figure:
