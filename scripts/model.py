@@ -102,9 +102,10 @@ def line_loads():
 def line_deck():
     """Deck body of the model's line fit and the states with the number of their measured rising edge.
 
-    Codes change 0.1 ns into a state and upd is high from half a cycle to two and a half cycles in (a third of a
-    cycle to one and two thirds in states of two cycles), so the third rising edge after a state starts is timed
-    with every segment at the new codes."""
+    Codes change as in the line bench, 0.45 ns into a state, and upd is high in the line bench's windows: from half
+    a cycle to two and a half cycles in, from 0.3 to 1.7 cycles in states of two cycles, and from 0.84 to 1.8
+    cycles in the two-cycle states at 200 MHz. The third rising edge after a state starts is timed with every
+    segment at the new codes."""
     rises, periods, timed = [], [], []
     time = 1.0
     for _ in range(WARMUP_CYCLES):
@@ -130,7 +131,12 @@ def line_deck():
         clock += [(rise, 0), (rise + EDGE_NS, "{vdd}"), (rise + period / 2, "{vdd}"), (rise + period / 2 + EDGE_NS, 0)]
     upd = [(0, "{vdd}"), (starts[0] - 0.5, "{vdd}"), (starts[0] - 0.45, 0)]
     for start, (_, _, _, period, falls) in zip(starts, states):
-        opens, closes = (0.5, 2.5) if falls else (0.3, 1.7)
+        if falls:
+            opens, closes = 0.5, 2.5
+        elif period == line_bench.SHORT_PERIOD_NS:
+            opens, closes = 0.84, 1.8
+        else:
+            opens, closes = 0.3, 1.7
         upd += [(start + opens * period, 0), (start + opens * period + 0.05, "{vdd}"),
                 (start + closes * period, "{vdd}"), (start + closes * period + 0.05, 0)]
 
@@ -138,7 +144,8 @@ def line_deck():
         points = [(0, 0)]
         for level, before, start in zip(levels, [0] + levels, starts):
             if level != before:
-                points += [(start + 0.1, "{vdd}" if before else 0), (start + 0.15, "{vdd}" if level else 0)]
+                change = start + line_bench.CODE_DELAY_NS
+                points += [(change, "{vdd}" if before else 0), (change + 0.05, "{vdd}" if level else 0)]
         return pwl_source(name, node, points)
 
     body = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', "", "vsupply vdd 0 {vdd}", "vline vdd_line 0 {vdd}",
