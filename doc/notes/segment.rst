@@ -334,7 +334,8 @@ Not met
   line bench, whose stand-in is a segment at coarse 2 and fine 8, segment 1 is off by up to 15 ps in the lock
   states at slow. Segments 2 to 4 stay within 3.1 ps.
 - The code-step bench counts 1 bad edge at slow (segment 3, fall 16 ps early at fine 7 to 8), none at typ and
-  none at fast with the faster latch (build/sim-segment5-12, -14 and -13). No edge is lost, added or cut short,
+  none at fast with the faster latch (build/sim-segment5-12, -14 and -13), and none at ss, -40 C, 1.14 V
+  (runs/crossings.toml, build/sim-segment5-26). No edge is lost, added or cut short,
   and every segment takes each step once and in time. At slow a new code can still land as the middle node
   begins to rise, and a cap that has been open since the operating point then lifts the middle node (see The
   first switch-on at slow). A reset code that turns every cap on once, which upd takes through reset, would

@@ -77,7 +77,8 @@ restore 12.35 um, driver 11.4 um  0.64%  0.60%  0.53%
 Both rows are from the spine bench timed on its third input cycle, with the committed receiver of that time
 (before the receiver with switched loads) and the codes found by the bench, the first
 from hand runs of its deck and the second from `signoff sim` (build/sim-segment3-5), both on the schematic. With the phase line driver pmos as wide as its nmos
-(the spine_weak_pullup fault) the duty error at typ is 3.27% (hand run of the same deck).
+(the spine_weak_pullup fault) the duty error at typ is 3.27% (hand run of the same deck), and 3.28% with
+the single-run bench of b8bc322 (hand run in build/segment5/fault_typ).
 
 Spine bench
 -----------
