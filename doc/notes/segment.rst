@@ -254,7 +254,8 @@ were simulated with the code-step bench at slow (hand runs in build/segment5):
   first latch inverter, the pulse pull-up pmos 2.4 um in place of 1.6 um, and the drivers of the f2 and f3
   switches twice as wide. The bench counts 1 at slow (segment 3, fall 16 ps early), none at typ and none at
   fast (build/sim-segment5-12, -14 and -13). Wider first latch inverters and pulse inverter on top of that
-  gave 5 at slow (hand run), because the held node then takes longer to charge.
+  gave 5 at slow (hand run), because the held node then takes longer to charge, and a pulse pull-up of
+  3.2 um gave 1 at slow and 1 at typ (hand runs).
 
 The faster latch is kept. A clear that holds the plates only for a short time after the middle node has
 settled, ending before the input falls at every corner, would need a one-shot of its own and about 20 more
