@@ -219,6 +219,8 @@ slow, hand run                    17         2.81         0.0260            4.2
 slow_cold, hand run               17         0.61         0.0286            4.8
 typ                               17         1.89         0.0414            4.5
 slow                              17         3.33         0.0260            3.9
+fast                              17         0.38         0.0605            4.9
+fast_hot_low (ff, 125 C, 1.14 V)  17         1.18         0.0394            4.2
 ================================  =========  ===========  ================  =============
 
 A check deck at slow_cold, cut as above, gave zero-mode enables of 446.6 to 449.7 ps (448.4 ps mean) and a
@@ -276,4 +278,4 @@ Repeated runs that differ only in such options spread by about 1 ps at trtol 1. 
 enable at -40 ps by 5 ps and trtol of 7 moved it at 0 by 15 ps, and the other options saved at most 5%
 of the iterations, so the bench keeps trtol of 1 and a 50 ps step. Held low, ck0 saved nothing, since it
 reaches only unselected leaves and dummies. The reading count is set by the sweep and by the scatter of
-Z, so the deck stays at 4.0 to 5.2 CPU minutes a corner, over the 2 minutes planned for it.
+Z, so the deck stays at 3.9 to 4.9 CPU minutes a corner, over the 2 minutes planned for it.
