@@ -279,3 +279,7 @@ enable at -40 ps by 5 ps and trtol of 7 moved it at 0 by 15 ps, and the other op
 of the iterations, so the bench keeps trtol of 1 and a 50 ps step. Held low, ck0 saved nothing, since it
 reaches only unselected leaves and dummies. The reading count is set by the sweep and by the scatter of
 Z, so the deck stays at 3.9 to 4.9 CPU minutes a corner, over the 2 minutes planned for it.
+
+The TDC bench has 126 readings at 500 and 600 MHz, of which 101 are the sweep and 19 the zero counts and
+flushes, and it took 18.0 CPU minutes at slow (commit 7f8a1d8), against 6 planned. At the same cost a
+reading it would need about 3 CPU seconds a reading to fit, which none of the options above comes near.
