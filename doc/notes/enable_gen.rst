@@ -281,5 +281,5 @@ reaches only unselected leaves and dummies. The reading count is set by the swee
 Z, so the deck stays at 3.9 to 4.9 CPU minutes a corner, over the 2 minutes planned for it.
 
 The TDC bench has 126 readings at 500 and 600 MHz, of which 101 are the sweep and 19 the zero counts and
-flushes, and it took 18.0 CPU minutes at slow (commit 7f8a1d8), against 6 planned. At the same cost a
-reading it would need about 3 CPU seconds a reading to fit, which none of the options above comes near.
+flushes, and it took 18.0 CPU minutes at slow (commit 7f8a1d8), against 6 planned. To fit, a reading
+would have to cost about 3 CPU seconds instead of 8.6, which none of the options above comes near.
