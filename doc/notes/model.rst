@@ -128,7 +128,9 @@ The blocks are fitted at the corner through the cells and models that signoff ha
 is a shorter deck that ``scripts/model.py`` writes at run time. It takes the clock stand-in and the tap loads
 (spine, lane inputs and mux gates) from the line bench's deck, applies each code setting through upd with the
 line bench's timing, and runs coarse 0 to 2 at 600 MHz, 3 and 4 at 400 MHz and 5 to 7 at 200 MHz, each change of
-period bridged by the next coarse code. Every segment is timed on its own rising edge in each state.
+period bridged by the next coarse code. Every segment is timed on its own rising edge in each state. Codes change
+0.45 ns into a state, and upd is high from 0.5 to 2.5 cycles in states of three cycles, from 0.3 to 1.7 cycles in
+states of two, and from 0.84 to 1.8 cycles in the two-cycle states at 200 MHz.
 
 =================  ==============================================================================================
 states             what they give
@@ -233,9 +235,9 @@ Earlier runs of this bench (verification run of commit 94155b0, before the ring 
 at typ and 6.21 us at slow, and at fast trim failed at 410 and 450 MHz, which is described in the dll_ctrl notes.
 The model bench was then 5.8 to 7.5 CPU minutes a corner, of which the line bench took 3.6 to 5.4.
 
-Runs of the bench through ``signoff sim`` on commit 624e28d, with the circuits as they stood at 11:00 UTC on
-2026-12-21 (the drawn ring's step is 23.5 ps at typ), gave these figures, with the fits made on schematics at
-each corner.
+Runs of the bench through ``signoff sim`` on commit 4738e35, with the circuits as they stood at 11:40 UTC on
+2026-12-21 (the drawn ring's step is 23.5 ps at typ, and the segment has its faster latch), gave these figures,
+with the fits made on schematics at each corner.
 
 ==========================================  =============  =============  =============
 figure                                      typ            slow           fast
@@ -246,20 +248,23 @@ tail (ps)                                   137.4          193.0          98.1
 cap past the fall of start (ps)             251.8          346.6          146.9
 ring dead time (ps)                         15.4           30.6           6.7
 lock and lock swapped path offsets (ps)     0.94, 0.04     1.30, 2.38     0.93, 0.11
-model.lock_time_us                          7.66           7.13           7.90
-frequency of the worst start (MHz)          400            405            410
+model.lock_time_us                          7.66           7.06           8.05
+frequency of the worst start (MHz)          415            405            405
 frequencies whose trim failed (of 41)       0              0              0
 model.assertion_failures                    0              0              0
-line fit CPU minutes                        2.06           1.90           2.51
-enable fit CPU minutes                      1.68           1.64           1.82
-model CPU minutes (41 runs)                 0.50           0.39           0.51
-bench CPU minutes                           4.24           3.93           4.84
+line fit CPU minutes                        1.55           1.65           2.08
+enable fit CPU minutes                      1.48           1.39           1.48
+model CPU minutes (41 runs)                 0.41           0.35           0.38
+bench CPU minutes                           3.44           3.39           3.94
 ==========================================  =============  =============  =============
 
-The bench is still over its budget of 3 CPU minutes, and the two fits take 3.5 to 4.3 of it. The line fit's time
+On commit 624e28d, before the faster latch, the bench gave 7.66, 7.13 and 7.90 us and took 4.24, 3.93 and 4.84
+CPU minutes at typ, slow and fast on a busier machine.
+
+The bench is still over its budget of 3 CPU minutes, and the two fits take 3.0 to 3.6 of it. The line fit's time
 goes into the edges through the four segments, not into the quiet parts of its cycles: with a largest time step
 of 100 ps instead of 40 ps the fit at fast took 159.6 CPU seconds against 160.4 (run by hand on the deck of the
-fast run above), and its delays moved by 0.2 ps on average and 1.9 ps at most. The spine, whose five splitters
+fast run of commit 624e28d), and its delays moved by 0.2 ps on average and 1.9 ps at most. The spine, whose five splitters
 load the taps, holds 70 of the deck's roughly 430 devices, so a load that keeps only their input stages would
 save about a sixth of the fit. A looser truncation error tolerance (trtol 20 against the default of 7) halved the
 fit's CPU time (81.2 against 160.4 CPU seconds on the same deck), but every delay came out later, by 1.1 ps on
@@ -273,6 +278,13 @@ through the bench on a patched copy at typ with the model's own line fit. Segmen
 
 Design notes
 ------------
+
+After the segment latch was made faster (commit 67e7bdb), the line fit at slow, which still changed codes 0.1 ns
+into a state, let segment 2 take each code of the fine sweep a state early. Its fine shape read 0.472 at code 7
+and 0.954 at code 8, the model counted 6443 assertion failures, and no frequency locked through search and trim
+(``signoff sim`` at slow, commit a782221, build/sim-logic5-7). The fit now changes codes and opens upd as the
+line bench does, and the fine shape at slow rises from 0.069 to 0.926 over codes 1 to 14 in steps of 0.05 to
+0.09.
 
 Icarus 13 miscompiles a ``case`` on a string variable (a width mismatch at run time for every label), so the
 parameter names are matched by an ``if`` chain. ``$isunknown`` returned 1 for known vectors and held every code
