@@ -150,7 +150,7 @@ still settling there: in the hand deck at slow it moved from 10.5 ps in the thir
 and 2.5 ps in the fifth, with the earlier dummy. The largest time step is 8 ps, which moved
 the skew by 0.03 ps and the duty error by 0.02 ps against 4 ps at typ.
 
-.. list-table:: rx bench at the crossings of the ranges (receiver before the start-up circuit, schematic)
+.. list-table:: rx bench at the crossings of the ranges (signoff sim with the crossings configuration, schematic)
    :header-rows: 1
 
    * - figure
@@ -159,50 +159,60 @@ the skew by 0.03 ps and the duty error by 0.02 ps against 4 ps at typ.
      - ff, -40 C, 1.26 V, wcs
      - ss, 125 C, 1.14 V, bcs
    * - skew (rising ck0b against falling ck0)
-     - -1.16 ps
-     - -1.18 ps
-     - -0.19 ps
-     - 2.07 ps
+     - -2.34 ps
+     - -2.07 ps
+     - -0.85 ps
+     - 0.66 ps
    * - ck0 duty error, 400 mVppd
-     - -1.51 ps
-     - 4.63 ps
-     - 2.27 ps
-     - -0.17 ps
+     - -1.21 ps
+     - 4.36 ps
+     - 2.23 ps
+     - -5.69 ps
    * - ck0 duty error, 200 mVppd
-     - 0.30 ps
-     - 4.53 ps
-     - 1.62 ps
-     - -0.20 ps
+     - 1.37 ps
+     - 5.07 ps
+     - 2.42 ps
+     - -4.69 ps
    * - ck0 duty error, 800 mVppd
-     - -5.74 ps
-     - 4.86 ps
-     - 2.01 ps
-     - 1.50 ps
+     - -5.62 ps
+     - 6.50 ps
+     - 3.36 ps
+     - -4.60 ps
    * - falling ck0b against rising ck0
-     - 4.20 ps
-     - 5.95 ps
-     - 3.39 ps
-     - 2.45 ps
+     - 5.33 ps
+     - 6.78 ps
+     - 3.94 ps
+     - 3.62 ps
    * - delay, input crossing to ck0
-     - 601 ps
-     - 463 ps
-     - 365 ps
-     - 656 ps
+     - 621 ps
+     - 482 ps
+     - 379 ps
+     - 682 ps
+   * - first rise after the first crossing
+     - 667 ps
+     - 509 ps
+     - 402 ps
+     - 766 ps
+   * - input cycles missed
+     - 0
+     - 0
+     - 0
+     - 0
    * - power
-     - 1.00 mW
-     - 1.16 mW
-     - 1.38 mW
-     - 1.04 mW
+     - 1.01 mW
+     - 1.18 mW
+     - 1.42 mW
+     - 1.06 mW
    * - CPU minutes
-     - 1.04
-     - 1.30
-     - 2.35
-     - 1.16
+     - 0.38
+     - 0.48
+     - 1.02
+     - 0.60
 
-At ff, 125 C, 1.14 V the operating point of the whole deck first did not converge (gmin and source stepping
-failed), and the bench now gives ngspice a node set with ck0 and the slave output s low in each receiver. That run
-is from the bench with the node set, the other three crossings from the bench without it. The edge that the rows do
-not judge, falling ck0b against rising ck0, reaches 6 ps at ff, 125 C, 1.14 V.
+Every crossing found its operating point by gmin stepping except ff, -40 C, 1.26 V, which needed ngspice's
+transient start and took 1.02 CPU minutes. The edge that the rows do not judge, falling ck0b against rising ck0,
+reaches 6.8 ps at ff, 125 C, 1.14 V, and the duty error of ck0 reaches -5.7 ps at ss, 125 C, 1.14 V with bcs
+passives.
 
 Mismatch
 --------
