@@ -290,7 +290,8 @@ At 410 MHz the first trim at coarse 6 now ends after one pass, in which segment 
 for one, and the retry at coarse 7 needs one early pass and the last. The model bench run through ``signoff sim``
 on commit 624e28d (circuits as they stood at 11:00 UTC, fits made in the run) gave these lock times. There the
 search kept coarse 7 at 410 MHz, so no start retried, and 9.26 us on the plant of commit 859e71b is the longest
-start seen with the present logic.
+start seen with the present logic. On commit 4738e35, after the segment latch was made faster, the bench gave
+7.66 us at typ, 7.06 us at slow and 8.05 us at fast (model notes, section Results).
 
 ==================================  =============  =============  =============
 figure                              typ            slow           fast

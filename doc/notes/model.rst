@@ -262,15 +262,14 @@ On commit 624e28d, before the faster latch, the bench gave 7.66, 7.13 and 7.90 u
 CPU minutes at typ, slow and fast on a busier machine.
 
 The bench is still over its budget of 3 CPU minutes, and the two fits take 3.0 to 3.6 of it. The line fit's time
-goes into the edges through the four segments, not into the quiet parts of its cycles: with a largest time step
-of 100 ps instead of 40 ps the fit at fast took 159.6 CPU seconds against 160.4 (run by hand on the deck of the
-fast run of commit 624e28d), and its delays moved by 0.2 ps on average and 1.9 ps at most. The spine, whose five splitters
-load the taps, holds 70 of the deck's roughly 430 devices, so a load that keeps only their input stages would
-save about a sixth of the fit. A looser truncation error tolerance (trtol 20 against the default of 7) halved the
-fit's CPU time (81.2 against 160.4 CPU seconds on the same deck), but every delay came out later, by 1.1 ps on
-average and 4.1 ps at most, beyond the 3 ps within which the fit agrees with the line bench, and the bench would
-still take about 3.6 CPU minutes, so it was not kept. The enable fit (``benches/enable_fit.sp``) would have to
-shrink as well to bring the bench within its budget.
+goes into the edges through the four segments, not into the quiet parts of its cycles: with a largest time step of
+100 ps instead of 40 ps the fit at fast took 159.6 CPU seconds against 160.4 (run by hand on the deck of the fast
+run of commit 624e28d), and its delays moved by 0.2 ps on average and 1.9 ps at most. The spine, whose five
+splitters load the taps, holds 70 of the deck's roughly 430 devices, so a load that keeps only their input stages
+would save about a sixth of the fit. A looser truncation error tolerance (trtol 20 against the default of 7) halved
+the fit's CPU time (81.2 against 160.4 CPU seconds on the same deck), but every delay came out later, by 1.1 ps on
+average and 4.1 ps at most, beyond the 3 ps within which the fit agrees with the line bench, so it was not kept. The
+enable fit (``benches/enable_fit.sp``) would have to shrink as well to bring the bench within its budget.
 
 The planted fault ``segment_fine_bits_swapped`` (the latches of fine bits 1 and 2 take each other's inputs) was run
 through the bench on a patched copy at typ with the model's own line fit. Segment 1's codes 3 and 4 and segment
