@@ -235,14 +235,14 @@ The model bench's cold start (model_bench.sv compiled with rtl/ as scripts/model
 widened to codes 2 to 13. The fits were not run again. A frequency fails when it does not lock or its trim fails,
 and the lock time is the worst over the frequencies.
 
-=====================================  ==============  ==============  ==============
-figure                                 typ             slow            fast
-=====================================  ==============  ==============  ==============
-trim room 3 to 12, trim failed (of 41) 0               0               2 (410, 450 MHz)
-trim room 2 to 13, trim failed         0               0               0
-trim room 2 to 13, worst lock time     6.37 us         6.21 us         7.65 us
-frequency of that worst start          405 MHz         450 MHz         400 MHz
-=====================================  ==============  ==============  ==============
+=======================================  ==============  ==============  ================
+figure                                   typ             slow            fast
+=======================================  ==============  ==============  ================
+trim room 3 to 12, trim failed (of 41)   0               0               2 (410, 450 MHz)
+trim room 2 to 13, trim failed           0               0               0
+trim room 2 to 13, worst lock time       6.37 us         6.21 us         7.65 us
+frequency of that worst start            405 MHz         450 MHz         400 MHz
+=======================================  ==============  ==============  ================
 
 With the LSB measured and the step to the neighbouring coarse code, the model bench run through ``signoff sim``
 on the circuits after the ring change (model notes, section Results) gave no failed trim at any corner and lock
