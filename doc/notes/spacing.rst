@@ -6,10 +6,14 @@ with the trim codes chosen by the control logic. The figure ``spacing.error_ps``
 T/8|`` over the eight adjacent rising edges of a lane, 315 to 360 degrees included, over the four lanes, at 500 MHz
 with a 50% input.
 
-The bench is a command bench (``scripts/spacing.py``). Its transistor runs share one deck of rx, line, spine, the
-four lane loads, tap_mux and enable_gen, fed at the input pins by a differential source of 50 ohm a leg with 50 ps
-edges. The deck's device list never changes between the runs of a sample, so every run sees the same mismatch
-draw. The codes, the mux select, bypass, req, rst and upd come from sources of 500 ohm with 50 ps edges, as the
+The bench is a command bench (``scripts/spacing.py``). Its transistor runs share one deck of rx, line, spine and
+tap_mux, fed at the input pins by a differential source of 50 ohm a leg with 50 ps edges. The probe and readings
+runs add enable_gen and load each lane output with the 6.8 fF that a lane_load phase draws, and the spacing run
+adds the four lane loads and loads start and stop with the 12.6 fF and 11.0 fF that enable_gen draws (charge over
+swing at typ, hand deck). ngspice draws the mismatch of each device in netlist order, which a hand deck of three
+inverters confirmed (devices appended after them left their draws alone, devices put before them shifted every
+draw). The shared blocks therefore come first, so every run of a sample sees the same draw of them, and the
+enable generator gets the same draw in the probe and the readings. The codes, the mux select, bypass, req, rst and upd come from sources of 500 ohm with 50 ps edges, as the
 logic and the divider would drive them. The ring and readout are a capacitive load on en, enb and sample, and the
 divider one on ck0 and t2, each equal to the charge over swing that the transistor block draws at the corner.
 
@@ -91,7 +95,53 @@ NAME_cpu_min        min   CPU minutes of each ngspice run, and cpu_min their sum
 Results
 -------
 
-The first table comes from one ``signoff sim`` run of the bench at typ with its mismatch samples (schematic), made
+The table below comes from ``signoff sim`` runs of the bench with the receiver's start-up circuit and the deck
+order above, one run at slow, one at fast and one at typ with its six mismatch samples (schematic, 2026-12-21,
+the tree of the spacing bench's deck order commit with the segment, mux and logic of that time). Every run found
+ck0's first rise in its first input cycle and gave a figure. The ck0 column is ck0's high time less half a period
+in the readings at fine A, the line end is t4 less ck0b in the spacing run, and the line error is where the logic
+held the model's line end at lock. CPU minutes are the sum of the four ngspice runs, with the readings and spacing
+runs alone in parentheses, taken while the machine ran other benches.
+
+==============  ========  ======  ===========  ==========  ======  ============  ============  =========  ============
+run             error ps  ck0 ps  line end ps  line error  coarse  fine codes    trim offsets  set-point  CPU minutes
+==============  ========  ======  ===========  ==========  ======  ============  ============  =========  ============
+typ             17.0      +1.1    +10.3        +10.3       2       6 6 6 6       0 0 0 0       +0.016     4.00 (2.67)
+slow            31.1      -0.9    +37.6        +20.7       0       8 8 8 9       0 0 0 0       +0.188     4.43 (3.07)
+fast            4.0       +3.2    -0.3         -0.1        4       10 9 10 11    0 -1 0 0      -0.047     4.42 (2.89)
+typ sample 1    15.1      +0.6    +6.5         +8.7        2       7 6 7 5       +1 +1 +1 0    -0.078     4.11 (2.72)
+typ sample 2    28.7      +1.6    +9.7         +9.7        2       7 6 6 6       0 0 0 0       -0.109     3.77 (2.33)
+typ sample 3    10.3      +1.7    +4.4         +2.0        2       5 6 5 6       +1 +1 0 +1    -0.344     3.67 (2.28)
+typ sample 4    14.4      -0.6    +6.2         +3.9        2       6 7 7 5       0 +1 0 -1     +0.047     3.78 (2.50)
+typ sample 5    14.5      -0.5    +8.9         +7.1        2       5 7 6 5       0 +1 0 0      -0.172     3.69 (2.38)
+typ sample 6    31.8      +3.6    +4.8         +17.7       2       6 7 7 7       0 +1 +1 +1    +0.250     3.65 (2.46)
+==============  ========  ======  ===========  ==========  ======  ============  ============  =========  ============
+
+The spacing row is met at typ and fast and missed at slow, and the mismatch row is missed in samples 2 and 6. The
+intervals at the lane ends, from 0 to 45 degrees up to 315 to 360 degrees (lane 0, the other lanes within
+0.1 ps), show where the error sits:
+
+==============  ==================================================
+run             intervals less 250 ps
+==============  ==================================================
+typ             +2.6 +5.3 +1.8 -12.5 +5.1 +9.4 +5.3 -16.9
+slow            +6.5 +7.1 +3.0 -25.8 +12.8 +16.2 +11.2 -31.1
+fast            -0.2 +0.7 +1.3 -1.5 -2.0 -1.2 -1.2 +4.0
+typ sample 2    +7.2 +1.9 +0.7 -11.0 +12.6 +11.9 +5.3 -28.7
+typ sample 6    -1.3 +5.7 +1.7 -6.2 +5.1 +18.2 +8.7 -31.8
+==============  ==================================================
+
+The worst interval is 315 to 360 degrees in every run that misses. It ends on ck0's next rise and starts on t3's
+fall, so it is short by t3's high time less ck0's. ck0 is high within 3.6 ps of half a period, and at slow the
+segments fall 4.6, 9.7, 9.4 and 7.7 ps later than they rise (plant fit of the readings), so t3 is high about
+24 ps longer than ck0. The 135 to 180 degree interval is short by the line end's lateness against ck0b. At slow
+the logic held the model's line 20.7 ps late at lock with a set-point of 0.19 steps (6 ps), and the readings give
+the gap mode's stop path 26.7 ps longer than the zero mode's, against 1.1 to 2.1 ps for the segment modes and
+-21.4 and +19.6 ps for lock and lock swapped. How the rest of the 20.7 ps arises on the model was not traced.
+Trim compares rising edges and corrects neither share. Both lie outside the receiver, in the segments' rise and
+fall delays, the mux paths and the lock point.
+
+The first table below comes from one ``signoff sim`` run of the bench at typ with its mismatch samples (schematic), made
 with the receiver of switched loads and a toggle, and with the ring, segment, spine and logic of the same tree.
 Samples 3 to 6 were stopped before they finished to leave the machine to other runs, so they have no figures.
 The ck0 column is ck0's high time less half a period, and the interval column is the 315 to 360 degree interval
@@ -152,6 +202,23 @@ its last change, gave 9.5 to 90.1 ps, with ck0 high 33 ps long in its worst samp
 show the same ck0 high time within 0.5 ps, which confirms that they share one mismatch draw. The CPU minutes of the
 samples were taken while the machine ran other benches, and range from 3.1 to 5.2.
 
+Cost
+----
+
+A sample takes 3.7 to 4.4 CPU minutes in the runs above, against the 2 minutes planned: about 0.4 for the ring
+run, 0.8 to 1.2 for the probe, 1.6 to 2.1 for the readings and 0.6 to 1.1 for the spacing run. The full deck
+carries 25 input cycles at a 10 ps step. The readings need two cycles each, because the enable generator must
+see req low for a cycle before it arms again, and a 20 ps step moved enable widths by up to 3.7 ps (design
+notes below). Two cuts were made or weighed:
+
+- The lanes left the probe and readings and the enable generator left the spacing run, each replaced by its input
+  load, which takes about 80 and 110 of some 770 devices out of those runs. The runs before took 3.1 to 5.2 CPU
+  minutes on the same loaded machine, so the saving could not be told apart from the load.
+- Running the readings on from the probe in one deck would save one operating point and the readings' first
+  cycle, but the readings' codes follow from the probe's timing, which an ngspice run cannot feed back to itself.
+
+The row's budget is not met, and the bench was not shortened further.
+
 Design notes
 ------------
 
@@ -207,5 +274,11 @@ verification run of 2026-12-21 (commit a699da4). The receiver's toggle can miss 
 operating point (at slow ck0 first rose at 3.2 ns against 0.63 ns), so the readings deck found no enable in its
 first window at slow, and the ring run found no second ck0 rise within its 5 ns at fast. A node set of ck0 and the
 toggle's slave low in both decks gave 9.9 ps at fast, but slow failed as before and three of six mismatch samples
-then stopped in the same way, so it was not kept. The fix belongs in the receiver's start-up or in a deck that
-starts its readings after the receiver's first regular cycle; neither is done yet.
+then stopped in the same way, so it was not kept.
+
+The receiver now has a start-up circuit that sets the toggle's state at the operating point (receiver notes,
+start-up), and in every run of the results above ck0 first rose in the first input cycle (1.26 ns at slow and
+0.89 ns at fast in the probe runs, against the crossing at 0.5 ns). Its first version, a node that is high at DC,
+gave 8.06 ps at fast, but the spacing run at slow found no operating point, with and without a node set of the
+receiver's start state. Every deck now carries a node set with the receiver's start node and slave output low,
+which is the state that the circuit sets, and with the present circuit every run found its operating point.
