@@ -364,7 +364,9 @@ held off on s and y, so the loads stay matched.
      - 352 ps
 
 The same deck gave the same state at ss, -40 C, 1.14 V (first rise 675 ps), at ff, 125 C, 1.14 V (512 ps) and in
-ten mismatch samples at typ (514 to 536 ps). Over those ten samples the high time of ck0 in the fourth cycle
+ten mismatch samples at typ (514 to 536 ps). At 600 MHz (slow, ss at -40 C and typ) and at 400 MHz (fast, ff at
+125 C, slow and typ) ck0 also rose first on the first rising crossing, and active stayed within 0.31 V of the
+supply after the first two cycles, the most at fast and 400 MHz. Over those ten samples the high time of ck0 in the fourth cycle
 less half a period was -0.1 to 4.2 ps, 0.6 ps more on average than without the start-up circuit. The rx bench
 reports the first rise of the nominal receiver as first_delay_ps and counts the input cycles that any of its
 three receivers misses before its first rise as missed_cycles.
