@@ -113,6 +113,10 @@ each `signoff sim` run while the machine carried a load of 12 to 24 on eight cor
 of the line bench was 324, 371 and 356 s). The verification run of a699da4 read 4.6 to 5.7 minutes for the old
 line bench and 0.9 to 1.6 for the old code-step bench from ngspice's elapsed time under a like load.
 
+At ss, -40 C, 1.14 V (runs/crossings.toml, build/sim-segment5-27, 2.9 CPU minutes) the line bench gives
+delay_min 0.614 ns, delay_max 3.206 ns, a coarse overlap of 204.3 ps, a least fine step of 6.21 ps and no
+lost edge.
+
 The line tuning plot of the datasheet (doc/plots/line_tuning.png) is drawn by the line_tuning function of
 scripts/plots.py from the typ run above, build/sim-segment5-20 (schematic).
 

@@ -159,7 +159,9 @@ fast                   0.469%  0.537%    +2.38 ps   4, 11       build/sim-segmen
 The typ CPU time is that of build/sim-segment5-18, the same deck with its stops 0.75 ns earlier, which gave the
 same codes and figures. Two mismatch samples at typ in build/sim-segment5-25 took coarse 2 and fine 6 and gave
 0.471% and 1.290% (sample 2, tap part 1.168%, ck0 high time 1.33 ps long). Both operating points converged.
-The draws differ from those of the verification run, because the device list of the deck has changed.
+The draws differ from those of the verification run, because the device list of the deck has changed. At ff,
+125 C, 1.14 V (runs/crossings.toml, build/sim-segment5-28) the bench found coarse 2 and fine 12 and gave
+1.431% (tap part 1.218%, ck0 high time 4.88 ps long), as before.
 
 Ten mismatch samples at typ (build/sim-segment3-9, from commit 792e47b, before the receiver with switched
 loads, timed on the third input cycle) all took their codes, at coarse 2 and fine 5 or 6. The operating point
