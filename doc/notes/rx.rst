@@ -313,6 +313,15 @@ sample from -16.7 ps (before the comparator change) to -10.8 and -4.2 ps, but th
      - 4.4 ps
      - 1.21 mW
 
+With the start-up circuit, a hand deck with the source of the spacing bench and 82 fF and 17 fF on ck0 and ck0b
+gave ck0 high times in the fourth cycle of -0.1 to 4.2 ps over half a period in seeds 1 to 10 at typ (2.8 ps rms,
+1.6 ps standard deviation about a mean of 2.2 ps, against 1.7 ps without mismatch). Two variants were run on the
+same seeds to see where the spread comes from. Input devices of twice the width (48 um) gave a standard
+deviation of 2.4 ps, so the input pair is not the main share. Slave stacks and q and qb inverters of twice the
+width gave 1.25 ps, but moved the duty error without mismatch from 1.7 to 15.1 ps, because the clock inverters
+were left at their size and the slave's pull-ups then lag its pull-downs. Neither was kept, and the spread
+against the plan's 0.6 ps rms stays open.
+
 Timing
 ------
 
