@@ -318,8 +318,8 @@ gave ck0 high times in the fourth cycle of -0.1 to 4.2 ps over half a period in 
 1.6 ps standard deviation about a mean of 2.2 ps, against 1.7 ps without mismatch). Two variants were run on the
 same seeds to see where the spread comes from. Input devices of twice the width (48 um) gave a standard
 deviation of 2.4 ps, so the input pair is not the main share. Slave stacks and q and qb inverters of twice the
-width gave 1.25 ps, but moved the duty error without mismatch from 1.7 to 15.1 ps, because the clock inverters
-were left at their size and the slave's pull-ups then lag its pull-downs. Neither was kept, and the spread
+width gave 1.25 ps, but moved the duty error without mismatch from 1.7 to 15.1 ps with the clock inverters
+left at their size, which was not traced further. Neither was kept, and the spread
 against the plan's 0.6 ps rms stays open.
 
 Timing
