@@ -221,6 +221,7 @@ typ                               17         1.89         0.0414            4.5
 slow                              17         3.33         0.0260            3.9
 fast                              17         0.38         0.0605            4.9
 fast_hot_low (ff, 125 C, 1.14 V)  17         1.18         0.0394            4.2
+slow_cold (ss, -40 C, 1.14 V)     17         0.61         0.0286            4.2
 ================================  =========  ===========  ================  =============
 
 A check deck at slow_cold, cut as above, gave zero-mode enables of 446.6 to 449.7 ps (448.4 ps mean) and a
