@@ -74,8 +74,7 @@ def whole_deck(corner, settings, vvp, stop_ns=STOP_NS, waves=None, until_settled
     lines = [
         f'.include "{spicerun.ROOT / "circuits/line.spice"}"',
         f'.include "{spicerun.ROOT / "circuits/dll_top.spice"}"',
-        # the default truncation-error tolerance lets the step grow across the slow edges of the enable
-        # generator's toff chain, which moved a lock enable against a zero-mode one by up to 20 ps
+        # ngspice holds trtol at 1 in any deck with XSPICE devices, whatever this option says
         f".option {OPTIONS}",
         # The receiver is AC coupled, so at DC both its outputs sit at the trip point and every clocked node
         # downstream is undefined (no operating point at fast, -40 C). The deck powers up from 0 V instead.

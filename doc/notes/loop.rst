@@ -15,14 +15,16 @@ setting            settling run                                ref10 and loop-fu
 =================  ==========================================  ==========================================
 start              line end 60 ps early                        ref10 five steps early, loop-full 60 ps early
 calibration        8 readings each for Z and F                 ref10 2 readings, loop-full 8
-stop               136 ns after lock (16 updates and a spare)  ref10 27 logic cycles, loop-full as settling
-trtol, max step    1, 30 ps                                    1, 10 ps
+stop               130 ns after lock (64 input cycles)         ref10 at done, loop-full as settling
+solver             KLU, relative tolerance 2e-3                KLU, relative tolerance 1e-3
+max step           30 ps                                       30 ps
 =================  ==========================================  ==========================================
 
 The co-simulation wrapper writes the calibration setting and then the control register, which ends the wait
 before calibration, and writes the coarse and integrator presets while Z and F are measured. Tracking then starts
 at the thirteenth logic edge after reset with two readings for each zero count, and four edges earlier than when
-the presets went first. The wrapper prints every reading that the logic consumes (mode, count, raw reading, Z, F,
+the presets went first. The wrapper raises done one logic edge after the integrator has moved for the number of
+updates given to it (+updates), counting every logic edge from its first move, and ref10 stops on done. The wrapper prints every reading that the logic consumes (mode, count, raw reading, Z, F,
 integrator, lock), and the loop bench and loop-full take the lock point apart from that trace and the waveforms.
 
 Lock point
@@ -73,6 +75,36 @@ orientation calibration out. A lock and a swapped block see the same two input e
 remove the slope term, and whether it removes the start term has not been run. Both go away if ck0b and the line
 end reach the mux with like edges and the lock mode's start path matches the zero mode's.
 
+The verification run of commit a699da4 (switched-load receiver, drawn ring) settled 25.3 ps late at slow, 12.2 ps
+at typ and 0.85 ps at fast. A hand deck of the tap mux alone at slow (ss, 125 C, 1.14 V, commit ba20273) separates
+the two terms. Its taps come from 50 ohm sources with straight edges, its selects from sources, and its outputs
+drive 4 fF each. With ck0b and t4 both rising in 62 ps (20 to 80 %), the lock mode's start and stop are both 19 ps
+slower than the zero mode's, so the lock enable equals the zero-mode enable within 0.01 ps. With ck0b rising in
+125 ps, as the receiver drives it at slow, the lock mode's start comes 16 ps after the zero mode's and its stop from
+t4 7 ps before the zero mode's stop from ck0b, so the lock enable is 23.5 ps shorter and the loop moves the line end
+late by as much. The mode paths are therefore matched, and both terms come from ck0b's slow edge. The receiver
+drives ck0b into a dummy of ck0's load (about 82 fF at typ, for equal ck0 and ck0b edges), while the line end has
+only the spine's t4 splitter and the mux behind it.
+
+Static error at slow, attempts (limit 20 ps):
+
+=====================================================  ==================================================
+attempt                                                figure
+=====================================================  ==================================================
+settling deck with the line end's edge from the        19.8 ps late (loop bench, slow, commit b841b64)
+line fit in place of 10 ps behavioural edges
+switched-load receiver and drawn ring                  25.3 ps late (verification run, slow, commit a699da4)
+two-inverter buffer ahead of every mux input in        buffer outputs 23 to 28 ps apart for ck0b's 125 ps
+dll_top, four sizings from 0.7/1.6 um to 4/9.2 um      and t4's 62 ps edges, against the mux's own 23.5 ps
+                                                       (hand mux deck, slow, commit ba20273); not kept
+=====================================================  ==================================================
+
+A static CMOS stage's delay follows its input slope about as much as the mux leaf does, so a buffer moves the term
+without removing it, and a load on t4 that slows the line end to ck0b's edge at slow would make it twice ck0b's at
+typ and fast, where the receiver's edge is only 1.3 and 1.05 times the line end's. The term goes away only if the
+receiver's ck0b rises as fast as a segment output, which needs ck0's load behind a buffer in dll_top and the
+receiver's dummy cut to match; that change to the receiver was not made in this session.
+
 Z from two readings is good only to half a step, since a block sum of n readings of the ring telescopes to within
 one step. In run A at slow Z was 10.5 ps high. The settling run and loop-full take eight readings each for Z and F
 (an eighth of a step), which costs twelve logic cycles. The product takes 32.
@@ -113,6 +145,41 @@ states of every coarse code at fine codes 0 and 15, one logic cycle each, with t
 timed as the divider's. The loop bench takes the line end's edge time from the same fit and the TDC step from the
 enable fit that the model needs anyway. ref10 takes the step from the free-running ring. The fits cost about 5
 CPU minutes a corner.
+
+Tolerances
+----------
+
+ngspice holds trtol at 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in the
+log), so the option has no effect in the settling, ref10 and loop-full decks. The step is set by the relative
+tolerance and the maximum step. The settings were compared on a window of the settling deck at typ: 250 ns from
+power-up, holding the Z and F calibration (12 zero-mode and 11 bypass enables) and the first 7 lock-mode enables
+after the preset (coarse 2, integrator 476), with the segment parameters, loads and TDC step of the loop bench's
+own fits at typ. The circuits are those of commit ba20273 and the logic wrapper of commit 23a70d8, schematic.
+Counts move by one step between runs as the ring's held residue shifts, so the comparison is made on the mean
+enable widths and on the line end against ck0b over the 90 input cycles of the calibration, when the codes are
+the same in every run. A tenth of a limit is 2 ps for the static error and 0.1 step (2.3 ps) for ref_count.
+
+=================================  =======  =======  ==========  ==========  ==========  ===========  ===========
+setting                            CPU min  points   zero-mode   bypass      lock-mode   t4 - ck0b    t4 - ck0b
+                                                     width (ps)  width (ps)  width (ps)  mean (ps)    worst (ps)
+=================================  =======  =======  ==========  ==========  ==========  ===========  ===========
+sparse, reltol 1e-3 (reference)    11.07    46190    318.66      137.0       256.2       -297.68      --
+KLU, reltol 1e-3                   9.96     46140    -0.05       +0.05       -0.25       +0.04        1.31
+KLU, reltol 2e-3                   6.28     33740    +0.79       +0.36       -0.20       -0.20        2.09
+KLU, reltol 5e-3                   4.49     20147    +3.88       +2.14       +3.52       -2.11        18.78
+=================================  =======  =======  ==========  ==========  ==========  ===========  ===========
+
+Rows below the reference give the difference from it. A run with trtol of 7 and KLU gave the same time points as
+KLU alone (46140), which is how the trtol limit was found. The settling run takes KLU and a relative tolerance of
+2e-3: the lock enable less the zero-mode enable moves by 1.0 ps and the line end by 0.2 ps on the mean, within
+the tenth of the static error limit, for 43 % less CPU. At 5e-3 the zero-mode enable moved by 3.9 ps and single
+cycles of the line end by up to 19 ps. ref10 keeps the kit header's 1e-3 with KLU and a 30 ps maximum step.
+
+A line fit with a 100 ps maximum step in place of 20 ps took 1.8 in place of 3.1 CPU minutes, but its delays moved
+by up to 11.8 ps (4.8 ps on the mean) and the line end's edge from 69.1 to 75.7 ps, because the step sat at its
+maximum for 89 % of the simulated time. The fits keep their steps. A chain of four behavioural segments alone
+takes 129 time points a ns at trtol of 1 and 53 at 7, and wider limits on its ramp current, output clip and
+input threshold took that down by at most 14 %.
 
 Cost
 ----
