@@ -9,8 +9,8 @@ platform, from synthesis in yosys (read_slang) through floorplan, placement, clo
 routing to the final report. ``scripts/flow.py`` copies flow/ and the RTL files of the Makefile's SV list into
 its run folder under build/ (the bench's own folder when signoff runs it), runs the flow there with two threads,
 and then times the routed netlist with OpenSTA, one corner loaded at a time, on the flow's extracted
-parasitics. ``make flow`` runs the same script. Nothing is written into the flow's installation and nothing is
-kept from an earlier run.
+parasitics. It prints the CPU minutes of each flow step from the step logs beside its total. ``make flow`` runs
+the same script. Nothing is written into the flow's installation and nothing is kept from an earlier run.
 
 The flow repairs the slow and the fast corner together (CORNERS = slow fast), with the kit's own Liberty files
 rather than the platform's copies:
@@ -48,65 +48,152 @@ derate                   0.95 early, 1.05 late                   cell and net de
 Flow settings
 -------------
 
-=============================== ============================================================================
-setting                         reason
-=============================== ============================================================================
-CORE_UTILIZATION 40,            room for the hold buffers of two corners and for routing on Metal2 to Metal5
-PLACE_DENSITY 0.60
-CTS_CLUSTER_SIZE 8,             the Liberty fanout limit of 8 binds the clock tree too
+====================================== ======================================================================
+setting                                reason
+====================================== ======================================================================
+CORE_UTILIZATION 40,                   room for the hold buffers of two corners and for routing on Metal2
+PLACE_DENSITY 0.60                     to Metal5
+CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 1,  one free site on each side of every cell, so that pin access finds
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1   no abutting pair of cells to check (see Run time)
+CTS_CLUSTER_SIZE 8,                    the Liberty fanout limit of 8 binds the clock tree too
 CTS_BUF_DISTANCE 100
-MAKE_TRACKS                     tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the
-                                technology LEF's pitches, which the platform's own file swaps
-FASTROUTE_TCL                   layer adjustment of 0.3 on Metal2 to Metal5
-FILL_CELLS                      sg13g2_fill_1 and sg13g2_fill_2 only, no decap cells
-HOLD_SLACK_MARGIN,              0.05 ns of repair margin on both checks
-SETUP_SLACK_MARGIN
-ABC_AREA 1                      area mapping, to keep the cell count and the router's time down
-TNS_END_PERCENT 5,              runtime, as described under Failures
+MAKE_TRACKS                            tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the
+                                       technology LEF's pitches, which the platform's own file swaps
+FASTROUTE_TCL                          layer adjustment of 0.3 on Metal2 to Metal5
+FILL_CELLS                             sg13g2_fill_1 and sg13g2_fill_2 only, no decap cells
+HOLD_SLACK_MARGIN 0.05                 repair margin of the hold check at both corners
+SETUP_SLACK_MARGIN 0.3                 repair margin of the setup check. Routing and extraction take about
+                                       0.25 ns of it (see Critical path)
+ABC_AREA 1                             area mapping, to keep the cell count and the router's time down
+TNS_END_PERCENT 5,                     runtime, as described under Failures
 SKIP_LAST_GASP 1,
 MAX_REPAIR_TIMING_ITER 50
-=============================== ============================================================================
+SKIP_REPORT_METRICS 1,                 the stage metrics cost about a CPU minute and nothing reads them, so
+PRE_FINAL_REPORT_TCL                   flow/final_metrics.tcl turns them back on for the final report alone,
+                                       whose area and cell count the script reads
+PWR_NETS_VOLTAGES,                     left empty, so the final report makes no power grid analysis
+GND_NETS_VOLTAGES
+====================================== ======================================================================
 
 Results
 -------
 
-The figures below come from one run of scripts/flow.py on 2026-12-21 with the RTL of commit 5ccc2d1, timed on
-the routed layout with the flow's extracted parasitics (OpenRCX), with two threads on a machine shared with other
-runs. Detailed routing converged in five iterations (2377, 1128, 1174, 25 and 0 violations) and in four more
-after the antenna repair (10, 2, 2 and 0). Commit 859e71b differs from it only in when a block sum is cleared.
+The figures below come from one run of scripts/flow.py on 2026-12-21 from a clean clone of commit 5a0acbd (flow
+settings of that commit, logic of commit d239335), timed on the routed layout with the flow's extracted
+parasitics (OpenRCX), with two threads on a machine shared with other runs. Detailed routing converged in
+five iterations (2,194, 697, 559, 20 and 0 violations) and found no antenna violation.
 
 ==================== ============= ===========================================================================
 figure               value         note
 ==================== ============= ===========================================================================
 violations           0             routing DRC 0, antenna 0, unrouted nets 0
-setup_slack_slow_ns  0.256
-hold_slack_slow_ns   0.200
-setup_slack_fast_ns  3.168
-hold_slack_fast_ns   0.050
-area_um2             100,784       cells from the flow's final report, clock tree and repair buffers included
-cells                7,682         from the same report, fillers not counted
-power_mw             12.87         typ, 150 MHz, every net 0.1 transitions a cycle
-cpu_minutes          70.2          detailed routing 59.8, global routing 5.7, the rest 4.7
+setup_slack_slow_ns  0.120
+hold_slack_slow_ns   0.207
+setup_slack_fast_ns  3.108
+hold_slack_fast_ns   0.057
+area_um2             105,478       cells from the flow's final report, clock tree and repair buffers included
+cells                8,046         from the same report, fillers not counted
+power_mw             14.21         typ, 150 MHz, every net 0.1 transitions a cycle
+cpu_minutes          29.9          as the script prints it, the steps in the table under Run time
 ==================== ============= ===========================================================================
+
+The same settings on the logic of commit ba20273 (the logic of the verification run) routed 7,825 cells
+(102,583 um2) with no violation in 30.3 CPU minutes. Setup slack was 0.057 ns at slow and 3.075 ns at fast, hold
+0.236 ns at slow and 0.070 ns at fast, and power 13.25 mW. The flow bench of the verification run of 2026-12-21
+(commit a699da4, logic of 859e71b, setup margin of 0.05 ns) had routed 7,712 cells with no violation in 43.5 CPU
+minutes, but its setup slack at slow was -0.032 ns.
 
 The RTL of commit 99f24c2 synthesised to 11,874 cells (130,400 um2) and its routed run (commit 5e980f9) failed
 setup by 16.1 ns at slow and 3.1 ns at fast, drew 11.47 mW and took 95.1 CPU minutes. The reworked logic (control
 logic notes, section Timing) pipelines the reading after the count, decodes the readout's state ahead of its
-register and works the trim solver serially, and the flow's synthesis now gives about 7,200 cells (90,000 um2).
+register and works the trim solver serially. The flow's synthesis gives 7,277 cells (91,100 um2) for the logic
+of ba20273 and 7,557 cells (93,000 um2) for that of d239335.
 
-The flow bench of the verification run of 2026-12-21 (commit a699da4, logic of 859e71b, 43.5 CPU minutes) routed
-7,712 cells (100,844 um2) with no violation, but its setup slack at slow was -0.032 ns. Hold was 0.226 ns at slow
-and 0.065 ns at fast, setup at fast 3.058 ns, and power 12.74 mW. The change of 859e71b, which clears a block sum
-one edge after its figures are written, therefore cost the 0.26 ns of margin of 5ccc2d1, and the row is listed.
+Run time
+--------
+
+The flow bench's budget is 10 CPU minutes. The table gives the CPU minutes of each step from the step logs, for
+the verification run (logic of 859e71b, 7,712 cells) and for the run under Results (logic of d239335, 8,046
+cells). CPU time on this machine grows with its load by up to a half (the first routing pass of the same logic
+took 8.5 CPU minutes in the verification run and 13.1 in a run with only its setup margin changed, under a load of
+13 to 18 on 8 cores), so the settings below were compared between runs made at the same time.
+
+============================== ============== ============== ==================================================
+step                           a699da4        5a0acbd        note
+============================== ============== ============== ==================================================
+synthesis                      0.28           0.30
+floorplan                      0.20           0.11           no stage metrics
+placement                      2.53           1.00           no stage metrics, 0.62 of it global placement
+clock tree                     0.56           0.30
+global routing                 5.01           1.06           pin access 3.6 and 0.4
+detailed routing               33.34          25.55          pin access 3.6 and 0.6
+  iterations 0, 1 and 2        8.5, 8.6, 9.4  8.5, 7.0, 6.7  every worker that holds a violation is rerouted
+  later iterations             2.8            2.2
+fill and final report          0.71           0.73           no power grid analysis
+timing and route check         0.9            0.8            the script's own sessions
+total                          43.5           29.9           as the script prints it
+============================== ============== ============== ==================================================
+
+Pin access ran twice, once before global routing and again in detailed routing, and took 3.6 CPU minutes each
+time. Almost all of it is spent on rows of abutting cells, where every pair of neighbouring access patterns is
+checked for spacing. A free site beside every cell leaves no abutting pair, and pin access then takes about half
+a minute each time. The spread adds about a seventh to the placed wire length (194 mm to 222 mm of HPWL). The
+stage metrics (timing, slew and power reports after each step) cost about a CPU minute and are only read from the
+final report.
+
+Detailed routing now takes 25.6 of the 29.9 minutes. The router always makes three full passes (iterations 0 to 2
+rip up and reroute every worker of 50 by 50 um that holds a violation), and after the first pass about 2,000
+violations, mostly Metal2 shorts and spacing, are spread over every worker that holds cells. Each pass over about
+8,000 cells takes 6 to 9 CPU minutes on this kit, and the busiest workers in the middle of the placement take 20
+to 50 seconds each. A route that reaches zero violations ends there, so fewer iterations
+cannot be set without leaving violations. The bench therefore stays about three times over its budget, and only a
+logic of about a third of the cells would bring it within.
+
+Four other settings were tried and dropped:
+
+=========================================== ======================================================================
+setting                                     outcome
+=========================================== ======================================================================
+CORE_UTILIZATION 60, PLACE_DENSITY 0.70     HPWL only 6% shorter (182 mm), pin access 4.4 CPU minutes before
+                                            global routing, and the first routing pass no cleaner (458
+                                            violations at 40% of the workers against 405); stopped
+PLACE_DENSITY 0.45                          first routing pass 11.2 CPU minutes with 2,255 violations, against
+                                            7.9 minutes and 1,980 for the padded run beside it, and pin access
+                                            2.9 minutes; stopped
+detailed_route -no_pin_access               reuses the access points found before global routing, but its first
+                                            tenth of the workers took 74 s against 45 s with its own pin access
+                                            (one thread each); stopped
+one thread                                  12.3 CPU minutes for the first routing pass against 13.1 with two
+                                            threads on a similar placement at the same time, within the spread
+                                            of the load, at twice the wall time; two threads kept
+=========================================== ======================================================================
+
+Critical path
+-------------
+
+The setup path at slow starts at the readout input tdc_q (input delay 1.333 ns), runs through the count of ones
+and the choice of state and period in tdc_state and ends at ring_state or ring_period in dll_ctrl. In the run
+under Results it runs from tdc_q[17] to ring_state[3] (0.120 ns), and ring_period[1] follows at 0.23 ns. The worst
+register-to-register path ends at block_offset[14] with 0.46 ns.
+
+Hold repair puts sg13g2_dlygate4sd3_1 cells of 0.63 to 0.66 ns each (at slow) on this path, six of them (3.9 ns)
+in the run under Results. The input's minimum delay of 0.1 ns counts from the edge at the clock port, while the
+flip-flops are clocked through six levels of the tree (0.67 ns at slow and 0.36 ns at fast), so the short paths
+from the inputs need delay, and the repair places it on the part that the inputs' long paths share. With a setup
+margin of 0.05 ns the verification run had two of these cells on its critical path and missed by 0.032 ns. With
+0.3 ns the run of ba20273 had three and met by 0.057 ns, and the run under Results met by 0.120 ns. The slack of
+this path therefore depends on where hold repair puts its delay rather than on the decode. A register on the
+readout inputs ahead of the count, whose D pins would be the only short paths to pad, would take the delay off
+it, at one more update of latency.
 
 Failures
 --------
 
-The paragraphs below describe the run of commit 5e980f9, before the control logic was reworked. The reworked logic
-meets setup at both corners, but its routed run still takes about nine times its CPU budget and its power is
-above that of the old logic, because it holds 675 flip-flops on the free-running clock. The kit's library has no
-enable flip-flop, so every held register is a multiplexer and a flip-flop clocked each cycle, and clock gating
-(sg13g2_slgcp_1) is not used.
+The paragraphs below describe the run of commit 5e980f9, before the control logic was reworked, unless they say
+otherwise. The reworked logic meets setup at both corners, but its routed run still takes about three times its
+CPU budget (section Run time) and its power is above that of the old logic, because it holds 674 flip-flops
+on the free-running clock. The kit's library has no enable flip-flop, so every held register is a multiplexer and
+a flip-flop clocked each cycle, and clock gating (sg13g2_slgcp_1) is not used.
 
 Setup at both corners. The logic does not meet 150 MHz. After synthesis the longest path at the slow corner
 is about 21 ns, from the readout register q through the TDC decode, the count and the reading, the sequencer's
