@@ -97,13 +97,18 @@ switched-load receiver and drawn ring                  25.3 ps late (verificatio
 two-inverter buffer ahead of every mux input in        buffer outputs 23 to 28 ps apart for ck0b's 125 ps
 dll_top, four sizings from 0.7/1.6 um to 4/9.2 um      and t4's 62 ps edges, against the mux's own 23.5 ps
                                                        (hand mux deck, slow, commit ba20273); not kept
+load on t4 so that the line end rises in 125 ps as     lock less zero-mode enable 0.0 ps at slow, but
+ck0b does at slow (twice its 62 ps, which also         +19.1 ps at typ (ck0b 89 ps, t4 140 ps) and +21.0 ps
+doubles its edge at typ and fast)                      at fast (65 and 125 ps), against -7.0 and -0.9 ps
+                                                       without it (hand mux deck, commit ba20273); not kept
 =====================================================  ==================================================
 
 A static CMOS stage's delay follows its input slope about as much as the mux leaf does, so a buffer moves the term
-without removing it, and a load on t4 that slows the line end to ck0b's edge at slow would make it twice ck0b's at
-typ and fast, where the receiver's edge is only 1.3 and 1.05 times the line end's. The term goes away only if the
+without removing it. The receiver's edge is 2.0 times the line end's at slow but only 1.3 and 1.05 times at typ
+and fast, so a fixed load on t4 trades the slow error for a larger early one at the other corners (about 20 ps
+at fast, over the limit). The edges of the mux deck are those of run B. The term goes away only if the
 receiver's ck0b rises as fast as a segment output, which needs ck0's load behind a buffer in dll_top and the
-receiver's dummy cut to match; that change to the receiver was not made in this session.
+receiver's dummy cut to match, and that change to the receiver has not been made.
 
 Z from two readings is good only to half a step, since a block sum of n readings of the ring telescopes to within
 one step. In run A at slow Z was 10.5 ps high. The settling run and loop-full take eight readings each for Z and F
@@ -184,33 +189,39 @@ input threshold took that down by at most 14 %.
 Cost
 ----
 
-=========================================  =======  =======  =======  =======  =======
-settling run (CPU, one thread)             typ, A   slow, A  typ, B   slow, B  fast, B
-=========================================  =======  =======  =======  =======  =======
-simulated time to the stop (ns)            599      489      657      705      812
-time points                                110920   86497    118898   104238   160649
-Newton iterations                          394321   304974   447559   374629   596203
-rejected time points                       26188    19426    35054    22875    47414
-CPU minutes of the run                     23.6     18.2     26.9     21.4     36.0
-=========================================  =======  =======  =======  =======  =======
+=========================================  =======  =======  =======  =======  =======  =======
+settling run (CPU, one thread)             typ, A   slow, A  typ, B   slow, B  fast, B  typ, C
+=========================================  =======  =======  =======  =======  =======  =======
+simulated time to the stop (ns)            599      489      657      705      812      787
+time points                                110920   86497    118898   104238   160649   103356
+Newton iterations                          394321   304974   447559   374629   596203   392935
+rejected time points                       26188    19426    35054    22875    47414    29611
+CPU minutes of the run                     23.6     18.2     26.9     21.4     36.0     18.5
+=========================================  =======  =======  =======  =======  =======  =======
 
-Device evaluation takes 87 % of the run (1468 of 1683 s in run A at typ), about 3.7 ms a Newton iteration for
-224 transistors, four behavioural segments and the bridges, and the run averages 3.6 iterations a time point.
-Between edges the step was held at 15 ps in run A, which covered 44 % of the simulated time with 21 % of the
-points. At 30 ps (run B at typ) the points per simulated ns fell by 2 %, because more steps were rejected. Half
-the points are steps under 5 ps at the segment and receiver edges, which trtol of 1 sets. With the fits the
-bench takes 27 to 42 CPU minutes a corner (slow, typ, fast), two and a half to three and a half times its
-12-minute budget. Fast costs the most because its lock came last (676 ns) and its edges are the fastest.
+Run C is the loop bench at typ with KLU and a relative tolerance of 2e-3 (signoff sim of commit 23a70d8, with the
+receiver start-up of commit ee8e8a1 and the segment latches of commit 67e7bdb, schematic). It locked at 657 ns and
+settled 8.5 ps late (receiver -3.0 ps, detector +11.5 ps, path offset -16.8 ps), with a model ratio of 0.954 (115.5
+ns against 110.2 ns on the model). Its fits took 4.3 CPU minutes and the model 0.002, so the bench took 22.9 CPU
+minutes against 30.2 in the verification run. Device evaluation took 86 % of the run (1127 of 1303 s). The run costs
+1.4 CPU seconds a simulated ns, against 2.4 in run B at typ. Its length is set by the loop: 196 ns of power-up and
+calibration with eight readings for each zero count, 461 ns from the first tracking update to the lock declaration
+(whose 16 steady updates take 128 ns of it), and 130 ns of judged updates. The bench therefore still takes about
+twice its 12-minute budget.
 
-ref10 waits for the same calibration, then runs ten updates and two spare, so it now stops 8 logic cycles (64 ns)
-sooner than before, at 236 ns. The pipelined control logic (commit 9699ca4) moves the integrator three logic edges
-after the edge that opens a reading's window, one more than before (an Icarus check deck with the behavioural TDC,
-run on both versions), and ref10 pairs each change with the enable of that window. A whole-deck start at typ run by
-hand to 140 ns (commit 9699ca4 logic, switched-load receiver, schematic) took the preset at 108 ns and moved the
-integrator first at the logic edge near 129 ns, the sixteenth after reset, so the stop at 236 ns leaves three spare
-updates. It cost 19.2 CPU minutes (131 time points and 8.2 CPU seconds a ns) and drew 4.28 mW from 12 to 140 ns. No
-whole ref10 run has been made with this stop or this pairing yet. The whole deck costs about 63 ms a time point
-(114 points a ns at typ, with the step held at 10 ps for 59 % of the time).
+ref10 stops one logic edge after its tenth update. A hand run of the whole deck at typ (circuits of commit ba20273,
+benches of commit 23a70d8, coarse 1 and integrator 2010, the enable fit's step of 23.48 ps) stopped at 204.8 ns with
+ten updates, where the fixed stop had been 236 ns. It took 23.7 CPU minutes (29951 time points, 6.9 CPU seconds a
+ns), read a count error of 0.22 steps, and drew 4.29 mW from 12 ns to the stop. Its first 150 ns agree with a
+reference run held below a 10 ps step with the sparse solver within 0.5 ps on the mean zero-mode, bypass and
+lock-mode widths, 0.06 ps on lock less zero, and 0.03 ps on the line end against ck0b, and the reference cost 7.9
+CPU seconds a ns. With the fits (about 4 CPU minutes) ref10 takes about 28 CPU minutes at typ, against 32.2 in the
+verification run.
+
+The lock transient plot (doc/plots/lock_transient.png) is drawn from run C by `python3 scripts/plots.py` with
+that run's output folder. It shows the fine code and the line end against ck0 plus half a period from power-up:
+the reset codes during calibration, the preset at 200 ns and the settling to lock. The segments are behavioural
+and rx, tap_mux and enable_gen are schematics.
 
 Earlier failures
 ----------------
