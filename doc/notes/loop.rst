@@ -178,7 +178,10 @@ Rows below the reference give the difference from it. A run with trtol of 7 and 
 KLU alone (46140), which is how the trtol limit was found. The settling run takes KLU and a relative tolerance of
 2e-3: the lock enable less the zero-mode enable moves by 1.0 ps and the line end by 0.2 ps on the mean, within
 the tenth of the static error limit, for 43 % less CPU. At 5e-3 the zero-mode enable moved by 3.9 ps and single
-cycles of the line end by up to 19 ps. ref10 keeps the kit header's 1e-3 with KLU and a 30 ps maximum step.
+cycles of the line end by up to 19 ps. ref10 keeps the kit header's 1e-3 with KLU and a 30 ps maximum step. A whole
+ref10 run at typ with 2e-3 took 20.1 in place of 23.7 CPU minutes and read a count error of 0.16 in place of 0.22
+steps, within the tenth of its limit, but its lock-mode enables moved by 1.9 ps on the mean and 8.3 ps on one, so
+the 15 % was not taken.
 
 A line fit with a 100 ps maximum step in place of 20 ps took 1.8 in place of 3.1 CPU minutes, but its delays moved
 by up to 11.8 ps (4.8 ps on the mean) and the line end's edge from 69.1 to 75.7 ps, because the step sat at its
