@@ -153,8 +153,10 @@ CPU minutes a corner.
 
 The loop bench at slow on commit 4cde8a4 (segment latches of commit 67e7bdb) stopped in its line fit, because the
 line lost edges: one output edge at the change to coarse 3 fine 15 and one at coarse 4 fine 0, three after coarse 7
-fine 0, and two of the four cycles of coarse 7 fine 15, where the line is about 2.6 ns long. The line of the
-verification run (commit a699da4) passed every edge of the same fit at slow. The cause has not been traced.
+fine 0, and two of the four cycles of coarse 7 fine 15, where the line is about 2.6 ns long. The same fit at slow
+with the segment of commit a699da4 in place of the present one passed every edge (hand run of the loop bench's line
+fit deck, 1.7 CPU minutes), so the loss comes with the segment change of commit 67e7bdb. Its cause in the segment
+has not been traced.
 
 Tolerances
 ----------
