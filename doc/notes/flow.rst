@@ -59,7 +59,8 @@ CTS_CLUSTER_SIZE 8,                    the Liberty fanout limit of 8 binds the c
 CTS_BUF_DISTANCE 100
 MAKE_TRACKS                            tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the
                                        technology LEF's pitches, which the platform's own file swaps
-FASTROUTE_TCL                          layer adjustment of 0.3 on Metal2 to Metal5
+FASTROUTE_TCL                          layer adjustment of 0.6 on Metal2, 0.45 on Metal3 and 0.3 on Metal4
+                                       and Metal5, so that long vertical runs leave Metal2 to the pins' vias
 FILL_CELLS                             sg13g2_fill_1 and sg13g2_fill_2 only, no decap cells
 HOLD_SLACK_MARGIN 0.05                 repair margin of the hold check at both corners
 SETUP_SLACK_MARGIN 0.3                 repair margin of the setup check. Routing and extraction take about
@@ -78,26 +79,29 @@ GND_NETS_VOLTAGES
 Results
 -------
 
-The figures below come from one run of scripts/flow.py on 2026-12-21 from a clean clone of commit 5a0acbd (flow
+The figures below come from one run of scripts/flow.py on 2026-12-21 from a clean clone of commit 5b8037c (flow
 settings of that commit, logic of commit d239335), timed on the routed layout with the flow's extracted
 parasitics (OpenRCX), with two threads on a machine shared with other runs. Detailed routing converged in
-five iterations (2,194, 697, 559, 20 and 0 violations) and found no antenna violation.
+five iterations (1,330, 236, 218, 7 and 0 violations) and found no antenna violation.
 
 ==================== ============= ===========================================================================
 figure               value         note
 ==================== ============= ===========================================================================
 violations           0             routing DRC 0, antenna 0, unrouted nets 0
-setup_slack_slow_ns  0.120
-hold_slack_slow_ns   0.207
-setup_slack_fast_ns  3.108
-hold_slack_fast_ns   0.057
-area_um2             105,478       cells from the flow's final report, clock tree and repair buffers included
-cells                8,046         from the same report, fillers not counted
-power_mw             14.21         typ, 150 MHz, every net 0.1 transitions a cycle
-cpu_minutes          29.9          as the script prints it, the steps in the table under Run time
+setup_slack_slow_ns  0.110
+hold_slack_slow_ns   0.208
+setup_slack_fast_ns  3.109
+hold_slack_fast_ns   0.058
+area_um2             105,489       cells from the flow's final report, clock tree and repair buffers included
+cells                8,047         from the same report, fillers not counted
+power_mw             14.15         typ, 150 MHz, every net 0.1 transitions a cycle
+cpu_minutes          17.4          as the script prints it, the steps in the table under Run time
 ==================== ============= ===========================================================================
 
-The same settings on the logic of commit ba20273 (the logic of the verification run) routed 7,825 cells
+The run of commit 5a0acbd on the same logic, with a layer adjustment of 0.3 on every layer, routed 8,046 cells
+(105,478 um2) with no violation in 29.9 CPU minutes. Its first routing pass left 2,194 violations. Setup slack was
+0.120 ns at slow and 3.108 ns at fast, hold 0.207 ns at slow and 0.057 ns at fast, and power 14.21 mW. The
+settings of 5a0acbd on the logic of commit ba20273 (the logic of the verification run) routed 7,825 cells
 (102,583 um2) with no violation in 30.3 CPU minutes. Setup slack was 0.057 ns at slow and 3.075 ns at fast, hold
 0.236 ns at slow and 0.070 ns at fast, and power 13.25 mW. The flow bench of the verification run of 2026-12-21
 (commit a699da4, logic of 859e71b, setup margin of 0.05 ns) had routed 7,712 cells with no violation in 43.5 CPU
@@ -113,26 +117,30 @@ Run time
 --------
 
 The flow bench's budget is 10 CPU minutes. The table gives the CPU minutes of each step from the step logs, for
-the verification run (logic of 859e71b, 7,712 cells) and for the run under Results (logic of d239335, 8,046
-cells). CPU time on this machine grows with its load by up to a half (the first routing pass of the same logic
-took 8.5 CPU minutes in the verification run and 13.1 in a run with only its setup margin changed, under a load of
-13 to 18 on 8 cores), so the settings below were compared between runs made at the same time.
+the verification run (logic of 859e71b, 7,712 cells) and for the runs of 5a0acbd and 5b8037c (logic of d239335,
+8,046 and 8,047 cells). CPU time on this machine grows with its load by up to a half (the first routing pass of the same
+logic took 8.5 CPU minutes in the verification run and 13.1 in a run with only its setup margin changed, under a
+load of 13 to 18 on 8 cores), so the settings below were compared between runs made at the same time or by their
+count of violations, which the load does not change. The load was about 12 during the run of 5a0acbd and about 3
+during that of 5b8037c.
 
-============================== ============== ============== ==================================================
-step                           a699da4        5a0acbd        note
-============================== ============== ============== ==================================================
-synthesis                      0.28           0.30
-floorplan                      0.20           0.11           no stage metrics
-placement                      2.53           1.00           no stage metrics, 0.62 of it global placement
-clock tree                     0.56           0.30
-global routing                 5.01           1.06           pin access 3.6 and 0.4
-detailed routing               33.34          25.55          pin access 3.6 and 0.6
-  iterations 0, 1 and 2        8.5, 8.6, 9.4  8.5, 7.0, 6.7  every worker that holds a violation is rerouted
-  later iterations             2.8            2.2
-fill and final report          0.71           0.73           no power grid analysis
-timing and route check         0.9            0.8            the script's own sessions
-total                          43.5           29.9           as the script prints it
-============================== ============== ============== ==================================================
+======================== ============== ============== ============== ============================================
+step                     a699da4        5a0acbd        5b8037c        note
+======================== ============== ============== ============== ============================================
+synthesis                0.28           0.30           0.33
+floorplan                0.20           0.11           0.14           no stage metrics
+placement                2.53           1.00           1.14           no stage metrics
+clock tree               0.56           0.30           0.35
+global routing           5.01           1.06           1.69           pin access 3.6, then about 0.5
+detailed routing         33.34          25.55          12.39          pin access 3.6, then about 0.6
+  passes 0, 1 and 2      8.5, 8.6, 9.4  8.5, 7.0, 6.7  4.2, 3.3, 2.7  every worker that holds a violation is
+                                                                      rerouted
+  violations after 0     2,282          2,194          1,330
+  later passes           2.8            2.2            0.9
+fill and final report    0.71           0.73           0.46           no power grid analysis
+timing and route check   0.9            0.8            0.8            the script's own sessions
+total                    43.5           29.9           17.4           as the script prints it
+======================== ============== ============== ============== ============================================
 
 Pin access ran twice, once before global routing and again in detailed routing, and took 3.6 CPU minutes each
 time. Almost all of it is spent on rows of abutting cells, where every pair of neighbouring access patterns is
@@ -141,13 +149,15 @@ a minute each time. The spread adds about a seventh to the placed wire length (1
 stage metrics (timing, slew and power reports after each step) cost about a CPU minute and are only read from the
 final report.
 
-Detailed routing now takes 25.6 of the 29.9 minutes. The router always makes three full passes (iterations 0 to 2
-rip up and reroute every worker of 50 by 50 um that holds a violation), and after the first pass about 2,000
-violations, mostly Metal2 shorts and spacing, are spread over every worker that holds cells. Each pass over about
-8,000 cells takes 6 to 9 CPU minutes on this kit, and the busiest workers in the middle of the placement take 20
-to 50 seconds each. A route that reaches zero violations ends there, so fewer iterations
-cannot be set without leaving violations. The bench therefore stays about three times over its budget, and only a
-logic of about a third of the cells would bring it within.
+Detailed routing takes most of the rest. The router always makes three full passes (iterations 0 to 2 rip up and
+reroute every worker of 50 by 50 um that holds a violation), and after the first pass 1,300 to 2,300 violations,
+mostly Metal2 shorts and spacing, are spread over every worker that holds cells. Each pass over about 8,000 cells
+takes 3 to 9 CPU minutes on this kit, with the load and the violations left, and the busiest workers in the middle of the placement take 20 to 50 seconds
+each. With the layer adjustment of 0.3 everywhere, global routing put 30% of Metal2's tracks to use and only 5% of
+Metal4's. Raising Metal2's adjustment to 0.6 moved long vertical runs to Metal4 (12%), and the first pass then left
+1,330 violations instead of 2,194. A route that reaches zero violations ends there, so fewer iterations cannot be
+set without leaving violations. The bench therefore stays 1.7 to 2 times over its budget, and only a logic of about
+half the cells would bring it within.
 
 Four other settings were tried and dropped:
 
@@ -173,18 +183,18 @@ Critical path
 
 The setup path at slow starts at the readout input tdc_q (input delay 1.333 ns), runs through the count of ones
 and the choice of state and period in tdc_state and ends at ring_state or ring_period in dll_ctrl. In the run
-under Results it runs from tdc_q[17] to ring_state[3] (0.120 ns), and ring_period[1] follows at 0.23 ns. The worst
-register-to-register path ends at block_offset[14] with 0.46 ns.
+under Results it runs from tdc_q[17] to ring_state[3] (0.110 ns). The worst register-to-register path ends at
+block_offset[16] with 0.50 ns.
 
 Hold repair puts sg13g2_dlygate4sd3_1 cells of 0.63 to 0.66 ns each (at slow) on this path, six of them (3.9 ns)
 in the run under Results. The input's minimum delay of 0.1 ns counts from the edge at the clock port, while the
 flip-flops are clocked through six levels of the tree (0.67 ns at slow and 0.36 ns at fast), so the short paths
 from the inputs need delay, and the repair places it on the part that the inputs' long paths share. With a setup
 margin of 0.05 ns the verification run had two of these cells on its critical path and missed by 0.032 ns. With
-0.3 ns the run of ba20273 had three and met by 0.057 ns, and the run under Results met by 0.120 ns. The slack of
-this path therefore depends on where hold repair puts its delay rather than on the decode. A register on the
-readout inputs ahead of the count, whose D pins would be the only short paths to pad, would take the delay off
-it, at one more update of latency.
+0.3 ns the run of ba20273 had three and met by 0.057 ns, and the runs of d239335 had six and met by 0.120 ns
+(5a0acbd) and 0.110 ns (5b8037c). The slack of this path therefore depends on where hold repair puts its delay
+rather than on the decode. A register on the readout inputs ahead of the count, whose D pins would be the only
+short paths to pad, would take the delay off it, at one more update of latency.
 
 Failures
 --------
