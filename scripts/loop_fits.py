@@ -68,14 +68,14 @@ def input_loads(corner):
 
 
 FIT_STATES = [(coarse, fine) for coarse in range(8) for fine in (0, 15)]
-# A state is one logic cycle. Its codes move while the strobe is low (the last input cycle of the previous
-# logic cycle), the segments take them while the strobe is high (its second and third input cycles), and its
-# fourth input cycle is measured.
+# A state is one logic cycle. Its codes move at its start while the strobe is low, the segments take them while
+# the strobe is high, and its fourth input cycle is measured. The strobe opens only once the previous state's
+# measured edge has left the line (3.3 ns at coarse 7 and slow), so that no segment changes its caps under it.
 FIT_LEAD_CYCLES = 4
 STATE_CYCLES = 4
 MEASURED_CYCLE = 3
-# the inverter pair delays the clock by about this much
-DRIVER_PS = 160.0
+STROBE_OPENS = 1.8
+STROBE_CYCLES = 1.1
 
 
 def pwl(levels, vdd):
@@ -94,8 +94,8 @@ def line_fit_deck(corner, loads):
     comes from a source timed as the divider's."""
     stop = (FIT_LEAD_CYCLES + len(FIT_STATES) * STATE_CYCLES + 1.5) * PERIOD_PS
     half = PERIOD_PS / 2 - LOAD_EDGE_PS
-    strobe = 2 * PERIOD_PS - LOAD_EDGE_PS
-    strobe_start = 2 * PERIOD_PS + DRIVER_PS + 100
+    strobe = STROBE_CYCLES * PERIOD_PS - LOAD_EDGE_PS
+    strobe_start = STROBE_OPENS * PERIOD_PS
     nodes = {"in": "t0", "vdd": "vdd", "vss": "0", "upd": "upd", **{f"t{k}": f"t{k}" for k in range(1, 5)}}
     lines = [
         f'.include "{spicerun.ROOT / "circuits/line.spice"}"',

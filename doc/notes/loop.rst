@@ -155,8 +155,16 @@ The loop bench at slow on commit 4cde8a4 (segment latches of commit 67e7bdb) sto
 line lost edges: one output edge at the change to coarse 3 fine 15 and one at coarse 4 fine 0, three after coarse 7
 fine 0, and two of the four cycles of coarse 7 fine 15, where the line is about 2.6 ns long. The same fit at slow
 with the segment of commit a699da4 in place of the present one passed every edge (hand run of the loop bench's line
-fit deck, 1.7 CPU minutes), so the loss comes with the segment change of commit 67e7bdb. Its cause in the segment
-has not been traced.
+fit deck, 1.7 CPU minutes), so the loss comes with the segment change of commit 67e7bdb.
+
+The cause is in the fit's timing. Its strobe was high from 4.26 to 8.26 ns into each 8 ns state, so it was still
+open when the codes of the next state moved at 8 ns, and the faster latch took them while the measured edge was
+inside the line. The strobe now opens 3.6 ns into a state, after the previous state's measured edge has left the
+line (3.3 ns at coarse 7 and slow in the line bench), and closes 5.8 ns in, before the measured cycle starts. The
+loop bench's fit at slow then passed every edge (run build/sim-lead-1, schematic), with coarse 0 to 5 within 130 ps
+of the fit of commit 94155b0. At coarse 6 and 7 fine 15 both fits read less than fine 0, because the 1 ns high time
+of the 500 MHz input is shorter than the line's first stages need there. The loop never sets those codes near its
+lock point, and the line bench measures them at 200 MHz.
 
 Tolerances
 ----------
