@@ -161,9 +161,10 @@ The cause is in the fit's timing. Its strobe was high from 4.26 to 8.26 ns into 
 open when the codes of the next state moved at 8 ns, and the faster latch took them while the measured edge was
 inside the line. The strobe now opens 3.6 ns into a state, after the previous state's measured edge has left the
 line (3.3 ns at coarse 7 and slow in the line bench), and closes 5.8 ns in, before the measured cycle starts. The
-loop bench's fit at slow then passed every edge (run build/sim-lead-1, schematic), with coarse 0 to 5 within 130 ps
-of the fit of commit 94155b0. At coarse 6 and 7 fine 15 both fits read less than fine 0, because the 1 ns high time
-of the 500 MHz input is shorter than the line's first stages need there. The loop never sets those codes near its
+loop bench's fit at slow then passed every edge (schematic), rising from 695 ps at coarse 0 fine 0 through every
+state to 2309 ps at coarse 5 fine 15. At coarse 6 and 7 fine 15 it reads less than at fine 0, as the slow fit of
+commit 94155b0 did, because the 1 ns high time of the 500 MHz input is shorter than the line's first stages need
+there. The loop never sets those codes near its
 lock point, and the line bench measures them at 200 MHz.
 
 Tolerances
