@@ -163,9 +163,8 @@ inside the line. The strobe now opens 3.6 ns into a state, after the previous st
 line (3.3 ns at coarse 7 and slow in the line bench), and closes 5.8 ns in, before the measured cycle starts. The
 loop bench's fit at slow then passed every edge (schematic), rising from 695 ps at coarse 0 fine 0 through every
 state to 2309 ps at coarse 5 fine 15. At coarse 6 and 7 fine 15 it reads less than at fine 0, as the slow fit of
-commit 94155b0 did, because the 1 ns high time of the 500 MHz input is shorter than the line's first stages need
-there. The loop never sets those codes near its
-lock point, and the line bench measures them at 200 MHz.
+commit 94155b0 did. That has not been traced. The loop never sets those codes near its lock point, and the line
+bench measures them at 200 MHz.
 
 Tolerances
 ----------
