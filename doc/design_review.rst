@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand.
-A second reading of the plan added cases 10 to 15. The first loop as built was then read against the
-specification and the plan (cases 16 to 25), and the revised detector plan once more (cases 26 to 30). Each row
+Cases 1 to 30 are the faults that the design review of the plan found, in the plan (cases 1 to 15), in the
+first loop as built (cases 16 to 25) and in the revised detector plan (cases 26 to 30), each put in the project's
+own words. Cases 31 and later were found in the runs of the built design. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where a part is not built or a
 row is not met, the row says so, and the item stands on the pending list (signoff/pending).
 
@@ -242,8 +242,11 @@ row is not met, the row says so, and the item stands on the pending list (signof
        ck0b is 9 to 17 ps slower in lock mode than in zero mode; the detector offset bench drives equal 40 ps
        edges and sees neither.
      - serious
-     - None yet; listed with static_error in the pending list.
-     - Lock split of the loop bench.
+     - None yet. With equal 62 ps edges a mux deck at slow gives lock against zero mode 0.0 ps, and with these
+       edges -23.4 ps. Buffers in front of every mux input left their outputs 23 to 28 ps apart, and a load on
+       t4 that matched the edges at slow moved typ and fast 19 to 21 ps early. Listed with static_error in the
+       pending list.
+     - Lock split of the loop bench; loop notes (static error at slow).
    * - 33
      - At fast, 410 and 450 MHz, segment 1 runs three fine codes short and a trim room of codes 3 to 12 left
        neither neighbouring coarse code room for the offsets.
@@ -287,6 +290,51 @@ row is not met, the row says so, and the item stands on the pending list (signof
        first rose at 3.2 ns against 0.63 ns), and the spacing bench, timed from the first cycle, then found no
        enable at slow and no second ck0 rise at fast and in two mismatch samples.
      - serious
-     - None yet; a node set for the toggle mended fast but stopped three mismatch samples, so it was not kept.
-       Listed with the spacing rows in the pending list.
+     - A start-up node in the receiver, low at DC and charged by the first comparator edge, holds the toggle with
+       ck0 low until then, so the operating point has one solution and ck0 rises on the first rising crossing.
+     - rx bench row rx_start (missed input cycles) at every corner and the four crossings; spacing bench at every
+       corner and over six samples, each with a figure.
+   * - 40
+     - Lock mode ran the mux on complement select lines and zero mode on true ones, and only the complements were
+       driven inside the mux. A discharging stack pulled its switch gates down by about 80 mV, so lock-mode paths
+       ran 20 ps slower at slow, and with Z from 8 readings the detector offset at slow was 8.1 ps.
+     - serious
+     - Both polarities of each select line come from matched inverters inside the mux, and Z is taken from as
+       many zero-mode readings as the lock sweep has.
+     - Detector offset bench at every corner and at two crossings.
+   * - 41
+     - At slow a new code could land on a segment as its middle node began to rise, and a cap that had been open
+       since power-up then lifted that node, so one edge of the code-step bench moved 7 to 16 ps.
+     - serious
+     - Faster code latches (1 um keepers, wider pulse pull-ups and fine-bit drivers), which cured ss, -40 C,
+       1.14 V. One edge at slow remains; five plate-clearing cures were tried (segment notes). Listed with
+       code_step_edges in the pending list.
+     - Code-step bench at every corner and at slow_cold.
+   * - 42
+     - The line fits of the loop, ref10 and model benches changed codes while their strobe was open and the
+       measured edge was inside the line. With the faster latch the loop bench's fit at slow lost edges and the
+       model bench counted 6443 assertion failures.
+     - serious
+     - The model's fit takes the line bench's code and strobe timing, and the loop fit's strobe opens after the
+       previous state's measured edge has left the line.
+     - Model bench and loop bench at slow.
+   * - 43
+     - The trim solver needed two passes before a short move gave up a coarse code, and its serial solver added
+       25 to 45 updates a pass, so lock took 12.3 us at fast and 410 MHz.
+     - serious
+     - One segment a cycle through registered stages, a retry at the neighbouring coarse code after one pass when
+       a move is cut more than an LSB short, and moves of up to three LSBs sent to the last pass.
+     - Model bench lock_time at every corner; logic bench; trim solver unit tests.
+   * - 44
+     - Hold repair placed six delay cells on the readout input paths, whose minimum delay counts from the clock
+       port ahead of six levels of clock tree, and took the setup slack at slow to -0.032 ns.
+     - high
+     - A setup repair margin of 0.3 ns in the flow.
+     - Flow bench (flow_setup_slow, flow_hold_fast).
+   * - 45
+     - After trim the 315 to 360 degree interval is short at slow and in two mismatch samples, because the
+       segments fall 4.6 to 9.7 ps later than they rise, and the 135 to 180 degree interval, because the line end
+       rests late against ck0b and the gap mode's stop path reads longer than the zero mode's.
+     - serious
+     - None yet; listed with spacing, spacing_mismatch and rise_fall in the pending list.
      - Spacing bench at every corner and over six samples.

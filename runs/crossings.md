@@ -50,3 +50,27 @@ spare. Without the node set the rx deck found no operating point at fast_hot_low
 The fast_wcs and slow_bcs detector figures repeat fast and slow exactly, because the mux, enable generator, ring
 and readout hold no kit resistor or capacitor. The lane-end duty misses at ff, 125 C, 1.14 V (1.42%), where the
 segments' rise and fall differ most (10.5 ps a segment in a hand bench), and is listed in the pending list.
+
+## Reruns after the last design changes
+
+Run on 2026-12-21 with one `signoff sim` a bench and corner, after the changes of the receiver (start-up circuit,
+commit ee8e8a1), the tap mux (matched select-line drivers, commit 7f8a1d8) and the segment latches (commit
+67e7bdb). The detector offset deck is that of commit b5c6a53 with the drawn, extracted ring. A dash marks a run
+that was not made.
+
+| figure | limit | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| delay_min (ns) | at most 0.83 | 0.614 | – | – | – |
+| delay_max (ns) | at least 1.25 | 3.206 | – | – | – |
+| coarse_overlap (ps) | at least 1 | 204.3 | – | – | – |
+| fine_step_min (ps) | at least 0.5 | 6.21 | – | – | – |
+| code_step_bad_edges | 0 | 0 | – | – | – |
+| rx skew (ps) | at most 3 | -2.34 | -2.07 | -0.85 | 0.66 |
+| rx missed input cycles | 0 | 0 | 0 | 0 | 0 |
+| detector offset (ps) | at most 5 | 0.61 | 1.18 | – | – |
+| lane-end duty error (%) | at most 0.75 | – | 1.431 | – | – |
+
+The faster segment latch clears the code-step bench at slow_cold. The receiver starts on its first input cycle and
+holds its skew at the four crossings, drawing 1.01 to 1.42 mW. The detector offset holds at the two crossings that were rerun; the other two
+hold no kit resistor or capacitor in the detector, so they repeat fast and slow. The lane-end duty still misses at
+ff, 125 C, 1.14 V and stays in the pending list.

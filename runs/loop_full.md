@@ -17,8 +17,8 @@ waveforms (rising t4 less falling ck0, each cycle):
 |---|---|---|---|---|---|---|---|---|---|
 | t4 less ck0 (ps) | -330.3 | -12.9 | -24.9 | 3.3 | 9.2 | 9.2 | 9.0 | 9.3 | 9.3 |
 
-From 500 ns on the line end rested 8.7 to 9.3 ps late, with the integrator moving between 1540 and 1580 (sixteenths
-of a fine code less its fraction bits) and the mux in lock mode throughout. The loop bench's settling run at typ in
+From 500 ns on the line end rested 8.7 to 9.3 ps late, with the low twelve bits of the integrator moving between 1540
+and 1580 and the mux in lock mode throughout. The loop bench's settling run at typ in
 the verification run of commit 37eacd2 rested 11.9 ps late, so the two agree within 3 ps, inside the 5 ps that the
 two runs must agree by. The loop bench declares lock with its behavioural TDC, but the whole transistor loop did
 not within 1000 ns of resting. The logic's readings were not recorded, so the cause is not traced. The drawn ring's
