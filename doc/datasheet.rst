@@ -67,11 +67,12 @@ routed cells of the OpenROAD flow (flow bench).
 ============== =========== ====================== =========================================================
 block          transistors area (um2)             content
 ============== =========== ====================== =========================================================
-rx             62          2,641 (estimate)       100 ohm termination, AC-coupled input pair with switched
-                                                  rppd loads steered by ck0, master-slave toggle, drivers
+rx             69          2,718 (estimate)       100 ohm termination, AC-coupled input pair with switched
+                                                  rppd loads steered by ck0, master-slave toggle, start-up
+                                                  node, drivers
 segment (x4)   87 each     1,299 each (estimate)  inverter pair, coarse and fine switched cap_cmim bank on
                                                   the inner node, restoring output, code capture on upd
-tap_mux        76          707 (estimate)         eight matched start/stop modes
+tap_mux        88          819 (estimate)         eight matched start/stop modes, select-line drivers
 enable_gen     114         1,061 (estimate)       request latch, toff delay with bypass, edge flops, tail,
                                                   half-period cap, arbiter, enable driver
 vernier_ring   120         1,116 (drawn)          seven tri-state stages with three-cell sub-delay lines
@@ -80,11 +81,11 @@ div4           50          465 (estimate)         TSPC divide-by-4, request reti
 spine          70          651 (estimate)         restoring input, true and complement splitters, tapered
                                                   drivers; its routes to the lanes are not counted
 lane_load (x4) 20 each     186 each (estimate)    sampler clock inputs of one lane
-analog total   1,172       14,928 (estimate)      dll_top
-logic          7,712 cells 100,844 (routed cells) dll_ctrl, flow bench of the logic of commit 859e71b
+analog total   1,191       15,116 (estimate)      dll_top
+logic          8,047 cells 105,489 (routed cells) dll_ctrl, flow bench of the logic of commit 37eacd2
 ============== =========== ====================== =========================================================
 
-The logic takes about seven times the area of the analog blocks, mostly in its 675 flip-flops (segment and block
+The logic takes about seven times the area of the analog blocks, mostly in its 674 flip-flops (segment and block
 sums and register-visible values).
 
 Start-up
@@ -113,13 +114,14 @@ settle      5,656        loop tracking until lock is declared again
 track       5,824        locked is asserted; background orientation blocks every 1024 updates
 =========== ============ ==============================================================================
 
-The lock time from reset over 400 to 600 MHz in 5 MHz steps, the row of the specification, is given with the
-other rows below.
+The trim solver has since been rebuilt to work one segment a cycle, so the trim and the states after it come
+earlier in the present logic. The lock time from reset over 400 to 600 MHz in 5 MHz steps, the row of the
+specification, is given with the other rows below for the present logic.
 
 Performance
 -----------
 
-The figures come from the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit a699da4).
+The figures come from the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit 37eacd2).
 The last column names the bench and says whether the figure comes from the model, the schematic or the extracted
 layout. The Vernier ring is the drawn and extracted one wherever a bench holds it. Rows that miss their limit are
 listed with their causes in the project's pending list.
@@ -135,7 +137,7 @@ listed with their causes in the project's pending list.
      - run
    * - delay_min
      - ≤ 0.83 ns
-     - 0.456
+     - 0.457
      - 0.651
      - 0.331
      - line bench, schematic
@@ -147,45 +149,45 @@ listed with their causes in the project's pending list.
      - line bench, schematic
    * - coarse_overlap
      - ≥ 1 ps
-     - 142.4
-     - 177.5
-     - 91.6
+     - 142.2
+     - 177.7
+     - 91.5
      - line bench, schematic
    * - fine_monotonic
      - ≥ 0.5 ps
-     - 4.05
-     - 4.82
-     - 2.99
+     - 4.18
+     - 5.56
+     - 2.85
      - line bench, schematic
    * - lock_typ
      - ≥ 1
-     - 1
+     - no value (locked, then the run was voided)
      - –
      - –
      - loop bench, settling run, schematic
    * - lock_corners
      - ≥ 1
-     - 1
-     - 1
+     - no value (as typ)
+     - no value (locked, then voided)
      - 1
      - loop bench, settling run, schematic
    * - static_error
      - ≤ 20 ps
-     - 12.2
-     - 25.3
-     - 0.85
+     - no value (11.9 printed before the run was voided)
+     - 27.7
+     - 7.0
      - loop bench, settling run, schematic
    * - model_agreement
      - 0.8 to 1.2
-     - 1.099
-     - 1.115
-     - 0.902
+     - no value
+     - no value
+     - 0.785
      - loop bench, model over settling run
    * - ref_count
      - ≤ 1 step
-     - 0.315
-     - 0.600
-     - 0.578
+     - 0.336
+     - 0.787
+     - 0.562
      - ref10, whole transistor deck, drawn ring
    * - ref_sign
      - ≥ 1
@@ -195,51 +197,51 @@ listed with their causes in the project's pending list.
      - ref10, whole transistor deck, drawn ring
    * - power
      - ≤ 5 mW
-     - 4.30
+     - 4.32
      - –
      - –
      - ref10, whole transistor deck, drawn ring
    * - duty
      - ≤ 0.75 %
-     - 0.735
-     - 0.385
-     - 0.484
+     - 0.739
+     - 0.249
+     - 0.469
      - spine bench from the input pins, schematic
    * - duty_mismatch
      - ≤ 0.75 %
-     - 0.35 to 1.33 (10 samples)
+     - 0.40 to 1.65 (10 samples, 5 over)
      - –
      - –
      - spine bench, schematic
    * - spacing
      - ≤ 25 ps
+     - 17.0
      - 16.6
-     - no figure (receiver missed its first cycle)
-     - no figure (same)
+     - 9.3
      - spacing bench, schematic, drawn ring, trim by the logic on the model
    * - spacing_mismatch
      - ≤ 25 ps
-     - 12.4 to 21.2 (4 of 6 samples; 2 gave no figure)
+     - 10.3 to 31.8 (6 samples, 2 over)
      - –
      - –
      - spacing bench, schematic
    * - tdc_step
      - ≤ 35 ps
      - –
-     - 31.17
+     - 30.97
      - –
      - tdc bench, drawn ring, schematic readout
    * - tdc_inl
      - ≤ 1.5 steps
      - –
-     - 2.74
+     - 2.85
      - –
      - tdc bench, drawn ring, schematic readout
    * - lock_time
      - ≤ 10 us
-     - 7.67
-     - 7.22
-     - 12.32
+     - 7.66
+     - 7.06
+     - 8.05
      - model bench, model
    * - model_assertions
      - ≤ 0
@@ -249,8 +251,8 @@ listed with their causes in the project's pending list.
      - model bench, model
    * - jitter
      - ≤ 1.5 ps
-     - 0.330
-     - 0.532
+     - 0.326
+     - 0.528
      - 0.213
      - jitter bench, estimate from device noise and sensitivities, schematic
    * - logic_bench
@@ -276,28 +278,28 @@ listed with their causes in the project's pending list.
      - 0
      - –
      - –
-     - flow bench, routed logic (7,712 cells)
+     - flow bench, routed logic (8,047 cells)
    * - flow_setup_slow
      - ≥ 0 ns
-     - -0.032
+     - 0.110
      - –
      - –
      - flow bench, slow Liberty, 5% derate, extracted routes
    * - flow_hold_slow
      - ≥ 0 ns
-     - 0.226
+     - 0.208
      - –
      - –
      - flow bench, slow Liberty, 5% derate, extracted routes
    * - flow_setup_fast
      - ≥ 0 ns
-     - 3.058
+     - 3.109
      - –
      - –
      - flow bench, fast Liberty, 5% derate, extracted routes
    * - flow_hold_fast
      - ≥ 0 ns
-     - 0.065
+     - 0.058
      - –
      - –
      - flow bench, fast Liberty, 5% derate, extracted routes
@@ -319,15 +321,21 @@ listed with their causes in the project's pending list.
      - ring bench, drawn and extracted ring
    * - detector_offset
      - ≤ 5 ps
-     - 0.91
-     - 8.09
-     - 3.02
+     - 1.89
+     - 3.33
+     - 0.38
      - detector offset bench, drawn ring
    * - rx_skew
      - ≤ 3 ps
-     - 1.80
-     - 1.72
-     - 0.19
+     - 0.91
+     - 0.44
+     - 0.81
+     - rx bench, schematic
+   * - rx_start
+     - ≤ 0
+     - 0
+     - 0
+     - 0
      - rx bench, schematic
    * - code_step_edges
      - ≤ 0
@@ -354,16 +362,21 @@ listed with their causes in the project's pending list.
      - 1.371
      - line bench, schematic
 
-Power is 4.30 mW at typ and 500 MHz for every analog block with the spine and the lane loads (ref10, whole
-transistor deck), within the 5 mW row; the receiver takes 1.21 mW of it (rx bench). The logic draws a further
-12.7 mW at 150 MHz with every net switching 0.1 times a cycle (flow bench, typ Liberty), most of it in the clock
+Power is 4.32 mW at typ and 500 MHz for every analog block with the spine and the lane loads (ref10, whole
+transistor deck), within the 5 mW row; the receiver takes 1.23 mW of it (rx bench). The logic draws a further
+14.2 mW at 150 MHz with every net switching 0.1 times a cycle (flow bench, typ Liberty), most of it in the clock
 tree and the flip-flops. The input must lie within 400 to 600 MHz: the line covers 0.33 to 1.37 ns at fast and
 0.65 to 3.29 ns at slow (line bench), and a clock outside the range raises search_failed.
 
+The loop bench at typ and slow locked and printed its static error (11.9 ps late at typ, 27.7 ps at slow), and then
+its comparison with the model refused the settling record, which still drifts at its end, so those runs count as
+failed and their rows carry no value. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not
+declare lock within 1500 ns (whole-loop record, schematic, commit ba20273).
+
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under
-mismatch is 2.6 ps rms at typ and 400 mVppd (receiver notes, hand deck of ten samples). At power-up the toggle can
-miss the first input cycle (spacing bench at slow, where ck0 first rose at 3.2 ns). The logic is clocked from ck0
-through div4, so its start-up begins with the receiver's first regular cycle.
+mismatch is 2.8 ps rms at typ and 400 mVppd (receiver notes, hand deck of ten samples). A start-up node, low at
+power-up and charged by the first comparator edge, holds the toggle with ck0 low until then, so ck0 rises on the
+first rising input crossing (rx_start row at every corner). The logic is clocked from ck0 through div4.
 
 Random jitter at a lane end is an estimate from device noise (.noise at the bias points of each edge) and
 sensitivities (charge kicks in one transient), never the jitter of a noiseless transient: 0.33, 0.53 and 0.21 ps
@@ -409,10 +422,8 @@ file                                content
 =================================== ==============================================================================
 doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, `make jitter-plot`)
 doc/plots/ring_layout.png           the drawn Vernier ring (`make layout-plot`)
-doc/plots/line_tuning.png           line delay against code, drawn from the line bench of the first loop
-                                    (2026-12-20), before the segments were rebuilt
-doc/plots/lock_transient.png        settling run of the first loop (2026-12-20), before the detector was rebuilt
+doc/plots/line_tuning.png           line delay against code at typ (line bench, schematic, segment of commit
+                                    67e7bdb)
+doc/plots/lock_transient.png        line end against ck0 in the loop bench's settling run at typ (commit 23a70d8;
+                                    behavioural segments, rx, tap_mux and enable_gen schematic)
 =================================== ==============================================================================
-
-The line tuning and lock transient plots show the design of the first loop and have not been redrawn from the
-present blocks; `make plots` redraws them from a typical line and loop run.

@@ -31,61 +31,69 @@ ck0 ──► div4 ─┴── clk_logic, upd ───────────
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone (the verification run of 2026-12-21 at
-commit a699da4), unless its row says otherwise. The Vernier ring is drawn, and its extracted netlist (capacitance
-only) stands in every bench that holds it (tdc, detector offset, ref10, and the fits of the loop, model and
-spacing benches); every other block is a schematic with junction areas and estimated wire loads. The loop bench's
-settling run has rx, tap_mux and enable_gen as transistors and the segments, TDC, divider and spine as behavioural
-blocks fitted at the corner, with their transistor input loads and the line end's edge time; ref10 is the whole
-transistor deck with the logic co-simulated; the model rows come from the real-number model with its parameters
-fitted by block benches in the same run. A dash marks a corner at which the specification holds no row. Rows that
-are not met are listed with their reasons in signoff/pending.
+Every figure below comes from one whole run of `.ci/run` on a clean clone with a copy of the shared lock beside it
+(the verification run of 2026-12-21 at commit 37eacd2), unless its row says otherwise. The Vernier ring is drawn,
+and its extracted netlist (capacitance only) stands in every bench that holds it (tdc, detector offset, ref10, and
+the fits of the loop, model and spacing benches); every other block is a schematic with junction areas and
+estimated wire loads. The loop bench's settling run has rx, tap_mux and enable_gen as transistors and the
+segments, TDC, divider and spine as behavioural blocks fitted at the corner, with their transistor input loads and
+the line end's edge time; ref10 is the whole transistor deck with the logic co-simulated; the model rows come from
+the real-number model with its parameters fitted by block benches in the same run. A dash marks a corner at which
+the specification holds no row. Rows that are not met are listed with their reasons in signoff/pending.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| delay_min | ≤ 0.83 ns | 0.456 | 0.651 | 0.331 | line bench, schematic |
+| delay_min | ≤ 0.83 ns | 0.457 | 0.651 | 0.331 | line bench, schematic |
 | delay_max | ≥ 1.25 ns | 2.076 | 3.287 | 1.371 | line bench, schematic |
-| coarse_overlap | ≥ 1 ps | 142.4 | 177.5 | 91.6 | line bench, schematic |
-| fine_monotonic | ≥ 0.5 ps | 4.05 | 4.82 | 2.99 | line bench, schematic |
-| lock_typ | ≥ 1 | 1 | – | – | loop bench, settling run, schematic |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop bench, settling run, schematic |
-| static_error | ≤ 20 ps | 12.2 | 25.3 | 0.85 | loop bench, settling run, schematic |
-| model_agreement | 0.8 to 1.2 | 1.099 | 1.115 | 0.902 | loop bench, model over settling run |
-| ref_count | ≤ 1 step | 0.315 | 0.600 | 0.578 | ref10, whole transistor deck, drawn ring |
+| coarse_overlap | ≥ 1 ps | 142.2 | 177.7 | 91.5 | line bench, schematic |
+| fine_monotonic | ≥ 0.5 ps | 4.18 | 5.56 | 2.85 | line bench, schematic |
+| lock_typ | ≥ 1 | no value (locked, then the run was voided) | – | – | loop bench, settling run, schematic |
+| lock_corners | ≥ 1 | no value (as typ) | no value (locked, then voided) | 1 | loop bench, settling run, schematic |
+| static_error | ≤ 20 ps | no value (11.9 printed before the run was voided) | 27.7 | 7.0 | loop bench, settling run, schematic |
+| model_agreement | 0.8 to 1.2 | no value | no value | 0.785 | loop bench, model over settling run |
+| ref_count | ≤ 1 step | 0.336 | 0.787 | 0.562 | ref10, whole transistor deck, drawn ring |
 | ref_sign | ≥ 1 | 1 | 1 | 1 | ref10, whole transistor deck, drawn ring |
-| power | ≤ 5 mW | 4.30 | – | – | ref10, whole transistor deck, drawn ring |
-| duty | ≤ 0.75 % | 0.735 | 0.385 | 0.484 | spine bench from the input pins, schematic |
-| duty_mismatch | ≤ 0.75 % | 0.35 to 1.33 (10 samples) | – | – | spine bench, schematic |
-| spacing | ≤ 25 ps | 16.6 | no figure (receiver missed its first cycle) | no figure (same) | spacing bench, schematic, drawn ring, trim by the logic on the model |
-| spacing_mismatch | ≤ 25 ps | 12.4 to 21.2 (4 of 6 samples; 2 gave no figure) | – | – | spacing bench, schematic |
-| tdc_step | ≤ 35 ps | – | 31.17 | – | tdc bench, drawn ring, schematic readout |
-| tdc_inl | ≤ 1.5 steps | – | 2.74 | – | tdc bench, drawn ring, schematic readout |
-| lock_time | ≤ 10 us | 7.67 | 7.22 | 12.32 | model bench, model |
+| power | ≤ 5 mW | 4.32 | – | – | ref10, whole transistor deck, drawn ring |
+| duty | ≤ 0.75 % | 0.739 | 0.249 | 0.469 | spine bench from the input pins, schematic |
+| duty_mismatch | ≤ 0.75 % | 0.40 to 1.65 (10 samples, 5 over) | – | – | spine bench, schematic |
+| spacing | ≤ 25 ps | 17.0 | 16.6 | 9.3 | spacing bench, schematic, drawn ring, trim by the logic on the model |
+| spacing_mismatch | ≤ 25 ps | 10.3 to 31.8 (6 samples, 2 over) | – | – | spacing bench, schematic |
+| tdc_step | ≤ 35 ps | – | 30.97 | – | tdc bench, drawn ring, schematic readout |
+| tdc_inl | ≤ 1.5 steps | – | 2.85 | – | tdc bench, drawn ring, schematic readout |
+| lock_time | ≤ 10 us | 7.66 | 7.06 | 8.05 | model bench, model |
 | model_assertions | ≤ 0 | 0 | 0 | 0 | model bench, model |
-| jitter | ≤ 1.5 ps | 0.330 | 0.532 | 0.213 | jitter bench, estimate from device noise and sensitivities, schematic |
+| jitter | ≤ 1.5 ps | 0.326 | 0.528 | 0.213 | jitter bench, estimate from device noise and sensitivities, schematic |
 | logic_bench | ≤ 0 | 0 | – | – | logic bench, Icarus around the model |
 | logic_cases | ≥ 5 | 59 | – | – | logic bench, Icarus around the model |
 | logic_reset | ≤ 0 | 0 | – | – | logic bench, Icarus |
-| flow_violations | ≤ 0 | 0 | – | – | flow bench, routed logic (7,712 cells) |
-| flow_setup_slow | ≥ 0 ns | -0.032 | – | – | flow bench, slow Liberty, 5% derate, extracted routes |
-| flow_hold_slow | ≥ 0 ns | 0.226 | – | – | flow bench, slow Liberty, 5% derate, extracted routes |
-| flow_setup_fast | ≥ 0 ns | 3.058 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
-| flow_hold_fast | ≥ 0 ns | 0.065 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
+| flow_violations | ≤ 0 | 0 | – | – | flow bench, routed logic (8,047 cells) |
+| flow_setup_slow | ≥ 0 ns | 0.110 | – | – | flow bench, slow Liberty, 5% derate, extracted routes |
+| flow_hold_slow | ≥ 0 ns | 0.208 | – | – | flow bench, slow Liberty, 5% derate, extracted routes |
+| flow_setup_fast | ≥ 0 ns | 3.109 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
+| flow_hold_fast | ≥ 0 ns | 0.058 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
+
+The loop bench at typ and slow locked and printed its static error, and then its comparison with the model refused
+the settling record, which still drifts at its end (4.34 ps at typ, -5.49 ps at slow), so signoff counts both runs
+as failed and takes none of their figures; the pending list gives the figures that the runs printed.
 
 Project rows of the same run:
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | ring_step (signoff/ring.toml) | ≤ 35 ps | – | 32.67 | – | ring bench, drawn and extracted ring |
-| detector_offset | ≤ 5 ps | 0.91 | 8.09 | 3.02 | detector offset bench, drawn ring |
-| rx_skew | ≤ 3 ps | 1.80 | 1.72 | 0.19 | rx bench, schematic |
+| detector_offset | ≤ 5 ps | 1.89 | 3.33 | 0.38 | detector offset bench, drawn ring |
+| rx_skew | ≤ 3 ps | 0.91 | 0.44 | 0.81 | rx bench, schematic |
+| rx_start | ≤ 0 | 0 | 0 | 0 | rx bench, schematic |
 | code_step_edges | ≤ 0 | 0 | 1 | 0 | code-step bench, schematic |
 | line_edges | ≤ 0 | 0 | 0 | 0 | line bench, schematic |
 | trim_room_low | ≤ 0.736 ns | – | 0.651 | – | line bench, schematic |
 | trim_room_high | ≥ 1.304 ns | – | – | 1.371 | line bench, schematic |
 
+The whole transistor loop at typ (make loop-full, from commit ba20273, schematic ring) rested 8.7 to 9.3 ps late,
+within 3 ps of the loop bench, but did not declare lock within 1500 ns (runs/loop_full.md).
+
 The drawn ring passes the kit's DRC decks and LVS and takes 26.1 by 42.7 um (1116 um2). The whole analog IP
-(dll_top) holds 1172 transistors, 31 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of every
+(dll_top) holds 1191 transistors, 32 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of every
 bench in this run, and the wall time of the whole run, are in runs/cpu.md. The reference manual with the pins,
 areas, registers, start-up timing and every row is doc/datasheet.rst.
 
