@@ -332,9 +332,26 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - A setup repair margin of 0.3 ns in the flow.
      - Flow bench (flow_setup_slow, flow_hold_fast).
    * - 45
-     - After trim the 315 to 360 degree interval is short at slow and in two mismatch samples, because the
-       segments fall 4.6 to 9.7 ps later than they rise, and the 135 to 180 degree interval, because the line end
-       rests late against ck0b and the gap mode's stop path reads longer than the zero mode's.
+     - After trim the 315 to 360 degree interval is short in two of six mismatch samples (28.7 and 31.8 ps),
+       because the segments fall 4.6 to 9.7 ps later than they rise; in a spacing run at slow the 135 to 180
+       degree interval was short too, because the line end rested late against ck0b and the gap mode's stop
+       path read longer than the zero mode's.
      - serious
-     - None yet; listed with spacing, spacing_mismatch and rise_fall in the pending list.
+     - None yet; listed with spacing_mismatch and rise_fall in the pending list.
      - Spacing bench at every corner and over six samples.
+   * - 46
+     - The whole transistor loop at typ rested 8.7 to 9.3 ps late from 500 ns on, but its lock flag never rose
+       within 1500 ns, while the loop bench with its behavioural TDC declares lock. The drawn ring's held
+       readings scatter by about 0.65 step rms, and the lock rule asks for 16 updates within one step.
+     - serious
+     - None yet; the logic's readings were not recorded in that run, so the cause is not traced. Listed as
+       loop_full in the pending list.
+     - make loop-full (whole-loop record).
+   * - 47
+     - After lock the settling run's line end moves by about a quarter of a TDC step in lock mode (at typ from
+       about 10 to about 16 ps late, 75 ns after lock), so the settled stretch of the record still drifts and the
+       model comparison refuses it. The bench then prints an error, and the whole run, its lock and static error
+       included, counts as failed at typ and slow.
+     - serious
+     - None yet; listed with lock_typ, lock_corners, static_error and model_agreement in the pending list.
+     - Loop bench at every corner.
