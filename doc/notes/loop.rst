@@ -131,6 +131,16 @@ record, because the mean of its last eighth differed from the eighth before by 3
 line end was then dithering between 5 and 10 ps late, one segment LSB (5.7 ps at typ) apart, so the check sees the
 dither of a settled loop.
 
+The verification run of commit 37eacd2 hit the same check at typ and slow. At typ the settling record moved from
+about 10 to about 16 ps late 75 ns after lock, in lock mode, and its tail drifted 4.34 ps. At slow the transistor
+record passed (92.8 ns), and the model's record on the same start was refused instead: the model stops 32 updates
+after lock while its line dithers between two fine codes 10 ps apart, and the halves of its tail differ by 5.49 ps.
+The bench prints the refusal as an error, so the sign-off takes none of the run's figures, lock and static error
+included. A settling run held 300 ns after lock in place of 130 ns (signoff sim at slow, not kept) refused the
+same model record, since the model's run does not depend on it. The check is kept as it is. What it needs is a
+settled value that allows for a dither of one fine code on either record, or model and settling runs long enough
+that the dither averages out; neither was built.
+
 Loads of the behavioural blocks
 -------------------------------
 
