@@ -369,8 +369,8 @@ tree and the flip-flops. The input must lie within 400 to 600 MHz: the line cove
 0.65 to 3.29 ns at slow (line bench), and a clock outside the range raises search_failed.
 
 The loop bench at typ and slow locked and printed its static error (11.9 ps late at typ, 27.7 ps at slow), and then
-its comparison with the model refused the settling record, which still drifts at its end, so those runs count as
-failed and their rows carry no value. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not
+its comparison with the model refused a record that still drifts at its end (the settling run's at typ, the
+model's at slow), so those runs count as failed and their rows carry no value. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not
 declare lock within 1500 ns (whole-loop record, schematic, commit ba20273).
 
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under

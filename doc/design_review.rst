@@ -348,10 +348,11 @@ row is not met, the row says so, and the item stands on the pending list (signof
        loop_full in the pending list.
      - make loop-full (whole-loop record).
    * - 47
-     - After lock the settling run's line end moves by about a quarter of a TDC step in lock mode (at typ from
-       about 10 to about 16 ps late, 75 ns after lock), so the settled stretch of the record still drifts and the
-       model comparison refuses it. The bench then prints an error, and the whole run, its lock and static error
-       included, counts as failed at typ and slow.
+     - The model comparison refuses a record whose settled stretch drifts by 5% of its start, and a settled
+       loop dithers by about a fine code: at typ the settling run's line end moved from about 10 to about 16 ps
+       late 75 ns after lock, and at slow the model's own record dithered between two fine codes 10 ps apart.
+       The bench then prints an error, and the whole run, its lock and static error included, counts as failed
+       at typ and slow.
      - serious
      - None yet; listed with lock_typ, lock_corners, static_error and model_agreement in the pending list.
      - Loop bench at every corner.

@@ -73,8 +73,9 @@ the specification holds no row. Rows that are not met are listed with their reas
 | flow_hold_fast | ≥ 0 ns | 0.058 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
 
 The loop bench at typ and slow locked and printed its static error, and then its comparison with the model refused
-the settling record, which still drifts at its end (4.34 ps at typ, -5.49 ps at slow), so signoff counts both runs
-as failed and takes none of their figures; the pending list gives the figures that the runs printed.
+a record that still drifts at its end (the settling run's at typ, 4.34 ps, and the model's at slow, -5.49 ps), so
+signoff counts both runs as failed and takes none of their figures; the pending list gives the figures that the
+runs printed.
 
 Project rows of the same run:
 
