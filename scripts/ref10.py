@@ -34,9 +34,9 @@ CALIBRATION_LOG2 = 1
 READING_LATENCY = 3
 # a reading of one step moves the integrator by 1/16 code, 16 of its LSBs
 ACC_PER_STEP = 16
-# a settling run stops this long after lock: the 64 input cycles of the static error's 16 updates and the line
-# end of the last one
-SETTLED_NS = 130.0
+# A settling run stops this long after lock. The static error needs 16 updates (130 ns), but the record's settled
+# stretch must also outlast the loop's dither of about a fine code, or the model comparison refuses it.
+SETTLED_NS = 300.0
 SETTLED_STOP = f"stop when v(lock_time) > {SETTLED_NS / 1000}"
 WAVES = ("xdut.ck0b", "xdut.t4", "xdut.en", "sign", "clk_logic", *(f"acc{bit}" for bit in range(ACC_BITS)))
 
