@@ -161,25 +161,25 @@ listed with their causes in the project's pending list.
      - line bench, schematic
    * - lock_typ
      - ≥ 1
-     - no value (locked, then the run was voided)
+     - 1 (run held 300 ns after lock, signoff sim)
      - –
      - –
      - loop bench, settling run, schematic
    * - lock_corners
      - ≥ 1
-     - no value (as typ)
+     - 1 (as lock_typ)
      - no value (locked, then voided)
      - 1
      - loop bench, settling run, schematic
    * - static_error
      - ≤ 20 ps
-     - no value (11.9 printed before the run was voided)
-     - 27.7
+     - 11.7 (as lock_typ)
+     - no value (27.7 printed, then voided)
      - 7.0
      - loop bench, settling run, schematic
    * - model_agreement
      - 0.8 to 1.2
-     - no value
+     - 1.062 (as lock_typ)
      - no value
      - 0.785
      - loop bench, model over settling run
@@ -368,10 +368,12 @@ transistor deck), within the 5 mW row; the receiver takes 1.23 mW of it (rx benc
 tree and the flip-flops. The input must lie within 400 to 600 MHz: the line covers 0.33 to 1.37 ns at fast and
 0.65 to 3.29 ns at slow (line bench), and a clock outside the range raises search_failed.
 
-The loop bench at typ and slow locked and printed its static error (11.9 ps late at typ, 27.7 ps at slow), and then
-its comparison with the model refused a record that still drifts at its end (the settling run's at typ, the
-model's at slow), so those runs count as failed and their rows carry no value. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not
-declare lock within 1500 ns (whole-loop record, schematic, commit ba20273).
+In the verification run the loop bench at typ and slow locked and printed its static error (11.9 ps late at typ,
+27.7 ps at slow), and then its comparison with the model refused a record that still drifts at its end (the
+settling run's at typ, the model's at slow), so those runs counted as failed. With the settling run held 300 ns
+after lock (signoff sim of the loop bench, schematic) typ gives the figures in the table, and slow is refused as
+before. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not declare lock within 1500 ns
+(whole-loop record, schematic, commit ba20273).
 
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under
 mismatch is 2.8 ps rms at typ and 400 mVppd (receiver notes, hand deck of ten samples). A start-up node, low at

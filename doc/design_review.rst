@@ -354,5 +354,7 @@ row is not met, the row says so, and the item stands on the pending list (signof
        The bench then prints an error, and the whole run, its lock and static error included, counts as failed
        at typ and slow.
      - serious
-     - None yet; listed with lock_typ, lock_corners, static_error and model_agreement in the pending list.
+     - The settling run holds 300 ns after lock in place of 130 ns, and typ then passes (model ratio 1.062). The
+       model's own record at slow is still refused; listed with lock_corners, static_error and model_agreement
+       in the pending list.
      - Loop bench at every corner.

@@ -136,10 +136,11 @@ about 10 to about 16 ps late 75 ns after lock, in lock mode, and its tail drifte
 record passed (92.8 ns), and the model's record on the same start was refused instead: the model stops 32 updates
 after lock while its line dithers between two fine codes 10 ps apart, and the halves of its tail differ by 5.49 ps.
 The bench prints the refusal as an error, so the sign-off takes none of the run's figures, lock and static error
-included. A settling run held 300 ns after lock in place of 130 ns (signoff sim at slow, not kept) refused the
-same model record, since the model's run does not depend on it. The check is kept as it is. What it needs is a
-settled value that allows for a dither of one fine code on either record, or model and settling runs long enough
-that the dither averages out; neither was built.
+included. Settling runs now hold 300 ns after lock in place of 130 ns (commit c541c1b, about 5 more CPU minutes
+a corner). At typ the record then settles, and the bench gives lock at 656.5 ns, 11.7 ps late, and a model ratio of
+1.062 (signoff sim, schematic). At slow the same hold refused the same model record (28.0 ps late), since the
+model's run does not depend on it. The check is kept as it is. The model run must hold long enough after lock for
+its dither to average out; that is not built.
 
 Loads of the behavioural blocks
 -------------------------------
