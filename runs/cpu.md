@@ -72,3 +72,6 @@ only, ref10 stopped on its tenth update, the flow's pin-access spacing and routi
 in one run, the line bench's shorter states) each saved minutes when measured alone, but CPU minutes under the load
 of a whole run run higher (the flow bench took 17.4 on a machine at a load of 3 and 26.6 here), so the totals are
 close to the previous run's.
+
+The settling run has held 300 ns after lock since commit c541c1b, after this run, which adds about 5 CPU minutes
+a corner to the loop bench (29.6 at typ and 24.4 at slow for the settling run in signoff sim runs).
