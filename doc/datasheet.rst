@@ -169,19 +169,19 @@ listed with their causes in the project's pending list.
      - ≥ 1
      - 1 (as lock_typ)
      - no value (locked, then voided)
-     - 1
+     - 1 (as lock_typ)
      - loop bench, settling run, schematic
    * - static_error
      - ≤ 20 ps
      - 11.7 (as lock_typ)
      - no value (27.7 printed, then voided)
-     - 7.0
+     - 7.1 (as lock_typ)
      - loop bench, settling run, schematic
    * - model_agreement
      - 0.8 to 1.2
      - 1.062 (as lock_typ)
      - no value
-     - 0.785
+     - 0.784 (as lock_typ)
      - loop bench, model over settling run
    * - ref_count
      - ≤ 1 step
@@ -371,8 +371,8 @@ tree and the flip-flops. The input must lie within 400 to 600 MHz: the line cove
 In the verification run the loop bench at typ and slow locked and printed its static error (11.9 ps late at typ,
 27.7 ps at slow), and then its comparison with the model refused a record that still drifts at its end (the
 settling run's at typ, the model's at slow), so those runs counted as failed. With the settling run held 300 ns
-after lock (signoff sim of the loop bench, schematic) typ gives the figures in the table, and slow is refused as
-before. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not declare lock within 1500 ns
+after lock (signoff sim of the loop bench, schematic) typ and fast give the figures in the table, and slow is
+refused as before. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not declare lock within 1500 ns
 (whole-loop record, schematic, commit ba20273).
 
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under

@@ -138,7 +138,7 @@ after lock while its line dithers between two fine codes 10 ps apart, and the ha
 The bench prints the refusal as an error, so the sign-off takes none of the run's figures, lock and static error
 included. Settling runs now hold 300 ns after lock in place of 130 ns (commit c541c1b, about 5 more CPU minutes
 a corner). At typ the record then settles, and the bench gives lock at 656.5 ns, 11.7 ps late, and a model ratio of
-1.062 (signoff sim, schematic). At slow the same hold refused the same model record (28.0 ps late), since the
+1.062 (signoff sim, schematic), and at fast lock at 798.4 ns, 7.1 ps late and a ratio of 0.784. At slow the same hold refused the same model record (28.0 ps late), since the
 model's run does not depend on it. The check is kept as it is. The model run must hold long enough after lock for
 its dither to average out; that is not built.
 

@@ -48,9 +48,9 @@ the specification holds no row. Rows that are not met are listed with their reas
 | coarse_overlap | ≥ 1 ps | 142.2 | 177.7 | 91.5 | line bench, schematic |
 | fine_monotonic | ≥ 0.5 ps | 4.18 | 5.56 | 2.85 | line bench, schematic |
 | lock_typ | ≥ 1 | 1 (run held 300 ns after lock, signoff sim) | – | – | loop bench, settling run, schematic |
-| lock_corners | ≥ 1 | 1 (as lock_typ) | no value (locked, then voided) | 1 | loop bench, settling run, schematic |
-| static_error | ≤ 20 ps | 11.7 (as lock_typ) | no value (27.7 printed, then voided) | 7.0 | loop bench, settling run, schematic |
-| model_agreement | 0.8 to 1.2 | 1.062 (as lock_typ) | no value | 0.785 | loop bench, model over settling run |
+| lock_corners | ≥ 1 | 1 (as lock_typ) | no value (locked, then voided) | 1 (as lock_typ) | loop bench, settling run, schematic |
+| static_error | ≤ 20 ps | 11.7 (as lock_typ) | no value (27.7 printed, then voided) | 7.1 (as lock_typ) | loop bench, settling run, schematic |
+| model_agreement | 0.8 to 1.2 | 1.062 (as lock_typ) | no value | 0.784 (as lock_typ) | loop bench, model over settling run |
 | ref_count | ≤ 1 step | 0.336 | 0.787 | 0.562 | ref10, whole transistor deck, drawn ring |
 | ref_sign | ≥ 1 | 1 | 1 | 1 | ref10, whole transistor deck, drawn ring |
 | power | ≤ 5 mW | 4.32 | – | – | ref10, whole transistor deck, drawn ring |
@@ -75,9 +75,9 @@ the specification holds no row. Rows that are not met are listed with their reas
 In the verification run the loop bench at typ and slow locked and printed its static error, and then its
 comparison with the model refused a record that still drifts at its end (the settling run's at typ, 4.34 ps, and
 the model's at slow, -5.49 ps), so signoff counted both runs as failed and took none of their figures. The settling
-run now holds 300 ns after lock in place of 130 ns (commit c541c1b). The typ figures of the loop rows come from a
-`signoff sim` of the loop bench at typ with that hold; at slow the model's record is refused as before (a
-`signoff sim` at slow with the hold, 28.0 ps late), and fast was not rerun.
+run now holds 300 ns after lock in place of 130 ns (commit c541c1b). The typ and fast figures of the loop rows come from
+`signoff sim` runs of the loop bench with that hold; at slow the model's record is refused as before (a
+`signoff sim` at slow with the hold, 28.0 ps late).
 
 Project rows of the same run:
 
