@@ -1,4 +1,5 @@
 CONFIG := signoff/ottaro.toml
+LAYOUT_DIR := build/layout
 CORNER ?= typ
 BENCHES := line code_step tdc detector_offset rx spine spacing model loop ref10 logic jitter
 SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv rtl/sequencer.sv rtl/registers.sv rtl/dll_ctrl.sv
@@ -8,7 +9,7 @@ SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv
 all: test
 
 # one bench at one corner: make line CORNER=slow
-$(BENCHES):
+$(BENCHES): $(LAYOUT_DIR)/vernier_ring.spice
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 cosim: build/cosim/dll_ctrl.vvp
@@ -50,7 +51,7 @@ loop-full:
 	python3 scripts/loop_full.py
 
 # the detector across its fold, -300 to -100 ps in 2 ps steps at slow, about 12 CPU minutes; result in runs/tdc_fold.md
-tdc-fold:
+tdc-fold: $(LAYOUT_DIR)/vernier_ring.spice
 	mkdir -p build
 	sed -e 's#benches/tdc.sp#benches/tdc_fold.sp#' -e 's#scripts/tdc_fit.py"#scripts/tdc_fit.py --fold"#' $(CONFIG) > build/tdc_fold.toml
 	signoff sim build/tdc_fold.toml tdc --corner slow --out build/tdc-fold
@@ -58,18 +59,21 @@ tdc-fold:
 # each block's shortest bench at the crossings of the specification's ranges; results go to runs/crossings.md
 CROSSINGS := slow_cold fast_hot_low fast_wcs slow_bcs
 CROSSING_BENCHES := line code_step rx detector_offset spine
-crossings:
+crossings: $(LAYOUT_DIR)/vernier_ring.spice
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner; \
 	done; done
 
 # drawn Vernier ring from source: layout, DRC with the kit's deck, LVS against the ring netlist without its
 # wire estimates, and capacitance extraction; everything goes to build/layout
-LAYOUT_DIR := build/layout
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-gds layout-drc layout-lvs layout-pex layout-plot
 
 layout: layout-drc layout-lvs layout-pex
+
+# the configuration reads the drawn ring and its netlist from here, so every bench target builds them first
+$(LAYOUT_DIR)/vernier_ring.spice: layout/vernier_ring.tcl circuits/vernier_ring.spice circuits/enable_gen.spice
+	$(MAKE) layout-gds
 
 layout-gds:
 	mkdir -p $(LAYOUT_DIR)

@@ -871,13 +871,11 @@ def run_chain(corner, netlist, name, deck, chains, slots, reference_cycle, top, 
     probes = {s.measured for s in stages} | {s.previous for s in stages if s.previous} | {s.node for s in stages}
     probes |= terminal_nodes(netlist, top, stages) | set(extra_probes)
     check = reference_cycle + len(slots)
-    text, cpu = spicerun.run(corner, f"{name}_reference", deck(check + 1, {}, probes, f"{name}_reference"),
-                             minutes=10)
+    text, cpu = spicerun.run(corner, f"{name}_reference", deck(check + 1, {}, probes, f"{name}_reference"))
     reference = Reference(edges.read_table(corner.folder / f"{name}_reference.txt"), corner.vdd, chains,
                           reference_cycle, origin)
     kicks, plan = kick_plan(reference, chains, slots, reference_cycle)
-    _, kicked_cpu = spicerun.run(corner, f"{name}_kicked", deck(check + 1, kicks, probes, f"{name}_kicked"),
-                                 minutes=20)
+    _, kicked_cpu = spicerun.run(corner, f"{name}_kicked", deck(check + 1, kicks, probes, f"{name}_kicked"))
     found = sensitivities(reference, edges.read_table(corner.folder / f"{name}_kicked.txt"), plan, check,
                           corner.vdd)
     return reference, found, spicerun.figures(text), cpu + kicked_cpu
@@ -885,10 +883,10 @@ def run_chain(corner, netlist, name, deck, chains, slots, reference_cycle, top, 
 
 def measure(corner):
     netlist = Netlist([corner.netlist, spicerun.ROOT / "circuits/line.spice"])
-    text, cpu = spicerun.run(corner, "loads", load_deck(corner), minutes=10)
+    text, cpu = spicerun.run(corner, "loads", load_deck(corner))
     loads = input_loads(spicerun.figures(text), corner.vdd)
     parts = {"loads": cpu}
-    text, parts["codes"] = spicerun.run(corner, "codes", code_deck(corner, loads), minutes=10)
+    text, parts["codes"] = spicerun.run(corner, "codes", code_deck(corner, loads))
     coarse, fine = lock_codes(spicerun.figures(text), fine_per_coarse(netlist))
 
     line_top = top_cell(netlist, "line_deck", line_instances())
@@ -918,7 +916,7 @@ def measure(corner):
     rx_reference, rx_found, _, parts["rx"] = run_chain(corner, netlist, "rx", rx, rx_chains, rx_slots(rx_chains),
                                                        RX_LEAD_CYCLES, rx_top, RX_START_PS, front_end)
 
-    text, parts["front_end"] = spicerun.run(corner, "front_end", front_end_deck(corner, loads, front_end), minutes=5)
+    text, parts["front_end"] = spicerun.run(corner, "front_end", front_end_deck(corner, loads, front_end))
     frequencies, density = front_end_density(text)
     front = {("rx", path): front_end_edge(frequencies, density,
                                           front_end_slope(rx_reference, front_end, path, RX_LEAD_CYCLES))
@@ -931,7 +929,7 @@ def measure(corner):
     densities, parts["frozen"] = [], 0.0
     for batch, first in enumerate(range(0, len(copies), FROZEN_BATCH)):
         group = copies[first:first + FROZEN_BATCH]
-        text, minutes = spicerun.run(corner, f"frozen{batch}", frozen_deck(corner, group), minutes=5)
+        text, minutes = spicerun.run(corner, f"frozen{batch}", frozen_deck(corner, group))
         frequencies, found = frozen_densities(text, len(group))
         densities += found
         parts["frozen"] += minutes

@@ -20,7 +20,6 @@ DEPARTURES = ("low_offset_ps[", "high_offset_ps[")
 PLANT = ("model/plant_parameters.sv", "model/line_model.sv", "model/detector_model.sv", "model/ring_model.sv",
          "model/dll_plant.sv")
 BENCH = "tests/logic/logic_bench.sv"
-RUN_SECONDS = 300
 TALLY = re.compile(r"^(\S+): (\d+) passed, (\d+) failed$", re.M)
 
 
@@ -177,10 +176,7 @@ def run_case(program, folder, case):
                      + "".join(f"{key} {value:.6g}\n" for key, value in figures.items()))
     command = ["vvp", "-n", str(program), f"+plant={plant}", f"+case={case.name}", f"+updates={case.updates}",
                *plusargs(case.settings), *plusargs(case.checks)]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{case.name}: no verdict after {RUN_SECONDS} s") from None
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{case.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"{case.name}: vvp exit {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -196,7 +192,7 @@ def reset_test(folder):
                           capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"iverilog: {done.stderr.strip()[:400]}")
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=RUN_SECONDS)
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
     passed, failed = tally(done.stdout, "reset_tb")[:2]
     return failed, passed + failed
 

@@ -269,8 +269,7 @@ def main():
     settings = ref10.start_settings(coarse, start_acc(line, coarse, fine), CALIBRATION_LOG2)
     vvp = build_logic(corner, enable["step_ps"])
     text, settle_cpu = spicerun.run(corner, "settling", settling_deck(corner, line, loads, settings, vvp, STOP_NS,
-                                                                           end_rise_ps),
-                                 minutes=80)
+                                                                           end_rise_ps))
     table = edges.read_table(corner.folder / "waves.txt")
     figures = judge(table, corner.vdd) | {
         "step_ps": enable["step_ps"], "coarse": coarse, "start_acc": settings["acc"],

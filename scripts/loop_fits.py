@@ -63,7 +63,7 @@ def loads_from_figures(values, vdd):
 
 def input_loads(corner):
     """Input capacitance of each pin of LOADED_PINS, and the CPU minutes it took."""
-    text, cpu = spicerun.run(corner, "loads", load_deck(corner), minutes=10)
+    text, cpu = spicerun.run(corner, "loads", load_deck(corner))
     return loads_from_figures(spicerun.figures(text), corner.vdd), cpu
 
 
@@ -186,6 +186,6 @@ def end_rise(corner, coarse):
 
 
 def line_fit(corner, loads):
-    _, cpu = spicerun.run(corner, "line_fit", line_fit_deck(corner, loads), minutes=20)
+    _, cpu = spicerun.run(corner, "line_fit", line_fit_deck(corner, loads))
     values = line_fit_values(edges.read_table(corner.folder / "line_fit.txt"), corner.vdd)
     return fits.Line(values), values, cpu

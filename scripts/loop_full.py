@@ -66,7 +66,7 @@ def main():
                f"start integrator {settings['acc']} (line end about {loop.START_ERROR_PS:+.0f} ps from half a period), "
                f"run until {ref10.SETTLED_NS:.0f} ns after lock or {STOP_NS:.0f} ns")
     try:
-        text, cpu = spicerun.run(corner, "loop_full", deck, minutes=24 * 60)
+        text, cpu = spicerun.run(corner, "loop_full", deck)
         table = edges.read_table(corner.folder / "waves.txt")
         figures = loop.judge(table, corner.vdd, NODES["ck0"], NODES["t4"])
         if figures["locked"]:

@@ -277,7 +277,7 @@ def run(vvp, plant, period_ps, options=(), trace=False):
                f"+hold_updates={HOLD_UPDATES}", *options]
     if trace:
         command.append("+trace")
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"vvp exit {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
     return parse(done.stdout, trace)

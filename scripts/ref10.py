@@ -164,7 +164,7 @@ def main():
     acc = max(0, min(4095, round(fine * 256)))
     settings = start_settings(coarse, acc + 1 if acc == 2048 else acc) | {"updates": UPDATES}
     vvp = build_logic(corner)
-    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, settings, vvp), minutes=55)
+    text, run_cpu = spicerun.run(corner, "ref10", whole_deck(corner, settings, vvp))
     values = spicerun.figures(text)
     if "power_mw" not in values:
         raise spicerun.SimulationError("the whole deck printed no power_mw")

@@ -444,7 +444,7 @@ def ring_load(corner):
         "print ring_period_ps load_en_ff load_enb_ff load_sample_ff load_ck0_ff load_t2_ff rx_delay_ps",
         ".endc",
     ])
-    text, cpu = spicerun.run(corner, "ring", body, minutes=5)
+    text, cpu = spicerun.run(corner, "ring", body)
     values = spicerun.figures(text)
     names = ("ring_period_ps", "load_en_ff", "load_enb_ff", "load_sample_ff", "load_ck0_ff", "load_t2_ff",
              "rx_delay_ps")
@@ -462,8 +462,7 @@ def model_trim(corner, values):
     (corner.folder / "plant.txt").write_text(parameter_file(values))
     vvp = spicerun.compile_logic(corner.folder, "spacing_trim.vvp", MODEL_SOURCES)
     done = subprocess.run(["vvp", "-n", vvp.name, "+plant=plant.txt", f"+limit_us={MODEL_LIMIT_US}",
-                           f"+hold_updates={HOLD_UPDATES}"], cwd=corner.folder, capture_output=True, text=True,
-                          timeout=600)
+                           f"+hold_updates={HOLD_UPDATES}"], cwd=corner.folder, capture_output=True, text=True)
     (corner.folder / "spacing_trim.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise spicerun.SimulationError(f"the model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
@@ -519,7 +518,7 @@ def main():
     ring, cpu["ring"] = ring_load(corner)
     probe_states = with_readings([State(coarse, [fine] * 4) for coarse, fine in PROBE_STATES], PROBE_READINGS)
     _, cpu["probe"] = spicerun.run(corner, "probe", deck(corner.vdd, probe_states, PROBE_READINGS, ring["rx_delay_ps"],
-                                                         ring, [*taps, "en"], "probe"), minutes=10)
+                                                         ring, [*taps, "en"], "probe"))
     table = edges.read_table(corner.folder / "probe.txt")
     fronts = wavefronts(table, corner.vdd, ring["rx_delay_ps"], range(2, len(probe_states)))
     if 2 not in fronts or PROBE_STATES.index((PROBE_SPAN_COARSE, PROBE_SPAN[1])) not in fronts:
@@ -535,7 +534,7 @@ def main():
                        for cycle in range(1, READING_CYCLES)]
     reading_states = with_readings(reading_states, READINGS)
     _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, READINGS, rx_delay, ring,
-                                                               [*taps, "en"], "readings"), minutes=10)
+                                                               [*taps, "en"], "readings"))
     table = edges.read_table(corner.folder / "readings.txt")
     fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
     readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS)
@@ -547,7 +546,7 @@ def main():
     lanes = [f"l{lane}p{phase}" for lane in range(LANES) for phase in range(PHASES)]
     spacing_states = [State(FIRST[0], [FIRST[1]] * 4, LOCK)] + [final] * (SPACING_CYCLES - 1)
     _, cpu["spacing"] = spicerun.run(corner, "spacing", deck(corner.vdd, spacing_states, (), rx_delay, ring,
-                                                             [*taps, *lanes], "spacing", lanes=True), minutes=10)
+                                                             [*taps, *lanes], "spacing", lanes=True))
     table = edges.read_table(corner.folder / "spacing.txt")
     first, last = ck0_rise(MEASURED_CYCLE, rx_delay), ck0_rise(MEASURED_CYCLE + 1, rx_delay)
     error = spacing_error(lane_edges(table, corner.vdd), first, last)

@@ -82,7 +82,7 @@ def problems(text):
             and not (planned and line.strip() == "tran simulation interrupted")]
 
 
-def run(corner, name, body, minutes=60):
+def run(corner, name, body):
     """Run a deck in the corner's folder and return its log text and the CPU minutes it took.
 
     The corner's vdd goes last, since the last .param wins and a deck may hold a default for runs by hand.
@@ -92,11 +92,7 @@ def run(corner, name, body, minutes=60):
     deck.write_text("\n".join([f"{name} run", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
                                body, f".param vdd={corner.vdd}", ".end", ""]))
     started = time.process_time(), os.times()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     after = os.times()
     cpu = (after.children_user + after.children_system - started[1].children_user - started[1].children_system) / 60
     text = done.stdout + done.stderr

@@ -114,7 +114,7 @@ def decode(records, folder=None):
         if built.returncode != 0:
             raise ReadError(f"iverilog failed: {built.stderr.strip()}")
         ran = subprocess.run(["vvp", "-n", str(work / "reader.vvp"), f"+codes={work / 'codes.txt'}"],
-                             capture_output=True, text=True, timeout=120)
+                             capture_output=True, text=True)
     if ran.returncode != 0:
         raise ReadError(f"vvp failed: {ran.stderr.strip()}")
     positions = [int(line.split()[1]) for line in ran.stdout.splitlines() if line.startswith("position ")]

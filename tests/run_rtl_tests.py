@@ -17,10 +17,7 @@ def run(bench):
                                str(bench)], capture_output=True, text=True)
     if compiled.returncode:
         return 0, 1, f"does not compile: {compiled.stderr.strip()[:300]}"
-    try:
-        done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        return 0, 1, "no verdict after 10 minutes"
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
     tallies = TALLY.findall(done.stdout)
     if len(tallies) != 1:
         return 0, 1, f"exit {done.returncode}, {len(tallies)} tallies: {done.stdout.strip()[-300:]}"

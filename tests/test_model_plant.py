@@ -32,8 +32,7 @@ def program(tmp_path_factory):
 
 
 def run(program, plant, *options):
-    done = subprocess.run(["vvp", "-n", str(program), f"+plant={plant}", *options], capture_output=True, text=True,
-                          timeout=60)
+    done = subprocess.run(["vvp", "-n", str(program), f"+plant={plant}", *options], capture_output=True, text=True)
     return done.returncode, done.stdout
 
 

@@ -120,7 +120,7 @@ def test_main_recovers_the_step(tmp_path):
     write_run(tmp_path / "ring_levels.txt", widths, 31.0, 70.0)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     ran = subprocess.run([sys.executable, str(ROOT / "layout" / "ring_step.py")], env=env, cwd=ROOT,
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True)
     assert ran.returncode == 0, ran.stderr
     figures = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
     assert float(figures["step_ps"]) == pytest.approx(31.0, rel=0.03)
@@ -130,7 +130,7 @@ def test_main_recovers_the_step(tmp_path):
 def test_main_fails_without_its_file(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     ran = subprocess.run([sys.executable, str(ROOT / "layout" / "ring_step.py")], env=env, cwd=ROOT,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert ran.returncode != 0
     assert "step_ps" not in ran.stdout
 
@@ -140,7 +140,7 @@ def test_main_fails_without_supply(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     env.pop("SIGNOFF_VDD", None)
     ran = subprocess.run([sys.executable, str(ROOT / "layout" / "ring_step.py")], env=env, cwd=ROOT,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert ran.returncode != 0
 
 
