@@ -24,6 +24,10 @@ FOLDER = ROOT / "build/loop_full"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["rx", "segment", "tap_mux", "enable_gen", "vernier_ring", "tdc_readout", "div4", "spine", "lane_load"]
 STOP_NS = 1500.0
+# the lock rule's window on single lock readings, in steps
+LOCK_WINDOW_STEPS = 1.25
+# readings before this are the approach, and stay out of the spread
+SETTLED_FROM_NS = 500.0
 NODES = loop.NODES | {name: f"xdut.{name}" for name in ("ck0", "ck0b", "t4", "en")}
 
 
@@ -49,6 +53,24 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
+def reading_spread(readings, from_ns=SETTLED_FROM_NS, window=LOCK_WINDOW_STEPS):
+    """Lock-mode readings (count less Z, in steps) after from_ns: how many, their mean, rms about zero, extremes, the
+    share outside the lock window, and the longest run inside it."""
+    values = [raw for time_ps, mode, _, raw, _, _, _ in readings
+              if mode == loop.MODE_LOCK and time_ps / 1000 >= from_ns]
+    if len(values) < 2:
+        raise spicerun.SimulationError(f"only {len(values)} lock readings after {from_ns:.0f} ns")
+    longest = run = 0
+    for value in values:
+        run = run + 1 if abs(value) <= window else 0
+        longest = max(longest, run)
+    return {"readings": len(values), "reading_mean_steps": sum(values) / len(values),
+            "reading_rms_steps": (sum(value * value for value in values) / len(values)) ** 0.5,
+            "reading_min_steps": min(values), "reading_max_steps": max(values),
+            "outside_window_share": sum(1 for value in values if abs(value) > window) / len(values),
+            "longest_run_in_window": longest}
+
+
 def main():
     corner = typical_corner()
     record = ROOT / "runs/loop_full.md"
@@ -69,6 +91,7 @@ def main():
         text, cpu = spicerun.run(corner, "loop_full", deck)
         table = edges.read_table(corner.folder / "waves.txt")
         figures = loop.judge(table, corner.vdd, NODES["ck0"], NODES["t4"])
+        figures |= reading_spread(loop.logic_readings(text))
         if figures["locked"]:
             figures |= loop.lock_split(table, corner.vdd, loop.logic_readings(text), figures["lock_time_ns"] * 1000,
                                        step, NODES)
