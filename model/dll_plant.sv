@@ -25,6 +25,7 @@ module dll_plant (
     logic [1:0] cycle;
     int         monotonic_failures, cap_failures;
     real        end_ps;
+    bit         trace;
 
     plant_parameters parameters ();
 
@@ -45,6 +46,7 @@ module dll_plant (
         capture = 1'b0;
         cycle = 2'd3;
         line_error_ps = 0.0;
+        trace = $test$plusargs("trace");
         wait (parameters.loaded);
         forever begin
             cycle = rst ? 2'd3 : cycle + 2'd1;
@@ -52,6 +54,8 @@ module dll_plant (
 
             end_ps = line.tap_ps(4, 0);
             line_error_ps <= #(end_ps) end_ps - parameters.period_ps / 2;
+            if (trace && !rst)
+                $display("cycle %0.3f %0.3f", $realtime / 1000.0, end_ps - parameters.period_ps / 2);
 
             if (!rst && cycle == 2'(int'(parameters.measure_cycle)))
                 detector.measure(sel, bypass, ring_rst);

@@ -72,4 +72,11 @@ module model_bench;
             finish();
     end
 
+    // every reading that the logic consumes, in the co-simulation wrapper's form
+    always @(negedge clk_logic)
+        if (trace && control_logic.primed)
+            $display("reading %0t mode %0d count %0d raw %0d zero %0d tail %0d acc %0d locked %0d", $realtime,
+                     control_logic.reading_mode, control_logic.count, control_logic.raw_error, control_logic.zero,
+                     control_logic.tail, acc, locked);
+
 endmodule

@@ -5,6 +5,8 @@ behavioural, fitted at the corner, and each presents the input load of the trans
 logic is co-simulated and calibrates its own zero counts. It starts 60 to 100 ps from lock and runs until settled.
 """
 
+import bisect
+import math
 import re
 import sys
 
@@ -21,15 +23,23 @@ START_ERROR_PS = -60.0
 # Z and F from eight readings each: a mean of n readings of the ring is good to 1/n step, and the product's own
 # 32 would take another 48 logic cycles
 CALIBRATION_LOG2 = 3
-# the run ends ref10.SETTLED_NS after lock, and here at the latest
+# the run ends HOLD_NS after lock, and here at the latest
 STOP_NS = 1200.0
 UPDATE_CYCLES = 4
 MIN_UPDATES_AFTER_LOCK = 16
+# The run holds the updates after lock that the static error is taken over, and one input cycle more for the line
+# end of the last.
+HOLD_NS = MIN_UPDATES_AFTER_LOCK * UPDATE_CYCLES * PERIOD_PS / 1000 + PERIOD_PS / 1000
+SETTLED_STOP = f"stop when v(lock_time) > {HOLD_NS / 1000}"
 # A relative tolerance of 2e-3 in place of the kit header's 1e-3 took 44 % off the run and moved the mean
 # enable widths and line end by at most 1 ps on a 250 ns window (loop notes, tolerances).
 OPTIONS = f"{ref10.OPTIONS} reltol=2e-3"
 # the error must leave its plateau at the preset codes by this much before a settling record starts
 FIRST_MOVE_PS = 2.0
+# gain fits: the fewest pairs, and the longest lag tried between a cause and the figure that follows it
+MIN_GAIN_PAIRS = 8
+GAIN_LAG_CYCLES = 24
+GAIN_FACTORS = ("integrator_lsb_per_step", "line_ps_per_lsb", "reading_steps_per_ps")
 
 
 def build_logic(corner, step_ps):
@@ -110,7 +120,7 @@ def settling_deck(corner, line, loads, settings, vvp, stop_ns, end_rise_ps):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save lock_time {' '.join(WAVES)}",
-        ref10.SETTLED_STOP,
+        SETTLED_STOP,
         f"tran 2p {stop_ns}n 0 30p",
         "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
         "rusage all",
@@ -259,6 +269,127 @@ def tracking_record(table, vdd, preset_acc, reference_name="ck0", end_name="t4")
             if edge >= start]
 
 
+def fine_lsb(line, coarse):
+    """The line's step in ps when one segment's fine code moves by one, at the given coarse code."""
+    return (line.high[coarse] - line.low[coarse]) / 15 / 4
+
+
+def held(samples, moment):
+    """The value of the last (time, value) sample at or before moment, or None before the first."""
+    index = bisect.bisect_right([time for time, _ in samples], moment)
+    return samples[index - 1][1] if index else None
+
+
+def straight_fit(pairs):
+    """Least-squares line through (x, y) pairs: (slope, mean squared residual)."""
+    if len(pairs) < MIN_GAIN_PAIRS:
+        raise model.RecordError(f"only {len(pairs)} pairs for a gain fit")
+    x_mean = sum(x for x, _ in pairs) / len(pairs)
+    y_mean = sum(y for _, y in pairs) / len(pairs)
+    spread = sum((x - x_mean) ** 2 for x, _ in pairs)
+    if spread == 0:
+        raise model.RecordError("a gain fit on pairs that never move")
+    slope = sum((x - x_mean) * (y - y_mean) for x, y in pairs) / spread
+    residual = sum((y - y_mean - slope * (x - x_mean)) ** 2 for x, y in pairs) / len(pairs)
+    return slope, residual
+
+
+def lagged_slope(points, samples, lags_ps):
+    """Slope of each point's value on the sample value held a lag before it, at the lag that fits best:
+    (slope, lag_ps). points and samples are (time_ps, value)."""
+    fits_by_lag = []
+    for lag in lags_ps:
+        pairs = [(held(samples, time - lag), value) for time, value in points]
+        try:
+            fits_by_lag.append((*straight_fit([(x, y) for x, y in pairs if x is not None]), lag))
+        except model.RecordError:
+            continue
+    if not fits_by_lag:
+        raise model.RecordError("no lag gives enough pairs for a gain fit")
+    slope, _, lag = min(fits_by_lag, key=lambda fit: fit[1])
+    return slope, lag
+
+
+def loop_gain(readings, record, step_ps):
+    """Loop gain per update and its factors, from the reading trace and the line-end record [(time_ns, error_ps)]
+    of one run, over the record's span.
+
+    The integrator's move per step of reading is taken from each lock-mode reading and the integrator's change by
+    the next, the line delay per integrator LSB from the line end against the integrator's code bits, and the
+    reading per ps of line error from each reading against the line end that it measured."""
+    start, end = record[0][0] * 1000, record[-1][0] * 1000
+    kept = [reading for reading in readings if reading[1] == MODE_LOCK and start <= reading[0] <= end]
+    update_ps = UPDATE_CYCLES * PERIOD_PS
+    moves = [(this[3], following[5] - this[5]) for this, following in zip(kept, kept[1:])
+             if following[0] - this[0] < 1.5 * update_ps]
+    integrator, _ = straight_fit(moves)
+    # the integrator's low six bits carry fractions of a segment LSB that no code shows
+    codes = [(reading[0], reading[5] >> 6 << 6) for reading in readings]
+    errors = [(time * 1000, error) for time, error in record]
+    lags = [cycles * PERIOD_PS for cycles in range(GAIN_LAG_CYCLES + 1)]
+    line_gain, line_lag = lagged_slope(errors, codes, lags)
+    detector, detector_lag = lagged_slope([(reading[0], reading[3]) for reading in kept], errors, lags)
+    return {"integrator_lsb_per_step": integrator, "line_ps_per_lsb": line_gain, "line_lag_ns": line_lag / 1000,
+            "reading_steps_per_ps": detector, "reading_lag_ns": detector_lag / 1000,
+            "detector_gain": detector * step_ps, "loop_gain": -integrator * line_gain * detector}
+
+
+def settling(record, lsb_ps):
+    """Time constant in ns of a record [(time_ns, error_ps)] of either run, from its first move."""
+    moved = model.from_plateau_move(record, FIRST_MOVE_PS)
+    return model.settling_time_constant([time for time, _ in moved], [error for _, error in moved], lsb_ps), moved
+
+
+def show(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}", flush=True)
+
+
+def compare(corner, table, text, line, enable, settings, coarse):
+    """Settling and loop gain of the settling run and of the model on the same start, and their ratios."""
+    lsb = fine_lsb(line, coarse)
+    show({"fine_lsb_ps": lsb})
+    transistor_ns, moved = settling(tracking_record(table, corner.vdd, settings["acc"]), lsb)
+    show({"settling_ns": transistor_ns, "start_error_ps": moved[0][1]})
+    transistor = loop_gain(logic_readings(text), moved, enable["step_ps"])
+    show(transistor)
+
+    started = model.subprocess_cpu()
+    model_record, model_text = model.step_response(corner, line, enable, PERIOD_PS, settings)
+    model_ns, model_moved = settling(model_record, lsb)
+    show({"settling_ns": model_ns, "start_error_ps": model_moved[0][1],
+          "cpu_min": (model.subprocess_cpu() - started) / 60}, "model_")
+    reference = loop_gain(logic_readings(model_text), model_moved, enable["step_ps"])
+    show(reference, "model_")
+    show({"model_ratio": model_ns / transistor_ns})
+
+    ratios = {name: reference[name] / transistor[name] for name in (*GAIN_FACTORS, "loop_gain")}
+    show({f"{name}_ratio": value for name, value in ratios.items()}, "model_over_")
+    furthest = furthest_factor({name: ratios[name] for name in GAIN_FACTORS})
+    print(f"note: of the loop gain's factors, the model's {furthest} differs most from the settling run's, "
+          f"{ratios[furthest]:.3f} times", flush=True)
+
+
+def furthest_factor(ratios):
+    """The name whose ratio lies furthest from 1 either way."""
+    return max(ratios, key=lambda name: abs(math.log(abs(ratios[name]))) if ratios[name] else math.inf)
+
+
+def guarded_comparison(folder, *arguments):
+    """compare, with any failure left as a note and the message in the run folder's comparison.txt.
+
+    Lock and static error stand on the settling run alone, so nothing in the comparison may end the bench with an
+    error. Without it model_ratio goes unprinted and its row fails alone."""
+    try:
+        compare(*arguments)
+    except model.RecordError as refusal:
+        print(f"note: no model_ratio, because {' '.join(str(refusal).split())}", flush=True)
+    except Exception as failure:
+        (folder / "comparison.txt").write_text(f"{type(failure).__name__}: {failure}\n")
+        print(f"note: no model_ratio, because the comparison stopped in {type(failure).__name__} "
+              "(comparison.txt in the run folder holds the message)", flush=True)
+
+
 def main():
     corner = spicerun.Corner.from_signoff()
     loads, load_cpu = loop_fits.input_loads(corner)
@@ -275,27 +406,15 @@ def main():
         "step_ps": enable["step_ps"], "coarse": coarse, "start_acc": settings["acc"],
         "end_rise_ps": end_rise_ps,
         "fit_cpu_min": load_cpu + line_cpu + enable_cpu, "settling_cpu_min": settle_cpu}
+    show(figures)
     if figures["locked"]:
-        figures |= lock_split(table, corner.vdd, logic_readings(text), figures["lock_time_ns"] * 1000,
-                              enable["step_ps"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        try:
+            show(lock_split(table, corner.vdd, logic_readings(text), figures["lock_time_ns"] * 1000,
+                            enable["step_ps"]))
+        except (spicerun.SimulationError, edges.WaveformError) as refusal:
+            print(f"note: no lock split, because {refusal}", flush=True)
 
-    # The model on the same start. Without it model_ratio goes unprinted, and its row fails as not measured while
-    # the rows above keep their figures.
-    try:
-        record = model.from_plateau_move(tracking_record(table, corner.vdd, settings["acc"]), FIRST_MOVE_PS)
-        transistor_ns = model.settling_time_constant([time for time, _ in record], [error for _, error in record])
-        started = model.subprocess_cpu()
-        model_ns = model.time_constant(corner, line, enable, PERIOD_PS, settings, threshold_ps=FIRST_MOVE_PS)
-    except model.ModelError as error:
-        print(f"error: model comparison: {error}", file=sys.stderr)
-        return
-    comparison = {"model_ratio": model_ns / transistor_ns, "settling_ns": transistor_ns,
-                  "model_settling_ns": model_ns, "start_error_ps": record[0][1],
-                  "model_cpu_min": (model.subprocess_cpu() - started) / 60}
-    for name, value in comparison.items():
-        print(f"{name} = {value:.6g}")
+    guarded_comparison(corner.folder, corner, table, text, line, enable, settings, coarse)
 
 
 if __name__ == "__main__":

@@ -19,18 +19,27 @@ import spicerun
 FREQUENCIES_MHZ = tuple(range(400, 601, 5))
 LIMIT_US = 20.0
 HOLD_UPDATES = 32
-# the two halves of the settled stretch may differ by this share of the step
-SETTLED_DRIFT = 0.05
+# the step response holds long after lock, so that the settled stretch of its record is a mean over many dithers
+STEP_HOLD_UPDATES = 128
+# settling fits: the record's last quarter is its settled stretch, and its approach holds at least two updates
+SETTLED_SHARE = 0.25
+MIN_APPROACH = 8
 PLANT = ("model/plant_parameters.sv", "model/line_model.sv", "model/ring_model.sv", "model/detector_model.sv",
          "model/dll_plant.sv", "model/model_bench.sv")
 RESULT = re.compile(r"^(lock_time_us|assertion_failures|search_failed|trim_failed|updates) = ([-+.\deE]+)$", re.M)
 TRACE = re.compile(r"^update ([-+.\deE]+) ([-+.\deE]+) ([01]) (\d+) ", re.M)
+CYCLE = re.compile(r"^cycle ([-+.\deE]+) ([-+.\deE]+)$", re.M)
+UPDATE_CYCLES = 4
 # sequencer states in which the loop filter acts on lock-mode readings
 LOOP_STATES = ("FINE", "TRACK")
 
 
 class ModelError(Exception):
     pass
+
+
+class RecordError(ModelError):
+    """A settling record refused by the settling fit, in words that the benches may print as they are."""
 
 
 # line fit of the model: every coarse code at fine 0, fine 15 at four of them, and the fine codes between spread
@@ -270,11 +279,11 @@ def compile_bench(folder):
     return vvp
 
 
-def run(vvp, plant, period_ps, options=(), trace=False):
+def run(vvp, plant, period_ps, options=(), trace=False, hold_updates=HOLD_UPDATES):
     """One closed-loop run of the model; returns its results and, with trace, (time_ns, error_ps, locked, state)
-    for every update."""
+    for every update, (time_ns, error_ps) for every input cycle and the printed text."""
     command = ["vvp", "-n", str(vvp), f"+plant={plant}", f"+period_ps={period_ps:.4f}", f"+limit_us={LIMIT_US}",
-               f"+hold_updates={HOLD_UPDATES}", *options]
+               f"+hold_updates={hold_updates}", *options]
     if trace:
         command.append("+trace")
     done = subprocess.run(command, capture_output=True, text=True)
@@ -295,6 +304,8 @@ def parse(text, trace=False):
                             for time, error, locked, state in TRACE.findall(text)]
         if not results["trace"]:
             raise ModelError("the model printed no update trace")
+        results["cycles"] = [(float(time), float(error)) for time, error in CYCLE.findall(text)]
+        results["text"] = text
     return results
 
 
@@ -339,25 +350,25 @@ def loop_states():
 
 
 def step_response(corner, line, enable, period_ps, settings, shape=None):
-    """Line error of the model after a start at preset codes, [(time_ns, error_ps)] an update from the first update
-    in which the loop filter acts, with the register settings (the plusargs of the co-simulation wrapper, such as
-    track, cal, coarse and acc) of the settling run."""
+    """Line error of the model after a start at preset codes and the text of its run, with the register settings
+    (the plusargs of the co-simulation wrapper, such as track, cal, coarse and acc) of the settling run. The error
+    is [(time_ns, error_ps)] an input cycle from the update after the first in which the loop filter acts, and the text
+    holds the reading trace in the co-simulation wrapper's form."""
     plant = corner.folder / "plant_step.txt"
     write_plant(plant, plant_figures(line, enable, shape), f"plant fitted at {corner.name} for the step response")
     vvp = compile_bench(corner.folder)
     options = [f"+{name}={value}" for name, value in settings.items()]
-    trace = run(vvp, plant, period_ps, options, trace=True)["trace"]
+    results = run(vvp, plant, period_ps, options, trace=True, hold_updates=STEP_HOLD_UPDATES)
     states = loop_states()
-    acting = [index for index, (_, _, _, state) in enumerate(trace) if state in states]
+    acting = [time for time, _, _, state in results["trace"] if state in states]
     if not acting:
         raise ModelError("the loop filter never acted in the model run")
-    return [(time, error) for time, error, _, _ in trace[acting[0]:]]
-
-
-def time_constant(corner, line, enable, period_ps, settings, shape=None, threshold_ps=2.0):
-    """Settling time constant of the model in ns, on the same start as the settling run (for loop.model_ratio)."""
-    record = from_plateau_move(step_response(corner, line, enable, period_ps, settings, shape), threshold_ps)
-    return settling_time_constant([time for time, _ in record], [error for _, error in record])
+    # as in the settling run, the record starts one update after the presets load, when every segment holds them
+    start = acting[0] + UPDATE_CYCLES * period_ps / 1000
+    record = [(time, error) for time, error in results["cycles"] if time >= start]
+    if not record:
+        raise ModelError("the model printed no line error after the loop filter acted")
+    return record, results["text"]
 
 
 def from_plateau_move(record, threshold_ps):
@@ -370,29 +381,51 @@ def from_plateau_move(record, threshold_ps):
                 if abs(record[later][1] - level) > threshold_ps:
                     return record[later - 1:]
             break
-    raise ModelError(f"the error never left a plateau by more than {threshold_ps} ps")
+    raise RecordError(f"the error never left a plateau by more than {threshold_ps} ps")
 
 
-def settling_time_constant(times_ns, errors_ps, settled_share=0.25):
-    """Time constant of a settling error, in ns: the time at which its distance from the settled value (the mean of
-    the last settled_share of the record) first falls to 1/e of the starting distance, linearly interpolated.
-    A record whose settled stretch still drifts is refused."""
-    if len(times_ns) != len(errors_ps) or len(times_ns) < 8:
-        raise ModelError("a settling record needs at least eight times and as many errors")
+def settling_time_constant(times_ns, errors_ps, lsb_ps, settled_share=SETTLED_SHARE):
+    """Time constant of a settling error in ns, fitted on its approach.
+
+    The settled value is the mean of the last settled_share of the record, and the approach runs from the first
+    sample until the error first comes within lsb_ps (one fine LSB of the line) of it, so that the dither of a
+    settled loop is left out. A record whose settled stretch drifts by more than lsb_ps is refused."""
+    if len(times_ns) != len(errors_ps) or len(times_ns) < MIN_APPROACH:
+        raise RecordError(f"a settling record needs at least {MIN_APPROACH} times and as many errors")
+    if not all(math.isfinite(value) for value in (*times_ns, *errors_ps)):
+        raise RecordError("the settling record holds a value that is not a number")
+    if not (math.isfinite(lsb_ps) and lsb_ps > 0):
+        raise RecordError(f"a fine LSB of {lsb_ps} ps")
     if any(later <= earlier for earlier, later in zip(times_ns, times_ns[1:])):
-        raise ModelError("the settling record's times do not increase")
-    if any(math.isnan(value) for value in errors_ps):
-        raise ModelError("the settling record holds nan")
+        raise RecordError("the settling record's times do not increase")
+
     tail = errors_ps[-max(2, int(len(errors_ps) * settled_share)):]
     settled = sum(tail) / len(tail)
-    start = errors_ps[0] - settled
-    if start == 0:
-        raise ModelError("the record starts settled")
     half = len(tail) // 2
     drift = sum(tail[half:]) / (len(tail) - half) - sum(tail[:half]) / half
-    if abs(drift) > SETTLED_DRIFT * abs(start):
-        raise ModelError(f"the record still drifts {drift:.3g} ps at its end")
-    return edges.settling_time(times_ns, errors_ps, settled)
+    if abs(drift) > lsb_ps:
+        raise RecordError(f"the record still drifts {drift:.3g} ps at its end, over one fine LSB ({lsb_ps:.3g} ps)")
+
+    distances = [abs(error - settled) for error in errors_ps]
+    end = next((index for index, distance in enumerate(distances) if distance <= lsb_ps), None)
+    if end is None:
+        raise RecordError(f"the error never came within one fine LSB ({lsb_ps:.3g} ps) of its settled value")
+    if end < MIN_APPROACH:
+        raise RecordError(f"the error came within one fine LSB of its settled value after {end} samples")
+
+    # The log of the distance is fitted weighted by the squared distance, so that the last samples, where one code
+    # step of the line is as large as the distance, count least.
+    weights = [distance ** 2 for distance in distances[:end]]
+    logs = [math.log(distance) for distance in distances[:end]]
+    total = sum(weights)
+    time_mean = sum(weight * time for weight, time in zip(weights, times_ns)) / total
+    log_mean = sum(weight * value for weight, value in zip(weights, logs)) / total
+    spread = sum(weight * (time - time_mean) ** 2 for weight, time in zip(weights, times_ns))
+    slope = sum(weight * (time - time_mean) * (value - log_mean)
+                for weight, time, value in zip(weights, times_ns, logs)) / spread
+    if slope >= 0:
+        raise RecordError("the distance from the settled value does not shrink over the approach")
+    return -1 / slope
 
 
 def subprocess_cpu():

@@ -1,43 +1,7 @@
-import math
-
 import pytest
 
 import fits
 import model
-
-
-def decay(tau_ns, start_ps, settled_ps=3.0, spacing_ns=8.0, count=120):
-    times = [k * spacing_ns for k in range(count)]
-    return times, [settled_ps + (start_ps - settled_ps) * math.exp(-time / tau_ns) for time in times]
-
-
-@pytest.mark.parametrize("tau_ns", [130.0, 65.0])
-def test_time_constant_of_a_decay(tau_ns):
-    times, errors = decay(tau_ns, 80.0)
-    assert model.settling_time_constant(times, errors) == pytest.approx(tau_ns, rel=0.01)
-
-
-def test_time_constant_of_an_early_start():
-    times, errors = decay(130.0, -90.0)
-    assert model.settling_time_constant(times, errors) == pytest.approx(130.0, rel=0.01)
-
-
-def test_time_constant_refuses_a_record_that_does_not_settle():
-    times = [8.0 * k for k in range(100)]
-    with pytest.raises(model.ModelError):
-        model.settling_time_constant(times, [80.0 - 0.5 * k for k in range(100)])
-
-
-def test_time_constant_refuses_garbled_records():
-    times, errors = decay(130.0, 80.0)
-    with pytest.raises(model.ModelError):
-        model.settling_time_constant(times[:-1], errors)
-    with pytest.raises(model.ModelError):
-        model.settling_time_constant(list(reversed(times)), errors)
-    with pytest.raises(model.ModelError):
-        model.settling_time_constant(times, errors[:5] + [math.nan] + errors[6:])
-    with pytest.raises(model.ModelError):
-        model.settling_time_constant([], [])
 
 
 def test_plateau_move_keeps_the_sample_before_it():
