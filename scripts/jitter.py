@@ -1051,6 +1051,15 @@ def phase_noise_dbc(density_s2_hz):
     return [10 * math.log10(max(carrier ** 2 * d / 2, 1e-30)) for d in density_s2_hz]
 
 
+def run_name(table):
+    """The signoff sim folder and corner of a phase_noise.csv, or the table's own path outside such a folder."""
+    path = Path(table)
+    parts = path.parts
+    if len(parts) >= 5 and parts[-4:-2] == ("spec", "jitter"):
+        return f"{Path(*parts[:-4])}, {parts[-2]}"
+    return str(path)
+
+
 def plot(table, picture):
     import matplotlib
     matplotlib.use("Agg")
@@ -1061,7 +1070,8 @@ def plot(table, picture):
         axes.semilogx(frequencies, phase_noise_dbc(density), label=name.replace("_", " "))
     total = [sum(values) for values in zip(*densities.values())]
     axes.semilogx(frequencies, phase_noise_dbc(total), "k", linewidth=2, label="total")
-    axes.set_title(f"{math.sqrt(integrate(frequencies, total)) * 1e12:.2f} ps rms, 10 kHz to 250 MHz", fontsize=10)
+    axes.set_title(f"{math.sqrt(integrate(frequencies, total)) * 1e12:.2f} ps rms, 10 kHz to 250 MHz "
+                   f"({run_name(table)})", fontsize=10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at a lane end (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)

@@ -243,3 +243,9 @@ def test_receiver_kicks_share_their_cycles():
     assert jitter.rx_kicks(6) == 10
     assert jitter.rx_kicks(8) == 7
     assert jitter.rx_kicks(15) == 6
+
+
+def test_plot_names_its_run():
+    assert jitter.run_name("build/cpu_jitter/typ/spec/jitter/typ/phase_noise.csv") == "build/cpu_jitter/typ, typ"
+    assert jitter.run_name("build/a/spec/jitter/slow/phase_noise.csv") == "build/a, slow"
+    assert jitter.run_name("elsewhere/phase_noise.csv") == "elsewhere/phase_noise.csv"
