@@ -66,11 +66,10 @@ sources. A unit AC current source on the node refers the noise of those devices 
 the white density times the integral of the squared sensitivity over the kick instants. The flicker part of a
 node adds coherently over the instants of one edge, and different nodes add in power.
 
-Receiver front end. The two resistor-loaded pairs are linear around the crossing and their memory is longer
-than half a period, so a kick cannot be told apart from the previous edge. Their noise is taken instead as the
-differential output noise of the second stage at the balanced point (10 kHz to 100 GHz, which holds the
-termination, the bias network and both pairs) over the slope of that output at its crossing in the clean
-receiver run.
+Receiver front end. The loads of the input pair (x and y) are linear around the crossing, and a kick on
+them cannot be told apart from the previous edge. Their noise is taken instead as the differential noise of
+y - x at the balanced point (10 kHz to 100 GHz, which holds the termination, the bias network, the input pair
+and its switches) over the slope of y - x at its crossing ahead of ck0's edge in the clean receiver run.
 
 Combination. Each source gives a white edge variance, spread evenly over the band up to half the 500 MHz
 edge rate, and a flicker coefficient. The lane-end density is integrated from 10 kHz to 250 MHz.
@@ -116,10 +115,13 @@ codes and line delay used, and its CPU minutes by deck. It writes phase_noise.cs
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ottaro.toml jitter`` at each corner on the schematics, typ
-and slow with the bench of commit 4dda15a and fast with that of b52c666. The fast corner run again by hand
-with the bench of d6b38c3 and the same cells gave the same figures in 2.62 CPU minutes. They are estimates from device noise and sensitivities. Each source's figure is
-the square root of its share of the worse edge's variance. Phase 7 was the worse edge at every corner.
+The figures below come from ``signoff sim signoff/ottaro.toml jitter --corner CORNER --out
+build/cpu_jitter/CORNER`` on the schematics with the switched-load receiver, typ at commit 8c810c9, slow at
+f5189ce and fast at 82a5074 (the same cells and bench, the last with the plot title added). The bench holds
+no ring, so the drawn ring plays no part. They are estimates from device noise and sensitivities. Each
+source's figure is the square root of its share of the worse edge's variance. Phase 7 was the worse edge at
+every corner. The CPU minutes are user plus system time of the whole `signoff sim` run, as `/usr/bin/time
+-v` gives them.
 
 .. list-table:: Jitter bench, 10 kHz to 250 MHz, ps rms
    :header-rows: 1
@@ -137,47 +139,62 @@ the square root of its share of the worse edge's variance. Phase 7 was the worse
    * - typ
      - 2, 7
      - 1037 ps
-     - 0.816
-     - 0.825
-     - 0.78
+     - 0.313
+     - 0.326
+     - 0.19
      - 0.21
      - 0.13
      - 0.10
-     - 2.81
+     - 2.10
    * - slow
-     - 0, 8
-     - 987 ps
-     - 1.022
-     - 1.037
-     - 0.96
-     - 0.27
+     - 0, 9
+     - 1008 ps
+     - 0.523
+     - 0.528
+     - 0.36
+     - 0.28
      - 0.21
      - 0.17
-     - 2.67
+     - 2.21
    * - fast
      - 4, 12
      - 1017 ps
-     - 0.862
-     - 0.866
-     - 0.85
+     - 0.199
+     - 0.213
+     - 0.10
      - 0.16
      - 0.08
      - 0.06
-     - 2.83
+     - 1.94
 
-The receiver's front end alone gives 0.73, 0.79 and 0.83 ps (typ, slow, fast): 1.91, 1.80 and 2.49 mV rms of
-differential noise over slopes of 2.61, 2.27 and 2.98 mV/ps. The receiver takes 86 to 95% of the variance and
-is over the plan's 0.5 ps at every corner, while the line (0.9 ps planned) and the spine with the lanes
-(0.6 ps planned) are well under theirs. Segment 4 adds less than 0.03% through the loop. The line decks take
-1.5 to 1.7 CPU minutes of the 2.6 to 2.8, and the receiver decks 0.5 to 0.7.
+The receiver's front end alone gives 0.14, 0.31 and 0.07 ps on phase 7 (typ, slow, fast): 1.23, 1.31 and
+1.15 mV rms of differential noise over slopes of 8.5, 4.3 and 15.6 mV/ps. These were worked out afterwards
+from each run's own front-end noise and receiver record with the bench's functions. The receiver takes 34%
+of the variance at typ, 46% at slow and 21% at fast, and stays under the plan's 0.5 ps at every corner, as
+do the line (0.9 ps planned) and the spine with the lanes (0.6 ps planned). Segment 4 adds less than 0.4%
+through the loop. doc/plots/phase_noise.png is drawn from the typ run above by ``make jitter-plot
+JITTER_RUN=build/cpu_jitter/typ``, and its title names that run.
 
-Kicks of 0.75 fC in place of 1.5 fC (a run by hand at typ, otherwise the same bench) gave 0.827 ps on phase 7
-against 0.825 ps. The segments' share went from 6.36 to 6.69%, the spine's from 2.59 to 2.64% and the lane
-load's from 1.42 to 1.51%, so no contribution moved by more than 5% in ps.
+The loop gain enters through the segments alone. With the typ run's sources (its records read again by the
+bench's functions), a gain 40% below or above the nominal 0.06 gives 0.3132 and 0.3128 ps on phase 3 and
+0.3258 and 0.3263 ps on phase 7, against 0.3130 and 0.3261 ps, because the segments' noise is mostly white
+and lies above the loop bandwidth.
 
-The loop gain enters through the segments alone. With the typ run's sources, a gain 40% below or above the
-nominal 0.06 gives 0.8161 and 0.8159 ps on phase 3 and 0.8246 and 0.8248 ps on phase 7, against 0.8160 and
-0.8247 ps, because the segments' noise is mostly white and lies above the loop bandwidth.
+Kicks of 0.75 fC in place of 1.5 fC, tried at typ with the earlier receiver (two resistor-loaded pairs,
+0.825 ps on phase 7), gave 0.827 ps on phase 7. The segments' share went from 6.36 to 6.69%, the spine's
+from 2.59 to 2.64% and the lane load's from 1.42 to 1.51%, so no contribution moved by more than 5% in ps.
+
+Bench cost
+----------
+
+The bench prints its own CPU minutes by deck. In the runs above the receiver decks (reference and kicked)
+took 0.98, 0.94 and 0.85 minutes, the line decks 0.71, 0.83 and 0.71, the code deck 0.16, 0.16 and 0.14,
+and the load, front-end and frozen decks together 0.15 to 0.20 (typ, slow, fast). The receiver has 15
+kicked nodes at six instants each, 90 kicked cycles a run, and every deck steps at no more than 10 ps, 200
+steps a 2 ns cycle. Kicks on both edges of ck0 already share each cycle, and a receiver node moves ck0
+until ck0 crosses, so two nodes cannot share one. The reference run is compared with the kicked run cycle
+by cycle and lasts as long. The bench was therefore left as it is. Its cost is 6.2 CPU minutes for the three
+corners.
 
 Failures
 --------
@@ -217,6 +234,7 @@ A fast run failed with "no device drives xrx.converta", because the receiver in 
 other node names while the bench named the old ones. The bench now picks its receiver from the node sets it
 knows, and takes device names from the netlist that it simulates rather than from circuits/.
 
-The receiver decks grow with the receiver's kicked nodes. A receiver with a chopped front end and a toggle
-flip-flop (15 kicked nodes at six instants each) took 1.75 CPU minutes in its decks at typ, which puts the whole
-bench near 3.9 CPU minutes, over its budget of 3. Its figure was 0.33 ps.
+The receiver decks grow with the receiver's kicked nodes. The switched-load receiver, with a toggle
+flip-flop and 15 kicked nodes, was first timed at 1.75 CPU minutes in its decks at typ on a machine under
+load, which put the bench near 3.9 minutes. Measured as user plus system time on a lightly loaded machine
+(see Bench cost), its decks take 0.85 to 0.98 minutes and the bench 1.9 to 2.2.
