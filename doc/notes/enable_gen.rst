@@ -284,3 +284,20 @@ Z, so the deck stays at 3.9 to 4.9 CPU minutes a corner, over the 2 minutes plan
 The TDC bench has 126 readings at 500 and 600 MHz, of which 101 are the sweep and 19 the zero counts and
 flushes, and it took 18.0 CPU minutes at slow (commit 7f8a1d8), against 6 planned. To fit, a reading
 would have to cost about 3 CPU seconds instead of 8.6, which none of the options above comes near.
+
+The deck was measured again as user plus system time of whole `signoff sim` runs (``signoff sim
+signoff/ottaro.toml detector_offset --corner CORNER --out build/cpu_base/detector_offset-CORNER``, drawn ring,
+`/usr/bin/time -v`): 2.90 CPU minutes at typ (commit 8c810c9), 2.88 at slow (82a5074) and 3.05 at fast
+(a30beea), with offsets of 1.89, 3.33 and 0.38 ps, the figures of the earlier runs of this deck. The verification run's 5.5 to 6.9 minutes
+were wall minutes on a loaded machine. A hand run of the typ deck with acct (build/cpu_hand/det) made 41,984
+Newton iterations over 8741 accepted and 2407 rejected time points, and 94% of its time went to device
+evaluation. Each zero-mode slot holds about 213 time points and each lock slot about 247, spread over the
+whole slot at 10 to 25 ps a step, so the 50 ps maximum step never binds. The reset cycle and the two flushed
+slots hold 560 points (6.4%), the flushed lock slot 238 (2.7%) and the time after the last reading 104 (1.2%).
+Every other slot is one of the 17 zero-mode or 17 lock readings that the row needs.
+
+The KLU solver was tried on the same deck (build/cpu_hand/det_klu): 165 against 171 CPU seconds, with an
+offset of 1.68 ps against 1.89 ps. A side-by-side run of the line deck under the same load gave 141.6 s
+with KLU and 143.3 s without (see the segment notes), so the solver saves nothing measurable, and the deck
+keeps its options and its slots. User time varies with the load of the machine: the line deck took 128 to
+224 CPU seconds in three runs with the same options on this machine within an hour.

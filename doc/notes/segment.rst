@@ -184,6 +184,32 @@ The looser tolerances move the shortest line by 8 and 37 ps, so the deck keeps s
 maximum step of 40 ps. The verification run of a699da4 gave delay_min 0.456 ns and the least fine step
 4.05 ps at typ with the old deck.
 
+Measured as user plus system time of whole `signoff sim` runs (``signoff sim signoff/ottaro.toml line
+--corner CORNER --out build/cpu_base/line-CORNER`` under `/usr/bin/time -v`, schematic, on a machine at a load
+of 4 to 7), the line bench takes 2.13 CPU minutes at typ (commit 8c810c9), 1.47 at slow (82a5074) and 2.19 at
+fast (a30beea), within the 2.5 minutes planned for it, and gives the figures of the Results table. The
+code-step bench took 0.43 CPU minutes at typ
+(``signoff sim signoff/ottaro.toml code_step --corner typ --out build/cpu_base/code_step-typ``, commit
+f5189ce, no bad edge). The verification run's 3.9 to 6.2 minutes for the line bench were ngspice's elapsed
+time on a loaded machine.
+
+A hand run of the typ deck with acct (build/cpu_hand/line) made 39,303 transient iterations over 8064
+accepted and 1892 rejected time points. Each 600 MHz cycle holds about 82 of them, each 400 MHz cycle about
+100 and each 200 MHz cycle about 165, because the slow segments of coarse 5 to 7 move through most of the
+cycle and steps there stay at 25 to 40 ps. The 600 MHz states hold half the points, the 400 MHz states 19%,
+the 200 MHz states with the tail 27% and the warm-up 4.5%. No state was shortened. A state of three cycles
+has two untimed cycles and a state of two cycles one, and each takes its code one cycle ahead of the timed
+rise. Dropping a cycle at 600 or 400 MHz needs an upd window that opens after every segment's capture of the
+timed rise of the state before and closes before its captures of the next, and at slow and 600 MHz a capture
+pulse was still open 0.1 ns into the following state (see Code states and frequency), so this was not
+tried. The 200 MHz states need their period at slow (3.3 ns of line at coarse 7).
+
+The KLU solver was tried on the typ deck beside an unchanged copy under the same load (build/cpu_hand/line_ab):
+141.6 against 143.3 CPU seconds, with the same row figures and no line delay more than 0.44 ps apart, so
+the deck keeps the default solver.
+The maximum step is the bound in the 200 MHz states only, and a larger one moved the least fine step and the
+segment spread (table above). The bench was therefore left as it is.
+
 Design failures
 ---------------
 
@@ -346,8 +372,3 @@ Not met
   first switch-on at slow). A reset code that turns every cap on once, which upd takes through reset, would
   set those plates from the logic.
 - The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget.
-- The line bench took 2.8 to 3.8 CPU minutes a corner on a machine under a load of 12 to 24 (see Bench cost and
-  Results), against 2.5 minutes in the CPU budget. At typ it made 39,516 Newton iterations over about 430
-  devices (hand run in Bench cost), which is about 2.1 minutes at the 7.5 us a device and iteration measured on an idle thread. The
-  latches hold 56 of the segment's 87 transistors, the spine 70 of the bench's devices, and the run holds 31
-  states. The looser ngspice tolerances that were tried move the shortest line by 8 to 37 ps.
