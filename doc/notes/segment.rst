@@ -199,10 +199,13 @@ accepted and 1892 rejected time points. Each 600 MHz cycle holds about 82 of the
 cycle and steps there stay at 25 to 40 ps. The 600 MHz states hold half the points, the 400 MHz states 19%,
 the 200 MHz states with the tail 27% and the warm-up 4.5%. No state was shortened. A state of three cycles
 has two untimed cycles and a state of two cycles one, and each takes its code one cycle ahead of the timed
-rise. Dropping a cycle at 600 or 400 MHz needs an upd window that opens after every segment's capture of the
-timed rise of the state before and closes before its captures of the next, and at slow and 600 MHz a capture
-pulse was still open 0.1 ns into the following state (see Code states and frequency), so this was not
-tried. The 200 MHz states need their period at slow (3.3 ns of line at coarse 7).
+rise. A segment holds upd as its middle node falls after a rising edge, so dropping a cycle from a state that
+times a fall needs upd low as segment 4's middle node falls for the timed rise of the state before and high
+as segment 1's falls for the next rise. At slow the line at coarse 2 and fine 15 takes 1.76 ns
+(build/cpu_base/line-slow), so segment 4's middle node falls about 1.6 ns after t0 rises and segment 1's
+about 1.9 ns after it, one period later. Over the three corners this leaves about 0.2 ns for upd at
+600 MHz and about 0.5 ns at 400 MHz. Shortening the 400 MHz states alone would save about 6% of the bench,
+so it was not tried. The 200 MHz states need their period at slow (3.3 ns of line at coarse 7).
 
 The KLU solver was tried on the typ deck beside an unchanged copy under the same load (build/cpu_hand/line_ab):
 141.6 against 143.3 CPU seconds, with the same row figures and no line delay more than 0.44 ps apart, so
