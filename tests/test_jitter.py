@@ -249,3 +249,41 @@ def test_plot_names_its_run():
     assert jitter.run_name("build/cpu_jitter/typ/spec/jitter/typ/phase_noise.csv") == "build/cpu_jitter/typ, typ"
     assert jitter.run_name("build/a/spec/jitter/slow/phase_noise.csv") == "build/a, slow"
     assert jitter.run_name("elsewhere/phase_noise.csv") == "elsewhere/phase_noise.csv"
+
+
+def square_table(periods, points_per_period, start=0.0):
+    period = jitter.PERIOD_PS * 1e-12
+    times, values = [], []
+    for k in range(periods * points_per_period + 1):
+        moment = start + k * period / points_per_period
+        times.append(moment)
+        values.append(VDD * (0.5 + 0.5 * math.sin(2 * math.pi * moment / period - 0.3)))
+    return {"time": times, "v(a)": values}
+
+
+def test_periodic_extension_repeats_the_last_period():
+    table = square_table(3, 37)
+    extended = jitter.periodic_extension(table, 10 * jitter.PERIOD_PS)
+    times = extended["time"]
+    assert times[-1] >= 10 * jitter.PERIOD_PS * 1e-12
+    assert all(b > a for a, b in zip(times, times[1:]))
+    ps = [t * 1e12 for t in times]
+    rises = edges.crossings(ps, extended["v(a)"], VDD / 2, True)
+    falls = edges.crossings(ps, extended["v(a)"], VDD / 2, False)
+    assert len(rises) == len(falls) == 10
+    assert rises[0] == pytest.approx(0.3 / (2 * math.pi) * jitter.PERIOD_PS, abs=2)
+    assert falls[0] - rises[0] == pytest.approx(jitter.PERIOD_PS / 2, abs=4)
+    assert all(abs(r - rises[0] - k * jitter.PERIOD_PS) < 1e-6 for k, r in enumerate(rises))
+    assert all(abs(f - falls[0] - k * jitter.PERIOD_PS) < 1e-6 for k, f in enumerate(falls))
+
+
+def test_periodic_extension_keeps_the_run_and_needs_two_periods():
+    table = square_table(3, 20)
+    extended = jitter.periodic_extension(table, 5 * jitter.PERIOD_PS)
+    assert extended["time"][:61] == table["time"] and extended["v(a)"][:61] == table["v(a)"]
+    with pytest.raises(jitter.NoiseError):
+        jitter.periodic_extension(square_table(1, 20), 5 * jitter.PERIOD_PS)
+
+
+def test_run_stop_ends_past_the_last_cycle():
+    assert jitter.run_stop(3, 400.0) == pytest.approx(400.0 + 2 * jitter.PERIOD_PS + jitter.STOP_MARGIN * jitter.PERIOD_PS)
