@@ -165,7 +165,7 @@ module plant_parameters;
         dead_ps = 0.0;
         ring_start = 27.5;
         measure_cycle = 2.0;
-        update_cycle = 2.0;
+        update_cycle = 1.0;
         for (int f = 0; f < 16; f++)
             fine_shape[f] = f / 15.0;
         for (int k = 0; k < 4; k++) begin

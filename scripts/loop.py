@@ -20,9 +20,10 @@ import spicerun
 PERIOD_PS = 2000.0
 # The detectors seen so far lock late, so the run starts early to stay 60 to 100 ps from the lock point.
 START_ERROR_PS = -60.0
-# Z and F from eight readings each: a mean of n readings of the ring is good to 1/n step, and the product's own
-# 32 would take another 48 logic cycles
-CALIBRATION_LOG2 = 3
+# Z and F from 32 readings each, as the product takes them. Eight would save 48 logic cycles of the run, but the
+# static error must then hold its limit at every corner with their calibration error, and at slow it did not
+# (loop notes, settling time and model agreement).
+CALIBRATION_LOG2 = 5
 # the run ends HOLD_NS after lock, and here at the latest
 STOP_NS = 1200.0
 UPDATE_CYCLES = 4

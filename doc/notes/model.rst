@@ -64,7 +64,7 @@ ring_start         steps     ring phase that its reset leaves (27.5)            
 duty_ps            ps        ck0 high time less half a period                             0
 ck0b_skew_ps       ps        ck0b rising edge after the fall of ck0                       0
 measure_cycle      cycles    input cycle after clk_logic rises whose edges are measured   2
-update_cycle       cycles    input cycle in which the segments capture new codes          2
+update_cycle       cycles    input cycle in which the segments capture new codes          1
 =================  ========  ==========================================================  ==================
 
 Toff, tail, step, and the coarse and fine delays of all eight coarse codes are required.
@@ -185,12 +185,21 @@ item                      use
 
 ``model_bench.sv`` and the logic bench write their starts through it, so a settling run can be repeated on the
 model with the plusargs of the co-simulation wrapper.
-``model.time_constant`` runs the model from the settling run's start and returns the time constant of the line
-error. The record starts at the first update in which the loop filter acts (sequencer state FINE or TRACK),
-and the step is timed from the last update of the plateau at the preset codes. The time constant is the time
-at which the error's distance from its settled value (the mean of the last quarter of the record) first falls
-to 1/e, and a record whose two last eighths differ by more than 5% of the step is refused as unsettled. The loop
-bench takes loop.model_ratio from it.
+``model.step_response`` runs the model from the settling run's start with ``+trace`` and holds 128 updates
+after lock. With the trace the plant prints the line error of every input cycle (``cycle TIME ERROR``), and the
+bench prints every reading that the logic consumes in the co-simulation wrapper's form, so the loop bench takes
+the model's records apart with the same code as the settling run's. The record starts one update after the first
+in which the loop filter acts (sequencer state FINE or TRACK), when every segment holds the preset codes.
+
+``model.settling_time_constant`` fits the time constant of either record on its approach. The record is first cut
+to start at the last sample of the plateau at the preset codes. Its settled value is the mean of its last quarter,
+and the approach runs until the error first comes within one fine LSB of that value. The fine LSB is the line's
+step for one segment code at the run's coarse code, from the line fit. The time constant is the inverse slope of
+a least-squares line through the log of the distance from the settled value over the approach, weighted by the
+squared distance, so that the last samples, where one code step is as large as the distance, count least. A
+loop that dithers by a code after lock is therefore compared. A record is refused if the two halves of its
+settled stretch differ by more than one fine LSB, if its approach is shorter than eight samples, or if the
+distance does not shrink over it.
 
 Results
 -------
@@ -296,3 +305,10 @@ drives it. With four cycles a measurement the enable fit took 2.2 CPU minutes fo
 measurement and a largest time step of 25 ps bring it to about 1.6 CPU minutes on a busy machine. Against a
 largest step of 10 ps (3.7 CPU minutes in the same conditions) the figures moved by 0.15 ps in the step,
 0.4 ps in toff, 2.7 ps in the tail and 1.6 ps in the lock path offsets.
+
+The plant first captured new codes in input cycle 2, so the edge launched in cycle 3 was the first to carry them
+and the measured edge of cycle 2 saw them only one update later. The divider opens upd at the first ck0 edge
+after clk_logic rises, and a segment takes the code while upd and its output are high, so in the settling run
+the edge of cycle 2 already carries the new codes. The model's loop therefore ran one update behind the
+transistor loop, which shortened its settling time constant by about a tenth at fast and slow (loop notes,
+settling time and model agreement). The plant now captures in cycle 1.
