@@ -321,7 +321,12 @@ def loop_gain(readings, record, step_ps):
     start, end = record[0][0] * 1000, record[-1][0] * 1000
     kept = [reading for reading in readings if reading[1] == MODE_LOCK and start <= reading[0] <= end]
     update_ps = UPDATE_CYCLES * PERIOD_PS
-    moves = [(this[3], following[5] - this[5]) for this, following in zip(kept, kept[1:])
+    # readings before the integrator's first move came before the loop filter acted
+    first = next((index for index, (this, following) in enumerate(zip(kept, kept[1:])) if following[5] != this[5]),
+                 None)
+    if first is None:
+        raise model.RecordError("the integrator never moved over the record")
+    moves = [(this[3], following[5] - this[5]) for this, following in zip(kept[first:], kept[first + 1:])
              if following[0] - this[0] < 1.5 * update_ps]
     integrator, _ = straight_fit(moves)
     # the integrator's low six bits carry fractions of a segment LSB that no code shows

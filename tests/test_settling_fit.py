@@ -104,6 +104,13 @@ def test_loop_gain_of_a_known_loop():
     assert gain["loop_gain"] == pytest.approx(16 * 6.0 / 64 / 20.0, rel=0.1)
 
 
+def test_loop_gain_leaves_out_readings_before_the_first_move():
+    readings, record = traced_loop()
+    held = [(time - 16000, loop.MODE_LOCK, 0, 2.5, 0.0, readings[0][5], 0) for time in (0, 8000)]
+    gain = loop.loop_gain(held + readings, [(time - 16.0, error) for time, error in record[:8]] + record, 20.0)
+    assert gain["integrator_lsb_per_step"] == pytest.approx(-16.0, rel=0.02)
+
+
 def test_loop_gain_keeps_the_sign_of_a_swapped_integrator():
     readings, record = traced_loop(move_per_step=16, start_ps=-20.0, updates=12)
     gain = loop.loop_gain(readings, record, 20.0)
