@@ -289,7 +289,7 @@ def line_chain():
 
 
 RX_LEAD_CYCLES = 3
-# The clean receiver repeats every period to within 0.002 ps from its sixth cycle, so its reference run stops
+# The clean receiver repeats every period to within 0.003 ps from its tenth cycle, so its reference run stops
 # after this many cycles and is continued by its last period. The clean cycle after the kicks is checked against
 # that continuation, and a full-length reference is run if it fails.
 RX_REFERENCE_CYCLES = 16

@@ -287,3 +287,71 @@ def test_periodic_extension_keeps_the_run_and_needs_two_periods():
 
 def test_run_stop_ends_past_the_last_cycle():
     assert jitter.run_stop(3, 400.0) == pytest.approx(400.0 + 2 * jitter.PERIOD_PS + jitter.STOP_MARGIN * jitter.PERIOD_PS)
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder, self.vdd = folder, VDD
+
+
+def fake_chain(monkeypatch, tmp_path, short_fails, full_fails=False):
+    """run_chain with ngspice and the edge finding replaced: every deck is a sine of as many periods as it has
+    cycles, and the sensitivities fail on a reference whose run was short, or on any, as asked."""
+    runs = []
+
+    def run(corner, name, body):
+        cycles = int(body)
+        runs.append((name, cycles))
+        table = square_table(cycles, 20)
+        names = list(table)
+        rows = zip(*(table[n] for n in names))
+        (tmp_path / f"{name}.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row)
+                                                                                for row in rows) + "\n")
+        return "", 0.5
+
+    class Reference:
+        def __init__(self, table, vdd, chains, cycle, origin):
+            self.run_cycles = runs[-1][1]
+
+    def sensitivities(reference, kicked, plan, check, vdd):
+        if full_fails or (short_fails and reference.run_cycles < check + 1):
+            raise jitter.NoiseError("moves in clean cycle")
+        return {"found": reference.run_cycles}
+
+    monkeypatch.setattr(jitter.spicerun, "run", run)
+    monkeypatch.setattr(jitter.spicerun, "figures", lambda text: {})
+    monkeypatch.setattr(jitter, "Reference", Reference)
+    monkeypatch.setattr(jitter, "kick_plan", lambda reference, chains, slots, cycle: ({}, []))
+    monkeypatch.setattr(jitter, "sensitivities", sensitivities)
+    monkeypatch.setattr(jitter, "terminal_nodes", lambda netlist, top, stages: set())
+    return runs
+
+
+def chain(tmp_path, reference_cycles):
+    return jitter.run_chain(FakeCorner(tmp_path), None, "rx", lambda cycles, kicks, probes, name: str(cycles), {},
+                            [{}] * 20, 3, "top", 0.0, (), reference_cycles)
+
+
+def test_short_reference_is_kept_when_the_clean_cycle_agrees(monkeypatch, tmp_path):
+    runs = fake_chain(monkeypatch, tmp_path, short_fails=False)
+    _, found, _, cpu = chain(tmp_path, 8)
+    assert runs == [("rx_reference", 8), ("rx_kicked", 24)]
+    assert found == {"found": 8} and cpu == pytest.approx(1.0)
+
+
+def test_full_reference_is_run_when_the_clean_cycle_drifts(monkeypatch, tmp_path):
+    runs = fake_chain(monkeypatch, tmp_path, short_fails=True)
+    _, found, _, cpu = chain(tmp_path, 8)
+    assert runs == [("rx_reference", 8), ("rx_kicked", 24), ("rx_reference", 24)]
+    assert found == {"found": 24} and cpu == pytest.approx(1.5)
+
+
+def test_a_full_reference_that_drifts_fails(monkeypatch, tmp_path):
+    runs = fake_chain(monkeypatch, tmp_path, short_fails=True, full_fails=True)
+    with pytest.raises(jitter.NoiseError):
+        chain(tmp_path, 8)
+    assert runs[-1] == ("rx_reference", 24)
+    runs = fake_chain(monkeypatch, tmp_path, short_fails=False, full_fails=True)
+    with pytest.raises(jitter.NoiseError):
+        chain(tmp_path, None)
+    assert [cycles for name, cycles in runs if name == "rx_reference"] == [24]

@@ -51,8 +51,11 @@ measured edge less the shift of the edge ahead of it, per kick charge, so each s
 the others. The spine wire is timed at the lane pin together with its driver. The receiver deck kicks one node
 a half period and times ck0. The kicks run from 1.6 transition times ahead of the node's crossing, but not
 before ck0's edge of the other path, to 20 ps past ck0's edge. A receiver of up to six kicked nodes gets ten
-instants a node, and a larger one shares 60 cycles among its nodes, at least six instants each. Sensitivities
-are in ps per fC.
+instants a node, and a larger one shares 60 cycles among its nodes, at least six instants each. The clean
+receiver repeats every period to within 0.003 ps from its tenth cycle, so its reference run stops after 16
+cycles and is continued by repeating its last period. The clean cycle after the kicks, a real cycle of the
+kicked run, is compared with that continuation at its far end, and if a stage has moved by more than 0.05 ps
+the reference is run again at full length. Sensitivities are in ps per fC.
 
 The bench knows the receiver by its node names: the differential output of the linear front end and the nodes
 after it, for each receiver listed in RECEIVERS in the script. A receiver that matches none stops the bench
@@ -116,11 +119,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/ottaro.toml jitter --corner CORNER --out
-build/cpu_jitter/CORNER`` on the schematics with the switched-load receiver, typ at commit 8c810c9, slow at
-f5189ce and fast at 82a5074 (the same cells and bench, the last with the plot title added). The bench holds
-no ring, so the drawn ring plays no part. They are estimates from device noise and sensitivities. Each
-source's figure is the square root of its share of the worse edge's variance. Phase 7 was the worse edge at
-every corner. The CPU minutes are user plus system time of the whole `signoff sim` run, as `/usr/bin/time
+build/cpu_jitter/CORNER_after`` at commit 741a55c, on the schematics with the switched-load receiver. The
+bench holds no ring, so the drawn ring plays no part. They are estimates from device noise and sensitivities.
+Each source's figure is the square root of its share of the worse edge's variance. Phase 7 was the worse edge
+at every corner. The CPU minutes are user plus system time of the whole `signoff sim` run, as `/usr/bin/time
 -v` gives them.
 
 .. list-table:: Jitter bench, 10 kHz to 250 MHz, ps rms
@@ -145,7 +147,7 @@ every corner. The CPU minutes are user plus system time of the whole `signoff si
      - 0.21
      - 0.13
      - 0.10
-     - 2.10
+     - 1.79
    * - slow
      - 0, 9
      - 1008 ps
@@ -155,7 +157,7 @@ every corner. The CPU minutes are user plus system time of the whole `signoff si
      - 0.28
      - 0.21
      - 0.17
-     - 2.21
+     - 1.78
    * - fast
      - 4, 12
      - 1017 ps
@@ -165,7 +167,7 @@ every corner. The CPU minutes are user plus system time of the whole `signoff si
      - 0.16
      - 0.08
      - 0.06
-     - 1.94
+     - 1.83
 
 The receiver's front end alone gives 0.14, 0.31 and 0.07 ps on phase 7 (typ, slow, fast): 1.23, 1.31 and
 1.15 mV rms of differential noise over slopes of 8.5, 4.3 and 15.6 mV/ps. These were worked out afterwards
@@ -173,11 +175,11 @@ from each run's own front-end noise and receiver record with the bench's functio
 of the variance at typ, 46% at slow and 21% at fast, and stays under the plan's 0.5 ps at every corner, as
 do the line (0.9 ps planned) and the spine with the lanes (0.6 ps planned). Segment 4 adds less than 0.4%
 through the loop. doc/plots/phase_noise.png is drawn from the typ run above by ``make jitter-plot
-JITTER_RUN=build/cpu_jitter/typ``, and its title names that run.
+JITTER_RUN=build/cpu_jitter/typ_after``, and its title names that run.
 
 The loop gain enters through the segments alone. With the typ run's sources (its records read again by the
-bench's functions), a gain 40% below or above the nominal 0.06 gives 0.3132 and 0.3128 ps on phase 3 and
-0.3258 and 0.3263 ps on phase 7, against 0.3130 and 0.3261 ps, because the segments' noise is mostly white
+bench's functions), a gain 40% below or above the nominal 0.06 gives 0.3133 and 0.3128 ps on phase 3 and
+0.3259 and 0.3263 ps on phase 7, against 0.3130 and 0.3261 ps, because the segments' noise is mostly white
 and lies above the loop bandwidth.
 
 Kicks of 0.75 fC in place of 1.5 fC, tried at typ with the earlier receiver (two resistor-loaded pairs,
@@ -187,14 +189,19 @@ from 2.59 to 2.64% and the lane load's from 1.42 to 1.51%, so no contribution mo
 Bench cost
 ----------
 
-The bench prints its own CPU minutes by deck. In the runs above the receiver decks (reference and kicked)
-took 0.98, 0.94 and 0.85 minutes, the line decks 0.71, 0.83 and 0.71, the code deck 0.16, 0.16 and 0.14,
-and the load, front-end and frozen decks together 0.15 to 0.20 (typ, slow, fast). The receiver has 15
-kicked nodes at six instants each, 90 kicked cycles a run, and every deck steps at no more than 10 ps, 200
-steps a 2 ns cycle. Kicks on both edges of ck0 already share each cycle, and a receiver node moves ck0
-until ck0 crosses, so two nodes cannot share one. The reference run is compared with the kicked run cycle
-by cycle and lasts as long. The bench was therefore left as it is. Its cost is 6.2 CPU minutes for the three
-corners.
+The bench prints its own CPU minutes by deck. Before the receiver's reference was shortened (the bench
+before commit 741a55c, runs build/cpu_jitter/typ, slow and fast at commits 8c810c9, f5189ce and 82a5074, with
+the same figures to the digits of the table), the whole runs took 2.10, 2.21 and 1.94 CPU minutes (typ, slow, fast), and the receiver decks 0.98, 0.94 and
+0.85 of them. With the short reference the runs above took 1.79, 1.78 and 1.83 minutes, the receiver decks
+0.64, 0.58 and 0.56, the line decks 0.73, 0.78 and 0.86, the code deck 0.13 to 0.16 and the load,
+front-end and frozen decks together 0.17 to 0.20. The line decks vary with the load of the machine, since
+they did not change. The three corners went from 6.25 to 5.40 CPU minutes. The jitter on phase 7 moved by
+0.00004 ps at typ and by 0.00001 ps at slow and at fast.
+
+The receiver has 15 kicked nodes at six instants each, 90 kicked cycles a run, and every deck steps at no
+more than 10 ps, 200 steps a 2 ns cycle. Kicks on both edges of ck0 already share each cycle, and a receiver
+node moves ck0 until ck0 crosses, so two nodes cannot share one. The line's reference keeps its full length,
+because the plates of the open caps settle for many cycles (see Failures).
 
 Failures
 --------
@@ -237,4 +244,5 @@ knows, and takes device names from the netlist that it simulates rather than fro
 The receiver decks grow with the receiver's kicked nodes. The switched-load receiver, with a toggle
 flip-flop and 15 kicked nodes, was first timed at 1.75 CPU minutes in its decks at typ on a machine under
 load, which put the bench near 3.9 minutes. Measured as user plus system time on a lightly loaded machine
-(see Bench cost), its decks take 0.85 to 0.98 minutes and the bench 1.9 to 2.2.
+(see Bench cost), its decks took 0.85 to 0.98 minutes and the bench 1.9 to 2.2 with a full-length reference,
+and take 0.56 to 0.64 and 1.8 with the short one.
