@@ -17,7 +17,6 @@ module dll_ctrl_cosim (
     logic [11:0] acc;
     logic [7:0]  control;
     int          value;
-    logic [15:0] writes [$];
     int          updates, tracked;
     logic [11:0] preset, last_acc;
     logic        loaded, done;
@@ -25,9 +24,9 @@ module dll_ctrl_cosim (
     assign clk = din[0];
     assign rst = din[1];
 
-    // Presets and controls from plusargs, written through the register port after reset. The calibration
-    // setting goes first and the control write second, because the control write ends the wait before
-    // calibration; the presets are taken only when calibration ends, so they follow while it runs.
+    // Presets and controls from plusargs, loaded into the register block by a backdoor write on the falling edge
+    // after the port leaves reset, so that no simulated time goes to the port. The control write's proceed pulse,
+    // which ends the wait before calibration, is held for the next edge as a port write would hold it.
     initial begin
         address = 8'h00;
         write_data = 8'h00;
@@ -41,28 +40,21 @@ module dll_ctrl_cosim (
             control[2] = value != 0;
         if ($value$plusargs("background=%d", value))
             control[3] = value != 0;
-        if ($value$plusargs("cal=%d", value))
-            writes.push_back({8'h02, 8'(value)});
-        writes.push_back({8'h01, control});
-        if ($value$plusargs("coarse=%d", value))
-            writes.push_back({8'h04, 8'(value)});
-        if ($value$plusargs("acc=%d", value)) begin
-            writes.push_back({8'h05, 8'(value)});
-            writes.push_back({8'h06, 8'(value >> 8)});
-        end
 
         // the port leaves reset on the first edge after rst falls
         wait (rst === 1'b1);
         @(negedge rst);
         @(posedge clk);
-        foreach (writes[i]) begin
-            @(negedge clk);
-            {address, write_data} = writes[i];
-            write = 1'b1;
-        end
         @(negedge clk);
-        write = 1'b0;
-        address = 8'h00;
+        if ($value$plusargs("cal=%d", value))
+            control_logic.port.calibration_log2 = 3'(value) > 3'd6 ? 3'd6 : 3'(value);
+        {control_logic.port.background_enable, control_logic.port.trim_enable, control_logic.port.orientation_enable,
+         control_logic.port.start_tracking} = control[3:0];
+        control_logic.port.proceed = 1'b1;
+        if ($value$plusargs("coarse=%d", value))
+            control_logic.port.preset_coarse = 3'(value);
+        if ($value$plusargs("acc=%d", value))
+            control_logic.port.preset_acc = 12'(value);
     end
 
     dll_ctrl control_logic (
