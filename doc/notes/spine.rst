@@ -187,3 +187,59 @@ commit c3c9fb6 with the faster segment latch of this session, `signoff sim` at t
 and gave a lane-end duty error of 0.739% (tap part 0.488%, ck0 high time 0.82 ps long). ngspice's resource
 report at the end of the run gives elapsed time only, so the CPU time is that of the process.
 
+
+Cost
+----
+
+A spine run is one transient of 23.1 ns over about 720 devices. The 10 ps maximum step sets nearly every time
+point (2477 at typ), device evaluation takes about 90% of the transient and factoring and solving the matrix 7%
+(``rusage all`` in hand runs of the deck that ``signoff sim`` wrote). The operating point took a sixth of the run,
+about 10 s at typ, because the plain Newton attempt fails before gmin stepping and the initial condition on the 28
+held code nodes stiffens the solve. The deck now skips the plain attempt (``.option noopiter``) and gives the held
+codes as a node set. At typ the transient's operating point then took 4.4 s in place of 10.5 s and agreed with the
+old one within 2 uV on every node (hand runs of the same deck, analysis time). The deck also keeps only the
+vectors that its measures read. The figures below are from ``signoff sim signoff/ottaro.toml spine --corner typ``
+with ``--samples 0`` or ``--samples 2 -j 1``, on the schematic of the circuits of commit 1a6c71c, with the bench of
+that commit (before) and with the present bench (after), in the folders build/cpu_spine/before2-typ, after-typ,
+before-s2 and after-s2. CPU seconds are user plus system time from ``/usr/bin/time -v``, with before and after run
+side by side under the same load of five to seven other jobs.
+
+=============================  =====  ======  ====  ======  ======  =========  ======
+run                            CPU s  coarse  fine  lag ps  ck0 ps  tap part   duty
+=============================  =====  ======  ====  ======  ======  =========  ======
+typ, before                    63.2   2       6     9.55    +0.82   0.4885%    0.739%
+typ, after                     66.6   2       6     9.55    +0.82   0.4885%    0.739%
+typ and samples 1, 2, before   223.3  2       6     \-      \-      \-         \-
+typ and samples 1, 2, after    215.4  2       6     \-      \-      \-         \-
+=============================  =====  ======  ====  ======  ======  =========  ======
+
+Samples 1 and 2 read 0.471% and 1.2895% in both forms, with every printed figure equal, so the draws and the
+operating points are the same. At slow and fast the two forms also printed the same figures (0.2485% and 0.4685%,
+build/cpu_spine/before-slow, after-slow, before-fast and after-fast). The operating point of sample 1 fails both gmin stepping methods and converges by
+source stepping, which took 101 s of the run before and 83 s after (elapsed time in the log). Whole-run CPU
+moves by up to 15% with the load (54 to 81 s for the same typ deck in this session), which hides the saving in
+single runs. In hand runs of the two decks side by side the operating point took 10.8 s before and 5.6 s after, of
+78 and 76 s, so the cut is about 5 s a run, 7 to 9%. KLU was tried as well. It cut factoring and solving from 4.0
+to 1.9 s, but its operating point took 20 s and left the floating plates of the fine bank 0.59 V away from the
+sparse solver's, so it was not taken.
+
+The lead before the timed cycle was not shortened, because the figure is not settled when it is taken. A search
+with the fine 15 codes set ahead of the first trial, trials on the input edges at 3.75, 5.75 and 9.75 ns and the
+timed cycle at 13.75 ns took 43.3 s in place of 54.2 s at typ and found the same codes, but read a duty error of
+0.7245% against 0.739%. A hand run of that deck carried on to 40 ns with the lock codes held (lane 0, phase 7, the
+worst phase at typ):
+
+============================  =======  =======  =======  =======  =======  =======  =======
+ck0 rise of the cycle (ns)    14.2     18.2     22.2     26.2     30.2     34.2     36.2
+============================  =======  =======  =======  =======  =======  =======  =======
+duty error                    0.723%   0.740%   0.736%   0.749%   0.742%   0.753%   0.747%
+c0 plate, segment 3, low (V)  -0.315   -0.307   -0.300   -0.294   -0.290   -0.286   -0.284
+============================  =======  =======  =======  =======  =======  =======  =======
+
+The error rises by about 0.03% over 20 ns and swings by up to 0.018% with the divider's four-cycle pattern, whose
+first cycle after reset is the one the bench times. The plates of the bank's open capacitors float behind their
+off switches and are driven below ground on each falling edge of the middle node, where the switch and its junction
+let a little charge in. Their level creeps up from cycle to cycle, and the segments' rise less fall moves with it
+long after the first cycles. The bench's 0.739% at typ is therefore a reading taken 20 ns after the operating
+point, and the hand run above passes 0.75% at 34 ns. The typ duty row holds by a margin smaller than this drift,
+which is open.
