@@ -41,6 +41,7 @@ FIRST_MOVE_PS = 2.0
 MIN_GAIN_PAIRS = 8
 GAIN_LAG_CYCLES = 24
 GAIN_FACTORS = ("integrator_lsb_per_step", "line_ps_per_lsb", "reading_steps_per_ps")
+READING_UPDATES = 2
 
 
 def build_logic(corner, step_ps):
@@ -316,8 +317,9 @@ def loop_gain(readings, record, step_ps):
     of one run, over the record's span.
 
     The integrator's move per step of reading is taken from each lock-mode reading and the integrator's change by
-    the next, the line delay per integrator LSB from the line end against the integrator's code bits, and the
-    reading per ps of line error from each reading against the line end that it measured."""
+    the next, the line delay per integrator LSB from the line end against the integrator's code bits at the lag
+    that fits best, and the reading per ps of line error from each reading against the line end that it
+    measured."""
     start, end = record[0][0] * 1000, record[-1][0] * 1000
     kept = [reading for reading in readings if reading[1] == MODE_LOCK and start <= reading[0] <= end]
     update_ps = UPDATE_CYCLES * PERIOD_PS
@@ -334,10 +336,15 @@ def loop_gain(readings, record, step_ps):
     errors = [(time * 1000, error) for time, error in record]
     lags = [cycles * PERIOD_PS for cycles in range(GAIN_LAG_CYCLES + 1)]
     line_gain, line_lag = lagged_slope(errors, codes, lags)
-    detector, detector_lag = lagged_slope([(reading[0], reading[3]) for reading in kept], errors, lags)
+    # A reading is traced two updates after the launch of the edge that it measured. Half a cycle less takes that
+    # edge's sample whatever the trace's phase, and a fixed lag avoids the lag search, which whole-step readings
+    # leave without a clear best.
+    reading_lag = READING_UPDATES * update_ps - PERIOD_PS / 2
+    measured = [(held(errors, reading[0] - reading_lag), reading[3]) for reading in kept]
+    detector, _ = straight_fit([(error, reading) for error, reading in measured if error is not None])
     return {"integrator_lsb_per_step": integrator, "line_ps_per_lsb": line_gain, "line_lag_ns": line_lag / 1000,
-            "reading_steps_per_ps": detector, "reading_lag_ns": detector_lag / 1000,
-            "detector_gain": detector * step_ps, "loop_gain": -integrator * line_gain * detector}
+            "reading_steps_per_ps": detector, "detector_gain": detector * step_ps,
+            "loop_gain": -integrator * line_gain * detector}
 
 
 def settling(record, lsb_ps):
