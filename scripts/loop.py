@@ -25,7 +25,7 @@ START_ERROR_PS = -60.0
 # (loop notes, settling time and model agreement).
 CALIBRATION_LOG2 = 5
 # the run ends HOLD_NS after lock, and here at the latest
-STOP_NS = 1200.0
+STOP_NS = 1600.0
 UPDATE_CYCLES = 4
 MIN_UPDATES_AFTER_LOCK = 16
 # The run holds the updates after lock that the static error is taken over, and one input cycle more for the line
