@@ -66,6 +66,11 @@ MEASURED_CYCLE = 4
 STEP_PS = 10
 RING_STEP_PS = 20
 
+# The ring's and the readings' operating points take gmin stepping after a failed plain Newton attempt, which they
+# skip. The probe and spacing runs keep it: it saved them no time, and it moved the probe's coarse delays by up to
+# 0.06 ps, enough to change a trim decision of the logic at fast.
+SKIP_NEWTON = ".option noopiter"
+
 MODEL_LIMIT_US = 40
 HOLD_UPDATES = 32
 MODEL_SOURCES = ("model/plant_parameters.sv", "model/line_model.sv", "model/ring_model.sv",
@@ -165,7 +170,7 @@ def with_readings(states, readings):
     return result
 
 
-def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, lanes=False):
+def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, lanes=False, options=()):
     """rx, line, spine, tap mux and either the enable generator or the lanes, with the ring's and the divider's
     loads, one State an input cycle, and a request for each reading (cycle, mode, bypass). The block that is left
     out is replaced by the load it presents. The run ends a quarter period after the last cycle, when the last
@@ -175,7 +180,7 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, lanes=False):
     same draw in every run of a sample, and the enable generator gets the same draw in the probe and the readings.
     """
     power = {"vdd": "vdd", "vss": "0"}
-    lines = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', f"vsupply vdd 0 {vdd}", *input_source(),
+    lines = [f'.include "{spicerun.ROOT / "circuits/line.spice"}"', *options, f"vsupply vdd 0 {vdd}", *input_source(),
              place("xrx", "rx", {"inp": "inp", "inn": "inn", "ck0": "ck0", "ck0b": "ck0b", **power}),
              receiver_start()]
 
@@ -228,6 +233,7 @@ def deck(vdd, states, readings, rx_delay_ps, loads, waves, output, lanes=False):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {' '.join(waves)}",
         f"tran 2p {ck0_rise(len(states), rx_delay_ps) + 2 * EIGHTH_PS:g}p 0 {STEP_PS}p",
         f"wrdata {output}.txt " + " ".join(f"v({wave})" for wave in waves),
         ".endc",
@@ -413,6 +419,7 @@ def ring_load(corner):
     divider_edges = {node: (600.0 + extra + PERIOD_PS, 600.0 + extra + 1.5 * PERIOD_PS)
                      for node, extra in (("ck0", 0.0), ("t2", 2 * EIGHTH_PS))}
     body = "\n".join([
+        SKIP_NEWTON,
         f"vsupply vdd 0 {vdd}",
         *logic_source("rst", [(0.0, 1), (200.0, 0)], vdd),
         *logic_source("en", [(0.0, 0), (400.0, 1)], vdd),
@@ -431,6 +438,7 @@ def ring_load(corner):
         "cupd upd 0 20f",
         ".control",
         "set num_threads=1",
+        "save tap0 receiver_ck0 i(ven) i(venb) i(vsample) i(vck0) i(vt2)",
         f"tran 2p 5n 0 {RING_STEP_PS}p",
         f"meas tran ring_period trig v(tap0) val={vdd / 2} rise=2 targ v(tap0) val={vdd / 2} rise=3",
         *[f"meas tran charge_{node} integ i(v{node}) from=300p to=800p" for node in ("en", "enb", "sample")],
@@ -534,7 +542,7 @@ def main():
                        for cycle in range(1, READING_CYCLES)]
     reading_states = with_readings(reading_states, READINGS)
     _, cpu["readings"] = spicerun.run(corner, "readings", deck(corner.vdd, reading_states, READINGS, rx_delay, ring,
-                                                               [*taps, "en"], "readings"))
+                                                               [*taps, "en"], "readings", options=[SKIP_NEWTON]))
     table = edges.read_table(corner.folder / "readings.txt")
     fronts = wavefronts(table, corner.vdd, rx_delay, range(len(reading_states)))
     readings = zero_readings + detector_readings(table, corner.vdd, fronts, rx_delay, READINGS)

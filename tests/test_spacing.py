@@ -244,6 +244,31 @@ def test_place_refuses_a_port_that_the_deck_does_not_drive(monkeypatch):
         spacing.place("xgate", "gate", {"start": "a", "stop": "b", "vdd": "vdd", "vss": "0"})
 
 
+LOADS = {"load_en_ff": 51.6, "load_enb_ff": 55.4, "load_sample_ff": 12.1, "load_ck0_ff": 14.9, "load_t2_ff": 6.0}
+
+
+@pytest.mark.parametrize("lanes", [False, True])
+def test_deck_keeps_only_the_vectors_it_writes(lanes):
+    if lanes:
+        waves, readings = ["ck0", "t4", "l0p0", "l3p7"], ()
+        states = [spacing.State(0, [0] * 4, spacing.LOCK)] * 3
+    else:
+        waves, readings = ["ck0", "t4", "en"], spacing.PROBE_READINGS
+        states = spacing.with_readings([spacing.State(0, [0] * 4)] * 5, readings)
+    lines = spacing.deck(VDD, states, readings, 300.0, LOADS, waves, "run", lanes=lanes).split("\n")
+    assert [line.split()[1:] for line in lines if line.startswith("save ")] == [waves]
+    assert [line.split()[2:] for line in lines if line.startswith("wrdata ")] == [[f"v({wave})" for wave in waves]]
+    assert spacing.SKIP_NEWTON not in lines
+
+
+def test_deck_places_its_options_ahead_of_the_control_section():
+    states = spacing.with_readings([spacing.State(0, [0] * 4)] * 5, spacing.PROBE_READINGS)
+    lines = spacing.deck(VDD, states, spacing.PROBE_READINGS, 300.0, LOADS, ["ck0"], "run",
+                         options=[spacing.SKIP_NEWTON]).split("\n")
+    assert lines.count(spacing.SKIP_NEWTON) == 1
+    assert lines.index(spacing.SKIP_NEWTON) < lines.index(".control")
+
+
 def test_detector_readings_pair_each_enable_with_its_taps():
     fronts = reading_fronts([251.0, 247.0, 250.0, 253.0], [271.0, 268.0, 270.0, 272.0])
     readings = [(2, spacing.SEGMENT1, 0), (12, spacing.LOCK, 0)]

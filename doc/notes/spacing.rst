@@ -219,6 +219,70 @@ notes below). Two cuts were made or weighed:
 
 The row's budget is not met, and the bench was not shortened further.
 
+The cost was taken apart again on the circuits of commit 1a6c71c (schematic, ``signoff sim signoff/ottaro.toml
+spacing --corner typ --samples 0``, build/cpu_spacing/before-typ), where the bench took 137.6 CPU seconds by
+``/usr/bin/time -v`` with one other run beside it. The operating points were timed in hand runs of the same decks
+(a 4 ps transient, ngspice's analysis time), as they stood and without the plain Newton attempt that fails ahead of
+gmin stepping (``.option noopiter``).
+
+========  =========  ===========  ===========  ===============  =================
+run       simulated  time points  CPU minutes  operating point  without Newton
+                                               (s)              attempt (s)
+========  =========  ===========  ===========  ===============  =================
+ring      5.0 ns     368          0.13         5.6              3.3
+probe     13.5 ns    1516         0.62         1.8              1.2
+readings  29.5 ns    3281         1.03         2.3              1.1
+spacing   11.5 ns    1247         0.46         2.8              3.0
+========  =========  ===========  ===========  ===============  =================
+
+The probe, readings and spacing runs sit at their 10 ps maximum step for about 90% of their time points, so their
+cost follows their simulated cycles, and no cycle can go:
+
+- the probe holds two start cycles, after which the codes are sure, and one cycle for each of its four line states;
+- each reading takes two cycles, because the arm latch must see req low for a whole cycle before it arms again,
+  and the plant takes a figure from each of the seven modes;
+- the spacing figure still moved between the third, fourth and fifth cycles of the same run (14.9, 16.3 and
+  17.0 ps, with ck0 high 0.64, 0.90 and 1.02 ps over half the period), so the measured cycle is not late enough to
+  spare one, and the spine notes (cost) show the segments drifting for tens of ns.
+
+The ring and readings runs now skip the plain Newton attempt, which saves about 3.5 s a sample, and every run keeps
+only the vectors that it writes. All four runs skipped it at first. Their operating points agreed within 3.3 uV at
+typ, but at fast and in sample 1 the probe's coarse delays moved by 0.03 and 0.06 ps, and the logic on the model
+then took another trim decision. At fast segments 1 and 2 held fine 11 and 11 with no trim offset in place of 12
+and 10 with an offset of -1 on segment 2, and the spacing figure moved from 9.29 to 9.44 ps. In sample 1 segment 4
+held fine 6 in place of 5, and the figure moved by 0.005 ps. Both moves lie within the 0.3 ps that the time step
+resolves, but they show the logic at a tie there, so the probe and the spacing run, which gained nothing, keep the
+attempt. The readings' figures did not move in any run. The floating plates of the open bank capacitors are a
+likely cause of the probe's sensitivity, because their operating point depends on the solver's path (a KLU solve
+of the spine deck put them 0.59 V away), but this was not traced.
+
+The table compares the bench of commit 1a6c71c (before) with the present one (after) on the same circuits. CPU
+seconds are those of the whole ``signoff sim`` run under a load of five to seven other jobs, with the typ runs side
+by side. Every printed figure of the present bench matched the bench of commit 1a6c71c at typ, at fast and in both
+samples, except the ring's loads in the fourth decimal of a fF.
+
+==================================  =====  ========  ===========  ======  ============  =========
+run                                 CPU s  error ps  line end ps  coarse  fine codes    set-point
+==================================  =====  ========  ===========  ======  ============  =========
+typ, before (before2-typ)           155.1  16.997    10.26        2       6 6 6 6       +0.016
+typ, after (after-typ, first form)  158.6  16.997    10.26        2       6 6 6 6       +0.016
+fast, before (before-fast)          204.2  9.287     -0.54        4       12 10 11 11   +0.016
+fast, after (after3-fast)           183.2  9.287     -0.54        4       12 10 11 11   +0.016
+typ sample 1, before and after      \-     15.088    6.48         2       7 6 7 5       -0.078
+typ sample 2, before and after      \-     28.714    9.68         2       7 6 6 6       -0.109
+==================================  =====  ========  ===========  ======  ============  =========
+
+The runs are in build/cpu_spacing. The samples are from ``--samples 2 -j 1`` (before-s2 and after3-s2, 500.5 and
+501.0 CPU seconds for the nominal run and both samples). Whole-run CPU moves by more than the saving with the
+load, so the saving shows only in the operating point times above. At slow the first form, with every run skipping
+the Newton attempt, printed the same figures as before (16.64 ps, before-slow and after-slow), so the present form
+was not run there.
+
+Merging the probe and the readings into one transient was weighed again. The readings' codes follow from the
+probe, so the run would stop after the probe's last wavefront, and a mux change from the probe's zero mode to
+segment 1 leaves no time with every tap low, so a transition cycle would be needed. That costs about what the
+saved operating point and start-up gain.
+
 Design notes
 ------------
 
