@@ -215,7 +215,8 @@ typ and samples 1, 2, after    215.4  2       6     \-      \-      \-         \
 
 Samples 1 and 2 read 0.471% and 1.2895% in both forms, with every printed figure equal, so the draws and the
 operating points are the same. At slow and fast the two forms also printed the same figures (0.2485% and 0.4685%,
-build/cpu_spine/before-slow, after-slow, before-fast and after-fast). The operating point of sample 1 fails both gmin stepping methods and converges by
+build/cpu_spine/before-slow, after-slow, before-fast and after-fast). With the spine_weak_pullup fault applied to
+the same circuits both forms read 3.2835% at typ. The operating point of sample 1 fails both gmin stepping methods and converges by
 source stepping, which took 101 s of the run before and 83 s after (elapsed time in the log). Whole-run CPU
 moves by up to 15% with the load (54 to 81 s for the same typ deck in this session), which hides the saving in
 single runs. In hand runs of the two decks side by side the operating point took 10.8 s before and 5.6 s after, of
