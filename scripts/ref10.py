@@ -18,10 +18,11 @@ RESET_NS = 4.0
 POWER_UP_NS = 1.0
 UPDATES = 10
 UPDATE_CYCLES = 4
-# The run stops one logic edge after the last update that it reads, when the logic wrapper raises done. Here it
-# stops at the latest: the register writes up to the control write, two calibration blocks of
-# 2^CALIBRATION_LOG2 readings with their mode changes and the preset load (16 logic edges at typ), and three spare.
-FIRST_UPDATE_EDGE = 19
+# The run stops one logic edge after the last update that it reads, when the logic wrapper raises done, and here
+# at the latest. The first update comes on the sixteenth logic edge: five while the ring leaves reset and the
+# readout fills, the two calibration blocks of 2^CALIBRATION_LOG2 readings with their mode changes, and the preset
+# load. The stop leaves one edge spare beside the divider's start, which takes up to 7 ns after reset.
+FIRST_UPDATE_EDGE = 17
 STOP_NS = RESET_NS + (FIRST_UPDATE_EDGE + UPDATES + 2) * UPDATE_CYCLES * PERIOD_PS / 1000
 ACC_BITS = 12
 TRTOL = 1
