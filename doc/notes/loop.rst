@@ -14,8 +14,8 @@ the preset codes through the register port and tracks from there.
 setting            settling run                                ref10 and loop-full
 =================  ==========================================  ==========================================
 start              line end 60 ps early                        ref10 five steps early, loop-full 60 ps early
-calibration        8 readings each for Z and F                 ref10 2 readings, loop-full 8
-stop               130 ns after lock (64 input cycles)         ref10 at done, loop-full as settling
+calibration        32 readings each for Z and F                ref10 2 readings, loop-full 8
+stop               130 ns after lock (64 input cycles)         ref10 at done, loop-full 300 ns after lock
 solver             KLU, relative tolerance 2e-3                KLU, relative tolerance 1e-3
 max step           30 ps                                       30 ps
 =================  ==========================================  ==========================================
@@ -111,8 +111,9 @@ receiver's ck0b rises as fast as a segment output, which needs ck0's load behind
 receiver's dummy cut to match, and that change to the receiver has not been made.
 
 Z from two readings is good only to half a step, since a block sum of n readings of the ring telescopes to within
-one step. In run A at slow Z was 10.5 ps high. The settling run and loop-full take eight readings each for Z and F
-(an eighth of a step), which costs twelve logic cycles. The product takes 32.
+one step. In run A at slow Z was 10.5 ps high. loop-full takes eight readings each for Z and F (an eighth of a
+step), which costs twelve logic cycles. The settling run takes 32, as the product does, for the reason given
+under settling time and model agreement.
 
 The co-simulation reported 13 time reversals of under 1 ps in a 600 ns run (at logic clock edges, where
 ngspice rejected a step after Icarus had passed it) and "XSPICE time is behind vtime" at the same points. An
@@ -123,24 +124,109 @@ lock came at 463 ns.
 Settling time and model agreement
 ---------------------------------
 
-The model runs from the same register settings and preset codes as the settling run. Both records start where the
-error leaves its plateau at the preset codes, and the time constant is the time to fall to 1/e of the starting
-distance from the settled value. Run B at slow settled with a time constant of 143 ns against 120 ns on the model,
-a ratio of 0.84, and run B at fast with 89 ns against 83 ns, a ratio of 0.93. At typ the comparison refused the
-record, because the mean of its last eighth differed from the eighth before by 3.31 ps, over 5 % of the start. The
-line end was then dithering between 5 and 10 ps late, one segment LSB (5.7 ps at typ) apart, so the check sees the
-dither of a settled loop.
+The model runs from the same register settings and preset codes as the settling run and holds 128 updates after
+lock. Both records are taken apart by the same code. Each starts at the last sample of the plateau at the preset
+codes. Its settled value is the mean of its last quarter, and its approach runs until the error first comes
+within one fine LSB of that value. The fine LSB is the line's step for one segment code at the run's coarse code
+in the line fit (3.5, 5.7 and 10.1 ps at fast, typ and slow). The time constant is fitted on the approach as the
+model notes describe under model bench, so a loop that dithers by a code after lock is compared and not refused.
+loop.model_ratio is the model's time constant over the settling run's.
 
-The verification run of commit 37eacd2 hit the same check at typ and slow. At typ the settling record moved from
-about 10 to about 16 ps late 75 ns after lock, in lock mode, and its tail drifted 4.34 ps. At slow the transistor
-record passed (92.8 ns), and the model's record on the same start was refused instead: the model stops 32 updates
-after lock while its line dithers between two fine codes 10 ps apart, and the halves of its tail differ by 5.49 ps.
-The bench prints the refusal as an error, so the sign-off takes none of the run's figures, lock and static error
-included. Settling runs now hold 300 ns after lock in place of 130 ns (commit c541c1b, about 5 more CPU minutes
-a corner). At typ the record then settles, and the bench gives lock at 656.5 ns, 11.7 ps late, and a model ratio of
-1.062 (signoff sim, schematic), and at fast lock at 798.4 ns, 7.1 ps late and a ratio of 0.784. At slow the same hold refused the same model record (28.0 ps late), since the
-model's run does not depend on it. The check is kept as it is. The model run must hold long enough after lock for
-its dither to average out; that is not built.
+Both records also give their loop gain per update as the product of three factors, each fitted over the record
+from its first move. The integrator's move per step of reading comes from each lock-mode reading in the logic's
+trace and the integrator's change by the next reading. It is 16 LSB by design, and negative because a late line
+end reads positive. The line delay per integrator LSB comes from the line end against the integrator's code bits,
+at the lag between the two that fits best. The reading per ps of line error comes from each reading against the
+line end of the edge that it measured, which was launched two updates before the reading is traced. The bench
+prints the model's factors over the settling run's and names the one furthest from 1.
+
+Lock and static error stand on the settling run alone. signoff voids a command bench's run if the command exits
+non-zero or prints a line that reads as an error, such as one that begins with "error:" or an ngspice failure
+message. The bench therefore exits with an error only when a fit or the settling run fails. A comparison that
+cannot be made prints a line beginning "note: no model_ratio" with the reason, and an unexpected failure of the
+comparison leaves its message in comparison.txt in the run folder. model_ratio then goes unprinted and only
+model_agreement fails.
+
+Until commit f5189ce the time constant was the 1/e crossing of the distance from the mean of the record's last
+quarter, and a record whose last two eighths differed by more than 5 % of the step was refused. A settled loop
+dithers by a fine code, so the check refused the settling record at typ and the model's record at slow in the
+verification run of commit 37eacd2. The bench printed the refusal as an error, which voided the run with its lock
+and static error. A 300 ns hold after lock (commit c541c1b) let the typ record through but not the model's record
+at slow. The settling run now holds the 16 updates after lock that the static error is taken over, 130 ns.
+
+Results
+~~~~~~~
+
+Every run below is a signoff sim of the loop bench from a clean copy of the named commit, with the drawn ring's
+extracted netlist and every other block as a schematic. CPU minutes are the user and system time of the whole
+bench as /usr/bin/time reports it. The loop gain is the settling run's (T) and the model's (M).
+
+===========================  =======  ==========  ========  ========  ======  ==============  =======
+run                          lock     static      settling  model     ratio   loop gain       CPU
+                             (ns)     error (ps)  (ns)      (ns)              T / M           (min)
+===========================  =======  ==========  ========  ========  ======  ==============  =======
+typ, 667b1ea                 1056.5   9.57        104.0     103.5     0.995   0.0642/0.0616   22.8
+slow, 667b1ea                970.7    27.31       83.8      75.4      0.900   0.0722/0.0843   20.1
+fast, 667b1ea                1134.4   3.80        126.9     121.6     0.958   0.0530/0.0519   28.0
+fast, f5189ce (1)            798.4    7.01        142.5     114.9     0.806   0.0521/0.0541   19.7
+slow, f5189ce (1)            554.7    27.74       81.6      63.9      0.783   0.0784/0.0850   12.7
+typ, f5189ce (2)             1056.5   9.57        104.0     100.9     0.971   0.0588/0.0598   22.1
+typ, 05c18a2 (3)             656.6    11.92       104.5     105.7     1.011   0.0600/0.0711   17.0
+typ, 05c18a2                 1056.5   9.57        104.0     103.5     0.995   0.0633/0.0705   24.3
+===========================  =======  ==========  ========  ========  ======  ==============  =======
+
+Commit 667b1ea is the present bench: 32 readings for each zero count, the plant's codes captured in input cycle 1,
+the fixed reading lag, the co-simulation wrapper's backdoor register load and a stop at 1600 ns at the latest.
+Runs (1) took 8 readings and had the plant's capture in cycle 2. Run (2) is commit f5189ce with 32 readings set in
+the copy. Run (3) took 8 readings, set in the copy. The runs of commits f5189ce and 05c18a2 chose the reading lag
+by fit, which at typ picked a lag of 0 for the model and put its reading gain 16 % high. The fast run of commit
+05c18a2 stopped at the former limit of 1200 ns, 8 updates after lock, and is not listed. Every run of the present
+bench locks, and model_agreement holds at every corner. The static error misses its limit at slow by 7.3 ps.
+Its cause is ck0b's slow edge at the mux (lock point, above).
+
+Trace of the fast ratio
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast the 1/e rule gave 116.6 ns on the model against 148.7 ns on transistors, a ratio of 0.784 (the signoff
+sim recorded in commit f50fa0f). With the fit on the approach the same start gave 114.9 against 142.5 ns, 0.806 (fast, f5189ce). The
+loop gains per update agreed within 4 %, with integrator moves of 16 LSB a step in both, 0.0548 and 0.0550 ps per
+LSB, and 1.030 and 0.988 steps of reading per step of line error. Over the first ten updates after the first
+move both errors fell by about 6 % an update. The gain was therefore not the cause.
+
+The difference was the loop's latency. The lock-mode enable rises 5.39 ns after the ck0 edge that raises
+clk_logic, on ck0b of input cycle 2, so the measured edge is launched in cycle 2 in both. The divider opens upd at
+the first ck0 edge after clk_logic rises, and a segment takes its code while upd and its output are high, so in
+the settling run the edge of cycle 2 already carries a code that the logic set at the start of the update. The
+plant captured codes in cycle 2, so its first edge with a new code was that of cycle 3, and each of its readings
+saw the line one update older than the transistor loop's. For a loop d(n + 1) = d(n) - G d(n - L) with
+G = 0.054, one update more of L shortens the decay time constant from 127 to 117 ns. The plant now captures in
+cycle 1 (model notes, design notes). On the fits of the fast and slow runs of commit f5189ce the model's time
+constant then rose from 114.9 to 121.1 ns at fast and from 63.9 to 73.2 ns at slow (hand runs of model_bench
+with +update_cycle=1). The lock point (a ck0b skew of -8.4 to +8.4 ps in the plant), the start (60 to 75 ps
+early) and the ring's start phase moved the model's time constant at fast by under 3 %.
+
+The settling run's own time constant depends on its zero calibration. With 8 readings at fast Z was 13.625
+steps, so near lock the readings stood at -0.625 for 20 updates, the integrator crept by 10 LSB an update, and
+the fit gave 142.5 ns. With 32 readings the same start gave 126.9 ns. The model's time constant moved by under
+1 % at fast and by up to 10 % at slow over ring start phases and dead times that change its Z fraction.
+
+A smaller difference remains in the detector. Against t4 less ck0b at the mux inputs, the transistor lock-mode
+enable follows the line end at 1.00 to 1.03 of its move beyond 40 ps from lock but at 0.91 to 0.93 within 40 ps,
+at all three corners (the runs of commit f5189ce), while the model's enable follows it exactly. Giving the plant
+the fast run's measured bend as an offset on the lock-mode stop moved its time constant from 114.9 to 120.8 ns
+(hand run, not kept), so the bend is worth about 5 %. At slow the present bench puts the transistor's reading
+gain at 0.93 of a step per step against the model's 1.07, and that factor is the one it names there. The plant
+does not carry the bend, whose cause in the tap mux and enable generator has not been taken apart.
+
+Calibration readings
+~~~~~~~~~~~~~~~~~~~~
+
+With 8 readings for each zero count in place of 32 (typ, commit 05c18a2, run (3) against the run below it) the
+settling run locked at 656.6 ns in place of 1056.5 ns, and the bench took 17.0 in place of 24.3 CPU minutes. Z
+came out 0.34 ps long against 1.15 ps short, and the static error was 11.92 ps against 9.57 ps. At slow the static
+error was 27.74 ps with 8 readings and 27.31 ps with 32, over the 20 ps limit either way. Since the static error
+does not hold its limit at every corner with 8 readings, the settling run takes 32, and with them the fast corner
+locks at 1134.4 ns, so the run stops at 1600 ns at the latest.
 
 Loads of the behavioural blocks
 -------------------------------
