@@ -310,5 +310,8 @@ The plant first captured new codes in input cycle 2, so the edge launched in cyc
 and the measured edge of cycle 2 saw them only one update later. The divider opens upd at the first ck0 edge
 after clk_logic rises, and a segment takes the code while upd and its output are high, so in the settling run
 the edge of cycle 2 already carries the new codes. The model's loop therefore ran one update behind the
-transistor loop, which shortened its settling time constant by about a tenth at fast and slow (loop notes,
+transistor loop, which shortened its settling time constant by 5 % at fast and 13 % at slow (loop notes,
 settling time and model agreement). The plant now captures in cycle 1.
+The results above predate the change. With it the model bench at typ (signoff sim, commit 667b1ea, schematic
+fits) gave model.lock_time_us 7.56 at 400 MHz, no assertion failure and no failed frequency, in 2.4 CPU minutes.
+The slow and fast corners have not been rerun.
