@@ -355,7 +355,7 @@ comparator through a 50 mV limit started its edge about 15 ps early, because the
 comparator's tail. The output is now a clipped straight line on the ramp itself.
 
 A 400 ns settling run at typ, with stand-in line fits and the first enable generator, declared lock at 172 ns
-with the line end still 68 ps late, and ended 47 ps late. The enable generator gave no en pulse for |dt| below
+with the line end still 68 ps late, and ended 47 ps late. The enable generator gave no en pulse for time differences below
 about 60 ps, so every reading there was zero and only the sign-only half step (0.6 ps an update at typ) moved
 the line, while the lock detector counted the zero readings as good ones. The enable now ends a fixed time
 after the second edge, so no pulse is ever narrow.
