@@ -4,7 +4,7 @@ CORNER ?= typ
 BENCHES := line code_step tdc detector_offset rx spine spacing model loop ref10 logic jitter
 SV := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/lock_detect.sv rtl/trim_solver.sv rtl/sequencer.sv rtl/registers.sv rtl/dll_ctrl.sv
 
-.PHONY: all test test-python test-rtl cosim signoff plots loop-full tdc-fold crossings jitter-plot $(BENCHES)
+.PHONY: all test test-python test-rtl cosim signoff plots loop-full loop-full-record tdc-fold crossings jitter-plot $(BENCHES)
 
 all: test
 
@@ -49,6 +49,10 @@ jitter-plot:
 # whole transistor loop at typ, hours; results go to runs/loop_full
 loop-full:
 	python3 scripts/loop_full.py
+
+# the record again from the finished run in build/loop_full, whose deck must be unchanged
+loop-full-record:
+	python3 scripts/loop_full.py --reuse
 
 # the detector across its fold, -300 to -100 ps in 2 ps steps at slow, about 12 CPU minutes; result in runs/tdc_fold.md
 tdc-fold: $(LAYOUT_DIR)/vernier_ring.spice

@@ -28,6 +28,8 @@ STOP_NS = 1500.0
 LOCK_WINDOW_STEPS = 1.25
 # readings before this are the approach, and stay out of the spread
 SETTLED_FROM_NS = 500.0
+# takes the figures again from a finished run of the same deck, after a change to this script
+REUSE = "--reuse"
 NODES = loop.NODES | {name: f"xdut.{name}" for name in ("ck0", "ck0b", "t4", "en")}
 
 
@@ -84,11 +86,16 @@ def main():
     vvp = ref10.build_logic(corner)
     deck = ref10.whole_deck(corner, settings, vvp, stop_ns=STOP_NS, until_settled=True,
                             waves=(*NODES.values(), "locked", *(f"acc{bit}" for bit in range(ref10.ACC_BITS))))
+    if REUSE in sys.argv and (corner.folder / "loop_full.sp").exists():
+        started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((corner.folder / "loop_full.sp").stat().st_mtime))
     heading = (f"Whole transistor loop at typ, schematic, started {started} from commit {source}, coarse {coarse}, "
                f"start integrator {settings['acc']} (line end about {loop.START_ERROR_PS:+.0f} ps from half a period), "
                f"run until {ref10.SETTLED_NS:.0f} ns after lock or {STOP_NS:.0f} ns")
     try:
-        text, cpu = spicerun.run(corner, "loop_full", deck)
+        if REUSE in sys.argv:
+            text, cpu = spicerun.finished(corner, "loop_full", deck), None
+        else:
+            text, cpu = spicerun.run(corner, "loop_full", deck)
         table = edges.read_table(corner.folder / "waves.txt")
         figures = loop.judge(table, corner.vdd, NODES["ck0"], NODES["t4"])
         figures |= reading_spread(loop.logic_readings(text))
@@ -97,14 +104,13 @@ def main():
                                        step, NODES)
         note = ""
         try:
-            settling = model.from_plateau_move(loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"],
-                                                                    NODES["t4"]), loop.FIRST_MOVE_PS)
-            figures["settling_ns"] = model.settling_time_constant([time for time, _ in settling],
-                                                                  [error for _, error in settling])
+            record = loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"], NODES["t4"])
+            figures["settling_ns"], _ = loop.settling(record, loop.fine_lsb(line, coarse))
         except model.ModelError as error:
             note = f"\nNo settling time constant: {error}.\n"
         result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
-        text = f"{heading} in {cpu:.0f} CPU minutes.\n\n| figure | value |\n|---|---|\n{result}\n{note}"
+        cost = f" in {cpu:.0f} CPU minutes" if cpu is not None else ", read again from the finished run's log and waves"
+        text = f"{heading}{cost}.\n\n| figure | value |\n|---|---|\n{result}\n{note}"
     except (spicerun.SimulationError, edges.WaveformError, model.ModelError) as error:
         text = f"{heading}. The run failed: {error}\n"
     record.write_text(text)

@@ -82,6 +82,25 @@ def problems(text):
             and not (planned and line.strip() == "tran simulation interrupted")]
 
 
+def deck_text(corner, name, body):
+    return "\n".join([f"{name} run", f'.include "{corner.header}"', f'.include "{corner.netlist}"', body,
+                      f".param vdd={corner.vdd}", ".end", ""])
+
+
+def finished(corner, name, body):
+    """The log of an earlier run of exactly this deck in the corner's folder, checked as run() checks its own."""
+    deck, log = corner.folder / f"{name}.sp", corner.folder / f"{name}.log"
+    if not deck.exists() or deck.read_text() != deck_text(corner, name, body):
+        raise SimulationError(f"{name}: no earlier run of the same deck in {corner.folder}")
+    if not log.exists():
+        raise SimulationError(f"{name}: the earlier run left no log")
+    text = log.read_text()
+    found = problems(text)
+    if found:
+        raise SimulationError(f"{name}: the earlier run failed: {'; '.join(found[:3])}")
+    return text
+
+
 def run(corner, name, body):
     """Run a deck in the corner's folder and return its log text and the CPU minutes it took.
 
@@ -89,8 +108,7 @@ def run(corner, name, body):
     """
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    deck.write_text("\n".join([f"{name} run", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-                               body, f".param vdd={corner.vdd}", ".end", ""]))
+    deck.write_text(deck_text(corner, name, body))
     started = time.process_time(), os.times()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
     after = os.times()

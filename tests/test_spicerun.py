@@ -44,3 +44,29 @@ def test_ports_of_a_subcircuit_and_an_instance_joined_by_name():
 def test_missing_subcircuit_fails():
     with pytest.raises(spicerun.SimulationError):
         spicerun.ports("no_such_block")
+
+
+def finished_run(tmp_path, log_text):
+    corner = spicerun.Corner("typ", 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    (tmp_path / "whole.sp").write_text(spicerun.deck_text(corner, "whole", "v1 a 0 1"))
+    if log_text is not None:
+        (tmp_path / "whole.log").write_text(log_text)
+    return corner
+
+
+def test_finished_run_of_the_same_deck_is_read_again(tmp_path):
+    corner = finished_run(tmp_path, "power_mw = 4.3\n")
+    assert spicerun.finished(corner, "whole", "v1 a 0 1") == "power_mw = 4.3\n"
+
+
+def test_finished_run_of_another_deck_fails(tmp_path):
+    corner = finished_run(tmp_path, "power_mw = 4.3\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.finished(corner, "whole", "v1 a 0 2")
+
+
+def test_finished_run_without_a_log_or_with_an_error_fails(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.finished(finished_run(tmp_path, None), "whole", "v1 a 0 1")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.finished(finished_run(tmp_path, "Error: singular matrix\n"), "whole", "v1 a 0 1")
