@@ -7,8 +7,8 @@ Benches
 Three runs close the loop. The settling run of the loop bench has rx, tap_mux and enable_gen as transistors, the
 segments, TDC, divider and spine as behavioural blocks fitted at the corner, and the logic co-simulated. ref10 is
 the whole transistor deck for ten updates from a start in lock. loop-full is the whole transistor deck at typ
-until settled, run outside CI. Every run powers up from 0 V, lets the logic calibrate its own Z and F, loads
-the preset codes through the register port and tracks from there.
+until settled, run outside CI. Every run powers up from 0 V, takes its register settings by a backdoor load as
+reset ends, lets the logic calibrate its own Z and F and tracks from the preset codes.
 
 =================  ==========================================  ==========================================
 setting            settling run                                ref10 and loop-full
@@ -20,12 +20,45 @@ solver             KLU, relative tolerance 2e-3                KLU, relative tol
 max step           30 ps                                       30 ps
 =================  ==========================================  ==========================================
 
-The co-simulation wrapper writes the calibration setting and then the control register, which ends the wait
-before calibration, and writes the coarse and integrator presets while Z and F are measured. Tracking then starts
-at the thirteenth logic edge after reset with two readings for each zero count, and four edges earlier than when
-the presets went first. The wrapper raises done one logic edge after the integrator has moved for the number of
-updates given to it (+updates), counting every logic edge from its first move, and ref10 stops on done. The wrapper prints every reading that the logic consumes (mode, count, raw reading, Z, F,
-integrator, lock), and the loop bench and loop-full take the lock point apart from that trace and the waveforms.
+The co-simulation wrapper loads the calibration setting, the control register and the presets into the register
+block as backdoor writes, on the falling edge after the port leaves reset, and gives the control write's proceed
+pulse on the next edge, as a port write would. The sequencer therefore leaves its wait on the second logic edge.
+The first reading reaches it only on the sixth, so the port writes, which ended the wait on the fourth, had cost
+no simulated time: ref10 at typ gave the same reading trace, the same figures and the same 21,634 time points
+with either wrapper (signoff sim of commit 8c810c9 against the wrapper of commit c684d1c, schematic with the
+drawn ring). In ref10 the first update comes on the sixteenth logic edge.
+
+=============  ==================================================================  ===================
+logic edges    what runs                                                           set by
+=============  ==================================================================  ===================
+1              the logic leaves reset, the ring is held                            reset synchroniser
+2 to 5         the ring leaves reset, the readout takes two positions and          readout pipeline
+               registers the first count
+6 and 7        two zero-mode readings give Z                                       calibration setting
+8 to 12        bypass mode holds for two edges, three edges of reading latency,    mode change, setting
+               two bypass readings give F
+13 to 16       the presets load, the codes move, the first steady lock-mode        loop start
+               reading arrives
+16 to 25       ten updates                                                         ref10
+=============  ==================================================================  ===================
+
+The divider's first logic edge comes 4.8 ns after reset at typ, 7.1 ns at slow and 2.6 ns at fast. ref10 stops on
+done at 204.8, 207.1 and 202.6 ns, and at 236 ns at the latest. Only the calibration setting belongs to the bench.
+One reading a block would take 16 ns off the deck, but Z would then carry a single reading's read error (about
+0.65 step rms) into every reading, against count errors of 0.34 to 0.79 steps and a limit of 1, so ref10 keeps
+two. The wrapper raises done one logic edge after the integrator has moved for the number of updates given to it
+(+updates), counting every logic edge from its first move. It prints every reading that the logic consumes (mode,
+count, raw reading, Z, F, integrator, lock), and the loop bench and loop-full take the lock point apart from that
+trace and the waveforms.
+
+The block fits keep their form. A line fit with three-cycle states cost 1.03 CPU minutes at typ and 1.13 at slow,
+against about 1.28 and 1.49 with four. It matched the four-cycle fit within 0.6 ps at coarse 0 to 4 at typ, but
+read coarse 7 fine 15 22 ps short there, and at slow it read coarse 2 fine 15 3.8 ps short and coarse 3 to 4 25 to
+93 ps short and moved the line end's rise time at coarse 0 from 60.9 to 56.1 ps. KLU gave the line fit the same
+figures for no less CPU. The load deck's loads change from cycle to cycle (t4 takes 37.4 fF in cycles 2 and 3 and
+18.8 fF in cycle 4 at slow), so it keeps its fourth cycle. The line fit keeps every coarse code, because the loop
+bench hands the same line to the model, whose plant takes a delay and a fine span at every code. These were hand
+runs of the fit decks with the corner headers that signoff writes.
 
 Lock point
 ----------
