@@ -3,7 +3,8 @@ Design review
 
 Cases 1 to 30 are the faults that the design review of the plan found, in the plan (cases 1 to 15), in the
 first loop as built (cases 16 to 25) and in the revised detector plan (cases 26 to 30), each put in the project's
-own words. Cases 31 and later were found in the runs of the built design. Each row
+own words. Cases 31 to 47 and 61 on were found in the runs of the built design. Cases 48 to 60 come from the review
+of the landed IP at every corner; those not yet taken up stand in the pending list. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where a part is not built or a
 row is not met, the row says so, and the item stands on the pending list (signoff/pending).
 
@@ -354,7 +355,57 @@ row is not met, the row says so, and the item stands on the pending list (signof
        The bench then prints an error, and the whole run, its lock and static error included, counts as failed
        at typ and slow.
      - serious
-     - The settling run holds 300 ns after lock in place of 130 ns, and typ then passes (model ratio 1.062). The
-       model's own record at slow is still refused; listed with lock_corners, static_error and model_agreement
-       in the pending list.
+     - A hold of 300 ns after lock passed typ but not slow. The fit on the approach of case 52 replaced the
+       drift check, and the hold is back to 16 updates.
      - Loop bench at every corner.
+   * - 52
+     - Slow: the loop bench locked 28 ps late and then voided its own run, because the model's record dithered by a
+       fine code after lock and the drift check on the last quarter of the record refused it, so lock_corners,
+       static_error and model_agreement printed nothing there.
+     - serious
+     - Lock and static error stand on the settling run alone, and a failed comparison is printed as a note, so
+       that only model_agreement goes without a figure. The time constant is fitted on the approach, from the
+       first move until the error first comes within one fine LSB of its settled mean, by one rule for the
+       model's record and the settling run's (a least-squares fit of the log of the distance, weighted by its
+       square). The settling run holds 16 updates after lock, and the model's run 128.
+     - Settling fit tests with dithering records of known time constants and garbled records; loop bench at
+       every corner (lock_corners, static_error and model_agreement print at typ, slow and fast).
+   * - 53
+     - Fast: the model's settling time over the settling run's was 0.784 (116.6 against 148.7 ns), and neither
+       record stated its loop gain, so the cause could not be named.
+     - serious
+     - Both records print the loop gain per update in three factors (integrator move per step of reading, line
+       delay per integrator LSB, reading per ps of line error), and the bench names the factor furthest apart.
+       The gains agreed within 4 % at fast, so the cause was latency: the model's line took a new code one update
+       later than the divider's strobe and the segment latches do, and the plant now captures codes in input
+       cycle 1. With 32 calibration readings the ratio is 0.995, 0.900 and 0.958 at typ, slow and fast.
+     - model_agreement at every corner, with the gain factors and their ratios printed beside it.
+   * - 55
+     - One CI run took 279 CPU minutes, which on a machine with two cores runs past CI's 120 minutes. The plan
+       held that ref10 spent about 130 of its 252 ns of whole deck on register writes.
+     - serious
+     - The co-simulation wrapper loads its registers by a backdoor write as reset ends. It saved no simulated
+       time, because the first reading reaches the sequencer on the sixth logic edge either way, and ref10's
+       stop limit was cut to 236 ns to match. The settling run holds 16 updates after lock in place of 300 ns,
+       the jitter bench's receiver reference stops after 16 cycles, and the spine and spacing decks skip a
+       Newton attempt that always failed. Cheaper line fits moved delays by up to 93 ps and were not kept.
+     - runs/cpu.md: user and system time of one whole .ci/run on a clean clone, and each bench's share.
+   * - 60
+     - The CPU table that first reached 80 minutes for loop and ref10 rested on estimates, and summed wall
+       minutes under load overstated the whole run (415 against 279 measured).
+     - moderate
+     - Every figure is now measured as user and system time. Zero calibration from 8 readings saved 7 CPU
+       minutes at typ but left the static error at 11.9 in place of 9.6 ps at typ and 27.7 in place of 27.3 ps at
+       slow, so the static error row is not met at every corner with it and the settling run keeps 32 readings.
+     - runs/cpu.md; loop notes (calibration readings).
+   * - 61
+     - Slow: the spacing bench's trim codes are the model's codes one update after its hold, while the loop
+       dithers between two fine codes about a point 27.8 ps late, the static error of case 51. Once the model's
+       plant captured codes a cycle earlier (case 53), that update caught the later of the two codes (fine 8, 9,
+       9, 9 in place of 8, 9, 8, 9), and the spacing rose from 16.6 to 26.5 ps, so the row had been met only in
+       one dither state. The same change moved the trim offsets and set-point of samples 2 and 6, whose spacing
+       went from 28.7 to 23.1 ps and from 31.8 to 37.4 ps.
+     - serious
+     - None yet. The spacing at slow follows the static error at slow, which the lock-pair edges of case 51 set.
+       Listed with spacing in the pending list.
+     - Spacing bench at every corner and over six samples.
