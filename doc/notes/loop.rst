@@ -334,6 +334,82 @@ maximum for 89 % of the simulated time. The fits keep their steps. A chain of fo
 takes 129 time points a ns at trtol of 1 and 53 at 7, and wider limits on its ramp current, output clip and
 input threshold took that down by at most 14 %.
 
+Time points of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run at typ takes about 93 accepted time points a simulated ns, 187 an input cycle, and rejects another
+39 for every 100 it accepts. With trtol held at 1, the step is set by the truncation error on the deck's femtofarad
+nodes, most of them in the transistor blocks, against the charge tolerance (chgtol, 1e-14 C by default), which
+bounds the charge error allowed on a node whatever its size. On a 60 ns window of the deck, a charge tolerance of
+1e-13 C took the stretch from 20 to 60 ns down from 3811 to 2218 points, and 1e-15 C took it up to 6409. Every
+other candidate moved the count by under 10 %. The step falls to between 0.05 and 2 ps at each corner of the input
+source and at each event of the co-simulation (ck0, t2, en, sample and sign through the input bridge), and regrows
+by a factor of 2 a step. Between them it stays near 12 ps, well under the 30 ps maximum.
+
+The candidates were compared on hand runs of the settling deck as the loop bench writes it at typ, with the fits of
+the loop bench run at the end of this section (coarse 2, integrator 475, TDC step 23.51 ps, line end rise 69.09
+ps), one thread, commit cd0d1a6, schematic. With 32 readings for each zero count the calibration lasts until about
+590 ns, so the window runs take 8 readings (calibration setting 3), and a run to 280 ns then holds 12 zero-mode, 11
+bypass and 11 lock-mode enables. The line end against ck0b is the mean over the 92 input cycles from 20 ns to the
+preset, when the codes are the same in every run. Rows below the first give the change from it. A cut was to be
+kept only if every enable width and the line end moved by less than 0.3 ps. The time points and iterations are the
+measure, since the CPU minutes move with the machine's load.
+
+===================================  ====  ========  ========  ==========  ==========  ==========  ==========  =========
+settling deck to 280 ns              CPU   accepted  rejected  Newton      zero-mode   bypass      lock-mode   t4 - ck0b
+                                     min   points    points    iterations  width (ps)  width (ps)  width (ps)  mean (ps)
+===================================  ====  ========  ========  ==========  ==========  ==========  ==========  =========
+as the loop bench writes it          2.89  26024     10167     138893      320.01      136.77      258.65      -266.59
+logic outputs that no block reads    2.92  25907     10278     139040      +0.02       +0.00       -0.21       +0.20
+(clk_logic, done, lost, acc and the
+fail flags) left as event nodes
+input source as a function of time,  3.32  24295     10888     136783      +0.17       +0.27       -1.48       +0.87
+so its corners set no breakpoints
+chgtol 2e-14                         2.55  21454     7775      116795      +1.59       +0.63       +0.38       -0.84
+chgtol 4e-14                         2.10  17980     5742      97765       +0.97       +0.44       -0.77       -2.47
+chgtol 1e-13                         1.80  15544     3310      80931       +3.14       +4.79       +3.83       +3.28
+===================================  ====  ========  ========  ==========  ==========  ==========  ==========  =========
+
+The logic outputs that no block reads cost nothing, because they switch within a picosecond of an event at the
+co-simulation's input, where the step has already been cut. The charge tolerance is the one setting that cuts the
+count, and already at 2e-14 C it moves the zero-mode enable by 1.6 ps. Nothing was kept. The settling run is
+unchanged, and the whole bench was not run a second time, nor at slow or fast.
+
+The smaller candidates were screened on the deck to 60 ns, which holds power-up and zero-mode calibration only.
+
+========================================================  ===========  ==========
+settling deck to 60 ns                                    points from  Newton
+                                                          20 to 60 ns  iterations
+========================================================  ===========  ==========
+as the loop bench writes it                               3811         28511
+bridge and co-simulation delays of 1 fs in place of 1 ps  3811         28511
+output bridge edges of 10 ps in place of 40 ps            3849         28687
+segment ramp limit 0.1 V and overshoot margin 0.4,        3676         27069
+in place of 0.05 V and 0.2
+segment output clipped with quadratic corners 25 mV wide  3903         28566
+trapezoidal damping (xmu) 0.4                             3739         28484
+input source as a function of time                        3507         27665
+charge tolerance (chgtol) 1e-13 C                         2218         16666
+charge tolerance (chgtol) 1e-15 C                         6409         44478
+segments replaced by sources of their edges as            3189         23031
+functions of time (cost probe only)
+========================================================  ===========  ==========
+
+The cost probe, whose t3 and t4 sources jump at the end of each cycle, puts what any segment model could save at
+about a sixth of the points. A chain of the four behavioural segments alone (coarse 2, fine 8, a 2 ns clock, the
+settling deck's tolerances) takes 76 accepted points a ns, mostly at the corners of each ramp and output. The wider
+ramp limit saves 4 % of them in the chain but lengthens each rising delay by 0.2 to 0.4 ps. The quadratic output
+clip keeps the delays within 0.03 ps and gives the line end exactly the 20 to 80 % time of the fit (69.09 ps
+against 69.46 ps with the present clip, both with a 3 ps maximum step), but saves nothing in the deck. Note that in
+the same chain the falling delays of segments 2 to 4 came out between 260.7 and 276.2 ps, against 267.4 to 268.3 ps
+with a 3 ps maximum step, while the rising delays stayed within 0.4 ps of theirs. The scatter does not enter the
+settling run's figures, which are taken at rising edges of the line end and ck0b.
+
+The loop bench run that the windows were compared against is `signoff sim signoff/ottaro.toml loop --corner typ` of
+commit cd0d1a6 (schematic, with the drawn ring's extracted netlist). It locked at 1056.5 ns with a static error of
+9.57 ps and a model ratio of 0.995, as before. It took 14.6 CPU minutes, 12.6 of them in the settling run (1187 ns
+simulated, 110695 accepted and 43476 rejected time points, 590994 Newton iterations).
+
 Cost
 ----
 
