@@ -104,8 +104,8 @@ def main():
                                        step, NODES)
         note = ""
         try:
-            record = loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"], NODES["t4"])
-            figures["settling_ns"], _ = loop.settling(record, loop.fine_lsb(line, coarse))
+            tracking = loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"], NODES["t4"])
+            figures["settling_ns"], _ = loop.settling(tracking, loop.fine_lsb(line, coarse))
         except model.ModelError as error:
             note = f"\nNo settling time constant: {error}.\n"
         result = "\n".join(f"| {name} | {value:.6g} |" for name, value in figures.items())
