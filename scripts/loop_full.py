@@ -26,8 +26,8 @@ CELLS = ["rx", "segment", "tap_mux", "enable_gen", "vernier_ring", "tdc_readout"
 STOP_NS = 1500.0
 # the lock rule's window on single lock readings, in steps
 LOCK_WINDOW_STEPS = 1.25
-# readings before this are the approach, and stay out of the spread
-SETTLED_FROM_NS = 500.0
+# share of the record whose mean is taken as the settled line end
+SETTLED_SHARE = 0.25
 # takes the figures again from a finished run of the same deck, after a change to this script
 REUSE = "--reuse"
 NODES = loop.NODES | {name: f"xdut.{name}" for name in ("ck0", "ck0b", "t4", "en")}
@@ -55,7 +55,17 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def reading_spread(readings, from_ns=SETTLED_FROM_NS, window=LOCK_WINDOW_STEPS):
+def approach_end(record, lsb_ps, settled_share=SETTLED_SHARE):
+    """Time in ns at which the line end [(time_ns, error_ps)] first comes within lsb_ps of the mean of the last
+    settled_share of the record, where the approach ends and the settled readings begin."""
+    if len(record) < 8:
+        raise spicerun.SimulationError(f"a line-end record of {len(record)} cycles")
+    tail = [error for _, error in record[-max(2, int(len(record) * settled_share)):]]
+    settled = sum(tail) / len(tail)
+    return next(time for time, error in record if abs(error - settled) <= lsb_ps)
+
+
+def reading_spread(readings, from_ns, window=LOCK_WINDOW_STEPS):
     """Lock-mode readings (count less Z, in steps) after from_ns: how many, their mean, rms about zero, extremes, the
     share outside the lock window, and the longest run inside it."""
     values = [raw for time_ps, mode, _, raw, _, _, _ in readings
@@ -98,13 +108,14 @@ def main():
             text, cpu = spicerun.run(corner, "loop_full", deck)
         table = edges.read_table(corner.folder / "waves.txt")
         figures = loop.judge(table, corner.vdd, NODES["ck0"], NODES["t4"])
-        figures |= reading_spread(loop.logic_readings(text))
+        tracking = loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"], NODES["t4"])
+        figures["rested_from_ns"] = approach_end(tracking, loop.fine_lsb(line, coarse))
+        figures |= reading_spread(loop.logic_readings(text), figures["rested_from_ns"])
         if figures["locked"]:
             figures |= loop.lock_split(table, corner.vdd, loop.logic_readings(text), figures["lock_time_ns"] * 1000,
                                        step, NODES)
         note = ""
         try:
-            tracking = loop.tracking_record(table, corner.vdd, settings["acc"], NODES["ck0"], NODES["t4"])
             figures["settling_ns"], _ = loop.settling(tracking, loop.fine_lsb(line, coarse))
         except model.ModelError as error:
             note = f"\nNo settling time constant: {error}.\n"
