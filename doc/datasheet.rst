@@ -121,7 +121,7 @@ specification, is given with the other rows below for the present logic.
 Performance
 -----------
 
-The figures come from the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit 37eacd2).
+The figures come from the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit 62fb51a).
 The last column names the bench and says whether the figure comes from the model, the schematic or the extracted
 layout. The Vernier ring is the drawn and extracted one wherever a bench holds it. Rows that miss their limit are
 listed with their causes in the project's pending list.
@@ -161,27 +161,27 @@ listed with their causes in the project's pending list.
      - line bench, schematic
    * - lock_typ
      - ≥ 1
-     - 1 (run held 300 ns after lock, signoff sim)
+     - 1
      - –
      - –
      - loop bench, settling run, schematic
    * - lock_corners
      - ≥ 1
-     - 1 (as lock_typ)
-     - no value (locked, then voided)
-     - 1 (as lock_typ)
+     - 1
+     - 1
+     - 1
      - loop bench, settling run, schematic
    * - static_error
      - ≤ 20 ps
-     - 11.7 (as lock_typ)
-     - no value (27.7 printed, then voided)
-     - 7.1 (as lock_typ)
+     - 9.57
+     - 27.31
+     - 3.80
      - loop bench, settling run, schematic
    * - model_agreement
      - 0.8 to 1.2
-     - 1.062 (as lock_typ)
-     - no value
-     - 0.784 (as lock_typ)
+     - 0.995
+     - 0.900
+     - 0.958
      - loop bench, model over settling run
    * - ref_count
      - ≤ 1 step
@@ -216,12 +216,12 @@ listed with their causes in the project's pending list.
    * - spacing
      - ≤ 25 ps
      - 17.0
-     - 16.6
+     - 26.5
      - 9.3
      - spacing bench, schematic, drawn ring, trim by the logic on the model
    * - spacing_mismatch
      - ≤ 25 ps
-     - 10.3 to 31.8 (6 samples, 2 over)
+     - 10.3 to 37.4 (6 samples, 1 over)
      - –
      - –
      - spacing bench, schematic
@@ -239,9 +239,9 @@ listed with their causes in the project's pending list.
      - tdc bench, drawn ring, schematic readout
    * - lock_time
      - ≤ 10 us
-     - 7.66
-     - 7.06
-     - 8.05
+     - 7.56
+     - 7.07
+     - 7.94
      - model bench, model
    * - model_assertions
      - ≤ 0
@@ -368,12 +368,13 @@ transistor deck), within the 5 mW row; the receiver takes 1.23 mW of it (rx benc
 tree and the flip-flops. The input must lie within 400 to 600 MHz: the line covers 0.33 to 1.37 ns at fast and
 0.65 to 3.29 ns at slow (line bench), and a clock outside the range raises search_failed.
 
-In the verification run the loop bench at typ and slow locked and printed its static error (11.9 ps late at typ,
-27.7 ps at slow), and then its comparison with the model refused a record that still drifts at its end (the
-settling run's at typ, the model's at slow), so those runs counted as failed. With the settling run held 300 ns
-after lock (signoff sim of the loop bench, schematic) typ and fast give the figures in the table, and slow is
-refused as before. The whole transistor loop at typ rested 8.7 to 9.3 ps late but did not declare lock within 1500 ns
-(whole-loop record, schematic, commit ba20273).
+The loop bench's settling run locks at every corner and holds 16 updates after lock. Its line end rests 9.6 ps
+late at typ, 27.3 ps at slow and 3.8 ps at fast. At slow ck0b reaches the tap mux with a 125 ps edge against the
+line end's 62 ps, and the mux trips away from mid-supply, so the lock point moves late. The spacing at slow follows
+it (26.5 ps). The settling time constants of the model and of the settling run, both fitted on the approach, agree
+within 10 % at every corner. The whole transistor loop at typ rests 9.2 to 9.5 ps late, within
+0.4 ps of the settling run, but does not declare lock in 1500 ns, because its single lock readings carry the drawn
+ring's held-read error (whole-loop record, schematic, commit 6549b09).
 
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under
 mismatch is 2.8 ps rms at typ and 400 mVppd (receiver notes, hand deck of ten samples). A start-up node, low at
@@ -422,7 +423,8 @@ Plots
 =================================== ==============================================================================
 file                                content
 =================================== ==============================================================================
-doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, `make jitter-plot`)
+doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, signoff sim of commit
+                                    741a55c, schematic, `make jitter-plot`)
 doc/plots/ring_layout.png           the drawn Vernier ring (`make layout-plot`)
 doc/plots/line_tuning.png           line delay against code at typ (line bench, schematic, segment of commit
                                     67e7bdb)

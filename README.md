@@ -32,7 +32,7 @@ ck0 ──► div4 ─┴── clk_logic, upd ───────────
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone with a copy of the shared lock beside it
-(the verification run of 2026-12-21 at commit 37eacd2), unless its row says otherwise. The Vernier ring is drawn,
+(the verification run of 2026-12-21 at commit 62fb51a), unless its row says otherwise. The Vernier ring is drawn,
 and its extracted netlist (capacitance only) stands in every bench that holds it (tdc, detector offset, ref10, and
 the fits of the loop, model and spacing benches); every other block is a schematic with junction areas and
 estimated wire loads. The loop bench's settling run has rx, tap_mux and enable_gen as transistors and the
@@ -47,20 +47,20 @@ the specification holds no row. Rows that are not met are listed with their reas
 | delay_max | ≥ 1.25 ns | 2.076 | 3.287 | 1.371 | line bench, schematic |
 | coarse_overlap | ≥ 1 ps | 142.2 | 177.7 | 91.5 | line bench, schematic |
 | fine_monotonic | ≥ 0.5 ps | 4.18 | 5.56 | 2.85 | line bench, schematic |
-| lock_typ | ≥ 1 | 1 (run held 300 ns after lock, signoff sim) | – | – | loop bench, settling run, schematic |
-| lock_corners | ≥ 1 | 1 (as lock_typ) | no value (locked, then voided) | 1 (as lock_typ) | loop bench, settling run, schematic |
-| static_error | ≤ 20 ps | 11.7 (as lock_typ) | no value (27.7 printed, then voided) | 7.1 (as lock_typ) | loop bench, settling run, schematic |
-| model_agreement | 0.8 to 1.2 | 1.062 (as lock_typ) | no value | 0.784 (as lock_typ) | loop bench, model over settling run |
+| lock_typ | ≥ 1 | 1 | – | – | loop bench, settling run, schematic |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop bench, settling run, schematic |
+| static_error | ≤ 20 ps | 9.57 | 27.31 | 3.80 | loop bench, settling run, schematic |
+| model_agreement | 0.8 to 1.2 | 0.995 | 0.900 | 0.958 | loop bench, model over settling run |
 | ref_count | ≤ 1 step | 0.336 | 0.787 | 0.562 | ref10, whole transistor deck, drawn ring |
 | ref_sign | ≥ 1 | 1 | 1 | 1 | ref10, whole transistor deck, drawn ring |
 | power | ≤ 5 mW | 4.32 | – | – | ref10, whole transistor deck, drawn ring |
 | duty | ≤ 0.75 % | 0.739 | 0.249 | 0.469 | spine bench from the input pins, schematic |
 | duty_mismatch | ≤ 0.75 % | 0.40 to 1.65 (10 samples, 5 over) | – | – | spine bench, schematic |
-| spacing | ≤ 25 ps | 17.0 | 16.6 | 9.3 | spacing bench, schematic, drawn ring, trim by the logic on the model |
-| spacing_mismatch | ≤ 25 ps | 10.3 to 31.8 (6 samples, 2 over) | – | – | spacing bench, schematic |
+| spacing | ≤ 25 ps | 17.0 | 26.5 | 9.3 | spacing bench, schematic, drawn ring, trim by the logic on the model |
+| spacing_mismatch | ≤ 25 ps | 10.3 to 37.4 (6 samples, 1 over) | – | – | spacing bench, schematic |
 | tdc_step | ≤ 35 ps | – | 30.97 | – | tdc bench, drawn ring, schematic readout |
 | tdc_inl | ≤ 1.5 steps | – | 2.85 | – | tdc bench, drawn ring, schematic readout |
-| lock_time | ≤ 10 us | 7.66 | 7.06 | 8.05 | model bench, model |
+| lock_time | ≤ 10 us | 7.56 | 7.07 | 7.94 | model bench, model |
 | model_assertions | ≤ 0 | 0 | 0 | 0 | model bench, model |
 | jitter | ≤ 1.5 ps | 0.326 | 0.528 | 0.213 | jitter bench, estimate from device noise and sensitivities, schematic |
 | logic_bench | ≤ 0 | 0 | – | – | logic bench, Icarus around the model |
@@ -72,12 +72,12 @@ the specification holds no row. Rows that are not met are listed with their reas
 | flow_setup_fast | ≥ 0 ns | 3.109 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
 | flow_hold_fast | ≥ 0 ns | 0.058 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
 
-In the verification run the loop bench at typ and slow locked and printed its static error, and then its
-comparison with the model refused a record that still drifts at its end (the settling run's at typ, 4.34 ps, and
-the model's at slow, -5.49 ps), so signoff counted both runs as failed and took none of their figures. The settling
-run now holds 300 ns after lock in place of 130 ns (commit c541c1b). The typ and fast figures of the loop rows come from
-`signoff sim` runs of the loop bench with that hold; at slow the model's record is refused as before (a
-`signoff sim` at slow with the hold, 28.0 ps late).
+The loop bench's settling run holds 16 updates after lock, and its comparison with the model fits both settling
+time constants on the approach, so a loop that dithers by a fine code after lock is compared rather than refused.
+A comparison that fails prints a note and leaves model_agreement alone without a figure. The spacing at slow
+follows the static error at slow: the trim codes are the model's after its hold, while the loop dithers about a
+point 27.8 ps late, and since the model's plant captures codes in input cycle 1 (commit e02a3f5) that update holds
+the later of the two fine codes (design review, case 61).
 
 Project rows of the same run:
 
@@ -92,8 +92,9 @@ Project rows of the same run:
 | trim_room_low | ≤ 0.736 ns | – | 0.651 | – | line bench, schematic |
 | trim_room_high | ≥ 1.304 ns | – | – | 1.371 | line bench, schematic |
 
-The whole transistor loop at typ (make loop-full, from commit ba20273, schematic ring) rested 8.7 to 9.3 ps late,
-within 3 ps of the loop bench, but did not declare lock within 1500 ns (runs/loop_full.md).
+The whole transistor loop at typ (make loop-full, from commit 6549b09, schematic ring) rested 9.2 to 9.5 ps late,
+within 0.4 ps of the loop bench, but did not declare lock within 1500 ns: its single lock readings spread by 1.06
+steps rms, and the lock rule asks for 16 in a row within 1.25 steps (runs/loop_full.md).
 
 The drawn ring passes the kit's DRC decks and LVS and takes 26.1 by 42.7 um (1116 um2). The whole analog IP
 (dll_top) holds 1191 transistors, 32 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of every
@@ -163,11 +164,12 @@ Run the tests:
 
 Each bench runs at one corner with `make BENCH CORNER=typ|slow|fast` (line, code_step, tdc, detector_offset, rx,
 spine, spacing, model, loop, ref10, logic, jitter). `make layout` draws the Vernier ring from layout/vernier_ring.tcl
-into build/layout and runs DRC, LVS and extraction; the sign-off configurations read the ring from there, so
-`make layout-gds` comes before them. `make flow` takes the logic through the OpenROAD flow. The whole sign-off is
+into build/layout and runs DRC, LVS and extraction; the sign-off configurations read the ring from there, and
+every bench target builds it first. `make flow` takes the logic through the OpenROAD flow. The whole sign-off is
 `make signoff` with signoff/ring.toml and signoff/ottaro.toml, and CI runs `.ci/run`. `make plots`,
 `make jitter-plot` and `make layout-plot` draw the PNG files in doc/plots/ (generated files). Longer runs are make
-targets whose results are recorded: `make loop-full` (the whole transistor loop at typ, runs/loop_full.md),
+targets whose results are recorded: `make loop-full` (the whole transistor loop at typ, runs/loop_full.md;
+`make loop-full-record` takes its figures again from the finished run),
 `make tdc-fold` (the detector across its fold at slow, runs/tdc_fold.md) and `make crossings` (each block's
 shortest bench at the crossings of the ranges, runs/crossings.md).
 

@@ -1,77 +1,56 @@
 # CPU minutes of the sign-off run
 
-From the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit 37eacd2 with a copy of the
-shared lock beside it, 8 cores, one thread an ngspice run, two for the flow). The run took 4389 s of wall time:
-3782 s for the spec check, 490 s for the planted faults and the rest for the tests, the drawn ring's configuration
-and the layout. A whole-loop run (make loop-full) used one more core until about 13:32 UTC. Command benches print
-their own CPU minutes (fits and main runs). The line deck gives ngspice's elapsed time, and decks that print no
-time the wall minutes of their run, which on a machine with a run for every core is close to their CPU time.
+The whole `.ci/run` on a clean clone of commit 62fb51a, with a copy of the shared lock beside it, an empty HOME and
+CI=true, took 152.0 CPU minutes (9057.7 s user and 63.5 s system, as `/usr/bin/time -v` reports them for the
+run and its waited-for children) and 27 minutes 55 s of wall time on 8 cores, one thread an ngspice run. It ended
+SIGNOFF PASS for the drawn ring and SIGNOFF OPEN for ottaro (exit 0). The whole transistor loop (make loop-full)
+ran on one more core for the first 10 minutes of it.
 
-| bench | corner or sample | CPU minutes | how it was read |
-|---|---|---|---|
-| code_step | fast | 1.4 | wall minutes of the one-thread run |
-| code_step | slow | 1.0 | wall minutes of the one-thread run |
-| code_step | typ | 1.1 | wall minutes of the one-thread run |
-| detector_offset | fast | 6.9 | wall minutes of the one-thread run |
-| detector_offset | slow | 5.5 | wall minutes of the one-thread run |
-| detector_offset | typ | 6.5 | wall minutes of the one-thread run |
-| flow | typ | 26.6 | as the bench prints it (two threads) |
-| jitter | fast | 4.2 | as the bench prints it |
-| jitter | slow | 4.2 | as the bench prints it |
-| jitter | typ | 4.2 | as the bench prints it |
-| line | fast | 6.2 | ngspice's total elapsed time |
-| line | slow | 3.9 | ngspice's total elapsed time |
-| line | typ | 5.0 | ngspice's total elapsed time |
-| logic | typ | about 0.8 | Icarus, no corner |
-| loop | fast | 39.8 | as the bench prints it |
-| loop | slow | 25.6 | as the bench prints it |
-| loop | typ | 30.5 | as the bench prints it |
-| model | fast | 5.2 | as the bench prints it |
-| model | slow | 4.2 | as the bench prints it |
-| model | typ | 4.5 | as the bench prints it |
-| ref10 | fast | 41.8 | as the bench prints it |
-| ref10 | slow | 27.6 | as the bench prints it |
-| ref10 | typ | 35.0 | as the bench prints it |
-| rx | fast | 0.9 | wall minutes of the one-thread run |
-| rx | slow | 0.7 | wall minutes of the one-thread run |
-| rx | typ | 1.0 | wall minutes of the one-thread run |
-| spacing | fast | 5.1 | as the bench prints it |
-| spacing | slow | 4.0 | as the bench prints it |
-| spacing | typ | 4.2 | as the bench prints it |
-| spacing | typ_sample_1 | 4.5 | as the bench prints it |
-| spacing | typ_sample_2 | 4.6 | as the bench prints it |
-| spacing | typ_sample_3 | 4.4 | as the bench prints it |
-| spacing | typ_sample_4 | 4.5 | as the bench prints it |
-| spacing | typ_sample_5 | 4.6 | as the bench prints it |
-| spacing | typ_sample_6 | 4.6 | as the bench prints it |
-| spine | fast | 2.7 | as the bench prints it |
-| spine | slow | 2.3 | as the bench prints it |
-| spine | typ | 2.6 | as the bench prints it |
-| spine | typ_sample_1 | 3.6 | as the bench prints it |
-| spine | typ_sample_10 | 2.4 | as the bench prints it |
-| spine | typ_sample_2 | 2.5 | as the bench prints it |
-| spine | typ_sample_3 | 2.5 | as the bench prints it |
-| spine | typ_sample_4 | 2.4 | as the bench prints it |
-| spine | typ_sample_5 | 3.4 | as the bench prints it |
-| spine | typ_sample_6 | 2.2 | as the bench prints it |
-| spine | typ_sample_7 | 2.5 | as the bench prints it |
-| spine | typ_sample_8 | 2.2 | as the bench prints it |
-| spine | typ_sample_9 | 2.9 | as the bench prints it |
-| tdc | slow | 21.7 | wall minutes of the one-thread run |
+A run of commit dc09118, whose benches differ only in the ref10 stop limit, took 195.6 CPU minutes (11656.9 s user,
+76.4 s system, 34 minutes 35 s of wall time) while two loop bench runs, make loop-full and hand decks shared the
+8 cores. The same work costs more CPU on a loaded machine, so the figure depends on the load. On a machine with 2
+cores the run has no other load, and 152 CPU minutes give about 76 minutes of wall time.
 
-The spec runs took about 390 CPU minutes. The drawn ring's configuration (signoff/ring.toml: DRC, LVS, extraction
-and the ring bench) took about 2, and the planted faults rerun the duty row (spine bench at three corners), the
-model_assertions row (model bench at three corners) and the logic bench, about 22 more. The whole run is therefore
-near 415 CPU minutes, twice the 200 that CI may spend on a 2-core machine (listed as ci_cpu in signoff/pending).
+Each bench's share in the run of 62fb51a, read as stated:
 
-The long poles are the loop bench's settling run (20 to 34 CPU minutes a corner) and ref10 (22 to 36 for its run,
-with about 5.5 for its fits), both held at ngspice's fixed truncation tolerance of 1, which XSPICE devices force;
-then the flow bench (27, of which detailed routing is about half), the tdc bench (22) and nine spacing runs of 4 to
-5. The cuts made before this run (a KLU solver, a relative tolerance of 2e-3 in the settling run, saved vectors
-only, ref10 stopped on its tenth update, the flow's pin-access spacing and routing layers, the spine bench's search
-in one run, the line bench's shorter states) each saved minutes when measured alone, but CPU minutes under the load
-of a whole run run higher (the flow bench took 17.4 on a machine at a load of 3 and 26.6 here), so the totals are
-close to the previous run's.
+| bench | typ | slow | fast | samples at typ | total | how it was read |
+|---|---|---|---|---|---|---|
+| loop | 15.08 | 12.97 | 17.59 | – | 45.6 | as the bench prints it (fits, settling run, model) |
+| ref10 | 13.50 | 10.60 | 15.80 | – | 39.9 | as the bench prints it (fits, whole deck) |
+| spacing | 1.48 | 1.35 | 1.99 | 9.98 (6) | 14.8 | as the bench prints it |
+| spine | 0.74 | 0.65 | 0.79 | 8.23 (10) | 10.4 | ngspice's total elapsed time |
+| flow | 8.39 | – | – | – | 8.4 | as the bench prints it (two threads) |
+| tdc | – | 7.06 | – | – | 7.1 | wall minutes of the one-thread run |
+| detector_offset | 2.13 | 1.82 | 2.29 | – | 6.2 | wall minutes of the one-thread run |
+| line | 1.84 | 1.33 | 2.08 | – | 5.3 | ngspice's total elapsed time |
+| model | 1.45 | 1.34 | 1.69 | – | 4.5 | as the bench prints it (line fit, enable fit, model) |
+| jitter | 1.20 | 1.16 | 1.15 | – | 3.5 | as the bench prints it |
+| code_step | 0.35 | 0.32 | 0.47 | – | 1.1 | wall minutes of the one-thread run |
+| rx | 0.28 | 0.20 | 0.29 | – | 0.8 | wall minutes of the one-thread run |
 
-The settling run has held 300 ns after lock since commit c541c1b, after this run, which adds about 5 CPU minutes
-a corner to the loop bench (29.6 at typ and 24.4 at slow for the settling run in signoff sim runs).
+The spec check took 1448 s of wall time and the three planted faults 190 s (the model bench and the spine bench at
+three corners each, and the logic bench). The benches' own figures add up to about 148 CPU minutes, the faults to
+about 7, and the tests, the drawn ring's configuration and the layout to about 3. Elapsed and wall minutes
+overstate the CPU of a run a little, so the sum is above the measured 152.
+
+The loop bench's settling run and ref10 take 86 of the 152 minutes. Both are held at ngspice's truncation-error
+tolerance of 1, which the co-simulation forces, and the settling run's step is set by the charge tolerance on the
+transistor blocks' femtofarad nodes (loop notes, time points of the settling run). What changed against the run
+of commit 37eacd2, which took 279 CPU minutes:
+
+| change | effect |
+|---|---|
+| settling run held 16 updates after lock in place of 300 ns | about 5 CPU minutes a corner less |
+| settling run's zero counts from 32 readings in place of 8 | about 7 CPU minutes a corner more (loop notes, calibration readings) |
+| ref10 register settings by a backdoor load at reset | no simulated time saved, the first reading comes on the same logic edge |
+| jitter bench's receiver reference of 16 cycles | 0.85 CPU minutes less over three corners |
+| spine and spacing decks without the failing Newton attempt | about 5 s a run |
+
+The run of dc09118 measured the same benches at 1.3 to 1.5 times the CPU of the run of 62fb51a (the loop bench at
+typ 20.1 against 15.1, ref10 at typ 18.5 against 13.5, spacing at typ 2.20 against 1.48), so part of the difference
+against 279 is load. How much cannot be told from the run of 37eacd2, which recorded wall minutes by bench and
+shared its machine with the whole transistor loop.
+
+The next cuts, in order of size, are the settling run's zero calibration from 8 readings once the static error at
+slow meets its limit with it (about 15 to 20 CPU minutes over three corners), and a settling deck with fewer transistor
+nodes whose charge sets the step.
