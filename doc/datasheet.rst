@@ -428,6 +428,8 @@ doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitte
 doc/plots/ring_layout.png           the drawn Vernier ring (`make layout-plot`)
 doc/plots/line_tuning.png           line delay against code at typ (line bench, schematic, segment of commit
                                     67e7bdb)
-doc/plots/lock_transient.png        line end against ck0 in the loop bench's settling run at typ (commit 23a70d8;
-                                    behavioural segments, rx, tap_mux and enable_gen schematic)
+doc/plots/lock_transient.png        integrator and line end against ck0 in the loop bench's settling run at typ
+                                    (verification run of commit 62fb51a; behavioural segments, rx, tap_mux and
+                                    enable_gen schematic); the codes hold their reset values through the 32 + 32
+                                    calibration readings, up to 590 ns
 =================================== ==============================================================================

@@ -442,10 +442,11 @@ lock-mode widths, 0.06 ps on lock less zero, and 0.03 ps on the line end against
 CPU seconds a ns. With the fits (about 4 CPU minutes) ref10 takes about 28 CPU minutes at typ, against 32.2 in the
 verification run.
 
-The lock transient plot (doc/plots/lock_transient.png) is drawn from run C by `python3 scripts/plots.py` with
-that run's output folder. It shows the fine code and the line end against ck0 plus half a period from power-up:
-the reset codes during calibration, the preset at 200 ns and the settling to lock. The segments are behavioural
-and rx, tap_mux and enable_gen are schematics.
+The lock transient plot (doc/plots/lock_transient.png) is drawn from the loop bench's settling run at typ in the
+verification run of commit 62fb51a, by `python3 scripts/plots.py` with that run's output folder. It shows the fine
+code and the line end against ck0 plus half a period from power-up: the reset codes through the calibration of 32
+zero-mode and 32 bypass readings, the preset at about 590 ns, and the settling to lock at 1056 ns. The segments are
+behavioural, and rx, tap_mux and enable_gen are schematics.
 
 Earlier failures
 ----------------
