@@ -346,3 +346,14 @@ start-up), and in every run of the results above ck0 first rose in the first inp
 gave 8.06 ps at fast, but the spacing run at slow found no operating point, with and without a node set of the
 receiver's start state. Every deck now carries a node set with the receiver's start node and slave output low,
 which is the state that the circuit sets, and with the present circuit every run found its operating point.
+
+The spacing at slow rose from 16.6 ps (verification run of commit 37eacd2) to 26.5 ps (verification run of commit
+62fb51a), over the 25 ps limit, with no change to the bench or the circuits. The model's plant now captures new
+codes in input cycle 1, as the divider's strobe and the segment latches do (model notes), and the logic on the
+model ended its hold on the other of the two fine codes that a settled loop dithers between: fine 8, 9, 9, 9 in
+place of 8, 9, 8, 9, one fine LSB (10.1 ps) later. The model's line end rests 27.8 ps late at slow, the static error
+of the loop bench at slow, so the later code takes the 315 to 360 degree interval 10 ps further short. The row had
+therefore been met in one dither state only. The same change moved the trim offsets and set-point of samples 2 and
+6 (28.7 to 23.1 ps and 31.8 to 37.4 ps). There is no fix in the bench: the spacing at slow follows the lock point
+at slow, which the lock pair's unequal edges set (closed-loop notes, lock point), and it is listed in the pending
+list until that is mended.
