@@ -98,7 +98,7 @@ steps rms, and the lock rule asks for 16 in a row within 1.25 steps (runs/loop_f
 
 The drawn ring passes the kit's DRC decks and LVS and takes 26.1 by 42.7 um (1116 um2). The whole analog IP
 (dll_top) holds 1191 transistors, 32 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of every
-bench in this run, and the wall time of the whole run, are in runs/cpu.md. The reference manual with the pins,
+bench and of the whole run, from a second whole run of commit b0d6a15 with the same figures, are in runs/cpu.md. The reference manual with the pins,
 areas, registers, start-up timing and every row is doc/datasheet.rst.
 
 ## Blocks
