@@ -289,10 +289,6 @@ def line_chain():
 
 
 RX_LEAD_CYCLES = 3
-# The clean receiver repeats every period to within 0.003 ps from its tenth cycle, so its reference run stops
-# after this many cycles and is continued by its last period. The clean cycle after the kicks is checked against
-# that continuation, and a full-length reference is run if it fails.
-RX_REFERENCE_CYCLES = 16
 # Receivers whose nodes the bench knows: the differential output of the linear front end, taken by its noise
 # voltage, and the nodes after it, kicked. The first whose nodes all exist in the rx cell is used.
 RECEIVERS = (
@@ -867,58 +863,25 @@ def block_noise(found, densities_by_key, frequencies, chains):
     return sources
 
 
-def periodic_extension(table, until_ps):
-    """The table continued to until_ps by repeating its last period."""
-    time = edges.column(table, "time")
-    period = PERIOD_PS * 1e-12
-    if time[-1] - time[0] < 2 * period:
-        raise NoiseError("the reference run is shorter than two periods")
-    last = [index for index, moment in enumerate(time) if moment + period > time[-1] + 1e-15]
-    extended = {name: list(values) for name, values in table.items()}
-    times = extended[next(name for name in table if name.lower() == "time")]
-    repeat = 1
-    while times[-1] < until_ps * 1e-12:
-        for index in last:
-            for name, values in table.items():
-                extended[name].append(values[index] + repeat * period if values is time else values[index])
-        repeat += 1
-    return extended
-
-
 def run_stop(cycles, origin):
     return origin + (cycles - 1) * PERIOD_PS + STOP_MARGIN * PERIOD_PS
 
 
 def run_chain(corner, netlist, name, deck, chains, slots, reference_cycle, top, origin=CYCLE_START_PS,
-              extra_probes=(), reference_cycles=None):
+              extra_probes=()):
     """Reference run, then the same deck with kicks and one clean cycle after them, compared cycle by cycle;
-    returns the reference, the sensitivities, the reference run's figures and the CPU minutes. A reference of
-    reference_cycles is continued periodically to the kicked run's length."""
+    returns the reference, the sensitivities, the reference run's figures and the CPU minutes."""
     stages = [s for path_stages in chains.values() for s in path_stages]
     probes = {s.measured for s in stages} | {s.previous for s in stages if s.previous} | {s.node for s in stages}
     probes |= terminal_nodes(netlist, top, stages) | set(extra_probes)
     check = reference_cycle + len(slots)
-    short = reference_cycles is not None and reference_cycles < check + 1
-
-    def reference_run(cycles):
-        text, minutes = spicerun.run(corner, f"{name}_reference", deck(cycles, {}, probes, f"{name}_reference"))
-        table = edges.read_table(corner.folder / f"{name}_reference.txt")
-        if cycles < check + 1:
-            table = periodic_extension(table, run_stop(check + 1, origin))
-        return Reference(table, corner.vdd, chains, reference_cycle, origin), text, minutes
-
-    reference, text, cpu = reference_run(reference_cycles if short else check + 1)
+    text, cpu = spicerun.run(corner, f"{name}_reference", deck(check + 1, {}, probes, f"{name}_reference"))
+    reference = Reference(edges.read_table(corner.folder / f"{name}_reference.txt"), corner.vdd, chains,
+                          reference_cycle, origin)
     kicks, plan = kick_plan(reference, chains, slots, reference_cycle)
     _, kicked_cpu = spicerun.run(corner, f"{name}_kicked", deck(check + 1, kicks, probes, f"{name}_kicked"))
-    kicked = edges.read_table(corner.folder / f"{name}_kicked.txt")
-    try:
-        found = sensitivities(reference, kicked, plan, check, corner.vdd)
-    except NoiseError:
-        if not short:
-            raise
-        reference, text, minutes = reference_run(check + 1)
-        cpu += minutes
-        found = sensitivities(reference, kicked, plan, check, corner.vdd)
+    found = sensitivities(reference, edges.read_table(corner.folder / f"{name}_kicked.txt"), plan, check,
+                          corner.vdd)
     return reference, found, spicerun.figures(text), cpu + kicked_cpu
 
 
@@ -955,8 +918,7 @@ def measure(corner):
     def rx(cycles, kicks, probes, name):
         return rx_deck(corner, loads, cycles, kicks, probes, name)
     rx_reference, rx_found, _, parts["rx"] = run_chain(corner, netlist, "rx", rx, rx_chains, rx_slots(rx_chains),
-                                                       RX_LEAD_CYCLES, rx_top, RX_START_PS, front_end,
-                                                       RX_REFERENCE_CYCLES)
+                                                       RX_LEAD_CYCLES, rx_top, RX_START_PS, front_end)
 
     text, parts["front_end"] = spicerun.run(corner, "front_end", front_end_deck(corner, loads, front_end))
     frequencies, density = front_end_density(text)

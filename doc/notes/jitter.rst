@@ -51,11 +51,8 @@ measured edge less the shift of the edge ahead of it, per kick charge, so each s
 the others. The spine wire is timed at the lane pin together with its driver. The receiver deck kicks one node
 a half period and times ck0. The kicks run from 1.6 transition times ahead of the node's crossing, but not
 before ck0's edge of the other path, to 20 ps past ck0's edge. A receiver of up to six kicked nodes gets ten
-instants a node, and a larger one shares 60 cycles among its nodes, at least six instants each. The clean
-receiver repeats every period to within 0.003 ps from its tenth cycle, so its reference run stops after 16
-cycles and is continued by repeating its last period. The clean cycle after the kicks, a real cycle of the
-kicked run, is compared with that continuation at its far end, and if a stage has moved by more than 0.05 ps
-the reference is run again at full length. Sensitivities are in ps per fC.
+instants a node, and a larger one shares 60 cycles among its nodes, at least six instants each. Every reference
+run is as long as its kicked run. Sensitivities are in ps per fC.
 
 The bench knows the receiver by its node names: the differential output of the linear front end and the nodes
 after it, for each receiver listed in RECEIVERS in the script. A receiver that matches none stops the bench
@@ -118,8 +115,10 @@ codes and line delay used, and its CPU minutes by deck. It writes phase_noise.cs
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ottaro.toml jitter --corner CORNER --out
-build/cpu_jitter/CORNER_after`` at commit 741a55c, on the schematics with the switched-load receiver. The
+The figures below come from ``signoff sim signoff/ottaro.toml jitter --corner CORNER`` on the schematics with
+the switched-load receiver: at typ from commit dfb1023 (folder build/jitter_full/typ, from which
+doc/plots/phase_noise.png is drawn), at slow from commit f5189ce and at fast from commit 82a5074, all with the
+bench as it stands. The
 bench holds no ring, so the drawn ring plays no part. They are estimates from device noise and sensitivities.
 Each source's figure is the square root of its share of the worse edge's variance. Phase 7 was the worse edge
 at every corner. The CPU minutes are user plus system time of the whole `signoff sim` run, as `/usr/bin/time
@@ -147,7 +146,7 @@ at every corner. The CPU minutes are user plus system time of the whole `signoff
      - 0.21
      - 0.13
      - 0.10
-     - 1.79
+     - 1.74
    * - slow
      - 0, 9
      - 1008 ps
@@ -157,7 +156,7 @@ at every corner. The CPU minutes are user plus system time of the whole `signoff
      - 0.28
      - 0.21
      - 0.17
-     - 1.78
+     - 2.21
    * - fast
      - 4, 12
      - 1017 ps
@@ -167,7 +166,7 @@ at every corner. The CPU minutes are user plus system time of the whole `signoff
      - 0.16
      - 0.08
      - 0.06
-     - 1.83
+     - 1.94
 
 The receiver's front end alone gives 0.14, 0.31 and 0.07 ps on phase 7 (typ, slow, fast): 1.23, 1.31 and
 1.15 mV rms of differential noise over slopes of 8.5, 4.3 and 15.6 mV/ps. These were worked out afterwards
@@ -189,14 +188,14 @@ from 2.59 to 2.64% and the lane load's from 1.42 to 1.51%, so no contribution mo
 Bench cost
 ----------
 
-The bench prints its own CPU minutes by deck. Before the receiver's reference was shortened (the bench
-before commit 741a55c, runs build/cpu_jitter/typ, slow and fast at commits 8c810c9, f5189ce and 82a5074, with
-the same figures to the digits of the table), the whole runs took 2.10, 2.21 and 1.94 CPU minutes (typ, slow, fast), and the receiver decks 0.98, 0.94 and
-0.85 of them. With the short reference the runs above took 1.79, 1.78 and 1.83 minutes, the receiver decks
-0.64, 0.58 and 0.56, the line decks 0.73, 0.78 and 0.86, the code deck 0.13 to 0.16 and the load,
-front-end and frozen decks together 0.17 to 0.20. The line decks vary with the load of the machine, since
-they did not change. The three corners went from 6.25 to 5.40 CPU minutes. The jitter on phase 7 moved by
-0.00004 ps at typ and by 0.00001 ps at slow and at fast.
+The bench prints its own CPU minutes by deck. At typ (commit dfb1023) the whole run took 1.74 CPU minutes, the
+receiver decks 0.82 of them, the line decks 0.57, the code deck 0.10 and the load, front-end and frozen decks
+together 0.17. The runs at slow and fast took 2.21 and 1.94 CPU minutes.
+
+A receiver reference of 16 cycles, continued by repeating its last period and checked against the clean cycle
+after the kicks, took the three corners from 6.25 to 5.40 CPU minutes with the jitter on phase 7 moved by at most
+0.00004 ps (commit 741a55c). It was taken out again, because the reference it compared the kicked run with was
+then partly a repeated waveform rather than a simulated one, for less than a CPU minute a CI run.
 
 The receiver has 15 kicked nodes at six instants each, 90 kicked cycles a run, and every deck steps at no
 more than 10 ps, 200 steps a 2 ns cycle. Kicks on both edges of ck0 already share each cycle, and a receiver
