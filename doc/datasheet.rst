@@ -424,7 +424,7 @@ Plots
 file                                content
 =================================== ==============================================================================
 doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, signoff sim of commit
-                                    741a55c, schematic, `make jitter-plot`)
+                                    dfb1023, schematic, `make jitter-plot`)
 doc/plots/ring_layout.png           the drawn Vernier ring (`make layout-plot`)
 doc/plots/line_tuning.png           line delay against code at typ (line bench, schematic, segment of commit
                                     67e7bdb)

@@ -387,8 +387,8 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - The co-simulation wrapper loads its registers by a backdoor write as reset ends. It saved no simulated
        time, because the first reading reaches the sequencer on the sixth logic edge either way, and ref10's
        stop limit was cut to 236 ns to match. The settling run holds 16 updates after lock in place of 300 ns,
-       the jitter bench's receiver reference stops after 16 cycles, and the spine and spacing decks skip a
-       Newton attempt that always failed. Cheaper line fits moved delays by up to 93 ps and were not kept.
+       and the spine and spacing decks skip a Newton attempt that always failed. Cheaper line fits moved delays
+       by up to 93 ps and were not kept.
      - runs/cpu.md: user and system time of one whole .ci/run on a clean clone, and each bench's share.
    * - 60
      - The CPU table that first reached 80 minutes for loop and ref10 rested on estimates, and summed wall

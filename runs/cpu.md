@@ -42,13 +42,17 @@ against the run of commit 37eacd2, which took 279 CPU minutes:
 | settling run held 16 updates after lock in place of 300 ns | about 5 CPU minutes a corner less |
 | settling run's zero counts from 32 readings in place of 8 | about 7 CPU minutes a corner more (loop notes, calibration readings) |
 | ref10 register settings by a backdoor load at reset | no simulated time saved, the first reading comes on the same logic edge |
-| jitter bench's receiver reference of 16 cycles | 0.85 CPU minutes less over three corners |
+| jitter bench's receiver reference of 16 cycles, since taken out again (below) | 0.85 CPU minutes less over three corners |
 | spine and spacing decks without the failing Newton attempt | about 5 s a run |
 
 The run of dc09118 measured the same benches at 1.4 to 1.5 times the CPU of the run of b0d6a15 (the loop bench at
 typ 20.1 against 13.8, ref10 at typ 18.5 against 12.1, spacing at typ 2.20 against 1.44), so part of the difference
 against 279 is load. How much cannot be told from the run of 37eacd2, which recorded wall minutes by bench and
 shared its machine with the whole transistor loop.
+
+After this run the jitter bench's receiver reference went back to the full length of its kicked run, because the
+short reference was continued by repeating its own last period. That adds about 0.85 CPU minutes to the jitter
+bench over three corners (jitter notes, bench cost), so the whole run is about 142 CPU minutes.
 
 The next cuts, in order of size, are the settling run's zero calibration from 8 readings once the static error at
 slow meets its limit with it (about 15 to 20 CPU minutes over three corners), and a settling deck with fewer transistor
