@@ -51,8 +51,10 @@ against 279 is load. How much cannot be told from the run of 37eacd2, which reco
 shared its machine with the whole transistor loop.
 
 After this run the jitter bench's receiver reference went back to the full length of its kicked run, because the
-short reference was continued by repeating its own last period. That adds about 0.85 CPU minutes to the jitter
-bench over three corners (jitter notes, bench cost), so the whole run is about 142 CPU minutes.
+short reference was continued by repeating its own last period (jitter notes, bench cost). The whole `.ci/run` of
+that tree, commit c8cba6b, on a clean clone of an otherwise idle machine took 144.1 CPU minutes (8586.5 s user,
+58.8 s system) and 22 minutes 43 s of wall time, with the same verdicts and figures; the jitter bench took 1.45,
+1.38 and 1.38 CPU minutes at typ, slow and fast.
 
 The next cuts, in order of size, are the settling run's zero calibration from 8 readings once the static error at
 slow meets its limit with it (about 15 to 20 CPU minutes over three corners), and a settling deck with fewer transistor
