@@ -7,10 +7,10 @@ vsupply vdd 0 {vdd}
 * 600 MHz clock through a stand-in for a segment at coarse 2 and fine 8, as in the line bench
 vclock clock 0 pulse(0 {vdd} 1n 40p 40p 793.33p 1.66667n)
 xsource_n source clock 0 0 sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n
-xsource_p source clock vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p
+xsource_p source clock vdd vdd sg13_lv_pmos w=6.23u l=0.14u ad=1.807p as=1.807p pd=13.04u ps=13.04u $ as xfirst_p
 xsource_cap source 0 cap_cmim w=12.6u l=12.6u $ gives the tap edge of a segment at those codes
-xdriver_n t0 source 0 0 sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ as xout_n
-xdriver_p t0 source vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ as xout_p
+xdriver_n t0 source 0 0 sg13_lv_nmos w=5.18u l=0.16u ad=1.502p as=1.502p pd=10.94u ps=10.94u $ as xout_n
+xdriver_p t0 source vdd vdd sg13_lv_pmos w=14.3u l=0.14u ad=4.147p as=4.147p pd=29.18u ps=29.18u $ as xout_p
 cwire0 t0 0 10f $ wire estimate
 
 * reset released between ck0 edges, a logic cycle ahead of the first code change, so that the divider runs
@@ -64,7 +64,8 @@ xmux_t4 0 t4 0 0 sg13_lv_nmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 40n 0 40p
+* A 40 ps maximum step scattered single delays by over 1 ps, near the script's 1 ps band, so the step is 10 ps.
+tran 2p 40n 0 10p
 wrdata code_step.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(upd) v(clk_logic) v(f3) v(c0)
 .endc
 

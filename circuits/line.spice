@@ -15,7 +15,7 @@ cwire_upd upd vss 20f $ wire estimate, 200 um along the four segments
 
 * dummy first stage on the line end, so segment 4 carries the load of a next segment
 xdummy_n dummy t4 vss vss sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ as xfirst_n
-xdummy_p dummy t4 vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ as xfirst_p
+xdummy_p dummy t4 vdd vdd sg13_lv_pmos w=6.23u l=0.14u ad=1.807p as=1.807p pd=13.04u ps=13.04u $ as xfirst_p
 cdummy dummy vss 20f $ stands for the bank parasitics and the output stage gates
 
 .ends

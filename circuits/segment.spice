@@ -2,13 +2,13 @@
 
 * loaded stage
 xfirst_n middle in vss vss sg13_lv_nmos w=2.55u l=0.13u ad=0.7395p as=0.7395p pd=5.68u ps=5.68u $ with the bank, sets every step
-xfirst_p middle in vdd vdd sg13_lv_pmos w=5.9u l=0.13u ad=1.711p as=1.711p pd=12.38u ps=12.38u $ 2.3x nmos, middle node rises as fast as it falls
+xfirst_p middle in vdd vdd sg13_lv_pmos w=6.23u l=0.14u ad=1.807p as=1.807p pd=13.04u ps=13.04u $ 0.14 um gains less over the nmos at ff and 125 C; width balances the middle node so that coarse 7 still passes 500 MHz at slow
 
 * output stage
 * the bank stays off this node, so the edge that reaches the next segment, the spine and the mux is the
 * same whatever the codes, except for the slope it takes from the middle node
-xout_n out middle vss vss sg13_lv_nmos w=5u l=0.13u ad=1.45p as=1.45p pd=10.58u ps=10.58u $ next segment, spine splitter, three mux leaves and 10 fF of wire
-xout_p out middle vdd vdd sg13_lv_pmos w=13.3u l=0.13u ad=3.857p as=3.857p pd=27.18u ps=27.18u $ 2.66x nmos, sets rise against fall at lock codes
+xout_n out middle vss vss sg13_lv_nmos w=5.18u l=0.16u ad=1.502p as=1.502p pd=10.94u ps=10.94u $ next segment, spine splitter, three mux leaves and 10 fF of wire; 0.16 um trims the corner drift left by the first stage
+xout_p out middle vdd vdd sg13_lv_pmos w=14.3u l=0.14u ad=4.147p as=4.147p pd=29.18u ps=29.18u $ 0.14 um, with the first stage's 0.14 um pmos, spreads the high time least over the corners; width centres the lane-end duty
 
 * bank, switched to vss
 xcap_c0 middle plate_c0 cap_cmim w=6.53u l=6.53u $ one coarse step

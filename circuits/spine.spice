@@ -26,7 +26,7 @@ Xline7 drive7 l0p7 l1p7 l2p7 l3p7 vss spine_line
 
 .subckt spine_splitter in phase antiphase vdd vss
 
-* Every device is 0.16 um long because the kit's length mismatch does not shrink with area.
+* Every device is at least 0.16 um long because the kit's length mismatch does not shrink with area.
 * At 0.13 um the lane-end skew reached 6.3 ps in ten mismatch samples.
 
 * input restore
@@ -59,12 +59,12 @@ XMb2 split_comp pass vdd vdd sg13_lv_pmos w=5.4u l=0.16u ad=1.566p as=1.566p pd=
 * line drivers
 * drives 400 um and four lanes
 XMd1 phase split_true vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
-* 2.33x nmos, equal high and low time on the line
-XMd2 phase split_true vdd vdd sg13_lv_pmos w=11.4u l=0.16u ad=3.306p as=3.306p pd=23.38u ps=23.38u
+* 0.18 um so that the rise does not gain on the fall at ff and 125 C; width for equal high and low time
+XMd2 phase split_true vdd vdd sg13_lv_pmos w=12.3u l=0.18u ad=3.567p as=3.567p pd=25.18u ps=25.18u
 * drives 400 um and four lanes
 XMd3 antiphase split_comp vss vss sg13_lv_nmos w=4.9u l=0.16u ad=1.421p as=1.421p pd=10.38u ps=10.38u
-* 2.33x nmos, equal high and low time on the line
-XMd4 antiphase split_comp vdd vdd sg13_lv_pmos w=11.4u l=0.16u ad=3.306p as=3.306p pd=23.38u ps=23.38u
+* 0.18 um so that the rise does not gain on the fall at ff and 125 C; width for equal high and low time
+XMd4 antiphase split_comp vdd vdd sg13_lv_pmos w=12.3u l=0.18u ad=3.567p as=3.567p pd=25.18u ps=25.18u
 .ends
 
 .subckt spine_line near lane0 lane1 lane2 lane3 vss

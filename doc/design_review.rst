@@ -409,3 +409,9 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - None yet. The spacing at slow follows the static error at slow, which the lock-pair edges of case 51 set.
        Listed with spacing in the pending list.
      - Spacing bench at every corner and over six samples.
+   * - 62
+     - ff, 1.26 V, 125 C, never simulated: each segment lost 10.5 to 12.4 ps of high time, lane-end duty
+       1.768%.
+     - serious
+     - Stage lengths 0.14, 0.16 and 0.14 um, spine driver pmos 0.18 um: 0.556%.
+     - duty_fast_hot row; crossings record.

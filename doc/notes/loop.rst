@@ -143,6 +143,30 @@ at fast, over the limit). The edges of the mux deck are those of run B. The term
 receiver's ck0b rises as fast as a segment output, which needs ck0's load behind a buffer in dll_top and the
 receiver's dummy cut to match, and that change to the receiver has not been made.
 
+The segment of the lane-end duty repair (segment notes, Design failures) moved the static error at slow from
+27.31 to 32.51 ps and at typ from 9.57 to 16.80 ps, and left fast at 3.97 ps (loop bench, `signoff sim` at each
+corner on the schematic; runs build/issue21/out/base-loop-slow and -typ on the tree of commit fbbf82e and
+build/p2/loop-slow, -typ and -fast on the present one). Its terms, in ps:
+
+=============================================  =========  =========  =========  =========
+figure (ps, positive late)                     slow,      slow,      typ,       typ,
+                                               before     present    before     present
+=============================================  =========  =========  =========  =========
+static error                                   27.31      32.51      9.57       16.80
+receiver, ck0b against ck0 + T/2               -8.24      -8.44      -3.12      -3.17
+Z error (Z × step less zero-mode enable)       -6.19      +0.94      -1.15      +1.49
+mean reading after lock                        -1.01      -4.04      -1.47      0.00
+path offset, lock less zero mode               -37.12     -37.22     -17.06     -20.54
+line end rise, 20 to 80 % (ps)                 60.9       63.0       69.1       61.2
+lock coarse code                               0          0          2          1
+=============================================  =========  =========  =========  =========
+
+At slow the path offset, which ck0b's slow edge sets, is unchanged, and the rise comes from the zero
+calibration's error and the mean lock reading, which moved by a quarter of a step (31 ps at slow) with the
+change of the line. At typ the segment is slower, so the loop locks at coarse 1 in place of coarse 2, where the
+line end rises in 61.2 ps against 69.1 ps. Against ck0b's 89 ps edge the path offset grows by 3.5 ps, and the
+zero calibration's error and the mean reading add 4.1 ps.
+
 Z from two readings is good only to half a step, since a block sum of n readings of the ring telescopes to within
 one step. In run A at slow Z was 10.5 ps high. loop-full takes eight readings each for Z and F (an eighth of a
 step), which costs twelve logic cycles. The settling run takes 32, as the product does, for the reason given
@@ -214,7 +238,7 @@ Runs (1) took 8 readings and had the plant's capture in cycle 2. Run (2) is comm
 the copy. Run (3) took 8 readings, set in the copy. The runs of commits f5189ce and 05c18a2 chose the reading lag
 by fit, which at typ picked a lag of 0 for the model and put its reading gain 16 % high. The fast run of commit
 05c18a2 stopped at the former limit of 1200 ns, 8 updates after lock, and is not listed. Every run of the present
-bench locks, and model_agreement holds at every corner. The static error misses its limit at slow by 7.3 ps.
+bench locks, and model_agreement holds at every corner. In these runs the static error missed its limit at slow by 7.3 ps.
 Its cause is ck0b's slow edge at the mux (lock point, above).
 
 Trace of the fast ratio

@@ -4,8 +4,10 @@ Segment design notes
 Design
 ------
 
-The segment is two inverters. The first (2.55 um nmos, 5.9 um pmos) drives the middle node, which carries
-the whole bank of switched cap_cmim, and the second (5 um, 13.3 um) is the output stage. The output stage
+The segment is two inverters. The first (2.55 um nmos 0.13 um long, 6.23 um pmos 0.14 um long) drives the
+middle node, which carries the whole bank of switched cap_cmim, and the second (5.18 um nmos 0.16 um long,
+14.3 um pmos 0.14 um long) is the output stage. The lengths set how far the high time drifts over the corners
+(see Rise and fall). The output stage
 drives the next segment, a spine splitter, three tap mux leaves and 10 fF of wire, and no code touches its
 node, so the load on every tap is the same at every code. Each cap is switched to vss by an nmos scaled
 with it, and the codes are applied while the middle node is low, which is the rail that the switches hold.
@@ -79,50 +81,46 @@ point at the cold corner.
 Results
 -------
 
-Line bench, schematic, one `signoff sim` run a corner on the tree of commit dadded3 with the faster latch
-(build/sim-segment5-19 at slow, build/sim-segment5-20 at typ and build/sim-segment5-21 at fast). Coarse 0 to 2
-with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4 at 400 MHz and coarse 5 to 7 at 200 MHz. Where
-the period changes, the next coarse code is run once more at the old period, and the fine range and overlap
-of that step are taken against it, so that both ends of a step are timed at one frequency. The segment spread
-is the largest difference between the four segment delays of one state, over every state and over the states
-whose line delay lies between 0.83 and 1.25 ns. The rise and fall difference is the largest over the four
-segments and over those same states.
+Line bench, schematic, one `signoff sim` run a corner on the circuits of the lane-end duty repair
+(build/p2/line-slow, line-typ and line-fast; the code-step runs are build/p2/code_step-slow, -typ and -fast).
+Coarse 0 to 2 with the fine sweep at coarse 2 run at 600 MHz, coarse 3 and 4 at 400 MHz and coarse 5 to 7 at
+200 MHz. Where the period changes, the next coarse code is run once more at the old period, and the fine range
+and overlap of that step are taken against it, so that both ends of a step are timed at one frequency. The
+segment spread is the largest difference between the four segment delays of one state, over every state and
+over the states whose line delay lies between 0.83 and 1.25 ns. The rise and fall difference is the largest
+over the four segments and over those same states.
 
 =========================================  ===========  ===========  ===========
 figure                                     slow         typ          fast
 =========================================  ===========  ===========  ===========
-line, every code lowest (delay_min)        0.651 ns     0.457 ns     0.331 ns
-line, every code highest (delay_max)       3.287 ns     2.076 ns     1.371 ns
-coarse overlap                             177.7 ps     142.2 ps     91.5 ps
-fine range in coarse steps, least          1.65         1.78         1.79
-fine LSB, mean of four segments            7.65 ps      5.57 ps      3.65 ps
-least fine step                            5.56 ps      4.18 ps      2.85 ps
-segment spread, every state                29.8 ps      19.0 ps      12.3 ps
-segment spread, lock states                14.9 ps      5.2 ps       9.2 ps
-spread of segments 2 to 4, every state     3.6 ps       1.7 ps       1.4 ps
-rise and fall difference, lock states      3.5 ps       5.2 ps       7.6 ps
+line, every code lowest (delay_min)        0.695 ns     0.491 ns     0.361 ns
+line, every code highest (delay_max)       3.369 ns     2.143 ns     1.427 ns
+coarse overlap                             172.5 ps     145.7 ps     94.7 ps
+fine range in coarse steps, least          1.64         1.77         1.79
+fine LSB, mean of four segments            7.57 ps      5.65 ps      3.76 ps
+least fine step                            4.95 ps      4.61 ps      2.41 ps
+segment spread, every state                29.2 ps      18.9 ps      11.5 ps
+segment spread, lock states                14.3 ps      5.3 ps       10.6 ps
+spread of segments 2 to 4, every state     4.4 ps       1.7 ps       1.6 ps
+rise and fall difference, lock states      1.2 ps       4.2 ps       8.7 ps
 lost edges                                 0            0            0
-code-step bad edges (code-step bench)      1            0            0
-CPU minutes, line bench                    2.83         3.30         3.75
-CPU minutes, code-step bench               0.70         0.74         0.92
+code-step bad edges (code-step bench)      0            0            0
 =========================================  ===========  ===========  ===========
 
-The spread of segments 2 to 4 is taken from the segment delays in the run logs. The code-step runs are
-build/sim-segment5-12, build/sim-segment5-14 and build/sim-segment5-13. The CPU minutes are the user time of
-each `signoff sim` run while the machine carried a load of 12 to 24 on eight cores (the ngspice analysis time
-of the line bench was 324, 371 and 356 s). The verification run of a699da4 read 4.6 to 5.7 minutes for the old
-line bench and 0.9 to 1.6 for the old code-step bench from ngspice's elapsed time under a like load.
+The spread of segments 2 to 4 is taken from the segment delays in the run logs. The segment is slower than
+the one before the lane-end duty repair by 6.8% at slow and 7.4% at typ with every code lowest (0.651 and
+0.457 ns then), which leaves 41 ps of the trim room at slow.
 
-At ss, -40 C, 1.14 V (runs/crossings.toml, build/sim-segment5-27, 2.9 CPU minutes) the line bench gives
-delay_min 0.614 ns, delay_max 3.206 ns, a coarse overlap of 204.3 ps, a least fine step of 6.21 ps and no
-lost edge.
+At ss, -40 C, 1.14 V (runs/crossings.toml, build/crossings/line-slow_cold) the line bench gives delay_min
+0.650 ns, delay_max 3.247 ns, a coarse overlap of 204.3 ps, a least fine step of 5.85 ps and no lost edge.
 
 The line tuning plot of the datasheet (doc/plots/line_tuning.png) is drawn by the line_tuning function of
-scripts/plots.py from the typ run above, build/sim-segment5-20 (schematic).
+scripts/plots.py from the typ line run of the verification run (schematic).
 
-At typ, 500 MHz, coarse 2 and fine 9 (line 1.07 ns) the edges on t1 to t4 rise and fall from 10% to 90%
-in 122 to 129 ps, the stand-in's edge on t0 in 127 ps, and the line draws 0.99 mW from its own supply (short
-run by hand with the spine, the mux leaves and the stand-in as in the line bench).
+With the segment of commit a699da4, at typ, 500 MHz, coarse 2 and fine 9 (line 1.07 ns), the edges on t1 to
+t4 rose and fell from 10% to 90% in 122 to 129 ps, the stand-in's edge on t0 in 127 ps, and the line drew
+0.99 mW from its own supply (short run by hand with the spine, the mux leaves and the stand-in as in the line
+bench). Neither was run again with the present segment.
 
 Code states and frequency
 -------------------------
@@ -259,6 +257,23 @@ In the code-step bench reset was released just before the first code change, so 
 change were timed with the divider stopped. ck0's load changes once div4 runs, and segment 1 moved by 3 ps
 without a code change. Reset is now released a logic cycle earlier.
 
+The segment of commit fbbf82e (every stage device 0.13 um long, first stage 2.55 and 5.9 um, output stage 5
+and 13.3 um) lost 10.5 to 12.4 ps of high time a segment at ff, 1.26 V, 125 C, and the lane-end duty there was
+1.768% (spine bench; 1.431% at ff, 1.14 V, 125 C). The first stage's nmos gains most on its pmos at ff and
+125 C, and the sign-off corners never showed it, since fast is ff at -40 C. The duty_fast_hot row now runs the
+spine bench there. A first-stage pmos 0.14 um long (6.33 um) and an output nmos 0.16 um long (5.18 um), with
+the spine's line driver pmos 0.18 um long, brought that corner to 0.29%, but ss, 1.14 V, -40 C went to 0.99%
+and the code-step bench lost 2 edges at ff, 1.14 V, 125 C. Output pmos 0.14 and 0.15 um long, at several
+widths, then traded ff at -40 C against typ and ss at -40 C in the spine bench at eight corners (runs in
+build/issue21/out). 15 um at 0.14 um put every one of the eight within 0.665%, but the loop bench's line fit at
+slow then lost the high pulse at coarse 7 and 500 MHz, where the middle node no longer settles within a half
+period and each segment's share of the pulse adds up. That balance follows the first stage: with a 0.14 um
+pmos, 6.21 um lost the low pulse and 6.25 um the high one (hand runs of the fit deck, build/issue21/fit), and
+the segment before this change passed at 5.9 um but failed at 5.85 and 5.95 um. The first-stage pmos is now
+6.23 um and the output pmos 14.3 um, which puts the eight corners within 0.623%.
+At its 40 ps maximum step the code-step bench scattered single delays by over 1 ps, near its 1 ps band, and
+it now steps at most 10 ps.
+
 The first switch-on at slow
 ---------------------------
 
@@ -299,46 +314,46 @@ Rise and fall
 
 The rise of a segment is the fall of the middle node plus the rise of the output, and its fall is the rise
 of the middle node plus the fall of the output, so the rise less the fall is the skew of the first stage
-(middle fall less middle rise) plus the skew of the output stage (output rise less output fall). The table
-gives both at codes near a 250 ps segment, 500 MHz, from hand runs of three segments in series fed by the
-line bench's stand-in, each tap loaded by a spine restore inverter, three mux gates and 10 fF, codes held
-and upd high (schematic, middle segment).
+(middle fall less middle rise) plus the skew of the output stage (output rise less output fall). The first
+stage drives the bank with a slew-limited edge, so its skew follows the ratio of the nmos to the pmos
+current. The output stage is driven by that slow edge and takes up a third of the first stage's drift at
+most. Each segment takes its rise less fall off the high time of every later tap, so the error adds up along
+the line, and phase 7, the complement of t3, carries it from three segments.
 
-=======================  =====  =========  ===============  ===============  ==============
-corner                   code   segment    first stage      output stage     rise less fall
-=======================  =====  =========  ===============  ===============  ==============
-tt, 1.2 V, 27 C          2, 5   242 ps     +8.8 ps          -11.2 ps         -2.4 ps
-ss, 1.14 V, 125 C, wcs   0, 8   243 ps     +13.0 ps         -9.4 ps          +3.7 ps
-ff, 1.26 V, -40 C, bcs   4, 11  247 ps     +19.2 ps         -13.9 ps         +5.3 ps
-ss, 1.14 V, -40 C, wcs   0, 8   232 ps     +10.5 ps         -11.1 ps         -0.6 ps
-ff, 1.14 V, 125 C, bcs   2, 8   229 ps     +25.9 ps         -15.4 ps         +10.5 ps
-ff, 1.26 V, -40 C, wcs   3, 8   233 ps     +18.3 ps         -13.7 ps         +4.6 ps
-ss, 1.14 V, 125 C, bcs   0, 12  261 ps     +12.6 ps         -9.6 ps          +3.0 ps
-=======================  =====  =========  ===============  ===============  ==============
+The ratio of the currents moves with process, supply and temperature along different lines, so no one
+length takes the drift out at every corner, and the device lengths set how far the high time drifts between
+the corners. A first-stage pmos 0.14 um long gains less on
+its nmos at ff and 125 C than one 0.13 um long, an output nmos 0.16 um long and an output pmos 0.14 um long
+take up part of the rest, and the widths of the two pmos centre the lane-end duty between typ and the fast
+and cold corners. The table gives the high time that each stage of the line adds at lock codes, from the
+spine bench at 500 MHz with the signed duty of every tap printed (a copy of benches/spine.sp with echo
+lines added, `signoff sim` at each corner, schematic, runs in build/issue21/out/X). ck0 is the receiver's
+high-time error, and a segment adds minus its rise less fall.
 
-The first stage drives the bank with a slew-limited edge, so its skew follows the ratio of the nmos to the
-pmos saturation current, which moves by about 7% of the stage delay from typ to fast and by more at ff,
-125 C, 1.14 V. The output stage is driven by that slow edge and moves by a third of it at most. With every
-cap switched in, the rise less the fall is -25 ps at typ and +45 ps at ff, 125 C, 1.14 V, and with every cap
-off -2.8 and -0.8 ps, which places the error in the loaded node and not in the plates of the open caps.
+=====================================  ==========  ======  =========  =========  =========  =============
+corner                                 lock codes  ck0     segment 1  segment 2  segment 3  lane-end duty
+=====================================  ==========  ======  =========  =========  =========  =============
+typ                                    1, 12       +0.6    -0.7       +3.7       +3.4       0.623%
+slow (ss, 1.14 V, 125 C, wcs)          0, 7        -2.9    -5.2       +1.3       +1.1       0.295%
+fast (ff, 1.26 V, -40 C, bcs)          4, 8        +2.2    -5.1       -5.1       -5.1       0.570%
+ff, 1.26 V, 125 C, bcs                 3, 9        +4.1    -4.7       -4.4       -4.0       0.556%
+ss, 1.14 V, -40 C, wcs                 0, 8        -1.1    -9.0       -2.7       -3.2       0.578%
+ff, 1.14 V, 125 C, bcs                 2, 9        +4.7    -4.4       -3.9       -3.6       0.436%
+ff, 1.26 V, -40 C, wcs                 3, 9        +2.6    -5.1       -5.1       -5.1       0.548%
+ss, 1.14 V, 125 C, bcs                 0, 8        -5.3    -4.8       +1.7       +1.4       0.391%
+=====================================  ==========  ======  =========  =========  =========  =============
 
-Neither width moves the corners apart. One um of first-stage pmos moves the difference by 30 ps at typ and
-25 ps at fast, and one um of output pmos by -4.4 and -3.5 ps. A first-stage pmos of 0.2 um length (9.1 um
-wide) brought the typ and fast figures within 3.4 ps of each other but took slow 17 ps away from them. A
-split bank, half on the middle node with nmos switches to vss and half on the output with pmos switches to
-vdd, both stages 2.55 and 5.9 um and a 54 fF cap_cmim on the middle node for the tap load, gave +3.6 ps at
-typ, +1.3 ps at fast and +8.8 ps at slow with every code lowest, with a shortest segment of 183 ps at typ and
-297 ps at slow, far over the 184 ps that trim room allows at slow. It was not pursued. The segment is
-unchanged, and the spine is set to share the duty error between the corners (see the spine notes).
+The figures are in ps of high time. Over the eight corners segments 2 and 3 lie within 8.8 ps of each
+other, longest at typ and shortest at ff at either temperature.
+Segment 1 takes its input edge from the receiver's ck0 driver, which is not a segment's edge, and at ss loses
+about 6 ps more than the others (see Not met). The spine shifts the phase and antiphase outputs of a
+tap apart and back by up to 0.3% (see the spine notes), and the lane-end duty is the worst of the 32 lane
+phases.
 
-Under mismatch the same stage spreads the figure much further. In ten spine bench samples at typ single
-segments reached -16.3, -14.5 and -12.1 ps (build/sim-segment3-9), which puts the lane-end duty of four of nine
-samples over 0.75%. The first and output stages use 0.13 um devices, whose length spread the kit keeps at
-2 nm whatever the width. Longer and larger devices in both stages would cut that part, at a cost in delay
-that the trim room at slow must absorb.
-
-In the spine bench the segments at lock codes give -2.4 to -3.0 ps at typ, +3.4 to +5.5 ps at slow and
-+4.1 to +5.0 ps at fast (hand runs of the bench deck, schematic).
+Under mismatch the same stage spreads the figure much further, because the slew-limited first stage turns
+the current mismatch of its nmos and pmos into rise against fall as it does over the corners. The first
+stage's nmos is 0.13 um long, and the kit keeps the length spread at 2 nm whatever the width, so longer and
+larger devices in that stage would cut that part, at a cost in delay that the trim room at slow must absorb.
 
 Code capture under mismatch
 ---------------------------
@@ -356,22 +371,23 @@ the line end 6 ps from its ck0b edge (build/sim-segment3-4).
 Not met
 -------
 
-- Rise and fall differ by -2.4 ps at typ, +3.7 ps at slow and +5.3 ps at fast at lock codes, and by
-  +10.5 ps at ff, 125 C, 1.14 V (see Rise and fall), against 1 ps. The cure needs two stages with equal
-  slew-limited loads at a drive that still meets the trim room at slow.
-- Under mismatch single segments reach -16 ps of rise against fall (spine bench, ten samples at typ), and the
-  lane-end duty misses 0.75% in four of nine samples (duty_mismatch).
-- With the receiver's ck0 edge (spine bench at lock codes, 500 MHz) segment 1 rises 4.5 ps slower than
-  segments 2 and 3 at slow, 3.0 ps faster at typ and 9.0 ps faster at fast, because its input edge comes
-  from the receiver's ck0 driver and not from a segment. ck0 should be driven with a tap's edge (122 to
-  129 ps from 10 to 90% at typ). In the
-  line bench, whose stand-in is a segment at coarse 2 and fine 8, segment 1 is off by up to 15 ps in the lock
-  states at slow. Segments 2 to 4 stay within 3.1 ps.
-- The code-step bench counts 1 bad edge at slow (segment 3, fall 16 ps early at fine 7 to 8), none at typ and
-  none at fast with the faster latch (build/sim-segment5-12, -14 and -13), and none at ss, -40 C, 1.14 V
-  (runs/crossings.toml, build/sim-segment5-26). No edge is lost, added or cut short,
-  and every segment takes each step once and in time. At slow a new code can still land as the middle node
-  begins to rise, and a cap that has been open since the operating point then lifts the middle node (see The
-  first switch-on at slow). A reset code that turns every cap on once, which upd takes through reset, would
-  set those plates from the logic.
-- The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget.
+- Rise and fall differ by up to 4.21 ps at typ, 1.17 ps at slow and 8.67 ps at fast over the four segments in
+  the lock states of the line bench, and by up to 7.35 ps at ff, 125 C, 1.14 V and 9.08 ps at ff, 1.26 V,
+  -40 C with wcs passives (runs/crossings.md), against the plan's 1 ps. The lengths and widths spread the drift
+  over the corners (see Rise and fall) but do not remove it. The cure needs two stages with equal slew-limited
+  loads at a drive that still meets the trim room at slow.
+- Under mismatch the lane-end duty misses 0.75% in five of ten samples at typ (duty_mismatch, spine bench,
+  0.33 to 1.49%).
+- With the receiver's ck0 edge (spine bench at lock codes, 500 MHz) segment 1 takes 4.2 ps more high time
+  off than segments 2 and 3 at typ, 6.4 ps more at slow, none at fast and 6.0 ps at ss, -40 C, 1.14 V (table
+  under Rise and fall), because its input edge comes from the receiver's ck0 driver and not from a segment.
+  ck0 should be driven with a tap's edge. In the line bench, whose stand-in is a segment at coarse 2 and fine
+  8, the four segments spread by up to 14.3 ps in the lock states at slow.
+- The line draws 0.99 mW at typ and 500 MHz, against the 0.9 mW budget (measured before the faster latch and
+  the present output stage).
+
+The code-step bench counts no bad edge at the three corners and at the four crossings, but the first switch-on
+at slow is still there: at fine 7 to 8 segment 3's fall comes 2.7 ps early at slow and segment 1's 1.9 ps early
+at ss, -40 C, 1.14 V, 0.2 and 0.3 ps inside the bench's band (runs build/p2/code_step-slow and
+build/crossings/code_step-slow_cold). A reset code that turns every cap on once, which upd takes through reset,
+would set those plates from the logic.

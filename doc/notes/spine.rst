@@ -18,8 +18,9 @@ the stages it sits between are far stronger. It was removed, which saves 20 devi
 
 At 0.13 um length the lane-end skew reached 7.4 ps in ten mismatch samples, and 6.3 ps with the splitter
 devices twice as wide. The kit's length mismatch is 2 nm sigma whatever the device area, so a 0.13 um device keeps
-a 1.5% length spread however wide it is. Every splitter and driver device is now 0.16 um long, which
-brings the worst of ten samples to 4.6 ps at 0.2 mW more. The longer devices shifted the pass gate balance,
+a 1.5% length spread however wide it is. Every splitter and driver device is now at least 0.16 um long
+(the line driver pmos 0.18 um, see Duty at the lane ends), which brought the worst of ten samples to 4.6 ps at
+0.2 mW more. The longer devices shifted the pass gate balance,
 which was trimmed again.
 
 Fed from an inverter sized like the segment output driver (2 um nmos, 4 um pmos) in place of the 50 ohm
@@ -61,22 +62,28 @@ written as e1 and e2, the common part is (e1 + e2)/2 and the tap part (e1 - e2)/
 
 In the spine bench at lock codes (hand runs of the bench deck with the codes held, schematic) the line driver
 at 2.45 times its nmos gave a common part of +0.12% at typ, +0.28% at slow and +0.13% at fast. A driver pmos of
-10.5 um moved it to -0.30%, -0.27% and -0.16%. The driver pmos is now 11.4 um (2.33 times the nmos), which puts
-the common part within 0.07% at the three corners. The restore inverter shifts the phase against the antiphase
+10.5 um moved it to -0.30%, -0.27% and -0.16%. At 11.4 um (2.33 times the nmos, 0.16 um long) the common part
+lay within 0.07% at the three sign-off corners and at ss, -40 C, but reached +0.17% at ff, 125 C, where the
+pmos gains on the nmos. The driver pmos is now 12.3 um and 0.18 um long (2.5 times the nmos), and the common
+part lies between -0.04% and +0.10% at the eight corners of the table under Rise and fall in the segment notes
+(spine bench with signed duty, runs in build/issue21/out/base for the 11.4 um driver and the segment before it,
+and build/issue21/out/X for the present circuits). The restore inverter shifts the phase against the antiphase
 and so adds to the tap part of every phase alike. The segments add between 0 and 0.7% to the tap part from t0 to
 t3, in opposite directions at typ and at slow, so the restore pmos (now 12.35 um, 2.47 times the nmos) is set to
 balance the worst tap part at typ against slow.
 
-================================  =====  =====  =====
-lane-end duty, worst phase        slow   typ    fast
-================================  =====  =====  =====
-restore 13 um, driver 12 um       0.99%  0.57%  0.72%
-restore 12.35 um, driver 11.4 um  0.64%  0.60%  0.53%
-================================  =====  =====  =====
+=======================================  =====  =====  =====
+lane-end duty, worst phase               slow   typ    fast
+=======================================  =====  =====  =====
+restore 13 um, driver 12 um              0.99%  0.57%  0.72%
+restore 12.35 um, driver 11.4 um         0.64%  0.60%  0.53%
+restore 12.35 um, driver 12.3 x 0.18 um  0.30%  0.62%  0.57%
+=======================================  =====  =====  =====
 
-Both rows are from the spine bench timed on its third input cycle, with the committed receiver of that time
-(before the receiver with switched loads) and the codes found by the bench, the first
-from hand runs of its deck and the second from `signoff sim` (build/sim-segment3-5), both on the schematic. With the phase line driver pmos as wide as its nmos
+The first two rows are from the spine bench timed on its third input cycle, with the committed receiver of that
+time (before the receiver with switched loads), the segment of that time and the codes found by the bench, the
+first from hand runs of its deck and the second from `signoff sim` (build/sim-segment3-5), both on the schematic.
+The third is the present bench and circuits (`signoff sim`, schematic, build/issue21/out/X). With the phase line driver pmos as wide as its nmos
 (the spine_weak_pullup fault) the duty error at typ is 3.27% (hand run of the same deck), and 3.28% with
 the single-run bench of b8bc322 (hand run in build/segment5/fault_typ).
 
@@ -142,8 +149,8 @@ fast_wcs (ff, 1.26 V, -40 C)      0.412%  0.483%    +2.42 ps   3, 11       16
 slow_bcs (ss, 1.14 V, 125 C)      0.492%  0.568%    -7.66 ps   0, 10       17
 ================================  ======  ========  =========  ==========  ===
 
-The runs are build/sim-segment3-N. At ff, 125 C, 1.14 V the segments' rise less fall (about +10 ps each) carries
-the lane-end duty over 0.75%, and typ sits within 0.02% of the limit.
+The runs are build/sim-segment3-N. With the segment of that time, whose rise less fall reached about +10 ps
+at ff, 125 C, 1.14 V, the lane-end duty there was over 0.75%.
 
 With the single-run bench of commit b8bc322 and the faster segment latch (`signoff sim`, schematic, the receiver
 of commit 0e6d27e, CPU minutes under a machine load of about 12):
@@ -241,6 +248,7 @@ The error rises by about 0.03% over 20 ns and swings by up to 0.018% with the di
 first cycle after reset is the one the bench times. The plates of the bank's open capacitors float behind their
 off switches and are driven below ground on each falling edge of the middle node, where the switch and its junction
 let a little charge in. Their level creeps up from cycle to cycle, and the segments' rise less fall moves with it
-long after the first cycles. The bench's 0.739% at typ is therefore a reading taken 20 ns after the operating
-point, and the hand run above passes 0.75% at 34 ns. The typ duty row holds by a margin smaller than this drift,
-which is open.
+long after the first cycles. The bench's figure is therefore a reading taken 20 ns after the operating point.
+With the segment of that time the hand run above passed 0.75% at 34 ns. The present circuits read 0.623% at typ
+and 0.570% at fast, 0.127% and 0.18% under the limit, but the drift has not been run again with them, so the
+settled duty is open.

@@ -1,7 +1,8 @@
 # Blocks at the crossings of the specification's ranges
 
 Each block's shortest bench is run once, outside CI, at four corners that the three sign-off corners do not cover
-(runs/crossings.toml, `make crossings`). All figures are from the schematics.
+(runs/crossings.toml, `make crossings`). All figures are from the schematics, with the drawn ring's extracted netlist in
+the benches that hold the ring.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -10,7 +11,42 @@ Each block's shortest bench is run once, outside CI, at four corners that the th
 | fast_wcs | ff | 1.26 V | -40 C | wcs |
 | slow_bcs | ss | 1.14 V | 125 C | bcs |
 
-## Line and segment (line bench, code-step bench)
+## Present circuits
+
+Run on 2026-12-22 on the working tree of the segment and spine repair for the lane-end duty at ff and 125 C (the
+commit that adds the duty_fast_hot row), one `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0`
+a bench and corner into build/crossings/BENCH-CORNER, as `make crossings` runs them. The ring is the drawn,
+extracted one that the configuration reads.
+
+| figure | limit | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| delay_min (ns) | at most 0.83 | 0.650 | 0.466 | 0.363 | 0.690 |
+| delay_max (ns) | at least 1.25 | 3.247 | 1.872 | 1.644 | 2.919 |
+| coarse_overlap (ps) | at least 1 | 204.3 | 125.3 | 112.6 | 174.9 |
+| fine_step_min (ps) | at least 0.5 | 5.85 | 3.87 | 3.27 | 5.54 |
+| trim_room_low (ns) | at most 0.736 | 0.650 | 0.466 | 0.363 | 0.690 |
+| trim_room_high (ns) | at least 1.304 | 3.247 | 1.872 | 1.644 | 2.919 |
+| lost edges | 0 | 0 | 0 | 0 | 0 |
+| rise less fall at lock codes (ps) | 1 (plan) | 7.24 | 7.35 | 9.08 | 3.86 |
+| segment spread at lock codes (ps) | | 15.3 | 3.64 | 6.63 | 11.9 |
+| code_step_bad_edges | 0 | 0 | 0 | 0 | 0 |
+| rx skew (ps) | at most 3 | -2.60 | -2.33 | -1.03 | 0.33 |
+| rx missed input cycles | 0 | 0 | 0 | 0 | 0 |
+| rx ck0 duty error (ps) | | -1.57 | 4.21 | 2.08 | -6.00 |
+| detector offset (ps) | at most 5 | 0.61 | 1.18 | 0.38 | 3.33 |
+| lane-end duty error (%) | at most 0.75 | 0.5775 | 0.4365 | 0.548 | 0.3905 |
+| lane-end duty lock codes | | 0, 8 | 2, 9 | 3, 9 | 0, 8 |
+
+Every row holds at the four crossings. The lane-end duty at ff, 125 C, 1.14 V, 1.431% with the segment before the
+repair, is now 0.4365%. At ff, 1.26 V, 125 C with bcs passives, the corner of the duty_fast_hot row, the spine bench
+gives 0.5565% (build/issue21/out/X, the same circuits). The rise and fall difference stays over the plan's 1 ps and
+is listed as rise_fall in the pending list.
+
+## Earlier runs
+
+The sections below record the runs of the circuits of their time, which the present circuits have replaced.
+
+### Line and segment (line bench, code-step bench)
 
 Run on 2026-12-21 from the tree at commit a86ad6f (segment 624d190, div4 69f8d13), one `signoff sim` a bench and
 corner.
@@ -30,9 +66,9 @@ corner.
 
 Every line row holds at the four crossings. The code-step bench misses at slow_cold by one edge, for the cause that
 it shows at slow (the plates of caps that were off since the operating point). The rise and fall difference is
-worst at ff, 125 C and 1.14 V (16.5 ps) and is listed with review case 18 in the pending list.
+worst at ff, 125 C and 1.14 V (16.5 ps).
 
-## Receiver, detector and spine (rx, detector_offset and spine benches)
+### Receiver, detector and spine (rx, detector_offset and spine benches)
 
 Run on 2026-12-21, one `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0` a bench and corner.
 The receiver is the switched-load receiver of commit 7387d52 (fast_hot_low with the bench's node set of b7591c4),
@@ -49,9 +85,9 @@ The receiver and the detector hold their rows at the four crossings, the detecto
 spare. Without the node set the rx deck found no operating point at fast_hot_low, and the bench now carries one.
 The fast_wcs and slow_bcs detector figures repeat fast and slow exactly, because the mux, enable generator, ring
 and readout hold no kit resistor or capacitor. The lane-end duty misses at ff, 125 C, 1.14 V (1.42%), where the
-segments' rise and fall differ most (10.5 ps a segment in a hand bench), and is listed in the pending list.
+segments' rise and fall differed most (10.5 ps a segment in a hand bench).
 
-## Reruns after the last design changes
+### Reruns after the design changes of 2026-12-21
 
 Run on 2026-12-21 with one `signoff sim` a bench and corner, after the changes of the receiver (start-up circuit,
 commit ee8e8a1), the tap mux (matched select-line drivers, commit 7f8a1d8) and the segment latches (commit
@@ -72,5 +108,5 @@ that was not made.
 
 The faster segment latch clears the code-step bench at slow_cold. The receiver starts on its first input cycle and
 holds its skew at the four crossings, drawing 1.01 to 1.42 mW. The detector offset holds at the two crossings that were rerun; the other two
-hold no kit resistor or capacitor in the detector, so they repeat fast and slow. The lane-end duty still misses at
-ff, 125 C, 1.14 V and stays in the pending list.
+hold no kit resistor or capacitor in the detector, so they repeat fast and slow. The lane-end duty still missed at
+ff, 125 C, 1.14 V.
