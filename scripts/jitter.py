@@ -322,7 +322,9 @@ def rx_chain(kicked):
 CYCLE_START_PS = 400.0
 # the receiver's input rises at CYCLE_START_PS and after a quarter-period high phase every period from here
 RX_START_PS = CYCLE_START_PS + 3 * PERIOD_PS / 4
-LEAD_CYCLES = 1
+# the line's reference cycle is the second after the clock starts: at slow the first pulse can be lost in segment 4
+# while the plates of its open caps leave their operating point, and the first edge after it came 100 ps late
+LEAD_CYCLES = 2
 # a run goes on this share of a period past the start of its last cycle, for the falling lane edges
 STOP_MARGIN = 1.15
 

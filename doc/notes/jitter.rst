@@ -43,9 +43,10 @@ The bench runs these decks, all on the corner's models and the cells as they sta
      - the devices on each kicked node, their terminals held at the voltages of one kick instant
      - each node's noise current at each instant
 
-Sensitivities. The line deck is run twice for eight cycles, once clean and once with a triangular current
-pulse of 1.5 fC (10 ps wide) on each kicked node. Cycle 0 takes the codes, cycles 1 to 6 carry the kicks at six
-instants around each node's own transition (-1.2 to +0.5 of its 10-90% time), and cycle 7 is clean. Every
+Sensitivities. The line deck is run twice for nine cycles, once clean and once with a triangular current
+pulse of 1.5 fC (10 ps wide) on each kicked node. Cycle 0 takes the codes, cycle 1 lets the line leave its
+operating point, cycles 2 to 7 carry the kicks at six instants around each node's own transition (-1.2 to
++0.5 of its 10-90% time), and cycle 8 is clean. Every
 stage of the line, splitter and lane is kicked in every cycle. Its sensitivity is the shift of its own
 measured edge less the shift of the edge ahead of it, per kick charge, so each stage's kick is told apart from
 the others. The spine wire is timed at the lane pin together with its driver. The receiver deck kicks one node
@@ -204,6 +205,13 @@ because the plates of the open caps settle for many cycles (see Failures).
 
 Failures
 --------
+
+With the segment of the lane-end duty repair at slow, the first pulse of the line deck was lost in segment 4,
+whose open-cap plates still sat at their operating point, and the first line-end edge after it came 102 ps
+later than the edge two cycles on, over the bench's 100 ps check of a kicked transition against its reference
+cycle (verification run of commit 24ef38f). The kicks now start a cycle later, so the reference cycle is the
+second after the clock starts; the three corners then gave 0.330, 0.524 and 0.214 ps (build/p3/jitter-typ, -slow
+and -fast).
 
 The first line deck compared its kicked cycles with one clean cycle, repeated every period. The line was
 still settling after its codes were taken, by up to 0.2 ps a cycle on the rising taps and several ps on the
