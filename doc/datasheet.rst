@@ -121,7 +121,7 @@ specification, is given with the other rows below for the present logic.
 Performance
 -----------
 
-The figures come from the verification run of 2026-12-21 (a whole `.ci/run` on a clean clone of commit 62fb51a).
+The figures come from the verification run of 2026-12-22 (a whole `.ci/run` on a clean clone of commit 796d2a6).
 The last column names the bench and says whether the figure comes from the model, the schematic or the extracted
 layout. The Vernier ring is the drawn and extracted one wherever a bench holds it. Rows that miss their limit are
 listed with their causes in the project's pending list.
@@ -137,27 +137,27 @@ listed with their causes in the project's pending list.
      - run
    * - delay_min
      - ≤ 0.83 ns
-     - 0.457
-     - 0.651
-     - 0.331
+     - 0.491
+     - 0.695
+     - 0.361
      - line bench, schematic
    * - delay_max
      - ≥ 1.25 ns
-     - 2.076
-     - 3.287
-     - 1.371
+     - 2.143
+     - 3.369
+     - 1.427
      - line bench, schematic
    * - coarse_overlap
      - ≥ 1 ps
-     - 142.2
-     - 177.7
-     - 91.5
+     - 145.7
+     - 172.5
+     - 94.7
      - line bench, schematic
    * - fine_monotonic
      - ≥ 0.5 ps
-     - 4.18
-     - 5.56
-     - 2.85
+     - 4.61
+     - 4.95
+     - 2.41
      - line bench, schematic
    * - lock_typ
      - ≥ 1
@@ -173,21 +173,21 @@ listed with their causes in the project's pending list.
      - loop bench, settling run, schematic
    * - static_error
      - ≤ 20 ps
-     - 9.57
-     - 27.31
-     - 3.80
+     - 16.80
+     - 32.51
+     - 3.97
      - loop bench, settling run, schematic
    * - model_agreement
      - 0.8 to 1.2
-     - 0.995
-     - 0.900
-     - 0.958
+     - 1.044
+     - 0.910
+     - 0.947
      - loop bench, model over settling run
    * - ref_count
      - ≤ 1 step
-     - 0.336
-     - 0.787
-     - 0.562
+     - 0.419
+     - 0.576
+     - 0.598
      - ref10, whole transistor deck, drawn ring
    * - ref_sign
      - ≥ 1
@@ -197,31 +197,37 @@ listed with their causes in the project's pending list.
      - ref10, whole transistor deck, drawn ring
    * - power
      - ≤ 5 mW
-     - 4.32
+     - 4.36
      - –
      - –
      - ref10, whole transistor deck, drawn ring
    * - duty
      - ≤ 0.75 %
-     - 0.739
-     - 0.249
-     - 0.469
+     - 0.623
+     - 0.295
+     - 0.570
+     - spine bench from the input pins, schematic
+   * - duty_fast_hot
+     - ≤ 0.75 %
+     - –
+     - –
+     - 0.557 (ff, 1.26 V, 125 C, bcs)
      - spine bench from the input pins, schematic
    * - duty_mismatch
      - ≤ 0.75 %
-     - 0.40 to 1.65 (10 samples, 5 over)
+     - 0.33 to 1.49 (10 samples, 5 over)
      - –
      - –
      - spine bench, schematic
    * - spacing
      - ≤ 25 ps
-     - 17.0
-     - 26.5
-     - 9.3
+     - 18.3
+     - 27.2
+     - 12.8
      - spacing bench, schematic, drawn ring, trim by the logic on the model
    * - spacing_mismatch
      - ≤ 25 ps
-     - 10.3 to 37.4 (6 samples, 1 over)
+     - 6.6 to 39.6 (6 samples, 1 over)
      - –
      - –
      - spacing bench, schematic
@@ -239,9 +245,9 @@ listed with their causes in the project's pending list.
      - tdc bench, drawn ring, schematic readout
    * - lock_time
      - ≤ 10 us
-     - 7.56
-     - 7.07
-     - 7.94
+     - 7.60
+     - 7.15
+     - 7.85
      - model bench, model
    * - model_assertions
      - ≤ 0
@@ -251,9 +257,9 @@ listed with their causes in the project's pending list.
      - model bench, model
    * - jitter
      - ≤ 1.5 ps
-     - 0.326
-     - 0.528
-     - 0.213
+     - 0.330
+     - 0.524
+     - 0.214
      - jitter bench, estimate from device noise and sensitivities, schematic
    * - logic_bench
      - ≤ 0
@@ -327,9 +333,9 @@ listed with their causes in the project's pending list.
      - detector offset bench, drawn ring
    * - rx_skew
      - ≤ 3 ps
-     - 0.91
-     - 0.44
-     - 0.81
+     - 0.68
+     - 0.11
+     - 0.98
      - rx bench, schematic
    * - rx_start
      - ≤ 0
@@ -340,7 +346,7 @@ listed with their causes in the project's pending list.
    * - code_step_edges
      - ≤ 0
      - 0
-     - 1
+     - 0
      - 0
      - code-step bench, schematic
    * - line_edges
@@ -352,29 +358,30 @@ listed with their causes in the project's pending list.
    * - trim_room_low
      - ≤ 0.736 ns
      - –
-     - 0.651
+     - 0.695
      - –
      - line bench, schematic
    * - trim_room_high
      - ≥ 1.304 ns
      - –
      - –
-     - 1.371
+     - 1.427
      - line bench, schematic
 
-Power is 4.32 mW at typ and 500 MHz for every analog block with the spine and the lane loads (ref10, whole
+Power is 4.36 mW at typ and 500 MHz for every analog block with the spine and the lane loads (ref10, whole
 transistor deck), within the 5 mW row; the receiver takes 1.23 mW of it (rx bench). The logic draws a further
 14.2 mW at 150 MHz with every net switching 0.1 times a cycle (flow bench, typ Liberty), most of it in the clock
-tree and the flip-flops. The input must lie within 400 to 600 MHz: the line covers 0.33 to 1.37 ns at fast and
-0.65 to 3.29 ns at slow (line bench), and a clock outside the range raises search_failed.
+tree and the flip-flops. The input must lie within 400 to 600 MHz: the line covers 0.36 to 1.43 ns at fast and
+0.69 to 3.37 ns at slow (line bench), and a clock outside the range raises search_failed.
 
-The loop bench's settling run locks at every corner and holds 16 updates after lock. Its line end rests 9.6 ps
-late at typ, 27.3 ps at slow and 3.8 ps at fast. At slow ck0b reaches the tap mux with a 125 ps edge against the
-line end's 62 ps, and the mux trips away from mid-supply, so the lock point moves late. The spacing at slow follows
-it (26.5 ps). The settling time constants of the model and of the settling run, both fitted on the approach, agree
-within 10 % at every corner. The whole transistor loop at typ rests 9.2 to 9.5 ps late, within
-0.4 ps of the settling run, but does not declare lock in 1500 ns, because its single lock readings carry the drawn
-ring's held-read error (whole-loop record, schematic, commit 6549b09).
+The loop bench's settling run locks at every corner and holds 16 updates after lock. Its line end rests 16.8 ps
+late at typ, 32.5 ps at slow and 4.0 ps at fast. At slow ck0b reaches the tap mux with a 125 ps edge against the
+line end's 63 ps, and the mux trips away from mid-supply, so the lock point moves late. The spacing at slow follows
+it (27.2 ps). The settling time constants of the model and of the settling run, both fitted on the approach, agree
+within 10 % at every corner. With the segment before the lane-end duty repair the whole
+transistor loop at typ rested 9.2 to 9.5 ps late, within 0.4 ps of the settling run of that time, but did not declare
+lock in 1500 ns, because its single lock readings carry the drawn ring's held-read error (whole-loop record,
+schematic, commit 6549b09).
 
 The receiver's ck0 is made by a toggle from one rising comparator edge a half cycle, so its duty error under
 mismatch is 2.8 ps rms at typ and 400 mVppd (receiver notes, hand deck of ten samples). A start-up node, low at
@@ -382,9 +389,9 @@ power-up and charged by the first comparator edge, holds the toggle with ck0 low
 first rising input crossing (rx_start row at every corner). The logic is clocked from ck0 through div4.
 
 Random jitter at a lane end is an estimate from device noise (.noise at the bias points of each edge) and
-sensitivities (charge kicks in one transient), never the jitter of a noiseless transient: 0.33, 0.53 and 0.21 ps
+sensitivities (charge kicks in one transient), never the jitter of a noiseless transient: 0.33, 0.52 and 0.21 ps
 rms at typ, slow and fast from 10 kHz to 250 MHz (jitter bench). The receiver takes about a third of the variance
-at typ, the segments 40% and the spine with its lane load a quarter.
+at typ (32.7%), the segments 41% and the spine with its lane load a quarter (25.8%).
 
 Registers
 ---------
@@ -423,13 +430,13 @@ Plots
 =================================== ==============================================================================
 file                                content
 =================================== ==============================================================================
-doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, signoff sim of commit
-                                    dfb1023, schematic, `make jitter-plot`)
+doc/plots/phase_noise.png           lane-end phase noise by source at typ (jitter bench, verification run of
+                                    commit 796d2a6, schematic, `make jitter-plot`)
 doc/plots/ring_layout.png           the drawn Vernier ring (`make layout-plot`)
-doc/plots/line_tuning.png           line delay against code at typ (line bench, schematic, segment of commit
-                                    67e7bdb)
+doc/plots/line_tuning.png           line delay against code at typ (line bench, verification run of commit
+                                    796d2a6, schematic)
 doc/plots/lock_transient.png        integrator and line end against ck0 in the loop bench's settling run at typ
-                                    (verification run of commit 62fb51a; behavioural segments, rx, tap_mux and
+                                    (verification run of commit 796d2a6; behavioural segments, rx, tap_mux and
                                     enable_gen schematic); the codes hold their reset values through the 32 + 32
-                                    calibration readings, up to 590 ns
+                                    calibration readings, up to 580 ns
 =================================== ==============================================================================

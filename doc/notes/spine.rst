@@ -131,7 +131,9 @@ after ck0 has started, and the timed cycle now comes six cycles later.
 In one of ten mismatch samples at typ (sample 2) the operating point failed even after gmin and source
 stepping: the rppd models of the receiver went to nan during the first Newton steps. A starting guess
 (.nodeset) on the receiver's bias nodes, near their typ values, lets the same draw converge by gmin stepping in
-26 s (hand run). The guess does not fix the solution, which is still found by the solver.
+26 s (hand run). The guess does not fix the solution, which is still found by the solver. In the verification run of
+commit 796d2a6 the operating points of samples 1 and 5 at typ failed gmin and source stepping and converged only
+through ngspice's transient operating point, which signoff notes, since a node may then float or be unsettled.
 
 With the receiver with switched loads and the bench timed at 7.75 ns (commit ef570e8, `signoff sim`,
 schematic) the lane-end duty error is as follows. The four crossings were run from runs/crossings.toml, one at a

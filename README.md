@@ -32,7 +32,7 @@ ck0 ──► div4 ─┴── clk_logic, upd ───────────
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone with a copy of the shared lock beside it
-(the verification run of 2026-12-21 at commit 62fb51a), unless its row says otherwise. The Vernier ring is drawn,
+(the verification run of 2026-12-22 at commit 796d2a6), unless its row says otherwise. The Vernier ring is drawn,
 and its extracted netlist (capacitance only) stands in every bench that holds it (tdc, detector offset, ref10, and
 the fits of the loop, model and spacing benches); every other block is a schematic with junction areas and
 estimated wire loads. The loop bench's settling run has rx, tap_mux and enable_gen as transistors and the
@@ -43,26 +43,27 @@ the specification holds no row. Rows that are not met are listed with their reas
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| delay_min | ≤ 0.83 ns | 0.457 | 0.651 | 0.331 | line bench, schematic |
-| delay_max | ≥ 1.25 ns | 2.076 | 3.287 | 1.371 | line bench, schematic |
-| coarse_overlap | ≥ 1 ps | 142.2 | 177.7 | 91.5 | line bench, schematic |
-| fine_monotonic | ≥ 0.5 ps | 4.18 | 5.56 | 2.85 | line bench, schematic |
+| delay_min | ≤ 0.83 ns | 0.491 | 0.695 | 0.361 | line bench, schematic |
+| delay_max | ≥ 1.25 ns | 2.143 | 3.369 | 1.427 | line bench, schematic |
+| coarse_overlap | ≥ 1 ps | 145.7 | 172.5 | 94.7 | line bench, schematic |
+| fine_monotonic | ≥ 0.5 ps | 4.61 | 4.95 | 2.41 | line bench, schematic |
 | lock_typ | ≥ 1 | 1 | – | – | loop bench, settling run, schematic |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop bench, settling run, schematic |
-| static_error | ≤ 20 ps | 9.57 | 27.31 | 3.80 | loop bench, settling run, schematic |
-| model_agreement | 0.8 to 1.2 | 0.995 | 0.900 | 0.958 | loop bench, model over settling run |
-| ref_count | ≤ 1 step | 0.336 | 0.787 | 0.562 | ref10, whole transistor deck, drawn ring |
+| static_error | ≤ 20 ps | 16.80 | 32.51 | 3.97 | loop bench, settling run, schematic |
+| model_agreement | 0.8 to 1.2 | 1.044 | 0.910 | 0.947 | loop bench, model over settling run |
+| ref_count | ≤ 1 step | 0.419 | 0.576 | 0.598 | ref10, whole transistor deck, drawn ring |
 | ref_sign | ≥ 1 | 1 | 1 | 1 | ref10, whole transistor deck, drawn ring |
-| power | ≤ 5 mW | 4.32 | – | – | ref10, whole transistor deck, drawn ring |
-| duty | ≤ 0.75 % | 0.739 | 0.249 | 0.469 | spine bench from the input pins, schematic |
-| duty_mismatch | ≤ 0.75 % | 0.40 to 1.65 (10 samples, 5 over) | – | – | spine bench, schematic |
-| spacing | ≤ 25 ps | 17.0 | 26.5 | 9.3 | spacing bench, schematic, drawn ring, trim by the logic on the model |
-| spacing_mismatch | ≤ 25 ps | 10.3 to 37.4 (6 samples, 1 over) | – | – | spacing bench, schematic |
+| power | ≤ 5 mW | 4.36 | – | – | ref10, whole transistor deck, drawn ring |
+| duty | ≤ 0.75 % | 0.623 | 0.295 | 0.570 | spine bench from the input pins, schematic |
+| duty_fast_hot | ≤ 0.75 % | – | – | 0.557 (ff, 1.26 V, 125 C, bcs) | spine bench from the input pins, schematic |
+| duty_mismatch | ≤ 0.75 % | 0.33 to 1.49 (10 samples, 5 over) | – | – | spine bench, schematic |
+| spacing | ≤ 25 ps | 18.3 | 27.2 | 12.8 | spacing bench, schematic, drawn ring, trim by the logic on the model |
+| spacing_mismatch | ≤ 25 ps | 6.6 to 39.6 (6 samples, 1 over) | – | – | spacing bench, schematic |
 | tdc_step | ≤ 35 ps | – | 30.97 | – | tdc bench, drawn ring, schematic readout |
 | tdc_inl | ≤ 1.5 steps | – | 2.85 | – | tdc bench, drawn ring, schematic readout |
-| lock_time | ≤ 10 us | 7.56 | 7.07 | 7.94 | model bench, model |
+| lock_time | ≤ 10 us | 7.60 | 7.15 | 7.85 | model bench, model |
 | model_assertions | ≤ 0 | 0 | 0 | 0 | model bench, model |
-| jitter | ≤ 1.5 ps | 0.326 | 0.528 | 0.213 | jitter bench, estimate from device noise and sensitivities, schematic |
+| jitter | ≤ 1.5 ps | 0.330 | 0.524 | 0.214 | jitter bench, estimate from device noise and sensitivities, schematic |
 | logic_bench | ≤ 0 | 0 | – | – | logic bench, Icarus around the model |
 | logic_cases | ≥ 5 | 59 | – | – | logic bench, Icarus around the model |
 | logic_reset | ≤ 0 | 0 | – | – | logic bench, Icarus |
@@ -76,7 +77,7 @@ The loop bench's settling run holds 16 updates after lock, and its comparison wi
 time constants on the approach, so a loop that dithers by a fine code after lock is compared rather than refused.
 A comparison that fails prints a note and leaves model_agreement alone without a figure. The spacing at slow
 follows the static error at slow: the trim codes are the model's after its hold, while the loop dithers about a
-point 27.8 ps late, and since the model's plant captures codes in input cycle 1 (commit e02a3f5) that update holds
+point late by the static error at slow, and since the model's plant captures codes in input cycle 1 (commit e02a3f5) that update holds
 the later of the two fine codes (design review, case 61).
 
 Project rows of the same run:
@@ -85,20 +86,21 @@ Project rows of the same run:
 |---|---|---|---|---|---|
 | ring_step (signoff/ring.toml) | ≤ 35 ps | – | 32.67 | – | ring bench, drawn and extracted ring |
 | detector_offset | ≤ 5 ps | 1.89 | 3.33 | 0.38 | detector offset bench, drawn ring |
-| rx_skew | ≤ 3 ps | 0.91 | 0.44 | 0.81 | rx bench, schematic |
+| rx_skew | ≤ 3 ps | 0.68 | 0.11 | 0.98 | rx bench, schematic |
 | rx_start | ≤ 0 | 0 | 0 | 0 | rx bench, schematic |
-| code_step_edges | ≤ 0 | 0 | 1 | 0 | code-step bench, schematic |
+| code_step_edges | ≤ 0 | 0 | 0 | 0 | code-step bench, schematic |
 | line_edges | ≤ 0 | 0 | 0 | 0 | line bench, schematic |
-| trim_room_low | ≤ 0.736 ns | – | 0.651 | – | line bench, schematic |
-| trim_room_high | ≥ 1.304 ns | – | – | 1.371 | line bench, schematic |
+| trim_room_low | ≤ 0.736 ns | – | 0.695 | – | line bench, schematic |
+| trim_room_high | ≥ 1.304 ns | – | – | 1.427 | line bench, schematic |
 
-The whole transistor loop at typ (make loop-full, from commit 6549b09, schematic ring) rested 9.2 to 9.5 ps late,
-within 0.4 ps of the loop bench, but did not declare lock within 1500 ns: its single lock readings spread by 1.06
+The whole transistor loop at typ (make loop-full, from commit 6549b09, with the segment before the lane-end duty
+repair and the schematic ring) rested 9.2 to 9.5 ps late, within 0.4 ps of the loop bench of that time, but did not declare lock within 1500 ns: its single lock readings spread by 1.06
 steps rms, and the lock rule asks for 16 in a row within 1.25 steps (runs/loop_full.md).
 
 The drawn ring passes the kit's DRC decks and LVS and takes 26.1 by 42.7 um (1116 um2). The whole analog IP
-(dll_top) holds 1191 transistors, 32 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of every
-bench and of the whole run, from a second whole run of commit b0d6a15 with the same figures, are in runs/cpu.md. The reference manual with the pins,
+(dll_top) holds 1191 transistors, 32 cap_cmim and 8 rppd (`python3 scripts/device_count.py`). CPU minutes of the
+whole run are in runs/cpu.md (149.7 for the verification run above), with each bench's share in a run of commit
+b0d6a15. The reference manual with the pins,
 areas, registers, start-up timing and every row is doc/datasheet.rst.
 
 ## Blocks

@@ -56,6 +56,16 @@ that tree, commit c8cba6b, on a clean clone of an otherwise idle machine took 14
 58.8 s system) and 22 minutes 43 s of wall time, with the same verdicts and figures; the jitter bench took 1.45,
 1.38 and 1.38 CPU minutes at typ, slow and fast.
 
+The whole `.ci/run` of commit 796d2a6 (the segment and spine of the lane-end duty repair, the duty_fast_hot row that
+runs the spine bench once more at ff, 1.26 V, 125 C, the code-step bench at a 10 ps maximum step and the jitter
+bench's line kicks a cycle later) on a clean clone of an otherwise idle machine took 149.7 CPU minutes (8918.3 s user,
+61.8 s system) and 23 minutes 27 s of wall time, ending SIGNOFF PASS for the ring and SIGNOFF OPEN for ottaro. The
+spine run at ff, 1.26 V, 125 C took 66 s of ngspice time. The run of commit 24ef38f before it, the same but for the
+jitter bench, took 177.2 CPU minutes and failed the jitter bench at slow (jitter notes). Its benches printed 10 to
+25% more CPU than the same decks in the run of 796d2a6 (the loop bench 50.4 against 44.0 CPU minutes over three
+corners, the spine bench 11.5 against 8.9 minutes of ngspice time), with no other job on the machine, so the CPU of
+a whole run moves by that much from one run to the next.
+
 The next cuts, in order of size, are the settling run's zero calibration from 8 readings once the static error at
 slow meets its limit with it (about 15 to 20 CPU minutes over three corners), and a settling deck with fewer transistor
 nodes whose charge sets the step.
