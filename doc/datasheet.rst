@@ -206,13 +206,13 @@ listed with their causes in the project's pending list.
      - 0.623
      - 0.295
      - 0.570
-     - spine bench from the input pins, schematic
+     - spine bench from the input pins at 500 MHz, schematic
    * - duty_fast_hot
      - ≤ 0.75 %
      - –
      - –
      - 0.557 (ff, 1.26 V, 125 C, bcs)
-     - spine bench from the input pins, schematic
+     - spine bench from the input pins at 500 MHz, schematic
    * - duty_mismatch
      - ≤ 0.75 %
      - 0.33 to 1.49 (10 samples, 5 over)
@@ -309,6 +309,8 @@ listed with their causes in the project's pending list.
      - –
      - –
      - flow bench, fast Liberty, 5% derate, extracted routes
+
+The duty rows are at 500 MHz; at 600 MHz the lane-end duty error at typ is over the 0.75% limit.
 
 .. list-table:: Rows of the design
    :header-rows: 1

@@ -415,3 +415,8 @@ row is not met, the row says so, and the item stands on the pending list (signof
      - serious
      - Stage lengths 0.14, 0.16 and 0.14 um, spine driver pmos 0.18 um: 0.556%.
      - duty_fast_hot row; crossings record.
+   * - 63
+     - The duty row gave no input frequency; at 600 MHz the lane-end duty at typ exceeds 0.75%.
+     - moderate
+     - README and datasheet give the duty rows at 500 MHz and state the 600 MHz miss.
+     - None: documents only, no 600 MHz run.

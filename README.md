@@ -54,8 +54,8 @@ the specification holds no row. Rows that are not met are listed with their reas
 | ref_count | ≤ 1 step | 0.419 | 0.576 | 0.598 | ref10, whole transistor deck, drawn ring |
 | ref_sign | ≥ 1 | 1 | 1 | 1 | ref10, whole transistor deck, drawn ring |
 | power | ≤ 5 mW | 4.36 | – | – | ref10, whole transistor deck, drawn ring |
-| duty | ≤ 0.75 % | 0.623 | 0.295 | 0.570 | spine bench from the input pins, schematic |
-| duty_fast_hot | ≤ 0.75 % | – | – | 0.557 (ff, 1.26 V, 125 C, bcs) | spine bench from the input pins, schematic |
+| duty | ≤ 0.75 % | 0.623 | 0.295 | 0.570 | spine bench from the input pins at 500 MHz, schematic |
+| duty_fast_hot | ≤ 0.75 % | – | – | 0.557 (ff, 1.26 V, 125 C, bcs) | spine bench from the input pins at 500 MHz, schematic |
 | duty_mismatch | ≤ 0.75 % | 0.33 to 1.49 (10 samples, 5 over) | – | – | spine bench, schematic |
 | spacing | ≤ 25 ps | 18.3 | 27.2 | 12.8 | spacing bench, schematic, drawn ring, trim by the logic on the model |
 | spacing_mismatch | ≤ 25 ps | 6.6 to 39.6 (6 samples, 1 over) | – | – | spacing bench, schematic |
@@ -72,6 +72,8 @@ the specification holds no row. Rows that are not met are listed with their reas
 | flow_hold_slow | ≥ 0 ns | 0.208 | – | – | flow bench, slow Liberty, 5% derate, extracted routes |
 | flow_setup_fast | ≥ 0 ns | 3.109 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
 | flow_hold_fast | ≥ 0 ns | 0.058 | – | – | flow bench, fast Liberty, 5% derate, extracted routes |
+
+The duty rows are at 500 MHz; at 600 MHz the lane-end duty error at typ is over the 0.75% limit.
 
 The loop bench's settling run holds 16 updates after lock, and its comparison with the model fits both settling
 time constants on the approach, so a loop that dithers by a fine code after lock is compared rather than refused.
