@@ -13,8 +13,8 @@ the benches that hold the ring.
 
 ## Present circuits
 
-Run on 2026-12-22 on the working tree of the segment and spine repair for the lane-end duty at ff and 125 C (the
-commit that adds the duty_fast_hot row), one `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0`
+Run on 2026-12-22 on the circuits of commit 24ef38f (the segment and spine repair for the lane-end duty at ff and
+125 C), before it was committed, one `signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0`
 a bench and corner into build/crossings/BENCH-CORNER, as `make crossings` runs them. The ring is the drawn,
 extracted one that the configuration reads.
 
@@ -39,7 +39,7 @@ extracted one that the configuration reads.
 
 Every row holds at the four crossings. The lane-end duty at ff, 125 C, 1.14 V, 1.431% with the segment before the
 repair, is now 0.4365%. At ff, 1.26 V, 125 C with bcs passives, the corner of the duty_fast_hot row, the spine bench
-gives 0.5565% (build/issue21/out/X, the same circuits). The rise and fall difference stays over the plan's 1 ps and
+gives 0.5565% (verification run of commit 796d2a6). The rise and fall difference stays over the plan's 1 ps and
 is listed as rise_fall in the pending list.
 
 ## Earlier runs
