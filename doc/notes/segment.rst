@@ -185,10 +185,11 @@ maximum step of 40 ps. The verification run of a699da4 gave delay_min 0.456 ns a
 Measured as user plus system time of whole `signoff sim` runs (``signoff sim signoff/ottaro.toml line
 --corner CORNER --out build/cpu_base/line-CORNER`` under `/usr/bin/time -v`, schematic, on a machine at a load
 of 4 to 7), the line bench takes 2.13 CPU minutes at typ (commit 8c810c9), 1.47 at slow (82a5074) and 2.19 at
-fast (a30beea), within the 2.5 minutes planned for it, and gives the figures of the Results table. The
-code-step bench took 0.43 CPU minutes at typ
+fast (a30beea), within the 2.5 minutes planned for it, with the segment of those commits. The code-step
+bench took 0.43 CPU minutes at typ at its former 40 ps maximum step
 (``signoff sim signoff/ottaro.toml code_step --corner typ --out build/cpu_base/code_step-typ``, commit
-f5189ce, no bad edge). The verification run's 3.9 to 6.2 minutes for the line bench were ngspice's elapsed
+f5189ce, no bad edge), and takes 0.59 at its 10 ps step (the same command into
+build/cpu_base/code_step-typ-10p, commit 6004dc8, no bad edge, no other job on the machine). The verification run's 3.9 to 6.2 minutes for the line bench were ngspice's elapsed
 time on a loaded machine.
 
 A hand run of the typ deck with acct (build/cpu_hand/line) made 39,303 transient iterations over 8064
